@@ -1,0 +1,72 @@
+# Swidri: cells for IHP SG13G2 and the driver study
+
+PYTHON ?= python3.11
+VENV ?= .venv
+PY := $(VENV)/bin/python
+# Our Python always runs from this tree, so a patched copy of the project runs its own source
+SWIDRI := PYTHONPATH=src $(PY) -m swidri
+
+CELLS := swd_inv_1
+LIBRARY_SOURCES := src/swidri/kit.py cells/library.yaml template/slice.yaml
+
+GDS := $(CELLS:%=build/gds/%.gds)
+LEF := $(CELLS:%=build/lef/%.lef)
+VERILOG := $(CELLS:%=build/verilog/%.v)
+
+.PHONY: all venv gds lef verilog views study signoff test clean
+
+all: gds lef verilog
+
+venv: $(VENV)/ready
+
+# The requirements are read from pyproject.toml; the package itself is not installed
+REQUIREMENTS := import tomllib; p = tomllib.load(open("pyproject.toml", "rb"))["project"]; \
+    print("\n".join(p["dependencies"] + p["optional-dependencies"]["test"]))
+
+$(VENV)/ready: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PYTHON) -c '$(REQUIREMENTS)' > $(VENV)/requirements.txt
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check --no-cache-dir -r $(VENV)/requirements.txt
+	touch $@
+
+# Layout, redrawn only where its family macro, the template or the driver changed
+gds: $(GDS)
+
+LAYOUT_COMMON := layout/primitives.rb layout/draw.rb layout/cells.yaml template/slice.yaml \
+    src/swidri/layout.py src/swidri/kit.py src/swidri/cli.py
+
+build/gds/swd_inv_%.gds: layout/inverter.rb $(LAYOUT_COMMON) | venv
+	$(SWIDRI) layout swd_inv_$* --out $@
+
+# Views
+lef: $(LEF)
+
+build/lef/%.lef: build/gds/%.gds src/swidri/lef.py $(LIBRARY_SOURCES) | venv
+	$(SWIDRI) lef $* --gds $< --out $@
+
+verilog: $(VERILOG)
+
+build/verilog/%.v: src/swidri/verilog.py $(LIBRARY_SOURCES) | venv
+	$(SWIDRI) verilog $* --out $@
+
+# Refresh the committed views from the build
+views: lef verilog
+	mkdir -p lef verilog
+	cp $(LEF) lef/
+	cp $(VERILOG) verilog/
+
+study: all
+	@echo "Built the library views of: $(CELLS)"
+	@echo "Not built yet: the sizing engine, the muxes, the slices, the stacks, the drivers and the study."
+	@echo "Each missing part is a row of signoff/pending:"
+	@grep -v '^#' signoff/pending | sed '/^$$/d; s/^/  /'
+
+signoff: all
+	signoff run signoff/swidri.toml
+
+test: all
+	PYTHONPATH=src $(PY) -m pytest -q
+	signoff run signoff/swidri.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,178 @@
+=============
+Design review
+=============
+
+This table holds the findings of the plan's design review (DR1 to DR13) and of a second reading
+of the plan (DR14 to DR17, nothing simulated yet), with the fix for each and where it stands.
+Severity is high where a wrong ranking, a wrong figure or a short could ship without any check
+failing. A covering test that does not exist yet is named by its row key in ``signoff/pending``,
+which CI prints on every landing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 30 7 30 18
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1. Output sense follows the taper count
+     - The muxes invert and the slices do not, so an even taper count leaves OUT inverted. The
+       PRBS7 judge then fails every bit, and tPHL and tPLH are taken on the wrong edges.
+     - high
+     - Not built yet. Every driver stack records its sense, its enable pin and the enable's active
+       level, and every bench and the judge read them instead of assuming. The judge is tested in
+       both senses.
+     - Not built yet. Pending ``study:driver_generator`` and ``study:sense_and_enable``.
+   * - DR2. Inverter-chain sizing on a gate path
+     - Sizing by ``W_i = f W_i-1`` ignores the logical effort of the mux and of the clocked final
+       stage (both near 2). The clocked pairs alone came out with twice the slice count, and C_ox
+       for IHP SG13G2 had no source.
+     - high
+     - Not built yet. The paper's equations are kept for the paper's own test. IHP SG13G2 paths are
+       sized by ``C_in,i+1 = f C_in,i / g_i`` with delay ``tau (N f + sum p_i)``, where g and p
+       come from ngspice runs of the drawn cells and the first stage's C_in is measured as charge
+       over swing.
+     - Not built yet. Pending ``sizing:engine``, ``sizing:params``, ``sizing:cases`` (18 of 20
+       within 10 %) and ``swidri:faults:rho_without_pinv``.
+   * - DR3. Delay target set by the sweep's limits
+     - The equal-delay point was the slowest pair's fastest swept delay. An x4 pair met it at its
+       first point, and widening one sweep could reorder the ranking.
+     - high
+     - Not built yet. The specification's target is the larger of tPHL and tPLH at tt with 300 fF,
+       locked once the engine has IHP SG13G2 parameters. Each sweep runs from a width that misses
+       the target to one that meets it, and the ranking takes the least area that meets it. A sweep
+       whose first point already meets the target is flagged as unfinished, and a pair that never
+       meets it is listed.
+     - Not built yet. Pending ``study:delay_target``, ``study:sweep`` and ``study:ranking`` (unequal
+       areas in both orders).
+   * - DR4. Acceptance items and CI limit missing
+     - The plan left out the halved off-state capacitance, the rho solver without p_inv, the ranking
+       test and the 20 sizing cases (A4 to A7). It also budgeted CI at 120 min against the required
+       60 min.
+     - medium
+     - In place in the plan and the limits. Every named fault is a locked ``[[fault]]`` entry in
+       ``signoff/swidri.limits.toml``, each pending until its part is built. CI is budgeted at
+       60 min on its runner.
+     - Pending ``swidri:faults:clocked_slice_en_enb_swapped``,
+       ``swidri:faults:clocked_slice_stack_node_cut``,
+       ``swidri:faults:clocked_slice_stack_node_open``,
+       ``swidri:faults:stack_pitch_one_grid_off``, ``swidri:faults:stack_enable_track_moved``,
+       ``swidri:faults:liberty_offstate_cap_halved``, ``swidri:faults:rho_without_pinv``,
+       ``study:ranking``, ``sizing:cases`` and ``ci:budget``.
+   * - DR5. Full-height Metal2 pin shorts to the power grid
+     - The ihp-sg13g2 grid of OpenROAD-flow-scripts drops via stacks with Metal2 pads on the rails
+       at every strap. A mux whose S pin crosses both rails shorts S to VDD or VSS under a strap,
+       and this would have shown only in the routed block, planned last.
+     - high
+     - In place. ``metal2_band_y: [0.60, 3.18]`` in ``template/slice.yaml`` keeps every Metal2 pin
+       clear of the rails. The routed block comes right after the central cells.
+     - ``tests/test_template.py``. The routed block that proves it is pending ``swidri:routed``.
+   * - DR6. Data-rate search reports its own bracket
+     - One x1 slice at ss cannot lift an isolated bit above VDD/2 even at 1 Gb/s, so every bisection
+       step failed and the search printed 1.0 Gb/s, a rate that itself failed. A rule of crossing
+       VDD/2 within the bit also fails every run of equal bits in PRBS7.
+     - high
+     - Not built yet. Both ends (half and twice the rate of (8)) are tried first, and a result
+       outside them is reported as below or above the range and listed as a miss. Each bit is
+       judged by its level at one sample instant, now set by DR17. The judge has tests for all-fail,
+       all-pass and a step at 7.3 Gb/s.
+     - Not built yet. Pending ``study:data_rate``.
+   * - DR7. Kit baseline in the wrong mode
+     - ``sg13g2_ebufn_*`` enables on TE_B low and ``sg13g2_mux2_1`` does not invert. The shared
+       benches would report drive current as leakage (about six orders of magnitude off) and leave
+       OUT floating in the active benches.
+     - high
+     - Not built yet. The baseline stack carries its enable pin, level and sense like every other
+       stack (DR1). A test holds the leakage bench on one ``sg13g2_ebufn_2`` at tt within a factor
+       of 1.35 of the kit's Liberty.
+     - Not built yet. Pending ``study:baseline`` and ``study:leakage``.
+   * - DR8. Liberty fault caught for the wrong reason, or not at all
+     - With the corners reading the committed ``lib/``, a patched characteriser leaves the judged
+       file unchanged and only the rebuilt comparison trips. signoff's arcs check compares neither a
+       three-state output's capacitance nor the ``three_state_disable`` arcs.
+     - high
+     - Not built yet. The corners read ``build/lib/``, and ``lib/`` is the reference that
+       ``[[rebuilt]]`` compares. Our Liberty check re-measures every three-state pin's off-state
+       capacitance on the extracted netlist and checks the disable arcs. The halved-capacitance
+       fault names that check.
+     - Not built yet. Pending ``liberty-check:offstate``, ``views:liberty``, ``swidri:liberty`` and
+       ``swidri:faults:liberty_offstate_cap_halved``.
+   * - DR9. CI too slow on two cores
+     - A count of what CI runs came to 6 to 7 CPU-hours, about 50 min on 8 cores and over 3 h on 2.
+     - medium
+     - Partly in place. The budget is kept in CPU-minutes (at most 100, about 50 min on 2 cores),
+       and DR10 and DR11 remove the largest costs. The full budget can only be judged once the
+       study runs.
+     - ``.ci/run``, which prints each stage's time. Pending ``ci:budget``.
+   * - DR10. PRBS7 at every sweep point
+     - 48 clocked slices took 16.5 s for 32 bits at 10 Gb/s, about 65 s for 127 bits. At 1,872
+       runs the sweep came to about 23 CPU-hours.
+     - medium
+     - Not built yet. The sweep measures delay only, with one two-edge transient per point. PRBS7,
+       energy, leakage and off-state capacitance run at each pair's ranking point only. The rate
+       search is geometric to 2 % (about 6 steps), and CI's spec rows rerun only the ranking points.
+     - Not built yet. Pending ``study:sweep``, ``study:data_rate`` and ``ci:budget``.
+   * - DR11. Sweep stacks signed off as cells
+     - About 72 driver stacks at about 1.1 CPU-min each of DRC, LVS and logic added 80 CPU-min to
+       every run, and every fault copy redrew them all.
+     - medium
+     - Not built yet. ``signoff/swidri.toml`` lists the library cells, the two 8-slice stacks and
+       one driver per pair, and the study extracts its sweep stacks through a configuration of its
+       own. ``make gds`` is incremental, so a fault copy redraws only what its patch touches.
+     - Not built yet. Pending ``cells:swd_stack_cc8``, ``cells:swd_stack_sg8``,
+       ``cells:swd_drv_pairs``, ``study:sweep`` and ``ci:budget``.
+   * - DR12. Units of work over three hours
+     - The first unit held the primitives, two cells taken to zero DRC and LVS errors, LEF, CDL,
+       Verilog, CI and two faults. The study unit needed more than 100 min of flow runs on 8 cores.
+     - low
+     - Done. The first unit is now the unit inverter with the foundation, followed by the clocked
+       slice with its faults. The study is split into the driver generator, the benches and judge,
+       and the sweep with the ranking and report.
+     - No test. The fix is the split of the work itself.
+   * - DR13. Taper inverters as arbitrary row cells
+     - Engine-sized tapers would need 20 to 30 ``swd_inv_<k>`` cells, each with Liberty and a place
+       in the routed block. Abutment pairs grow as the square of the row-cell count and pass
+       signoff's limit of 500 junctions at about 22 cells.
+     - medium
+     - In place for the layout. One macro (``layout/inverter.rb``) draws the fixed set
+       ``swd_inv_1``, ``_2``, ``_4`` and ``_8``. The engine builds each stage from repeated
+       instances and never from ``m=``, which ngspice can drop silently, and prints the exact width
+       beside the built one.
+     - ``tests/test_layout.py`` (1, 2, 4 and 8 fingers). Pending ``cells:swd_inv_2``,
+       ``cells:swd_inv_4`` and ``cells:swd_inv_8``.
+   * - DR14. Shared x1 pitch pads the clocked slice
+     - The clocked slice needs about 4 gate columns and the split-gate slice about 6. One x1 pitch
+       wide enough for the split-gate slice pads every clocked slice, and the study counts the
+       padding as area.
+     - high
+     - Not built yet. ``template/slice.yaml`` must carry one x1 pitch per slice topology, each the
+       smallest multiple of 0.48 um that fits. The pitch deck must check each 8-slice stack against
+       its own pitch.
+     - Not built yet. Pending ``template:pitch_per_topology``.
+   * - DR15. Ideal sources drive the bench inputs
+     - The TG mux passes the source's charge through its transmission gates straight to the output
+       inverter's gate. An ideal source therefore gives it drive and energy for free.
+     - high
+     - Not built yet. Every study bench must drive A0, A1 and S through identical ``swd_inv_1``
+       cells on the metered supply and measure delay from the inputs of those inverters. This holds
+       for all four pairs and for the kit baseline.
+     - Not built yet. Pending ``study:bench_input_drivers``.
+   * - DR16. AOI22 pull-up depends on the unselected input
+     - With A1 low, both PMOS of its group conduct and the pull-up is stronger. A bench that ties
+       the unselected input low can accept a driver that misses the target with live data.
+     - high
+     - Not built yet. tPHL and tPLH must be the worst over A0 and A1 selected, each with the
+       unselected input at 0 and at 1. This applies to the sweep and to the spec rows.
+     - Not built yet. Pending ``study:aoi22_side_states``.
+   * - DR17. PRBS7 sample point on the next edge
+     - The judge samples at the end of the bit interval shifted by the latency, which is the instant
+       the next bit's edge crosses VDD/2. Edge mismatch and the choice of latency then decide the
+       result.
+     - high
+     - Not built yet. The judge must sample at the middle of the shifted bit,
+       ``(k + 1/2) T + L``, where L is the mean of the rising and falling latencies from bit
+       boundary to OUT, measured at a low rate. The judge keeps its tests for all-fail, all-pass and
+       a step at 7.3 Gb/s, in both senses.
+     - Not built yet. Pending ``study:prbs7_sample_point``.

@@ -1,0 +1,33 @@
+# Entry point: klayout -zz -rd template=FILE -rd jobs=FILE -r layout/draw.rb
+# The jobs file is a JSON list of {"params": {...}, "out": "cell.gds"}. Each job prints one line,
+# "drawn CELL" or "failed CELL: reason", and the run exits 1 if any job failed.
+
+require_relative 'primitives'
+require_relative 'inverter'
+
+FAMILIES = {
+  'inverter' => Swd.method(:draw_inverter)
+}
+
+Swd.run do
+  template = Swd::Template.new(Swd.arg('template'))
+  kit = Swd::Kit.new(ENV['PDK_ROOT'], template['kit'].to_s)
+  jobs = JSON.parse(File.read(Swd.arg('jobs')))
+  failed = 0
+  jobs.each do |job|
+    params = job.fetch('params')
+    cell = params.fetch('cell')
+    begin
+      family = params.fetch('family')
+      draw = FAMILIES.fetch(family) { raise Swd::LayoutError, "no cell family #{family}" }
+      canvas = Swd::Canvas.new(kit, template, cell)
+      draw.call(canvas, params)
+      canvas.write(job.fetch('out'))
+      puts "drawn #{cell}"
+    rescue Swd::LayoutError, KeyError, ArgumentError, TypeError => e
+      puts "failed #{cell}: #{e.message}"
+      failed += 1
+    end
+  end
+  exit(failed.zero? ? 0 : 1)
+end

@@ -1,0 +1,122 @@
+"""The process kit, the template and the cell catalogue, read at run time."""
+
+import json
+import os
+import re
+from pathlib import Path
+
+import yaml
+
+ROOT = Path(__file__).resolve().parents[2]
+TEMPLATE = ROOT / "template" / "slice.yaml"
+CATALOGUE = ROOT / "cells" / "library.yaml"
+
+RULES = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
+LAYERS = "libs.tech/klayout/tech/sg13g2.lyp"
+
+
+class KitError(Exception):
+    pass
+
+
+def load_yaml(path):
+    path = Path(path)
+    if not path.is_file():
+        raise KitError(f"{path} is missing")
+    try:
+        data = yaml.safe_load(path.read_text())
+    except yaml.YAMLError as error:
+        raise KitError(f"{path} is not valid YAML: {error}") from None
+    if not isinstance(data, dict):
+        raise KitError(f"{path} is not a mapping")
+    return data
+
+
+PAIRS = (("ptap", "activ_y"), ("ptap", "psd_y"), ("ntap", "activ_y"), ("nwell", "y"), ("psd", "y"), ("metal2_band_y",))
+NUMBERS = (("site", "width"), ("site", "height"), ("rails", "width"), ("rails", "vss_y"), ("rails", "vdd_y"),
+           ("nwell", "side_overhang"), ("psd", "side_overhang"))
+
+
+def _entry(data, keys, path):
+    node = data
+    for key in keys:
+        if not isinstance(node, dict) or key not in node:
+            raise KitError(f"{path}: no {'.'.join(keys)}")
+        node = node[key]
+    return node
+
+
+def _number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool)
+
+
+def load_template(path=TEMPLATE):
+    """The template's numbers, checked for shape and against the kit it names."""
+    data = load_yaml(path)
+    if not isinstance(data.get("kit"), str) or not data["kit"]:
+        raise KitError(f"{path}: no kit name")
+    if not isinstance(_entry(data, ("site", "name"), path), str):
+        raise KitError(f"{path}: site.name is not a name")
+    for keys in NUMBERS:
+        if not _number(_entry(data, keys, path)):
+            raise KitError(f"{path}: {'.'.join(keys)} is not a number")
+    for keys in PAIRS:
+        pair = _entry(data, keys, path)
+        if not (isinstance(pair, list) and len(pair) == 2 and all(map(_number, pair)) and pair[0] < pair[1]):
+            raise KitError(f"{path}: {'.'.join(keys)} is not a rising pair of numbers")
+    rails = data["rails"]
+    if rails["vss_y"] != 0 or abs(rails["vdd_y"] - data["site"]["height"]) > 1e-9:
+        raise KitError(f"{path}: rails must sit at y = 0 and at the site height")
+
+    # Metal2 keeps one Metal2 space (Mn.b) from the rail edges, where the power grid drops its pads
+    space = Kit(data["kit"]).rule("Mn_b")
+    low = rails["vss_y"] + rails["width"] / 2 + space
+    high = rails["vdd_y"] - rails["width"] / 2 - space
+    band = data["metal2_band_y"]
+    if band[0] < low - 1e-9 or band[1] > high + 1e-9:
+        raise KitError(f"{path}: metal2_band_y {band} reaches within Mn.b of a rail (allowed {low:.3f} to {high:.3f})")
+    return data
+
+
+def load_catalogue(path=CATALOGUE):
+    catalogue = load_yaml(path)
+    for name, cell in catalogue.items():
+        if not isinstance(cell, dict) or cell.get("class") not in ("row", "block"):
+            raise KitError(f"{path}: {name} needs class row or block")
+        pins = cell.get("pins")
+        if not isinstance(pins, dict) or not pins:
+            raise KitError(f"{path}: {name} has no pins")
+        for pin, direction in pins.items():
+            if direction not in ("input", "output", "inout"):
+                raise KitError(f"{path}: {name} pin {pin} has direction {direction!r}")
+    return catalogue
+
+
+class Kit:
+    """Rule values and GDS layer numbers of the kit under PDK_ROOT."""
+
+    def __init__(self, name, pdk_root=None):
+        pdk_root = pdk_root if pdk_root is not None else os.environ.get("PDK_ROOT", "")
+        if not pdk_root:
+            raise KitError("PDK_ROOT is not set")
+        self.name = name
+        self.root = Path(pdk_root) / name
+        rules = self.root / RULES
+        layers = self.root / LAYERS
+        for path in (rules, layers):
+            if not path.is_file():
+                raise KitError(f"kit {name}: {path} is missing")
+        self.rules = json.loads(rules.read_text())["drc_rules"]
+        pattern = re.compile(r"<name>([^<]+)</name>\s*<source>(\d+)/(\d+)</source>", re.S)
+        self.layers = {m[1]: (int(m[2]), int(m[3])) for m in pattern.finditer(layers.read_text())}
+
+    def rule(self, name):
+        value = self.rules.get(name)
+        if not isinstance(value, (int, float)):
+            raise KitError(f"rule {name} is not in the kit's rule table")
+        return float(value)
+
+    def layer(self, name):
+        if name not in self.layers:
+            raise KitError(f"layer {name} is not in the kit's layer table")
+        return self.layers[name]

@@ -1,0 +1,86 @@
+import pytest
+import yaml
+
+from swidri.kit import Kit, KitError, load_template
+
+
+def edit(path, change):
+    data = yaml.safe_load(path.read_text())
+    change(data)
+    path.write_text(yaml.safe_dump(data))
+    return path
+
+
+def test_template_reads():
+    template = load_template()
+    assert template["site"]["height"] == 3.78
+    assert template["metal2_band_y"] == [0.60, 3.18]
+
+
+def test_metal2_band_at_its_limit_passes(template_copy):
+    # Rails are 0.44 wide and Mn.b is 0.21, so the band may start at 0.43 and end at 3.35
+    edit(template_copy, lambda d: d.update(metal2_band_y=[0.43, 3.35]))
+    load_template(template_copy)
+
+
+@pytest.mark.parametrize("band", [[0.425, 3.18], [0.60, 3.355]])
+def test_metal2_band_one_grid_step_into_a_rail_fails(template_copy, band):
+    edit(template_copy, lambda d: d.update(metal2_band_y=band))
+    with pytest.raises(KitError, match="metal2_band_y"):
+        load_template(template_copy)
+
+
+def test_missing_template_fails(tmp_path):
+    with pytest.raises(KitError, match="missing"):
+        load_template(tmp_path / "none.yaml")
+
+
+def test_garbled_template_fails(template_copy):
+    template_copy.write_text("site: [height: 3.78\n")
+    with pytest.raises(KitError, match="not valid YAML"):
+        load_template(template_copy)
+
+
+def test_missing_entry_fails(template_copy):
+    edit(template_copy, lambda d: d["nwell"].pop("y"))
+    with pytest.raises(KitError, match="nwell.y"):
+        load_template(template_copy)
+
+
+def test_falling_pair_fails(template_copy):
+    edit(template_copy, lambda d: d["psd"].update(y=[3.60, 1.76]))
+    with pytest.raises(KitError, match="psd.y"):
+        load_template(template_copy)
+
+
+def test_text_for_number_fails(template_copy):
+    edit(template_copy, lambda d: d["rails"].update(width="0.44"))
+    with pytest.raises(KitError, match="rails.width"):
+        load_template(template_copy)
+
+
+def test_rail_off_the_site_height_fails(template_copy):
+    edit(template_copy, lambda d: d["rails"].update(vdd_y=3.785))
+    with pytest.raises(KitError, match="rails"):
+        load_template(template_copy)
+
+
+def test_wrong_kit_name_fails(template_copy):
+    edit(template_copy, lambda d: d.update(kit="nokit"))
+    with pytest.raises(KitError, match="nokit"):
+        load_template(template_copy)
+
+
+def test_kit_without_pdk_root_fails():
+    with pytest.raises(KitError, match="PDK_ROOT"):
+        Kit("ihp-sg13g2", pdk_root="")
+
+
+def test_kit_reads_rules_and_layers():
+    kit = Kit("ihp-sg13g2")
+    assert kit.rule("Cnt_a") == 0.16
+    assert kit.layer("Metal1.drawing") == (8, 0)
+    with pytest.raises(KitError):
+        kit.rule("no_such_rule")
+    with pytest.raises(KitError):
+        kit.layer("Nothing.drawing")
