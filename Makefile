@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 # Our Python always runs from this tree, so a patched copy of the project runs its own source
 SWIDRI := PYTHONPATH=src $(PY) -m swidri
 
-CELLS := swd_inv_1
+CELLS := swd_inv_1 swd_inv_2 swd_inv_4 swd_inv_8
 LIBRARY_SOURCES := src/swidri/kit.py cells/library.yaml template/slice.yaml
 
 GDS := $(CELLS:%=build/gds/%.gds)

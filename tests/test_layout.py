@@ -29,8 +29,10 @@ def labels(layout, cell):
     return found
 
 
-def test_unit_inverter_cell():
-    assert cell_params("swd_inv_1")["family"] == "inverter"
+@pytest.mark.parametrize("drive", [1, 2, 4, 8])
+def test_inverter_set_is_fingers_of_the_unit(drive):
+    params = cell_params(f"swd_inv_{drive}")
+    assert params == dict(UNIT, fingers=drive, cell=f"swd_inv_{drive}")
 
 
 def test_unit_inverter_draws(tmp_path):

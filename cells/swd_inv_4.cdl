@@ -1,0 +1,12 @@
+* swd_inv_4: inverter of 4 unit fingers in parallel, one device line per finger
+.SUBCKT swd_inv_4 A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN0 Y A VSS VSS sg13_lv_nmos W=0.64u L=0.13u
+MN1 Y A VSS VSS sg13_lv_nmos W=0.64u L=0.13u
+MN2 Y A VSS VSS sg13_lv_nmos W=0.64u L=0.13u
+MN3 Y A VSS VSS sg13_lv_nmos W=0.64u L=0.13u
+MP0 Y A VDD VDD sg13_lv_pmos W=1.24u L=0.13u
+MP1 Y A VDD VDD sg13_lv_pmos W=1.24u L=0.13u
+MP2 Y A VDD VDD sg13_lv_pmos W=1.24u L=0.13u
+MP3 Y A VDD VDD sg13_lv_pmos W=1.24u L=0.13u
+.ENDS

@@ -23,8 +23,9 @@ Both commands set up what they need on a fresh machine (`make venv` makes `.venv
 Verilog into the committed folders.
 
 The study is not built yet. Until it is, `make study` builds the library and prints what is still
-missing, which is the list in `signoff/pending`. Today the library holds the unit inverter
-`swd_inv_1`, the characterisation reference.
+missing, which is the list in `signoff/pending`. Today the library holds the inverters
+`swd_inv_1` (the unit inverter, the characterisation reference), `swd_inv_2`, `swd_inv_4` and
+`swd_inv_8`, drawn as 1, 2, 4 and 8 fingers of the unit devices (Wn 0.64 um, Wp 1.24 um, L 0.13 um).
 
 ## Tools
 
