@@ -137,11 +137,13 @@ which CI prints on every landing.
        signoff's limit of 500 junctions at about 22 cells.
      - medium
      - In place for the layout and sign-off. One macro (``layout/inverter.rb``) draws the fixed set
-       ``swd_inv_1``, ``_2``, ``_4`` and ``_8``. The engine builds each stage from repeated
-       instances and never from ``m=``, which ngspice can drop silently, and prints the exact width
-       beside the built one.
+       ``swd_inv_1``, ``_2``, ``_4`` and ``_8``, and their schematics repeat the device line per
+       finger, with no ``m=``. Not built yet: the engine must build each stage from repeated
+       instances of this set, never from ``m=``, which ngspice can drop silently, and print the
+       exact width beside the built one.
      - ``tests/test_layout.py`` (1, 2, 4 and 8 fingers) and ``signoff run``, which passes DRC,
-       abutment, LVS, extraction, LEF and logic for all four cells.
+       abutment, LVS, extraction, LEF and logic for all four cells. The engine's part is pending
+       ``sizing:engine``.
    * - DR14. Shared x1 pitch pads the clocked slice
      - The clocked slice needs about 4 gate columns and the split-gate slice about 6. One x1 pitch
        wide enough for the split-gate slice pads every clocked slice, and the study counts the
