@@ -13,9 +13,11 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all venv gds lef verilog views study signoff test clean
+PARAMS := build/params/sg13g2_tt.yaml
 
-all: gds lef verilog
+.PHONY: all venv gds lef verilog params views study signoff test test-sizing clean
+
+all: gds lef verilog params
 
 venv: $(VENV)/ready
 
@@ -49,15 +51,25 @@ verilog: $(VERILOG)
 build/verilog/%.v: src/swidri/verilog.py $(LIBRARY_SOURCES) | venv
 	$(SWIDRI) verilog $* --out $@
 
+# SG13G2 parameters of the sizing engine, measured by the decks in benches/params
+params: $(PARAMS)
+
+$(PARAMS): $(wildcard benches/params/*.sp) src/swidri/params.py src/swidri/runner.py src/swidri/sizing.py \
+    layout/cells.yaml signoff/swidri.limits.toml | venv
+	$(SWIDRI) params --measure $@
+
 # Refresh the committed views from the build
-views: lef verilog
+views: lef verilog params
 	mkdir -p lef verilog
 	cp $(LEF) lef/
 	cp $(VERILOG) verilog/
+	cp $(PARAMS) benches/params/
 
 study: all
 	@echo "Built the library views of: $(CELLS)"
-	@echo "Not built yet: the sizing engine, the muxes, the slices, the stacks, the drivers and the study."
+	@echo "Measured the SG13G2 parameters of the sizing engine into $(PARAMS)."
+	$(SWIDRI) size --load 300f
+	@echo "Not built yet: the muxes, the slices, the stacks, the drivers and the study."
 	@echo "Each missing part is a row of signoff/pending:"
 	@grep -v '^#' signoff/pending | sed '/^$$/d; s/^/  /'
 
@@ -67,6 +79,9 @@ signoff: all
 test: all
 	PYTHONPATH=src $(PY) -m pytest -q
 	signoff run signoff/swidri.toml
+
+test-sizing: | venv
+	PYTHONPATH=src $(PY) -m pytest -q tests/test_sizing.py
 
 clean:
 	rm -rf build

@@ -30,12 +30,16 @@ which CI prints on every landing.
        stage (both near 2). The clocked pairs alone came out with twice the slice count, and C_ox
        for IHP SG13G2 had no source.
      - high
-     - Not built yet. The paper's equations are kept for the paper's own test. IHP SG13G2 paths are
-       sized by ``C_in,i+1 = f C_in,i / g_i`` with delay ``tau (N f + sum p_i)``, where g and p
-       come from ngspice runs of the drawn cells and the first stage's C_in is measured as charge
-       over swing.
-     - Not built yet. Pending ``sizing:engine``, ``sizing:params``, ``sizing:cases`` (18 of 20
-       within 10 %) and ``swidri:faults:rho_without_pinv``.
+     - Partly in place. ``src/swidri/sizing.py`` keeps the paper's equations (1) to (11) for the
+       paper's own test, and sizes gate paths by ``C_in,i+1 = f C_in,i / g_i`` with delay
+       ``tau (N f + sum p_i)``. tau, p_inv, C_p, J_D,n and the gate capacitance per um (in place of
+       C_ox) come from ngspice on sg13_lv devices (``benches/params/``), and C_in is charge over
+       swing. Not built yet: g and p of the drawn muxes and slices.
+     - ``tests/test_sizing.py`` (N_opt 2.3 from the paper's inputs, Table I, the analytic columns
+       of Tables II and III, the gate-path form with g = 2 in both positions),
+       ``tests/test_params.py`` (each parameter against a second measure, and the 300 fF chain
+       re-simulated within 10 % of (5)) and the fault ``rho_without_pinv``, which ``signoff run``
+       plants. Pending ``sizing:cases`` (18 of 20 within 10 %) and ``sizing:cell_efforts``.
    * - DR3. Delay target set by the sweep's limits
      - The equal-delay point was the slowest pair's fastest swept delay. An x4 pair met it at its
        first point, and widening one sweep could reorder the ranking.
@@ -59,8 +63,8 @@ which CI prints on every landing.
        ``swidri:faults:clocked_slice_stack_node_cut``,
        ``swidri:faults:clocked_slice_stack_node_open``,
        ``swidri:faults:stack_pitch_one_grid_off``, ``swidri:faults:stack_enable_track_moved``,
-       ``swidri:faults:liberty_offstate_cap_halved``, ``swidri:faults:rho_without_pinv``,
-       ``study:ranking``, ``sizing:cases`` and ``ci:budget``.
+       ``swidri:faults:liberty_offstate_cap_halved``, ``study:ranking``, ``sizing:cases`` and
+       ``ci:budget``. The fault ``rho_without_pinv`` is in place and ``signoff run`` plants it.
    * - DR5. Full-height Metal2 pin shorts to the power grid
      - The ihp-sg13g2 grid of OpenROAD-flow-scripts drops via stacks with Metal2 pads on the rails
        at every strap. A mux whose S pin crosses both rails shorts S to VDD or VSS under a strap,
@@ -143,7 +147,7 @@ which CI prints on every landing.
        exact width beside the built one.
      - ``tests/test_layout.py`` (1, 2, 4 and 8 fingers) and ``signoff run``, which passes DRC,
        abutment, LVS, extraction, LEF and logic for all four cells. The engine's part is pending
-       ``sizing:engine``.
+       ``sizing:taper_set``.
    * - DR14. Shared x1 pitch pads the clocked slice
      - The clocked slice needs about 4 gate columns and the split-gate slice about 6. One x1 pitch
        wide enough for the split-gate slice pads every clocked slice, and the study counts the

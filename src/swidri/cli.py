@@ -1,12 +1,141 @@
-"""Command line: swidri layout | lef | verilog."""
+"""Command line: swidri layout | lef | verilog | size | params."""
 
 import argparse
+import json
+import re
 import sys
+from pathlib import Path
 
-from .kit import KitError
+from . import params as parameters
+from . import sizing
+from .kit import ROOT, KitError
 from .layout import LayoutError, draw
 from .lef import LefError, write_lef
+from .runner import RunError
 from .verilog import VerilogError, write_verilog
+
+SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "": 1.0}
+
+
+def capacitance(text):
+    """A capacitance such as 300f, 300fF, 0.3p or 3e-13, in farads."""
+    match = re.fullmatch(r"\s*([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)\s*([afpnu]?)F?\s*", text)
+    if not match:
+        raise argparse.ArgumentTypeError(f"not a capacitance: {text!r}")
+    value = float(match[1]) * SCALE[match[2]]
+    if value <= 0:
+        raise argparse.ArgumentTypeError(f"a load must be positive: {text!r}")
+    return value
+
+
+def whole(text):
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not a whole number: {text!r}") from None
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"at least one stage is needed, got {value}")
+    return value
+
+
+def print_chain(chain, reference=None):
+    print(f"F = {chain.path_effort:.4g}, rho = {chain.rho:.4g}, N_opt = {chain.n_opt:.3g}, "
+          f"N = {chain.stages}, f = {chain.stage_effort:.4g}")
+    print()
+    heading = f"{'stage':<7}{'Wn um':>9}{'Wp um':>9}"
+    if reference:
+        heading += f"    Table I, {reference[0]} (Wn; Wp)"
+    print(heading)
+    for i, (wn, wp) in enumerate(zip(chain.wn, chain.wp)):
+        line = f"{i + 1:<7}{wn * 1e6:>9.3g}{wp * 1e6:>9.3g}"
+        if reference and i < len(reference[1]):
+            line += f"    {reference[1][i][0]:g}; {reference[1][i][1]:g}"
+        print(line)
+
+
+def print_figures(chain, analytic=None):
+    rows = [
+        ("delay (5)", "ps", chain.delay * 1e12, "delay_ps"),
+        ("rise or fall time (6)", "ps", chain.edge_time * 1e12, "edge_ps"),
+        ("data rate (8)", "Gb/s", chain.data_rate * 1e-9, "data_rate_gbps"),
+        ("power (9)", "mW", chain.power * 1e3, "power_mw"),
+        ("lower power bound (11)", "mW", chain.power_low * 1e3, None),
+        ("upper power bound (10)", "mW", chain.power_up * 1e3, None),
+        ("energy per bit", "pJ", chain.energy_per_bit * 1e12, None),
+    ]
+    print()
+    print(f"{'figure':<26}{'unit':<6}{'engine':>9}" + ("    paper, analytic" if analytic else ""))
+    for name, unit, value, key in rows:
+        line = f"{name:<26}{unit:<6}{value:>9.4g}"
+        if analytic and key in analytic:
+            line += f"    {analytic[key]:g}"
+        print(line)
+
+
+def size(args):
+    if args.paper:
+        if args.simulate:
+            raise sizing.SizingError("--simulate runs SG13G2 chains only, not the paper's 0.18 um one")
+        chain = sizing.size_chain(sizing.PAPER, sizing.PAPER_LOAD, *sizing.PAPER_FIRST_STAGE, stages=args.stages)
+        if args.json:
+            print(json.dumps(chain.as_json()))
+            return
+        print("Sizing paper, Section III: 0.18 um inputs, 300 fF, first stage Wn/Wp 1.7/4.3 um")
+        print_chain(chain, sizing.PAPER_TABLE_I.get(chain.stages))
+        print_figures(chain, sizing.PAPER_ANALYTIC.get(chain.stages))
+        if chain.stages in sizing.PAPER_ANALYTIC:
+            print("\nThe paper's figures use Table I's rounded widths; the engine's use its exact widths.")
+        if chain.stages not in sizing.PAPER_TABLE_I:
+            print(f"\nTable I has no chain of {chain.stages} stages (it has 3 and 4).")
+        return
+
+    data = parameters.load(args.params)
+    unit = parameters.unit_inverter()
+    process = parameters.process(data, unit)
+    chain = sizing.size_chain(process, args.load, unit["wn"] * 1e-6, unit["wp"] * 1e-6, stages=args.stages)
+    if args.json:
+        print(json.dumps(chain.as_json()))
+        return
+    print(f"{process.name}, {process.vdd:g} V, from {shown(args.params)}: tau {data['tau_ps']:g} ps, "
+          f"p_inv {data['p_inv']:g}, C_g {data['c_g_ff_per_um']:g} fF/um, C_p {data['c_p_ff_per_um']:g} fF/um, "
+          f"J_D,n {data['j_dn_ma_per_um']:g} mA/um")
+    print(f"Inverter chain from swd_inv_1 (Wn/Wp {unit['wn']:g}/{unit['wp']:g} um, beta {process.beta:.3g}) "
+          f"to {args.load * 1e15:g} fF")
+    print_chain(chain)
+    print("\nStage sizes in swd_inv_1 units: " + ", ".join(f"{w / chain.wn[0]:.3g}" for w in chain.wn))
+    print_figures(chain)
+    if args.simulate:
+        measured = parameters.simulate_chain(chain, unit, args.load)
+        mean = (measured["after_fall"] + measured["after_rise"]) / 2
+        print(f"\nngspice, stage 1 input to the load: {measured['after_fall'] * 1e12:.4g} ps after its falling edge, "
+              f"{measured['after_rise'] * 1e12:.4g} ps after its rising edge, mean {mean * 1e12:.4g} ps "
+              f"({mean / chain.delay:.3f} of (5))")
+
+
+def shown(path):
+    path = Path(path).resolve()
+    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+
+
+def show_params(args):
+    if args.measure:
+        values, checks = parameters.measure(args.measure)
+        for key in parameters.KEYS:
+            print(f"{key:<16}{values[key]:.4g}")
+        print()
+        for c in checks:
+            verdict = "pass" if c["passed"] else "MISS"
+            print(f"{verdict:<5}{c['name']:<20} ratio {c['ratio']:.4f} (limit +-{c['limit']:.0%}): {c['how']}")
+        missed = [c["name"] for c in checks if not c["passed"]]
+        if missed:
+            raise parameters.ParamsError(f"second measures disagree: {', '.join(missed)}")
+        return
+    data = parameters.load(args.file)
+    if args.json:
+        print(json.dumps({key: data[key] for key in parameters.KEYS}))
+        return
+    for key in parameters.KEYS:
+        print(f"{key:<16}{data[key]:g}")
 
 
 def main(argv=None):
@@ -22,6 +151,20 @@ def main(argv=None):
     verilog = commands.add_parser("verilog", help="write a cell's Verilog model")
     verilog.add_argument("cell")
     verilog.add_argument("--out", required=True)
+
+    size_parser = commands.add_parser("size", help="size an inverter chain by the sizing paper's equations")
+    source = size_parser.add_mutually_exclusive_group(required=True)
+    source.add_argument("--paper", action="store_true", help="the paper's 0.18 um inputs")
+    source.add_argument("--load", type=capacitance, help="an IHP SG13G2 chain from swd_inv_1 to this load")
+    size_parser.add_argument("--stages", type=whole, help="fix N instead of the next whole number above N_opt")
+    size_parser.add_argument("--json", action="store_true")
+    size_parser.add_argument("--simulate", action="store_true", help="also run the SG13G2 chain in ngspice")
+    size_parser.add_argument("--params", default=str(parameters.DATA), help="data file of SG13G2 parameters")
+
+    params_parser = commands.add_parser("params", help="the SG13G2 parameters of the sizing engine")
+    params_parser.add_argument("--json", action="store_true")
+    params_parser.add_argument("--file", default=str(parameters.DATA), help="data file to read")
+    params_parser.add_argument("--measure", metavar="OUT", help="run the benches and write a new data file")
     args = parser.parse_args(argv)
 
     try:
@@ -31,7 +174,12 @@ def main(argv=None):
             write_lef(args.cell, args.gds, args.out)
         elif args.command == "verilog":
             write_verilog(args.cell, args.out)
-    except (KitError, LayoutError, LefError, VerilogError) as error:
+        elif args.command == "size":
+            size(args)
+        elif args.command == "params":
+            show_params(args)
+    except (KitError, LayoutError, LefError, VerilogError, sizing.SizingError, parameters.ParamsError,
+            RunError) as error:
         print(f"swidri {args.command}: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,0 +1,318 @@
+"""IHP SG13G2 parameters of the sizing engine, measured with ngspice on sg13_lv devices."""
+
+import math
+import os
+import re
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import yaml
+
+from . import runner
+from .kit import ROOT, KitError, load_yaml
+from .layout import CELLS
+from .sizing import Process
+
+BENCHES = ROOT / "benches" / "params"
+DATA = BENCHES / "sg13g2_tt.yaml"
+LIMITS = ROOT / "signoff" / "swidri.limits.toml"
+MODELS = "libs.tech/ngspice/models"
+
+KEYS = ("tau_ps", "p_inv", "c_p_ff_per_um", "j_dn_ma_per_um", "c_g_ff_per_um")
+FANOUTS = (1, 2, 3, 4, 5, 6)
+RING_STAGES = 9
+RING_PERIODS = 5
+AC_POINTS = 13
+AC_FREQUENCY = 1e6
+DISCHARGE_CAP = 1e-12
+DISCHARGE_FROM, DISCHARGE_TO = 0.995, 0.945
+EPSILON_0 = 8.8541878128e-12
+
+DECKS = {
+    "fanout": [f"{edge}{h}" for h in FANOUTS for edge in ("fall", "rise")],
+    "ring": ["periods1", "periods4"],
+    "gate_charge": ["qrise", "qfall"],
+    "drain_charge": ["qrise", "qfall"],
+    "drain_ac": [f"cap{k}" for k in range(AC_POINTS)],
+    "drain_current": ["idc", "tdrop"],
+}
+
+# How far each parameter may lie from its second measure
+CHECK_LIMITS = {
+    "tau_p_inv_fo1_ring": 0.10,
+    "tau_p_inv_fo4_ring": 0.10,
+    "c_p_small_signal": 0.05,
+    "j_dn_discharge": 0.05,
+    "c_g_oxide": 0.25,
+}
+
+
+class ParamsError(Exception):
+    pass
+
+
+def corner(name="tt", limits=LIMITS):
+    """Process, supply and temperature of one corner, from the locked limits."""
+    try:
+        data = tomllib.loads(Path(limits).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ParamsError(f"cannot read {limits}: {error}") from None
+    for entry in data.get("corner", []):
+        if entry.get("name") == name:
+            try:
+                return {"name": name, "process": str(entry["process"]), "vdd": float(entry["vdd"]),
+                        "temp": float(entry["temp"])}
+            except (KeyError, TypeError, ValueError) as error:
+                raise ParamsError(f"{limits}: corner {name} is incomplete: {error}") from None
+    raise ParamsError(f"{limits} has no corner {name}")
+
+
+def unit_inverter(cells_file=CELLS):
+    """Device sizes of swd_inv_1 in um."""
+    try:
+        entry = load_yaml(cells_file).get("swd_inv_1")
+    except KitError as error:
+        raise ParamsError(str(error)) from None
+    if not isinstance(entry, dict):
+        raise ParamsError(f"{cells_file} has no swd_inv_1")
+    unit = {}
+    for key in ("wn", "wp", "l"):
+        value = entry.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+            raise ParamsError(f"{cells_file}: swd_inv_1 {key} is not a positive number")
+        unit[key] = float(value)
+    return unit
+
+
+def setup_text(condition, unit):
+    return "\n".join([
+        "* Written by swidri.params for one run",
+        f".lib cornerMOSlv.lib mos_{condition['process']}",
+        f".param vdd={condition['vdd']:g} wn={unit['wn']:g}u wp={unit['wp']:g}u l={unit['l']:g}u",
+        f".temp {condition['temp']:g}",
+        "",
+    ])
+
+
+def run_benches(condition, unit, runs=runner.RUNS / "params", parallel=None):
+    """Every deck of benches/params in its own folder; measurements by deck."""
+    shared = {"setup.inc": setup_text(condition, unit), "cells.sp": (BENCHES / "cells.sp").read_text()}
+
+    def job(deck):
+        def run():
+            files = dict(shared, **{f"{deck}.sp": (BENCHES / f"{deck}.sp").read_text()})
+            folder = runner.prepare(f"{condition['name']}_{deck}", files, runs)
+            return runner.measurements(runner.run_deck(folder, f"{deck}.sp"), DECKS[deck])
+        return run
+
+    return runner.run_all([(deck, job(deck)) for deck in DECKS], parallel)
+
+
+def fit_line(xs, ys):
+    """Least-squares slope and intercept."""
+    xs, ys = np.asarray(xs, float), np.asarray(ys, float)
+    if xs.shape != ys.shape or len(set(xs.tolist())) < 2:
+        raise ParamsError("a line needs at least two distinct points")
+    if not (np.all(np.isfinite(xs)) and np.all(np.isfinite(ys))):
+        raise ParamsError("a point of the line is not a number")
+    slope, intercept = np.polyfit(xs, ys, 1)
+    return float(slope), float(intercept)
+
+
+def tau_and_p_inv(fanouts, delays):
+    """d = tau (h + p_inv), fitted over the fanouts."""
+    if any(d <= 0 for d in delays):
+        raise ParamsError(f"a delay is not positive: {delays}")
+    slope, intercept = fit_line(fanouts, delays)
+    if slope <= 0:
+        raise ParamsError(f"delay does not grow with fanout (slope {slope:.3g})")
+    return slope, intercept / slope
+
+
+def swing_charge(measured, swing):
+    """Mean capacitance over the rising and falling swing, from integrated source current."""
+    rise, fall = -measured["qrise"], measured["qfall"]
+    if rise <= 0 or fall <= 0:
+        raise ParamsError(f"charge has the wrong sign (rise {rise:.3g}, fall {fall:.3g})")
+    return (rise + fall) / 2 / swing
+
+
+def small_signal_mean(capacitances, swing):
+    """Mean of C(V) over equal steps from 0 to the swing, by the trapezoid rule."""
+    caps = np.asarray(capacitances, float)
+    if len(caps) < 2 or np.any(caps <= 0):
+        raise ParamsError(f"small-signal capacitances must be positive, got {capacitances}")
+    volts = np.linspace(0, swing, len(caps))
+    return float(np.trapezoid(caps, volts) / swing)
+
+
+def oxide_capacitance_per_length(kit_root, process, unit):
+    """eps_ox / t_ox L of sg13_lv, width-weighted over the NMOS and PMOS of the unit inverter."""
+    models = Path(kit_root) / MODELS
+    try:
+        parameters = (models / "sg13g2_moslv_parm.lib").read_text()
+        corners = (models / "cornerMOSlv.lib").read_text()
+    except OSError as error:
+        raise ParamsError(f"cannot read the kit's MOS models: {error}") from None
+    section = re.search(rf"^\.LIB mos_{process}\s*$(.*?)^\.ENDL", corners, re.M | re.S | re.I)
+    if not section:
+        raise ParamsError(f"cornerMOSlv.lib has no section mos_{process}")
+
+    per_length = {}
+    for kind in ("nmos", "pmos"):
+        block = re.search(rf"^\.model sg13g2_lv_{kind}_psp\s(.*?)(?=^\.model|\Z)", parameters, re.M | re.S)
+        if not block:
+            raise ParamsError(f"no model sg13g2_lv_{kind}_psp in the kit")
+        tox = re.search(r"\btoxo\s*=\s*'?([0-9.eE+-]+)", block[1])
+        eps = re.search(r"\bepsroxo\s*=\s*'?([0-9.eE+-]+)", block[1])
+        scale = re.search(rf"sg13g2_lv_{kind}_toxo\s*=\s*([0-9.eE+-]+)", section[1])
+        if not (tox and eps and scale):
+            raise ParamsError(f"toxo or epsroxo of sg13g2_lv_{kind}_psp not found")
+        per_length[kind] = EPSILON_0 * float(eps[1]) / (float(tox[1]) * float(scale[1])) * unit["l"] * 1e-6
+    total = unit["wn"] * per_length["nmos"] + unit["wp"] * per_length["pmos"]
+    return total / (unit["wn"] + unit["wp"])
+
+
+def check(name, value, reference, how):
+    limit = CHECK_LIMITS[name]
+    if not (math.isfinite(value) and math.isfinite(reference)) or value <= 0 or reference <= 0:
+        raise ParamsError(f"{name}: {value} against {reference} cannot be compared")
+    ratio = value / reference
+    return {"name": name, "how": how, "value": value, "reference": reference, "ratio": ratio,
+            "limit": limit, "passed": abs(ratio - 1) <= limit}
+
+
+def extract(measured, unit, condition, kit_root):
+    """Parameters and their checks from the measurements of every deck."""
+    vdd = condition["vdd"]
+    wn, wp = unit["wn"] * 1e-6, unit["wp"] * 1e-6
+
+    fanout = measured["fanout"]
+    delays = [(fanout[f"fall{h}"] + fanout[f"rise{h}"]) / 2 for h in FANOUTS]
+    tau, p_inv = tau_and_p_inv(FANOUTS, delays)
+
+    c_in = swing_charge(measured["gate_charge"], vdd)
+    c_par = swing_charge(measured["drain_charge"], vdd)
+    c_par_ac = small_signal_mean([measured["drain_ac"][f"cap{k}"] for k in range(AC_POINTS)], vdd)
+
+    current = measured["drain_current"]
+    if current["idc"] >= 0 or current["tdrop"] <= 0:
+        raise ParamsError(f"drain current has the wrong sign: {current}")
+    i_dc = -current["idc"]
+    i_discharge = DISCHARGE_CAP * (DISCHARGE_FROM - DISCHARGE_TO) * vdd / current["tdrop"]
+
+    stage_periods = 2 * RING_STAGES * RING_PERIODS
+    ring = {h: measured["ring"][f"periods{h}"] / stage_periods for h in (1, 4)}
+
+    values = {
+        "tau_ps": tau * 1e12,
+        "p_inv": p_inv,
+        "c_p_ff_per_um": c_par / (wn + wp) * 1e9,
+        "j_dn_ma_per_um": i_dc / wn * 1e-3,
+        "c_g_ff_per_um": c_in / (wn + wp) * 1e9,
+    }
+    checks = [
+        check("tau_p_inv_fo1_ring", tau * (1 + p_inv), ring[1], "tau (1 + p_inv) against a 9-stage FO1 ring"),
+        check("tau_p_inv_fo4_ring", tau * (4 + p_inv), ring[4], "tau (4 + p_inv) against a 9-stage FO4 ring"),
+        check("c_p_small_signal", c_par, c_par_ac, "swing charge against the mean small-signal C over 0 to vdd"),
+        check("j_dn_discharge", i_dc, i_discharge, "DC current against the discharge of 1 pF"),
+        check("c_g_oxide", c_in / (wn + wp), oxide_capacitance_per_length(kit_root, condition["process"], unit),
+              "gate charge per um against eps_ox / t_ox L of the kit's models"),
+    ]
+    extra = {"fanout_delay_ps": {h: d * 1e12 for h, d in zip(FANOUTS, delays)}, "c_in_unit_ff": c_in * 1e15}
+    return values, extra, checks
+
+
+def significant(value, digits=3):
+    return float(f"{value:.{digits}g}")
+
+
+def write(values, extra, checks, condition, unit, out):
+    """The data file, rounded to three significant digits so that reruns give the same text."""
+    data = {
+        "corner": condition["name"],
+        "vdd_v": condition["vdd"],
+        "temp_c": condition["temp"],
+        "devices": {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos",
+                    "wn_um": unit["wn"], "wp_um": unit["wp"], "l_um": unit["l"]},
+    }
+    data.update({key: significant(values[key]) for key in KEYS})
+    data["c_in_unit_ff"] = significant(extra["c_in_unit_ff"])
+    data["fanout_delay_ps"] = {h: significant(d) for h, d in extra["fanout_delay_ps"].items()}
+    data["checks"] = [{"name": c["name"], "how": c["how"], "ratio": significant(c["ratio"]),
+                       "limit": c["limit"], "passed": c["passed"]} for c in checks]
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    header = ("# Generated by swidri.params (make params) from the decks in benches/params/; do not edit.\n"
+              f"# ngspice on sg13_lv devices sized like swd_inv_1, corner {condition['name']}, "
+              f"{condition['vdd']:g} V, {condition['temp']:g} C.\n")
+    out.write_text(header + yaml.safe_dump(data, sort_keys=False))
+    return out
+
+
+def measure(out, corner_name="tt", runs=runner.RUNS / "params", parallel=None):
+    condition = corner(corner_name)
+    unit = unit_inverter()
+    kit_root = Path(os.environ.get("PDK_ROOT", "")) / runner.KIT
+    measured = run_benches(condition, unit, runs, parallel)
+    values, extra, checks = extract(measured, unit, condition, kit_root)
+    write(values, extra, checks, condition, unit, out)
+    return values, checks
+
+
+def load(path=DATA):
+    """The five engine parameters and the conditions from a data file, checked."""
+    try:
+        data = load_yaml(path)
+    except KitError as error:
+        raise ParamsError(str(error)) from None
+    for key in KEYS + ("vdd_v",):
+        value = data.get(key)
+        if key not in data:
+            raise ParamsError(f"{path}: {key} is missing")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ParamsError(f"{path}: {key} is not a number: {value!r}")
+        if value < 0 or (value == 0 and key != "p_inv"):
+            raise ParamsError(f"{path}: {key} must be positive, got {value}")
+    return data
+
+
+def process(data, unit):
+    """A sizing Process from a data file's values, with beta of the unit inverter."""
+    return Process(
+        name=f"IHP SG13G2 sg13_lv, {data.get('corner', '?')}",
+        p_inv=float(data["p_inv"]),
+        tau=data["tau_ps"] * 1e-12,
+        c_gate=data["c_g_ff_per_um"] * 1e-9,
+        c_p=data["c_p_ff_per_um"] * 1e-9,
+        j_dn=data["j_dn_ma_per_um"] * 1e3,
+        vdd=float(data["vdd_v"]),
+        beta=unit["wp"] / unit["wn"],
+    )
+
+
+def chain_stages(chain, unit, load):
+    """The stages.inc of benches/params/chain.sp for an engine-sized chain."""
+    sizes = [w / chain.wn[0] for w in chain.wn]
+    lines = ["* Written by swidri.params for one run",
+             f".param cload={load:.6g}",
+             f"Xdrive in s0 vdd 0 scaled_inv k={1 / chain.stage_effort:.6g}"]
+    for i, size in enumerate(sizes):
+        node_out = "out" if i == len(sizes) - 1 else f"s{i + 1}"
+        lines.append(f"X{i + 1} s{i} {node_out} vdd 0 scaled_inv k={size:.6g}")
+    return "\n".join(lines) + "\n"
+
+
+def simulate_chain(chain, unit, load, corner_name="tt", runs=runner.RUNS / "params", name="chain"):
+    """Delays of the sized chain into its load, after the falling and the rising input of stage 1."""
+    if abs(chain.wp[0] / chain.wn[0] - unit["wp"] / unit["wn"]) > 1e-9:
+        raise ParamsError("the chain's first stage is not sized like swd_inv_1")
+    condition = corner(corner_name)
+    files = {"setup.inc": setup_text(condition, unit), "stages.inc": chain_stages(chain, unit, load),
+             "chain.sp": (BENCHES / "chain.sp").read_text()}
+    folder = runner.prepare(f"{condition['name']}_{name}", files, runs)
+    measured = runner.measurements(runner.run_deck(folder, "chain.sp"), ["after_fall", "after_rise"])
+    if min(measured.values()) <= 0:
+        raise ParamsError(f"the chain's output moved before its input: {measured}")
+    return measured

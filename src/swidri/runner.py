@@ -1,0 +1,124 @@
+"""ngspice runs, one folder and one thread each, side by side on the machine's cores."""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from .kit import ROOT
+
+RUNS = ROOT / "build" / "runs"
+KIT = "ihp-sg13g2"
+TIMEOUT_S = 900
+
+MEASURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
+FAILURE = re.compile(r"failed!|^\s*error\b|no such vector|simulation\(s\) aborted|singular matrix|"
+                     r"timestep too small|can't find|could not find|unknown subckt", re.I)
+
+
+class RunError(Exception):
+    pass
+
+
+def workers():
+    try:
+        return max(1, len(os.sched_getaffinity(0)))
+    except AttributeError:
+        return max(1, os.cpu_count() or 1)
+
+
+def spiceinit(pdk_root=None):
+    """The kit's .spiceinit, with ngspice held to one thread."""
+    pdk_root = pdk_root if pdk_root is not None else os.environ.get("PDK_ROOT", "")
+    if not pdk_root:
+        raise RunError("PDK_ROOT is not set")
+    source = Path(pdk_root) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
+    if not source.is_file():
+        raise RunError(f"{source} is missing")
+    return source.read_text() + "\nset num_threads=1\n"
+
+
+def prepare(name, files, runs=RUNS):
+    """An empty run folder holding the .spiceinit and the given {file name: text}."""
+    folder = Path(runs) / name
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text(spiceinit())
+    for file_name, text in files.items():
+        (folder / file_name).write_text(text)
+    return folder
+
+
+def run_deck(folder, deck, timeout=TIMEOUT_S):
+    """Run one deck in batch mode and return what ngspice printed. Any failure raises."""
+    ngspice = shutil.which("ngspice")
+    if not ngspice:
+        raise RunError("ngspice is not on PATH")
+    env = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
+    try:
+        run = subprocess.run([ngspice, "-b", deck], cwd=folder, capture_output=True, text=True,
+                             timeout=timeout, env=env)
+    except subprocess.TimeoutExpired:
+        raise RunError(f"{folder.name}/{deck}: ngspice did not finish within {timeout} s") from None
+    text = run.stdout + "\n" + run.stderr
+    (Path(folder) / (Path(deck).stem + ".out")).write_text(text)
+    if run.returncode != 0:
+        raise RunError(f"{folder.name}/{deck}: ngspice exited {run.returncode}: {last_lines(text)}")
+    check_output(text, f"{folder.name}/{deck}")
+    return text
+
+
+def check_output(text, where):
+    """Raise on the first line where ngspice reports a failed measure or analysis."""
+    for line in text.splitlines():
+        if FAILURE.search(line):
+            raise RunError(f"{where}: {line.strip()}")
+
+
+def last_lines(text, count=3):
+    return " | ".join(line.strip() for line in text.strip().splitlines()[-count:])
+
+
+def measurements(text, names):
+    """The named values printed as 'name = value', each exactly once and a finite number."""
+    found = {}
+    for line in text.splitlines():
+        match = MEASURE.match(line)
+        if not match or match[1].lower() not in names:
+            continue
+        name = match[1].lower()
+        if name in found:
+            raise RunError(f"{name} is printed twice")
+        try:
+            value = float(match[2])
+        except ValueError:
+            raise RunError(f"{name} has no number: {line.strip()!r}") from None
+        if not math.isfinite(value):
+            raise RunError(f"{name} is not finite: {line.strip()!r}")
+        found[name] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise RunError(f"not printed: {', '.join(missing)}")
+    return found
+
+
+def run_all(jobs, parallel=None):
+    """Run [(name, callable), ...] side by side, one per core; results by name.
+
+    Every job runs to its end, and the first failure is raised after all have finished."""
+    parallel = parallel or workers()
+    results, errors = {}, []
+    with ThreadPoolExecutor(max_workers=parallel) as pool:
+        futures = {name: pool.submit(job) for name, job in jobs}
+        for name, future in futures.items():
+            try:
+                results[name] = future.result()
+            except Exception as error:
+                errors.append(f"{name}: {error}")
+    if errors:
+        raise RunError("; ".join(errors))
+    return results

@@ -1,0 +1,274 @@
+import math
+import os
+import shutil
+
+import pytest
+import yaml
+
+from swidri import params, runner, sizing
+from swidri.params import ParamsError
+from swidri.runner import RunError
+
+KIT_ROOT = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2")
+
+
+# ngspice output
+def test_measurements_read():
+    text = "fall1               =  2.807390e-11 targ=  2.83e-10 trig=  2.55e-10\ncap0 = 1.47e-15\n"
+    assert runner.measurements(text, ["fall1", "cap0"]) == {"fall1": 2.80739e-11, "cap0": 1.47e-15}
+
+
+def test_missing_measurement_fails():
+    with pytest.raises(RunError, match="not printed: rise1"):
+        runner.measurements("fall1 = 1e-11\n", ["fall1", "rise1"])
+
+
+def test_measurement_printed_twice_fails():
+    with pytest.raises(RunError, match="twice"):
+        runner.measurements("fall1 = 1e-11\nfall1 = 2e-11\n", ["fall1"])
+
+
+@pytest.mark.parametrize("value", ["1.2.3", "nan", "inf", "-"])
+def test_garbled_measurement_fails(value):
+    with pytest.raises(RunError, match="fall1"):
+        runner.measurements(f"fall1 = {value}\n", ["fall1"])
+
+
+@pytest.mark.parametrize("line", [
+    " meas tran bad trig v(in) val=2 rise=1 targ v(in) val=0.6 fall=1 failed!",
+    "Error: no such vector as ii(vd2).",
+    "run simulation(s) aborted",
+    "doAnalyses: TRAN:  Timestep too small; time = 1e-10",
+])
+def test_ngspice_failure_lines_fail(line):
+    with pytest.raises(RunError, match="deck"):
+        runner.check_output(f"Circuit: probe\n{line}\nqrise = 1e-15\n", "deck")
+
+
+def test_clean_ngspice_output_passes():
+    runner.check_output("Circuit: probe\nDoing analysis at TEMP = 25.000000\nqrise = 1e-15\n", "deck")
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(RunError, match="ngspice is not on PATH"):
+        runner.run_deck(tmp_path, "none.sp")
+
+
+def test_missing_kit_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(RunError, match="missing"):
+        runner.spiceinit()
+
+
+def test_failed_job_is_raised_after_the_others(tmp_path):
+    done = []
+
+    def bad():
+        raise RunError("broken deck")
+
+    with pytest.raises(RunError, match="b: broken deck"):
+        runner.run_all([("a", lambda: done.append("a")), ("b", bad), ("c", lambda: done.append("c"))], 2)
+    assert sorted(done) == ["a", "c"]
+
+
+# Fits and reductions
+def test_tau_and_p_inv_from_an_exact_line():
+    tau, p_inv = params.tau_and_p_inv([1, 2, 3, 4], [18e-12 * (h + 0.5) for h in (1, 2, 3, 4)])
+    assert tau == pytest.approx(18e-12)
+    assert p_inv == pytest.approx(0.5)
+
+
+def test_one_fanout_is_not_a_line():
+    with pytest.raises(ParamsError, match="two distinct"):
+        params.tau_and_p_inv([4, 4], [80e-12, 80e-12])
+
+
+def test_delay_falling_with_fanout_fails():
+    with pytest.raises(ParamsError, match="does not grow"):
+        params.tau_and_p_inv([1, 2, 3], [30e-12, 20e-12, 10e-12])
+
+
+@pytest.mark.parametrize("delays", [[0.0, 40e-12], [float("nan"), 40e-12]])
+def test_bad_delay_fails(delays):
+    with pytest.raises(ParamsError):
+        params.tau_and_p_inv([1, 2], delays)
+
+
+def test_swing_charge_is_the_mean_of_both_edges():
+    assert params.swing_charge({"qrise": -4e-15, "qfall": 2e-15}, 1.0) == pytest.approx(3e-15)
+
+
+@pytest.mark.parametrize("charge", [{"qrise": 4e-15, "qfall": 4e-15}, {"qrise": -4e-15, "qfall": -4e-15}])
+def test_swing_charge_with_the_wrong_sign_fails(charge):
+    with pytest.raises(ParamsError, match="wrong sign"):
+        params.swing_charge(charge, 1.2)
+
+
+def test_small_signal_mean_of_a_ramp():
+    assert params.small_signal_mean([1e-15, 1.5e-15, 2e-15], 1.2) == pytest.approx(1.5e-15)
+
+
+@pytest.mark.parametrize("caps", [[1e-15], [1e-15, -1e-15]])
+def test_bad_small_signal_capacitances_fail(caps):
+    with pytest.raises(ParamsError):
+        params.small_signal_mean(caps, 1.2)
+
+
+@pytest.mark.parametrize("ratio, passed", [(1.0999, True), (1.1001, False), (0.9001, True), (0.8999, False)])
+def test_check_limit_on_both_sides(ratio, passed):
+    result = params.check("tau_p_inv_fo4_ring", ratio * 80e-12, 80e-12, "probe")
+    assert result["passed"] is passed
+
+
+@pytest.mark.parametrize("value, reference", [(0.0, 1.0), (1.0, float("nan"))])
+def test_check_without_two_numbers_fails(value, reference):
+    with pytest.raises(ParamsError, match="cannot be compared"):
+        params.check("c_g_oxide", value, reference, "probe")
+
+
+# Inputs
+def test_corner_from_the_locked_limits():
+    assert params.corner("tt") == {"name": "tt", "process": "tt", "vdd": 1.2, "temp": 25.0}
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(ParamsError, match="no corner nokit"):
+        params.corner("nokit")
+
+
+def test_garbled_limits_fail(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text("[[corner]\nname = tt\n")
+    with pytest.raises(ParamsError, match="cannot read"):
+        params.corner("tt", limits)
+
+
+def test_unit_inverter_sizes():
+    assert params.unit_inverter() == {"wn": 0.64, "wp": 1.24, "l": 0.13}
+
+
+def test_unit_inverter_without_a_width_fails(tmp_path):
+    cells = tmp_path / "cells.yaml"
+    cells.write_text("swd_inv_1: {family: inverter, wn: 0.64, l: 0.13}\n")
+    with pytest.raises(ParamsError, match="wp"):
+        params.unit_inverter(cells)
+
+
+def test_oxide_hand_value():
+    # eps_ox / t_ox of sg13_lv is about 15 to 18 fF/um2, so C_ox L is 2 to 2.3 fF/um at L = 0.13 um
+    value = params.oxide_capacitance_per_length(KIT_ROOT, "tt", params.unit_inverter())
+    assert 2.0e-9 < value < 2.3e-9
+
+
+def test_oxide_without_the_kit_models_fails(tmp_path):
+    with pytest.raises(ParamsError, match="cannot read"):
+        params.oxide_capacitance_per_length(tmp_path / "nokit", "tt", params.unit_inverter())
+
+
+# The data file
+def copy_data(tmp_path, change):
+    data = yaml.safe_load(params.DATA.read_text())
+    change(data)
+    path = tmp_path / "params.yaml"
+    path.write_text(yaml.safe_dump(data))
+    return path
+
+
+def test_committed_data_reads():
+    data = params.load()
+    assert data["corner"] == "tt"
+    assert data["devices"]["wn_um"] == 0.64
+    assert all(check["passed"] for check in data["checks"])
+
+
+def test_committed_data_names_its_generator():
+    assert params.DATA.read_text().startswith("# Generated by swidri.params")
+
+
+@pytest.mark.parametrize("key", params.KEYS)
+def test_data_without_a_parameter_fails(tmp_path, key):
+    path = copy_data(tmp_path, lambda d: d.pop(key))
+    with pytest.raises(ParamsError, match=f"{key} is missing"):
+        params.load(path)
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("tau_ps", "fast", "not a number"),
+    ("tau_ps", 0.0, "positive"),
+    ("p_inv", -0.01, "positive"),
+    ("c_g_ff_per_um", True, "not a number"),
+])
+def test_garbled_data_fails(tmp_path, key, value, message):
+    path = copy_data(tmp_path, lambda d: d.update({key: value}))
+    with pytest.raises(ParamsError, match=message):
+        params.load(path)
+
+
+def test_zero_p_inv_is_allowed(tmp_path):
+    assert params.load(copy_data(tmp_path, lambda d: d.update(p_inv=0.0)))["p_inv"] == 0.0
+
+
+def test_process_takes_beta_of_the_unit_inverter():
+    process = params.process(params.load(), params.unit_inverter())
+    assert process.beta == pytest.approx(1.24 / 0.64)
+    assert process.c_gate == pytest.approx(params.load()["c_g_ff_per_um"] * 1e-9)
+
+
+# ngspice runs
+@pytest.fixture(scope="module")
+def measured(tmp_path_factory):
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not on PATH")
+    runs = tmp_path_factory.mktemp("runs")
+    condition = params.corner("tt")
+    unit = params.unit_inverter()
+    results = params.run_benches(condition, unit, runs)
+    return params.extract(results, unit, condition, KIT_ROOT)
+
+
+def test_each_parameter_agrees_with_its_second_measure(measured):
+    values, extra, checks = measured
+    missed = [f"{c['name']} ratio {c['ratio']:.3f}" for c in checks if not c["passed"]]
+    assert not missed
+    assert {c["name"] for c in checks} == set(params.CHECK_LIMITS)
+
+
+def test_parameters_in_their_expected_range(measured):
+    values, extra, checks = measured
+    # Orders of magnitude for a 130 nm low-voltage device at 1.2 V
+    assert 5 < values["tau_ps"] < 40
+    assert 0 < values["p_inv"] < 2
+    assert 0.2 < values["c_p_ff_per_um"] < 2
+    assert 0.1 < values["j_dn_ma_per_um"] < 1.5
+    assert 1 < values["c_g_ff_per_um"] < 3
+
+
+def test_fo4_delay_from_the_fit(measured):
+    values, extra, checks = measured
+    fo4 = values["tau_ps"] * (4 + values["p_inv"])
+    assert fo4 == pytest.approx(extra["fanout_delay_ps"][4], rel=0.03)
+
+
+def test_engine_delay_against_the_simulated_chain(tmp_path):
+    unit = params.unit_inverter()
+    process = params.process(params.load(), unit)
+    chain = sizing.size_chain(process, 300e-15, unit["wn"] * 1e-6, unit["wp"] * 1e-6)
+    measured = params.simulate_chain(chain, unit, 300e-15, runs=tmp_path)
+    mean = (measured["after_fall"] + measured["after_rise"]) / 2
+    assert mean == pytest.approx(chain.delay, rel=0.10), f"(5) gives {chain.delay:.3e} s, ngspice {mean:.3e} s"
+
+
+def test_chain_with_a_foreign_first_stage_fails(tmp_path):
+    chain = sizing.size_chain(sizing.PAPER, 300e-15, *sizing.PAPER_FIRST_STAGE)
+    with pytest.raises(ParamsError, match="swd_inv_1"):
+        params.simulate_chain(chain, params.unit_inverter(), 300e-15, runs=tmp_path)
+
+
+def test_chain_deck_has_every_stage():
+    unit = params.unit_inverter()
+    chain = sizing.size_chain(params.process(params.load(), unit), 300e-15, 0.64e-6, 1.24e-6, stages=3)
+    text = params.chain_stages(chain, unit, 300e-15)
+    assert "X1 s0 s1" in text and "X2 s1 s2" in text and "X3 s2 out" in text
+    assert f"k={1 / chain.stage_effort:.6g}" in text
+    assert math.isclose(float(text.split("cload=")[1].split()[0]), 300e-15)

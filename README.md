@@ -19,11 +19,39 @@ and committed under `lef/` and `verilog/`.
 | `make test` | pytest, then `signoff run signoff/swidri.toml` |
 
 Both commands set up what they need on a fresh machine (`make venv` makes `.venv` from
-`pyproject.toml`), so nothing else has to be run first. `make views` copies freshly built LEF and
-Verilog into the committed folders.
+`pyproject.toml`), so nothing else has to be run first. `make views` copies freshly built LEF,
+Verilog and engine parameters into the committed folders. `make test-sizing` runs the sizing
+engine's tests alone.
 
-The study is not built yet. Until it is, `make study` builds the library and prints what is still
-missing, which is the list in `signoff/pending`. Today the library holds the inverters
+## Sizing engine
+
+`swidri size` sizes an inverter chain to a capacitive load by the equations (1) to (11) of Section
+III of "0.18-um CMOS Driver Optimization for Maximum Data Rate under Power and Area Constraints".
+With `--paper` it takes the paper's 0.18 um inputs and prints its widths beside the paper's Table I
+(N_opt 2.28 and N = 3, or the Driver Cathode with `--stages 4`). With `--load 300f` it sizes a chain
+from `swd_inv_1` with our IHP SG13G2 parameters, and `--simulate` runs that chain in ngspice beside
+the delay of (5). `--json` prints one JSON object. For gate paths the engine also has the general
+logical-effort form, in which stage i + 1 gets `f C_in,i / g_i` and the delay is
+`tau (N f + sum p_i)`.
+
+The SG13G2 parameters are measured at tt (1.2 V, 25 C) on `sg13_lv_nmos` and `sg13_lv_pmos` devices
+sized like `swd_inv_1`, by the decks in `benches/params/`. `make params` runs them and
+`benches/params/sg13g2_tt.yaml` is the committed result, which `swidri params --json` prints.
+
+| parameter | how it is measured | second measure |
+|---|---|---|
+| tau, p_inv | mean of tPHL and tPLH of a unit inverter at fanouts 1 to 6, fitted to `tau (h + p_inv)` | 9-stage ring oscillators at FO1 and FO4, within 10 % |
+| C_g (stands in for C_ox L) | input charge over a full swing of a unit inverter driving FO4, per um of Wn + Wp | eps_ox / t_ox x L from the kit's model cards, within 25 % |
+| C_p | output-node charge over a full swing with both devices held off, per um of Wn (1 + beta) | mean small-signal capacitance at 13 drain voltages, within 5 % |
+| J_D,n | NMOS drain current at Vgs = Vds = 1.2 V, per um | discharge of 1 pF by the same device, within 5 % |
+
+The data file records each ratio. From that file the engine sizes a chain to 300 fF as N = 4
+(N_opt 3.81, f 2.99) with a delay of 247 ps by (5), and ngspice gives 240 ps as the mean of both
+edges (`swidri size --load 300f --simulate`, run on the committed parameters).
+
+The study is not built yet. Until it is, `make study` builds the library, measures the engine's
+parameters, sizes the 300 fF inverter chain and prints what is still missing, which is the list in
+`signoff/pending`. Today the library holds the inverters
 `swd_inv_1` (the unit inverter, the characterisation reference), `swd_inv_2`, `swd_inv_4` and
 `swd_inv_8`, drawn as 1, 2, 4 and 8 fingers of the unit devices (Wn 0.64 um, Wp 1.24 um, L 0.13 um).
 
@@ -34,7 +62,7 @@ The machine must provide:
 - Python 3.11 (the Makefile calls `python3.11`; set `PYTHON` to use another)
 - KLayout 0.30 (`klayout`)
 - Magic and netgen
-- ngspice
+- ngspice (with the kit's OSDI models, loaded through its `.spiceinit`)
 - the IHP SG13G2 process kit under `$PDK_ROOT/ihp-sg13g2`
 - `signoff`, the sign-off command, which judges DRC, abutment, LVS, extraction, LEF, originality,
   logic, Liberty and the planted faults
