@@ -15,6 +15,9 @@ VERILOG := $(CELLS:%=build/verilog/%.v)
 
 PARAMS := build/params/sg13g2_tt.yaml
 
+# A recipe that fails leaves no half-made target for the next make to take as done
+.DELETE_ON_ERROR:
+
 .PHONY: all venv gds lef verilog params views study signoff test test-sizing clean
 
 all: gds lef verilog params
@@ -68,7 +71,7 @@ views: lef verilog params
 study: all
 	@echo "Built the library views of: $(CELLS)"
 	@echo "Measured the SG13G2 parameters of the sizing engine into $(PARAMS)."
-	$(SWIDRI) size --load 300f
+	$(SWIDRI) size --load 300f --params $(PARAMS)
 	@echo "Not built yet: the muxes, the slices, the stacks, the drivers and the study."
 	@echo "Each missing part is a row of signoff/pending:"
 	@grep -v '^#' signoff/pending | sed '/^$$/d; s/^/  /'

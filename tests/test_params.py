@@ -205,6 +205,27 @@ def test_garbled_data_fails(tmp_path, key, value, message):
         params.load(path)
 
 
+def test_data_without_second_measures_fails(tmp_path):
+    with pytest.raises(ParamsError, match="second measures are missing"):
+        params.load(copy_data(tmp_path, lambda d: d.pop("checks")))
+
+
+def test_data_with_a_missed_second_measure_fails(tmp_path):
+    with pytest.raises(ParamsError, match="disagree: c_g_oxide"):
+        params.load(copy_data(tmp_path, lambda d: d["checks"][-1].update(passed=False)))
+
+
+def test_data_with_a_second_measure_left_out_fails(tmp_path):
+    with pytest.raises(ParamsError, match="are not"):
+        params.load(copy_data(tmp_path, lambda d: d["checks"].pop()))
+
+
+def test_data_measured_on_another_unit_inverter_fails(tmp_path):
+    data = params.load(copy_data(tmp_path, lambda d: d["devices"].update(wp_um=1.6)))
+    with pytest.raises(ParamsError, match="make params"):
+        params.process(data, params.unit_inverter())
+
+
 def test_zero_p_inv_is_allowed(tmp_path):
     assert params.load(copy_data(tmp_path, lambda d: d.update(p_inv=0.0)))["p_inv"] == 0.0
 
@@ -261,8 +282,42 @@ def test_engine_delay_against_the_simulated_chain(tmp_path):
 
 def test_chain_with_a_foreign_first_stage_fails(tmp_path):
     chain = sizing.size_chain(sizing.PAPER, 300e-15, *sizing.PAPER_FIRST_STAGE)
-    with pytest.raises(ParamsError, match="swd_inv_1"):
+    with pytest.raises(ParamsError, match="Wp/Wn 2.529, not 1.938"):
         params.simulate_chain(chain, params.unit_inverter(), 300e-15, runs=tmp_path)
+
+
+def test_chain_from_a_double_first_stage_keeps_its_size():
+    unit = params.unit_inverter()
+    chain = sizing.size_chain(params.process(params.load(), unit), 300e-15, 1.28e-6, 2.48e-6, stages=3)
+    text = params.chain_stages(chain, unit, 300e-15)
+    assert "X1 s0 s1 vdd 0 scaled_inv k=2\n" in text
+    assert f"k={2 * chain.stage_effort:.6g}" in text
+    assert f"k={2 / chain.stage_effort:.6g}" in text
+
+
+def fake_measure(monkeypatch, passed):
+    checks = [{"name": name, "how": "probe", "value": 1.0, "reference": 1.0, "ratio": 1.0, "limit": limit,
+               "passed": passed or name != "c_g_oxide"} for name, limit in params.CHECK_LIMITS.items()]
+    values = {key: 1.0 for key in params.KEYS}
+    extra = {"fanout_delay_ps": {1: 27.0}, "c_in_unit_ff": 3.7}
+    monkeypatch.setattr(params, "run_benches", lambda *args: {})
+    monkeypatch.setattr(params, "extract", lambda *args: (values, extra, checks))
+
+
+def test_measure_writes_a_file_whose_checks_pass(tmp_path, monkeypatch):
+    fake_measure(monkeypatch, passed=True)
+    out = tmp_path / "params.yaml"
+    params.measure(out, runs=tmp_path)
+    assert params.load(out)["tau_ps"] == 1.0
+
+
+def test_measure_writes_nothing_when_a_check_misses(tmp_path, monkeypatch):
+    fake_measure(monkeypatch, passed=False)
+    out = tmp_path / "params.yaml"
+    out.write_text("stale\n")
+    values, checks = params.measure(out, runs=tmp_path)
+    assert not out.exists()
+    assert [c["name"] for c in checks if not c["passed"]] == ["c_g_oxide"]
 
 
 def test_chain_deck_has_every_stage():

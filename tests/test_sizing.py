@@ -207,12 +207,14 @@ def test_sg13g2_chain_from_the_committed_parameters(capsys):
     assert data["power_low_mw"] < data["power_mw"] < data["power_up_mw"]
 
 
-@pytest.mark.parametrize("text, farads", [("300f", 3e-13), ("300fF", 3e-13), ("0.3p", 3e-13), ("3e-13", 3e-13)])
+@pytest.mark.parametrize("text, farads", [("300f", 3e-13), ("300fF", 3e-13), ("0.3p", 3e-13), ("3e-13", 3e-13),
+                                          ("1n", 1e-9)])
 def test_load_spellings(text, farads):
     assert capacitance(text) == pytest.approx(farads)
 
 
 @pytest.mark.parametrize("argv", [["size", "--load", "300x"], ["size", "--load", "0f"], ["size", "--load", "-1f"],
+                                  ["size", "--load", "300F"], ["size", "--load", "1.001n"], ["size", "--load", "300"],
                                   ["size", "--paper", "--stages", "0"], ["size"]])
 def test_bad_command_lines_fail(argv):
     with pytest.raises(SystemExit) as stop:

@@ -25,7 +25,7 @@ X4r7 f4n7 f4n8 vdd 0 fanout4
 X4r8 f4n8 f4n0 vdd 0 fanout4
 
 .ic v(f1n0)=0 v(f4n0)=0
-.tran 5p 11n
+.tran 5p 14n
 .meas tran periods1 trig v(f1n0) val='vdd/2' rise=3 targ v(f1n0) val='vdd/2' rise=8
 .meas tran periods4 trig v(f4n0) val='vdd/2' rise=3 targ v(f4n0) val='vdd/2' rise=8
 .end

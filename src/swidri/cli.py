@@ -15,16 +15,18 @@ from .runner import RunError
 from .verilog import VerilogError, write_verilog
 
 SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "": 1.0}
+MAXIMUM_LOAD = 1e-9
 
 
 def capacitance(text):
     """A capacitance such as 300f, 300fF, 0.3p or 3e-13, in farads."""
-    match = re.fullmatch(r"\s*([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)\s*([afpnu]?)F?\s*", text)
+    # SPICE reads 300F as 300 fF, so a bare F is refused rather than taken as farads
+    match = re.fullmatch(r"\s*([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)\s*(?:([afpnu])F?)?\s*", text)
     if not match:
         raise argparse.ArgumentTypeError(f"not a capacitance: {text!r}")
-    value = float(match[1]) * SCALE[match[2]]
-    if value <= 0:
-        raise argparse.ArgumentTypeError(f"a load must be positive: {text!r}")
+    value = float(match[1]) * SCALE[match[2] or ""]
+    if not 0 < value <= MAXIMUM_LOAD:
+        raise argparse.ArgumentTypeError(f"a load must lie above 0 and up to 1 nF: {text!r}")
     return value
 
 
@@ -120,6 +122,7 @@ def shown(path):
 def show_params(args):
     if args.measure:
         values, checks = parameters.measure(args.measure)
+        print(f"wrote {args.measure}" if all(c["passed"] for c in checks) else f"did not write {args.measure}")
         for key in parameters.KEYS:
             print(f"{key:<16}{values[key]:.4g}")
         print()

@@ -191,6 +191,8 @@ def extract(measured, unit, condition, kit_root):
     fanout = measured["fanout"]
     delays = [(fanout[f"fall{h}"] + fanout[f"rise{h}"]) / 2 for h in FANOUTS]
     tau, p_inv = tau_and_p_inv(FANOUTS, delays)
+    if p_inv < 0:
+        raise ParamsError(f"the fit gives a negative p_inv ({p_inv:.3g})")
 
     c_in = swing_charge(measured["gate_charge"], vdd)
     c_par = swing_charge(measured["drain_charge"], vdd)
@@ -252,12 +254,15 @@ def write(values, extra, checks, condition, unit, out):
 
 
 def measure(out, corner_name="tt", runs=runner.RUNS / "params", parallel=None):
+    """Run the benches and write the data file. A file whose second measures disagree is not written."""
     condition = corner(corner_name)
     unit = unit_inverter()
     kit_root = Path(os.environ.get("PDK_ROOT", "")) / runner.KIT
     measured = run_benches(condition, unit, runs, parallel)
     values, extra, checks = extract(measured, unit, condition, kit_root)
-    write(values, extra, checks, condition, unit, out)
+    Path(out).unlink(missing_ok=True)
+    if all(c["passed"] for c in checks):
+        write(values, extra, checks, condition, unit, out)
     return values, checks
 
 
@@ -275,11 +280,27 @@ def load(path=DATA):
             raise ParamsError(f"{path}: {key} is not a number: {value!r}")
         if value < 0 or (value == 0 and key != "p_inv"):
             raise ParamsError(f"{path}: {key} must be positive, got {value}")
+    checks = data.get("checks")
+    if not isinstance(checks, list) or not all(isinstance(c, dict) for c in checks):
+        raise ParamsError(f"{path}: the second measures are missing")
+    names = sorted(str(c.get("name")) for c in checks)
+    if names != sorted(CHECK_LIMITS):
+        raise ParamsError(f"{path}: second measures {names} are not {sorted(CHECK_LIMITS)}")
+    missed = [c["name"] for c in checks if c.get("passed") is not True]
+    if missed:
+        raise ParamsError(f"{path}: second measures disagree: {', '.join(missed)}")
+    if not isinstance(data.get("devices"), dict):
+        raise ParamsError(f"{path}: the device sizes are missing")
     return data
 
 
 def process(data, unit):
     """A sizing Process from a data file's values, with beta of the unit inverter."""
+    devices = data.get("devices") or {}
+    for key in ("wn", "wp", "l"):
+        if devices.get(f"{key}_um") != unit[key]:
+            raise ParamsError(f"the parameters were measured at {key} = {devices.get(f'{key}_um')} um, "
+                              f"but swd_inv_1 now has {unit[key]} um: run make params")
     return Process(
         name=f"IHP SG13G2 sg13_lv, {data.get('corner', '?')}",
         p_inv=float(data["p_inv"]),
@@ -294,10 +315,14 @@ def process(data, unit):
 
 def chain_stages(chain, unit, load):
     """The stages.inc of benches/params/chain.sp for an engine-sized chain."""
-    sizes = [w / chain.wn[0] for w in chain.wn]
+    beta = unit["wp"] / unit["wn"]
+    for i, (wn, wp) in enumerate(zip(chain.wn, chain.wp)):
+        if abs(wp / wn - beta) > 1e-9 * beta:
+            raise ParamsError(f"stage {i + 1} of the chain has Wp/Wn {wp / wn:.4g}, not {beta:.4g} of swd_inv_1")
+    sizes = [w / (unit["wn"] * 1e-6) for w in chain.wn]
     lines = ["* Written by swidri.params for one run",
              f".param cload={load:.6g}",
-             f"Xdrive in s0 vdd 0 scaled_inv k={1 / chain.stage_effort:.6g}"]
+             f"Xdrive in s0 vdd 0 scaled_inv k={sizes[0] / chain.stage_effort:.6g}"]
     for i, size in enumerate(sizes):
         node_out = "out" if i == len(sizes) - 1 else f"s{i + 1}"
         lines.append(f"X{i + 1} s{i} {node_out} vdd 0 scaled_inv k={size:.6g}")
@@ -306,8 +331,6 @@ def chain_stages(chain, unit, load):
 
 def simulate_chain(chain, unit, load, corner_name="tt", runs=runner.RUNS / "params", name="chain"):
     """Delays of the sized chain into its load, after the falling and the rising input of stage 1."""
-    if abs(chain.wp[0] / chain.wn[0] - unit["wp"] / unit["wn"]) > 1e-9:
-        raise ParamsError("the chain's first stage is not sized like swd_inv_1")
     condition = corner(corner_name)
     files = {"setup.inc": setup_text(condition, unit), "stages.inc": chain_stages(chain, unit, load),
              "chain.sp": (BENCHES / "chain.sp").read_text()}
