@@ -1,7 +1,6 @@
 """IHP SG13G2 parameters of the sizing engine, measured with ngspice on sg13_lv devices."""
 
 import math
-import os
 import re
 import tomllib
 from pathlib import Path
@@ -24,7 +23,6 @@ FANOUTS = (1, 2, 3, 4, 5, 6)
 RING_STAGES = 9
 RING_PERIODS = 5
 AC_POINTS = 13
-AC_FREQUENCY = 1e6
 DISCHARGE_CAP = 1e-12
 DISCHARGE_FROM, DISCHARGE_TO = 0.995, 0.945
 EPSILON_0 = 8.8541878128e-12
@@ -257,7 +255,7 @@ def measure(out, corner_name="tt", runs=runner.RUNS / "params", parallel=None):
     """Run the benches and write the data file. A file whose second measures disagree is not written."""
     condition = corner(corner_name)
     unit = unit_inverter()
-    kit_root = Path(os.environ.get("PDK_ROOT", "")) / runner.KIT
+    kit_root = runner.kit()[1]
     measured = run_benches(condition, unit, runs, parallel)
     values, extra, checks = extract(measured, unit, condition, kit_root)
     Path(out).unlink(missing_ok=True)

@@ -8,10 +8,9 @@ import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .kit import ROOT
+from .kit import ROOT, Kit, KitError, load_template
 
 RUNS = ROOT / "build" / "runs"
-KIT = "ihp-sg13g2"
 TIMEOUT_S = 900
 
 MEASURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
@@ -30,12 +29,18 @@ def workers():
         return max(1, os.cpu_count() or 1)
 
 
-def spiceinit(pdk_root=None):
+def kit():
+    """Name and folder of the process kit that the template names."""
+    try:
+        name = load_template()["kit"]
+        return name, Kit(name).root
+    except KitError as error:
+        raise RunError(str(error)) from None
+
+
+def spiceinit():
     """The kit's .spiceinit, with ngspice held to one thread."""
-    pdk_root = pdk_root if pdk_root is not None else os.environ.get("PDK_ROOT", "")
-    if not pdk_root:
-        raise RunError("PDK_ROOT is not set")
-    source = Path(pdk_root) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
+    source = kit()[1] / "libs.tech" / "ngspice" / ".spiceinit"
     if not source.is_file():
         raise RunError(f"{source} is missing")
     return source.read_text() + "\nset num_threads=1\n"
@@ -58,7 +63,7 @@ def run_deck(folder, deck, timeout=TIMEOUT_S):
     ngspice = shutil.which("ngspice")
     if not ngspice:
         raise RunError("ngspice is not on PATH")
-    env = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
+    env = dict(os.environ, PDK=kit()[0], OMP_NUM_THREADS="1")
     try:
         run = subprocess.run([ngspice, "-b", deck], cwd=folder, capture_output=True, text=True,
                              timeout=timeout, env=env)

@@ -64,10 +64,6 @@ def _positive(**values):
 def check_process(process):
     _positive(tau=process.tau, c_gate=process.c_gate, c_p=process.c_p, j_dn=process.j_dn,
               vdd=process.vdd, beta=process.beta)
-    if not isinstance(process.p_inv, (int, float)) or not math.isfinite(process.p_inv):
-        raise SizingError(f"p_inv is not a number: {process.p_inv!r}")
-    if process.p_inv < 0:
-        raise SizingError(f"p_inv must not be negative, got {process.p_inv}")
 
 
 def optimum_stage_effort(p_inv):
