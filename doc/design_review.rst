@@ -2,8 +2,9 @@
 Design review
 =============
 
-This table holds the findings of the plan's design review (DR1 to DR13) and of a second reading
-of the plan (DR14 to DR17, nothing simulated yet), with the fix for each and where it stands.
+This table holds the findings of the plan's design review (DR1 to DR13), of a second reading of
+the plan (DR14 to DR17, nothing simulated yet) and of benches run while the cells were built (CS1),
+with the fix for each and where it stands.
 Severity is high where a wrong ranking, a wrong figure or a short could ship without any check
 failing. A covering test that does not exist yet is named by its row key in ``signoff/pending``,
 which CI prints on every landing.
@@ -59,12 +60,12 @@ which CI prints on every landing.
      - In place in the plan and the limits. Every named fault is a locked ``[[fault]]`` entry in
        ``signoff/swidri.limits.toml``, each pending until its part is built. CI is budgeted at
        60 min on its runner.
-     - Pending ``swidri:faults:clocked_slice_en_enb_swapped``,
-       ``swidri:faults:clocked_slice_stack_node_cut``,
-       ``swidri:faults:clocked_slice_stack_node_open``,
-       ``swidri:faults:stack_pitch_one_grid_off``, ``swidri:faults:stack_enable_track_moved``,
-       ``swidri:faults:liberty_offstate_cap_halved``, ``study:ranking``, ``sizing:cases`` and
-       ``ci:budget``. The fault ``rho_without_pinv`` is in place and ``signoff run`` plants it.
+     - ``signoff run`` plants the faults that are in place: ``rho_without_pinv`` (caught by
+       ``make test-sizing``), ``clocked_slice_en_enb_swapped`` and ``clocked_slice_stack_node_cut``
+       (caught by logic on ``swd_slicecc_1``) and ``clocked_slice_stack_node_open`` (caught by
+       LVS). Pending ``swidri:faults:stack_pitch_one_grid_off``,
+       ``swidri:faults:stack_enable_track_moved``, ``swidri:faults:liberty_offstate_cap_halved``,
+       ``study:ranking``, ``sizing:cases`` and ``ci:budget``.
    * - DR5. Full-height Metal2 pin shorts to the power grid
      - The ihp-sg13g2 grid of OpenROAD-flow-scripts drops via stacks with Metal2 pads on the rails
        at every strap. A mux whose S pin crosses both rails shorts S to VDD or VSS under a strap,
@@ -153,10 +154,15 @@ which CI prints on every landing.
        wide enough for the split-gate slice pads every clocked slice, and the study counts the
        padding as area.
      - high
-     - Not built yet. ``template/slice.yaml`` must carry one x1 pitch per slice topology, each the
-       smallest multiple of 0.48 um that fits. The pitch deck must check each 8-slice stack against
-       its own pitch.
-     - Not built yet. Pending ``template:pitch_per_topology``.
+     - Partly in place. ``template/slice.yaml`` carries a pitch and an EN track x per topology
+       under ``slices``. The clocked slice has 6.24 um (13 sites). Its EN track must sit one
+       contacted pitch right of the enable inverter's drain, and 5.76 um is the first 0.48 um grid
+       point that allows it, so 6.24 um is the smallest pitch that fits. Not built yet: the
+       split-gate slice's own pitch, and the pitch deck that checks each 8-slice stack against its
+       own pitch.
+     - ``tests/test_slice_layout.py`` (the slice fills 6.24 um, and an EN track one site further
+       left fails) and ``tests/test_template.py`` (pitch and EN track off the site grid fail).
+       Pending ``template:pitch_per_topology`` and ``pitch-deck:stacks``.
    * - DR15. Ideal sources drive the bench inputs
      - The TG mux passes the source's charge through its transmission gates straight to the output
        inverter's gate. An ideal source therefore gives it drive and energy for free.
@@ -182,3 +188,16 @@ which CI prints on every landing.
        boundary to OUT, measured at a low rate. The judge keeps its tests for all-fail, all-pass and
        a step at 7.3 Gb/s, in both senses.
      - Not built yet. Pending ``study:prbs7_sample_point``.
+   * - CS1. Disabled clocked slices couple A into Z
+     - The first draft of ``swd_slicecc_1`` put the data devices next to Z. With every slice
+       disabled and Z held, ``benches/slices/slicecc_1x8_off.sp`` measured about 35 fC into Z per A
+       edge for eight slices (0.12 V on 300 fF), through the data devices and the floating stack
+       nodes. Disabled segments share the data line with the enabled ones, so they would load and
+       disturb the strap.
+     - medium
+     - Done. The enable devices now sit next to Z and the data devices at the rails. The same bench
+       gives 2.3 to 2.7 fC per edge. The enabled delay into 300 fF rose by about 7 %, to 146 and
+       155 ps.
+     - ``benches/slices/slicecc_1x8_off.sp`` and ``benches/slices/slicecc_1x8.sp``, run by hand on
+       the extracted netlist (``doc/slices.md``). No test gates it yet. The off-state check of the
+       Liberty is pending ``liberty-check:offstate``.

@@ -4,9 +4,13 @@
 
 require_relative 'primitives'
 require_relative 'inverter'
+require_relative 'slice_clocked'
+require_relative 'array'
 
-FAMILIES = {
-  'inverter' => Swd.method(:draw_inverter)
+Swd::FAMILIES = {
+  'inverter' => Swd.method(:draw_inverter),
+  'slice_clocked' => Swd.method(:draw_slice_clocked),
+  'array' => Swd.method(:draw_array)
 }
 
 Swd.run do
@@ -19,7 +23,7 @@ Swd.run do
     cell = params.fetch('cell')
     begin
       family = params.fetch('family')
-      draw = FAMILIES.fetch(family) { raise Swd::LayoutError, "no cell family #{family}" }
+      draw = Swd::FAMILIES.fetch(family) { raise Swd::LayoutError, "no cell family #{family}" }
       canvas = Swd::Canvas.new(kit, template, cell)
       draw.call(canvas, params)
       canvas.write(job.fetch('out'))

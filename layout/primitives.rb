@@ -87,6 +87,18 @@ module Swd
       @cell = @layout.create_cell(name)
       @layer_index = {}
       @width = nil
+      @dx = 0.0
+      @rename = {}
+    end
+
+    # Draws the block at x offset dx with its labels renamed, as one member of an array
+    def shifted(dx, rename)
+      saved = [@dx, @rename]
+      @dx += dx
+      @rename = rename
+      yield
+    ensure
+      @dx, @rename = saved
     end
 
     def dbu(value)
@@ -104,16 +116,21 @@ module Swd
 
     def box(name, x0, y0, x1, y1)
       raise LayoutError, "empty box on #{name}: #{[x0, y0, x1, y1].inspect}" if x1 <= x0 || y1 <= y0
-      @cell.shapes(index(name)).insert(RBA::Box.new(dbu(x0), dbu(y0), dbu(x1), dbu(y1)))
+      @cell.shapes(index(name)).insert(RBA::Box.new(dbu(x0 + @dx), dbu(y0), dbu(x1 + @dx), dbu(y1)))
     end
 
     def label(name, text, x, y)
-      @cell.shapes(index(name)).insert(RBA::Text.new(text, RBA::Trans.new(dbu(x), dbu(y))))
+      text = @rename.fetch(text, text)
+      @cell.shapes(index(name)).insert(RBA::Text.new(text, RBA::Trans.new(dbu(x + @dx), dbu(y))))
     end
 
     # Snap down to the grid
     def snap(value)
       (value / @kit.grid + 1e-9).floor * @kit.grid
+    end
+
+    def snap_up(value)
+      (value / @kit.grid - 1e-9).ceil * @kit.grid
     end
 
     def rule(name)

@@ -6,6 +6,8 @@ from swidri.lef import LefError, write_lef
 CATALOGUE = {
     "probe": {"class": "row", "pins": {"A": "input", "Y": "output"}},
     "probe_block": {"class": "block", "pins": {"A": "input", "Y": "output"}},
+    "probe_slice": {"class": "block", "pins": {"A": "input", "Z": "output"}, "function": {"Z": "A"},
+                    "three_state": {"Z": "!A"}},
 }
 
 
@@ -13,8 +15,10 @@ def um(value):
     return int(round(value * 1000))
 
 
-def make_gds(path, name="probe", width=0.96, height=3.78, labels=None, boundary=True, extra=()):
-    """A bare row cell: rails, an input strip, an output strip and any extra Metal1 boxes."""
+def make_gds(path, name="probe", width=0.96, height=3.78, labels=None, boundary=True, extra=(),
+             upper=()):
+    """A bare row cell: rails, an input strip, an output strip, any extra Metal1 boxes and any
+    labelled (layer, net, box) shapes on upper metals."""
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell(name)
@@ -30,6 +34,10 @@ def make_gds(path, name="probe", width=0.96, height=3.78, labels=None, boundary=
         labels = {"VSS": (0.4, 0.0), "VDD": (0.4, height), "A": (0.3, 1.6), "Y": (0.7, 1.6)}
     for net, (x, y) in (labels.items() if isinstance(labels, dict) else labels):
         cell.shapes(text).insert(db.Text(net, db.Trans(um(x), um(y))))
+    for layer, net, (x0, y0, x1, y1) in upper:
+        cell.shapes(layout.layer(layer, 0)).insert(db.Box(um(x0), um(y0), um(x1), um(y1)))
+        centre = db.Trans(um((x0 + x1) / 2), um((y0 + y1) / 2))
+        cell.shapes(layout.layer(layer, 25)).insert(db.Text(net, centre))
     layout.write(str(path))
     return path
 
@@ -54,6 +62,19 @@ def test_row_cell(tmp_path):
 def test_block_cell_has_no_site(tmp_path):
     text = lef_for(tmp_path, cell="probe_block")
     assert "CLASS BLOCK ;" in text and "SITE" not in text and "SHAPE ABUTMENT" not in text
+
+
+def test_block_pins_on_upper_metals(tmp_path):
+    upper = [(10, "A", (0.2, 1.0, 0.4, 2.0)), (30, "Z", (1.0, 2.5, 1.9, 2.7))]
+    text = lef_for(tmp_path, cell="probe_slice", width=2.0, height=5.0, upper=upper,
+                   labels={"VSS": (1.0, 0.0), "VDD": (1.0, 5.0)})
+    assert "CLASS BLOCK ;" in text and "SIZE 2 BY 5 ;" in text
+    assert "SITE" not in text and "SHAPE ABUTMENT" not in text
+    assert "USE SIGNAL ;\n    PORT\n      LAYER Metal2 ;\n        RECT 0.2 1 0.4 2 ;\n    END\n  END A" in text
+    assert "USE SIGNAL ;\n    PORT\n      LAYER Metal3 ;\n        RECT 1 2.5 1.9 2.7 ;\n    END\n  END Z" in text
+    assert "PIN VDD\n    DIRECTION INOUT ;\n    USE POWER ;\n    PORT\n      LAYER Metal1 ;" in text
+    assert "PIN Z\n    DIRECTION OUTPUT TRISTATE ;" in text and "PIN A\n    DIRECTION INPUT ;" in text
+    assert "PIN VSS\n    DIRECTION INOUT ;\n    USE GROUND ;\n    PORT\n      LAYER Metal1 ;" in text
 
 
 def test_unlabelled_metal_is_an_obstruction(tmp_path):

@@ -84,3 +84,46 @@ def test_kit_reads_rules_and_layers():
         kit.rule("no_such_rule")
     with pytest.raises(KitError):
         kit.layer("Nothing.drawing")
+
+
+def test_slice_tracks_read():
+    template = load_template()
+    assert template["slices"]["clocked"] == {"pitch": 6.24, "en_x": 5.76}
+    assert template["z_strap"]["layer"] == "Metal3"
+
+
+def test_en_track_at_the_data_track_limit_passes(template_copy):
+    # The data track starts at 2.94 and Mn.b is 0.21
+    edit(template_copy, lambda d: d["en_track"].update(y=[0.60, 2.73]))
+    load_template(template_copy)
+
+
+def test_en_track_one_grid_step_into_the_data_track_fails(template_copy):
+    edit(template_copy, lambda d: d["en_track"].update(y=[0.60, 2.735]))
+    with pytest.raises(KitError, match="Mn.b of data_track"):
+        load_template(template_copy)
+
+
+@pytest.mark.parametrize("key, value", [("pitch", 6.245), ("en_x", 5.765), ("en_x", 6.24)])
+def test_slice_off_the_site_grid_fails(template_copy, key, value):
+    edit(template_copy, lambda d: d["slices"]["clocked"].update({key: value}))
+    with pytest.raises(KitError, match=f"slices.clocked.{key}"):
+        load_template(template_copy)
+
+
+def test_data_track_out_of_the_band_fails(template_copy):
+    edit(template_copy, lambda d: d["data_track"].update(y=3.085))
+    with pytest.raises(KitError, match="data_track .* leaves metal2_band_y"):
+        load_template(template_copy)
+
+
+def test_strap_on_the_wrong_layer_fails(template_copy):
+    edit(template_copy, lambda d: d["z_strap"].update(layer="Metal2"))
+    with pytest.raises(KitError, match="z_strap.layer"):
+        load_template(template_copy)
+
+
+def test_missing_slices_fail(template_copy):
+    edit(template_copy, lambda d: d.pop("slices"))
+    with pytest.raises(KitError, match="no slices"):
+        load_template(template_copy)

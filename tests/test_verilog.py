@@ -2,6 +2,12 @@ import pytest
 
 from swidri.verilog import VerilogError, module, to_verilog
 
+SLICE = {
+    "pins": {"A": "input", "EN": "input", "Z": "output"},
+    "function": {"Z": "A"},
+    "three_state": {"Z": "!EN"},
+}
+
 
 def test_inverter_model():
     text = module("swd_inv_1", {"pins": {"A": "input", "Y": "output"}, "function": {"Y": "!A"}})
@@ -32,3 +38,35 @@ def test_empty_expression_fails():
 def test_output_without_function_fails():
     with pytest.raises(VerilogError, match="no function"):
         module("x", {"pins": {"A": "input", "Y": "output"}, "function": {}})
+
+
+def test_slice_model():
+    text = module("swd_slicecc_1", SLICE)
+    assert "module swd_slicecc_1 (A, EN, Z);\n  input A;\n  input EN;\n  output Z;\n" in text
+    assert "  assign Z = EN ? A : 1'bz;\nendmodule" in text
+
+
+def test_array_enable():
+    pins = {"A": "input", "EN0": "input", "EN1": "input", "Z": "output"}
+    entry = {"pins": pins, "function": {"Z": "A"}, "three_state": {"Z": "!(EN0 | EN1)"}}
+    assert "assign Z = (EN0 | EN1) ? A : 1'bz;" in module("swd_slicecc_1x2", entry)
+
+
+def test_three_state_without_leading_negation_is_wrapped():
+    entry = dict(SLICE, three_state={"Z": "EN & A"})
+    assert "assign Z = ~(EN & A) ? A : 1'bz;" in module("x", entry)
+
+
+def test_three_state_on_input_fails():
+    with pytest.raises(VerilogError, match="EN, which is not an output"):
+        module("x", dict(SLICE, three_state={"EN": "!A"}))
+
+
+def test_garbled_three_state_fails():
+    with pytest.raises(VerilogError, match="three_state of Z: cannot read"):
+        module("x", dict(SLICE, three_state={"Z": "!(EN"}))
+
+
+def test_three_state_of_unknown_pin_fails():
+    with pytest.raises(VerilogError, match="uses ENB, which is not an input"):
+        module("x", dict(SLICE, three_state={"Z": "!ENB"}))

@@ -32,9 +32,12 @@ def load_yaml(path):
     return data
 
 
-PAIRS = (("ptap", "activ_y"), ("ptap", "psd_y"), ("ntap", "activ_y"), ("nwell", "y"), ("psd", "y"), ("metal2_band_y",))
+PAIRS = (("ptap", "activ_y"), ("ptap", "psd_y"), ("ntap", "activ_y"), ("nwell", "y"), ("psd", "y"), ("metal2_band_y",),
+         ("en_track", "y"))
 NUMBERS = (("site", "width"), ("site", "height"), ("rails", "width"), ("rails", "vss_y"), ("rails", "vdd_y"),
-           ("nwell", "side_overhang"), ("psd", "side_overhang"))
+           ("nwell", "side_overhang"), ("psd", "side_overhang"), ("en_track", "width"), ("data_track", "y"),
+           ("data_track", "width"), ("z_strap", "y"), ("z_strap", "width"))
+TRACK_LAYERS = {"en_track": "Metal2", "data_track": "Metal2", "z_strap": "Metal3"}
 
 
 def _entry(data, keys, path):
@@ -75,7 +78,43 @@ def load_template(path=TEMPLATE):
     band = data["metal2_band_y"]
     if band[0] < low - 1e-9 or band[1] > high + 1e-9:
         raise KitError(f"{path}: metal2_band_y {band} reaches within Mn.b of a rail (allowed {low:.3f} to {high:.3f})")
+    _check_slice_tracks(data, path, band, space)
     return data
+
+
+def _on_grid(value, step):
+    return abs(value / step - round(value / step)) < 1e-6
+
+
+def _check_slice_tracks(data, path, band, space):
+    """Slice pitches on whole sites, the EN track on the Metal2 grid, and the tracks inside the band."""
+    for name, layer in TRACK_LAYERS.items():
+        if data[name].get("layer") != layer:
+            raise KitError(f"{path}: {name}.layer must be {layer}")
+    site = data["site"]["width"]
+    slices = data.get("slices")
+    if not isinstance(slices, dict) or not slices:
+        raise KitError(f"{path}: no slices")
+    for topology, entry in slices.items():
+        for key in ("pitch", "en_x"):
+            if not _number((entry or {}).get(key)):
+                raise KitError(f"{path}: slices.{topology}.{key} is not a number")
+        if entry["pitch"] <= 0 or not _on_grid(entry["pitch"], site):
+            raise KitError(f"{path}: slices.{topology}.pitch {entry['pitch']} is not a whole number of {site} um sites")
+        if not 0 < entry["en_x"] < entry["pitch"] or not _on_grid(entry["en_x"], site):
+            raise KitError(f"{path}: slices.{topology}.en_x {entry['en_x']} is not a {site} um grid point inside the slice")
+
+    en_y = data["en_track"]["y"]
+    data_low = data["data_track"]["y"] - data["data_track"]["width"] / 2
+    data_high = data["data_track"]["y"] + data["data_track"]["width"] / 2
+    for name, low, high in (("en_track", *en_y), ("data_track", data_low, data_high)):
+        if low < band[0] - 1e-9 or high > band[1] + 1e-9:
+            raise KitError(f"{path}: {name} from y {low:.3f} to {high:.3f} leaves metal2_band_y {band}")
+    if en_y[1] + space > data_low + 1e-9:
+        raise KitError(f"{path}: en_track ends within Mn.b of data_track")
+    strap = data["z_strap"]
+    if strap["y"] - strap["width"] / 2 < 0 or strap["y"] + strap["width"] / 2 > data["site"]["height"]:
+        raise KitError(f"{path}: z_strap leaves the row")
 
 
 def load_catalogue(path=CATALOGUE):

@@ -117,7 +117,10 @@ def write_lef(cell_name, gds, out, catalogue=None, template=None, kit=None):
     if row:
         lines.append(f"  SITE {site['name']} ;")
     for net in sorted(expected, key=lambda n: (n in USES, n)):
-        lines += [f"  PIN {net}", f"    DIRECTION {expected[net].upper()} ;", f"    USE {USES.get(net, 'SIGNAL')} ;"]
+        direction = expected[net].upper()
+        if net in entry.get("three_state", {}):
+            direction += " TRISTATE"
+        lines += [f"  PIN {net}", f"    DIRECTION {direction} ;", f"    USE {USES.get(net, 'SIGNAL')} ;"]
         if net in USES and row:
             lines.append("    SHAPE ABUTMENT ;")
         lines.append("    PORT")

@@ -51,9 +51,23 @@ edges (`swidri size --load 300f --simulate`, run on the committed parameters).
 
 The study is not built yet. Until it is, `make study` builds the library, measures the engine's
 parameters, sizes the 300 fF inverter chain and prints what is still missing, which is the list in
-`signoff/pending`. Today the library holds the inverters
-`swd_inv_1` (the unit inverter, the characterisation reference), `swd_inv_2`, `swd_inv_4` and
-`swd_inv_8`, drawn as 1, 2, 4 and 8 fingers of the unit devices (Wn 0.64 um, Wp 1.24 um, L 0.13 um).
+`signoff/pending`.
+
+## Cells
+
+| cell | class | ports | function | size (um) |
+|---|---|---|---|---|
+| `swd_inv_1` | row (CoreSite) | A Y | Y = !A | 1.44 x 3.78 |
+| `swd_inv_2`, `_4`, `_8` | row (CoreSite) | A Y | Y = !A | 1.92, 2.88, 4.80 x 3.78 |
+| `swd_slicecc_1` | block | A EN Z | Z = EN ? A : z | 6.24 x 3.78 |
+| `swd_slicecc_1x2` | block | A EN0 EN1 Z | Z = (EN0 \| EN1) ? A : z | 12.48 x 3.78 |
+
+Every cell also has VDD and VSS. The inverters are 1, 2, 4 and 8 fingers of the unit devices
+(Wn 0.64 um, Wp 1.24 um, L 0.13 um), and `swd_inv_1` is the characterisation reference.
+`swd_slicecc_1` is the clocked-CMOS output slice, drawn on the kit's row with its wells tied inside.
+Slices join by abutment on the A track (Metal2) and the Z strap (Metal3), and each keeps its own EN
+track (Metal2). `swd_slicecc_1x2` is two of them side by side, so that sign-off sees the slice
+abut itself. `doc/slices.md` describes the slice and how its final stage was sized.
 
 ## Tools
 
