@@ -198,6 +198,6 @@ which CI prints on every landing.
      - Done. The enable devices now sit next to Z and the data devices at the rails. The same bench
        gives 2.3 to 2.7 fC per edge. The enabled delay into 300 fF rose by about 7 %, to 146 and
        155 ps.
-     - ``benches/slices/slicecc_1x8_off.sp`` and ``benches/slices/slicecc_1x8.sp``, run by hand on
+     - ``benches/slices/slicecc_1x8_off.sp`` and ``benches/slices/slicecc_1x8.sp``, run outside CI on
        the extracted netlist (``doc/slices.md``). No test gates it yet. The off-state check of the
        Liberty is pending ``liberty-check:offstate``.

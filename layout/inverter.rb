@@ -8,15 +8,8 @@
 module Swd
   def self.draw_inverter(cv, params)
     fingers = Integer(params.fetch('fingers'))
-    wn = Float(params.fetch('wn'))
-    wp = Float(params.fetch('wp'))
-    length = Float(params.fetch('l'))
     raise LayoutError, "fingers must be 1 or more, got #{fingers}" if fingers < 1
-    raise LayoutError, "gate length #{length} is under Gat.a1 #{cv.rule('Gat_a1')}" if length < cv.rule('Gat_a1')
-    [['wn', wn], ['wp', wp]].each do |name, w|
-      minimum = 2 * cv.rule('Cnt_c') + cv.rule('Cnt_a')
-      raise LayoutError, "#{name} #{w} is under one contacted width #{minimum.round(3)}" if w < minimum - 1e-9
-    end
+    wn, wp, length = Swd.device_sizes(cv, params)
 
     t = cv.template
     contact = cv.rule('Cnt_a')

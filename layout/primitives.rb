@@ -200,6 +200,19 @@ module Swd
     end
   end
 
+  # wn, wp and l of a cell's devices, each checked against the kit
+  def self.device_sizes(cv, params)
+    wn = Float(params.fetch('wn'))
+    wp = Float(params.fetch('wp'))
+    length = Float(params.fetch('l'))
+    raise LayoutError, "gate length #{length} is under Gat.a1 #{cv.rule('Gat_a1')}" if length < cv.rule('Gat_a1')
+    minimum = 2 * cv.rule('Cnt_c') + cv.rule('Cnt_a')
+    [['wn', wn], ['wp', wp]].each do |name, w|
+      raise LayoutError, "#{name} #{w} is under one contacted width #{minimum.round(3)}" if w < minimum - 1e-9
+    end
+    [wn, wp, length]
+  end
+
   # Value given on the command line as -rd NAME=VALUE
   def self.arg(name)
     value = eval("$#{name}")

@@ -12,12 +12,9 @@
 
 module Swd
   def self.draw_slice_clocked(cv, params)
-    wn = Float(params.fetch('wn'))
-    wp = Float(params.fetch('wp'))
-    length = Float(params.fetch('l'))
     stacks = Integer(params.fetch('stacks'))
     raise LayoutError, "stacks must be even and 2 or more, got #{stacks}" if stacks < 2 || stacks.odd?
-    raise LayoutError, "gate length #{length} is under Gat.a1 #{cv.rule('Gat_a1')}" if length < cv.rule('Gat_a1')
+    wn, wp, length = Swd.device_sizes(cv, params)
 
     t = cv.template
     topology = t['slices', 'clocked']

@@ -23,6 +23,7 @@ PAST_LIMIT = [
     ({"stacks": 3}, "even"),
     ({"stacks": 6}, "no room for the final stage"),
     ({"l": 0.125}, "Gat.a1"),
+    ({"wn": 0.295}, "contacted width"),
 ]
 ARRAY_FAULTS = [
     ({"count": 1}, "2 or more"),
