@@ -18,7 +18,7 @@ module Swd
     endcap = cv.rule('Gat_c')
     m1_space = cv.rule('M1_b')
     m1_endcap = cv.rule('M1_c1')
-    strip = contact + 0.04
+    strip = cv.strip_width
 
     # Columns and cell width
     pitch = contact + 2 * contact_to_gate + length

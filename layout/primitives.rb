@@ -133,6 +133,11 @@ module Swd
       (value / @kit.grid - 1e-9).ceil * @kit.grid
     end
 
+    # Width of a Metal1 strip over a column of contacts
+    def strip_width
+      rule('Cnt_a') + 0.04
+    end
+
     def rule(name)
       @kit.rule(name)
     end

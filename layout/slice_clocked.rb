@@ -42,8 +42,9 @@ module Swd
     metal_side = cv.rule('Mn_c')
     metal_end = cv.rule('Vn_c1')
     metal_area = cv.rule('Mn_d')
-    strip = contact + 0.04
+    strip = cv.strip_width
     via_strip = via + 2 * via_side + 0.03
+    bar = via + 2 * metal_side
 
     # Rows and the three bands of the gap
     yn0 = t.pair('ptap', 'psd_y')[1] + cv.rule('pSD_j')
@@ -62,7 +63,7 @@ module Swd
       raise LayoutError, "gap #{(yp0 - yn1).round(3)} um between the rows is too small for three bands; " \
                          "wn + wp must shrink by #{short.round(3)}"
     end
-    pad_width = [(m1_area / pad_height / cv.kit.grid).ceil * cv.kit.grid, via + 2 * via_end].max
+    pad_width = cv.snap_up([m1_area / pad_height, via + 2 * via_end].max)
 
     # Columns, left to right
     gate_pitch = length + poly_space
@@ -139,14 +140,14 @@ module Swd
     end
 
     # Z drains: a via stack on each row, up to the strap
-    z_pad_width = cv.snap([metal_area / pad_height + 0.0049, via + 2 * metal_end].max + 0.004)
+    z_pad_width = cv.snap_up([metal_area / pad_height, via + 2 * metal_end].max)
     z_ys = []
     z_columns.each do |x|
       n, p = strips[x]
       yn_via = cv.snap((n[0] + n[1]) / 2)
       # The upper via sits as low as the ENB pad and bar above it allow, inside the strap
       yp_via = cv.snap_up([y_high + pad_height / 2 + m1_space + via_end + via / 2,
-                           y_high + (via + 2 * metal_side) / 2 + metal_space + pad_height / 2].max)
+                           y_high + bar / 2 + metal_space + pad_height / 2].max)
       # The lower Metal1 reaches down towards VSS to meet M1.d
       n = [[n[0], vss_top + m1_space].min, n[1]]
       [[n, yn_via], [p, yp_via]].each do |(low, high), y|
@@ -214,7 +215,6 @@ module Swd
            y_mid + line_height / 2)
 
     # Metal2: EN and ENB bars, the ENB via, the EN track, the A jog and track
-    bar = via + 2 * metal_side
     en_bar_y = y_low
     enb_bar_y = y_high
     enb_via_x = drain_en
