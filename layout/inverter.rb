@@ -29,22 +29,7 @@ module Swd
     columns = (0..fingers).map { |j| ax0 + activ_over_contact + contact / 2 + j * pitch }
     gates = (0...fingers).map { |j| columns[j] + contact / 2 + contact_to_gate }
 
-    # Device rows, from the ptap's pSD edge and the PMOS pSD edge
-    yn0 = t.pair('ptap', 'psd_y')[1] + cv.rule('pSD_j')
-    yn1 = yn0 + wn
-    yp1 = t.pair('psd', 'y')[1] - cv.rule('pSD_i')
-    yp0 = yp1 - wp
-    nwell_bottom = t.pair('nwell', 'y')[0]
-    if yn1 > nwell_bottom - cv.rule('NW_d') + 1e-9 || yn1 > t.pair('psd', 'y')[0] - cv.rule('pSD_j') + 1e-9
-      raise LayoutError, "wn #{wn} reaches the NWell or pSD edge"
-    end
-    raise LayoutError, "wp #{wp} leaves the NWell (NW.c)" if yp0 < nwell_bottom + cv.rule('NW_c') - 1e-9
-    if yp1 + endcap + cv.rule('Gat_d') > t.pair('ntap', 'activ_y')[0] + 1e-9
-      raise LayoutError, 'PMOS gate end cap reaches the ntap'
-    end
-    if yn0 - endcap - cv.rule('Gat_d') < t.pair('ptap', 'activ_y')[1] - 1e-9
-      raise LayoutError, 'NMOS gate end cap reaches the ptap'
-    end
+    yn0, yn1, yp0, yp1 = Swd.device_rows(cv, wn, wp)
 
     cv.row_frame(width)
     cv.box('Activ.drawing', ax0, yn0, ax0 + activ_width, yn1)

@@ -218,6 +218,38 @@ module Swd
     [wn, wp, length]
   end
 
+  # Device rows [yn0, yn1, yp0, yp1] of a row cell: the NMOS starts pSD.j above the ptap's pSD and
+  # the PMOS ends pSD.i under the PMOS pSD edge
+  def self.device_rows(cv, wn, wp)
+    t = cv.template
+    endcap = cv.rule('Gat_c')
+    yn0 = t.pair('ptap', 'psd_y')[1] + cv.rule('pSD_j')
+    yn1 = yn0 + wn
+    yp1 = t.pair('psd', 'y')[1] - cv.rule('pSD_i')
+    yp0 = yp1 - wp
+    nwell_bottom = t.pair('nwell', 'y')[0]
+    if yn1 > nwell_bottom - cv.rule('NW_d') + 1e-9 || yn1 > t.pair('psd', 'y')[0] - cv.rule('pSD_j') + 1e-9
+      raise LayoutError, "wn #{wn} reaches the NWell or pSD edge"
+    end
+    raise LayoutError, "wp #{wp} leaves the NWell (NW.c)" if yp0 < nwell_bottom + cv.rule('NW_c') - 1e-9
+    if yp1 + endcap + cv.rule('Gat_d') > t.pair('ntap', 'activ_y')[0] + 1e-9
+      raise LayoutError, 'PMOS gate end cap reaches the ntap'
+    end
+    if yn0 - endcap - cv.rule('Gat_d') < t.pair('ptap', 'activ_y')[1] - 1e-9
+      raise LayoutError, 'NMOS gate end cap reaches the ptap'
+    end
+    [yn0, yn1, yp0, yp1]
+  end
+
+  # x of a vertical pin track, read from the cell's parameters; it must sit on the site grid
+  def self.site_track(cv, params, name)
+    x = Float(params.fetch(name))
+    site = cv.template.num('site', 'width')
+    steps = x / site
+    raise LayoutError, "#{name} #{x} is off the #{site} um site grid" if (steps - steps.round).abs > 1e-6
+    x
+  end
+
   # Value given on the command line as -rd NAME=VALUE
   def self.arg(name)
     value = eval("$#{name}")

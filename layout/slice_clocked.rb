@@ -47,11 +47,7 @@ module Swd
     bar = via + 2 * metal_side
 
     # Rows and the three bands of the gap
-    yn0 = t.pair('ptap', 'psd_y')[1] + cv.rule('pSD_j')
-    yn1 = yn0 + wn
-    yp1 = t.pair('psd', 'y')[1] - cv.rule('pSD_i')
-    yp0 = yp1 - wp
-    raise LayoutError, "wp #{wp} leaves the NWell (NW.c)" if yp0 < t.pair('nwell', 'y')[0] + cv.rule('NW_c') - 1e-9
+    yn0, yn1, yp0, yp1 = Swd.device_rows(cv, wn, wp)
     y_low = cv.snap(yn1 + contact_to_activ + contact / 2)
     y_high = cv.snap(yp0 - contact_to_activ - contact / 2)
     y_mid = cv.snap((y_low + y_high) / 2)
