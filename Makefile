@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 # Our Python always runs from this tree, so a patched copy of the project runs its own source
 SWIDRI := PYTHONPATH=src $(PY) -m swidri
 
-CELLS := swd_inv_1 swd_inv_2 swd_inv_4 swd_inv_8 swd_slicecc_1 swd_slicecc_1x2
+CELLS := swd_inv_1 swd_inv_2 swd_inv_4 swd_inv_8 swd_mux2tg_1 swd_mux2aoi_1 swd_slicecc_1 swd_slicecc_1x2
 LIBRARY_SOURCES := src/swidri/kit.py cells/library.yaml template/slice.yaml
 
 GDS := $(CELLS:%=build/gds/%.gds)
@@ -43,6 +43,12 @@ LAYOUT_COMMON := layout/primitives.rb layout/draw.rb layout/cells.yaml template/
 build/gds/swd_inv_%.gds: layout/inverter.rb $(LAYOUT_COMMON) | venv
 	$(SWIDRI) layout swd_inv_$* --out $@
 
+build/gds/swd_mux2tg_%.gds: layout/mux_tg.rb $(LAYOUT_COMMON) | venv
+	$(SWIDRI) layout swd_mux2tg_$* --out $@
+
+build/gds/swd_mux2aoi_%.gds: layout/mux_aoi.rb $(LAYOUT_COMMON) | venv
+	$(SWIDRI) layout swd_mux2aoi_$* --out $@
+
 build/gds/swd_slicecc_%.gds: layout/slice_clocked.rb $(LAYOUT_COMMON) | venv
 	$(SWIDRI) layout swd_slicecc_$* --out $@
 
@@ -77,7 +83,7 @@ study: all
 	@echo "Built the library views of: $(CELLS)"
 	@echo "Measured the SG13G2 parameters of the sizing engine into $(PARAMS)."
 	$(SWIDRI) size --load 300f --params $(PARAMS)
-	@echo "Not built yet: the muxes, the split-gate slice, the x2 and x4 slices, the stacks, the drivers and the study."
+	@echo "Not built yet: the split-gate slice, the x2 and x4 slices, the stacks, the drivers and the study."
 	@echo "Each missing part is a row of signoff/pending:"
 	@grep -v '^#' signoff/pending | sed '/^$$/d; s/^/  /'
 

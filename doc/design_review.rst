@@ -72,8 +72,11 @@ which CI prints on every landing.
        and this would have shown only in the routed block, planned last.
      - high
      - In place. ``metal2_band_y: [0.60, 3.18]`` in ``template/slice.yaml`` keeps every Metal2 pin
-       clear of the rails. The routed block comes right after the central cells.
-     - ``tests/test_template.py``. The routed block that proves it is pending ``swidri:routed``.
+       clear of the rails. Both muxes draw S as a Metal2 stripe from 0.60 to 3.18 um, and all of
+       their other Metal2 stays inside the same band. The routed block comes right after the
+       central cells.
+     - ``tests/test_template.py``, and ``tests/test_mux_layout.py`` on both drawn muxes. The routed
+       block that proves it is pending ``swidri:routed``.
    * - DR6. Data-rate search reports its own bracket
      - One x1 slice at ss cannot lift an isolated bit above VDD/2 even at 1 Gb/s, so every bisection
        step failed and the search printed 1.0 Gb/s, a rate that itself failed. A rule of crossing

@@ -5,11 +5,15 @@
 require_relative 'primitives'
 require_relative 'inverter'
 require_relative 'slice_clocked'
+require_relative 'mux_tg'
+require_relative 'mux_aoi'
 require_relative 'array'
 
 Swd::FAMILIES = {
   'inverter' => Swd.method(:draw_inverter),
   'slice_clocked' => Swd.method(:draw_slice_clocked),
+  'mux_tg' => Swd.method(:draw_mux_tg),
+  'mux_aoi' => Swd.method(:draw_mux_aoi),
   'array' => Swd.method(:draw_array)
 }
 
