@@ -134,3 +134,12 @@ def test_both_muxes_share_one_inverting_model():
     models = [module(cell, catalogue[cell]).replace(cell, "mux") for cell in sorted(MUXES)]
     assert models[0] == models[1]
     assert "assign Y = ~((A0 & ~S) | (A1 & S));" in models[0]
+
+
+@pytest.mark.parametrize("cell", sorted(MUXES))
+def test_missing_select_track_fails(tmp_path, cell):
+    params = {k: v for k, v in MUXES[cell].items() if k != "s_x"}
+    out = tmp_path / "probe.gds"
+    failures = draw_many([(dict(params, cell="probe"), out)])
+    assert "s_x" in failures["probe"]
+    assert not out.exists()
