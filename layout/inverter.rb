@@ -23,9 +23,7 @@ module Swd
     # Columns and cell width
     pitch = contact + 2 * contact_to_gate + length
     activ_width = 2 * activ_over_contact + contact + fingers * pitch
-    site = t.num('site', 'width')
-    width = ((activ_width + cv.rule('Act_b')) / site - 1e-9).ceil * site
-    ax0 = cv.snap((width - activ_width) / 2)
+    width, ax0 = Swd.row_width(cv, activ_width)
     columns = (0..fingers).map { |j| ax0 + activ_over_contact + contact / 2 + j * pitch }
     gates = (0...fingers).map { |j| columns[j] + contact / 2 + contact_to_gate }
 

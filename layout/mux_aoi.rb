@@ -41,17 +41,14 @@ module Swd
     pad = contact + 2 * poly_over_contact
     pad_height = via + 2 * via_side
     pad_width = cv.snap_up([m1_area / pad_height, via + 2 * via_end].max)
-    site = t.num('site', 'width')
 
     # Columns: inverter rail and drain, then c0..c8, centred in a whole number of sites
     pitch = contact + 2 * contact_to_gate + length
     activ_end = activ_over_contact + contact / 2
     column_to_gate = contact / 2 + contact_to_gate
     span = 2 * activ_end + pitch + activ_space + 2 * activ_end + 8 * pitch
-    # The row's pSD stops just past the cell edge, so pSD.c can hold the diffusion further in than Act.b
-    margin = [activ_space / 2, cv.rule('pSD_c') - t.num('psd', 'side_overhang')].max
-    width = ((span + 2 * margin) / site - 1e-9).ceil * site
-    rail_x = cv.snap((width - span) / 2) + activ_end
+    width, left = Swd.row_width(cv, span)
+    rail_x = left + activ_end
     drain_x = rail_x + pitch
     select_gate = rail_x + column_to_gate
     first = drain_x + 2 * activ_end + activ_space

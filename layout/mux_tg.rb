@@ -65,9 +65,7 @@ module Swd
     right_gap = [activ_space, 2 * contact_to_activ + contact, pad + 2 * poly_to_activ,
                  strip + 2 * m1_space + via_strip - 2 * activ_end].max
     span = inverter_width + left_gap + pass_width + right_gap + inverter_width
-    site = t.num('site', 'width')
-    width = ((span + activ_space) / site - 1e-9).ceil * site
-    ax0 = cv.snap((width - span) / 2)
+    width, ax0 = Swd.row_width(cv, span)
 
     r0 = ax0 + activ_end
     d = r0 + pitch

@@ -241,6 +241,17 @@ module Swd
     [yn0, yn1, yp0, yp1]
   end
 
+  # Whole-site width of a row cell whose diffusion spans span um, and the x where the centred span
+  # starts. The row's pSD overhangs the cell edge by less than pSD.c, so pSD.c can hold the
+  # diffusion further in from the edge than Act.b / 2.
+  def self.row_width(cv, span)
+    t = cv.template
+    site = t.num('site', 'width')
+    margin = [cv.rule('Act_b') / 2, cv.rule('pSD_c') - t.num('psd', 'side_overhang')].max
+    width = ((span + 2 * margin) / site - 1e-9).ceil * site
+    [width, cv.snap((width - span) / 2)]
+  end
+
   # x of a vertical pin track, read from the cell's parameters; it must sit on the site grid
   def self.site_track(cv, params, name)
     x = Float(params.fetch(name))
