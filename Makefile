@@ -6,7 +6,8 @@ PY := $(VENV)/bin/python
 # Our Python always runs from this tree, so a patched copy of the project runs its own source
 SWIDRI := PYTHONPATH=src $(PY) -m swidri
 
-CELLS := swd_inv_1 swd_inv_2 swd_inv_4 swd_inv_8 swd_mux2tg_1 swd_mux2aoi_1 swd_slicecc_1 swd_slicecc_1x2
+CELLS := swd_inv_1 swd_inv_2 swd_inv_4 swd_inv_8 swd_mux2tg_1 swd_mux2aoi_1 swd_slicecc_1 swd_slicecc_1x2 \
+    swd_slicesg_1 swd_slicesg_1x2
 LIBRARY_SOURCES := src/swidri/kit.py cells/library.yaml template/slice.yaml
 
 GDS := $(CELLS:%=build/gds/%.gds)
@@ -52,7 +53,10 @@ build/gds/swd_mux2aoi_%.gds: layout/mux_aoi.rb $(LAYOUT_COMMON) | venv
 build/gds/swd_slicecc_%.gds: layout/slice_clocked.rb $(LAYOUT_COMMON) | venv
 	$(SWIDRI) layout swd_slicecc_$* --out $@
 
-build/gds/swd_slicecc_1x2.gds: layout/array.rb
+build/gds/swd_slicesg_%.gds: layout/slice_split.rb $(LAYOUT_COMMON) | venv
+	$(SWIDRI) layout swd_slicesg_$* --out $@
+
+build/gds/swd_slicecc_1x2.gds build/gds/swd_slicesg_1x2.gds: layout/array.rb
 
 # Views
 lef: $(LEF)
@@ -83,7 +87,7 @@ study: all
 	@echo "Built the library views of: $(CELLS)"
 	@echo "Measured the SG13G2 parameters of the sizing engine into $(PARAMS)."
 	$(SWIDRI) size --load 300f --params $(PARAMS)
-	@echo "Not built yet: the split-gate slice, the x2 and x4 slices, the stacks, the drivers and the study."
+	@echo "Not built yet: the x2 and x4 slices, the tap and end slices, the stacks, the drivers and the study."
 	@echo "Each missing part is a row of signoff/pending:"
 	@grep -v '^#' signoff/pending | sed '/^$$/d; s/^/  /'
 

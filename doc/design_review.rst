@@ -157,15 +157,18 @@ which CI prints on every landing.
        wide enough for the split-gate slice pads every clocked slice, and the study counts the
        padding as area.
      - high
-     - Partly in place. ``template/slice.yaml`` carries a pitch and an EN track x per topology
-       under ``slices``. The clocked slice has 6.24 um (13 sites). Its EN track must sit one
-       contacted pitch right of the enable inverter's drain, and 5.76 um is the first 0.48 um grid
-       point that allows it, so 6.24 um is the smallest pitch that fits. Not built yet: the
-       split-gate slice's own pitch, and the pitch deck that checks each 8-slice stack against its
-       own pitch.
-     - ``tests/test_slice_layout.py`` (the slice fills 6.24 um, and an EN track one site further
-       left fails) and ``tests/test_template.py`` (pitch and EN track off the site grid fail).
-       Pending ``template:pitch_per_topology`` and ``pitch-deck:stacks``.
+     - In place for the cells. ``template/slice.yaml`` carries a pitch and an EN track x per
+       topology under ``slices``, and each macro reads its own. The clocked slice has 6.24 um
+       (13 sites), because its EN track must sit one contacted pitch right of the enable inverter's
+       drain. The split-gate slice has 5.76 um (12 sites), the least that holds its 5.40 um of
+       diffusion and the row's edge margins. The split-gate slice came out the narrower of the two,
+       because its final pair needs no series stacks. Not built yet: the pitch deck that checks
+       each 8-slice stack against its own pitch.
+     - ``tests/test_slice_layout.py``: each slice fills its pitch, each topology drawn one site
+       narrower fails at every EN track position on the site grid for want of room, and the
+       committed pitches are the ones tested. ``tests/test_template.py`` reads both pitches and
+       fails a pitch or EN track off the site grid. ``signoff run`` passes DRC, LVS, extraction,
+       LEF and logic for both slices and their abutted pairs. Pending ``pitch-deck:stacks``.
    * - DR15. Ideal sources drive the bench inputs
      - The TG mux passes the source's charge through its transmission gates straight to the output
        inverter's gate. An ideal source therefore gives it drive and energy for free.
@@ -193,7 +196,7 @@ which CI prints on every landing.
      - Not built yet. Pending ``study:prbs7_sample_point``.
    * - CS1. Disabled clocked slices couple A into Z
      - The first draft of ``swd_slicecc_1`` put the data devices next to Z. With every slice
-       disabled and Z held, ``benches/slices/slicecc_1x8_off.sp`` measured about 35 fC into Z per A
+       disabled and Z held, ``benches/slices/slice_1x8_off.sp`` measured about 35 fC into Z per A
        edge for eight slices (0.12 V on 300 fF), through the data devices and the floating stack
        nodes. Disabled segments share the data line with the enabled ones, so they would load and
        disturb the strap.
@@ -201,6 +204,8 @@ which CI prints on every landing.
      - Done. The enable devices now sit next to Z and the data devices at the rails. The same bench
        gives 2.3 to 2.7 fC per edge. The enabled delay into 300 fF rose by about 7 %, to 146 and
        155 ps.
-     - ``benches/slices/slicecc_1x8_off.sp`` and ``benches/slices/slicecc_1x8.sp``, run outside CI on
-       the extracted netlist (``doc/slices.md``). No test gates it yet. The off-state check of the
+     - ``benches/slices/slice_1x8_off.sp`` and ``benches/slices/slice_1x8.sp`` with
+       ``wrap_slicecc_1.sp``, run outside CI on the extracted netlist (``doc/slices.md``). The
+       split-gate slice gives 4.2 fC per edge in the same bench, all of it the A to Z wiring
+       capacitance. No test gates it yet. The off-state check of the
        Liberty is pending ``liberty-check:offstate``.

@@ -241,6 +241,36 @@ module Swd
     [yn0, yn1, yp0, yp1]
   end
 
+  # Pitch and EN track x of one slice topology, read from the template, whose EN, A and Z tracks
+  # every slice shares
+  def self.slice_topology(cv, name)
+    t = cv.template
+    layers = [t['en_track', 'layer'], t['data_track', 'layer'], t['z_strap', 'layer']]
+    raise LayoutError, "EN, A and Z must be on Metal2, Metal2 and Metal3, not #{layers.join(', ')}" unless
+      layers == %w[Metal2 Metal2 Metal3]
+    entry = t['slices', name]
+    [Float(entry.fetch('pitch')), Float(entry.fetch('en_x'))]
+  end
+
+  # Device rows of a slice and the three bands of the gap between them, [yn0, yn1, yp0, yp1, y_low,
+  # y_mid, y_high]. The outer bands hold gate contacts one Cnt.e from the diffusion, and a via pad
+  # and a Metal1 line must fit between neighbouring bands.
+  def self.slice_bands(cv, wn, wp)
+    yn0, yn1, yp0, yp1 = Swd.device_rows(cv, wn, wp)
+    contact = cv.rule('Cnt_a')
+    y_low = cv.snap(yn1 + cv.rule('Cnt_e') + contact / 2)
+    y_high = cv.snap(yp0 - cv.rule('Cnt_e') - contact / 2)
+    y_mid = cv.snap((y_low + y_high) / 2)
+    pad_height = cv.rule('V1_a') + 2 * cv.rule('V1_c')
+    needed = (pad_height + cv.strip_width) / 2 + cv.rule('M1_b')
+    short = [needed - (y_mid - y_low), needed - (y_high - y_mid)].max
+    if short > 1e-9
+      raise LayoutError, "gap #{(yp0 - yn1).round(3)} um between the rows is too small for three bands; " \
+                         "wn + wp must shrink by #{short.round(3)}"
+    end
+    [yn0, yn1, yp0, yp1, y_low, y_mid, y_high]
+  end
+
   # Whole-site width of a row cell whose diffusion spans span um, and the x where the centred span
   # starts. The row's pSD overhangs the cell edge by less than pSD.c, so pSD.c can hold the
   # diffusion further in from the edge than Act.b / 2.

@@ -17,17 +17,11 @@ module Swd
     wn, wp, length = Swd.device_sizes(cv, params)
 
     t = cv.template
-    topology = t['slices', 'clocked']
-    pitch = Float(topology.fetch('pitch'))
-    en_x = Float(topology.fetch('en_x'))
-    layers = [t['en_track', 'layer'], t['data_track', 'layer'], t['z_strap', 'layer']]
-    raise LayoutError, "EN, A and Z must be on Metal2, Metal2 and Metal3, not #{layers.join(', ')}" unless
-      layers == %w[Metal2 Metal2 Metal3]
+    pitch, en_x = Swd.slice_topology(cv, 'clocked')
 
     contact = cv.rule('Cnt_a')
     activ_over_contact = cv.rule('Cnt_c')
     poly_over_contact = cv.rule('Cnt_d')
-    contact_to_activ = cv.rule('Cnt_e')
     contact_to_gate = cv.rule('Cnt_f')
     endcap = cv.rule('Gat_c')
     poly_space = cv.rule('Gat_b')
@@ -47,18 +41,9 @@ module Swd
     bar = via + 2 * metal_side
 
     # Rows and the three bands of the gap
-    yn0, yn1, yp0, yp1 = Swd.device_rows(cv, wn, wp)
-    y_low = cv.snap(yn1 + contact_to_activ + contact / 2)
-    y_high = cv.snap(yp0 - contact_to_activ - contact / 2)
-    y_mid = cv.snap((y_low + y_high) / 2)
+    yn0, yn1, yp0, yp1, y_low, y_mid, y_high = Swd.slice_bands(cv, wn, wp)
     pad_height = via + 2 * via_side
     line_height = strip
-    needed = (pad_height + line_height) / 2 + m1_space
-    short = [needed - (y_mid - y_low), needed - (y_high - y_mid)].max
-    if short > 1e-9
-      raise LayoutError, "gap #{(yp0 - yn1).round(3)} um between the rows is too small for three bands; " \
-                         "wn + wp must shrink by #{short.round(3)}"
-    end
     pad_width = cv.snap_up([m1_area / pad_height, via + 2 * via_end].max)
 
     # Columns, left to right

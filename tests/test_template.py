@@ -89,6 +89,7 @@ def test_kit_reads_rules_and_layers():
 def test_slice_tracks_read():
     template = load_template()
     assert template["slices"]["clocked"] == {"pitch": 6.24, "en_x": 5.76}
+    assert template["slices"]["split_gate"] == {"pitch": 5.76, "en_x": 5.28}
     assert template["z_strap"]["layer"] == "Metal3"
 
 

@@ -33,7 +33,8 @@ def cell_params(cell, cells_file=CELLS):
 
 
 def draw_many(jobs, template=TEMPLATE, klayout=None):
-    """Draw [(params, out), ...] in one KLayout run. Returns {cell: reason} for the cells that failed."""
+    """Draw [(params, out), ...] in one KLayout run; a job (params, out, template) uses its own template.
+    Returns {cell: reason} for the cells that failed."""
     klayout = klayout or shutil.which("klayout")
     if not klayout:
         raise LayoutError("klayout is not on PATH")
@@ -44,16 +45,28 @@ def draw_many(jobs, template=TEMPLATE, klayout=None):
 
     # Each cell is written to a partial file first, so a failed run leaves no stale GDS behind
     entries = []
-    for params, out in jobs:
+    refused = {}
+    for job in jobs:
+        params, out, *own = job
         out = Path(out)
         out.parent.mkdir(parents=True, exist_ok=True)
+        out.unlink(missing_ok=True)
         partial = out.with_name(out.stem + ".partial.gds")
         partial.unlink(missing_ok=True)
-        entries.append({"params": params, "out": str(partial.resolve()), "final": out})
+        entry = {"params": params, "out": str(partial.resolve()), "final": out}
+        if own:
+            try:
+                load_template(own[0])
+            except KitError as error:
+                refused[params["cell"]] = str(error)
+                continue
+            entry["template"] = str(Path(own[0]).resolve())
+        entries.append(entry)
 
     with tempfile.TemporaryDirectory() as scratch:
         jobs_file = Path(scratch) / "jobs.json"
-        jobs_file.write_text(json.dumps([{k: e[k] for k in ("params", "out")} for e in entries]))
+        keys = ("params", "out", "template")
+        jobs_file.write_text(json.dumps([{k: e[k] for k in keys if k in e} for e in entries]))
         command = [klayout, "-zz", "-rd", f"template={Path(template).resolve()}",
                    "-rd", f"jobs={jobs_file}", "-r", str(DRAW)]
         try:
@@ -69,7 +82,7 @@ def draw_many(jobs, template=TEMPLATE, klayout=None):
         elif word == "failed":
             cell, _, reason = rest.partition(": ")
             results[cell] = reason
-    failures = {}
+    failures = dict(refused)
     for entry in entries:
         cell = entry["params"]["cell"]
         partial = Path(entry["out"])

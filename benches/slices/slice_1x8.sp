@@ -1,10 +1,11 @@
-* Eight swd_slicecc_1 enabled in parallel on 300 fF, tt, 1.2 V, 25 C
-* Run in an empty folder holding the kit's .spiceinit with set num_threads=1 added, and copies of
-* build/extracted/swd_slicecc_1.spice and build/extracted/swd_inv_8.spice:
-*   PDK=ihp-sg13g2 ngspice -b slicecc_1x8.sp
+* Eight output slices enabled in parallel on 300 fF, tt, 1.2 V, 25 C
+* Run in an empty folder holding the kit's .spiceinit with set num_threads=1 added, copies of
+* build/extracted/swd_inv_8.spice and of the slice's extracted netlist, and the slice's wrapper
+* (wrap_slicecc_1.sp or wrap_slicesg_1.sp) copied as slice.sp:
+*   PDK=ihp-sg13g2 ngspice -b slice_1x8.sp
 .lib cornerMOSlv.lib mos_tt
 .include swd_inv_8.spice
-.include swd_slicecc_1.spice
+.include slice.sp
 .param vdd=1.2
 .temp 25
 
@@ -15,14 +16,14 @@ vin in 0 pulse(0 {vdd} 200p 50p 50p 1.95n 4n)
 xdrive in a vdd 0 swd_inv_8
 
 * slices and load
-x1 a vdd z vdd 0 swd_slicecc_1
-x2 a vdd z vdd 0 swd_slicecc_1
-x3 a vdd z vdd 0 swd_slicecc_1
-x4 a vdd z vdd 0 swd_slicecc_1
-x5 a vdd z vdd 0 swd_slicecc_1
-x6 a vdd z vdd 0 swd_slicecc_1
-x7 a vdd z vdd 0 swd_slicecc_1
-x8 a vdd z vdd 0 swd_slicecc_1
+x1 a vdd z vdd 0 slice
+x2 a vdd z vdd 0 slice
+x3 a vdd z vdd 0 slice
+x4 a vdd z vdd 0 slice
+x5 a vdd z vdd 0 slice
+x6 a vdd z vdd 0 slice
+x7 a vdd z vdd 0 slice
+x8 a vdd z vdd 0 slice
 cload z 0 300f
 
 .tran 2p 4.2n

@@ -1,9 +1,9 @@
-* Eight swd_slicecc_1 disabled, Z held at 0 V and then at 1.2 V, tt, 25 C
-* Run like slicecc_1x8.sp, in its own folder with the same files:
-*   PDK=ihp-sg13g2 ngspice -b slicecc_1x8_off.sp
+* Eight output slices disabled, Z held at 0 V and then at 1.2 V, tt, 25 C
+* Run like slice_1x8.sp, in its own folder with the same files:
+*   PDK=ihp-sg13g2 ngspice -b slice_1x8_off.sp
 .lib cornerMOSlv.lib mos_tt
 .include swd_inv_8.spice
-.include swd_slicecc_1.spice
+.include slice.sp
 .param vdd=1.2
 .temp 25
 
@@ -17,19 +17,19 @@ vdd_slices vdd vdd_s 0
 vss_slices vss_s 0 0
 vz z 0 pwl(0 0 10n 0 10.1n {vdd} 20n {vdd})
 
-x1 a 0 z vdd_s vss_s swd_slicecc_1
-x2 a 0 z vdd_s vss_s swd_slicecc_1
-x3 a 0 z vdd_s vss_s swd_slicecc_1
-x4 a 0 z vdd_s vss_s swd_slicecc_1
-x5 a 0 z vdd_s vss_s swd_slicecc_1
-x6 a 0 z vdd_s vss_s swd_slicecc_1
-x7 a 0 z vdd_s vss_s swd_slicecc_1
-x8 a 0 z vdd_s vss_s swd_slicecc_1
+x1 a 0 z vdd_s vss_s slice
+x2 a 0 z vdd_s vss_s slice
+x3 a 0 z vdd_s vss_s slice
+x4 a 0 z vdd_s vss_s slice
+x5 a 0 z vdd_s vss_s slice
+x6 a 0 z vdd_s vss_s slice
+x7 a 0 z vdd_s vss_s slice
+x8 a 0 z vdd_s vss_s slice
 
 * The transient is started from the .control block below. A .tran line would be run a second
 * time by ngspice -b after the block.
 * A falls at every odd and rises at every even nanosecond. Averages span two whole periods after
-* two periods of warm-up, because the floating stack nodes need a few edges to settle.
+* two periods of warm-up, because the floating inner nodes need a few edges to settle.
 
 * Z at 0 V
 .meas tran idd_z0 avg i(vdd_slices) from=5n to=9n

@@ -63,16 +63,19 @@ parameters, sizes the 300 fF inverter chain and prints what is still missing, wh
 | `swd_mux2aoi_1` | row (CoreSite) | A0 A1 S Y | Y = !(S ? A1 : A0) | 5.76 x 3.78 |
 | `swd_slicecc_1` | block | A EN Z | Z = EN ? A : z | 6.24 x 3.78 |
 | `swd_slicecc_1x2` | block | A EN0 EN1 Z | Z = (EN0 \| EN1) ? A : z | 12.48 x 3.78 |
+| `swd_slicesg_1` | block | A EN Z | Z = EN ? A : z | 5.76 x 3.78 |
+| `swd_slicesg_1x2` | block | A EN0 EN1 Z | Z = (EN0 \| EN1) ? A : z | 11.52 x 3.78 |
 
 Every cell also has VDD and VSS. The inverters are 1, 2, 4 and 8 fingers of the unit devices
 (Wn 0.64 um, Wp 1.24 um, L 0.13 um), and `swd_inv_1` is the characterisation reference.
 `swd_mux2tg_1` passes A0 or A1 through transmission gates into an output inverter, and
 `swd_mux2aoi_1` is one AOI22 gate. Both make SB inside and take S on a Metal2 stripe, and
 `doc/muxes.md` describes their floorplans, sizes and areas.
-`swd_slicecc_1` is the clocked-CMOS output slice, drawn on the kit's row with its wells tied inside.
-Slices join by abutment on the A track (Metal2) and the Z strap (Metal3), and each keeps its own EN
-track (Metal2). `swd_slicecc_1x2` is two of them side by side, so that sign-off sees the slice
-abut itself. `doc/slices.md` describes the slice and how its final stage was sized.
+`swd_slicecc_1` is the clocked-CMOS output slice and `swd_slicesg_1` the split-gate slice, both
+drawn on the kit's row with their wells tied inside, each on its own pitch. Slices join by abutment
+on the A track (Metal2) and the Z strap (Metal3), and each keeps its own EN track (Metal2). The
+`_1x2` cells are two slices side by side, so that sign-off sees each slice abut itself.
+`doc/slices.md` describes both slices and how their final stages were sized to the same drive.
 
 ## Tools
 

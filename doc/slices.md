@@ -65,10 +65,13 @@ estimate below uses logical effort with the parameters of `benches/params/sg13g2
 The sum is 11.4, or about 202 ps from A to Z. Eight slices present 25 fF on the data line, which
 is what the last taper must drive.
 
-We checked the estimate on the extracted netlist. `benches/slices/slicecc_1x8.sp` puts eight
+We checked the estimate on the extracted netlist. `benches/slices/slice_1x8.sp` puts eight
 slices on 300 fF, enabled, and drives A through an extracted `swd_inv_8` from a 50 ps ramp. The
-figures below were measured with ngspice-45 at tt, 1.2 V and 25 C, on the netlists that
-`signoff extract signoff/swidri.toml swd_slicecc_1 swd_inv_8` wrote for the layout in this commit.
+slice under test comes from a small wrapper, `wrap_slicecc_1.sp` here, copied beside the deck as
+`slice.sp`, so that both topologies run in the same deck. The figures below were measured with
+ngspice-45 at tt, 1.2 V and 25 C, on the netlists that
+`signoff extract signoff/swidri.toml swd_slicecc_1 swd_inv_8` wrote. The same run repeated on the
+commit that added the split-gate slice gave the same figures to four digits.
 
 | figure | value |
 |---|---|
@@ -88,7 +91,7 @@ of the drawn slice itself will come from ngspice runs of the cell (pending row
 ### Disabled slices
 
 Disabled slices stay on the output strap and load it, so their off state matters as much as their
-drive. `benches/slices/slicecc_1x8_off.sp` holds Z at 0 V and then at 1.2 V with every EN low,
+drive. `benches/slices/slice_1x8_off.sp` holds Z at 0 V and then at 1.2 V with every EN low,
 while A toggles every nanosecond. Currents are for all eight slices, from the same run as the
 table above.
 
@@ -98,13 +101,17 @@ table above.
 | current out of Z, A high / A low (DC) | 1.33 / 0.36 nA | -0.09 / -0.39 nA |
 | charge into Z per A edge, fall / rise | -2.3 / 2.7 fC | -2.7 / 2.4 fC |
 | peak current at Z while A toggles | 0.185 mA | 0.187 mA |
+| mean VDD current while A toggles | 51.4 uA | 51.2 uA |
+
+The mean supply current while A toggles is the input inverter charging the four data gate pairs
+on every edge, which goes on while the slice is disabled.
 
 The enable devices sit next to Z for this reason. With the data devices next to Z, as in the first
 draft of the layout, every A edge coupled through them and through the floating stack nodes, and
 the same bench measured about 35 fC per edge, which is 0.12 V on 300 fF. That draft was about 7 %
 faster. See the design review, finding CS1.
 
-### Faults
+### Faults of the clocked slice
 
 Three planted faults guard the slice. `signoff run` applies each patch in a copy of the project and
 expects the named check to fail.
@@ -117,3 +124,126 @@ expects the named check to fail.
 
 The cut splits the PMOS diffusion at each stack node, which also breaks the kit's Act.b and Act.c
 rules in those copies.
+
+## Split-gate slice, swd_slicesg_1
+
+The split-gate slice has the same ports and function as the clocked slice, but its final stage is
+a plain pair of devices with separate gates. PG = NAND(A, EN) drives the final PMOS and
+NG = NOR(A, ENB) drives the final NMOS, with ENB made by an enable inverter inside the slice. While
+EN is high, PG and NG both equal !A and the pair buffers A onto Z. While EN is low, PG sits at VDD
+and NG at VSS, so both final devices are off whatever A does.
+
+| port | direction | layer | place (um) |
+|---|---|---|---|
+| A | input | Metal2 | horizontal track, y 2.94 to 3.14, full width, joined by abutment |
+| EN | input | Metal2 | vertical track, x 5.18 to 5.38, y 0.60 to 2.70 |
+| Z | output, three-state | Metal3 | strap, y 0.60 to 2.70, full width, joined by abutment |
+| VDD, VSS | supply | Metal1 | rails of the row, 0.44 wide, on y 3.78 and 0 |
+
+| device | W (um) | L (um) | count |
+|---|---|---|---|
+| enable inverter, NMOS / PMOS | 0.60 / 1.00 | 0.13 | 1 each |
+| NAND(A, EN), series NMOS / parallel PMOS | 0.60 / 1.00 | 0.13 | 2 each |
+| NOR(A, ENB), parallel NMOS / series PMOS | 0.60 / 1.00 | 0.13 | 2 each |
+| final NMOS / PMOS | 0.60 / 1.00 | 0.13 | 2 fingers each |
+
+In both gates A drives the device next to the output, because A is the input that switches. The
+schematic is `cells/swd_slicesg_1.cdl` and the layout macro is `layout/slice_split.rb`.
+
+### Layout
+
+The cell is 5.76 um wide (12 sites), one site narrower than the clocked slice. Four diffusion
+strips share the row, from left to right: the NAND, the final pair, the NOR and the enable
+inverter. Each strip is one diffusion space from the next, 0.51 um from column to column, which is
+one contacted column pitch. Two strips that shared a rail column would save that pitch, but most
+gates here are contacted over the outer column of their strip (below), and a shared column has a
+gate of another net on its far side.
+
+The final gates are split in the gap, as the enable gates of the clocked slice are. Their PMOS
+halves are bridged in the upper band and contacted over the final's left rail column, where the PG
+line from the NAND ends. Their NMOS halves are bridged in the lower band and contacted over the
+right rail column, where the NG line from the NOR ends. The Z column crosses the gap on Metal1
+above both bridges and climbs one Via1 and Via2 stack to the strap, so Z has one drain column on
+each row.
+
+The NAND's output is on the NMOS row at its right column and on the PMOS row at its middle column.
+The two are joined in the lower band, and the middle column carries PG on up to the upper band and
+over to the final. The NOR is the mirror image, with NG joined in the upper band and carried over
+in the lower band. Every other gate is contacted in the middle band over the outer column of its
+strip, where no Metal1 crosses the gap: EN on the NAND's left column and on the inverter's right
+column, A on the two columns next to the final, and ENB on the NOR's right column, which a Metal1
+line joins to the inverter's drain.
+
+A reaches its two contacts through Metal2 risers from the data track. The EN contacts join on a
+Metal2 bar along the bottom of the Metal2 band (y 0.60 to 0.80), under the risers and the Z stack,
+and the EN track meets the bar. The EN track may sit on any site right of the NOR's A riser. The
+template puts it at 5.28 um, next to the inverter.
+
+The pitch is the least that holds the devices. The four strips span 5.40 um of diffusion, and the
+row's edge margin of 0.11 um a side makes 5.62 um, which is 12 sites. The gap holds its three bands
+for Wn + Wp up to 1.61 um, as in the clocked slice.
+
+`swd_slicesg_1x2` holds two slices side by side, drawn flat by `layout/array.rb`, with the enables
+renamed EN0 and EN1, so that DRC, LVS and logic see the slice against itself.
+
+### Sizing
+
+The final pair matches the clocked slice's final stage at equal drive. Each clocked stack is two
+devices in series, so its four stacks act as 1.20 um of NMOS and 2.00 um of PMOS, and the
+split-gate slice has exactly these widths as two fingers a side. The predrivers use the same device
+rows as the clocked slice's inverters. Each NAND and NOR pin therefore presents 1.60 um of gate, and
+A sees two of them, twice the input capacitance of the clocked slice.
+
+The estimate below uses the same parameters as the clocked slice's. A gate's logical effort is its
+input capacitance over that of an inverter with the same drive. For the NAND's series pull-down
+that inverter is 0.30 / 0.50 um, so g = 1.6 / 0.8 = 2, and the NOR's series pull-up gives the same.
+The parasitic delay of each gate is taken as 2 p_inv.
+
+| edge at Z | stage | g | h | g h + p |
+|---|---|---|---|---|
+| rise | NAND, PG falls | 2 | 2.00 / 1.60 = 1.25 | 3.5 |
+| rise | final PMOS | 2.00 / 3.20 = 0.625 | 37.5 / 3.98 = 9.42 | 6.4 |
+| fall | NOR, NG rises | 2 | 1.20 / 1.60 = 0.75 | 2.5 |
+| fall | final NMOS | 1.20 / 3.20 = 0.375 | 37.5 / 2.39 = 15.7 | 6.4 |
+
+The final stage gives g h = 5.9 on either edge, as the clocked final stage does. The sums are 9.8
+for the rising edge and 8.8 for the falling edge, about 175 ps and 157 ps.
+
+The bench is the clocked slice's, with `wrap_slicesg_1.sp` as the slice and the netlist that
+`signoff extract` wrote for this layout (ngspice-45, tt, 1.2 V, 25 C).
+
+| figure | swd_slicesg_1 | swd_slicecc_1 |
+|---|---|---|
+| tPHL, A to Z | 138.6 ps | 146.3 ps |
+| tPLH, A to Z | 138.2 ps | 155.0 ps |
+| fall time of Z, 20 to 80 % | 84.8 ps | 85.0 ps |
+| rise time of Z, 20 to 80 % | 96.9 ps | 109.2 ps |
+| edge at A, 20 to 80 %, fall / rise | 24.5 / 26.8 ps | 17.0 / 18.4 ps |
+
+The mean delay is 138 ps against 166 ps by the estimate, a ratio of 1.20. Z rises faster than in
+the clocked slice because the final PMOS is one device instead of a series pair at the same
+effective width. The slower edges at A show the doubled input capacitance: eight split-gate slices
+present about 51 fF of gate to the last taper, against 25 fF for eight clocked slices. The study settles
+which of the two costs more once the taper is sized to each.
+
+### Disabled slices
+
+The off-state bench is also the clocked slice's, from the same run as the table above, with
+currents for all eight slices.
+
+| figure | Z at 0 V | Z at 1.2 V |
+|---|---|---|
+| VDD current, A high / A low (DC) | 1.27 / 1.51 nA | 0.60 / 0.84 nA |
+| current out of Z, A high / A low (DC) | 0.67 / 0.67 nA | -0.20 / -0.20 nA |
+| charge into Z per A edge, fall / rise | -4.2 / 4.2 fC | -4.2 / 4.2 fC |
+| peak current at Z while A toggles | 0.166 mA | 0.168 mA |
+| mean VDD current while A toggles | 32 nA | 12 nA |
+
+A disabled split-gate slice holds PG and NG still while A toggles, so it draws almost no supply
+current from data edges, against 51 uA for eight disabled clocked slices. The charge per edge is
+the coupling of A into Z through the wiring, where the A risers and the data track run under the
+Metal3 strap. The extracted netlist gives 0.435 fF between A and Z per slice, and 8 x 0.435 fF x
+1.2 V = 4.18 fC, which is the measured charge. On 300 fF that is 14 mV.
+
+The split-gate slice has no planted fault of its own. Its schematic and layout are compared by LVS,
+and its function at tt and ss by logic, on every run of `signoff run`.
