@@ -96,6 +96,14 @@ module Swd
     end
     raise LayoutError, 'the EN track does not reach the EN bar' if track_y[0] > bar[1] - 1e-9
 
+    # Z strap over the via stacks
+    z_y = t.num('z_strap', 'y')
+    z_width = t.num('z_strap', 'width')
+    z_rect = [0, z_y - z_width / 2, pitch, z_y + z_width / 2]
+    if y_mid - via / 2 - cv.rule('Mn_c') < z_rect[1] - 1e-9 || y_mid + via / 2 + cv.rule('Mn_c') > z_rect[3] + 1e-9
+      raise LayoutError, "the Z strap from y #{z_rect[1].round(3)} to #{z_rect[3].round(3)} misses the via stacks"
+    end
+
     cv.row_frame(pitch)
 
     # Diffusion
@@ -216,12 +224,6 @@ module Swd
     cv.box('Metal2.drawing', en_reach[0], y_mid - m2_width / 2, en_reach[1], y_mid + m2_width / 2)
 
     # Z strap
-    z_y = t.num('z_strap', 'y')
-    z_width = t.num('z_strap', 'width')
-    z_rect = [0, z_y - z_width / 2, pitch, z_y + z_width / 2]
-    if y_mid - via / 2 - cv.rule('Mn_c') < z_rect[1] - 1e-9 || y_mid + via / 2 + cv.rule('Mn_c') > z_rect[3] + 1e-9
-      raise LayoutError, "the Z strap from y #{z_rect[1].round(3)} to #{z_rect[3].round(3)} misses the via stacks"
-    end
     cv.box('Metal3.drawing', *z_rect)
 
     cv.pin('Metal2', 'A', a_rect)
