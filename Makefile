@@ -8,6 +8,7 @@ SWIDRI := PYTHONPATH=src $(PY) -m swidri
 
 CELLS := swd_inv_1 swd_inv_2 swd_inv_4 swd_inv_8 swd_mux2tg_1 swd_mux2aoi_1 swd_slicecc_1 swd_slicecc_1x2 \
     swd_slicesg_1 swd_slicesg_1x2
+ROW_CELLS := swd_inv_1 swd_inv_2 swd_inv_4 swd_inv_8 swd_mux2tg_1 swd_mux2aoi_1
 LIBRARY_SOURCES := src/swidri/kit.py cells/library.yaml template/slice.yaml
 
 GDS := $(CELLS:%=build/gds/%.gds)
@@ -16,12 +17,18 @@ VERILOG := $(CELLS:%=build/verilog/%.v)
 
 PARAMS := build/params/sg13g2_tt.yaml
 
+# One Liberty per locked corner, named after the kit's libraries of the same conditions
+CORNERS := tt ss
+LIB_TT := build/lib/typ_1p20V_25C/swidri_typ_1p20V_25C.lib
+LIB_SS := build/lib/slow_1p08V_125C/swidri_slow_1p08V_125C.lib
+LIBS := $(LIB_TT) $(LIB_SS)
+
 # A recipe that fails leaves no half-made target for the next make to take as done
 .DELETE_ON_ERROR:
 
-.PHONY: all venv gds lef verilog params views study signoff test test-sizing clean
+.PHONY: all venv gds lef lib lib-between verilog params views study signoff test test-sizing clean
 
-all: gds lef verilog params
+all: gds lef lib verilog params
 
 venv: $(VENV)/ready
 
@@ -66,8 +73,23 @@ build/lef/%.lef: build/gds/%.gds src/swidri/lef.py $(LIBRARY_SOURCES) | venv
 
 verilog: $(VERILOG)
 
-build/verilog/%.v: src/swidri/verilog.py $(LIBRARY_SOURCES) | venv
-	$(SWIDRI) verilog $* --out $@
+# Row cells take their specify delays from the tt Liberty
+build/verilog/%.v: src/swidri/verilog.py src/swidri/liberty.py $(LIBRARY_SOURCES) $(LIB_TT) | venv
+	$(SWIDRI) verilog $* --liberty $(LIB_TT) --out $@
+
+# Characterisation, on the netlists that signoff extract writes
+build/extracted/%.spice: build/gds/%.gds
+	signoff extract signoff/swidri.toml $*
+
+lib: $(LIBS)
+
+$(LIBS) &: $(ROW_CELLS:%=build/extracted/%.spice) $(ROW_CELLS:%=build/lef/%.lef) $(wildcard benches/liberty/*) \
+    src/swidri/liberty.py src/swidri/runner.py src/swidri/params.py cells/library.yaml signoff/swidri.limits.toml | venv
+	$(SWIDRI) lib $(ROW_CELLS) $(CORNERS:%=--corner %) --out build/lib
+
+# Every timing table against ngspice at the centre of each grid cell
+lib-between: $(LIBS)
+	$(SWIDRI) lib $(ROW_CELLS) $(CORNERS:%=--corner %) --out build/lib --between
 
 # SG13G2 parameters of the sizing engine, measured by the decks in benches/params
 params: $(PARAMS)
@@ -77,9 +99,11 @@ $(PARAMS): $(wildcard benches/params/*.sp) src/swidri/params.py src/swidri/runne
 	$(SWIDRI) params --measure $@
 
 # Refresh the committed views from the build
-views: lef verilog params
-	mkdir -p lef verilog
+views: lef lib verilog params
+	mkdir -p lef verilog $(dir $(LIBS:build/%=%))
 	cp $(LEF) lef/
+	cp $(LIB_TT) $(dir $(LIB_TT:build/%=%))
+	cp $(LIB_SS) $(dir $(LIB_SS:build/%=%))
 	cp $(VERILOG) verilog/
 	cp $(PARAMS) benches/params/
 
@@ -96,6 +120,7 @@ signoff: all
 
 test: all
 	PYTHONPATH=src $(PY) -m pytest -q
+	$(MAKE) --no-print-directory lib-between
 	signoff run signoff/swidri.toml
 
 test-sizing: | venv

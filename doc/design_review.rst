@@ -101,11 +101,13 @@ which CI prints on every landing.
        file unchanged and only the rebuilt comparison trips. signoff's arcs check compares neither a
        three-state output's capacitance nor the ``three_state_disable`` arcs.
      - high
-     - Not built yet. The corners read ``build/lib/``, and ``lib/`` is the reference that
-       ``[[rebuilt]]`` compares. Our Liberty check re-measures every three-state pin's off-state
-       capacitance on the extracted netlist and checks the disable arcs. The halved-capacitance
+     - Partly in place. The corners in ``signoff/swidri.toml`` read ``build/lib/``, which
+       ``make lib`` writes, and ``lib/`` is the reference that ``[[rebuilt]]`` compares. Our Liberty
+       check, which re-measures every three-state pin's off-state capacitance on the extracted
+       netlist and checks the disable arcs, comes with the slices' Liberty. The halved-capacitance
        fault names that check.
-     - Not built yet. Pending ``liberty-check:offstate``, ``views:liberty``, ``swidri:liberty`` and
+     - ``signoff run`` liberty, arcs and rebuilt on the row cells at tt and ss. Pending
+       ``liberty-check:offstate``, ``views:liberty_slices`` and
        ``swidri:faults:liberty_offstate_cap_halved``.
    * - DR9. CI too slow on two cores
      - A count of what CI runs came to 6 to 7 CPU-hours, about 50 min on 8 cores and over 3 h on 2.

@@ -129,7 +129,8 @@ def test_check_without_two_numbers_fails(value, reference):
 
 # Inputs
 def test_corner_from_the_locked_limits():
-    assert params.corner("tt") == {"name": "tt", "process": "tt", "vdd": 1.2, "temp": 25.0}
+    assert params.corner("tt") == {"name": "tt", "process": "tt", "vdd": 1.2, "temp": 25.0, "res": "typ", "cap": "typ",
+                                   "hbt": "typ"}
 
 
 def test_unknown_corner_fails():

@@ -1,4 +1,4 @@
-"""Command line: swidri layout | lef | verilog | size | params."""
+"""Command line: swidri layout | lef | verilog | lib | size | params."""
 
 import argparse
 import json
@@ -6,6 +6,7 @@ import re
 import sys
 from pathlib import Path
 
+from . import liberty
 from . import params as parameters
 from . import sizing
 from .kit import ROOT, KitError
@@ -141,6 +142,40 @@ def show_params(args):
         print(f"{key:<16}{data[key]:g}")
 
 
+def show_comparison(args):
+    pairs = []
+    for text in args.pairs:
+        match = re.fullmatch(r"(\w+)=(\w+):(\w+)", text)
+        if not match:
+            raise liberty.LibertyError(f"not OURS=KIT:PIN: {text!r}")
+        pairs.append(match.groups())
+    rows = liberty.compare(pairs, args.ours, args.kit, args.slew, args.load)
+    print(f"At {args.slew:g} ns input slew and {args.load:g} pF load, from {shown(args.ours)} and {Path(args.kit).name}:")
+    print()
+    print("| cell | area (um2) | pin | C_in (fF) | cell_rise (ps) | cell_fall (ps) | rise_transition (ps) "
+          "| fall_transition (ps) | leakage (pW) |")
+    print("|---|---|---|---|---|---|---|---|---|")
+    for row in rows:
+        print(f"| {row['cell']} | {row['area']:.2f} | {row['pin']} | {row['capacitance'] * 1e3:.2f} "
+              f"| {row['cell_rise'] * 1e3:.1f} | {row['cell_fall'] * 1e3:.1f} | {row['rise_transition'] * 1e3:.1f} "
+              f"| {row['fall_transition'] * 1e3:.1f} | {row['leakage']:.0f} |")
+
+
+def between(cells, args):
+    missed = 0
+    for name in args.corner:
+        path = liberty.library_path(args.out, liberty.corner(name))
+        rows = liberty.check_between(cells, name, path, parallel=args.jobs)
+        worst = max(rows, key=lambda row: abs(row[1] - row[2]) / abs(row[2]))
+        misses = [row for row in rows if not row[3]]
+        missed += len(misses)
+        print(f"{name}: {len(rows)} points between the grid points of {shown(path)}, {len(misses)} outside 5 % or 2 ps; "
+              f"largest relative error {abs(worst[1] - worst[2]) / abs(worst[2]):.1%} ({worst[0]})")
+        for where, table_s, simulated_s, _ in misses:
+            print(f"  MISS {where}: table {table_s * 1e12:.2f} ps, ngspice {simulated_s * 1e12:.2f} ps")
+    return 1 if missed else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="swidri")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -154,6 +189,22 @@ def main(argv=None):
     verilog = commands.add_parser("verilog", help="write a cell's Verilog model")
     verilog.add_argument("cell")
     verilog.add_argument("--out", required=True)
+    verilog.add_argument("--liberty", help="Liberty whose tables give the specify delays")
+
+    lib = commands.add_parser("lib", help="characterise the row cells into one Liberty per corner")
+    lib.add_argument("cells", nargs="*", help="default: every row cell of the catalogue")
+    lib.add_argument("--corner", action="append", required=True, help="a locked corner, such as tt or ss")
+    lib.add_argument("--out", required=True, help="folder that gets CORNER/swidri_CORNER.lib")
+    lib.add_argument("--jobs", type=whole, help="workers (default: one per core)")
+    lib.add_argument("--between", action="store_true",
+                     help="simulate the centre of every grid cell against the tables already written")
+
+    compare_parser = commands.add_parser("compare", help="our cells beside the kit's at one slew and load")
+    compare_parser.add_argument("pairs", nargs="+", metavar="OURS=KIT:PIN")
+    compare_parser.add_argument("--ours", required=True, help="our Liberty")
+    compare_parser.add_argument("--kit", required=True, help="the kit's Liberty of the same corner")
+    compare_parser.add_argument("--slew", type=float, required=True, help="input slew in ns")
+    compare_parser.add_argument("--load", type=float, required=True, help="load in pF")
 
     size_parser = commands.add_parser("size", help="size an inverter chain by the sizing paper's equations")
     source = size_parser.add_mutually_exclusive_group(required=True)
@@ -176,13 +227,21 @@ def main(argv=None):
         elif args.command == "lef":
             write_lef(args.cell, args.gds, args.out)
         elif args.command == "verilog":
-            write_verilog(args.cell, args.out)
+            write_verilog(args.cell, args.out, liberty=args.liberty)
+        elif args.command == "lib":
+            cells = args.cells or liberty.row_cells()
+            if args.between:
+                return between(cells, args)
+            for path in liberty.characterise(cells, args.corner, args.out, parallel=args.jobs):
+                print(f"wrote {shown(path)}")
+        elif args.command == "compare":
+            show_comparison(args)
         elif args.command == "size":
             size(args)
         elif args.command == "params":
             show_params(args)
     except (KitError, LayoutError, LefError, VerilogError, sizing.SizingError, parameters.ParamsError,
-            RunError) as error:
+            RunError, liberty.LibertyError) as error:
         print(f"swidri {args.command}: {error}", file=sys.stderr)
         return 1
     return 0

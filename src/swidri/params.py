@@ -59,8 +59,11 @@ def corner(name="tt", limits=LIMITS):
     for entry in data.get("corner", []):
         if entry.get("name") == name:
             try:
-                return {"name": name, "process": str(entry["process"]), "vdd": float(entry["vdd"]),
-                        "temp": float(entry["temp"])}
+                condition = {"name": name, "process": str(entry["process"]), "vdd": float(entry["vdd"]),
+                             "temp": float(entry["temp"])}
+                # kit sections of resistors, capacitors and bipolars; typical unless the corner says
+                condition.update({key: str(entry.get(key, "typ")) for key in ("res", "cap", "hbt")})
+                return condition
             except (KeyError, TypeError, ValueError) as error:
                 raise ParamsError(f"{limits}: corner {name} is incomplete: {error}") from None
     raise ParamsError(f"{limits} has no corner {name}")

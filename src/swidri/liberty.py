@@ -1,0 +1,974 @@
+"""NLDM Liberty of the row cells, characterised with ngspice on the netlists that `signoff extract` writes."""
+
+import itertools
+import math
+import os
+import queue
+import re
+import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import dataclass, field
+from pathlib import Path
+from string import Template
+
+from . import runner
+from .kit import ROOT, KitError, load_catalogue, load_yaml
+from .params import ParamsError, corner as locked_corner
+
+BENCHES = ROOT / "benches" / "liberty"
+GRID = BENCHES / "grid.yaml"
+EXTRACTED = ROOT / "build" / "extracted"
+LEF = ROOT / "build" / "lef"
+RUNS = runner.RUNS / "lib"
+MODELS = "libs.tech/ngspice/models"
+
+# Thresholds in percent of the supply, written once in the header and used by every measure
+DELAY_PCT = 50
+SLEW_LOW_PCT, SLEW_HIGH_PCT = 20, 80
+# The kit's diode models have tt, ss and ff sections only, so the skewed corners are not offered
+PROCESS_WORDS = {"tt": "typ", "ss": "slow", "ff": "fast"}
+POINT_FIELDS = ("delay_rising", "delay_falling", "slew_rising", "slew_falling", "q_vdd_rising", "q_vdd_falling",
+                "q_pin_rising", "q_pin_falling")
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_energy", "fall_energy")
+
+
+class LibertyError(Exception):
+    pass
+
+
+class DeckTemplate(Template):
+    delimiter = "@"
+
+
+# Boolean functions in Liberty syntax (! & ^ | and parentheses)
+
+FUNCTION_TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([!&|^()]))")
+
+
+def parse_function(text):
+    """A Liberty function as a nested tuple; raises on anything it cannot read."""
+    tokens, position = [], 0
+    text = text.strip()
+    while position < len(text):
+        match = FUNCTION_TOKEN.match(text, position)
+        if not match:
+            raise LibertyError(f"cannot read function {text!r} at {text[position:]!r}")
+        tokens.append(match[1] or match[2])
+        position = match.end()
+    tree, rest = _binary(tokens, text)
+    if rest:
+        raise LibertyError(f"cannot read function {text!r} at {' '.join(rest)!r}")
+    return tree
+
+
+# Operators from the loosest to the tightest binding
+BINARY = ("|", "^", "&")
+
+
+def _binary(tokens, text, level=0):
+    if level == len(BINARY):
+        return _unary(tokens, text)
+    left, tokens = _binary(tokens, text, level + 1)
+    while tokens and tokens[0] == BINARY[level]:
+        right, tokens = _binary(tokens[1:], text, level + 1)
+        left = (BINARY[level], left, right)
+    return left, tokens
+
+
+def _unary(tokens, text):
+    if not tokens:
+        raise LibertyError(f"cannot read function {text!r}: it ends early")
+    head = tokens[0]
+    if head == "!":
+        operand, rest = _unary(tokens[1:], text)
+        return ("!", operand), rest
+    if head == "(":
+        inner, rest = _binary(tokens[1:], text)
+        if not rest or rest[0] != ")":
+            raise LibertyError(f"cannot read function {text!r}: a parenthesis is not closed")
+        return inner, rest[1:]
+    if head in "&|^)":
+        raise LibertyError(f"cannot read function {text!r} at {head!r}")
+    return head, tokens[1:]
+
+
+def evaluate(tree, values):
+    if isinstance(tree, str):
+        if tree not in values:
+            raise LibertyError(f"function uses {tree}, which is not an input")
+        return bool(values[tree])
+    if tree[0] == "!":
+        return not evaluate(tree[1], values)
+    left, right = evaluate(tree[1], values), evaluate(tree[2], values)
+    return {"&": left and right, "|": left or right, "^": left != right}[tree[0]]
+
+
+# Arcs and their side states
+
+@dataclass
+class Arc:
+    output: str
+    pin: str
+    # each entry: (side state {input: 0 or 1}, True where the output follows the pin)
+    states: list = field(default_factory=list)
+
+    @property
+    def sense(self):
+        senses = {positive for _, positive in self.states}
+        if senses == {True}:
+            return "positive_unate"
+        if senses == {False}:
+            return "negative_unate"
+        return "non_unate"
+
+
+def cell_arcs(cell, entry):
+    """Every input-to-output arc with each side state in which the input switches the output."""
+    pins = entry.get("pins") or {}
+    inputs = [p for p, d in pins.items() if d == "input"]
+    outputs = [p for p, d in pins.items() if d == "output"]
+    if entry.get("three_state"):
+        raise LibertyError(f"{cell} has a three-state output, which this characteriser does not model yet")
+    arcs = []
+    for output in outputs:
+        function = (entry.get("function") or {}).get(output)
+        if not function:
+            raise LibertyError(f"{cell}: output {output} has no function")
+        tree = parse_function(function)
+        for pin in inputs:
+            arc = Arc(output, pin)
+            others = [p for p in inputs if p != pin]
+            for levels in itertools.product((0, 1), repeat=len(others)):
+                side = dict(zip(others, levels))
+                low = evaluate(tree, {**side, pin: 0})
+                high = evaluate(tree, {**side, pin: 1})
+                if low != high:
+                    arc.states.append((side, high))
+            if arc.states:
+                arcs.append(arc)
+    if not arcs:
+        raise LibertyError(f"{cell} has no arc from an input to an output")
+    return arcs
+
+
+def state_name(side):
+    return " ".join(f"{pin}={level}" for pin, level in side.items()) or "no side input"
+
+
+def when(side):
+    return "&".join(pin if level else f"!{pin}" for pin, level in side.items())
+
+
+# Corners and grid
+
+def corner(name):
+    """A locked corner with the kit's library name (typ_1p20V_25C) and its model sections."""
+    try:
+        data = locked_corner(name)
+    except ParamsError as error:
+        raise LibertyError(str(error)) from None
+    if data["process"] not in PROCESS_WORDS:
+        raise LibertyError(f"corner {name}: unknown process {data['process']!r}")
+    volts = f"{data['vdd']:.2f}".replace(".", "p")
+    temp = f"{data['temp']:g}".replace("-", "m")
+    data["library"] = f"{PROCESS_WORDS[data['process']]}_{volts}V_{temp}C"
+    return data
+
+
+def model_lines(condition, kit_root):
+    process = condition["process"]
+    sections = [("cornerMOSlv.lib", f"mos_{process}"), ("cornerMOShv.lib", f"mos_{process}"),
+                ("cornerRES.lib", f"res_{condition.get('res', 'typ')}"),
+                ("cornerCAP.lib", f"cap_{condition.get('cap', 'typ')}"),
+                ("cornerHBT.lib", f"hbt_{condition.get('hbt', 'typ')}"), ("cornerDIO.lib", f"dio_{process}")]
+    models = Path(kit_root) / MODELS
+    lines = []
+    for file_name, section in sections:
+        path = models / file_name
+        if not path.is_file():
+            raise LibertyError(f"{path} is missing")
+        if not re.search(rf"^\.lib\s+{re.escape(section)}\s*$", path.read_text(), re.M | re.I):
+            raise LibertyError(f"{path} has no section {section}")
+        lines.append(f".lib {path} {section}")
+    return "\n".join(lines)
+
+
+@dataclass
+class Grid:
+    slews: list
+    loads: list
+    nominal_slew: float
+    nominal_load: float
+    drive: float
+
+
+def _positive_list(values, where):
+    if not isinstance(values, list) or len(values) < 2:
+        raise LibertyError(f"{where} needs at least two values")
+    numbers = []
+    for value in values:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+            raise LibertyError(f"{where} holds {value!r}, which is not a positive number")
+        numbers.append(float(value))
+    if any(b <= a for a, b in zip(numbers, numbers[1:])):
+        raise LibertyError(f"{where} does not rise")
+    return numbers
+
+
+def load_grid(cell, path=GRID):
+    try:
+        data = load_yaml(path)
+    except KitError as error:
+        raise LibertyError(str(error)) from None
+    entry = (data.get("cells") or {}).get(cell)
+    if not isinstance(entry, dict):
+        raise LibertyError(f"{path} has no grid for {cell}")
+    drive = entry.get("drive")
+    if isinstance(drive, bool) or not isinstance(drive, (int, float)) or drive <= 0:
+        raise LibertyError(f"{path}: {cell} has no positive drive")
+    slews = _positive_list(data.get("slews_ns"), f"{path}: slews_ns")
+    loads = [drive * load for load in _positive_list(data.get("base_loads_pf"), f"{path}: base_loads_pf")]
+    nominal = data.get("nominal") or {}
+    slew, load = nominal.get("slew_ns"), nominal.get("base_load_pf")
+    if slew not in slews:
+        raise LibertyError(f"{path}: the nominal slew {slew!r} is not on the grid")
+    if load is None or not any(math.isclose(drive * load, x) for x in loads):
+        raise LibertyError(f"{path}: the nominal load {load!r} is not on the grid")
+    return Grid(slews, loads, float(slew), drive * float(load), float(drive))
+
+
+def nearest_index(values, value):
+    return min(range(len(values)), key=lambda i: abs(values[i] - value))
+
+
+# Decks
+
+def subckt_ports(netlist, cell):
+    text = Path(netlist).read_text() if Path(netlist).is_file() else None
+    if text is None:
+        raise LibertyError(f"{netlist} is missing; run signoff extract for {cell}")
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.M | re.I)
+    if not match:
+        raise LibertyError(f"{netlist} has no subcircuit {cell}")
+    return match[1].split()
+
+
+def run_times(slew_ns, load_pf, drive):
+    """Ramp, run length after the edge, time step and stop time, in seconds, for one grid point."""
+    ramp = slew_ns * 1e-9 / ((SLEW_HIGH_PCT - SLEW_LOW_PCT) / 100)
+    settle = 0.3e-9 + 25e-12 * (load_pf * 1e3 / drive)
+    after = ramp + settle
+    step = min(max(ramp / 25, 0.25e-12), 5e-12)
+    return ramp, after, step, T1 + after
+
+
+T1 = 0.1e-9
+
+
+def point_lines(index, slew_ns, load_pf, drive, pin, output, follows, vdd):
+    """Two runs, each from the operating point: the pin rising, then the pin falling."""
+    ramp, after, step, stop = run_times(slew_ns, load_pf, drive)
+    mid = vdd * DELAY_PCT / 100
+    low, high = vdd * SLEW_LOW_PCT / 100, vdd * SLEW_HIGH_PCT / 100
+    lines = [f"alterparam ramp={ramp:.6g}", f"alterparam load={load_pf * 1e-12:.6g}"]
+    for pin_edge, edge, start, end in (("rising", "rise", 0, vdd), ("falling", "fall", vdd, 0)):
+        output_edge = "rise" if (pin_edge == "rising") == follows else "fall"
+        first, last = (low, high) if output_edge == "rise" else (high, low)
+        lines += [
+            f"alterparam vstart={start:g}",
+            f"alterparam vend={end:g}",
+            "reset",
+            f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+            f"meas tran delay_{pin_edge} trig v({pin}) val={mid:.6g} {edge}=1 "
+            f"targ v({output}) val={mid:.6g} {output_edge}=1",
+            f"meas tran slew_{pin_edge} trig v({output}) val={first:.6g} {output_edge}=1 "
+            f"targ v({output}) val={last:.6g} {output_edge}=1",
+            f"meas tran q_vdd_{pin_edge} integ i(vvdd) from={T1:.6g} to={stop:.6g}",
+            f"meas tran q_pin_{pin_edge} integ i(vpin) from={T1:.6g} to={stop:.6g}",
+        ]
+        # measures live in their run's plot, so they are copied to variables before the next run
+        lines += [f"set {name}_{pin_edge} = \"$&{name}_{pin_edge}\"" for name in ("delay", "slew", "q_vdd", "q_pin")]
+    lines += [f"echo \"point {index} " + " ".join(f"${name}" for name in POINT_FIELDS) + "\"", "destroy all"]
+    return lines
+
+
+def arc_deck(cell, arc, side, follows, grid, condition, kit_root, netlist_name, ports):
+    vdd = condition["vdd"]
+    sources = [f"vside_{p} {p} 0 {vdd if level else 0:g}" for p, level in side.items()]
+    points = []
+    for index, (slew, load) in enumerate(itertools.product(grid.slews, grid.loads)):
+        points += point_lines(index, slew, load, grid.drive, arc.pin, arc.output, follows, vdd)
+    template = DeckTemplate((BENCHES / "arc.sp").read_text())
+    return template.substitute(
+        cell=cell, pin=arc.pin, output=arc.output, side=state_name(side), corner=condition["name"],
+        models=model_lines(condition, kit_root), temp=f"{condition['temp']:g}", vdd=f"{vdd:g}",
+        netlist=netlist_name, ports=" ".join(ports), t1=f"{T1:.6g}", side_sources="\n".join(sources),
+        points="\n".join(points))
+
+
+def leakage_deck(cell, inputs, condition, kit_root, netlist_name, ports):
+    vdd = condition["vdd"]
+    sources = [f"vin_{p} {p} 0 0" for p in inputs]
+    lines = []
+    # power from every source: the supply and, through gate leakage, each input held high
+    for index, levels in enumerate(itertools.product((0, 1), repeat=len(inputs))):
+        lines += [f"alter vin_{p} dc = {vdd if level else 0:g}" for p, level in zip(inputs, levels)]
+        power = " + ".join([f"{vdd:g} * i(vvdd)"] + [f"{vdd:g} * i(vin_{p})" for p, level in zip(inputs, levels) if level])
+        lines += ["op", f"let power = -({power})", f"echo \"state {index} $&power\"", "destroy all"]
+    template = DeckTemplate((BENCHES / "leakage.sp").read_text())
+    return template.substitute(
+        cell=cell, corner=condition["name"], models=model_lines(condition, kit_root), temp=f"{condition['temp']:g}",
+        vdd=f"{vdd:g}", netlist=netlist_name, ports=" ".join(ports), input_sources="\n".join(sources),
+        states="\n".join(lines))
+
+
+# Reading what ngspice printed
+
+def _numbers(fields, line, where):
+    values = []
+    for text in fields:
+        try:
+            value = float(text)
+        except ValueError:
+            raise LibertyError(f"{where}: cannot read {text!r} in {line.strip()!r}") from None
+        if not math.isfinite(value):
+            raise LibertyError(f"{where}: {text!r} is not finite in {line.strip()!r}")
+        values.append(value)
+    return values
+
+
+def parse_rows(text, keyword, count, width, where):
+    """Rows printed as 'KEYWORD INDEX v1 v2 ...': exactly one for each index below count."""
+    runner.check_output(text, where)
+    rows = {}
+    for line in text.splitlines():
+        parts = line.split()
+        if not parts or parts[0] != keyword:
+            continue
+        if len(parts) != width + 2 or not parts[1].isdigit():
+            raise LibertyError(f"{where}: garbled line {line.strip()!r}")
+        index = int(parts[1])
+        if index in rows:
+            raise LibertyError(f"{where}: {keyword} {index} is printed twice")
+        if index >= count:
+            raise LibertyError(f"{where}: {keyword} {index} is not on the grid")
+        rows[index] = _numbers(parts[2:], line, where)
+    missing = [i for i in range(count) if i not in rows]
+    if missing:
+        raise LibertyError(f"{where}: no result for {keyword} {', '.join(map(str, missing[:8]))}"
+                           + (" and more" if len(missing) > 8 else ""))
+    return [rows[i] for i in range(count)]
+
+
+# Runs
+
+class WorkerFolders:
+    """One run folder a worker: a job borrows a free folder and gives it back when it ends."""
+
+    def __init__(self, root, count):
+        self.free = queue.Queue()
+        for index in range(count):
+            folder = Path(root) / f"worker{index}"
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / ".spiceinit").write_text(runner.spiceinit())
+            self.free.put(folder)
+
+    def run(self, files, deck):
+        folder = self.free.get()
+        try:
+            for name in os.listdir(folder):
+                if name != ".spiceinit":
+                    (folder / name).unlink()
+            for name, text in files.items():
+                (folder / name).write_text(text)
+            return runner.run_deck(folder, deck)
+        finally:
+            self.free.put(folder)
+
+
+@dataclass
+class Job:
+    key: tuple
+    label: str
+    files: dict
+    deck: str
+    parse: object
+
+
+def cell_jobs(cell, entry, condition, kit_root, extracted=EXTRACTED, grid=None, leakage=True):
+    netlist = Path(extracted) / f"{cell}.spice"
+    ports = subckt_ports(netlist, cell)
+    pins = entry["pins"]
+    missing = [p for p in list(pins) + ["VDD", "VSS"] if p not in ports]
+    if missing:
+        raise LibertyError(f"{netlist}: {cell} has no port {', '.join(missing)}")
+    grid = grid or load_grid(cell)
+    netlist_text = netlist.read_text()
+    jobs = []
+    count = len(grid.slews) * len(grid.loads)
+    for arc in cell_arcs(cell, entry):
+        for side, follows in arc.states:
+            where = f"{cell} {arc.pin} ({state_name(side)}) {condition['name']}"
+            deck = arc_deck(cell, arc, side, follows, grid, condition, kit_root, netlist.name, ports)
+            jobs.append(Job(("arc", cell, arc.output, arc.pin, tuple(side.items())), where,
+                            {netlist.name: netlist_text, "arc.sp": deck}, "arc.sp",
+                            lambda text, where=where: parse_rows(text, "point", count, len(POINT_FIELDS), where)))
+    if not leakage:
+        return jobs, grid
+    inputs = [p for p, d in pins.items() if d == "input"]
+    where = f"{cell} leakage {condition['name']}"
+    deck = leakage_deck(cell, inputs, condition, kit_root, netlist.name, ports)
+    jobs.append(Job(("leakage", cell), where, {netlist.name: netlist_text, "leakage.sp": deck}, "leakage.sp",
+                    lambda text, where=where: parse_rows(text, "state", 2 ** len(inputs), 1, where)))
+    return jobs, grid
+
+
+def run_jobs(jobs, runs=RUNS, parallel=None, out=sys.stdout):
+    """Run every job on a pool of workers, print each as it finishes, and raise after all ended."""
+    parallel = parallel or runner.workers()
+    folders = WorkerFolders(runs, min(parallel, len(jobs)) or 1)
+    results, errors = {}, []
+    lock = threading.Lock()
+
+    def work(job):
+        return job.parse(folders.run(job.files, job.deck))
+
+    with ThreadPoolExecutor(max_workers=parallel) as pool:
+        futures = {pool.submit(work, job): job for job in jobs}
+        for done, future in enumerate(as_completed(futures), 1):
+            job = futures[future]
+            try:
+                results[job.key] = future.result()
+                status = "done"
+            except (LibertyError, runner.RunError, OSError) as error:
+                errors.append(f"{job.label}: {error}")
+                status = "FAILED"
+            with lock:
+                print(f"lib [{done}/{len(jobs)}] {job.label}: {status}", file=out, flush=True)
+    if errors:
+        more = f" (and {len(errors) - 3} more runs failed)" if len(errors) > 3 else ""
+        raise LibertyError("; ".join(errors[:3]) + more)
+    return results
+
+
+# Tables
+
+def arc_tables(arc, grid, results, cell, vdd, leakage):
+    """Delay, slew and energy tables of one arc, each point the worst of the arc's side states.
+
+    leakage gives watts for each full input state, as a sorted tuple of (pin, level)."""
+    tables = {name: [] for name in TABLES}
+    points = list(itertools.product(grid.slews, grid.loads))
+    for index, (slew, load) in enumerate(points):
+        worst = {name: None for name in TABLES}
+        _, after, _, _ = run_times(slew, load, grid.drive)
+        for side, follows in arc.states:
+            row = dict(zip(POINT_FIELDS, results[("arc", cell, arc.output, arc.pin, tuple(side.items()))][index]))
+            rise, fall = ("rising", "falling") if follows else ("falling", "rising")
+            # the edge's leakage is taken as the mean of the states before and after it
+            leakage_w = sum(leakage(tuple(sorted({**side, arc.pin: level}.items()))) for level in (0, 1)) / 2
+            energy_rise = -vdd * row[f"q_vdd_{rise}"] - load * 1e-12 * vdd ** 2 - leakage_w * after
+            energy_fall = -vdd * row[f"q_vdd_{fall}"] - leakage_w * after
+            values = {"cell_rise": row[f"delay_{rise}"], "cell_fall": row[f"delay_{fall}"],
+                      "rise_transition": row[f"slew_{rise}"], "fall_transition": row[f"slew_{fall}"],
+                      "rise_energy": energy_rise, "fall_energy": energy_fall}
+            for name, value in values.items():
+                worst[name] = value if worst[name] is None else max(worst[name], value)
+        for name in TABLES:
+            tables[name].append(worst[name])
+    for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        bad = [v for v in tables[name] if not v > 0]
+        if bad:
+            raise LibertyError(f"{cell} {arc.pin} to {arc.output}: {name} holds {bad[0]:.4g} s, not a positive time")
+    width = len(grid.loads)
+    return {name: [values[i:i + width] for i in range(0, len(values), width)] for name, values in tables.items()}
+
+
+def pin_capacitance(arc, grid, results, cell, vdd):
+    """Charge over swing into the pin at the nominal point, the larger over the arc's side states."""
+    index = (grid.slews.index(grid.nominal_slew) * len(grid.loads)
+             + next(i for i, x in enumerate(grid.loads) if math.isclose(x, grid.nominal_load)))
+    capacitance = {"rise": 0.0, "fall": 0.0}
+    for side, _ in arc.states:
+        row = dict(zip(POINT_FIELDS, results[("arc", cell, arc.output, arc.pin, tuple(side.items()))][index]))
+        capacitance["rise"] = max(capacitance["rise"], -row["q_pin_rising"] / vdd)
+        capacitance["fall"] = max(capacitance["fall"], row["q_pin_falling"] / vdd)
+    return capacitance
+
+
+@dataclass
+class CellModel:
+    name: str
+    area: float
+    grid: Grid
+    pins: dict
+    functions: dict
+    arcs: list
+    tables: dict          # (output, pin) -> {table name: rows}
+    capacitance: dict     # pin -> {"rise": F, "fall": F}
+    leakage: list         # [(side state, watts)]
+
+
+def cell_area(cell, lef_folder=LEF):
+    path = Path(lef_folder) / f"{cell}.lef"
+    if not path.is_file():
+        raise LibertyError(f"{path} is missing; the area is taken from the LEF")
+    match = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", path.read_text(), re.M)
+    if not match:
+        raise LibertyError(f"{path} has no SIZE")
+    return float(match[1]) * float(match[2])
+
+
+def build_model(cell, entry, grid, results, vdd, lef_folder=LEF):
+    pins = entry["pins"]
+    inputs = [p for p, d in pins.items() if d == "input"]
+    states = [dict(zip(inputs, levels)) for levels in itertools.product((0, 1), repeat=len(inputs))]
+    currents = results.get(("leakage", cell))
+    if currents is None:
+        raise LibertyError(f"{cell}: no leakage result")
+    leakage = [(state, row[0]) for state, row in zip(states, currents)]
+    by_state = {tuple(sorted(state.items())): watts for state, watts in leakage}
+    arcs = cell_arcs(cell, entry)
+    tables, capacitance = {}, {p: {"rise": 0.0, "fall": 0.0} for p in inputs}
+    for arc in arcs:
+        for side, _ in arc.states:
+            if ("arc", cell, arc.output, arc.pin, tuple(side.items())) not in results:
+                raise LibertyError(f"{cell} {arc.pin} ({state_name(side)}): no result, so no table is written")
+        tables[(arc.output, arc.pin)] = arc_tables(arc, grid, results, cell, vdd, by_state.__getitem__)
+        pin_cap = pin_capacitance(arc, grid, results, cell, vdd)
+        for edge in ("rise", "fall"):
+            capacitance[arc.pin][edge] = max(capacitance[arc.pin][edge], pin_cap[edge])
+    return CellModel(cell, cell_area(cell, lef_folder), grid, pins, entry["function"], arcs, tables, capacitance,
+                     leakage)
+
+
+# Writing
+
+def _number(value):
+    return f"{value:.6g}"
+
+
+def _index(values):
+    return "\"" + ", ".join(_number(v) for v in values) + "\""
+
+
+def _check_complete(model):
+    rows, columns = len(model.grid.slews), len(model.grid.loads)
+    for arc in model.arcs:
+        tables = model.tables.get((arc.output, arc.pin))
+        if tables is None:
+            raise LibertyError(f"{model.name}: no tables for {arc.pin} to {arc.output}")
+        for name in TABLES:
+            table = tables.get(name)
+            if (not isinstance(table, list) or len(table) != rows
+                    or any(not isinstance(r, list) or len(r) != columns for r in table)):
+                raise LibertyError(f"{model.name} {arc.pin} to {arc.output}: {name} is not {rows} x {columns}")
+            for row in table:
+                for value in row:
+                    if value is None or not math.isfinite(value):
+                        raise LibertyError(f"{model.name} {arc.pin} to {arc.output}: {name} misses a point")
+    for pin, cap in model.capacitance.items():
+        if not all(cap.get(edge, 0) > 0 for edge in ("rise", "fall")):
+            raise LibertyError(f"{model.name}: pin {pin} has no capacitance")
+    if not model.leakage or any(not math.isfinite(w) for _, w in model.leakage):
+        raise LibertyError(f"{model.name}: leakage misses a state")
+
+
+def _table_lines(kind, template, rows, scale, indent):
+    pad = " " * indent
+    lines = [f"{pad}{kind} ({template}) {{", f"{pad}  values ( \\"]
+    for number, row in enumerate(rows):
+        end = ", \\" if number < len(rows) - 1 else " \\"
+        lines.append(f"{pad}    \"" + ", ".join(_number(v * scale) for v in row) + "\"" + end)
+    lines += [f"{pad}  );", f"{pad}}}"]
+    return lines
+
+
+def template_names(model):
+    key = f"{len(model.grid.slews)}x{len(model.grid.loads)}_d{_number(model.grid.drive).replace('.', 'p')}"
+    return f"delay_{key}", f"energy_{key}"
+
+
+def cell_lines(model):
+    delay, energy = template_names(model)
+    ns, pf, pj, pw = 1e9, 1e12, 1e12, 1e12
+    inputs = [p for p, d in model.pins.items() if d == "input"]
+    outputs = [p for p, d in model.pins.items() if d == "output"]
+    lines = [f"  cell ({model.name}) {{", f"    area : {_number(model.area)};",
+             f"    cell_leakage_power : {_number(sum(w for _, w in model.leakage) / len(model.leakage) * pw)};"]
+    for state, watts in model.leakage:
+        lines += ["    leakage_power () {", f"      value : {_number(watts * pw)};",
+                  f"      when : \"{when(state)}\";", "    }"]
+    for output in outputs:
+        lines += [f"    pin ({output}) {{", "      direction : output;",
+                  f"      function : \"{model.functions[output]}\";",
+                  f"      max_capacitance : {_number(model.grid.loads[-1])};"]
+        for arc in (a for a in model.arcs if a.output == output):
+            tables = model.tables[(output, arc.pin)]
+            lines += ["      timing () {", f"        related_pin : \"{arc.pin}\";",
+                      f"        timing_sense : {arc.sense};", "        timing_type : combinational;"]
+            for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                lines += _table_lines(name, delay, tables[name], ns, 8)
+            lines.append("      }")
+        for arc in (a for a in model.arcs if a.output == output):
+            tables = model.tables[(output, arc.pin)]
+            lines += ["      internal_power () {", f"        related_pin : \"{arc.pin}\";"]
+            lines += _table_lines("rise_power", energy, tables["rise_energy"], pj, 8)
+            lines += _table_lines("fall_power", energy, tables["fall_energy"], pj, 8)
+            lines.append("      }")
+        lines.append("    }")
+    for pin in inputs:
+        cap = model.capacitance[pin]
+        lines += [f"    pin ({pin}) {{", "      direction : input;",
+                  f"      capacitance : {_number((cap['rise'] + cap['fall']) / 2 * pf)};",
+                  f"      rise_capacitance : {_number(cap['rise'] * pf)};",
+                  f"      fall_capacitance : {_number(cap['fall'] * pf)};",
+                  f"      max_transition : {_number(model.grid.slews[-1])};", "    }"]
+    lines.append("  }")
+    return lines
+
+
+def library_text(condition, models):
+    name = f"swidri_{condition['library']}"
+    lines = [
+        "/* Generated by swidri.liberty (make lib) from ngspice runs on the netlists that signoff extract",
+        f"   writes, at {condition['name']}: {condition['process']}, {condition['vdd']:g} V, {condition['temp']:g} C."
+        " Do not edit. */",
+        f"library ({name}) {{",
+        "  delay_model : table_lookup;",
+        "  time_unit : \"1ns\";",
+        "  voltage_unit : \"1V\";",
+        "  current_unit : \"1uA\";",
+        "  leakage_power_unit : \"1pW\";",
+        "  pulling_resistance_unit : \"1kohm\";",
+        "  capacitive_load_unit (1, pf);",
+        f"  nom_process : 1;",
+        f"  nom_voltage : {condition['vdd']:g};",
+        f"  nom_temperature : {condition['temp']:g};",
+    ]
+    for edge in ("rise", "fall"):
+        lines += [f"  input_threshold_pct_{edge} : {DELAY_PCT};", f"  output_threshold_pct_{edge} : {DELAY_PCT};",
+                  f"  slew_lower_threshold_pct_{edge} : {SLEW_LOW_PCT};",
+                  f"  slew_upper_threshold_pct_{edge} : {SLEW_HIGH_PCT};"]
+    lines += [
+        "  slew_derate_from_library : 1;",
+        "  default_cell_leakage_power : 0;",
+        "  default_fanout_load : 1;",
+        "  default_inout_pin_cap : 0;",
+        "  default_input_pin_cap : 0;",
+        "  default_output_pin_cap : 0;",
+        f"  operating_conditions ({condition['library']}) {{",
+        "    process : 1;",
+        f"    voltage : {condition['vdd']:g};",
+        f"    temperature : {condition['temp']:g};",
+        "  }",
+        f"  default_operating_conditions : {condition['library']};",
+    ]
+    seen = set()
+    for model in models:
+        delay, energy = template_names(model)
+        if delay in seen:
+            continue
+        seen.add(delay)
+        for kind, template, first in (("lu_table_template", delay, "input_net_transition"),
+                                      ("power_lut_template", energy, "input_transition_time")):
+            lines += [f"  {kind} ({template}) {{", f"    variable_1 : {first};",
+                      "    variable_2 : total_output_net_capacitance;",
+                      f"    index_1 ({_index(model.grid.slews)});", f"    index_2 ({_index(model.grid.loads)});", "  }"]
+    for model in models:
+        _check_complete(model)
+        lines += cell_lines(model)
+    lines += ["}", ""]
+    return "\n".join(lines)
+
+
+def write_library(path, condition, models):
+    """Write the whole library, or nothing: an incomplete table raises before any file is touched."""
+    text = library_text(condition, models)
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_name(path.name + ".part")
+    temporary.write_text(text)
+    temporary.replace(path)
+    return path
+
+
+def library_path(out_root, condition):
+    return Path(out_root) / condition["library"] / f"swidri_{condition['library']}.lib"
+
+
+def row_cells(catalogue=None):
+    catalogue = catalogue if catalogue is not None else load_catalogue()
+    return [cell for cell, entry in catalogue.items() if entry.get("class") == "row"]
+
+
+def characterise(cells, corner_names, out_root, runs=RUNS, parallel=None, extracted=EXTRACTED, lef_folder=LEF,
+                 out=sys.stdout):
+    catalogue = load_catalogue()
+    kit_root = runner.kit()[1]
+    conditions = [corner(name) for name in corner_names]
+    jobs, grids = [], {}
+    for condition in conditions:
+        for cell in cells:
+            if cell not in catalogue:
+                raise LibertyError(f"{cell} is not in the cell catalogue")
+            cell_job_list, grids[cell] = cell_jobs(cell, catalogue[cell], condition, kit_root, extracted)
+            for job in cell_job_list:
+                job.key = (condition["name"],) + job.key
+            jobs += cell_job_list
+    print(f"lib: {len(jobs)} ngspice runs for {len(cells)} cells at {', '.join(corner_names)}", file=out, flush=True)
+    results = run_jobs(jobs, runs, parallel, out)
+    written = []
+    for condition in conditions:
+        mine = {key[1:]: value for key, value in results.items() if key[0] == condition["name"]}
+        models = [build_model(cell, catalogue[cell], grids[cell], mine, condition["vdd"], lef_folder)
+                  for cell in cells]
+        written.append(write_library(library_path(out_root, condition), condition, models))
+    return written
+
+
+# Between grid points
+
+BETWEEN_SHARE = 0.05
+BETWEEN_FLOOR_S = 2e-12
+TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def midpoints(values):
+    return [(a + b) / 2 for a, b in zip(values, values[1:])]
+
+
+def between_holds(table_s, simulated_s):
+    """A table value holds where it lies within 5 % or 2 ps of ngspice."""
+    return abs(table_s - simulated_s) <= max(BETWEEN_SHARE * abs(simulated_s), BETWEEN_FLOOR_S)
+
+
+def check_between(cells, corner_name, library_path, runs=RUNS, parallel=None, extracted=EXTRACTED, out=sys.stdout):
+    """Each timing table against ngspice at the centre of every grid cell: [(where, table s, ngspice s, holds)]."""
+    catalogue = load_catalogue()
+    kit_root = runner.kit()[1]
+    condition = corner(corner_name)
+    library = read_liberty(library_path)
+    jobs, grids = [], {}
+    for cell in cells:
+        full = load_grid(cell)
+        grids[cell] = Grid(midpoints(full.slews), midpoints(full.loads), full.nominal_slew, full.nominal_load,
+                           full.drive)
+        jobs += cell_jobs(cell, catalogue[cell], condition, kit_root, extracted, grids[cell], leakage=False)[0]
+    print(f"lib: {len(jobs)} ngspice runs between the grid points at {corner_name}", file=out, flush=True)
+    results = run_jobs(jobs, runs, parallel, out)
+    rows = []
+    for cell in cells:
+        grid = grids[cell]
+        for arc in cell_arcs(cell, catalogue[cell]):
+            simulated = arc_tables(arc, grid, results, cell, condition["vdd"], lambda state: 0.0)
+            for name in TIMING_TABLES:
+                slews, loads, values = arc_table(library, cell, arc.output, arc.pin, name, library_path)
+                for i, slew in enumerate(grid.slews):
+                    for j, load in enumerate(grid.loads):
+                        table_s = interpolate(slews, loads, values, slew, load) * 1e-9
+                        measured = simulated[name][i][j]
+                        rows.append((f"{cell} {arc.pin} to {arc.output} {name} at {slew:.4g} ns, {load:.4g} pF",
+                                     table_s, measured, between_holds(table_s, measured)))
+    return rows
+
+
+# Reading Liberty
+
+LIBERTY_TOKEN = re.compile(r"\s*(?:(/\*.*?\*/)|(\"(?:[^\"\\]|\\.)*\")|([{}();:,])|(\\\n)|([^\s{}();:,\"]+))", re.S)
+
+
+@dataclass
+class Group:
+    kind: str
+    args: list
+    attributes: dict = field(default_factory=dict)
+    complex: dict = field(default_factory=dict)
+    groups: list = field(default_factory=list)
+
+    def find(self, kind, name=None):
+        return [g for g in self.groups if g.kind == kind and (name is None or (g.args and g.args[0] == name))]
+
+
+def _liberty_tokens(text, where):
+    tokens, position = [], 0
+    while position < len(text):
+        if text[position:].strip() == "":
+            break
+        match = LIBERTY_TOKEN.match(text, position)
+        if not match:
+            raise LibertyError(f"{where}: cannot read Liberty at {text[position:position + 40]!r}")
+        position = match.end()
+        if match[1] or match[4]:
+            continue
+        tokens.append(match[2] or match[3] or match[5])
+    return tokens
+
+
+def read_liberty(path):
+    """The library group of a Liberty file; raises on text it cannot read."""
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyError(f"{path} is missing")
+    tokens = _liberty_tokens(path.read_text(), path)
+    group, position = _group(tokens, 0, path)
+    if group.kind != "library":
+        raise LibertyError(f"{path} does not start with a library group")
+    if position != len(tokens):
+        raise LibertyError(f"{path}: text after the library group")
+    return group
+
+
+def _unquote(token):
+    return token[1:-1] if token.startswith("\"") else token
+
+
+def _args(tokens, position, where):
+    if tokens[position] != "(":
+        raise LibertyError(f"{where}: expected '(' before {tokens[position]!r}")
+    args, position = [], position + 1
+    while position < len(tokens) and tokens[position] != ")":
+        if tokens[position] != ",":
+            args.append(_unquote(tokens[position]))
+        position += 1
+    if position >= len(tokens):
+        raise LibertyError(f"{where}: a parenthesis is not closed")
+    return args, position + 1
+
+
+def _group(tokens, position, where):
+    try:
+        kind = tokens[position]
+        args, position = _args(tokens, position + 1, where)
+        if tokens[position] != "{":
+            raise LibertyError(f"{where}: {kind} has no body")
+        group = Group(kind, args)
+        position += 1
+        while tokens[position] != "}":
+            name = tokens[position]
+            following = tokens[position + 1]
+            if following == ":":
+                value = tokens[position + 2]
+                if tokens[position + 3] != ";":
+                    raise LibertyError(f"{where}: {name} is not closed by ';'")
+                group.attributes[name] = _unquote(value)
+                position += 4
+            elif following == "(":
+                args, after = _args(tokens, position + 1, where)
+                if tokens[after] == "{":
+                    child, position = _group(tokens, position, where)
+                    group.groups.append(child)
+                else:
+                    group.complex[name] = args
+                    position = after + 1 if tokens[after] == ";" else after
+            else:
+                raise LibertyError(f"{where}: cannot read {name!r} {following!r}")
+        return group, position + 1
+    except IndexError:
+        raise LibertyError(f"{where}: the Liberty ends inside a group") from None
+
+
+def numbers(text, where):
+    try:
+        return [float(x) for x in text.replace("\\", " ").split(",") if x.strip()]
+    except ValueError:
+        raise LibertyError(f"{where}: cannot read numbers in {text!r}") from None
+
+
+def table(group, library, where):
+    """(index_1, index_2, rows) of a table group, taking indices from its template where not given."""
+    index_1 = group.complex.get("index_1")
+    index_2 = group.complex.get("index_2")
+    if index_1 is None or index_2 is None:
+        template = next((t for kind in ("lu_table_template", "power_lut_template")
+                         for t in library.find(kind, group.args[0] if group.args else None)), None)
+        if template is None:
+            raise LibertyError(f"{where}: no template {group.args}")
+        index_1 = index_1 or template.complex.get("index_1")
+        index_2 = index_2 or template.complex.get("index_2")
+    slews = numbers(index_1[0], where)
+    loads = numbers(index_2[0], where)
+    rows = [numbers(row, where) for row in group.complex.get("values", [])]
+    if len(rows) != len(slews) or any(len(r) != len(loads) for r in rows):
+        raise LibertyError(f"{where}: the table is not {len(slews)} x {len(loads)}")
+    return slews, loads, rows
+
+
+def interpolate(slews, loads, rows, slew, load):
+    """Bilinear interpolation, as a timer does inside the grid."""
+    def bracket(axis, value):
+        i = max(0, min(len(axis) - 2, next((k - 1 for k, x in enumerate(axis) if x > value), len(axis) - 2)))
+        return i, (value - axis[i]) / (axis[i + 1] - axis[i])
+    i, u = bracket(slews, slew)
+    j, v = bracket(loads, load)
+    return ((1 - u) * (1 - v) * rows[i][j] + u * (1 - v) * rows[i + 1][j]
+            + (1 - u) * v * rows[i][j + 1] + u * v * rows[i + 1][j + 1])
+
+
+def specify_delays(cell, entry, path, grid_path=GRID):
+    """cell_rise and cell_fall in ns at the grid's nominal slew and load, for each arc of the Liberty."""
+    library = read_liberty(path)
+    grid = load_grid(cell, grid_path)
+    delays = {}
+    for arc in cell_arcs(cell, entry):
+        values = []
+        for kind in ("cell_rise", "cell_fall"):
+            slews, loads, rows = arc_table(library, cell, arc.output, arc.pin, kind, path)
+            i = [k for k, x in enumerate(slews) if math.isclose(x, grid.nominal_slew, rel_tol=1e-6)]
+            j = [k for k, x in enumerate(loads) if math.isclose(x, grid.nominal_load, rel_tol=1e-6)]
+            if not i or not j:
+                raise LibertyError(f"{path}: {cell} {kind} has no entry at the nominal {grid.nominal_slew:g} ns, "
+                                   f"{grid.nominal_load:g} pF")
+            values.append(rows[i[0]][j[0]])
+        delays[(arc.pin, arc.output)] = tuple(values)
+    return delays, (grid.nominal_slew, grid.nominal_load)
+
+
+def timing_at(library, cell, pin, slew, load, where):
+    """Delays and slews in ns of pin's default arc to the cell's output, interpolated at slew and load."""
+    group = cell_group(library, cell, where)
+    outputs = [p.args[0] for p in group.groups if p.kind == "pin" and p.attributes.get("direction") == "output"]
+    if len(outputs) != 1:
+        raise LibertyError(f"{where}: {cell} has {len(outputs)} outputs, not one")
+    return {kind: interpolate(*arc_table(library, cell, outputs[0], pin, kind, where), slew, load)
+            for kind in TIMING_TABLES}
+
+
+def compare(pairs, ours, kit, slew, load):
+    """Rows of our cells beside the kit's at one slew (ns) and load (pF), for the documentation."""
+    libraries = {"ours": (read_liberty(ours), ours), "kit": (read_liberty(kit), kit)}
+    rows = []
+    for mine, theirs, pin in pairs:
+        for side, cell in (("ours", mine), ("kit", theirs)):
+            library, path = libraries[side]
+            group = cell_group(library, cell, path)
+            pin_group = group.find("pin", pin)
+            if not pin_group or "capacitance" not in pin_group[0].attributes:
+                raise LibertyError(f"{path}: {cell} has no capacitance on {pin}")
+            row = {"cell": cell, "pin": pin, "area": float(group.attributes["area"]),
+                   "capacitance": float(pin_group[0].attributes["capacitance"]),
+                   "leakage": float(group.attributes["cell_leakage_power"])}
+            row.update(timing_at(library, cell, pin, slew, load, path))
+            rows.append(row)
+    return rows
+
+
+def cell_group(library, cell, where):
+    found = library.find("cell", cell)
+    if not found:
+        raise LibertyError(f"{where} has no cell {cell}")
+    return found[0]
+
+
+def arc_table(library, cell, output, pin, kind, where):
+    group = cell_group(library, cell, where)
+    pins = group.find("pin", output)
+    if not pins:
+        raise LibertyError(f"{where}: {cell} has no pin {output}")
+    for timing in pins[0].find("timing"):
+        if timing.attributes.get("related_pin") == pin and "when" not in timing.attributes:
+            tables = timing.find(kind)
+            if tables:
+                return table(tables[0], library, f"{where}: {cell} {pin} to {output} {kind}")
+    raise LibertyError(f"{where}: {cell} has no {kind} from {pin} to {output}")

@@ -1,0 +1,250 @@
+import math
+import re
+from pathlib import Path
+from typing import NamedTuple
+
+import pytest
+import yaml
+
+from swidri import liberty, runner
+
+ROOT = Path(__file__).resolve().parents[1]
+LIBRARY = ROOT / "build" / "lib" / "typ_1p20V_25C" / "swidri_typ_1p20V_25C.lib"
+EXTRACTED = ROOT / "build" / "extracted"
+PARAMS = ROOT / "benches" / "params" / "sg13g2_tt.yaml"
+GRID = ROOT / "benches" / "liberty" / "grid.yaml"
+POINT_DECK = ROOT / "benches" / "liberty" / "point.sp"
+RUNS = runner.RUNS / "liberty_hand"
+
+SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+# RC estimate of swd_inv_1, at the smallest slew of the grid
+RC_LOAD_PF = 0.04
+# About 9 % low, as I_d sags 13 to 18 % by Vds = VDD/2 and the ramp and device Miller charge are left out
+RC_BAND = (0.8, 1.25)
+
+# Single points against point.sp
+POINT_SHARE, POINT_FLOOR_S = 0.05, 2e-12
+POINT_QUANTITIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+SWAPS = {"cell_rise": "cell_fall", "cell_fall": "cell_rise", "rise_transition": "fall_transition",
+         "fall_transition": "rise_transition"}
+INVERTERS = ("swd_inv_1", "swd_inv_2", "swd_inv_4", "swd_inv_8")
+MUXES = ("swd_mux2tg_1", "swd_mux2aoi_1")
+
+IDSAT_DECK = """\
+* Drain current of one NMOS and one PMOS at |Vgs| = |Vds| = VDD
+{models}
+.temp {temp}
+vdrain_n dn 0 {vdd}
+xn dn dn 0 0 sg13_lv_nmos w={wn} l={ln}
+vsource_p sp 0 {vdd}
+xp 0 0 sp sp sg13_lv_pmos w={wp} l={lp}
+.control
+op
+let nmos_current = -i(vdrain_n)
+let pmos_current = -i(vsource_p)
+print nmos_current
+print pmos_current
+.endc
+.end
+"""
+
+
+# Inputs
+def need(path, remedy):
+    path = Path(path)
+    if not path.is_file():
+        pytest.fail(f"{path} is missing; {remedy}", pytrace=False)
+    return path
+
+
+def library():
+    return liberty.read_liberty(need(LIBRARY, "characterise it with make lib"))
+
+
+def netlist(cell):
+    return need(EXTRACTED / f"{cell}.spice", f"extract it with signoff extract signoff/swidri.toml {cell}")
+
+
+def value(text):
+    """A SPICE number such as 0.64u or 1.3e-16."""
+    match = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", text.strip())
+    if not match:
+        raise ValueError(f"cannot read {text!r}")
+    return float(match[1]) * SI.get(match[2], 1.0)
+
+
+def ports(path, cell):
+    match = re.search(rf"^\.subckt\s+{cell}\s+(.+)$", path.read_text(), re.M | re.I)
+    if not match:
+        pytest.fail(f"{path} has no subcircuit {cell}", pytrace=False)
+    return match[1].split()
+
+
+class Device(NamedTuple):
+    drain: str
+    gate: str
+    source: str
+    model: str
+    width: float
+    length: float
+
+
+def devices(path):
+    found = []
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if not fields or not fields[0].upper().startswith("X") or len(fields) < 6:
+            continue
+        sizes = dict(field.split("=", 1) for field in fields[6:] if "=" in field)
+        found.append(Device(fields[1], fields[2], fields[3], fields[5], value(sizes["w"]), value(sizes["l"])))
+    return found
+
+
+def capacitors(path):
+    found = []
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].upper().startswith("C") and len(fields) >= 4:
+            found.append((fields[1], fields[2], value(fields[3])))
+    return found
+
+
+def table_point(lib, cell, pin, kind, slew_ns, load_pf):
+    slews, loads, rows = liberty.arc_table(lib, cell, "Y", pin, kind, LIBRARY)
+    i = [k for k, x in enumerate(slews) if math.isclose(x, slew_ns, rel_tol=1e-6)]
+    j = [k for k, x in enumerate(loads) if math.isclose(x, load_pf, rel_tol=1e-6)]
+    if not i or not j:
+        pytest.fail(f"{LIBRARY}: {cell} {kind} has no grid point at {slew_ns} ns, {load_pf} pF", pytrace=False)
+    return rows[i[0]][j[0]] * 1e-9
+
+
+def run(name, files, deck, names):
+    folder = runner.prepare(name, files, RUNS)
+    return runner.measurements(runner.run_deck(folder, deck), names)
+
+
+# RC estimate
+def device_currents(condition, nmos, pmos):
+    deck = IDSAT_DECK.format(models=liberty.model_lines(condition, runner.kit()[1]), temp=f"{condition['temp']:g}",
+                             vdd=f"{condition['vdd']:g}", wn=nmos.width, ln=nmos.length, wp=pmos.width,
+                             lp=pmos.length)
+    return run("idsat", {"idsat.sp": deck}, "idsat.sp", ["nmos_current", "pmos_current"])
+
+
+def test_inverter_against_rc_estimate():
+    lib = library()
+    path = netlist("swd_inv_1")
+    params = yaml.safe_load(PARAMS.read_text())
+    condition = liberty.corner("tt")
+    vdd = condition["vdd"]
+    assert params["vdd_v"] == vdd
+    slew_ns = min(yaml.safe_load(GRID.read_text())["slews_ns"])
+
+    # Output node
+    on_output = [d for d in devices(path) if "Y" in (d.drain, d.source)]
+    nmos = [d for d in on_output if d.model == params["devices"]["nmos"]]
+    pmos = [d for d in on_output if d.model == params["devices"]["pmos"]]
+    assert len(nmos) == 1 and len(pmos) == 1, f"{path}: expected one NMOS and one PMOS on Y"
+    nmos, pmos = nmos[0], pmos[0]
+    wiring = 0.0
+    for first, second, farads in capacitors(path):
+        if "Y" in (first, second):
+            wiring += 2 * farads if {first, second} == {"A", "Y"} else farads
+    junctions = params["c_p_ff_per_um"] * 1e-15 * (nmos.width + pmos.width) * 1e6
+    capacitance = RC_LOAD_PF * 1e-12 + wiring + junctions
+
+    # Effective resistances
+    currents = device_currents(condition, nmos, pmos)
+    recorded = params["j_dn_ma_per_um"] * 1e-3 * nmos.width * 1e6
+    assert currents["nmos_current"] == pytest.approx(recorded, rel=0.02), "idsat.sp disagrees with J_D,n"
+    r_fall = 0.75 * vdd / recorded
+    r_rise = 0.75 * vdd / currents["pmos_current"]
+    estimate = {"cell_fall": 0.69 * r_fall * capacitance, "cell_rise": 0.69 * r_rise * capacitance}
+    table = {kind: table_point(lib, "swd_inv_1", "A", kind, slew_ns, RC_LOAD_PF) for kind in estimate}
+
+    print(f"\nswd_inv_1 at {slew_ns} ns, {RC_LOAD_PF} pF: C {capacitance * 1e15:.2f} fF "
+          f"(wiring {wiring * 1e15:.3f}, junctions {junctions * 1e15:.3f}), "
+          f"I_n {recorded * 1e6:.1f} uA (ngspice {currents['nmos_current'] * 1e6:.1f}), "
+          f"I_p {currents['pmos_current'] * 1e6:.1f} uA, R_n {r_fall:.0f} ohm, R_p {r_rise:.0f} ohm")
+    other = {"cell_fall": "cell_rise", "cell_rise": "cell_fall"}
+    for kind in estimate:
+        print(f"  {kind}: estimate {estimate[kind] * 1e12:.1f} ps, table {table[kind] * 1e12:.1f} ps, "
+              f"ratio {estimate[kind] / table[kind]:.3f}, "
+              f"against the table's {other[kind]} {estimate[kind] / table[other[kind]]:.3f}")
+
+    low, high = RC_BAND
+    for kind in estimate:
+        ratio = estimate[kind] / table[kind]
+        assert low <= ratio <= high, (f"swd_inv_1 {kind}: 0.69 RC gives {estimate[kind] * 1e12:.1f} ps, the table "
+                                      f"{table[kind] * 1e12:.1f} ps (ratio {ratio:.3f}, band {low} to {high})")
+
+
+# One table point of each cell
+def point_deck(cell, pin, side, path, condition, slew_ns, load_pf):
+    order = ports(path, cell)
+    copies = {}
+    for copy in ("up", "down"):
+        nets = {pin: copy, "Y": f"{copy}_y", "VDD": "vdd", "VSS": "vss"}
+        nets.update({name: "hi" if level else "lo" for name, level in side.items()})
+        if sorted(order) != sorted(nets):
+            pytest.fail(f"{path}: {cell} has ports {' '.join(order)}, expected {' '.join(sorted(nets))}",
+                        pytrace=False)
+        copies[f"ports_{copy}"] = " ".join(nets[port] for port in order)
+    fields = {"cell": cell, "pin": pin, "corner": condition["name"],
+              "models": liberty.model_lines(condition, runner.kit()[1]), "netlist": path.name,
+              "temp": f"{condition['temp']:g}", "vdd": f"{condition['vdd']:g}", "slew": f"{slew_ns:g}n",
+              "load": f"{load_pf:g}p", **copies}
+    text = POINT_DECK.read_text()
+    for key, replacement in fields.items():
+        text = text.replace("{{" + key + "}}", replacement)
+    assert "{{" not in text, f"{POINT_DECK} holds a field that the test does not fill"
+    return text
+
+
+def sides(cell):
+    # The arc has no when, so its table holds the slower of the two A1 levels, and in the AOI mux
+    # the slower level is not the same for both edges.
+    if cell in MUXES:
+        return [{"A1": 0, "S": 0}, {"A1": 1, "S": 0}]
+    return [{}]
+
+
+@pytest.mark.parametrize("cell", INVERTERS + MUXES)
+def test_point_against_hand_deck(cell):
+    lib = library()
+    path = netlist(cell)
+    condition = liberty.corner("tt")
+    grid = yaml.safe_load(GRID.read_text())
+    slew_ns = grid["nominal"]["slew_ns"]
+    load_pf = grid["nominal"]["base_load_pf"] * grid["cells"][cell]["drive"]
+    pin = "A0" if cell in MUXES else "A"
+
+    deck = {}
+    for side in sides(cell):
+        text = point_deck(cell, pin, side, path, condition, slew_ns, load_pf)
+        name = "_".join([cell] + [f"{key.lower()}{level}" for key, level in side.items()])
+        measured = run(name, {path.name: path.read_text(), "point.sp": text}, "point.sp",
+                       list(POINT_QUANTITIES) + ["input_slew"])
+        assert measured["input_slew"] == pytest.approx(slew_ns * 1e-9, rel=0.01)
+        print(f"\n{cell} {pin} ({' '.join(f'{k}={v}' for k, v in side.items()) or 'no side input'}): "
+              + ", ".join(f"{q} {measured[q] * 1e12:.2f} ps" for q in POINT_QUANTITIES))
+        for quantity in POINT_QUANTITIES:
+            deck[quantity] = max(deck.get(quantity, 0.0), measured[quantity])
+
+    missed = []
+    table = {quantity: table_point(lib, cell, pin, quantity, slew_ns, load_pf) for quantity in POINT_QUANTITIES}
+    for quantity in POINT_QUANTITIES:
+        line = (f"{quantity} table {table[quantity] * 1e12:.2f} ps, deck {deck[quantity] * 1e12:.2f} ps, "
+                f"ratio {table[quantity] / deck[quantity]:.4f}")
+        print(f"  {cell} at {slew_ns} ns, {load_pf:g} pF: {line}")
+        if abs(table[quantity] - deck[quantity]) > max(POINT_SHARE * deck[quantity], POINT_FLOOR_S):
+            missed.append(line)
+    assert not missed, f"{cell} {pin} to Y disagrees with point.sp: " + "; ".join(missed)
+
+    # The rise and fall of these cells differ by less than about 5 %, so the check above can miss
+    # swapped tables. Each table value must also lie nearer its own edge than the other.
+    for quantity, other in SWAPS.items():
+        own, crossed = abs(table[quantity] - deck[quantity]), abs(table[quantity] - deck[other])
+        assert own < crossed, (f"{cell} {quantity} {table[quantity] * 1e12:.2f} ps lies nearer the deck's {other} "
+                               f"({deck[other] * 1e12:.2f} ps) than its own ({deck[quantity] * 1e12:.2f} ps)")

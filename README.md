@@ -8,8 +8,8 @@ a driver row that is clean in the kit's DRC and LVS and still meets its delay af
 
 Every cell is drawn from layers by KLayout Ruby macros under `layout/`, with rule values read from
 the kit at run time and the row template kept in `template/slice.yaml`. Schematics in `cells/` are
-written apart from the layouts. LEF and Verilog views are written by our own Python (`src/swidri/`)
-and committed under `lef/` and `verilog/`.
+written apart from the layouts. LEF, Liberty and Verilog views are written by our own Python
+(`src/swidri/`) and committed under `lef/`, `lib/` and `verilog/`.
 
 ## Commands
 
@@ -19,9 +19,19 @@ and committed under `lef/` and `verilog/`.
 | `make test` | pytest, then `signoff run signoff/swidri.toml` |
 
 Both commands set up what they need on a fresh machine (`make venv` makes `.venv` from
-`pyproject.toml`), so nothing else has to be run first. `make views` copies freshly built LEF,
-Verilog and engine parameters into the committed folders. `make test-sizing` runs the sizing
-engine's tests alone.
+`pyproject.toml`), so nothing else has to be run first. `make lib` characterises the row cells into
+one Liberty per corner under `build/lib/`, and `make lib-between` checks every timing table against
+ngspice between its grid points. `make views` copies freshly built LEF, Liberty, Verilog and engine
+parameters into the committed folders. `make test-sizing` runs the sizing engine's tests alone.
+
+## Liberty
+
+`swidri lib` characterises the inverters and both muxes with ngspice on the netlists that
+`signoff extract` writes, at the locked corners tt (`typ_1p20V_25C`) and ss (`slow_1p08V_125C`).
+It writes NLDM delay, slew and energy tables on an 8 x 7 grid of input slew and load, pin
+capacitance and leakage in every input state. The Verilog models take their specify delays from
+the tt Liberty. `doc/characterisation.md` describes the method, the checks and how the cells
+compare with the kit's.
 
 ## Sizing engine
 
@@ -87,7 +97,7 @@ The machine must provide:
 - ngspice (with the kit's OSDI models, loaded through its `.spiceinit`)
 - the IHP SG13G2 process kit under `$PDK_ROOT/ihp-sg13g2`
 - `signoff`, the sign-off command, which judges DRC, abutment, LVS, extraction, LEF, originality,
-  logic, Liberty and the planted faults
+  logic, Liberty, the arcs re-simulated from it and the planted faults
 
 `.ci/run` checks that each of these is present and stops with a message naming any that is not.
 
