@@ -83,7 +83,8 @@ build/extracted/%.spice: build/gds/%.gds
 
 lib: $(LIBS)
 
-$(LIBS) &: $(ROW_CELLS:%=build/extracted/%.spice) $(ROW_CELLS:%=build/lef/%.lef) $(wildcard benches/liberty/*) \
+$(LIBS) &: $(ROW_CELLS:%=build/extracted/%.spice) $(ROW_CELLS:%=build/lef/%.lef) \
+    benches/liberty/arc.sp benches/liberty/leakage.sp benches/liberty/grid.yaml \
     src/swidri/liberty.py src/swidri/runner.py src/swidri/params.py cells/library.yaml signoff/swidri.limits.toml | venv
 	$(SWIDRI) lib $(ROW_CELLS) $(CORNERS:%=--corner %) --out build/lib
 
