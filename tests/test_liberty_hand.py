@@ -1,4 +1,3 @@
-import math
 import re
 from pathlib import Path
 from typing import NamedTuple
@@ -74,13 +73,6 @@ def value(text):
     return float(match[1]) * SI.get(match[2], 1.0)
 
 
-def ports(path, cell):
-    match = re.search(rf"^\.subckt\s+{cell}\s+(.+)$", path.read_text(), re.M | re.I)
-    if not match:
-        pytest.fail(f"{path} has no subcircuit {cell}", pytrace=False)
-    return match[1].split()
-
-
 class Device(NamedTuple):
     drain: str
     gate: str
@@ -111,12 +103,8 @@ def capacitors(path):
 
 
 def table_point(lib, cell, pin, kind, slew_ns, load_pf):
-    slews, loads, rows = liberty.arc_table(lib, cell, "Y", pin, kind, LIBRARY)
-    i = [k for k, x in enumerate(slews) if math.isclose(x, slew_ns, rel_tol=1e-6)]
-    j = [k for k, x in enumerate(loads) if math.isclose(x, load_pf, rel_tol=1e-6)]
-    if not i or not j:
-        pytest.fail(f"{LIBRARY}: {cell} {kind} has no grid point at {slew_ns} ns, {load_pf} pF", pytrace=False)
-    return rows[i[0]][j[0]] * 1e-9
+    table = liberty.arc_table(lib, cell, "Y", pin, kind, LIBRARY)
+    return liberty.table_entry(*table, slew_ns, load_pf, f"{LIBRARY}: {cell} {kind}") * 1e-9
 
 
 def run(name, files, deck, names):
@@ -182,7 +170,7 @@ def test_inverter_against_rc_estimate():
 
 # One table point of each cell
 def point_deck(cell, pin, side, path, condition, slew_ns, load_pf):
-    order = ports(path, cell)
+    order = liberty.subckt_ports(path, cell)
     copies = {}
     for copy in ("up", "down"):
         nets = {pin: copy, "Y": f"{copy}_y", "VDD": "vdd", "VSS": "vss"}

@@ -72,6 +72,26 @@ def test_failed_job_is_raised_after_the_others(tmp_path):
     assert sorted(done) == ["a", "c"]
 
 
+def test_progress_reports_each_job_once_with_its_failure():
+    seen = []
+
+    def bad():
+        raise RunError("broken deck")
+
+    with pytest.raises(RunError):
+        runner.run_all([("a", lambda: 1), ("b", bad)], 2,
+                       lambda done, total, name, error: seen.append((name, total, str(error) if error else None)))
+    assert sorted(seen) == [("a", 2, None), ("b", 2, "broken deck")]
+
+
+def test_many_failures_are_counted_not_listed():
+    def bad():
+        raise RunError("broken deck")
+
+    with pytest.raises(RunError, match=r"\(and 2 more failed\)$"):
+        runner.run_all([(name, bad) for name in "abcde"], 2)
+
+
 # Fits and reductions
 def test_tau_and_p_inv_from_an_exact_line():
     tau, p_inv = params.tau_and_p_inv([1, 2, 3, 4], [18e-12 * (h + 0.5) for h in (1, 2, 3, 4)])

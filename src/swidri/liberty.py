@@ -2,12 +2,8 @@
 
 import itertools
 import math
-import os
-import queue
 import re
 import sys
-import threading
-from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 from string import Template
@@ -46,17 +42,23 @@ class DeckTemplate(Template):
 FUNCTION_TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([!&|^()]))")
 
 
-def parse_function(text):
-    """A Liberty function as a nested tuple; raises on anything it cannot read."""
+def function_tokens(text):
+    """Names and operators of a Liberty function, in order."""
     tokens, position = [], 0
     text = text.strip()
     while position < len(text):
         match = FUNCTION_TOKEN.match(text, position)
         if not match:
-            raise LibertyError(f"cannot read function {text!r} at {text[position:]!r}")
+            raise LibertyError(f"cannot read {text!r} at {text[position:]!r}")
         tokens.append(match[1] or match[2])
         position = match.end()
-    tree, rest = _binary(tokens, text)
+    return tokens
+
+
+def parse_function(text):
+    """A Liberty function as a nested tuple; raises on anything it cannot read."""
+    text = text.strip()
+    tree, rest = _binary(function_tokens(text), text)
     if rest:
         raise LibertyError(f"cannot read function {text!r} at {' '.join(rest)!r}")
     return tree
@@ -238,10 +240,6 @@ def load_grid(cell, path=GRID):
     return Grid(slews, loads, float(slew), drive * float(load), float(drive))
 
 
-def nearest_index(values, value):
-    return min(range(len(values)), key=lambda i: abs(values[i] - value))
-
-
 # Decks
 
 def subckt_ports(netlist, cell):
@@ -363,30 +361,6 @@ def parse_rows(text, keyword, count, width, where):
 
 # Runs
 
-class WorkerFolders:
-    """One run folder a worker: a job borrows a free folder and gives it back when it ends."""
-
-    def __init__(self, root, count):
-        self.free = queue.Queue()
-        for index in range(count):
-            folder = Path(root) / f"worker{index}"
-            folder.mkdir(parents=True, exist_ok=True)
-            (folder / ".spiceinit").write_text(runner.spiceinit())
-            self.free.put(folder)
-
-    def run(self, files, deck):
-        folder = self.free.get()
-        try:
-            for name in os.listdir(folder):
-                if name != ".spiceinit":
-                    (folder / name).unlink()
-            for name, text in files.items():
-                (folder / name).write_text(text)
-            return runner.run_deck(folder, deck)
-        finally:
-            self.free.put(folder)
-
-
 @dataclass
 class Job:
     key: tuple
@@ -425,31 +399,21 @@ def cell_jobs(cell, entry, condition, kit_root, extracted=EXTRACTED, grid=None, 
 
 
 def run_jobs(jobs, runs=RUNS, parallel=None, out=sys.stdout):
-    """Run every job on a pool of workers, print each as it finishes, and raise after all ended."""
+    """Run every job on the pool of workers and print each as it finishes; results by job key."""
     parallel = parallel or runner.workers()
-    folders = WorkerFolders(runs, min(parallel, len(jobs)) or 1)
-    results, errors = {}, []
-    lock = threading.Lock()
+    folders = runner.WorkerFolders(runs, min(parallel, len(jobs)) or 1)
 
     def work(job):
-        return job.parse(folders.run(job.files, job.deck))
+        return lambda: job.parse(folders.run(job.files, job.deck))
 
-    with ThreadPoolExecutor(max_workers=parallel) as pool:
-        futures = {pool.submit(work, job): job for job in jobs}
-        for done, future in enumerate(as_completed(futures), 1):
-            job = futures[future]
-            try:
-                results[job.key] = future.result()
-                status = "done"
-            except (LibertyError, runner.RunError, OSError) as error:
-                errors.append(f"{job.label}: {error}")
-                status = "FAILED"
-            with lock:
-                print(f"lib [{done}/{len(jobs)}] {job.label}: {status}", file=out, flush=True)
-    if errors:
-        more = f" (and {len(errors) - 3} more runs failed)" if len(errors) > 3 else ""
-        raise LibertyError("; ".join(errors[:3]) + more)
-    return results
+    def progress(done, total, label, error):
+        print(f"lib [{done}/{total}] {label}: {'FAILED' if error else 'done'}", file=out, flush=True)
+
+    try:
+        results = runner.run_all([(job.label, work(job)) for job in jobs], parallel, progress)
+    except runner.RunError as error:
+        raise LibertyError(str(error)) from None
+    return {job.key: results[job.label] for job in jobs}
 
 
 # Tables
@@ -507,7 +471,7 @@ class CellModel:
     arcs: list
     tables: dict          # (output, pin) -> {table name: rows}
     capacitance: dict     # pin -> {"rise": F, "fall": F}
-    leakage: list         # [(side state, watts)]
+    leakage: list         # [(input state, watts)]
 
 
 def cell_area(cell, lef_folder=LEF):
@@ -793,12 +757,12 @@ class Group:
 
 def _liberty_tokens(text, where):
     tokens, position = [], 0
-    while position < len(text):
-        if text[position:].strip() == "":
-            break
+    while True:
         match = LIBERTY_TOKEN.match(text, position)
         if not match:
-            raise LibertyError(f"{where}: cannot read Liberty at {text[position:position + 40]!r}")
+            if text[position:].strip():
+                raise LibertyError(f"{where}: cannot read Liberty at {text[position:].lstrip()[:40]!r}")
+            break
         position = match.end()
         if match[1] or match[4]:
             continue
@@ -906,6 +870,15 @@ def interpolate(slews, loads, rows, slew, load):
             + (1 - u) * v * rows[i][j + 1] + u * v * rows[i + 1][j + 1])
 
 
+def table_entry(slews, loads, rows, slew, load, where):
+    """The table's value on a grid point, which must be one."""
+    i = [k for k, x in enumerate(slews) if math.isclose(x, slew, rel_tol=1e-6)]
+    j = [k for k, x in enumerate(loads) if math.isclose(x, load, rel_tol=1e-6)]
+    if not i or not j:
+        raise LibertyError(f"{where} has no grid point at {slew:g} ns, {load:g} pF")
+    return rows[i[0]][j[0]]
+
+
 def specify_delays(cell, entry, path, grid_path=GRID):
     """cell_rise and cell_fall in ns at the grid's nominal slew and load, for each arc of the Liberty."""
     library = read_liberty(path)
@@ -914,13 +887,8 @@ def specify_delays(cell, entry, path, grid_path=GRID):
     for arc in cell_arcs(cell, entry):
         values = []
         for kind in ("cell_rise", "cell_fall"):
-            slews, loads, rows = arc_table(library, cell, arc.output, arc.pin, kind, path)
-            i = [k for k, x in enumerate(slews) if math.isclose(x, grid.nominal_slew, rel_tol=1e-6)]
-            j = [k for k, x in enumerate(loads) if math.isclose(x, grid.nominal_load, rel_tol=1e-6)]
-            if not i or not j:
-                raise LibertyError(f"{path}: {cell} {kind} has no entry at the nominal {grid.nominal_slew:g} ns, "
-                                   f"{grid.nominal_load:g} pF")
-            values.append(rows[i[0]][j[0]])
+            table_ = arc_table(library, cell, arc.output, arc.pin, kind, path)
+            values.append(table_entry(*table_, grid.nominal_slew, grid.nominal_load, f"{path}: {cell} {kind}"))
         delays[(arc.pin, arc.output)] = tuple(values)
     return delays, (grid.nominal_slew, grid.nominal_load)
 

@@ -2,10 +2,11 @@
 
 import math
 import os
+import queue
 import re
 import shutil
 import subprocess
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 from .kit import ROOT, Kit, KitError, load_template
@@ -111,19 +112,50 @@ def measurements(text, names):
     return found
 
 
-def run_all(jobs, parallel=None):
+class WorkerFolders:
+    """One run folder a worker: a job borrows a free folder and gives it back when it ends."""
+
+    def __init__(self, root, count):
+        self.free = queue.Queue()
+        for index in range(count):
+            folder = Path(root) / f"worker{index}"
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / ".spiceinit").write_text(spiceinit())
+            self.free.put(folder)
+
+    def run(self, files, deck):
+        folder = self.free.get()
+        try:
+            for name in os.listdir(folder):
+                if name != ".spiceinit":
+                    (folder / name).unlink()
+            for name, text in files.items():
+                (folder / name).write_text(text)
+            return run_deck(folder, deck)
+        finally:
+            self.free.put(folder)
+
+
+def run_all(jobs, parallel=None, progress=None):
     """Run [(name, callable), ...] side by side, one per core; results by name.
 
-    Every job runs to its end, and the first failure is raised after all have finished."""
+    progress(done, total, name, error) is called as each job ends, in the order they end. Every job
+    runs to its end, and the failures are raised together after all have finished."""
     parallel = parallel or workers()
     results, errors = {}, []
     with ThreadPoolExecutor(max_workers=parallel) as pool:
-        futures = {name: pool.submit(job) for name, job in jobs}
-        for name, future in futures.items():
+        futures = {pool.submit(job): name for name, job in jobs}
+        for done, future in enumerate(as_completed(futures), 1):
+            name = futures[future]
             try:
                 results[name] = future.result()
-            except Exception as error:
-                errors.append(f"{name}: {error}")
+                error = None
+            except Exception as failure:
+                error = failure
+                errors.append(f"{name}: {failure}")
+            if progress:
+                progress(done, len(futures), name, error)
     if errors:
-        raise RunError("; ".join(errors))
+        more = f" (and {len(errors) - 3} more failed)" if len(errors) > 3 else ""
+        raise RunError("; ".join(errors[:3]) + more)
     return results

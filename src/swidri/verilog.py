@@ -1,11 +1,10 @@
 """Functional Verilog models written from the cell catalogue."""
 
-import re
 from pathlib import Path
 
 from .kit import load_catalogue
+from .liberty import LibertyError, function_tokens, specify_delays
 
-TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([!&|^()]))")
 OPERATORS = set("!&|^()")
 
 
@@ -14,15 +13,10 @@ class VerilogError(Exception):
 
 
 def _tokens(text):
-    tokens = []
-    position = 0
-    while position < len(text):
-        match = TOKEN.match(text, position)
-        if not match:
-            raise VerilogError(f"cannot read {text!r} at {text[position:]!r}")
-        tokens.append(match.group(1) or match.group(2))
-        position = match.end()
-    return tokens
+    try:
+        return function_tokens(text)
+    except LibertyError as error:
+        raise VerilogError(str(error)) from None
 
 
 def _check_syntax(text, tokens):
@@ -135,8 +129,6 @@ def module(cell, entry, delays=None, source="cells/library.yaml", point=None):
 
 def write_verilog(cell, out, catalogue=None, liberty=None):
     """A row cell takes its specify delays from the Liberty; a block has none until it is characterised."""
-    from . import liberty as characteriser
-
     catalogue = catalogue if catalogue is not None else load_catalogue()
     if cell not in catalogue:
         raise VerilogError(f"{cell} is not in the cell catalogue")
@@ -145,8 +137,8 @@ def write_verilog(cell, out, catalogue=None, liberty=None):
         if not liberty:
             raise VerilogError(f"{cell} is a row cell, so its specify delays need a Liberty (--liberty)")
         try:
-            delays, point = characteriser.specify_delays(cell, catalogue[cell], liberty)
-        except characteriser.LibertyError as error:
+            delays, point = specify_delays(cell, catalogue[cell], liberty)
+        except LibertyError as error:
             raise VerilogError(str(error)) from None
         source += f" and {Path(liberty).name}"
     out = Path(out)
