@@ -9,6 +9,8 @@ SWIDRI := PYTHONPATH=src $(PY) -m swidri
 CELLS := swd_inv_1 swd_inv_2 swd_inv_4 swd_inv_8 swd_mux2tg_1 swd_mux2aoi_1 swd_slicecc_1 swd_slicecc_1x2 \
     swd_slicesg_1 swd_slicesg_1x2
 ROW_CELLS := swd_inv_1 swd_inv_2 swd_inv_4 swd_inv_8 swd_mux2tg_1 swd_mux2aoi_1
+# The cells of the Liberty: the row cells and the x1 slices, not the abutted pairs
+LIB_CELLS := $(ROW_CELLS) swd_slicecc_1 swd_slicesg_1
 LIBRARY_SOURCES := src/swidri/kit.py cells/library.yaml template/slice.yaml
 
 GDS := $(CELLS:%=build/gds/%.gds)
@@ -26,7 +28,7 @@ LIBS := $(LIB_TT) $(LIB_SS)
 # A recipe that fails leaves no half-made target for the next make to take as done
 .DELETE_ON_ERROR:
 
-.PHONY: all venv gds lef lib lib-between verilog params views study signoff test test-sizing clean
+.PHONY: all venv gds lef lib lib-between liberty-check verilog params views study signoff test test-sizing clean
 
 all: gds lef lib verilog params
 
@@ -73,7 +75,7 @@ build/lef/%.lef: build/gds/%.gds src/swidri/lef.py $(LIBRARY_SOURCES) | venv
 
 verilog: $(VERILOG)
 
-# Row cells take their specify delays from the tt Liberty
+# Characterised cells take their specify delays from the tt Liberty
 build/verilog/%.v: src/swidri/verilog.py src/swidri/liberty.py $(LIBRARY_SOURCES) $(LIB_TT) | venv
 	$(SWIDRI) verilog $* --liberty $(LIB_TT) --out $@
 
@@ -83,14 +85,19 @@ build/extracted/%.spice: build/gds/%.gds
 
 lib: $(LIBS)
 
-$(LIBS) &: $(ROW_CELLS:%=build/extracted/%.spice) $(ROW_CELLS:%=build/lef/%.lef) \
-    benches/liberty/arc.sp benches/liberty/leakage.sp benches/liberty/grid.yaml \
+LIB_DECKS := $(addprefix benches/liberty/,arc.sp disable.sp offstate.sp leakage.sp grid.yaml)
+
+$(LIBS) &: $(LIB_CELLS:%=build/extracted/%.spice) $(LIB_CELLS:%=build/lef/%.lef) $(LIB_DECKS) \
     src/swidri/liberty.py src/swidri/runner.py src/swidri/params.py cells/library.yaml signoff/swidri.limits.toml | venv
-	$(SWIDRI) lib $(ROW_CELLS) $(CORNERS:%=--corner %) --out build/lib
+	$(SWIDRI) lib $(LIB_CELLS) $(CORNERS:%=--corner %) --out build/lib
 
 # Every timing table against ngspice at the centre of each grid cell
 lib-between: $(LIBS)
-	$(SWIDRI) lib $(ROW_CELLS) $(CORNERS:%=--corner %) --out build/lib --between
+	$(SWIDRI) lib $(LIB_CELLS) $(CORNERS:%=--corner %) --out build/lib --between
+
+# Our check of the three-state outputs: off-state capacitance and disable arcs measured again
+liberty-check: $(LIBS)
+	$(SWIDRI) liberty-check $(CORNERS:%=--corner %) --out build/lib
 
 # SG13G2 parameters of the sizing engine, measured by the decks in benches/params
 params: $(PARAMS)
@@ -122,6 +129,7 @@ signoff: all
 test: all
 	PYTHONPATH=src $(PY) -m pytest -q
 	$(MAKE) --no-print-directory lib-between
+	$(MAKE) --no-print-directory liberty-check
 	signoff run signoff/swidri.toml
 
 test-sizing: | venv

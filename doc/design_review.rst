@@ -62,9 +62,9 @@ which CI prints on every landing.
        60 min on its runner.
      - ``signoff run`` plants the faults that are in place: ``rho_without_pinv`` (caught by
        ``make test-sizing``), ``clocked_slice_en_enb_swapped`` and ``clocked_slice_stack_node_cut``
-       (caught by logic on ``swd_slicecc_1``) and ``clocked_slice_stack_node_open`` (caught by
-       LVS). Pending ``swidri:faults:stack_pitch_one_grid_off``,
-       ``swidri:faults:stack_enable_track_moved``, ``swidri:faults:liberty_offstate_cap_halved``,
+       (caught by logic on ``swd_slicecc_1``), ``clocked_slice_stack_node_open`` (caught by
+       LVS) and ``liberty_offstate_cap_halved`` (caught by ``make liberty-check``). Pending
+       ``swidri:faults:stack_pitch_one_grid_off``, ``swidri:faults:stack_enable_track_moved``,
        ``study:ranking``, ``sizing:cases`` and ``ci:budget``.
    * - DR5. Full-height Metal2 pin shorts to the power grid
      - The ihp-sg13g2 grid of OpenROAD-flow-scripts drops via stacks with Metal2 pads on the rails
@@ -101,14 +101,16 @@ which CI prints on every landing.
        file unchanged and only the rebuilt comparison trips. signoff's arcs check compares neither a
        three-state output's capacitance nor the ``three_state_disable`` arcs.
      - high
-     - Partly in place. The corners in ``signoff/swidri.toml`` read ``build/lib/``, which
-       ``make lib`` writes, and ``lib/`` is the reference that ``[[rebuilt]]`` compares. Our Liberty
-       check, which re-measures every three-state pin's off-state capacitance on the extracted
-       netlist and checks the disable arcs, comes with the slices' Liberty. The halved-capacitance
+     - Done. The corners in ``signoff/swidri.toml`` read ``build/lib/``, which ``make lib``
+       writes, and ``lib/`` is the reference that ``[[rebuilt]]`` compares. ``make liberty-check``
+       measures again, on the extracted netlists and with decks of its own, the off-state
+       capacitance of Z in both slices and every point of their disable tables, at tt and ss, and
+       fails beyond the tolerance stated in ``doc/characterisation.md``. The halved-capacitance
        fault names that check.
-     - ``signoff run`` liberty, arcs and rebuilt on the row cells at tt and ss. Pending
-       ``liberty-check:offstate``, ``views:liberty_slices`` and
-       ``swidri:faults:liberty_offstate_cap_halved``.
+     - ``signoff run``: liberty, arcs, logic and rebuilt on the row cells and both slices at tt and
+       ss, and the ``liberty_offstate_cap_halved`` fault, which ``make liberty-check`` catches.
+       ``tests/test_liberty_check.py`` holds the check's own cases, and
+       ``tests/test_liberty_hand.py`` sets the off-state capacitance beside a hand sum.
    * - DR9. CI too slow on two cores
      - A count of what CI runs came to 6 to 7 CPU-hours, about 50 min on 8 cores and over 3 h on 2.
      - medium
@@ -209,5 +211,5 @@ which CI prints on every landing.
      - ``benches/slices/slice_1x8_off.sp`` and ``benches/slices/slice_1x8.sp`` with
        ``wrap_slicecc_1.sp``, run outside CI on the extracted netlist (``doc/slices.md``). The
        split-gate slice gives 4.2 fC per edge in the same bench, all of it the A to Z wiring
-       capacitance. No test gates it yet. The off-state check of the
-       Liberty is pending ``liberty-check:offstate``.
+       capacitance. No test gates the charge per A edge yet. The slices' off-state
+       capacitance in Liberty is checked by ``make liberty-check`` (DR8).

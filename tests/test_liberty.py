@@ -41,10 +41,37 @@ def test_mux_arcs_and_side_states():
                                                                                              (1, 0, True)]
 
 
-def test_three_state_cell_is_refused():
-    entry = {"pins": {"A": "input", "EN": "input", "Z": "output"}, "function": {"Z": "A"}, "three_state": {"Z": "!EN"}}
-    with pytest.raises(LibertyError, match="three-state"):
+SLICE = {"pins": {"A": "input", "EN": "input", "Z": "output"}, "function": {"Z": "A"}, "three_state": {"Z": "!EN"},
+         "class": "block"}
+
+
+def test_three_state_arcs():
+    arcs = {(arc.pin, arc.kind): arc for arc in liberty.cell_arcs("slice", SLICE)}
+    assert sorted(arcs) == [("A", "combinational"), ("EN", "three_state_disable"), ("EN", "three_state_enable")]
+    # A passes only while EN drives Z
+    assert arcs[("A", "combinational")].states == [({"EN": 1}, True)]
+    enable, disable = arcs[("EN", "three_state_enable")], arcs[("EN", "three_state_disable")]
+    assert enable.states == disable.states == [({"A": 0}, 0), ({"A": 1}, 1)]
+    assert (enable.edge, enable.sense) == ("rising", "positive_unate")
+    assert (disable.edge, disable.sense) == ("falling", "negative_unate")
+
+
+def test_active_low_enable_senses():
+    entry = dict(SLICE, pins={"A": "input", "TE_B": "input", "Z": "output"}, three_state={"Z": "TE_B"})
+    arcs = {arc.kind: arc for arc in liberty.cell_arcs("ebufn", entry) if arc.pin == "TE_B"}
+    assert (arcs["three_state_enable"].edge, arcs["three_state_enable"].sense) == ("falling", "negative_unate")
+    assert (arcs["three_state_disable"].edge, arcs["three_state_disable"].sense) == ("rising", "positive_unate")
+
+
+def test_enable_that_is_not_unate_fails():
+    entry = dict(SLICE, pins={"A": "input", "E0": "input", "E1": "input", "Z": "output"},
+                 three_state={"Z": "E0 ^ E1"})
+    with pytest.raises(LibertyError, match="rising edge in one state"):
         liberty.cell_arcs("slice", entry)
+
+
+def test_disabled_states():
+    assert liberty.disabled_states(SLICE, "Z") == [{"A": 0, "EN": 0}, {"A": 1, "EN": 0}]
 
 
 # Worst side state
@@ -62,7 +89,7 @@ def test_table_takes_the_slower_side_state_in_either_order(order):
     # the second side state is slower at the last point only
     fast[3] = point(90e-12, 70e-12)
     rows = (slow, fast) if order == 0 else (fast, slow)
-    results = {("arc", "mux", "Y", "A0", tuple(side.items())): rows[k] for k, (side, _) in enumerate(arc.states)}
+    results = {("combinational", "mux", "Y", "A0", tuple(side.items())): rows[k] for k, (side, _) in enumerate(arc.states)}
     tables = liberty.arc_tables(arc, GRID, results, "mux", 1.2, lambda state: 0.0)
     # negative sense: the output falls as the pin rises
     assert tables["cell_fall"] == [[30e-12, 30e-12], [30e-12, 90e-12]]
@@ -73,7 +100,7 @@ def test_energy_removes_the_load_charge_on_the_rising_output():
     arc = Arc("Y", "A", [({}, False)])
     load_charge = -1.2 * 0.01e-12
     row = [10e-12, 10e-12, 10e-12, 10e-12, -1e-15, load_charge - 2e-15, 0.0, 0.0]
-    results = {("arc", "inv", "Y", "A", ()): [row] * 4}
+    results = {("combinational", "inv", "Y", "A", ()): [row] * 4}
     tables = liberty.arc_tables(arc, GRID, results, "inv", 1.2, lambda state: 0.0)
     assert tables["fall_energy"][0][0] == pytest.approx(1.2e-15)
     assert tables["rise_energy"][0][1] == pytest.approx(2.4e-15)
@@ -128,7 +155,7 @@ def model(rows=None):
     table = rows or [[0.01e-9, 0.02e-9], [0.03e-9, 0.05e-9]]
     tables = {name: [list(row) for row in table] for name in liberty.TABLES}
     return CellModel("swd_inv_1", 5.4432, GRID, INVERTER["pins"], INVERTER["function"], [arc],
-                     {("Y", "A"): tables}, {"A": {"rise": 3e-15, "fall": 3e-15}}, [({"A": 0}, 4e-11), ({"A": 1}, 6e-11)])
+                     {("Y", "A", "combinational"): tables}, {"A": {"rise": 3e-15, "fall": 3e-15}}, [({"A": 0}, 4e-11), ({"A": 1}, 6e-11)])
 
 
 def test_library_round_trip(tmp_path):
@@ -210,12 +237,17 @@ def test_bad_grid_fails(tmp_path, text, message):
 
 # Specify delays
 
-def test_specify_delays_come_from_the_nominal_entry(tmp_path):
-    path = liberty.write_library(tmp_path / "x.lib", liberty.corner("tt"), [model()])
+def small_grid(tmp_path, cell):
+    """The test grid, with its nominal point at the second slew and the first load."""
     grid = tmp_path / "grid.yaml"
     grid.write_text("slews_ns: [0.01, 0.1]\nbase_loads_pf: [0.001, 0.01]\n"
-                    "nominal: {slew_ns: 0.1, base_load_pf: 0.001}\ncells: {swd_inv_1: {drive: 1}}\n")
-    delays, point_ = liberty.specify_delays("swd_inv_1", INVERTER, path, grid)
+                    f"nominal: {{slew_ns: 0.1, base_load_pf: 0.001}}\ncells: {{{cell}: {{drive: 1}}}}\n")
+    return grid
+
+
+def test_specify_delays_come_from_the_nominal_entry(tmp_path):
+    path = liberty.write_library(tmp_path / "x.lib", liberty.corner("tt"), [model()])
+    delays, point_ = liberty.specify_delays("swd_inv_1", INVERTER, path, small_grid(tmp_path, "swd_inv_1"))
     assert delays == {("A", "Y"): (0.03, 0.03)}
     assert point_ == (0.1, 0.001)
 
@@ -280,3 +312,136 @@ def test_section_the_kit_lacks_fails():
 def runner_kit():
     from swidri import runner
     return runner.kit()[1]
+
+
+# Three-state tables
+
+def enable_row(delay, slew, q_vdd=0.0, q_pin=0.0):
+    return [delay, slew, q_vdd, q_pin]
+
+
+def test_enable_tables_take_each_edge_from_its_level():
+    arc = next(a for a in liberty.cell_arcs("slice", SLICE) if a.kind == "three_state_enable")
+    # A=1 makes Z rise on enable, A=0 makes it fall; the load's charge comes off the rising energy
+    load_charge = -1.2 * 0.01e-12
+    results = {arc.key("slice", {"A": 1}): [enable_row(30e-12, 31e-12, load_charge - 1e-15)] * 4,
+               arc.key("slice", {"A": 0}): [enable_row(50e-12, 51e-12, -2e-15)] * 4}
+    tables = liberty.arc_tables(arc, GRID, results, "slice", 1.2, lambda state: 0.0)
+    assert tables["cell_rise"] == [[30e-12] * 2] * 2 and tables["rise_transition"] == [[31e-12] * 2] * 2
+    assert tables["cell_fall"] == [[50e-12] * 2] * 2 and tables["fall_transition"] == [[51e-12] * 2] * 2
+    assert tables["rise_energy"][0][1] == pytest.approx(1.2e-15)
+    assert tables["fall_energy"][0][1] == pytest.approx(2.4e-15)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_disable_tables_take_the_slower_state_in_either_order(order):
+    entry = dict(SLICE, pins={"A": "input", "B": "input", "EN": "input", "Z": "output"}, function={"Z": "A & B"})
+    arc = next(a for a in liberty.cell_arcs("slice", entry) if a.kind == "three_state_disable")
+    # Z low in three states and high in one; fields are delay, turn_off, i_on, q_pin
+    low = {tuple(side.items()): side for side, level in arc.states if level == 0}
+    slow, fast = [[40e-12, 9e-12, 1e-4, 0.0], [60e-12, 9e-12, 1e-4, 0.0]], [[10e-12, 12e-12, 1e-4, 0.0]] * 2
+    sides = list(low.values())
+    rows = {0: (slow, fast, fast), 1: (fast, fast, slow)}[order]
+    results = {arc.key("slice", side): rows[k] for k, side in enumerate(sides)}
+    high = next(side for side, level in arc.states if level == 1)
+    results[arc.key("slice", high)] = [[25e-12, 8e-12, -1e-4, 0.0], [26e-12, 8e-12, -1e-4, 0.0]]
+    tables = liberty.disable_tables(arc, GRID, results, "slice")
+    # 0 to Z is the rise table, one value for every load of a row
+    assert tables["cell_rise"] == [[40e-12, 40e-12], [60e-12, 60e-12]]
+    assert tables["rise_transition"] == [[12e-12, 12e-12], [12e-12, 12e-12]]
+    assert tables["cell_fall"] == [[25e-12, 25e-12], [26e-12, 26e-12]]
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_offstate_capacitance_takes_the_larger_state_in_either_order(order):
+    # fields q_rising (drawn by the source, so negative) and q_falling
+    first, second = [[-6e-15 * 1.2, 5e-15 * 1.2]], [[-5e-15 * 1.2, 7e-15 * 1.2]]
+    rows = (first, second) if order == 0 else (second, first)
+    results = {("offstate", "slice", "Z", (("A", 0), ("EN", 0))): rows[0],
+               ("offstate", "slice", "Z", (("A", 1), ("EN", 0))): rows[1]}
+    caps = liberty.offstate_capacitance("slice", SLICE, "Z", results, 1.2)
+    assert caps == {"rise": pytest.approx(6e-15), "fall": pytest.approx(7e-15)}
+
+
+def test_missing_offstate_result_fails():
+    results = {("offstate", "slice", "Z", (("A", 0), ("EN", 0))): [[-6e-15, 6e-15]]}
+    with pytest.raises(LibertyError, match="no off-state result"):
+        liberty.offstate_capacitance("slice", SLICE, "Z", results, 1.2)
+
+
+def test_enable_pin_capacitance_from_both_arcs():
+    arcs = {a.kind: a for a in liberty.cell_arcs("slice", SLICE) if a.pin == "EN"}
+    results = {}
+    for side in ({"A": 0}, {"A": 1}):
+        # the rising EN draws 9.6 fC with A=1 and 8.4 fC with A=0 from its source
+        q = -(9.6e-15 if side["A"] else 8.4e-15)
+        results[arcs["three_state_enable"].key("slice", side)] = [enable_row(1e-11, 1e-11, 0.0, q)] * 4
+        results[arcs["three_state_disable"].key("slice", side)] = [[1e-11, 1e-11, 1e-4, 7.2e-15]] * 2
+    rise = liberty.pin_capacitance(arcs["three_state_enable"], GRID, results, "slice", 1.2)
+    fall = liberty.pin_capacitance(arcs["three_state_disable"], GRID, results, "slice", 1.2)
+    assert rise == {"rise": pytest.approx(8e-15)} and fall == {"fall": pytest.approx(6e-15)}
+
+
+def slice_model():
+    arcs = liberty.cell_arcs("swd_slicecc_1", SLICE)
+    values = {"combinational": (10, 20), "three_state_enable": (30, 40), "three_state_disable": (50, 60)}
+    tables = {}
+    for arc in arcs:
+        rise, fall = values[arc.kind]
+        names = liberty.DISABLE_TABLES if arc.kind == "three_state_disable" else liberty.TABLES
+        tables[(arc.output, arc.pin, arc.kind)] = {
+            name: [[(rise if "rise" in name else fall) * 1e-12] * 2] * 2 for name in names}
+    caps = {"A": {"rise": 3e-15, "fall": 3e-15}, "EN": {"rise": 8e-15, "fall": 8e-15},
+            "Z": {"rise": 6e-15, "fall": 7e-15}}
+    leakage = [({"A": a, "EN": e}, 1e-10) for a in (0, 1) for e in (0, 1)]
+    return CellModel("swd_slicecc_1", 23.6, GRID, SLICE["pins"], SLICE["function"], arcs, tables, caps, leakage,
+                     SLICE["three_state"])
+
+
+def test_three_state_library_round_trip(tmp_path):
+    path = liberty.write_library(tmp_path / "x.lib", liberty.corner("tt"), [slice_model()])
+    library = liberty.read_liberty(path)
+    z = liberty.cell_group(library, "swd_slicecc_1", path).find("pin", "Z")[0]
+    assert z.attributes["three_state"] == "!EN"
+    assert (z.attributes["rise_capacitance"], z.attributes["fall_capacitance"], z.attributes["capacitance"]) == \
+        ("0.006", "0.007", "0.0065")
+    timings = {(t.attributes["related_pin"], t.attributes["timing_type"]): t.attributes["timing_sense"]
+               for t in z.find("timing")}
+    assert timings == {("A", "combinational"): "positive_unate", ("EN", "three_state_enable"): "positive_unate",
+                       ("EN", "three_state_disable"): "negative_unate"}
+    _, _, rows = liberty.arc_table(library, "swd_slicecc_1", "Z", "EN", "cell_fall", path, "three_state_disable")
+    assert rows == [[0.06, 0.06], [0.06, 0.06]]
+    # the disable edge carries no energy table of its own
+    assert [p.attributes["related_pin"] for p in z.find("internal_power")] == ["A", "EN"]
+
+
+def test_three_state_without_offstate_capacitance_is_not_written(tmp_path):
+    model = slice_model()
+    del model.capacitance["Z"]
+    with pytest.raises(LibertyError, match="pin Z has no capacitance"):
+        liberty.write_library(tmp_path / "x.lib", liberty.corner("tt"), [model])
+
+
+def test_three_state_specify_delays(tmp_path):
+    path = liberty.write_library(tmp_path / "x.lib", liberty.corner("tt"), [slice_model()])
+    delays, _ = liberty.specify_delays("swd_slicecc_1", SLICE, path, small_grid(tmp_path, "swd_slicecc_1"))
+    # (0-1, 1-0, 0-z, z-1, 1-z, z-0): enable 30 / 40 ps, disable 50 (0 to Z) / 60 (1 to Z) ps
+    assert delays == {("A", "Z"): (0.01, 0.02), ("EN", "Z"): (0.03, 0.04, 0.05, 0.03, 0.06, 0.04)}
+
+
+def test_cell_grid_of_its_own(tmp_path):
+    path = tmp_path / "grid.yaml"
+    path.write_text("slews_ns: [0.01, 0.1]\nbase_loads_pf: [0.001, 0.01]\nnominal: {slew_ns: 0.1, base_load_pf: 0.01}\n"
+                    "cells:\n  c: {drive: 2, slews_ns: [0.02, 0.1, 0.4], base_loads_pf: [0.005, 0.01]}\n"
+                    "  d: {drive: 1}\n")
+    own, shared = liberty.load_grid("c", path), liberty.load_grid("d", path)
+    assert (own.slews, own.loads) == ([0.02, 0.1, 0.4], [0.01, 0.02])
+    assert (shared.slews, shared.loads) == ([0.01, 0.1], [0.001, 0.01])
+
+
+def test_two_grids_under_one_template_name_fail(tmp_path):
+    other = model()
+    other.name = "swd_inv_2"
+    other.grid = Grid([0.02, 0.1], GRID.loads, 0.1, 0.01, 1.0)
+    with pytest.raises(LibertyError, match="two different grids"):
+        liberty.write_library(tmp_path / "x.lib", liberty.corner("tt"), [model(), other])

@@ -236,3 +236,33 @@ def test_point_against_hand_deck(cell):
         own, crossed = abs(table[quantity] - deck[quantity]), abs(table[quantity] - deck[other])
         assert own < crossed, (f"{cell} {quantity} {table[quantity] * 1e12:.2f} ps lies nearer the deck's {other} "
                                f"({deck[other] * 1e12:.2f} ps) than its own ({deck[quantity] * 1e12:.2f} ps)")
+
+
+# Off-state capacitance of the slices against a hand sum
+SLICES = ("swd_slicecc_1", "swd_slicesg_1")
+# The sum counts each drain on Z as a whole one, as in the inverter on which C_p was measured, but
+# the slices share every Z drain column between two devices, so the sum is expected some 20 % high.
+# A halved or doubled Liberty value lies far outside the band.
+OFFSTATE_BAND = (0.7, 1.1)
+
+
+@pytest.mark.parametrize("cell", SLICES)
+def test_offstate_capacitance_against_hand_sum(cell):
+    lib = library()
+    path = netlist(cell)
+    params = yaml.safe_load(PARAMS.read_text())
+    final = [d for d in devices(path) if "Z" in (d.drain, d.source)]
+    widths = sum(d.width for d in final)
+    junctions = params["c_p_ff_per_um"] * 1e-15 * widths * 1e6
+    # every other net is held while the check drives Z, so each capacitor on Z counts once
+    wiring = sum(farads for first, second, farads in capacitors(path) if "Z" in (first, second))
+    estimate = junctions + wiring
+    pin = liberty.cell_group(lib, cell, LIBRARY).find("pin", "Z")[0]
+    given = float(pin.attributes["capacitance"]) * 1e-12
+    ratio = given / estimate
+    print(f"\n{cell} Z: {len(final)} devices, {widths * 1e6:.2f} um on Z, C_p sum {junctions * 1e15:.2f} fF, "
+          f"wiring {wiring * 1e15:.2f} fF, hand sum {estimate * 1e15:.2f} fF; "
+          f"Liberty {given * 1e15:.2f} fF, ratio {ratio:.3f}")
+    low, high = OFFSTATE_BAND
+    assert low <= ratio <= high, (f"{cell} Z: Liberty gives {given * 1e15:.2f} fF against a hand sum of "
+                                  f"{estimate * 1e15:.2f} fF (ratio {ratio:.3f}, band {low} to {high})")

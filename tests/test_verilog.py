@@ -46,6 +46,13 @@ def test_slice_model():
     assert "  assign Z = EN ? A : 1'bz;\nendmodule" in text
 
 
+def test_slice_specify_has_six_delays_for_the_enable():
+    delays = {("A", "Z"): (0.17, 0.16), ("EN", "Z"): (0.135, 0.08, 0.004, 0.135, 0.061, 0.08)}
+    text = module("swd_slicecc_1", SLICE, delays, point=(0.05, 0.04))
+    assert "    (A => Z) = (0.170, 0.160);\n    (EN => Z) = (0.135, 0.080, 0.004, 0.135, 0.061, 0.080);\n" in text
+    assert "(0-1, 1-0, 0-z, z-1, 1-z, z-0)" in text
+
+
 def test_array_enable():
     pins = {"A": "input", "EN0": "input", "EN1": "input", "Z": "output"}
     entry = {"pins": pins, "function": {"Z": "A"}, "three_state": {"Z": "!(EN0 | EN1)"}}

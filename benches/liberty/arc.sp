@@ -10,6 +10,7 @@ vvss VSS 0 0
 vpin @pin 0 pwl(0 {vstart} @t1 {vstart} {@t1 + ramp} {vend})
 @side_sources
 cload @output 0 {load}
+@initial
 
 .option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-18
 .control

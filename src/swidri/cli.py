@@ -6,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import liberty
+from . import liberty, liberty_check
 from . import params as parameters
 from . import sizing
 from .kit import ROOT, KitError
@@ -191,13 +191,20 @@ def main(argv=None):
     verilog.add_argument("--out", required=True)
     verilog.add_argument("--liberty", help="Liberty whose tables give the specify delays")
 
-    lib = commands.add_parser("lib", help="characterise the row cells into one Liberty per corner")
-    lib.add_argument("cells", nargs="*", help="default: every row cell of the catalogue")
+    lib = commands.add_parser("lib", help="characterise the cells into one Liberty per corner")
+    lib.add_argument("cells", nargs="*", help="default: every cell of benches/liberty/grid.yaml")
     lib.add_argument("--corner", action="append", required=True, help="a locked corner, such as tt or ss")
     lib.add_argument("--out", required=True, help="folder that gets CORNER/swidri_CORNER.lib")
     lib.add_argument("--jobs", type=whole, help="workers (default: one per core)")
     lib.add_argument("--between", action="store_true",
                      help="simulate the centre of every grid cell against the tables already written")
+
+    check_parser = commands.add_parser(
+        "liberty-check", help="measure the three-state outputs' off-state capacitance and disable arcs again")
+    check_parser.add_argument("cells", nargs="*", help="default: every cell of benches/liberty/grid.yaml")
+    check_parser.add_argument("--corner", action="append", required=True, help="a locked corner, such as tt or ss")
+    check_parser.add_argument("--out", required=True, help="folder that holds CORNER/swidri_CORNER.lib")
+    check_parser.add_argument("--jobs", type=whole, help="workers (default: one per core)")
 
     compare_parser = commands.add_parser("compare", help="our cells beside the kit's at one slew and load")
     compare_parser.add_argument("pairs", nargs="+", metavar="OURS=KIT:PIN")
@@ -229,11 +236,15 @@ def main(argv=None):
         elif args.command == "verilog":
             write_verilog(args.cell, args.out, liberty=args.liberty)
         elif args.command == "lib":
-            cells = args.cells or liberty.row_cells()
+            cells = args.cells or liberty.characterised_cells()
             if args.between:
                 return between(cells, args)
             for path in liberty.characterise(cells, args.corner, args.out, parallel=args.jobs):
                 print(f"wrote {shown(path)}")
+        elif args.command == "liberty-check":
+            if not liberty_check.check(args.corner, args.out, args.cells or None, parallel=args.jobs):
+                print("swidri liberty-check: the Liberty differs from ngspice beyond the tolerance", file=sys.stderr)
+                return 1
         elif args.command == "compare":
             show_comparison(args)
         elif args.command == "size":
@@ -241,7 +252,7 @@ def main(argv=None):
         elif args.command == "params":
             show_params(args)
     except (KitError, LayoutError, LefError, VerilogError, sizing.SizingError, parameters.ParamsError,
-            RunError, liberty.LibertyError) as error:
+            RunError, liberty.LibertyError, liberty_check.CheckError) as error:
         print(f"swidri {args.command}: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,4 +1,5 @@
-"""NLDM Liberty of the row cells, characterised with ngspice on the netlists that `signoff extract` writes."""
+"""NLDM Liberty of the row cells and the three-state slices, characterised with ngspice on the netlists that
+`signoff extract` writes."""
 
 import itertools
 import math
@@ -24,8 +25,6 @@ DELAY_PCT = 50
 SLEW_LOW_PCT, SLEW_HIGH_PCT = 20, 80
 # The kit's diode models have tt, ss and ff sections only, so the skewed corners are not offered
 PROCESS_WORDS = {"tt": "typ", "ss": "slow", "ff": "fast"}
-POINT_FIELDS = ("delay_rising", "delay_falling", "slew_rising", "slew_falling", "q_vdd_rising", "q_vdd_falling",
-                "q_pin_rising", "q_pin_falling")
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_energy", "fall_energy")
 
 
@@ -112,11 +111,17 @@ def evaluate(tree, values):
 class Arc:
     output: str
     pin: str
-    # each entry: (side state {input: 0 or 1}, True where the output follows the pin)
+    # combinational: (side state {input: 0 or 1}, True where the output follows the pin);
+    # three-state arcs: (side state, the level that the output drives while enabled)
     states: list = field(default_factory=list)
+    kind: str = "combinational"
+    # three-state arcs: True where the pin's rising edge enables the output
+    enables_on_rise: bool = True
 
     @property
     def sense(self):
+        if self.kind != "combinational":
+            return "positive_unate" if (self.kind == "three_state_enable") == self.enables_on_rise else "negative_unate"
         senses = {positive for _, positive in self.states}
         if senses == {True}:
             return "positive_unate"
@@ -124,31 +129,59 @@ class Arc:
             return "negative_unate"
         return "non_unate"
 
+    @property
+    def edge(self):
+        """The pin edge of a three-state arc: the one that enables, or the one that disables."""
+        if self.kind == "combinational":
+            raise LibertyError(f"the arc from {self.pin} to {self.output} is run on both edges")
+        return "rising" if (self.kind == "three_state_enable") == self.enables_on_rise else "falling"
+
+    def key(self, cell, side):
+        return (self.kind, cell, self.output, self.pin, tuple(side.items()))
+
 
 def cell_arcs(cell, entry):
-    """Every input-to-output arc with each side state in which the input switches the output."""
+    """Every input-to-output arc with each side state in which the input switches the output.
+
+    A three-state output adds an enable and a disable arc from each pin that switches it on and off,
+    with each side state and the level that the output then drives."""
     pins = entry.get("pins") or {}
     inputs = [p for p, d in pins.items() if d == "input"]
     outputs = [p for p, d in pins.items() if d == "output"]
-    if entry.get("three_state"):
-        raise LibertyError(f"{cell} has a three-state output, which this characteriser does not model yet")
+    three_state = entry.get("three_state") or {}
     arcs = []
     for output in outputs:
         function = (entry.get("function") or {}).get(output)
         if not function:
             raise LibertyError(f"{cell}: output {output} has no function")
         tree = parse_function(function)
+        off = parse_function(three_state[output]) if output in three_state else None
+
+        def drives(values):
+            return off is None or not evaluate(off, values)
+
         for pin in inputs:
             arc = Arc(output, pin)
+            enable = Arc(output, pin, kind="three_state_enable")
+            disable = Arc(output, pin, kind="three_state_disable")
+            enabling_edges = set()
             others = [p for p in inputs if p != pin]
             for levels in itertools.product((0, 1), repeat=len(others)):
                 side = dict(zip(others, levels))
-                low = evaluate(tree, {**side, pin: 0})
-                high = evaluate(tree, {**side, pin: 1})
-                if low != high:
-                    arc.states.append((side, high))
-            if arc.states:
-                arcs.append(arc)
+                low, high = {**side, pin: 0}, {**side, pin: 1}
+                if drives(low) and drives(high):
+                    if evaluate(tree, low) != evaluate(tree, high):
+                        arc.states.append((side, evaluate(tree, high)))
+                elif drives(low) or drives(high):
+                    enabling_edges.add(drives(high))
+                    level = int(evaluate(tree, high if drives(high) else low))
+                    enable.states.append((side, level))
+                    disable.states.append((side, level))
+            if len(enabling_edges) > 1:
+                raise LibertyError(f"{cell}: {pin} switches {output} on with a rising edge in one state and with a "
+                                   f"falling edge in another")
+            enable.enables_on_rise = disable.enables_on_rise = enabling_edges == {True}
+            arcs += [a for a in (arc, enable, disable) if a.states]
     if not arcs:
         raise LibertyError(f"{cell} has no arc from an input to an output")
     return arcs
@@ -229,8 +262,10 @@ def load_grid(cell, path=GRID):
     drive = entry.get("drive")
     if isinstance(drive, bool) or not isinstance(drive, (int, float)) or drive <= 0:
         raise LibertyError(f"{path}: {cell} has no positive drive")
-    slews = _positive_list(data.get("slews_ns"), f"{path}: slews_ns")
-    loads = [drive * load for load in _positive_list(data.get("base_loads_pf"), f"{path}: base_loads_pf")]
+    # a cell may have slews and base loads of its own
+    slews = _positive_list(entry.get("slews_ns", data.get("slews_ns")), f"{path}: slews_ns of {cell}")
+    loads = [drive * load for load in _positive_list(entry.get("base_loads_pf", data.get("base_loads_pf")),
+                                                     f"{path}: base_loads_pf of {cell}")]
     nominal = data.get("nominal") or {}
     slew, load = nominal.get("slew_ns"), nominal.get("base_load_pf")
     if slew not in slews:
@@ -262,16 +297,22 @@ def run_times(slew_ns, load_pf, drive):
 
 
 T1 = 0.1e-9
+# Each run measures these, after the pin edge it names
+RUN_MEASURES = ("delay", "slew", "q_vdd", "q_pin")
 
 
-def point_lines(index, slew_ns, load_pf, drive, pin, output, follows, vdd):
-    """Two runs, each from the operating point: the pin rising, then the pin falling."""
+def _edge_levels(pin_edge, vdd):
+    return (0, vdd, "rise") if pin_edge == "rising" else (vdd, 0, "fall")
+
+
+def point_lines(index, slew_ns, load_pf, drive, pin, output, runs, vdd):
+    """One run for each (pin edge, output edge) of runs, each from the operating point."""
     ramp, after, step, stop = run_times(slew_ns, load_pf, drive)
     mid = vdd * DELAY_PCT / 100
     low, high = vdd * SLEW_LOW_PCT / 100, vdd * SLEW_HIGH_PCT / 100
     lines = [f"alterparam ramp={ramp:.6g}", f"alterparam load={load_pf * 1e-12:.6g}"]
-    for pin_edge, edge, start, end in (("rising", "rise", 0, vdd), ("falling", "fall", vdd, 0)):
-        output_edge = "rise" if (pin_edge == "rising") == follows else "fall"
+    for pin_edge, output_edge in runs:
+        start, end, edge = _edge_levels(pin_edge, vdd)
         first, last = (low, high) if output_edge == "rise" else (high, low)
         lines += [
             f"alterparam vstart={start:g}",
@@ -286,23 +327,100 @@ def point_lines(index, slew_ns, load_pf, drive, pin, output, follows, vdd):
             f"meas tran q_pin_{pin_edge} integ i(vpin) from={T1:.6g} to={stop:.6g}",
         ]
         # measures live in their run's plot, so they are copied to variables before the next run
-        lines += [f"set {name}_{pin_edge} = \"$&{name}_{pin_edge}\"" for name in ("delay", "slew", "q_vdd", "q_pin")]
-    lines += [f"echo \"point {index} " + " ".join(f"${name}" for name in POINT_FIELDS) + "\"", "destroy all"]
+        lines += [f"set {name}_{pin_edge} = \"$&{name}_{pin_edge}\"" for name in RUN_MEASURES]
+    fields = [f"{name}_{pin_edge}" for name in RUN_MEASURES for pin_edge, _ in runs]
+    lines += [f"echo \"point {index} " + " ".join(f"${name}" for name in fields) + "\"", "destroy all"]
     return lines
 
 
-def arc_deck(cell, arc, side, follows, grid, condition, kit_root, netlist_name, ports):
+def arc_runs(arc, follows_or_level):
+    """The (pin edge, output edge) runs of one side state of an arc that the arc deck simulates."""
+    if arc.kind == "combinational":
+        follows = follows_or_level
+        return [("rising", "rise" if follows else "fall"), ("falling", "fall" if follows else "rise")]
+    if arc.kind == "three_state_enable":
+        return [(arc.edge, "rise" if follows_or_level else "fall")]
+    raise LibertyError(f"{arc.kind} arcs have a deck of their own")
+
+
+def _deck_words(cell, pin, output, side, condition, kit_root, netlist_name, ports):
     vdd = condition["vdd"]
-    sources = [f"vside_{p} {p} 0 {vdd if level else 0:g}" for p, level in side.items()]
+    return dict(cell=cell, pin=pin, output=output, side=state_name(side), corner=condition["name"],
+                models=model_lines(condition, kit_root), temp=f"{condition['temp']:g}", vdd=f"{vdd:g}",
+                netlist=netlist_name, ports=" ".join(ports), t1=f"{T1:.6g}",
+                side_sources="\n".join(f"vside_{p} {p} 0 {vdd if level else 0:g}" for p, level in side.items()))
+
+
+def arc_deck(cell, arc, side, state, grid, condition, kit_root, netlist_name, ports):
+    """A combinational or enable arc in one side state over the whole grid.
+
+    An enable run starts with the output held at the rail it leaves, as a bus that another driver
+    had taken there."""
+    vdd = condition["vdd"]
+    runs = arc_runs(arc, state)
+    initial = ""
+    if arc.kind == "three_state_enable":
+        initial = f".ic v({arc.output})={0 if state else vdd:g}"
     points = []
     for index, (slew, load) in enumerate(itertools.product(grid.slews, grid.loads)):
-        points += point_lines(index, slew, load, grid.drive, arc.pin, arc.output, follows, vdd)
+        points += point_lines(index, slew, load, grid.drive, arc.pin, arc.output, runs, vdd)
     template = DeckTemplate((BENCHES / "arc.sp").read_text())
-    return template.substitute(
-        cell=cell, pin=arc.pin, output=arc.output, side=state_name(side), corner=condition["name"],
-        models=model_lines(condition, kit_root), temp=f"{condition['temp']:g}", vdd=f"{vdd:g}",
-        netlist=netlist_name, ports=" ".join(ports), t1=f"{T1:.6g}", side_sources="\n".join(sources),
-        points="\n".join(points))
+    return template.substitute(initial=initial, points="\n".join(points),
+                               **_deck_words(cell, arc.pin, arc.output, side, condition, kit_root, netlist_name, ports))
+
+
+# The disable arc: the output is held at half the supply, so that the driver carries a large
+# current i_on until it turns off, and f is that current over i_on. The delay is the charge that
+# still reaches the held output after the pin's 50 % crossing, over i_on: the time a driver that
+# stopped at once would have gone on for. The transition is 3.6 times the integral of f (1 - f),
+# with f clipped to 0 .. 1, which is the 20 to 80 % time of a current that falls along a straight
+# line. The edges of the pin and of the nets it drives couple into the held output too, so the
+# current overshoots during a fast edge and dips after it; both figures are integrals, which move
+# smoothly with the slew through such bumps, where a threshold crossing jumps. Neither depends on
+# the load, which the held output does not see.
+HOLD_SHARE = 0.5
+TURN_OFF_SCALE = (SLEW_HIGH_PCT - SLEW_LOW_PCT) / 100 * 6
+DISABLE_FIELDS = ("delay", "turn_off", "i_on", "q_pin")
+DISABLE_WAVES = ("v({pin})", "i(vhold)", "i(vpin)")
+
+
+def disable_lines(index, slew_ns, pin, edge, vdd):
+    ramp, after, step, stop = run_times(slew_ns, 0.0, 1.0)
+    start, end, _ = _edge_levels(edge, vdd)
+    waves = " ".join(name.format(pin=pin) for name in DISABLE_WAVES)
+    return [f"alterparam ramp={ramp:.6g}", f"alterparam vstart={start:g}", f"alterparam vend={end:g}", "reset",
+            f"tran {step:.4g} {stop:.6g} 0 {step:.4g}", f"wrdata disable_{index}.txt {waves}", "destroy all"]
+
+
+def disable_deck(cell, arc, side, slews, condition, kit_root, netlist_name, ports):
+    vdd = condition["vdd"]
+    points = []
+    for index, slew in enumerate(slews):
+        points += disable_lines(index, slew, arc.pin, arc.edge, vdd)
+    template = DeckTemplate((BENCHES / "disable.sp").read_text())
+    return template.substitute(hold=f"{vdd * HOLD_SHARE:g}", points="\n".join(points),
+                               **_deck_words(cell, arc.pin, arc.output, side, condition, kit_root, netlist_name, ports))
+
+
+# The off-state capacitance: charge into the disabled output over a full swing, divided by the
+# supply, with the output driven by a ramp at the nominal slew
+OFFSTATE_FIELDS = ("q_rising", "q_falling")
+
+
+def offstate_deck(cell, output, side, slew_ns, condition, kit_root, netlist_name, ports):
+    vdd = condition["vdd"]
+    ramp, after, step, stop = run_times(slew_ns, 0.0, 1.0)
+    lines = [f"alterparam ramp={ramp:.6g}"]
+    for pin_edge in ("rising", "falling"):
+        start, end, _ = _edge_levels(pin_edge, vdd)
+        lines += [f"alterparam vstart={start:g}", f"alterparam vend={end:g}", "reset",
+                  f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+                  f"meas tran q_{pin_edge} integ i(vout) from={T1:.6g} to={stop:.6g}",
+                  f"set q_{pin_edge} = \"$&q_{pin_edge}\""]
+    lines += ["echo \"point 0 " + " ".join(f"${name}" for name in OFFSTATE_FIELDS) + "\"", "destroy all"]
+    template = DeckTemplate((BENCHES / "offstate.sp").read_text())
+    return template.substitute(points="\n".join(lines),
+                               **_deck_words(cell, output, output, side, condition, kit_root, netlist_name, ports))
 
 
 def leakage_deck(cell, inputs, condition, kit_root, netlist_name, ports):
@@ -319,6 +437,101 @@ def leakage_deck(cell, inputs, condition, kit_root, netlist_name, ports):
         cell=cell, corner=condition["name"], models=model_lines(condition, kit_root), temp=f"{condition['temp']:g}",
         vdd=f"{vdd:g}", netlist=netlist_name, ports=" ".join(ports), input_sources="\n".join(sources),
         states="\n".join(lines))
+
+
+# Waveforms that ngspice wrote
+
+def read_waveforms(text, names, where):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames: {name: [values]}."""
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    if not lines:
+        raise LibertyError(f"{where}: the waveform file is empty")
+    header = [name.lower() for name in lines[0]]
+    if header != ["time"] + [name.lower() for name in names]:
+        raise LibertyError(f"{where}: the waveform file has columns {' '.join(lines[0])}, "
+                         f"not time {' '.join(names)}")
+    columns = [[] for _ in header]
+    for fields in lines[1:]:
+        if len(fields) != len(header):
+            raise LibertyError(f"{where}: garbled waveform line {' '.join(fields)!r}")
+        for column, value in zip(columns, _numbers(fields, " ".join(fields), where)):
+            column.append(value)
+    time = columns[0]
+    if len(time) < 3 or any(b <= a for a, b in zip(time, time[1:])):
+        raise LibertyError(f"{where}: the waveform's time does not rise over at least three points")
+    return dict(zip(header, columns))
+
+
+def value_at(time, values, when):
+    if not time[0] <= when <= time[-1]:
+        raise LibertyError(f"the waveform does not reach {when:g} s")
+    for k in range(len(time) - 1):
+        if time[k] <= when <= time[k + 1]:
+            share = (when - time[k]) / (time[k + 1] - time[k])
+            return values[k] + share * (values[k + 1] - values[k])
+    return values[-1]
+
+
+def integral(time, values, start, stop):
+    """Trapezoidal integral of values from start to stop."""
+    points = [(start, value_at(time, values, start))]
+    points += [(t, v) for t, v in zip(time, values) if start < t < stop]
+    points.append((stop, value_at(time, values, stop)))
+    return sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+
+
+def crossing(time, values, level, last=False, after=None):
+    """The first (or last) time after `after` that values pass through level, by linear interpolation."""
+    found = None
+    for k in range(len(time) - 1):
+        if after is not None and time[k + 1] < after:
+            continue
+        low, high = values[k] - level, values[k + 1] - level
+        if low == high or (low > 0 and high > 0) or (low < 0 and high < 0):
+            continue
+        when = time[k] + (time[k + 1] - time[k]) * low / (low - high)
+        if after is not None and when < after:
+            continue
+        found = when
+        if not last:
+            break
+    if found is None:
+        raise LibertyError(f"the waveform never passes {level:.4g}")
+    return found
+
+
+def disable_figures(time, pin_wave, current, start, vdd):
+    """Delay and transition of one disable edge from the held output's current (see HOLD_SHARE)."""
+    on = value_at(time, current, start)
+    if on == 0:
+        raise LibertyError("no current flows into the held output before the edge")
+    if abs(current[-1]) > 0.01 * abs(on):
+        raise LibertyError(f"the held output still carries {current[-1]:.3g} A at the end, "
+                           f"more than a hundredth of {on:.3g} A")
+    share = [value / on for value in current]
+    edge_at = crossing(time, pin_wave, vdd * DELAY_PCT / 100, after=start)
+    clipped = [min(1.0, max(0.0, f)) for f in share]
+    spread = integral(time, [f * (1 - f) for f in clipped], start, time[-1])
+    return {"delay": integral(time, share, edge_at, time[-1]), "turn_off": TURN_OFF_SCALE * spread}
+
+
+def disable_rows(files, pin, count, vdd, where):
+    """[delay, turn_off, i_on, q_pin] for each slew of a disable deck, from the waveforms it wrote."""
+    rows = []
+    names = [name.format(pin=pin) for name in DISABLE_WAVES]
+    for index in range(count):
+        name = f"disable_{index}.txt"
+        if name not in files:
+            raise LibertyError(f"{where}: ngspice wrote no {name}")
+        waves = read_waveforms(files[name], names, f"{where}, {name}")
+        time = waves["time"]
+        try:
+            figures = disable_figures(time, waves[names[0].lower()], waves["i(vhold)"], T1, vdd)
+        except LibertyError as error:
+            raise LibertyError(f"{where}, {name}: {error}") from None
+        q_pin = integral(time, waves["i(vpin)"], T1, time[-1])
+        rows.append([figures["delay"], figures["turn_off"], value_at(time, waves["i(vhold)"], T1), q_pin])
+    return rows
 
 
 # Reading what ngspice printed
@@ -367,10 +580,23 @@ class Job:
     label: str
     files: dict
     deck: str
-    parse: object
+    parse: object               # takes what ngspice printed, or (printed, {file: text}) with outputs
+    outputs: tuple = ()         # files that the deck writes
+
+
+ARC_WORDS = {"combinational": "", "three_state_enable": "enable ", "three_state_disable": "disable "}
+
+
+def disabled_states(entry, output):
+    """Every input state in which the three-state output floats."""
+    inputs = [p for p, d in entry["pins"].items() if d == "input"]
+    off = parse_function(entry["three_state"][output])
+    states = [dict(zip(inputs, levels)) for levels in itertools.product((0, 1), repeat=len(inputs))]
+    return [state for state in states if evaluate(off, state)]
 
 
 def cell_jobs(cell, entry, condition, kit_root, extracted=EXTRACTED, grid=None, leakage=True):
+    """The ngspice runs of one cell at one corner; leakage=False leaves out leakage and off-state capacitance."""
     netlist = Path(extracted) / f"{cell}.spice"
     ports = subckt_ports(netlist, cell)
     pins = entry["pins"]
@@ -380,16 +606,32 @@ def cell_jobs(cell, entry, condition, kit_root, extracted=EXTRACTED, grid=None, 
     grid = grid or load_grid(cell)
     netlist_text = netlist.read_text()
     jobs = []
-    count = len(grid.slews) * len(grid.loads)
+
+    def add(key, where, name, deck, count, width):
+        jobs.append(Job(key, where, {netlist.name: netlist_text, name: deck}, name,
+                        lambda text: parse_rows(text, "point", count, width, where)))
+
     for arc in cell_arcs(cell, entry):
-        for side, follows in arc.states:
-            where = f"{cell} {arc.pin} ({state_name(side)}) {condition['name']}"
-            deck = arc_deck(cell, arc, side, follows, grid, condition, kit_root, netlist.name, ports)
-            jobs.append(Job(("arc", cell, arc.output, arc.pin, tuple(side.items())), where,
-                            {netlist.name: netlist_text, "arc.sp": deck}, "arc.sp",
-                            lambda text, where=where: parse_rows(text, "point", count, len(POINT_FIELDS), where)))
+        for side, state in arc.states:
+            where = f"{cell} {arc.pin} {ARC_WORDS[arc.kind]}({state_name(side)}) {condition['name']}"
+            if arc.kind == "three_state_disable":
+                deck = disable_deck(cell, arc, side, grid.slews, condition, kit_root, netlist.name, ports)
+                count = len(grid.slews)
+                jobs.append(Job(arc.key(cell, side), where, {netlist.name: netlist_text, "disable.sp": deck},
+                                "disable.sp", lambda result, where=where, pin=arc.pin, count=count: disable_rows(
+                                    result[1], pin, count, condition["vdd"], where),
+                                tuple(f"disable_{index}.txt" for index in range(count))))
+            else:
+                deck = arc_deck(cell, arc, side, state, grid, condition, kit_root, netlist.name, ports)
+                add(arc.key(cell, side), where, "arc.sp", deck, len(grid.slews) * len(grid.loads),
+                    len(RUN_MEASURES) * len(arc_runs(arc, state)))
     if not leakage:
         return jobs, grid
+    for output in entry.get("three_state") or {}:
+        for side in disabled_states(entry, output):
+            where = f"{cell} {output} off-state ({state_name(side)}) {condition['name']}"
+            deck = offstate_deck(cell, output, side, grid.nominal_slew, condition, kit_root, netlist.name, ports)
+            add(("offstate", cell, output, tuple(side.items())), where, "offstate.sp", deck, 1, len(OFFSTATE_FIELDS))
     inputs = [p for p, d in pins.items() if d == "input"]
     where = f"{cell} leakage {condition['name']}"
     deck = leakage_deck(cell, inputs, condition, kit_root, netlist.name, ports)
@@ -404,7 +646,7 @@ def run_jobs(jobs, runs=RUNS, parallel=None, out=sys.stdout):
     folders = runner.WorkerFolders(runs, min(parallel, len(jobs)) or 1)
 
     def work(job):
-        return lambda: job.parse(folders.run(job.files, job.deck))
+        return lambda: job.parse(folders.run(job.files, job.deck, job.outputs))
 
     def progress(done, total, label, error):
         print(f"lib [{done}/{total}] {label}: {'FAILED' if error else 'done'}", file=out, flush=True)
@@ -418,28 +660,38 @@ def run_jobs(jobs, runs=RUNS, parallel=None, out=sys.stdout):
 
 # Tables
 
+DISABLE_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+
+
+def _state_key(side, pin, level):
+    return tuple(sorted({**side, pin: level}.items()))
+
+
 def arc_tables(arc, grid, results, cell, vdd, leakage):
-    """Delay, slew and energy tables of one arc, each point the worst of the arc's side states.
+    """Delay, slew and energy tables of a combinational or enable arc, each point the worst of its side states.
 
     leakage gives watts for each full input state, as a sorted tuple of (pin, level)."""
     tables = {name: [] for name in TABLES}
-    points = list(itertools.product(grid.slews, grid.loads))
-    for index, (slew, load) in enumerate(points):
-        worst = {name: None for name in TABLES}
+    for index, (slew, load) in enumerate(itertools.product(grid.slews, grid.loads)):
+        worst = {}
         _, after, _, _ = run_times(slew, load, grid.drive)
-        for side, follows in arc.states:
-            row = dict(zip(POINT_FIELDS, results[("arc", cell, arc.output, arc.pin, tuple(side.items()))][index]))
-            rise, fall = ("rising", "falling") if follows else ("falling", "rising")
+        for side, state in arc.states:
+            runs = arc_runs(arc, state)
+            fields = [f"{name}_{pin_edge}" for name in RUN_MEASURES for pin_edge, _ in runs]
+            row = dict(zip(fields, results[arc.key(cell, side)][index]))
             # the edge's leakage is taken as the mean of the states before and after it
-            leakage_w = sum(leakage(tuple(sorted({**side, arc.pin: level}.items()))) for level in (0, 1)) / 2
-            energy_rise = -vdd * row[f"q_vdd_{rise}"] - load * 1e-12 * vdd ** 2 - leakage_w * after
-            energy_fall = -vdd * row[f"q_vdd_{fall}"] - leakage_w * after
-            values = {"cell_rise": row[f"delay_{rise}"], "cell_fall": row[f"delay_{fall}"],
-                      "rise_transition": row[f"slew_{rise}"], "fall_transition": row[f"slew_{fall}"],
-                      "rise_energy": energy_rise, "fall_energy": energy_fall}
-            for name, value in values.items():
-                worst[name] = value if worst[name] is None else max(worst[name], value)
+            leakage_w = sum(leakage(_state_key(side, arc.pin, level)) for level in (0, 1)) / 2
+            for pin_edge, output_edge in runs:
+                energy = -vdd * row[f"q_vdd_{pin_edge}"] - leakage_w * after
+                if output_edge == "rise":
+                    energy -= load * 1e-12 * vdd ** 2
+                values = {f"cell_{output_edge}": row[f"delay_{pin_edge}"],
+                          f"{output_edge}_transition": row[f"slew_{pin_edge}"], f"{output_edge}_energy": energy}
+                for name, value in values.items():
+                    worst[name] = value if name not in worst else max(worst[name], value)
         for name in TABLES:
+            if name not in worst:
+                raise LibertyError(f"{cell} {arc.pin} to {arc.output}: no side state gives {name}")
             tables[name].append(worst[name])
     for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
         bad = [v for v in tables[name] if not v > 0]
@@ -449,15 +701,64 @@ def arc_tables(arc, grid, results, cell, vdd, leakage):
     return {name: [values[i:i + width] for i in range(0, len(values), width)] for name, values in tables.items()}
 
 
+def disable_tables(arc, grid, results, cell):
+    """Tables of a disable arc, the slower side state at each slew: cell_rise and rise_transition
+    for 0 to Z, cell_fall and fall_transition for 1 to Z.
+
+    The output is held in these runs, so each row holds one value for every load."""
+    tables = {}
+    for edge, level in (("rise", 0), ("fall", 1)):
+        for name, field_name in ((f"cell_{edge}", "delay"), (f"{edge}_transition", "turn_off")):
+            rows = []
+            for index, _ in enumerate(grid.slews):
+                values = [dict(zip(DISABLE_FIELDS, results[arc.key(cell, side)][index]))[field_name]
+                          for side, state in arc.states if state == level]
+                if not values:
+                    raise LibertyError(f"{cell} {arc.pin} to {arc.output}: no side state drives {level}, so no {name}")
+                rows.append([max(values)] * len(grid.loads))
+            tables[name] = rows
+    bad = [v for name in ("rise_transition", "fall_transition") for row in tables[name] for v in row if not v > 0]
+    if bad:
+        raise LibertyError(f"{cell} {arc.pin} disable to {arc.output}: a turn-off time of {bad[0]:.4g} s is not positive")
+    return tables
+
+
+def nominal_index(grid):
+    return (grid.slews.index(grid.nominal_slew) * len(grid.loads)
+            + next(i for i, x in enumerate(grid.loads) if math.isclose(x, grid.nominal_load)))
+
+
 def pin_capacitance(arc, grid, results, cell, vdd):
-    """Charge over swing into the pin at the nominal point, the larger over the arc's side states."""
-    index = (grid.slews.index(grid.nominal_slew) * len(grid.loads)
-             + next(i for i, x in enumerate(grid.loads) if math.isclose(x, grid.nominal_load)))
+    """Charge over swing into the pin at the nominal point, the larger over the arc's side states.
+
+    A combinational arc gives both edges, an enable arc the enabling edge and a disable arc the other."""
+    capacitance = {}
+    for side, state in arc.states:
+        if arc.kind == "three_state_disable":
+            row = dict(zip(DISABLE_FIELDS, results[arc.key(cell, side)][grid.slews.index(grid.nominal_slew)]))
+            charges = {arc.edge: row["q_pin"]}
+        else:
+            runs = arc_runs(arc, state)
+            fields = [f"{name}_{pin_edge}" for name in RUN_MEASURES for pin_edge, _ in runs]
+            row = dict(zip(fields, results[arc.key(cell, side)][nominal_index(grid)]))
+            charges = {pin_edge: row[f"q_pin_{pin_edge}"] for pin_edge, _ in runs}
+        for pin_edge, charge in charges.items():
+            # i(vpin) runs into the source, so a rising pin draws a negative charge
+            edge, value = ("rise", -charge / vdd) if pin_edge == "rising" else ("fall", charge / vdd)
+            capacitance[edge] = max(capacitance.get(edge, 0.0), value)
+    return capacitance
+
+
+def offstate_capacitance(cell, entry, output, results, vdd):
+    """Charge over swing into the disabled output, the larger over every state that disables it."""
     capacitance = {"rise": 0.0, "fall": 0.0}
-    for side, _ in arc.states:
-        row = dict(zip(POINT_FIELDS, results[("arc", cell, arc.output, arc.pin, tuple(side.items()))][index]))
-        capacitance["rise"] = max(capacitance["rise"], -row["q_pin_rising"] / vdd)
-        capacitance["fall"] = max(capacitance["fall"], row["q_pin_falling"] / vdd)
+    for side in disabled_states(entry, output):
+        key = ("offstate", cell, output, tuple(side.items()))
+        if key not in results:
+            raise LibertyError(f"{cell} {output} ({state_name(side)}): no off-state result")
+        row = dict(zip(OFFSTATE_FIELDS, results[key][0]))
+        capacitance["rise"] = max(capacitance["rise"], -row["q_rising"] / vdd)
+        capacitance["fall"] = max(capacitance["fall"], row["q_falling"] / vdd)
     return capacitance
 
 
@@ -469,9 +770,10 @@ class CellModel:
     pins: dict
     functions: dict
     arcs: list
-    tables: dict          # (output, pin) -> {table name: rows}
-    capacitance: dict     # pin -> {"rise": F, "fall": F}
+    tables: dict          # (output, pin, arc kind) -> {table name: rows}
+    capacitance: dict     # pin -> {"rise": F, "fall": F}, for inputs and three-state outputs
     leakage: list         # [(input state, watts)]
+    three_state: dict = field(default_factory=dict)   # output -> the condition that floats it
 
 
 def cell_area(cell, lef_folder=LEF):
@@ -494,17 +796,23 @@ def build_model(cell, entry, grid, results, vdd, lef_folder=LEF):
     leakage = [(state, row[0]) for state, row in zip(states, currents)]
     by_state = {tuple(sorted(state.items())): watts for state, watts in leakage}
     arcs = cell_arcs(cell, entry)
-    tables, capacitance = {}, {p: {"rise": 0.0, "fall": 0.0} for p in inputs}
+    tables, capacitance = {}, {p: {} for p in inputs}
     for arc in arcs:
         for side, _ in arc.states:
-            if ("arc", cell, arc.output, arc.pin, tuple(side.items())) not in results:
-                raise LibertyError(f"{cell} {arc.pin} ({state_name(side)}): no result, so no table is written")
-        tables[(arc.output, arc.pin)] = arc_tables(arc, grid, results, cell, vdd, by_state.__getitem__)
-        pin_cap = pin_capacitance(arc, grid, results, cell, vdd)
-        for edge in ("rise", "fall"):
-            capacitance[arc.pin][edge] = max(capacitance[arc.pin][edge], pin_cap[edge])
+            if arc.key(cell, side) not in results:
+                raise LibertyError(f"{cell} {arc.pin} {ARC_WORDS[arc.kind]}({state_name(side)}): no result, "
+                                   "so no table is written")
+        if arc.kind == "three_state_disable":
+            tables[(arc.output, arc.pin, arc.kind)] = disable_tables(arc, grid, results, cell)
+        else:
+            tables[(arc.output, arc.pin, arc.kind)] = arc_tables(arc, grid, results, cell, vdd, by_state.__getitem__)
+        for edge, value in pin_capacitance(arc, grid, results, cell, vdd).items():
+            capacitance[arc.pin][edge] = max(capacitance[arc.pin].get(edge, 0.0), value)
+    three_state = dict(entry.get("three_state") or {})
+    for output in three_state:
+        capacitance[output] = offstate_capacitance(cell, entry, output, results, vdd)
     return CellModel(cell, cell_area(cell, lef_folder), grid, pins, entry["function"], arcs, tables, capacitance,
-                     leakage)
+                     leakage, three_state)
 
 
 # Writing
@@ -517,22 +825,28 @@ def _index(values):
     return "\"" + ", ".join(_number(v) for v in values) + "\""
 
 
+def arc_table_names(arc):
+    return DISABLE_TABLES if arc.kind == "three_state_disable" else TABLES
+
+
 def _check_complete(model):
     rows, columns = len(model.grid.slews), len(model.grid.loads)
     for arc in model.arcs:
-        tables = model.tables.get((arc.output, arc.pin))
+        tables = model.tables.get((arc.output, arc.pin, arc.kind))
+        where = f"{model.name} {arc.pin} {ARC_WORDS[arc.kind]}to {arc.output}"
         if tables is None:
-            raise LibertyError(f"{model.name}: no tables for {arc.pin} to {arc.output}")
-        for name in TABLES:
+            raise LibertyError(f"{where}: no tables")
+        for name in arc_table_names(arc):
             table = tables.get(name)
             if (not isinstance(table, list) or len(table) != rows
                     or any(not isinstance(r, list) or len(r) != columns for r in table)):
-                raise LibertyError(f"{model.name} {arc.pin} to {arc.output}: {name} is not {rows} x {columns}")
+                raise LibertyError(f"{where}: {name} is not {rows} x {columns}")
             for row in table:
                 for value in row:
                     if value is None or not math.isfinite(value):
-                        raise LibertyError(f"{model.name} {arc.pin} to {arc.output}: {name} misses a point")
-    for pin, cap in model.capacitance.items():
+                        raise LibertyError(f"{where}: {name} misses a point")
+    for pin in [p for p, d in model.pins.items() if d == "input"] + list(model.three_state):
+        cap = model.capacitance.get(pin) or {}
         if not all(cap.get(edge, 0) > 0 for edge in ("rise", "fall")):
             raise LibertyError(f"{model.name}: pin {pin} has no capacitance")
     if not model.leakage or any(not math.isfinite(w) for _, w in model.leakage):
@@ -549,6 +863,13 @@ def _table_lines(kind, template, rows, scale, indent):
     return lines
 
 
+def _capacitance_lines(cap, indent):
+    pad, pf = " " * indent, 1e12
+    return [f"{pad}capacitance : {_number((cap['rise'] + cap['fall']) / 2 * pf)};",
+            f"{pad}rise_capacitance : {_number(cap['rise'] * pf)};",
+            f"{pad}fall_capacitance : {_number(cap['fall'] * pf)};"]
+
+
 def template_names(model):
     key = f"{len(model.grid.slews)}x{len(model.grid.loads)}_d{_number(model.grid.drive).replace('.', 'p')}"
     return f"delay_{key}", f"energy_{key}"
@@ -556,7 +877,7 @@ def template_names(model):
 
 def cell_lines(model):
     delay, energy = template_names(model)
-    ns, pf, pj, pw = 1e9, 1e12, 1e12, 1e12
+    ns, pj, pw = 1e9, 1e12, 1e12
     inputs = [p for p, d in model.pins.items() if d == "input"]
     outputs = [p for p, d in model.pins.items() if d == "output"]
     lines = [f"  cell ({model.name}) {{", f"    area : {_number(model.area)};",
@@ -566,29 +887,31 @@ def cell_lines(model):
                   f"      when : \"{when(state)}\";", "    }"]
     for output in outputs:
         lines += [f"    pin ({output}) {{", "      direction : output;",
-                  f"      function : \"{model.functions[output]}\";",
+                  f"      function : \"{model.functions[output]}\";"]
+        if output in model.three_state:
+            # a floating output loads its net with its off-state capacitance
+            lines += [f"      three_state : \"{model.three_state[output]}\";"]
+            lines += _capacitance_lines(model.capacitance[output], 6)
+        lines += [f"      min_capacitance : {_number(model.grid.loads[0])};",
                   f"      max_capacitance : {_number(model.grid.loads[-1])};"]
         for arc in (a for a in model.arcs if a.output == output):
-            tables = model.tables[(output, arc.pin)]
+            tables = model.tables[(output, arc.pin, arc.kind)]
             lines += ["      timing () {", f"        related_pin : \"{arc.pin}\";",
-                      f"        timing_sense : {arc.sense};", "        timing_type : combinational;"]
+                      f"        timing_sense : {arc.sense};", f"        timing_type : {arc.kind};"]
             for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                 lines += _table_lines(name, delay, tables[name], ns, 8)
             lines.append("      }")
-        for arc in (a for a in model.arcs if a.output == output):
-            tables = model.tables[(output, arc.pin)]
+        for arc in (a for a in model.arcs if a.output == output and a.kind != "three_state_disable"):
+            tables = model.tables[(output, arc.pin, arc.kind)]
             lines += ["      internal_power () {", f"        related_pin : \"{arc.pin}\";"]
             lines += _table_lines("rise_power", energy, tables["rise_energy"], pj, 8)
             lines += _table_lines("fall_power", energy, tables["fall_energy"], pj, 8)
             lines.append("      }")
         lines.append("    }")
     for pin in inputs:
-        cap = model.capacitance[pin]
-        lines += [f"    pin ({pin}) {{", "      direction : input;",
-                  f"      capacitance : {_number((cap['rise'] + cap['fall']) / 2 * pf)};",
-                  f"      rise_capacitance : {_number(cap['rise'] * pf)};",
-                  f"      fall_capacitance : {_number(cap['fall'] * pf)};",
-                  f"      max_transition : {_number(model.grid.slews[-1])};", "    }"]
+        lines += [f"    pin ({pin}) {{", "      direction : input;"]
+        lines += _capacitance_lines(model.capacitance[pin], 6)
+        lines += [f"      max_transition : {_number(model.grid.slews[-1])};", "    }"]
     lines.append("  }")
     return lines
 
@@ -629,12 +952,14 @@ def library_text(condition, models):
         "  }",
         f"  default_operating_conditions : {condition['library']};",
     ]
-    seen = set()
+    seen = {}
     for model in models:
         delay, energy = template_names(model)
         if delay in seen:
+            if seen[delay] != (model.grid.slews, model.grid.loads):
+                raise LibertyError(f"{model.name}: template {delay} would stand for two different grids")
             continue
-        seen.add(delay)
+        seen[delay] = (model.grid.slews, model.grid.loads)
         for kind, template, first in (("lu_table_template", delay, "input_net_transition"),
                                       ("power_lut_template", energy, "input_transition_time")):
             lines += [f"  {kind} ({template}) {{", f"    variable_1 : {first};",
@@ -662,9 +987,15 @@ def library_path(out_root, condition):
     return Path(out_root) / condition["library"] / f"swidri_{condition['library']}.lib"
 
 
-def row_cells(catalogue=None):
-    catalogue = catalogue if catalogue is not None else load_catalogue()
-    return [cell for cell, entry in catalogue.items() if entry.get("class") == "row"]
+def characterised_cells(path=GRID):
+    """The cells that the grid names: the row cells and the x1 slices, in the grid's order."""
+    try:
+        cells = load_yaml(path).get("cells")
+    except KitError as error:
+        raise LibertyError(str(error)) from None
+    if not isinstance(cells, dict) or not cells:
+        raise LibertyError(f"{path} names no cells")
+    return list(cells)
 
 
 def characterise(cells, corner_names, out_root, runs=RUNS, parallel=None, extracted=EXTRACTED, lef_folder=LEF,
@@ -726,15 +1057,18 @@ def check_between(cells, corner_name, library_path, runs=RUNS, parallel=None, ex
     for cell in cells:
         grid = grids[cell]
         for arc in cell_arcs(cell, catalogue[cell]):
-            simulated = arc_tables(arc, grid, results, cell, condition["vdd"], lambda state: 0.0)
-            for name in TIMING_TABLES:
-                slews, loads, values = arc_table(library, cell, arc.output, arc.pin, name, library_path)
+            if arc.kind == "three_state_disable":
+                simulated, names = disable_tables(arc, grid, results, cell), DISABLE_TABLES
+            else:
+                simulated, names = arc_tables(arc, grid, results, cell, condition["vdd"], lambda state: 0.0), TIMING_TABLES
+            for name in names:
+                slews, loads, values = arc_table(library, cell, arc.output, arc.pin, name, library_path, arc.kind)
                 for i, slew in enumerate(grid.slews):
                     for j, load in enumerate(grid.loads):
                         table_s = interpolate(slews, loads, values, slew, load) * 1e-9
                         measured = simulated[name][i][j]
-                        rows.append((f"{cell} {arc.pin} to {arc.output} {name} at {slew:.4g} ns, {load:.4g} pF",
-                                     table_s, measured, between_holds(table_s, measured)))
+                        rows.append((f"{cell} {arc.pin} {ARC_WORDS[arc.kind]}to {arc.output} {name} at {slew:.4g} ns, "
+                                     f"{load:.4g} pF", table_s, measured, between_holds(table_s, measured)))
     return rows
 
 
@@ -880,16 +1214,29 @@ def table_entry(slews, loads, rows, slew, load, where):
 
 
 def specify_delays(cell, entry, path, grid_path=GRID):
-    """cell_rise and cell_fall in ns at the grid's nominal slew and load, for each arc of the Liberty."""
+    """Delays in ns at the grid's nominal slew and load, for each path of the Liberty.
+
+    A combinational path gives (rise, fall). A pin that switches a three-state output gives Verilog's
+    six (0-1, 1-0, 0-z, z-1, 1-z, z-0): enable cell_rise and cell_fall for z-1 and z-0, and for 0-1
+    and 1-0 as well, disable cell_rise for 0-z and disable cell_fall for 1-z."""
     library = read_liberty(path)
     grid = load_grid(cell, grid_path)
-    delays = {}
+    found = {}
     for arc in cell_arcs(cell, entry):
-        values = []
         for kind in ("cell_rise", "cell_fall"):
-            table_ = arc_table(library, cell, arc.output, arc.pin, kind, path)
-            values.append(table_entry(*table_, grid.nominal_slew, grid.nominal_load, f"{path}: {cell} {kind}"))
-        delays[(arc.pin, arc.output)] = tuple(values)
+            table_ = arc_table(library, cell, arc.output, arc.pin, kind, path, arc.kind)
+            found[(arc.pin, arc.output, arc.kind, kind)] = table_entry(
+                *table_, grid.nominal_slew, grid.nominal_load, f"{path}: {cell} {arc.pin} {ARC_WORDS[arc.kind]}{kind}")
+    delays = {}
+    for pin, output, kind, _ in found:
+        if kind == "combinational":
+            delays[(pin, output)] = (found[(pin, output, kind, "cell_rise")], found[(pin, output, kind, "cell_fall")])
+        else:
+            enable = [found.get((pin, output, "three_state_enable", name)) for name in ("cell_rise", "cell_fall")]
+            disable = [found.get((pin, output, "three_state_disable", name)) for name in ("cell_rise", "cell_fall")]
+            if None in enable + disable:
+                raise LibertyError(f"{path}: {cell} {pin} to {output} needs both an enable and a disable arc")
+            delays[(pin, output)] = (enable[0], enable[1], disable[0], enable[0], disable[1], enable[1])
     return delays, (grid.nominal_slew, grid.nominal_load)
 
 
@@ -929,14 +1276,16 @@ def cell_group(library, cell, where):
     return found[0]
 
 
-def arc_table(library, cell, output, pin, kind, where):
+def arc_table(library, cell, output, pin, kind, where, timing_type="combinational"):
+    """(slews, loads, rows) of one table of the arc without a when condition, of the given timing type."""
     group = cell_group(library, cell, where)
     pins = group.find("pin", output)
     if not pins:
         raise LibertyError(f"{where}: {cell} has no pin {output}")
     for timing in pins[0].find("timing"):
-        if timing.attributes.get("related_pin") == pin and "when" not in timing.attributes:
+        if (timing.attributes.get("related_pin") == pin and "when" not in timing.attributes
+                and timing.attributes.get("timing_type", "combinational") == timing_type):
             tables = timing.find(kind)
             if tables:
                 return table(tables[0], library, f"{where}: {cell} {pin} to {output} {kind}")
-    raise LibertyError(f"{where}: {cell} has no {kind} from {pin} to {output}")
+    raise LibertyError(f"{where}: {cell} has no {timing_type} {kind} from {pin} to {output}")

@@ -123,7 +123,8 @@ class WorkerFolders:
             (folder / ".spiceinit").write_text(spiceinit())
             self.free.put(folder)
 
-    def run(self, files, deck):
+    def run(self, files, deck, outputs=()):
+        """What ngspice printed, or with outputs, (printed text, {file name: text}) of files the deck wrote."""
         folder = self.free.get()
         try:
             for name in os.listdir(folder):
@@ -131,7 +132,13 @@ class WorkerFolders:
                     (folder / name).unlink()
             for name, text in files.items():
                 (folder / name).write_text(text)
-            return run_deck(folder, deck)
+            text = run_deck(folder, deck)
+            if not outputs:
+                return text
+            missing = [name for name in outputs if not (folder / name).is_file()]
+            if missing:
+                raise RunError(f"{folder.name}/{deck} wrote no {', '.join(missing)}")
+            return text, {name: (folder / name).read_text() for name in outputs}
         finally:
             self.free.put(folder)
 

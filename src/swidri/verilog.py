@@ -3,7 +3,7 @@
 from pathlib import Path
 
 from .kit import load_catalogue
-from .liberty import LibertyError, function_tokens, specify_delays
+from .liberty import LibertyError, characterised_cells, function_tokens, specify_delays
 
 OPERATORS = set("!&|^()")
 
@@ -80,12 +80,14 @@ def enable(three_state, inputs):
 
 
 def specify_lines(delays, point=None):
-    """A specify block with one (rise, fall) delay in ns for each (pin, output) path."""
+    """A specify block in ns for each (pin, output) path: (rise, fall), or Verilog's six for an enable pin."""
     lines = ["  specify"]
     if point:
         lines.append(f"    // cell_rise and cell_fall at {point[0]:g} ns input slew and {point[1]:g} pF load")
-    for (pin, output), (rise, fall) in delays.items():
-        lines.append(f"    ({pin} => {output}) = ({rise:.3f}, {fall:.3f});")
+    if any(len(values) == 6 for values in delays.values()):
+        lines.append("    // enable pins: (0-1, 1-0, 0-z, z-1, 1-z, z-0) from the enable and disable arcs")
+    for (pin, output), values in delays.items():
+        lines.append(f"    ({pin} => {output}) = ({', '.join(f'{value:.3f}' for value in values)});")
     lines.append("  endspecify")
     return lines
 
@@ -128,14 +130,14 @@ def module(cell, entry, delays=None, source="cells/library.yaml", point=None):
 
 
 def write_verilog(cell, out, catalogue=None, liberty=None):
-    """A row cell takes its specify delays from the Liberty; a block has none until it is characterised."""
+    """A characterised cell takes its specify delays from the Liberty; the abutted pairs have none."""
     catalogue = catalogue if catalogue is not None else load_catalogue()
     if cell not in catalogue:
         raise VerilogError(f"{cell} is not in the cell catalogue")
     delays, point, source = None, None, "cells/library.yaml"
-    if catalogue[cell].get("class") == "row":
+    if cell in characterised_cells():
         if not liberty:
-            raise VerilogError(f"{cell} is a row cell, so its specify delays need a Liberty (--liberty)")
+            raise VerilogError(f"{cell} is characterised, so its specify delays need a Liberty (--liberty)")
         try:
             delays, point = specify_delays(cell, catalogue[cell], liberty)
         except LibertyError as error:

@@ -16,22 +16,31 @@ written apart from the layouts. LEF, Liberty and Verilog views are written by ou
 | command | what it does |
 |---|---|
 | `make study` | the main job: builds the library views and reports the study |
-| `make test` | pytest, then `signoff run signoff/swidri.toml` |
+| `make test` | pytest, `make lib-between`, `make liberty-check`, then `signoff run signoff/swidri.toml` |
 
 Both commands set up what they need on a fresh machine (`make venv` makes `.venv` from
-`pyproject.toml`), so nothing else has to be run first. `make lib` characterises the row cells into
-one Liberty per corner under `build/lib/`, and `make lib-between` checks every timing table against
-ngspice between its grid points. `make views` copies freshly built LEF, Liberty, Verilog and engine
+`pyproject.toml`), so nothing else has to be run first. `make lib` characterises the row cells and
+the x1 slices into one Liberty per corner under `build/lib/`, and `make lib-between` checks every
+timing table against ngspice between its grid points. `make liberty-check` measures the slices'
+off-state capacitance and disable arcs again and compares them with the Liberty. `make views` copies freshly built LEF, Liberty, Verilog and engine
 parameters into the committed folders. `make test-sizing` runs the sizing engine's tests alone.
 
 ## Liberty
 
-`swidri lib` characterises the inverters and both muxes with ngspice on the netlists that
-`signoff extract` writes, at the locked corners tt (`typ_1p20V_25C`) and ss (`slow_1p08V_125C`).
-It writes NLDM delay, slew and energy tables on an 8 x 7 grid of input slew and load, pin
-capacitance and leakage in every input state. The Verilog models take their specify delays from
-the tt Liberty. `doc/characterisation.md` describes the method, the checks and how the cells
-compare with the kit's.
+`swidri lib` characterises the inverters, both muxes and the x1 slices with ngspice on the netlists
+that `signoff extract` writes, at the locked corners tt (`typ_1p20V_25C`) and ss
+(`slow_1p08V_125C`). It writes NLDM delay, slew and energy tables on a grid of input slew and load
+(8 x 7 for the row cells, 10 x 6 for the slices), pin capacitance and leakage in every input state.
+A slice's Z is three-state: it carries `three_state : "!EN"`, its off-state capacitance (measured
+with EN low), the A to Z arcs and the enable and disable arcs from EN. The Verilog models take
+their specify delays from the tt Liberty, six of them for EN to Z.
+
+`make liberty-check` is our own check of what signoff's arcs check does not compare. On the
+extracted netlists, and with decks written apart from the characteriser's, it measures again the
+off-state capacitance of every three-state pin and every point of the disable tables, and fails
+where the Liberty differs by more than 5 % (capacitance) or 5 % or 2 ps (disable delay and
+transition). `doc/characterisation.md` describes the method, the checks and how the cells compare
+with the kit's.
 
 ## Sizing engine
 

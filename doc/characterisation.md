@@ -1,8 +1,10 @@
 # Characterisation
 
-The row cells (swd_inv_1, _2, _4, _8, swd_mux2tg_1 and swd_mux2aoi_1) are characterised by
-`src/swidri/liberty.py` with ngspice on the netlists that `signoff extract` writes, so the Liberty
-describes the same extracted layout that sign-off simulates. `make lib` runs both locked corners in
+The row cells (swd_inv_1, _2, _4, _8, swd_mux2tg_1 and swd_mux2aoi_1) and the x1 output slices
+(swd_slicecc_1 and swd_slicesg_1) are characterised by `src/swidri/liberty.py` with ngspice on the
+netlists that `signoff extract` writes, so the Liberty describes the same extracted layout that
+sign-off simulates. The abutted pairs swd_slicecc_1x2 and swd_slicesg_1x2 exist for DRC, LVS and
+logic only and have no Liberty. `make lib` runs both locked corners in
 one pool of workers and writes one Liberty per corner, named after the kit's library of the same
 conditions.
 
@@ -41,32 +43,95 @@ into the cell. In the inverters this is about a quarter of the leakage with A hi
 point is 0.05 ns and 0.01 pF times the cell's drive. It sets the pin capacitance and the specify
 delays of the Verilog models, which are the tt tables' cell_rise and cell_fall there.
 
+## Three-state outputs
+
+A slice buffers A onto Z while EN is high and leaves Z floating while EN is low
+(`three_state : "!EN"`). Its Liberty has three timing groups on Z and an off-state capacitance.
+
+| figure | measured as |
+|---|---|
+| A to Z, combinational | as a row cell's arc, with EN high |
+| EN to Z, `three_state_enable` | EN rises with A held; Z starts at the other rail (`.ic`), as a bus that another driver had taken there. cell_rise and rise_transition with A high, cell_fall and fall_transition with A low, 50 % and 20 to 80 % as above |
+| EN to Z, `three_state_disable` | see below; cell_rise and rise_transition are 0 to Z (A low), cell_fall and fall_transition 1 to Z (A high) |
+| Z capacitance | charge into Z over a full swing, divided by the supply, with EN low and Z driven by a ramp at the nominal slew; the larger over A low and A high, for each edge. `capacitance` is the mean of the two edges |
+| EN capacitance | rise from the enable runs, fall from the disable runs, at the nominal slew |
+| energy | A to Z and EN to Z (enable) as for a row cell; the disable edge has no energy table (below) |
+| leakage | every state of A and EN; with EN low, Z floats at the operating point |
+
+A floating output has no voltage edge to measure, so the disable arc is measured on the current
+that the driver carries. `benches/liberty/disable.sp` holds Z at half the supply with a voltage
+source, so the enabled driver carries a large current i_on into it, and then EN falls. With
+f = i / i_on:
+
+- the disable delay is the integral of f from EN's 50 % crossing to the end of the run: the charge
+  that still reaches Z after the crossing, over i_on, or how long a driver that stopped at once
+  would have gone on;
+- the disable transition is 3.6 times the integral of f (1 - f) over the run, with f clipped to
+  0 .. 1, which is the 20 to 80 % time of a current that falls along a straight line.
+
+Both are integrals. A threshold on f, tried first (the last time f falls through 10 %), jumped with
+the slew: EN and the nets it drives couple into the held output, so f overshoots during a fast edge
+and dips below zero after it, and the crossing moved from one bump to another. The integrals move
+smoothly through such bumps. Neither figure depends on the load, which the held output does not
+see, so each row of a disable table holds one value for all its loads.
+
+The delay can be negative. In swd_slicecc_1 with A low, the NMOS enable devices are gated by EN
+itself, and most of their current has gone by the time EN crosses 50 % (-3.0 ps at the nominal
+point, tt). A high turns off through the ENB inverter (40.5 ps). In swd_slicesg_1 the NOR and NAND
+come between EN and the final pair, so both disable delays are positive (60.8 and 32.0 ps).
+
+At the nominal point (0.05 ns, 0.04 pF), tt:
+
+| cell | area (um2) | Z off (fF) | C_A (fF) | C_EN (fF) | A to Z rise / fall (ps) | enable rise / fall (ps) | disable 0-Z / 1-Z (ps) | leakage (pW) |
+|---|---|---|---|---|---|---|---|---|
+| swd_slicecc_1 | 23.59 | 6.44 | 3.54 | 8.60 | 170.3 / 160.4 | 135.3 / 80.3 | -3.0 / 40.5 | 270 |
+| swd_slicesg_1 | 21.77 | 3.90 | 7.04 | 6.61 | 142.1 / 144.9 | 142.2 / 173.8 | 60.8 / 32.0 | 239 |
+
+The split-gate slice puts half the off-state capacitance on Z: four drains on one contacted column
+a row, against eight stacked drains in the clocked slice. At ss the off-state capacitances are
+6.57 and 3.97 fF.
+
 ## Grid
 
-`benches/liberty/grid.yaml` holds the grid. The slews are 0.005, 0.02, 0.05, 0.1, 0.2, 0.3, 0.4 and
-0.8 ns for every cell. The loads are 0.5, 2, 5, 10, 20, 40 and 80 fF times the cell's drive (1 for
-the muxes, 1 to 8 for the inverters), and the largest load is the output's max_capacitance.
+`benches/liberty/grid.yaml` holds the grid. For the row cells the slews are 0.005, 0.02, 0.05,
+0.1, 0.2, 0.3, 0.4 and 0.8 ns, and the loads are 0.5, 2, 5, 10, 20, 40 and 80 fF times the cell's
+drive (1 for the muxes, 1 to 8 for the inverters). The largest load is the output's
+max_capacitance and the smallest its min_capacitance.
+
+The slices have a grid of their own, with drive 4: eight x1 slices share 300 fF, and one slice may
+drive it alone, so the loads are 8, 20, 40, 80, 160 and 320 fF. They start at 8 fF because on 2 fF
+the clocked slice's enable edge shares the charge of its floating stack nodes with Z in a step that
+crosses 20 % of the supply at some slews and not at others, which no table interpolates (its rise
+transition on 2 fF was 66.8 ps at 0.005 ns and 39.7 ps at 0.1 ns, against 45.6 and 46.9 ps on
+8 fF). The slews are those of the row cells with 0.01 ns, where the disable transitions bend
+sharply, and 0.6 ns, where the clocked slice's enable fall bends on light loads.
 
 The grid was chosen so that a timer's bilinear interpolation holds within 5 % or 2 ps of ngspice
 between points. `make lib-between` simulates the centre of every grid cell of every timing table
 and compares it with the interpolated table. A first grid without the 0.3 ns slew missed at ss in
 three points of the S to Y fall transition of swd_mux2aoi_1 (up to 8.6 %), where the output edge
-changes shape as S slows down past the internal SB inverter. With the 0.3 ns point added, the run
-gave:
+changes shape as S slows down past the internal SB inverter. The 0.3 ns point was added. On the
+row cells' grid at drive 4 the slices missed only in swd_slicecc_1's EN arcs: the enable rise
+transition and fall delay between 2 and 8 fF, and the disable transitions between 0.005 and
+0.02 ns. Without the 0.6 ns slew, the enable fall delay at 0.6 ns and 14 fF missed by 5.1 % (6.4 ps)
+at tt. With the slices' own grid above, `make lib-between` gave:
 
 | corner | points | outside 5 % or 2 ps | largest relative error |
 |---|---|---|---|
-| tt | 1680 | 0 | 5.8 % (swd_inv_8 rise transition, 0.0125 ns, 0.01 pF; 0.6 ps) |
-| ss | 1680 | 0 | 6.3 % (swd_inv_4 fall transition, 0.035 ns, 0.005 pF) |
+| tt | 2760 | 0 | 9.5 % (swd_slicecc_1 disable rise_transition, 0.0075 ns) |
+| ss | 2760 | 0 | 67.9 % (swd_slicecc_1 disable cell_rise, 0.7 ns; a delay near zero) |
 
-Both of the largest relative errors lie on short transitions where the 2 ps floor applies.
+The largest relative errors lie on figures of a few ps, where the 2 ps floor applies. The disable
+tables count once for each load of a row, as a timer reads them.
 
 ## Checks
 
 `signoff run signoff/swidri.toml` re-simulates one grid point of every delay and slew table, each
 sharp bend, pin capacitance, three leakage states and each pin's rise plus fall energy, at tt and ss.
-All 235 items of its arcs check passed on the Liberty of this issue, as did its liberty, logic and
-rebuilt checks.
+For the slices this takes in the A to Z and enable arcs (with Z starting at the other rail), the
+capacitance of A and EN, and the leakage with EN high. All 291 items of its arcs check passed on the
+Liberty of this issue, as did its liberty (96 items), logic (37) and rebuilt (23) checks. It does
+not simulate the disable arcs or compare Z's capacitance, which our own check below does.
 
 Two checks of our own stand beside sign-off, in `tests/test_liberty_hand.py`. The figures below are
 from `PYTHONPATH=src .venv/bin/python -m pytest -q -s tests/test_liberty_hand.py` on the tt Liberty
@@ -106,6 +171,59 @@ other edge, which a swapped rise and fall fails on all six cells.
 In swd_mux2aoi_1 the slower A1 level differs between the edges. A1 high gives the slower rise
 (90.37 against 73.44 ps) and A1 low the slower fall (88.32 against 84.95 ps).
 
+## Our Liberty check
+
+signoff's arcs check compares neither a three-state output's capacitance nor the
+`three_state_disable` arcs (it notes the latter as not simulated). `make liberty-check`
+(`src/swidri/liberty_check.py`) checks them against the Liberty of each corner, for every
+three-state output of the characterised cells. Its decks are its own: PULSE sources, one run per
+side state and slew, ngspice writing only the waveforms, and the charges and the disable figures
+worked out in Python from them. The definitions above are shared with the characteriser; the
+simulation is not.
+
+- Off-state capacitance: Z driven up and then down by a PULSE at the nominal slew with EN low, in
+  every state that floats Z; the charge into Z over each edge, divided by the supply, the larger
+  over the states, against `rise_capacitance`, `fall_capacitance` and `capacitance` of Z.
+- Disable arcs: each slew of the grid and each level of A; the delay and transition of the
+  definition above, against every load of the four disable tables.
+
+The check fails where the Liberty differs from its measurement by more than:
+
+| figure | tolerance |
+|---|---|
+| off-state capacitance | 5 % |
+| disable delay and transition | 5 % or 2 ps |
+
+A failure names the cell and corner, the pin and the figure, such as
+`swd_slicecc_1/tt Z rise_capacitance: off-state capacitance 3.219 fF in Liberty, 6.438 fF in
+ngspice, beyond 5 %`. A missing Liberty, cell, pin, attribute or table, a garbled Liberty or
+waveform file, a missing extracted netlist or a driver that does not turn off fails the check too.
+On the Liberty of this issue it passed 972 of 972 points at tt and ss. The largest differences were
+0.02 % for the off-state capacitances and 0.64 ps for the disable figures (a 0 to Z transition
+of swd_slicecc_1 at ss of about 1 ps, at the fastest slew, where the 2 ps floor applies). The two decks sample their waveforms with different
+time steps: the characteriser's follows the ramp, and the check's is 0.5 ps.
+
+The locked fault `liberty_offstate_cap_halved` (`tests/faults/liberty_offstate_cap_halved.patch`)
+halves the off-state capacitance that the characteriser writes. In that copy `make lib` writes
+3.219 fF for swd_slicecc_1 at tt, and `make liberty-check` fails on all twelve capacitance
+figures (both slices, three attributes, two corners), each 50 % off.
+
+### Against a hand sum
+
+`tests/test_liberty_hand.py` sets Z's capacitance in the tt Liberty beside a hand sum from the
+extracted netlist: C_p of the engine parameters (0.806 fF per um) times the width of every device
+with a drain on Z, plus every extracted capacitor on Z. The other nets are held while Z swings, so
+each capacitor counts once.
+
+| cell | devices on Z | width (um) | C_p sum (fF) | wiring (fF) | hand sum (fF) | Liberty (fF) | Liberty / sum |
+|---|---|---|---|---|---|---|---|
+| swd_slicecc_1 | 8 | 6.40 | 5.16 | 2.93 | 8.08 | 6.44 | 0.796 |
+| swd_slicesg_1 | 4 | 3.20 | 2.58 | 2.14 | 4.72 | 3.90 | 0.826 |
+
+C_p was measured on an inverter whose drain is its own, while in both slices two devices share
+each Z drain column, so the sum runs about 20 % high. The test asks for a ratio of 0.7 to 1.1, which
+a halved (about 0.4) or doubled (about 1.6) value fails.
+
 ## Against the kit's cells
 
 At 0.05 ns input slew and 0.01 pF load at tt, our cells stand beside the kit's as follows. The
@@ -139,7 +257,8 @@ gates of swd_mux2tg_1 or the AOI22 gates of swd_mux2aoi_1 directly.
 
 ## Not characterised yet
 
-The slices' three-state Liberty, with Z's off-state capacitance and the enable and disable arcs,
-comes next, together with our own check of those figures. The ff corner is not characterised.
-Input pins carry no internal_power of their own for states in which the output does not switch
-(such as A1 toggling while S selects A0), so that energy is missing from power figures.
+The ff corner is not characterised, nor are the x2 and x4 slices, which are not drawn yet. Input
+pins carry no internal_power of their own for edges that do not switch the output: A1 toggling
+while S selects A0, A toggling in a disabled slice, and EN falling, which disables a slice. That
+energy is missing from power figures (pending `views:passive_power`). The disable runs hold Z with
+a source, so they give no energy of their own.
