@@ -204,9 +204,10 @@ of swd_slicecc_1 at ss of about 1 ps, at the fastest slew, where the 2 ps floor 
 time steps: the characteriser's follows the ramp, and the check's is 0.5 ps.
 
 The locked fault `liberty_offstate_cap_halved` (`tests/faults/liberty_offstate_cap_halved.patch`)
-halves the off-state capacitance that the characteriser writes. In that copy `make lib` writes
-3.219 fF for swd_slicecc_1 at tt, and `make liberty-check` fails on all twelve capacitance
-figures (both slices, three attributes, two corners), each 50 % off.
+halves the off-state capacitance that the characteriser writes. In the copy that `signoff run`
+plants it in, `make lib` wrote 3.219 fF for swd_slicecc_1 at tt, and `make liberty-check` failed
+on all twelve capacitance figures (both slices, three attributes, two corners), each 50 % off,
+while the 960 disable points held.
 
 ### Against a hand sum
 
