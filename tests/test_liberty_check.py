@@ -64,7 +64,7 @@ def test_garbled_waveforms_fail(text, message):
 def test_offstate_charge_over_swing():
     # a 6 fF capacitor driven by the check's own pulse: i(vz) = -C dV/dt while rising, +C dV/dt while falling
     vdd, slew, cap = 1.2, 0.05, 6e-15
-    edge = liberty_check.ramp_s(slew)
+    edge = liberty.ramp_s(slew)
     fall = T0 + edge + liberty_check.SETTLE_S
     stop = fall + edge + liberty_check.SETTLE_S
     current = cap * vdd / edge

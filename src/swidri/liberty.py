@@ -287,9 +287,14 @@ def subckt_ports(netlist, cell):
     return match[1].split()
 
 
+def ramp_s(slew_ns):
+    """Rail-to-rail time of a straight ramp whose 20 to 80 % time is the slew, in seconds."""
+    return slew_ns * 1e-9 / ((SLEW_HIGH_PCT - SLEW_LOW_PCT) / 100)
+
+
 def run_times(slew_ns, load_pf, drive):
     """Ramp, run length after the edge, time step and stop time, in seconds, for one grid point."""
-    ramp = slew_ns * 1e-9 / ((SLEW_HIGH_PCT - SLEW_LOW_PCT) / 100)
+    ramp = ramp_s(slew_ns)
     settle = 0.3e-9 + 25e-12 * (load_pf * 1e3 / drive)
     after = ramp + settle
     step = min(max(ramp / 25, 0.25e-12), 5e-12)
@@ -380,7 +385,7 @@ def arc_deck(cell, arc, side, state, grid, condition, kit_root, netlist_name, po
 # the load, which the held output does not see.
 HOLD_SHARE = 0.5
 TURN_OFF_SCALE = (SLEW_HIGH_PCT - SLEW_LOW_PCT) / 100 * 6
-DISABLE_FIELDS = ("delay", "turn_off", "i_on", "q_pin")
+DISABLE_FIELDS = ("delay", "turn_off", "q_pin")
 DISABLE_WAVES = ("v({pin})", "i(vhold)", "i(vpin)")
 
 
@@ -480,24 +485,18 @@ def integral(time, values, start, stop):
     return sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
 
 
-def crossing(time, values, level, last=False, after=None):
-    """The first (or last) time after `after` that values pass through level, by linear interpolation."""
-    found = None
+def crossing(time, values, level, after):
+    """The first time from `after` on that values pass through level, by linear interpolation."""
     for k in range(len(time) - 1):
-        if after is not None and time[k + 1] < after:
+        if time[k + 1] < after:
             continue
         low, high = values[k] - level, values[k + 1] - level
         if low == high or (low > 0 and high > 0) or (low < 0 and high < 0):
             continue
         when = time[k] + (time[k + 1] - time[k]) * low / (low - high)
-        if after is not None and when < after:
-            continue
-        found = when
-        if not last:
-            break
-    if found is None:
-        raise LibertyError(f"the waveform never passes {level:.4g}")
-    return found
+        if when >= after:
+            return when
+    raise LibertyError(f"the waveform never passes {level:.4g}")
 
 
 def disable_figures(time, pin_wave, current, start, vdd):
@@ -509,14 +508,14 @@ def disable_figures(time, pin_wave, current, start, vdd):
         raise LibertyError(f"the held output still carries {current[-1]:.3g} A at the end, "
                            f"more than a hundredth of {on:.3g} A")
     share = [value / on for value in current]
-    edge_at = crossing(time, pin_wave, vdd * DELAY_PCT / 100, after=start)
+    edge_at = crossing(time, pin_wave, vdd * DELAY_PCT / 100, start)
     clipped = [min(1.0, max(0.0, f)) for f in share]
     spread = integral(time, [f * (1 - f) for f in clipped], start, time[-1])
     return {"delay": integral(time, share, edge_at, time[-1]), "turn_off": TURN_OFF_SCALE * spread}
 
 
 def disable_rows(files, pin, count, vdd, where):
-    """[delay, turn_off, i_on, q_pin] for each slew of a disable deck, from the waveforms it wrote."""
+    """[delay, turn_off, q_pin] for each slew of a disable deck, from the waveforms it wrote."""
     rows = []
     names = [name.format(pin=pin) for name in DISABLE_WAVES]
     for index in range(count):
@@ -530,7 +529,7 @@ def disable_rows(files, pin, count, vdd, where):
         except LibertyError as error:
             raise LibertyError(f"{where}, {name}: {error}") from None
         q_pin = integral(time, waves["i(vpin)"], T1, time[-1])
-        rows.append([figures["delay"], figures["turn_off"], value_at(time, waves["i(vhold)"], T1), q_pin])
+        rows.append([figures["delay"], figures["turn_off"], q_pin])
     return rows
 
 

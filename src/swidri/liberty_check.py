@@ -57,10 +57,6 @@ wrdata {waves}
 """
 
 
-def _state(side):
-    return " ".join(f"{pin}={level}" for pin, level in side.items())
-
-
 def _common(cell, side, condition, kit_root, netlist):
     vdd = condition["vdd"]
     return dict(cell=cell, corner=condition["name"],
@@ -70,28 +66,23 @@ def _common(cell, side, condition, kit_root, netlist):
                 step=f"{STEP_S:g}")
 
 
-def ramp_s(slew_ns):
-    """A straight ramp whose 20 to 80 % time is the slew."""
-    return slew_ns * 1e-9 / ((liberty.SLEW_HIGH_PCT - liberty.SLEW_LOW_PCT) / 100)
-
-
 def offstate_deck(cell, pin, side, slew_ns, condition, kit_root, netlist):
-    edge = ramp_s(slew_ns)
+    edge = liberty.ramp_s(slew_ns)
     width = SETTLE_S
     sources = (f"* {pin} rises at t0 and falls once the charge has settled\n"
                f"vz {pin} 0 pulse(0 {condition['vdd']:g} {T0:g} {edge:g} {edge:g} {width:g} 1)")
-    return CHECK_DECK.format(title=f"off-state capacitance of {cell} {pin} with {_state(side)}", sources=sources,
+    return CHECK_DECK.format(title=f"off-state capacitance of {cell} {pin} with {liberty.state_name(side)}", sources=sources,
                              stop=f"{T0 + 2 * edge + width + SETTLE_S:g}", waves="offstate.txt i(vz)",
                              **_common(cell, side, condition, kit_root, netlist))
 
 
 def disable_deck(cell, output, pin, rising, side, slew_ns, condition, kit_root, netlist):
-    vdd, edge = condition["vdd"], ramp_s(slew_ns)
+    vdd, edge = condition["vdd"], liberty.ramp_s(slew_ns)
     start, end = (0, vdd) if rising else (vdd, 0)
     sources = (f"vpin {pin} 0 pulse({start:g} {end:g} {T0:g} {edge:g} {edge:g} 1 2)\n"
                "* the output is held, so the driver's current flows into vhold until it turns off\n"
                f"vhold {output} 0 {vdd * liberty.HOLD_SHARE:g}")
-    return CHECK_DECK.format(title=f"{pin} disables {output} of {cell} with {_state(side)}, {slew_ns:g} ns slew",
+    return CHECK_DECK.format(title=f"{pin} disables {output} of {cell} with {liberty.state_name(side)}, {slew_ns:g} ns slew",
                              sources=sources, stop=f"{T0 + edge + SETTLE_S:g}",
                              waves=f"disable.txt v({pin}) i(vhold)", **_common(cell, side, condition, kit_root, netlist))
 
@@ -108,7 +99,7 @@ def waveforms(text, names, where):
 def offstate_charges(waves, slew_ns, vdd, where):
     """Capacitance over a full swing of the rising and the falling edge, in farads."""
     time, current = waves["time"], waves["i(vz)"]
-    edge = ramp_s(slew_ns)
+    edge = liberty.ramp_s(slew_ns)
     fall_start = T0 + edge + SETTLE_S
     if time[-1] < fall_start + edge + SETTLE_S * 0.99:
         raise CheckError(f"{where}: the waveform ends before the falling edge has settled")
@@ -167,7 +158,7 @@ def measure(expected, condition, grid_of, extracted=liberty.EXTRACTED, runs=RUNS
         text = netlist.read_text()
         grid = grid_of(item.cell)
         for side in item.disabled:
-            where = f"{item.cell}/{condition['name']} {item.output} with {_state(side)}"
+            where = f"{item.cell}/{condition['name']} {item.output} with {liberty.state_name(side)}"
             deck = offstate_deck(item.cell, item.output, side, grid.nominal_slew, condition, kit_root, netlist)
             jobs.append((("offstate", item.cell, item.output, tuple(side.items())), where,
                          {netlist.name: text, "offstate.sp": deck}, "offstate.sp", "offstate.txt",
@@ -176,7 +167,7 @@ def measure(expected, condition, grid_of, extracted=liberty.EXTRACTED, runs=RUNS
         for arc in item.disables:
             rising = arc.edge == "rising"
             for (side, level), (index, slew) in itertools.product(arc.states, enumerate(grid.slews)):
-                where = f"{item.cell}/{condition['name']} {arc.pin} disables {item.output} with {_state(side)} " \
+                where = f"{item.cell}/{condition['name']} {arc.pin} disables {item.output} with {liberty.state_name(side)} " \
                         f"at {slew:g} ns"
                 deck = disable_deck(item.cell, item.output, arc.pin, rising, side, slew, condition, kit_root, netlist)
                 jobs.append((("disable", item.cell, item.output, arc.pin, tuple(side.items()), level, index), where,
