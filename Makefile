@@ -28,9 +28,9 @@ LIBS := $(LIB_TT) $(LIB_SS)
 # A recipe that fails leaves no half-made target for the next make to take as done
 .DELETE_ON_ERROR:
 
-.PHONY: all venv gds lef lib lib-between liberty-check verilog params views study signoff test test-sizing clean
+.PHONY: all venv gds lef lib lib-between liberty-check verilog params block block-check views study signoff test test-sizing clean
 
-all: gds lef lib verilog params
+all: gds lef lib verilog params block
 
 venv: $(VENV)/ready
 
@@ -106,6 +106,32 @@ $(PARAMS): $(wildcard benches/params/*.sp) src/swidri/params.py src/swidri/runne
     layout/cells.yaml signoff/swidri.limits.toml | venv
 	$(SWIDRI) params --measure $@
 
+# The routed block of flow/: OpenROAD-flow-scripts takes it to 6_final in build/block/work
+BLOCK_RESULTS := odb gds v spef sdc
+BLOCK := $(BLOCK_RESULTS:%=build/block/6_final.%)
+BLOCK_SOURCES := $(wildcard flow/*.v flow/*.sdc flow/*.tcl) flow/config.mk
+NUM_CORES ?= $(shell nproc)
+
+block: $(BLOCK)
+
+# abc can hang under a long TMPDIR, so the flow gets /tmp
+$(BLOCK) &: $(BLOCK_SOURCES) $(ROW_CELLS:%=lef/%.lef) $(ROW_CELLS:%=build/gds/%.gds) $(LIBS)
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "make block: FLOW_HOME must name the flow folder of OpenROAD-flow-scripts" >&2; exit 1; }
+	rm -rf build/block/work
+	mkdir -p build/block/work
+	cd build/block/work && TMPDIR=/tmp $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+	    DESIGN_CONFIG=$(CURDIR)/flow/config.mk NUM_CORES=$(NUM_CORES) > ../flow.log 2>&1 \
+	    || { tail -n 30 ../flow.log; exit 1; }
+	cp $(BLOCK_RESULTS:%=build/block/work/results/ihp-sg13g2/swd_serialiser/base/6_final.%) build/block/
+	grep -A2 'report_worst_slack' build/block/work/reports/ihp-sg13g2/swd_serialiser/base/6_finish.rpt
+
+# The block's worst path through our cells, timed by OpenSTA with the Liberty files the flow read,
+# against ngspice of the extracted cells
+KIT_LIB_TT := $(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+
+block-check: $(BLOCK) $(ROW_CELLS:%=build/extracted/%.spice)
+	$(SWIDRI) block-check --liberty $(KIT_LIB_TT) --liberty $(LIB_TT)
+
 # Refresh the committed views from the build
 views: lef lib verilog params
 	mkdir -p lef verilog $(dir $(LIBS:build/%=%))
@@ -130,6 +156,7 @@ test: all
 	PYTHONPATH=src $(PY) -m pytest -q
 	$(MAKE) --no-print-directory lib-between
 	$(MAKE) --no-print-directory liberty-check
+	$(MAKE) --no-print-directory block-check
 	signoff run signoff/swidri.toml
 
 test-sizing: | venv

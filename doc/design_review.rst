@@ -3,8 +3,9 @@ Design review
 =============
 
 This table holds the findings of the plan's design review (DR1 to DR13), of a second reading of
-the plan (DR14 to DR17, nothing simulated yet) and of benches run while the cells were built (CS1),
-with the fix for each and where it stands.
+the plan (DR14 to DR17, nothing simulated yet), of a review of the DR14 to DR17 changes (DR18 to
+DR22, one case run as a model and the rest worked by hand) and of benches and blocks run while the
+cells were built (CS1, CS2), with the fix for each and where it stands.
 Severity is high where a wrong ranking, a wrong figure or a short could ship without any check
 failing. A covering test that does not exist yet is named by its row key in ``signoff/pending``,
 which CI prints on every landing.
@@ -71,12 +72,14 @@ which CI prints on every landing.
        at every strap. A mux whose S pin crosses both rails shorts S to VDD or VSS under a strap,
        and this would have shown only in the routed block, planned last.
      - high
-     - In place. ``metal2_band_y: [0.60, 3.18]`` in ``template/slice.yaml`` keeps every Metal2 pin
+     - Done. ``metal2_band_y: [0.60, 3.18]`` in ``template/slice.yaml`` keeps every Metal2 pin
        clear of the rails. Both muxes draw S as a Metal2 stripe from 0.60 to 3.18 um, and all of
-       their other Metal2 stays inside the same band. The routed block comes right after the
-       central cells.
-     - ``tests/test_template.py``, and ``tests/test_mux_layout.py`` on both drawn muxes. The routed
-       block that proves it is pending ``swidri:routed``.
+       their other Metal2 stays inside the same band. The routed block (``doc/block.md``) fixes
+       one TG mux under a VSS strap and one AOI22 mux under a VDD strap, so each S stripe ends
+       0.455 um from the Metal2 pad of a via stack.
+     - ``tests/test_template.py``, ``tests/test_mux_layout.py`` on both drawn muxes, and
+       ``signoff run``, whose routed check passes the kit's DRC and LVS on the block of
+       ``make block`` (``flow/place_under_straps.tcl`` places the two muxes).
    * - DR6. Data-rate search reports its own bracket
      - One x1 slice at ss cannot lift an isolated bit above VDD/2 even at 1 Gb/s, so every bisection
        step failed and the search printed 1.0 Gb/s, a rate that itself failed. A rule of crossing
@@ -84,7 +87,7 @@ which CI prints on every landing.
      - high
      - Not built yet. Both ends (half and twice the rate of (8)) are tried first, and a result
        outside them is reported as below or above the range and listed as a miss. Each bit is
-       judged by its level at one sample instant, now set by DR17. The judge has tests for all-fail,
+       judged over its latency-shifted window, as DR21 sets it. The judge has tests for all-fail,
        all-pass and a step at 7.3 Gb/s.
      - Not built yet. Pending ``study:data_rate``.
    * - DR7. Kit baseline in the wrong mode
@@ -193,11 +196,11 @@ which CI prints on every landing.
        the next bit's edge crosses VDD/2. Edge mismatch and the choice of latency then decide the
        result.
      - high
-     - Not built yet. The judge must sample at the middle of the shifted bit,
-       ``(k + 1/2) T + L``, where L is the mean of the rising and falling latencies from bit
-       boundary to OUT, measured at a low rate. The judge keeps its tests for all-fail, all-pass and
-       a step at 7.3 Gb/s, in both senses.
-     - Not built yet. Pending ``study:prbs7_sample_point``.
+     - Not built yet, and changed by DR21 and DR22. L is the mean of the rising and falling
+       latencies from bit boundary to OUT, and a bit is judged over its whole shifted window rather
+       than at one instant. The judge keeps its tests for all-fail, all-pass and a step at
+       7.3 Gb/s, in both senses.
+     - Not built yet. Pending ``study:prbs7_window`` and ``study:prbs7_latency``.
    * - CS1. Disabled clocked slices couple A into Z
      - The first draft of ``swd_slicecc_1`` put the data devices next to Z. With every slice
        disabled and Z held, ``benches/slices/slice_1x8_off.sp`` measured about 35 fC into Z per A
@@ -213,3 +216,57 @@ which CI prints on every landing.
        split-gate slice gives 4.2 fC per edge in the same bench, all of it the A to Z wiring
        capacitance. No test gates the charge per A edge yet. The slices' off-state
        capacitance in Liberty is checked by ``make liberty-check`` (DR8).
+   * - DR18. Two senses called the stack's sense
+     - An AOI22 mux, one taper and a clocked slice make N = 5 from the bench input, yet the stack
+       from its A0 pin does not invert. Delay taken from A0 with the recorded sense pairs the wrong
+       edges, and S through its bench inverter selects A1 where the bench asked for A0.
+     - high
+     - Not built yet. Each stack records its own sense (A0 to OUT, for its Verilog and the
+       baseline) and the bench sense (from the bench inverter's input) as separate fields, and the
+       select level at the bench input beside the enable level. Delay runs from the bench
+       inverter's input.
+     - Not built yet. Pending ``study:sense_and_enable``.
+   * - DR19. Stage-count parity on the kit baseline
+     - ``swd_inv_1``, ``sg13g2_mux2_1``, two inverters and an ebufn make N = 6 and still invert,
+       because the kit's mux does not invert. "N odd inverts" gives the baseline the wrong sense.
+     - high
+     - Not built yet. A path's sense is the product of its cells' own senses from the cell table,
+       never the parity of N.
+     - Not built yet. Pending ``study:path_sense``, with a test on one baseline path.
+   * - DR20. Sweep cost with eleven settling windows
+     - The study still said two edges per point after DR16 asked for eight, and the windows that
+       set up each edge's state were not counted.
+     - medium
+     - Not built yet. One transient per sweep point carries the eight measured edges and three
+       unmeasured ones that set up their states, eleven settling windows in all. Recounted at about
+       28 s a point and 34 CPU-minutes for 72 points at tt.
+     - Not built yet. Pending ``study:sweep`` and ``ci:budget``.
+   * - DR21. Mid-bit sample under-reports the rate
+     - Near the limit an isolated bit after a long run peaks short of the rail and falls back
+       before mid-bit. A single-pole model with unequal edges passed every bit in its window from
+       T = 1.4 tau, but at mid-bit only from 1.8 tau, 20 to 30 % less rate.
+     - high
+     - Not built yet. A bit passes when OUT reaches its side of VDD/2 at any instant of its
+       latency-shifted window, kT + L to (k + 1) T + L.
+     - Not built yet. Pending ``study:prbs7_window``, with a judge test on an isolated pulse that
+       just clears VDD/2.
+   * - DR22. Latency run costs half again the rate search
+     - Measuring L on the whole pattern at a quarter of the rate of (8) took half as long again as
+       the rate search itself in CI.
+     - medium
+     - Not built yet. L comes from the first 16 bits of the pattern (the 7-one and 6-zero runs and
+       both edges) at a quarter of the rate of (8).
+     - Not built yet. Pending ``study:prbs7_latency``.
+   * - CS2. OpenSTA times the mux's S edges with one table
+     - The routed block's worst path runs ``swd_inv_1``, ``swd_mux2aoi_1`` (S falling, Y rising),
+       ``swd_inv_1`` and ``swd_inv_4``. OpenSTA gives 311.1 ps and ngspice of the extracted cells
+       239.8 ps. The mux stage alone is 107.7 against 49.5 ps. Our Liberty writes S to Y as one
+       ``non_unate`` group holding the slower side state, which is S rising (108.3 ps in ngspice),
+       so STA reads a falling S with the rising S's table.
+     - low
+     - Not fixed yet. STA errs on the slow side, so no timing closes that should not. The fix is
+       one unate timing group per side state with ``when`` and ``sdf_cond``, as the kit writes
+       ``sg13g2_mux2_1``, and it goes with the Liberty repair.
+     - ``make block-check`` (``doc/block.md``), which fails beyond 10 % and is listed in
+       ``signoff/pending`` as ``block-check:path``. ``tests/test_block.py`` holds the check's own
+       cases.

@@ -1,4 +1,4 @@
-"""Command line: swidri layout | lef | verilog | lib | size | params."""
+"""Command line: swidri layout | lef | verilog | lib | liberty-check | block-check | compare | size | params."""
 
 import argparse
 import json
@@ -6,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import liberty, liberty_check
+from . import block, liberty, liberty_check, pending
 from . import params as parameters
 from . import sizing
 from .kit import ROOT, KitError
@@ -206,6 +206,12 @@ def main(argv=None):
     check_parser.add_argument("--out", required=True, help="folder that holds CORNER/swidri_CORNER.lib")
     check_parser.add_argument("--jobs", type=whole, help="workers (default: one per core)")
 
+    block_parser = commands.add_parser(
+        "block-check", help="the routed block's worst path through our cells, OpenSTA against ngspice")
+    block_parser.add_argument("--liberty", action="append", required=True, help="a tt Liberty the block was timed with")
+    block_parser.add_argument("--block", default=str(block.BLOCK), help="folder of the final netlist, SPEF and SDC")
+    block_parser.add_argument("--jobs", type=whole, help="workers (default: one per core)")
+
     compare_parser = commands.add_parser("compare", help="our cells beside the kit's at one slew and load")
     compare_parser.add_argument("pairs", nargs="+", metavar="OURS=KIT:PIN")
     compare_parser.add_argument("--ours", required=True, help="our Liberty")
@@ -245,6 +251,15 @@ def main(argv=None):
             if not liberty_check.check(args.corner, args.out, args.cells or None, parallel=args.jobs):
                 print("swidri liberty-check: the Liberty differs from ngspice beyond the tolerance", file=sys.stderr)
                 return 1
+        elif args.command == "block-check":
+            passed = block.check(args.liberty, args.block, parallel=args.jobs)
+            status, line = pending.verdict(block.PENDING_KEY, passed)
+            if line:
+                print(f"block-check: {line}")
+            if status:
+                print("swidri block-check: OpenSTA and ngspice differ beyond the limit on the block's path"
+                      if not passed else "swidri block-check: the pending list is out of date", file=sys.stderr)
+            return status
         elif args.command == "compare":
             show_comparison(args)
         elif args.command == "size":
@@ -252,7 +267,8 @@ def main(argv=None):
         elif args.command == "params":
             show_params(args)
     except (KitError, LayoutError, LefError, VerilogError, sizing.SizingError, parameters.ParamsError,
-            RunError, liberty.LibertyError, liberty_check.CheckError) as error:
+            RunError, liberty.LibertyError, liberty_check.CheckError, block.BlockError,
+            pending.PendingError) as error:
         print(f"swidri {args.command}: {error}", file=sys.stderr)
         return 1
     return 0

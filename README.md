@@ -16,14 +16,17 @@ written apart from the layouts. LEF, Liberty and Verilog views are written by ou
 | command | what it does |
 |---|---|
 | `make study` | the main job: builds the library views and reports the study |
-| `make test` | pytest, `make lib-between`, `make liberty-check`, then `signoff run signoff/swidri.toml` |
+| `make test` | pytest, `make lib-between`, `make liberty-check`, `make block-check`, then `signoff run signoff/swidri.toml` |
 
 Both commands set up what they need on a fresh machine (`make venv` makes `.venv` from
 `pyproject.toml`), so nothing else has to be run first. `make lib` characterises the row cells and
 the x1 slices into one Liberty per corner under `build/lib/`, and `make lib-between` checks every
 timing table against ngspice between its grid points. `make liberty-check` measures the slices'
-off-state capacitance and disable arcs again and compares them with the Liberty. `make views` copies freshly built LEF, Liberty, Verilog and engine
-parameters into the committed folders. `make test-sizing` runs the sizing engine's tests alone.
+off-state capacitance and disable arcs again and compares them with the Liberty. `make block`
+places and routes the block of `flow/`, which holds every row cell, and `make block-check` times
+its worst path through our cells in OpenSTA and again in ngspice (`doc/block.md`). `make views`
+copies freshly built LEF, Liberty, Verilog and engine parameters into the committed folders.
+`make test-sizing` runs the sizing engine's tests alone.
 
 ## Liberty
 
@@ -103,10 +106,12 @@ The machine must provide:
 - Python 3.11 (the Makefile calls `python3.11`; set `PYTHON` to use another)
 - KLayout 0.30 (`klayout`)
 - Magic and netgen
+- OpenROAD-flow-scripts with its ihp-sg13g2 platform at `$FLOW_HOME`, and OpenROAD, Yosys and
+  OpenSTA (`sta`) on PATH
 - ngspice (with the kit's OSDI models, loaded through its `.spiceinit`)
 - the IHP SG13G2 process kit under `$PDK_ROOT/ihp-sg13g2`
 - `signoff`, the sign-off command, which judges DRC, abutment, LVS, extraction, LEF, originality,
-  logic, Liberty, the arcs re-simulated from it and the planted faults
+  the routed block, logic, Liberty, the arcs re-simulated from it and the planted faults
 
 `.ci/run` checks that each of these is present and stops with a message naming any that is not.
 
