@@ -59,8 +59,9 @@ signoff does not time the block, so `make block-check` sets the block's timing b
 simulation once. OpenSTA reads the final netlist, the SPEF and SDC of the flow with the same two
 Liberty files, and reports the worst setup path through an output of our cells. The run of our
 cells on that path is then simulated in ngspice on the netlists that `signoff extract` writes. Each
-net between two of our cells keeps its wire capacitance as a capacitor, while the next cell is
-simulated. The last net also keeps the kit buffer's pin capacitance. The input is a straight ramp
+net of the run becomes one capacitor, its wire capacitance plus the Liberty pin capacitance of
+every load that is not simulated, while the next cell of the run is simulated itself. On this path
+that leaves the wires, and on the last net the kit buffer's pin. The input is a straight ramp
 with OpenSTA's slew at the first pin, the side inputs are set for OpenSTA's edges, and the slowest
 side state is kept, as in our Liberty. The two delays must agree within 10 %.
 
