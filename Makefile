@@ -99,11 +99,12 @@ lib-between: $(LIBS)
 liberty-check: $(LIBS)
 	$(SWIDRI) liberty-check $(CORNERS:%=--corner %) --out build/lib
 
-# SG13G2 parameters of the sizing engine, measured by the decks in benches/params
+# SG13G2 parameters of the sizing engine, measured by the decks in benches/params on the extracted
+# swd_inv_1 and on devices sized like it
 params: $(PARAMS)
 
-$(PARAMS): $(wildcard benches/params/*.sp) src/swidri/params.py src/swidri/runner.py src/swidri/sizing.py \
-    layout/cells.yaml signoff/swidri.limits.toml | venv
+$(PARAMS): $(wildcard benches/params/*.sp) build/extracted/swd_inv_1.spice src/swidri/params.py \
+    src/swidri/runner.py src/swidri/sizing.py layout/cells.yaml signoff/swidri.limits.toml | venv
 	$(SWIDRI) params --measure $@
 
 # The routed block of flow/: OpenROAD-flow-scripts takes it to 6_final in build/block/work

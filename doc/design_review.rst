@@ -5,7 +5,7 @@ Design review
 This table holds the findings of the plan's design review (DR1 to DR13), of a second reading of
 the plan (DR14 to DR17, nothing simulated yet), of a review of the DR14 to DR17 changes (DR18 to
 DR22, one case run as a model and the rest worked by hand) and of benches and blocks run while the
-cells were built (CS1, CS2), with the fix for each and where it stands.
+cells were built (CS1 to CS3), with the fix for each and where it stands.
 Severity is high where a wrong ranking, a wrong figure or a short could ship without any check
 failing. A covering test that does not exist yet is named by its row key in ``signoff/pending``,
 which CI prints on every landing.
@@ -34,14 +34,15 @@ which CI prints on every landing.
      - high
      - Partly in place. ``src/swidri/sizing.py`` keeps the paper's equations (1) to (11) for the
        paper's own test, and sizes gate paths by ``C_in,i+1 = f C_in,i / g_i`` with delay
-       ``tau (N f + sum p_i)``. tau, p_inv, C_p, J_D,n and the gate capacitance per um (in place of
-       C_ox) come from ngspice on sg13_lv devices (``benches/params/``), and C_in is charge over
-       swing. Not built yet: g and p of the drawn muxes and slices.
+       ``tau (N f + sum p_i)``. tau, p_inv and the gate capacitance per um (in place of C_ox) come
+       from ngspice on the extracted ``swd_inv_1``, C_p and J_D,n from sg13_lv devices
+       (``benches/params/``, CS3), and C_in is charge over swing. Not built yet: g and p of the
+       drawn muxes and slices.
      - ``tests/test_sizing.py`` (N_opt 2.3 from the paper's inputs, Table I, the analytic columns
        of Tables II and III, the gate-path form with g = 2 in both positions),
-       ``tests/test_params.py`` (each parameter against a second measure, and the 300 fF chain
-       re-simulated within 10 % of (5)) and the fault ``rho_without_pinv``, which ``signoff run``
-       plants. Pending ``sizing:cases`` (18 of 20 within 10 %) and ``sizing:cell_efforts``.
+       ``tests/test_params.py`` (each parameter against a second measure, and the 300 fF chain of
+       extracted ``swd_inv_1`` re-simulated within 10 % of the engine's delay as built) and the
+       fault ``rho_without_pinv``, which ``signoff run`` plants. Pending ``sizing:cases`` (18 of 20 within 10 %) and ``sizing:cell_efforts``.
    * - DR3. Delay target set by the sweep's limits
      - The equal-delay point was the slowest pair's fastest swept delay. An x4 pair met it at its
        first point, and widening one sweep could reorder the ranking.
@@ -270,3 +271,21 @@ which CI prints on every landing.
      - ``make block-check`` (``doc/block.md``), which fails beyond 10 % and is listed in
        ``signoff/pending`` as ``block-check:path``. ``tests/test_block.py`` holds the check's own
        cases.
+   * - CS3. Engine parameters from devices with the kit's estimates
+     - tau, p_inv and the unit C_in came from sg13_lv devices, which the kit's models run with
+       pre_layout=1, while every path the engine sizes is built of extracted cells (pre_layout=0 and
+       the drawn wiring). At tt the fanout-4 delay was 79.7 ps against 69.7 ps for a chain of
+       extracted ``swd_inv_1``, and C_in 3.75 against 3.21 fF, so every prediction ran about 13 %
+       slow, more than the 10 % of A7 on its own.
+     - high
+     - Fixed. ``make params`` fits tau, p_inv and C_in twice, on the extracted ``swd_inv_1`` and on
+       the devices. The engine takes the extracted set for those three and the devices for C_p and
+       J_D,n. The file keeps both sets and the ratio of each pair with its range (tau and C_in 0.75
+       to 0.95, p_inv 1.10 to 1.45), so that a swapped set or a lost factor of 2 writes no file and
+       is refused when read.
+     - ``tests/test_params.py``: a file without the extracted set, with swapped sets, with a
+       halved extracted C_in or with an engine value from the wrong set fails; each ratio just past
+       each end of its range; the extracted C_in against the tt Liberty's pin capacitance of
+       ``swd_inv_1`` A within 5 %; the 300 fF chain of extracted ``swd_inv_1`` within 10 % of the
+       engine's delay as built. ``[[rebuilt]]`` in ``signoff/swidri.toml`` compares the committed
+       file with the one ``make params`` writes.

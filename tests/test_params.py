@@ -137,7 +137,7 @@ def test_bad_small_signal_capacitances_fail(caps):
 
 @pytest.mark.parametrize("ratio, passed", [(1.0999, True), (1.1001, False), (0.9001, True), (0.8999, False)])
 def test_check_limit_on_both_sides(ratio, passed):
-    result = params.check("tau_p_inv_fo4_ring", ratio * 80e-12, 80e-12, "probe")
+    result = params.check("extracted_fo4_ring", ratio * 80e-12, 80e-12, "probe")
     assert result["passed"] is passed
 
 
@@ -199,8 +199,23 @@ def copy_data(tmp_path, change):
 def test_committed_data_reads():
     data = params.load()
     assert data["corner"] == "tt"
-    assert data["devices"]["wn_um"] == 0.64
-    assert all(check["passed"] for check in data["checks"])
+    assert data["unit"]["wn_um"] == 0.64
+    assert all(check["passed"] for check in data["checks"] + data["ratios"])
+
+
+def test_engine_takes_the_extracted_tau_and_the_device_c_p():
+    data = params.load()
+    assert data["tau_ps"] == data["extracted"]["tau_ps"] != data["devices"]["tau_ps"]
+    assert data["c_p_ff_per_um"] == data["devices"]["c_p_ff_per_um"]
+
+
+def test_extracted_unit_capacitance_against_the_liberty():
+    # A second bench: the characteriser's pin capacitance of swd_inv_1 A in the committed tt Liberty
+    from swidri import liberty
+    path = params.ROOT / "lib" / "typ_1p20V_25C" / "swidri_typ_1p20V_25C.lib"
+    cell = liberty.cell_group(liberty.read_liberty(path), "swd_inv_1", path)
+    pin_pf = float(cell.find("pin", "A")[0].attributes["capacitance"])
+    assert params.load()["extracted"]["c_in_unit_ff"] == pytest.approx(pin_pf * 1e3, rel=0.05)
 
 
 def test_committed_data_names_its_generator():
@@ -231,6 +246,47 @@ def test_data_without_second_measures_fails(tmp_path):
         params.load(copy_data(tmp_path, lambda d: d.pop("checks")))
 
 
+def test_data_without_the_extracted_set_fails(tmp_path):
+    with pytest.raises(ParamsError, match="extracted set is missing"):
+        params.load(copy_data(tmp_path, lambda d: d.pop("extracted")))
+
+
+def test_data_without_an_extracted_value_fails(tmp_path):
+    with pytest.raises(ParamsError, match="extracted c_in_unit_ff is missing"):
+        params.load(copy_data(tmp_path, lambda d: d["extracted"].pop("c_in_unit_ff")))
+
+
+def test_engine_value_from_the_wrong_set_fails(tmp_path):
+    def device_tau(d):
+        d["tau_ps"] = d["devices"]["tau_ps"]
+    with pytest.raises(ParamsError, match="not the extracted value"):
+        params.load(copy_data(tmp_path, device_tau))
+
+
+def test_data_naming_another_source_fails(tmp_path):
+    with pytest.raises(ParamsError, match="come from"):
+        params.load(copy_data(tmp_path, lambda d: d["from"].update(tau_ps="devices")))
+
+
+def test_swapped_sets_fail(tmp_path):
+    def swap(d):
+        for key in params.SET_KEYS["extracted"]:
+            d["extracted"][key], d["devices"][key] = d["devices"][key], d["extracted"][key]
+        d.update({key: d[params.ENGINE_FROM[key]][key] for key in params.KEYS})
+    with pytest.raises(ParamsError, match="swapped set"):
+        params.load(copy_data(tmp_path, swap))
+
+
+def test_halved_extracted_capacitance_fails(tmp_path):
+    with pytest.raises(ParamsError, match="c_in_unit_ff extracted over devices"):
+        params.load(copy_data(tmp_path, lambda d: d["extracted"].update(c_in_unit_ff=d["extracted"]["c_in_unit_ff"] / 2)))
+
+
+def test_data_without_the_ratios_fails(tmp_path):
+    with pytest.raises(ParamsError, match="ratios of the two sets"):
+        params.load(copy_data(tmp_path, lambda d: d.pop("ratios")))
+
+
 def test_data_with_a_missed_second_measure_fails(tmp_path):
     with pytest.raises(ParamsError, match="disagree: c_g_oxide"):
         params.load(copy_data(tmp_path, lambda d: d["checks"][-1].update(passed=False)))
@@ -242,19 +298,71 @@ def test_data_with_a_second_measure_left_out_fails(tmp_path):
 
 
 def test_data_measured_on_another_unit_inverter_fails(tmp_path):
-    data = params.load(copy_data(tmp_path, lambda d: d["devices"].update(wp_um=1.6)))
+    data = params.load(copy_data(tmp_path, lambda d: d["unit"].update(wp_um=1.6)))
     with pytest.raises(ParamsError, match="make params"):
         params.process(data, params.unit_inverter())
 
 
-def test_zero_p_inv_is_allowed(tmp_path):
-    assert params.load(copy_data(tmp_path, lambda d: d.update(p_inv=0.0)))["p_inv"] == 0.0
+@pytest.mark.parametrize("key", params.RATIO_LIMITS)
+@pytest.mark.parametrize("bound, factor, passed", [(0, 0.999, False), (0, 1.001, True), (1, 0.999, True),
+                                                   (1, 1.001, False)])
+def test_ratio_limit_on_both_sides(key, bound, factor, passed):
+    value = params.RATIO_LIMITS[key][bound] * factor
+    result = params.ratio(key, {"extracted": {key: value * 2.0}, "devices": {key: 2.0}})
+    assert result["passed"] is passed
+
+
+def test_zero_p_inv_fails(tmp_path):
+    with pytest.raises(ParamsError, match="devices p_inv must be positive"):
+        params.load(copy_data(tmp_path, lambda d: d["devices"].update(p_inv=0.0)))
+
+
+def test_ratio_without_two_numbers_fails():
+    with pytest.raises(ParamsError, match="cannot be compared"):
+        params.ratio("tau_ps", {"extracted": {"tau_ps": 15.0}, "devices": {"tau_ps": 0.0}})
 
 
 def test_process_takes_beta_of_the_unit_inverter():
     process = params.process(params.load(), params.unit_inverter())
     assert process.beta == pytest.approx(1.24 / 0.64)
     assert process.c_gate == pytest.approx(params.load()["c_g_ff_per_um"] * 1e-9)
+
+
+# The extracted unit
+EXTRACTED_TEXT = """* swd_inv_1, extracted by Magic
+.subckt swd_inv_1 Y A VSS VDD
+X0 Y A VSS VSS sg13_lv_nmos w=0.64u l=0.13u pre_layout=0
+.ends swd_inv_1
+"""
+
+
+def test_extracted_unit_maps_its_ports_by_name(tmp_path):
+    netlist = tmp_path / "swd_inv_1.spice"
+    netlist.write_text(EXTRACTED_TEXT)
+    text, included = params.unit_text("extracted", netlist)
+    assert "Xcell y a vss vdd swd_inv_1\n" in text
+    assert included == {"swd_inv_1.spice": EXTRACTED_TEXT}
+
+
+def test_missing_extracted_unit_fails(tmp_path):
+    with pytest.raises(ParamsError, match="run signoff extract"):
+        params.unit_text("extracted", tmp_path / "none.spice")
+
+
+@pytest.mark.parametrize("text, message", [
+    (EXTRACTED_TEXT.replace("Y A VSS VDD", "Y A VSS VDD B"), "has ports"),
+    (EXTRACTED_TEXT.replace("swd_inv_1 Y", "swd_inv_2 Y"), "no subcircuit"),
+])
+def test_garbled_extracted_unit_fails(tmp_path, text, message):
+    netlist = tmp_path / "swd_inv_1.spice"
+    netlist.write_text(text)
+    with pytest.raises(ParamsError, match=message):
+        params.unit_text("extracted", netlist)
+
+
+def test_unknown_set_fails():
+    with pytest.raises(ParamsError, match="no parameter set"):
+        params.unit_text("nokit")
 
 
 # ngspice runs
@@ -270,35 +378,45 @@ def measured(tmp_path_factory):
 
 
 def test_each_parameter_agrees_with_its_second_measure(measured):
-    values, extra, checks = measured
-    missed = [f"{c['name']} ratio {c['ratio']:.3f}" for c in checks if not c["passed"]]
+    engine, sets, checks, ratios = measured
+    missed = [f"{c['name']} ratio {c['ratio']:.3f}" for c in checks + ratios if not c["passed"]]
     assert not missed
     assert {c["name"] for c in checks} == set(params.CHECK_LIMITS)
+    assert {r["name"] for r in ratios} == set(params.RATIO_LIMITS)
 
 
 def test_parameters_in_their_expected_range(measured):
-    values, extra, checks = measured
+    engine, sets, checks, ratios = measured
     # Orders of magnitude for a 130 nm low-voltage device at 1.2 V
-    assert 5 < values["tau_ps"] < 40
-    assert 0 < values["p_inv"] < 2
-    assert 0.2 < values["c_p_ff_per_um"] < 2
-    assert 0.1 < values["j_dn_ma_per_um"] < 1.5
-    assert 1 < values["c_g_ff_per_um"] < 3
+    for values in sets.values():
+        assert 5 < values["tau_ps"] < 40
+        assert 0 < values["p_inv"] < 2
+        assert 1 < values["c_g_ff_per_um"] < 3
+    assert 0.2 < engine["c_p_ff_per_um"] < 2
+    assert 0.1 < engine["j_dn_ma_per_um"] < 1.5
 
 
-def test_fo4_delay_from_the_fit(measured):
-    values, extra, checks = measured
+def test_engine_takes_each_value_from_its_set(measured):
+    engine, sets, checks, ratios = measured
+    assert engine == {key: sets[params.ENGINE_FROM[key]][key] for key in params.KEYS}
+
+
+@pytest.mark.parametrize("set_name", ["extracted", "devices"])
+def test_fo4_delay_from_the_fit(measured, set_name):
+    values = measured[1][set_name]
     fo4 = values["tau_ps"] * (4 + values["p_inv"])
-    assert fo4 == pytest.approx(extra["fanout_delay_ps"][4], rel=0.03)
+    assert fo4 == pytest.approx(values["fanout_delay_ps"][4], rel=0.03)
 
 
 def test_engine_delay_against_the_simulated_chain(tmp_path):
     unit = params.unit_inverter()
     process = params.process(params.load(), unit)
     chain = sizing.size_chain(process, 300e-15, unit["wn"] * 1e-6, unit["wp"] * 1e-6)
-    measured = params.simulate_chain(chain, unit, 300e-15, runs=tmp_path)
+    counts, measured = params.simulate_chain(chain, unit, 300e-15, runs=tmp_path)
+    c_unit = process.c_gate * (unit["wn"] + unit["wp"]) * 1e-6
+    built = sizing.built_chain_delay(process.tau, process.p_inv, [n * c_unit for n in counts], 300e-15)
     mean = (measured["after_fall"] + measured["after_rise"]) / 2
-    assert mean == pytest.approx(chain.delay, rel=0.10), f"(5) gives {chain.delay:.3e} s, ngspice {mean:.3e} s"
+    assert mean == pytest.approx(built, rel=0.10), f"the engine gives {built:.3e} s as built, ngspice {mean:.3e} s"
 
 
 def test_chain_with_a_foreign_first_stage_fails(tmp_path):
@@ -310,41 +428,50 @@ def test_chain_with_a_foreign_first_stage_fails(tmp_path):
 def test_chain_from_a_double_first_stage_keeps_its_size():
     unit = params.unit_inverter()
     chain = sizing.size_chain(params.process(params.load(), unit), 300e-15, 1.28e-6, 2.48e-6, stages=3)
-    text = params.chain_stages(chain, unit, 300e-15)
-    assert "X1 s0 s1 vdd 0 scaled_inv k=2\n" in text
-    assert f"k={2 * chain.stage_effort:.6g}" in text
+    counts = params.built_counts(chain, unit)
+    assert counts[0] == 2
+    text = params.chain_stages(counts, chain.stage_effort, 300e-15)
+    assert "X1_2 s0 s1 vdd 0 unit_inv\n" in text and "X1_3 " not in text
     assert f"k={2 / chain.stage_effort:.6g}" in text
+
+
+@pytest.mark.parametrize("units, count", [(2.49, 2), (2.51, 3), (0.3, 1), (29.6, 30)])
+def test_stage_rounds_to_the_nearest_whole_count(units, count):
+    unit = params.unit_inverter()
+    chain = sizing.ChainSizing(1, 1, 1, 1, 1, [units * 0.64e-6], [units * 1.24e-6], 1, 1, 1, 1, 1, 1)
+    assert params.built_counts(chain, unit) == [count]
+
+
+def test_chain_deck_has_every_stage():
+    text = params.chain_stages([1, 3, 10], 3.1, 300e-15)
+    assert "X1_1 s0 s1" in text and "X2_3 s1 s2" in text and "X3_10 s2 out" in text
+    assert "X2_4 " not in text and "X3_11 " not in text
+    assert f"k={1 / 3.1:.6g}" in text
+    assert math.isclose(float(text.split("cload=")[1].split()[0]), 300e-15)
 
 
 def fake_measure(monkeypatch, passed):
     checks = [{"name": name, "how": "probe", "value": 1.0, "reference": 1.0, "ratio": 1.0, "limit": limit,
                "passed": passed or name != "c_g_oxide"} for name, limit in params.CHECK_LIMITS.items()]
-    values = {key: 1.0 for key in params.KEYS}
-    extra = {"fanout_delay_ps": {1: 27.0}, "c_in_unit_ff": 3.7}
+    data = yaml.safe_load(params.DATA.read_text())
+    sets = {name: dict(data[name]) for name in params.SET_KEYS}
+    ratios = [params.ratio(key, sets) for key in params.RATIO_LIMITS]
+    engine = {key: sets[params.ENGINE_FROM[key]][key] for key in params.KEYS}
     monkeypatch.setattr(params, "run_benches", lambda *args: {})
-    monkeypatch.setattr(params, "extract", lambda *args: (values, extra, checks))
+    monkeypatch.setattr(params, "extract", lambda *args: (engine, sets, checks, ratios))
 
 
 def test_measure_writes_a_file_whose_checks_pass(tmp_path, monkeypatch):
     fake_measure(monkeypatch, passed=True)
     out = tmp_path / "params.yaml"
     params.measure(out, runs=tmp_path)
-    assert params.load(out)["tau_ps"] == 1.0
+    assert params.load(out)["tau_ps"] == params.load()["tau_ps"]
 
 
 def test_measure_writes_nothing_when_a_check_misses(tmp_path, monkeypatch):
     fake_measure(monkeypatch, passed=False)
     out = tmp_path / "params.yaml"
     out.write_text("stale\n")
-    values, checks = params.measure(out, runs=tmp_path)
+    engine, sets, checks, ratios = params.measure(out, runs=tmp_path)
     assert not out.exists()
     assert [c["name"] for c in checks if not c["passed"]] == ["c_g_oxide"]
-
-
-def test_chain_deck_has_every_stage():
-    unit = params.unit_inverter()
-    chain = sizing.size_chain(params.process(params.load(), unit), 300e-15, 0.64e-6, 1.24e-6, stages=3)
-    text = params.chain_stages(chain, unit, 300e-15)
-    assert "X1 s0 s1" in text and "X2 s1 s2" in text and "X3 s2 out" in text
-    assert f"k={1 / chain.stage_effort:.6g}" in text
-    assert math.isclose(float(text.split("cload=")[1].split()[0]), 300e-15)

@@ -183,6 +183,25 @@ def test_empty_gate_path_fails():
         sizing.size_gate_path([], 1e-15, 8e-15, 1e-12)
 
 
+# A chain as built
+def test_built_delay_of_an_equal_chain_is_5():
+    chain = paper_chain(3)
+    c_in = [PAPER.c_gate * (wn + wp) for wn, wp in zip(chain.wn, chain.wp)]
+    assert sizing.built_chain_delay(PAPER.tau, PAPER.p_inv, c_in, PAPER_LOAD) == pytest.approx(chain.delay)
+
+
+def test_built_delay_by_hand():
+    # efforts 3 and 4: 10 ps (3 + 0.5 + 4 + 0.5)
+    assert sizing.built_chain_delay(10e-12, 0.5, [1e-15, 3e-15], 12e-15) == pytest.approx(80e-12)
+
+
+@pytest.mark.parametrize("c_in, p_inv, message", [([], 0.5, "at least one stage"), ([1e-15, 0.0], 0.5, "stage 2"),
+                                                  ([1e-15], -0.1, "p_inv")])
+def test_bad_built_chain_fails(c_in, p_inv, message):
+    with pytest.raises(SizingError, match=message):
+        sizing.built_chain_delay(10e-12, p_inv, c_in, 12e-15)
+
+
 # Command line
 def test_paper_json(capsys):
     assert main(["size", "--paper", "--json"]) == 0

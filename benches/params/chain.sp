@@ -1,7 +1,9 @@
-* Inverter chain sized by the engine and driving its load, for the delay of (5)
-* stages.inc holds the chain from s0 to out and the load cload. A driver of 1/f of the unit size
-* feeds s0, so the first stage sees the input edge of a stage of effort f.
+* Inverter chain sized by the engine, built of whole unit inverters and driving its load, for the delay
+* stages.inc holds the chain from s0 to out, each stage a number of repeated unit_inv instances (unit.sp,
+* swd_inv_1 as signoff extract writes it), and the load cload. A driver of sg13_lv devices at 1/f of
+* stage 1 feeds s0, so the first stage sees the input edge of a stage of effort f.
 .include setup.inc
+.include unit.sp
 
 .subckt scaled_inv a y vdd vss k=1
 XN y a vss vss sg13_lv_nmos w={k*wn} l={l}

@@ -2,7 +2,8 @@
 * Each chain is a unit inverter from the source and four fanout-H stages. The measured inverter
 * is the one from hHn1 to hHn2: it drives H unit inverters and is driven by one that drives H.
 .include setup.inc
-.include cells.sp
+.include unit.sp
+.include loads.sp
 
 vdd vdd 0 {vdd}
 vin in 0 pulse(0 {vdd} 200p 20p 20p 1n 2n)

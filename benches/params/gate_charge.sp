@@ -1,7 +1,8 @@
 * Charge into the unit inverter's input over a full swing, for the gate capacitance per um
 * The inverter drives four unit inverters, so its output swings as in a chain.
 .include setup.inc
-.include cells.sp
+.include unit.sp
+.include loads.sp
 
 vdd vdd 0 {vdd}
 vin a 0 pulse(0 {vdd} 100p 60p 60p 1n 2n)

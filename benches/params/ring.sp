@@ -1,6 +1,7 @@
 * Ring oscillators of nine unit inverters at fanout 1 and fanout 4, a second measure of stage delay
 .include setup.inc
-.include cells.sp
+.include unit.sp
+.include loads.sp
 
 vdd vdd 0 {vdd}
 

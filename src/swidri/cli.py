@@ -108,11 +108,15 @@ def size(args):
     print("\nStage sizes in swd_inv_1 units: " + ", ".join(f"{w / chain.wn[0]:.3g}" for w in chain.wn))
     print_figures(chain)
     if args.simulate:
-        measured = parameters.simulate_chain(chain, unit, args.load)
+        counts, measured = parameters.simulate_chain(chain, unit, args.load)
+        c_unit = process.c_gate * (unit["wn"] + unit["wp"]) * 1e-6
+        built = sizing.built_chain_delay(process.tau, process.p_inv, [n * c_unit for n in counts], args.load)
         mean = (measured["after_fall"] + measured["after_rise"]) / 2
-        print(f"\nngspice, stage 1 input to the load: {measured['after_fall'] * 1e12:.4g} ps after its falling edge, "
+        print(f"\nBuilt of extracted swd_inv_1, nearest whole count a stage: "
+              f"{', '.join(str(n) for n in counts)}; engine delay as built {built * 1e12:.4g} ps")
+        print(f"ngspice, stage 1 input to the load: {measured['after_fall'] * 1e12:.4g} ps after its falling edge, "
               f"{measured['after_rise'] * 1e12:.4g} ps after its rising edge, mean {mean * 1e12:.4g} ps "
-              f"({mean / chain.delay:.3f} of (5))")
+              f"({mean / built:.3f} of the engine's delay as built)")
 
 
 def shown(path):
@@ -120,17 +124,39 @@ def shown(path):
     return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
 
 
+def print_sets(engine, sets):
+    """Each engine value beside the extracted and the device figure, the set it comes from marked *."""
+    print(f"{'parameter':<18}{'engine':>9}{'extracted':>11}{'devices':>9}")
+    for key in parameters.KEYS:
+        cells = []
+        for set_name in ("extracted", "devices"):
+            value = sets[set_name].get(key)
+            mark = "*" if parameters.ENGINE_FROM[key] == set_name else " "
+            cells.append("-" if value is None else f"{value:.4g}{mark}")
+        print(f"{key:<18}{engine[key]:>9.4g}{cells[0]:>11}{cells[1]:>9}")
+    key = "c_in_unit_ff"
+    print(f"{key:<18}{'':>9}{sets['extracted'][key]:>10.4g} {sets['devices'][key]:>8.4g}")
+
+
+def print_verdicts(rows):
+    for row in rows:
+        verdict = "pass" if row["passed"] else "MISS"
+        if "limit" in row:
+            print(f"{verdict:<5}{row['name']:<20} ratio {row['ratio']:.4f} (limit +-{row['limit']:.0%}): {row['how']}")
+        else:
+            print(f"{verdict:<5}{row['name']:<20} ratio {row['ratio']:.4f} ({row['low']:g} to {row['high']:g}): "
+                  f"{row['how']}")
+
+
 def show_params(args):
     if args.measure:
-        values, checks = parameters.measure(args.measure)
-        print(f"wrote {args.measure}" if all(c["passed"] for c in checks) else f"did not write {args.measure}")
-        for key in parameters.KEYS:
-            print(f"{key:<16}{values[key]:.4g}")
+        engine, sets, checks, ratios = parameters.measure(args.measure)
+        rows = checks + ratios
+        print(f"wrote {args.measure}" if all(r["passed"] for r in rows) else f"did not write {args.measure}")
+        print_sets(engine, sets)
         print()
-        for c in checks:
-            verdict = "pass" if c["passed"] else "MISS"
-            print(f"{verdict:<5}{c['name']:<20} ratio {c['ratio']:.4f} (limit +-{c['limit']:.0%}): {c['how']}")
-        missed = [c["name"] for c in checks if not c["passed"]]
+        print_verdicts(rows)
+        missed = [r["name"] for r in rows if not r["passed"]]
         if missed:
             raise parameters.ParamsError(f"second measures disagree: {', '.join(missed)}")
         return
@@ -138,8 +164,9 @@ def show_params(args):
     if args.json:
         print(json.dumps({key: data[key] for key in parameters.KEYS}))
         return
-    for key in parameters.KEYS:
-        print(f"{key:<16}{data[key]:g}")
+    print_sets(data, data)
+    print()
+    print_verdicts(data["checks"] + data["ratios"])
 
 
 def show_comparison(args):

@@ -1,4 +1,9 @@
-"""IHP SG13G2 parameters of the sizing engine, measured with ngspice on sg13_lv devices."""
+"""IHP SG13G2 parameters of the sizing engine, measured with ngspice.
+
+tau, p_inv and the unit input capacitance are fitted twice: on swd_inv_1 as signoff extract writes it
+(pre_layout=0 devices and the drawn wiring), which the engine uses, and on sg13_lv devices sized like
+it (the kit's pre_layout=1 estimates), which stays as the second figure. C_p and J_D,n are measured
+on the devices alone, as the sizing paper defines them."""
 
 import math
 import re
@@ -16,9 +21,23 @@ from .sizing import Process
 BENCHES = ROOT / "benches" / "params"
 DATA = BENCHES / "sg13g2_tt.yaml"
 LIMITS = ROOT / "signoff" / "swidri.limits.toml"
+EXTRACTED = ROOT / "build" / "extracted" / "swd_inv_1.spice"
+UNIT_CELL = "swd_inv_1"
 MODELS = "libs.tech/ngspice/models"
 
 KEYS = ("tau_ps", "p_inv", "c_p_ff_per_um", "j_dn_ma_per_um", "c_g_ff_per_um")
+# The set that gives each engine parameter
+ENGINE_FROM = {
+    "tau_ps": "extracted",
+    "p_inv": "extracted",
+    "c_g_ff_per_um": "extracted",
+    "c_p_ff_per_um": "devices",
+    "j_dn_ma_per_um": "devices",
+}
+SET_KEYS = {
+    "extracted": ("tau_ps", "p_inv", "c_in_unit_ff", "c_g_ff_per_um"),
+    "devices": ("tau_ps", "p_inv", "c_in_unit_ff", "c_g_ff_per_um", "c_p_ff_per_um", "j_dn_ma_per_um"),
+}
 FANOUTS = (1, 2, 3, 4, 5, 6)
 RING_STAGES = 9
 RING_PERIODS = 5
@@ -35,14 +54,31 @@ DECKS = {
     "drain_ac": [f"cap{k}" for k in range(AC_POINTS)],
     "drain_current": ["idc", "tdrop"],
 }
+# The decks that each set runs; the drain decks hold bare devices
+SET_DECKS = {
+    "extracted": ("fanout", "ring", "gate_charge"),
+    "devices": tuple(DECKS),
+}
 
 # How far each parameter may lie from its second measure
 CHECK_LIMITS = {
-    "tau_p_inv_fo1_ring": 0.10,
-    "tau_p_inv_fo4_ring": 0.10,
+    "extracted_fo1_ring": 0.10,
+    "extracted_fo4_ring": 0.10,
+    "devices_fo1_ring": 0.10,
+    "devices_fo4_ring": 0.10,
     "c_p_small_signal": 0.05,
     "j_dn_discharge": 0.05,
     "c_g_oxide": 0.25,
+}
+
+# Extracted over device value: the range each ratio must fall in. The kit's pre_layout=1 estimates
+# stand for more gate-side fringe and overlap capacitance than swd_inv_1 draws, while the drawn output
+# wiring adds to the cell's own load: the extracted cell has the smaller tau and unit C_in and the
+# larger p_inv. A ratio on the other side of 1 is a swapped set; one near 0.5 or 2 a lost factor.
+RATIO_LIMITS = {
+    "tau_ps": (0.75, 0.95),
+    "p_inv": (1.10, 1.45),
+    "c_in_unit_ff": (0.75, 0.95),
 }
 
 
@@ -96,18 +132,56 @@ def setup_text(condition, unit):
     ])
 
 
-def run_benches(condition, unit, runs=runner.RUNS / "params", parallel=None):
-    """Every deck of benches/params in its own folder; measurements by deck."""
-    shared = {"setup.inc": setup_text(condition, unit), "cells.sp": (BENCHES / "cells.sp").read_text()}
+def unit_text(set_name, netlist=EXTRACTED):
+    """unit.sp of one set: the unit inverter unit_inv (a y vdd vss), and the files it includes."""
+    if set_name == "devices":
+        return (BENCHES / "unit_devices.sp").read_text(), {}
+    if set_name != "extracted":
+        raise ParamsError(f"no parameter set {set_name!r}")
+    netlist = Path(netlist)
+    try:
+        text = netlist.read_text()
+    except OSError:
+        raise ParamsError(f"{netlist} is missing; run signoff extract for {UNIT_CELL}") from None
+    match = re.search(rf"^\.subckt\s+{UNIT_CELL}\s+(.*)$", text, re.M | re.I)
+    if not match:
+        raise ParamsError(f"{netlist} has no subcircuit {UNIT_CELL}")
+    ports = match[1].split()
+    nets = {"A": "a", "Y": "y", "VDD": "vdd", "VSS": "vss"}
+    if sorted(ports) != sorted(nets):
+        raise ParamsError(f"{netlist}: {UNIT_CELL} has ports {' '.join(ports)}, not {' '.join(nets)}")
+    unit = "\n".join([
+        f"* Written by swidri.params for one run: unit_inv is {UNIT_CELL} as signoff extract writes it",
+        f".include {UNIT_CELL}.spice",
+        "",
+        ".subckt unit_inv a y vdd vss",
+        f"Xcell {' '.join(nets[port] for port in ports)} {UNIT_CELL}",
+        ".ends",
+        "",
+    ])
+    return unit, {f"{UNIT_CELL}.spice": text}
 
-    def job(deck):
+
+def run_benches(condition, unit, runs=runner.RUNS / "params", parallel=None, netlist=EXTRACTED):
+    """Every deck of each set in its own folder; measurements by set and deck."""
+    shared = {"setup.inc": setup_text(condition, unit), "loads.sp": (BENCHES / "loads.sp").read_text()}
+    units = {name: unit_text(name, netlist) for name in SET_DECKS}
+
+    def job(set_name, deck):
         def run():
-            files = dict(shared, **{f"{deck}.sp": (BENCHES / f"{deck}.sp").read_text()})
-            folder = runner.prepare(f"{condition['name']}_{deck}", files, runs)
+            text, included = units[set_name]
+            files = dict(shared, **included, **{"unit.sp": text, f"{deck}.sp": (BENCHES / f"{deck}.sp").read_text()})
+            folder = runner.prepare(f"{condition['name']}_{set_name}_{deck}", files, runs)
             return runner.measurements(runner.run_deck(folder, f"{deck}.sp"), DECKS[deck])
         return run
 
-    return runner.run_all([(deck, job(deck)) for deck in DECKS], parallel)
+    jobs = [(f"{set_name}/{deck}", job(set_name, deck)) for set_name, decks in SET_DECKS.items() for deck in decks]
+    results = runner.run_all(jobs, parallel)
+    measured = {set_name: {} for set_name in SET_DECKS}
+    for name, value in results.items():
+        set_name, deck = name.split("/")
+        measured[set_name][deck] = value
+    return measured
 
 
 def fit_line(xs, ys):
@@ -184,123 +258,185 @@ def check(name, value, reference, how):
             "limit": limit, "passed": abs(ratio - 1) <= limit}
 
 
-def extract(measured, unit, condition, kit_root):
-    """Parameters and their checks from the measurements of every deck."""
-    vdd = condition["vdd"]
-    wn, wp = unit["wn"] * 1e-6, unit["wp"] * 1e-6
-
+def fit_set(set_name, measured, unit, condition):
+    """tau, p_inv and the unit input capacitance of one set, with its two ring checks."""
     fanout = measured["fanout"]
     delays = [(fanout[f"fall{h}"] + fanout[f"rise{h}"]) / 2 for h in FANOUTS]
     tau, p_inv = tau_and_p_inv(FANOUTS, delays)
     if p_inv < 0:
-        raise ParamsError(f"the fit gives a negative p_inv ({p_inv:.3g})")
+        raise ParamsError(f"{set_name}: the fit gives a negative p_inv ({p_inv:.3g})")
+    c_in = swing_charge(measured["gate_charge"], condition["vdd"])
+    stage_periods = 2 * RING_STAGES * RING_PERIODS
+    ring = {h: measured["ring"][f"periods{h}"] / stage_periods for h in (1, 4)}
+    values = {
+        "tau_ps": tau * 1e12,
+        "p_inv": p_inv,
+        "c_in_unit_ff": c_in * 1e15,
+        "c_g_ff_per_um": c_in / ((unit["wn"] + unit["wp"]) * 1e-6) * 1e9,
+        "fanout_delay_ps": {h: d * 1e12 for h, d in zip(FANOUTS, delays)},
+    }
+    checks = [
+        check(f"{set_name}_fo1_ring", tau * (1 + p_inv), ring[1], "tau (1 + p_inv) against a 9-stage FO1 ring"),
+        check(f"{set_name}_fo4_ring", tau * (4 + p_inv), ring[4], "tau (4 + p_inv) against a 9-stage FO4 ring"),
+    ]
+    return values, checks
 
-    c_in = swing_charge(measured["gate_charge"], vdd)
-    c_par = swing_charge(measured["drain_charge"], vdd)
-    c_par_ac = small_signal_mean([measured["drain_ac"][f"cap{k}"] for k in range(AC_POINTS)], vdd)
 
-    current = measured["drain_current"]
+def ratio(key, sets):
+    """Extracted over device value of one parameter, against its range."""
+    low, high = RATIO_LIMITS[key]
+    extracted, devices = sets["extracted"][key], sets["devices"][key]
+    if not (math.isfinite(extracted) and math.isfinite(devices)) or devices <= 0 or extracted < 0:
+        raise ParamsError(f"{key}: extracted {extracted} over devices {devices} cannot be compared")
+    value = extracted / devices
+    return {"name": key, "how": "extracted over devices", "ratio": value, "low": low, "high": high,
+            "passed": low <= value <= high}
+
+
+def extract(measured, unit, condition, kit_root):
+    """Both sets, the engine's values, the second measures and the ratios of the two sets."""
+    vdd = condition["vdd"]
+    wn, wp = unit["wn"] * 1e-6, unit["wp"] * 1e-6
+    sets, checks = {}, []
+    for set_name in SET_DECKS:
+        if set_name not in measured:
+            raise ParamsError(f"the {set_name} set was not measured")
+        values, ring_checks = fit_set(set_name, measured[set_name], unit, condition)
+        sets[set_name] = values
+        checks += ring_checks
+
+    devices = measured["devices"]
+    c_par = swing_charge(devices["drain_charge"], vdd)
+    c_par_ac = small_signal_mean([devices["drain_ac"][f"cap{k}"] for k in range(AC_POINTS)], vdd)
+    current = devices["drain_current"]
     if current["idc"] >= 0 or current["tdrop"] <= 0:
         raise ParamsError(f"drain current has the wrong sign: {current}")
     i_dc = -current["idc"]
     i_discharge = DISCHARGE_CAP * (DISCHARGE_FROM - DISCHARGE_TO) * vdd / current["tdrop"]
-
-    stage_periods = 2 * RING_STAGES * RING_PERIODS
-    ring = {h: measured["ring"][f"periods{h}"] / stage_periods for h in (1, 4)}
-
-    values = {
-        "tau_ps": tau * 1e12,
-        "p_inv": p_inv,
-        "c_p_ff_per_um": c_par / (wn + wp) * 1e9,
-        "j_dn_ma_per_um": i_dc / wn * 1e-3,
-        "c_g_ff_per_um": c_in / (wn + wp) * 1e9,
-    }
-    checks = [
-        check("tau_p_inv_fo1_ring", tau * (1 + p_inv), ring[1], "tau (1 + p_inv) against a 9-stage FO1 ring"),
-        check("tau_p_inv_fo4_ring", tau * (4 + p_inv), ring[4], "tau (4 + p_inv) against a 9-stage FO4 ring"),
+    sets["devices"]["c_p_ff_per_um"] = c_par / (wn + wp) * 1e9
+    sets["devices"]["j_dn_ma_per_um"] = i_dc / wn * 1e-3
+    checks += [
         check("c_p_small_signal", c_par, c_par_ac, "swing charge against the mean small-signal C over 0 to vdd"),
         check("j_dn_discharge", i_dc, i_discharge, "DC current against the discharge of 1 pF"),
-        check("c_g_oxide", c_in / (wn + wp), oxide_capacitance_per_length(kit_root, condition["process"], unit),
-              "gate charge per um against eps_ox / t_ox L of the kit's models"),
+        check("c_g_oxide", sets["devices"]["c_g_ff_per_um"] * 1e-9,
+              oxide_capacitance_per_length(kit_root, condition["process"], unit),
+              "gate charge per um of the devices against eps_ox / t_ox L of the kit's models"),
     ]
-    extra = {"fanout_delay_ps": {h: d * 1e12 for h, d in zip(FANOUTS, delays)}, "c_in_unit_ff": c_in * 1e15}
-    return values, extra, checks
+    engine = {key: sets[ENGINE_FROM[key]][key] for key in KEYS}
+    ratios = [ratio(key, sets) for key in RATIO_LIMITS]
+    return engine, sets, checks, ratios
 
 
 def significant(value, digits=3):
     return float(f"{value:.{digits}g}")
 
 
-def write(values, extra, checks, condition, unit, out):
-    """The data file, rounded to three significant digits so that reruns give the same text."""
+def write(sets, checks, ratios, condition, unit, out):
+    """The data file, rounded to three significant digits so that reruns give the same text.
+
+    The engine's values are written from the rounded sets, so that each equals the figure it names."""
+    rounded = {}
+    for set_name, values in sets.items():
+        rounded[set_name] = {key: significant(values[key]) for key in SET_KEYS[set_name]}
+        rounded[set_name]["fanout_delay_ps"] = {h: significant(d) for h, d in values["fanout_delay_ps"].items()}
     data = {
         "corner": condition["name"],
         "vdd_v": condition["vdd"],
         "temp_c": condition["temp"],
-        "devices": {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos",
-                    "wn_um": unit["wn"], "wp_um": unit["wp"], "l_um": unit["l"]},
+        "unit": {"cell": UNIT_CELL, "nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos",
+                 "wn_um": unit["wn"], "wp_um": unit["wp"], "l_um": unit["l"]},
     }
-    data.update({key: significant(values[key]) for key in KEYS})
-    data["c_in_unit_ff"] = significant(extra["c_in_unit_ff"])
-    data["fanout_delay_ps"] = {h: significant(d) for h, d in extra["fanout_delay_ps"].items()}
+    data.update({key: rounded[ENGINE_FROM[key]][key] for key in KEYS})
+    data["from"] = dict(ENGINE_FROM)
+    data.update(rounded)
+    data["ratios"] = [{"name": r["name"], "how": r["how"], "ratio": significant(r["ratio"]), "low": r["low"],
+                       "high": r["high"], "passed": r["passed"]} for r in ratios]
     data["checks"] = [{"name": c["name"], "how": c["how"], "ratio": significant(c["ratio"]),
                        "limit": c["limit"], "passed": c["passed"]} for c in checks]
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     header = ("# Generated by swidri.params (make params) from the decks in benches/params/; do not edit.\n"
-              f"# ngspice on sg13_lv devices sized like swd_inv_1, corner {condition['name']}, "
-              f"{condition['vdd']:g} V, {condition['temp']:g} C.\n")
+              f"# ngspice at corner {condition['name']}, {condition['vdd']:g} V, {condition['temp']:g} C. The set "
+              f"extracted is {UNIT_CELL} as signoff extract writes it;\n"
+              f"# the set devices is sg13_lv devices sized like it. 'from' names the set of each engine value.\n")
     out.write_text(header + yaml.safe_dump(data, sort_keys=False))
     return out
 
 
-def measure(out, corner_name="tt", runs=runner.RUNS / "params", parallel=None):
-    """Run the benches and write the data file. A file whose second measures disagree is not written."""
+def measure(out, corner_name="tt", runs=runner.RUNS / "params", parallel=None, netlist=EXTRACTED):
+    """Run the benches and write the data file. A file whose second measures or ratios disagree is not written."""
     condition = corner(corner_name)
     unit = unit_inverter()
     kit_root = runner.kit()[1]
-    measured = run_benches(condition, unit, runs, parallel)
-    values, extra, checks = extract(measured, unit, condition, kit_root)
+    measured = run_benches(condition, unit, runs, parallel, netlist)
+    engine, sets, checks, ratios = extract(measured, unit, condition, kit_root)
     Path(out).unlink(missing_ok=True)
-    if all(c["passed"] for c in checks):
-        write(values, extra, checks, condition, unit, out)
-    return values, checks
+    if all(c["passed"] for c in checks + ratios):
+        write(sets, checks, ratios, condition, unit, out)
+    return engine, sets, checks, ratios
+
+
+def number(path, where, key, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ParamsError(f"{path}: {where}{key} is not a number: {value!r}")
+    if value <= 0:
+        raise ParamsError(f"{path}: {where}{key} must be positive, got {value}")
 
 
 def load(path=DATA):
-    """The five engine parameters and the conditions from a data file, checked."""
+    """The engine parameters and the conditions from a data file, checked against both sets."""
     try:
         data = load_yaml(path)
     except KitError as error:
         raise ParamsError(str(error)) from None
     for key in KEYS + ("vdd_v",):
-        value = data.get(key)
         if key not in data:
             raise ParamsError(f"{path}: {key} is missing")
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise ParamsError(f"{path}: {key} is not a number: {value!r}")
-        if value < 0 or (value == 0 and key != "p_inv"):
-            raise ParamsError(f"{path}: {key} must be positive, got {value}")
+        number(path, "", key, data[key])
+    for set_name, keys in SET_KEYS.items():
+        values = data.get(set_name)
+        if not isinstance(values, dict):
+            raise ParamsError(f"{path}: the {set_name} set is missing; run make params")
+        for key in keys:
+            if key not in values:
+                raise ParamsError(f"{path}: {set_name} {key} is missing")
+            number(path, f"{set_name} ", key, values[key])
+    if data.get("from") != ENGINE_FROM:
+        raise ParamsError(f"{path}: the engine's values come from {data.get('from')}, not {ENGINE_FROM}")
+    for key, set_name in ENGINE_FROM.items():
+        if data[key] != data[set_name][key]:
+            raise ParamsError(f"{path}: {key} {data[key]} is not the {set_name} value {data[set_name][key]}")
+
+    ratios = data.get("ratios")
+    if not isinstance(ratios, list) or sorted(str(r.get("name")) for r in ratios if isinstance(r, dict)) \
+            != sorted(RATIO_LIMITS):
+        raise ParamsError(f"{path}: the ratios of the two sets are not {sorted(RATIO_LIMITS)}")
+    for key, (low, high) in RATIO_LIMITS.items():
+        value = data["extracted"][key] / data["devices"][key]
+        if not low <= value <= high:
+            raise ParamsError(f"{path}: {key} extracted over devices is {value:.3f}, outside {low:g} to {high:g}; "
+                              f"a swapped set or a lost factor")
+
     checks = data.get("checks")
     if not isinstance(checks, list) or not all(isinstance(c, dict) for c in checks):
         raise ParamsError(f"{path}: the second measures are missing")
     names = sorted(str(c.get("name")) for c in checks)
     if names != sorted(CHECK_LIMITS):
         raise ParamsError(f"{path}: second measures {names} are not {sorted(CHECK_LIMITS)}")
-    missed = [c["name"] for c in checks if c.get("passed") is not True]
+    missed = [c["name"] for c in checks + ratios if c.get("passed") is not True]
     if missed:
         raise ParamsError(f"{path}: second measures disagree: {', '.join(missed)}")
-    if not isinstance(data.get("devices"), dict):
-        raise ParamsError(f"{path}: the device sizes are missing")
+    if not isinstance(data.get("unit"), dict):
+        raise ParamsError(f"{path}: the unit inverter's sizes are missing")
     return data
 
 
 def process(data, unit):
-    """A sizing Process from a data file's values, with beta of the unit inverter."""
-    devices = data.get("devices") or {}
+    """A sizing Process from a data file's engine values, with beta of the unit inverter."""
+    sizes = data.get("unit") or {}
     for key in ("wn", "wp", "l"):
-        if devices.get(f"{key}_um") != unit[key]:
-            raise ParamsError(f"the parameters were measured at {key} = {devices.get(f'{key}_um')} um, "
+        if sizes.get(f"{key}_um") != unit[key]:
+            raise ParamsError(f"the parameters were measured at {key} = {sizes.get(f'{key}_um')} um, "
                               f"but swd_inv_1 now has {unit[key]} um: run make params")
     return Process(
         name=f"IHP SG13G2 sg13_lv, {data.get('corner', '?')}",
@@ -314,29 +450,41 @@ def process(data, unit):
     )
 
 
-def chain_stages(chain, unit, load):
-    """The stages.inc of benches/params/chain.sp for an engine-sized chain."""
+def built_counts(chain, unit):
+    """Each stage of an engine-sized chain as a whole number of unit inverters: the nearest, at least one."""
     beta = unit["wp"] / unit["wn"]
+    counts = []
     for i, (wn, wp) in enumerate(zip(chain.wn, chain.wp)):
         if abs(wp / wn - beta) > 1e-9 * beta:
             raise ParamsError(f"stage {i + 1} of the chain has Wp/Wn {wp / wn:.4g}, not {beta:.4g} of swd_inv_1")
-    sizes = [w / (unit["wn"] * 1e-6) for w in chain.wn]
+        counts.append(max(1, math.floor(wn / (unit["wn"] * 1e-6) + 0.5)))
+    return counts
+
+
+def chain_stages(counts, stage_effort, load):
+    """The stages.inc of benches/params/chain.sp: each stage as repeated unit_inv instances."""
     lines = ["* Written by swidri.params for one run",
              f".param cload={load:.6g}",
-             f"Xdrive in s0 vdd 0 scaled_inv k={sizes[0] / chain.stage_effort:.6g}"]
-    for i, size in enumerate(sizes):
-        node_out = "out" if i == len(sizes) - 1 else f"s{i + 1}"
-        lines.append(f"X{i + 1} s{i} {node_out} vdd 0 scaled_inv k={size:.6g}")
+             f"Xdrive in s0 vdd 0 scaled_inv k={counts[0] / stage_effort:.6g}"]
+    for i, count in enumerate(counts):
+        node_out = "out" if i == len(counts) - 1 else f"s{i + 1}"
+        lines += [f"X{i + 1}_{j + 1} s{i} {node_out} vdd 0 unit_inv" for j in range(count)]
     return "\n".join(lines) + "\n"
 
 
-def simulate_chain(chain, unit, load, corner_name="tt", runs=runner.RUNS / "params", name="chain"):
-    """Delays of the sized chain into its load, after the falling and the rising input of stage 1."""
+def simulate_chain(chain, unit, load, corner_name="tt", runs=runner.RUNS / "params", name="chain",
+                   netlist=EXTRACTED):
+    """Build the chain of extracted swd_inv_1 and simulate it into its load.
+
+    Returns the stage counts and the delays after the falling and the rising input of stage 1."""
     condition = corner(corner_name)
-    files = {"setup.inc": setup_text(condition, unit), "stages.inc": chain_stages(chain, unit, load),
-             "chain.sp": (BENCHES / "chain.sp").read_text()}
+    counts = built_counts(chain, unit)
+    text, included = unit_text("extracted", netlist)
+    files = dict(included, **{"setup.inc": setup_text(condition, unit), "unit.sp": text,
+                              "stages.inc": chain_stages(counts, chain.stage_effort, load),
+                              "chain.sp": (BENCHES / "chain.sp").read_text()})
     folder = runner.prepare(f"{condition['name']}_{name}", files, runs)
     measured = runner.measurements(runner.run_deck(folder, "chain.sp"), ["after_fall", "after_rise"])
     if min(measured.values()) <= 0:
         raise ParamsError(f"the chain's output moved before its input: {measured}")
-    return measured
+    return counts, measured

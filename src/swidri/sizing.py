@@ -259,3 +259,15 @@ def size_gate_path(gates, c_in, c_load, tau):
         sizes.append(f * sizes[-1] / (gate.g * gate.branching))
     delay = tau * (len(gates) * f + sum(gate.p for gate in gates))
     return GatePath(path_effort=effort, stage_effort=f, c_in=sizes, delay=delay)
+
+
+def built_chain_delay(tau, p_inv, c_in, c_load):
+    """Delay of an inverter chain as built, tau sum (h_i + p_inv), with h_i = C_in,i+1 / C_in,i and the
+    last stage into the load; for a chain of equal efforts f this is (5)."""
+    if not c_in:
+        raise SizingError("a chain needs at least one stage")
+    _positive(tau=tau, c_load=c_load, **{f"C_in of stage {i + 1}": c for i, c in enumerate(c_in)})
+    if not isinstance(p_inv, (int, float)) or not math.isfinite(p_inv) or p_inv < 0:
+        raise SizingError(f"p_inv must be a number from 0, got {p_inv!r}")
+    loads = list(c_in[1:]) + [c_load]
+    return tau * sum(load / c + p_inv for c, load in zip(c_in, loads))

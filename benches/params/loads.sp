@@ -1,9 +1,4 @@
-* Parameter benches: the unit inverter (sized like swd_inv_1) and its fanout loads
-
-.subckt unit_inv a y vdd vss
-XN y a vss vss sg13_lv_nmos w={wn} l={l}
-XP y a vdd vdd sg13_lv_pmos w={wp} l={l}
-.ends
+* Parameter benches: fanout loads of the unit inverter unit_inv, which the run's unit.sp defines
 
 * fanoutH loads its input with H unit inverters; the first drives y, the others drive nothing
 .subckt fanout1 a y vdd vss

@@ -56,20 +56,38 @@ the delay of (5). `--json` prints one JSON object. For gate paths the engine als
 logical-effort form, in which stage i + 1 gets `f C_in,i / g_i` and the delay is
 `tau (N f + sum p_i)`.
 
-The SG13G2 parameters are measured at tt (1.2 V, 25 C) on `sg13_lv_nmos` and `sg13_lv_pmos` devices
-sized like `swd_inv_1`, by the decks in `benches/params/`. `make params` runs them and
-`benches/params/sg13g2_tt.yaml` is the committed result, which `swidri params --json` prints.
+The SG13G2 parameters are measured at tt (1.2 V, 25 C) by the decks in `benches/params/`, twice
+where the layout matters. The extracted set runs the fanout, ring and gate-charge decks on
+`swd_inv_1` as `signoff extract` writes it (pre_layout=0 devices and the drawn wiring). The devices
+set runs every deck on `sg13_lv_nmos` and `sg13_lv_pmos` sized like `swd_inv_1`, which the kit's
+models simulate with their pre_layout=1 estimates of fringe and overlap capacitance. The engine
+takes tau, p_inv and C_g from the extracted set, because every path it sizes is built of extracted
+cells, and C_p and J_D,n from the devices set, as the sizing paper defines them. `make params`
+writes both sets into one file and `benches/params/sg13g2_tt.yaml` is the committed result, which
+`swidri params` prints (`--json` gives the engine's values).
 
-| parameter | how it is measured | second measure |
-|---|---|---|
-| tau, p_inv | mean of tPHL and tPLH of a unit inverter at fanouts 1 to 6, fitted to `tau (h + p_inv)` | 9-stage ring oscillators at FO1 and FO4, within 10 % |
-| C_g (stands in for C_ox L) | input charge over a full swing of a unit inverter driving FO4, per um of Wn + Wp | eps_ox / t_ox x L from the kit's model cards, within 25 % |
-| C_p | output-node charge over a full swing with both devices held off, per um of Wn (1 + beta) | mean small-signal capacitance at 13 drain voltages, within 5 % |
-| J_D,n | NMOS drain current at Vgs = Vds = 1.2 V, per um | discharge of 1 pF by the same device, within 5 % |
+| parameter | how it is measured | second measure | engine | extracted | devices |
+|---|---|---|---|---|---|
+| tau (ps) | mean of tPHL and tPLH of a unit inverter at fanouts 1 to 6, fitted to `tau (h + p_inv)` | 9-stage ring oscillators at FO1 and FO4, within 10 % | 15.2 | 15.2 | 17.8 |
+| p_inv | the same fit | the same rings | 0.607 | 0.607 | 0.48 |
+| C_in of the unit (fF) | input charge over a full swing of a unit inverter driving FO4 | the tt Liberty's capacitance of `swd_inv_1` A (3.20 fF), within 5 % (`tests/test_params.py`) | 3.21 | 3.21 | 3.75 |
+| C_g (fF/um, stands in for C_ox L) | C_in of the unit per um of Wn + Wp | devices: eps_ox / t_ox x L from the kit's model cards, within 25 % | 1.71 | 1.71 | 1.99 |
+| C_p (fF/um) | output-node charge over a full swing with both devices held off, per um of Wn (1 + beta) | mean small-signal capacitance at 13 drain voltages, within 5 % | 0.806 | - | 0.806 |
+| J_D,n (mA/um) | NMOS drain current at Vgs = Vds = 1.2 V, per um | discharge of 1 pF by the same device, within 5 % | 0.388 | - | 0.388 |
 
-The data file records each ratio. From that file the engine sizes a chain to 300 fF as N = 4
-(N_opt 3.81, f 2.99) with a delay of 247 ps by (5), and ngspice gives 240 ps as the mean of both
-edges (`swidri size --load 300f --simulate`, run on the committed parameters).
+The file also holds the ratio of the two sets with its range: tau 0.850 (0.75 to 0.95), p_inv 1.26
+(1.10 to 1.45) and C_in 0.855 (0.75 to 0.95). The extracted cell is lighter at the gate than the
+kit's estimates and heavier at the output, where its drawn wiring adds to its own load. A ratio on
+the other side of 1 means the sets were swapped, and one near 0.5 or 2 a lost factor; either way
+`make params` writes no file and the reader refuses one. The fanout-4 delay is 69.7 ps extracted
+against 79.7 ps on the devices, so a prediction on the devices set would run about 13 % slow
+against the cells it sizes. The figures are from the `make params` run of commit RUNCOMMIT.
+
+From that file the engine sizes a chain to 300 fF as N = 4 (N_opt 3.83, f 3.11) with a delay of
+226 ps by (5). `swidri size --load 300f --simulate` builds that chain of repeated extracted
+`swd_inv_1` instances, the nearest whole count in each stage (1, 3, 10, 30), for which the engine
+gives 226.1 ps. ngspice gives 211.1 ps after the falling input and 212.4 ps after the rising one,
+a mean of 211.7 ps, 0.937 of the engine's delay (same run).
 
 The study is not built yet. Until it is, `make study` builds the library, measures the engine's
 parameters, sizes the 300 fF inverter chain and prints what is still missing, which is the list in

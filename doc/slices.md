@@ -54,8 +54,11 @@ slice against itself.
 ### Sizing
 
 We sized the final stage so that eight x1 slices drive 300 fF, which gives each slice 37.5 fF. The
-estimate below uses logical effort with the parameters of `benches/params/sg13g2_tt.yaml`
-(tau 17.8 ps, p_inv 0.48, gate capacitance 1.99 fF per um of Wn + Wp).
+estimate below uses logical effort with the parameters that `benches/params/sg13g2_tt.yaml` held
+when the slices were sized (tau 17.8 ps, p_inv 0.48, gate capacitance 1.99 fF per um of Wn + Wp).
+Those were measured on devices with the kit's pre_layout=1 estimates; the file keeps them as its
+devices set, and the engine now takes tau 15.2 ps, p_inv 0.607 and 1.71 fF per um from the
+extracted `swd_inv_1` (README, Sizing engine). The estimate is left as it was made.
 
 | stage | input capacitance | logical effort g | electrical effort h | parasitic p | g h + p |
 |---|---|---|---|---|---|
