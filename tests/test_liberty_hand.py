@@ -131,8 +131,8 @@ def test_inverter_against_rc_estimate():
 
     # Output node
     on_output = [d for d in devices(path) if "Y" in (d.drain, d.source)]
-    nmos = [d for d in on_output if d.model == params["devices"]["nmos"]]
-    pmos = [d for d in on_output if d.model == params["devices"]["pmos"]]
+    nmos = [d for d in on_output if d.model == params["unit"]["nmos"]]
+    pmos = [d for d in on_output if d.model == params["unit"]["pmos"]]
     assert len(nmos) == 1 and len(pmos) == 1, f"{path}: expected one NMOS and one PMOS on Y"
     nmos, pmos = nmos[0], pmos[0]
     wiring = 0.0
