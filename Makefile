@@ -18,6 +18,9 @@ LEF := $(CELLS:%=build/lef/%.lef)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 
 PARAMS := build/params/sg13g2_tt.yaml
+EFFORTS := build/efforts/sg13g2_tt.yaml
+EFFORT_CELLS := swd_inv_2 swd_inv_4 swd_inv_8 swd_mux2tg_1 swd_mux2aoi_1 swd_slicecc_1 swd_slicesg_1
+SIZING_REPORT := build/sizing/cases.txt
 
 # One Liberty per locked corner, named after the kit's libraries of the same conditions
 CORNERS := tt ss
@@ -28,20 +31,25 @@ LIBS := $(LIB_TT) $(LIB_SS)
 # A recipe that fails leaves no half-made target for the next make to take as done
 .DELETE_ON_ERROR:
 
-.PHONY: all venv gds lef lib lib-between liberty-check verilog params block block-check views study signoff test test-sizing clean
+.PHONY: all venv gds lef lib lib-between liberty-check verilog params efforts sizing-cases block block-check views study \
+    signoff test test-sizing clean
 
-all: gds lef lib verilog params block
+all: gds lef lib verilog params efforts block
 
 venv: $(VENV)/ready
 
-# The requirements are read from pyproject.toml; the package itself is not installed
+# Requirements from pyproject.toml
 REQUIREMENTS := import tomllib; p = tomllib.load(open("pyproject.toml", "rb"))["project"]; \
     print("\n".join(p["dependencies"] + p["optional-dependencies"]["test"]))
 
+# The swidri command is linked to src/ by setuptools' develop, because pip install -e needs the
+# wheel package, which the venv does not have. Our targets still run PYTHONPATH=src, which comes
+# ahead of the link.
 $(VENV)/ready: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(PYTHON) -c '$(REQUIREMENTS)' > $(VENV)/requirements.txt
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check --no-cache-dir -r $(VENV)/requirements.txt
+	$(PY) -W ignore -c 'import setuptools; setuptools.setup()' --quiet develop --no-deps
 	touch $@
 
 # Layout, redrawn only where its family macro, the template or the driver changed
@@ -107,6 +115,24 @@ $(PARAMS): $(wildcard benches/params/*.sp) build/extracted/swd_inv_1.spice src/s
     src/swidri/runner.py src/swidri/sizing.py layout/cells.yaml signoff/swidri.limits.toml | venv
 	$(SWIDRI) params --measure $@
 
+# Logical effort and parasitic delay of every input a driver path uses, on the extracted cells
+efforts: $(EFFORTS)
+
+$(EFFORTS): $(wildcard benches/efforts/*.sp) $(EFFORT_CELLS:%=build/extracted/%.spice) $(PARAMS) \
+    src/swidri/efforts.py src/swidri/params.py src/swidri/runner.py layout/cells.yaml cells/library.yaml | venv
+	$(SWIDRI) efforts --measure $@ --params $(PARAMS)
+
+# The 20 sizing cases of tests/cases/, built of extracted cells and simulated at tt. The table is
+# kept only when the judge passes, or when its miss is listed in signoff/pending.
+sizing-cases: $(SIZING_REPORT)
+
+$(SIZING_REPORT): tests/cases/sizing.yaml benches/sizing/case.sp $(PARAMS) $(EFFORTS) \
+    $(ROW_CELLS:%=build/extracted/%.spice) build/extracted/swd_slicecc_1.spice build/extracted/swd_slicesg_1.spice \
+    src/swidri/cases.py src/swidri/sizing.py src/swidri/efforts.py signoff/pending | venv
+	mkdir -p $(dir $@)
+	$(SWIDRI) sizing-cases --params $(PARAMS) --efforts $(EFFORTS) > $@.part; status=$$?; cat $@.part; \
+	    test $$status -eq 0 && mv $@.part $@
+
 # The routed block of flow/: OpenROAD-flow-scripts takes it to 6_final in build/block/work
 BLOCK_RESULTS := odb gds v spef sdc
 BLOCK := $(BLOCK_RESULTS:%=build/block/6_final.%)
@@ -134,18 +160,20 @@ block-check: $(BLOCK) $(ROW_CELLS:%=build/extracted/%.spice)
 	$(SWIDRI) block-check --liberty $(KIT_LIB_TT) --liberty $(LIB_TT)
 
 # Refresh the committed views from the build
-views: lef lib verilog params
+views: lef lib verilog params efforts
 	mkdir -p lef verilog $(dir $(LIBS:build/%=%))
 	cp $(LEF) lef/
 	cp $(LIB_TT) $(dir $(LIB_TT:build/%=%))
 	cp $(LIB_SS) $(dir $(LIB_SS:build/%=%))
 	cp $(VERILOG) verilog/
 	cp $(PARAMS) benches/params/
+	cp $(EFFORTS) benches/efforts/
 
 study: all
 	@echo "Built the library views of: $(CELLS)"
 	@echo "Measured the SG13G2 parameters of the sizing engine into $(PARAMS)."
 	$(SWIDRI) size --load 300f --params $(PARAMS)
+	$(SWIDRI) efforts --file $(EFFORTS) --params $(PARAMS)
 	@echo "Not built yet: the x2 and x4 slices, the tap and end slices, the stacks, the drivers and the study."
 	@echo "Each missing part is a row of signoff/pending:"
 	@grep -v '^#' signoff/pending | sed '/^$$/d; s/^/  /'
@@ -158,6 +186,7 @@ test: all
 	$(MAKE) --no-print-directory lib-between
 	$(MAKE) --no-print-directory liberty-check
 	$(MAKE) --no-print-directory block-check
+	$(MAKE) --no-print-directory sizing-cases
 	signoff run signoff/swidri.toml
 
 test-sizing: | venv

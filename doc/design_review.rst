@@ -5,7 +5,7 @@ Design review
 This table holds the findings of the plan's design review (DR1 to DR13), of a second reading of
 the plan (DR14 to DR17, nothing simulated yet), of a review of the DR14 to DR17 changes (DR18 to
 DR22, one case run as a model and the rest worked by hand) and of benches and blocks run while the
-cells were built (CS1 to CS3), with the fix for each and where it stands.
+cells were built (CS1 to CS4), with the fix for each and where it stands.
 Severity is high where a wrong ranking, a wrong figure or a short could ship without any check
 failing. A covering test that does not exist yet is named by its row key in ``signoff/pending``,
 which CI prints on every landing.
@@ -32,17 +32,19 @@ which CI prints on every landing.
        stage (both near 2). The clocked pairs alone came out with twice the slice count, and C_ox
        for IHP SG13G2 had no source.
      - high
-     - Partly in place. ``src/swidri/sizing.py`` keeps the paper's equations (1) to (11) for the
-       paper's own test, and sizes gate paths by ``C_in,i+1 = f C_in,i / g_i`` with delay
+     - Fixed. ``src/swidri/sizing.py`` keeps the paper's equations (1) to (11) for the paper's own
+       test, and sizes gate paths by ``C_in,i+1 = f C_in,i / g_i`` with delay
        ``tau (N f + sum p_i)``. tau, p_inv and the gate capacitance per um (in place of C_ox) come
        from ngspice on the extracted ``swd_inv_1``, C_p and J_D,n from sg13_lv devices
-       (``benches/params/``, CS3), and C_in is charge over swing. Not built yet: g and p of the
-       drawn muxes and slices.
+       (``benches/params/``, CS3), and C_in is charge over swing. g and p of every input that a
+       driver path uses (``swd_inv_2`` to ``_8``, both muxes' A0 and A1, both slices' A) are
+       fitted on the extracted cells by ``make efforts``. The AOI22 mux measures 1.40 and 1.54,
+       the TG mux 2.5.
      - ``tests/test_sizing.py`` (N_opt 2.3 from the paper's inputs, Table I, the analytic columns
        of Tables II and III, the gate-path form with g = 2 in both positions),
-       ``tests/test_params.py`` (each parameter against a second measure, and the 300 fF chain of
-       extracted ``swd_inv_1`` re-simulated within 10 % of the engine's delay as built) and the
-       fault ``rho_without_pinv``, which ``signoff run`` plants. Pending ``sizing:cases`` (18 of 20 within 10 %) and ``sizing:cell_efforts``.
+       ``tests/test_params.py`` (each parameter against a second measure), ``tests/test_efforts.py``
+       (each g against its hand figure within 30 %), ``make sizing-cases`` (20 of 20 cases within
+       10 %, CS4) and the fault ``rho_without_pinv``, which ``signoff run`` plants.
    * - DR3. Delay target set by the sweep's limits
      - The equal-delay point was the slowest pair's fastest swept delay. An x4 pair met it at its
        first point, and widening one sweep could reorder the ranking.
@@ -65,9 +67,10 @@ which CI prints on every landing.
      - ``signoff run`` plants the faults that are in place: ``rho_without_pinv`` (caught by
        ``make test-sizing``), ``clocked_slice_en_enb_swapped`` and ``clocked_slice_stack_node_cut``
        (caught by logic on ``swd_slicecc_1``), ``clocked_slice_stack_node_open`` (caught by
-       LVS) and ``liberty_offstate_cap_halved`` (caught by ``make liberty-check``). Pending
+       LVS) and ``liberty_offstate_cap_halved`` (caught by ``make liberty-check``). The 20
+       sizing cases run in ``make sizing-cases``. Pending
        ``swidri:faults:stack_pitch_one_grid_off``, ``swidri:faults:stack_enable_track_moved``,
-       ``study:ranking``, ``sizing:cases`` and ``ci:budget``.
+       ``study:ranking`` and ``ci:budget``.
    * - DR5. Full-height Metal2 pin shorts to the power grid
      - The ihp-sg13g2 grid of OpenROAD-flow-scripts drops via stacks with Metal2 pads on the rails
        at every strap. A mux whose S pin crosses both rails shorts S to VDD or VSS under a strap,
@@ -152,14 +155,16 @@ which CI prints on every landing.
        in the routed block. Abutment pairs grow as the square of the row-cell count and pass
        signoff's limit of 500 junctions at about 22 cells.
      - medium
-     - In place for the layout and sign-off. One macro (``layout/inverter.rb``) draws the fixed set
-       ``swd_inv_1``, ``_2``, ``_4`` and ``_8``, and their schematics repeat the device line per
-       finger, with no ``m=``. Not built yet: the engine must build each stage from repeated
-       instances of this set, never from ``m=``, which ngspice can drop silently, and print the
-       exact width beside the built one.
+     - Fixed. One macro (``layout/inverter.rb``) draws the fixed set ``swd_inv_1``, ``_2``, ``_4``
+       and ``_8``, and their schematics repeat the device line per finger, with no ``m=``. The
+       engine builds each taper stage as repeated instances of one cell of the set (the least area
+       within a factor of 1.25 of the exact size, ``sizing.taper_stage``), predicts the delay as
+       built and prints the exact size beside the built one.
      - ``tests/test_layout.py`` (1, 2, 4 and 8 fingers) and ``signoff run``, which passes DRC,
-       abutment, LVS, extraction, LEF and logic for all four cells. The engine's part is pending
-       ``sizing:taper_set``.
+       abutment, LVS, extraction, LEF and logic for all four cells. ``tests/test_sizing.py`` holds
+       the rounding rule's cases (a stage below one ``swd_inv_1``, 1000 units, the tolerance edge,
+       unequal areas in both orders) and ``tests/test_cases.py`` checks that the case netlists
+       repeat instances and carry no ``m=``.
    * - DR14. Shared x1 pitch pads the clocked slice
      - The clocked slice needs about 4 gate columns and the split-gate slice about 6. One x1 pitch
        wide enough for the split-gate slice pads every clocked slice, and the study counts the
@@ -289,3 +294,21 @@ which CI prints on every landing.
        ``swd_inv_1`` A within 5 %; the 300 fF chain of extracted ``swd_inv_1`` within 10 % of the
        engine's delay as built. ``[[rebuilt]]`` in ``signoff/swidri.toml`` compares the committed
        file with the one ``make params`` writes.
+   * - CS4. Logical effort without the input edge
+     - The first run of the 20 sizing cases had 8 within 10 %, and 9 once ``swd_inv_2`` to ``_8``
+       had efforts of their own. Every inverter chain simulated 10 to 22 % faster than the engine's
+       delay as built. Per-stage delays of ``chain_300f`` showed why:
+       the first stage, driven by a lightly loaded ``swd_inv_1``, took 36.5 ps against 54.8 ps
+       predicted, and each later stage was fast or slow by the difference between its own effort
+       and that of the stage driving it. The fits hold each stage in a chain of equal stages, so
+       their tau and g include an input edge of the stage's own effort.
+     - medium
+     - Fixed. ``benches/params/slope.sp`` measures the slope factor s on the extracted
+       ``swd_inv_1`` (a fanout-4 stage driven by chains of fanout 1 to 6), 0.555, with the fanout-2
+       stage as its second measure (0.476, within 20 %). The engine adds ``tau s (e_i-1 - e_i)`` to
+       each stage, which vanishes in a chain of equal stages. The efforts of ``swd_inv_2`` to
+       ``_8`` are fitted apart from ``swd_inv_1``, because fingers that share diffusion give them
+       a p of 0.47 against 0.61. s was added after reading that run; no case input changed.
+     - ``make sizing-cases`` (20 of 20 within 10 %, ratios 0.942 to 1.063),
+       ``tests/test_sizing.py`` (the slope term by hand, and zero in an equal chain) and
+       ``tests/test_params.py`` (the fit of s).

@@ -135,6 +135,18 @@ def test_bad_small_signal_capacitances_fail(caps):
         params.small_signal_mean(caps, 1.2)
 
 
+def test_slope_factor_of_an_exact_line():
+    measured = {f"own4_{edge}{h}": 15e-12 * (4 + 0.6 + 0.55 * (h - 4)) for h in params.FANOUTS
+                for edge in ("first", "second")}
+    assert params.slope_factor(measured, 4, 15e-12) == pytest.approx(0.55)
+
+
+def test_slope_factor_falling_with_fanout_fails():
+    measured = {f"own4_{edge}{h}": 15e-12 * (10 - h) for h in params.FANOUTS for edge in ("first", "second")}
+    with pytest.raises(ParamsError, match="does not grow"):
+        params.slope_factor(measured, 4, 15e-12)
+
+
 @pytest.mark.parametrize("ratio, passed", [(1.0999, True), (1.1001, False), (0.9001, True), (0.8999, False)])
 def test_check_limit_on_both_sides(ratio, passed):
     result = params.check("extracted_fo4_ring", ratio * 80e-12, 80e-12, "probe")
@@ -414,7 +426,8 @@ def test_engine_delay_against_the_simulated_chain(tmp_path):
     chain = sizing.size_chain(process, 300e-15, unit["wn"] * 1e-6, unit["wp"] * 1e-6)
     counts, measured = params.simulate_chain(chain, unit, 300e-15, runs=tmp_path)
     c_unit = process.c_gate * (unit["wn"] + unit["wp"]) * 1e-6
-    built = sizing.built_chain_delay(process.tau, process.p_inv, [n * c_unit for n in counts], 300e-15)
+    built = sizing.built_chain_delay(process.tau, process.p_inv, [n * c_unit for n in counts], 300e-15,
+                                     params.load()["slope"], chain.stage_effort)
     mean = (measured["after_fall"] + measured["after_rise"]) / 2
     assert mean == pytest.approx(built, rel=0.10), f"the engine gives {built:.3e} s as built, ngspice {mean:.3e} s"
 

@@ -202,6 +202,80 @@ def test_bad_built_chain_fails(c_in, p_inv, message):
         sizing.built_chain_delay(10e-12, p_inv, c_in, 12e-15)
 
 
+def test_slope_term_by_hand():
+    # efforts 3 and 4 from an input edge of effort 1: 10 ps (8 + 0.5 ((1 - 3) + (3 - 4)))
+    delay = sizing.built_path_delay(10e-12, [Gate("a", 1.0, 0.5), Gate("b", 1.0, 0.5)], [1e-15, 3e-15], 12e-15,
+                                    slope=0.5, input_effort=1.0)
+    assert delay == pytest.approx(65e-12)
+
+
+def test_slope_term_vanishes_in_an_equal_chain():
+    chain = paper_chain(3)
+    c_in = [PAPER.c_gate * (wn + wp) for wn, wp in zip(chain.wn, chain.wp)]
+    delay = sizing.built_chain_delay(PAPER.tau, PAPER.p_inv, c_in, PAPER_LOAD, slope=0.6,
+                                     input_effort=chain.stage_effort)
+    assert delay == pytest.approx(chain.delay)
+
+
+@pytest.mark.parametrize("slope, input_effort", [(1.0, 1.0), (-0.1, 1.0), (0.5, None), (0.5, 0.0)])
+def test_bad_slope_fails(slope, input_effort):
+    with pytest.raises(SizingError):
+        sizing.built_chain_delay(10e-12, 0.5, [1e-15], 12e-15, slope=slope, input_effort=input_effort)
+
+
+def test_path_with_a_capacitance_per_gate():
+    with pytest.raises(SizingError, match="one input capacitance a gate"):
+        sizing.built_path_delay(10e-12, [Gate("a", 1.0, 0.5)], [1e-15, 2e-15], 12e-15)
+
+
+# Taper set
+TAPERS = {"swd_inv_1": (1, 5.44), "swd_inv_2": (2, 7.26), "swd_inv_4": (4, 10.89), "swd_inv_8": (8, 18.14)}
+
+
+def built(units, taper_set=TAPERS):
+    stage = sizing.taper_stage(units, taper_set)
+    return stage.count, stage.cell
+
+
+@pytest.mark.parametrize("units, expected", [(0.3, (1, "swd_inv_1")), (1.0, (1, "swd_inv_1")),
+                                             (3.0, (3, "swd_inv_1")), (7.0, (1, "swd_inv_8")),
+                                             (12.0, (3, "swd_inv_4")), (100.0, (12, "swd_inv_8"))])
+def test_taper_stage(units, expected):
+    assert built(units) == expected
+
+
+def test_taper_choice_does_not_follow_the_order_of_the_set():
+    for units in (3.0, 5.0, 7.0, 12.0, 30.0, 100.0):
+        assert built(units) == built(units, dict(reversed(list(TAPERS.items()))))
+
+
+@pytest.mark.parametrize("areas, expected", [((1.0, 1.5), (1, "big")), ((1.0, 2.5), (2, "small"))])
+def test_least_area_wins_in_both_orders(areas, expected):
+    # 2 units: two small cells or one big one, both exact
+    small, big = areas
+    assert built(2.0, {"small": (1, small), "big": (2, big)}) == expected
+    assert built(2.0, {"big": (2, big), "small": (1, small)}) == expected
+
+
+@pytest.mark.parametrize("units, expected", [(6.4, (1, "x8")), (6.39, (6, "x1"))])
+def test_taper_tolerance_edge(units, expected):
+    # one x8 is 8 / 6.4 = 1.25 times the wanted size, just inside the tolerance, and least area
+    assert built(units, {"x1": (1, 1.0), "x8": (8, 2.0)}) == expected
+
+
+def test_stage_of_many_instances_keeps_its_count():
+    stage = sizing.taper_stage(1000.0, TAPERS)
+    assert (stage.cell, stage.count, stage.built) == ("swd_inv_8", 125, 1000)
+    assert stage.total_area == pytest.approx(125 * 18.14)
+
+
+@pytest.mark.parametrize("units, taper_set", [(0.0, TAPERS), (float("nan"), TAPERS), (2.0, {}),
+                                              (2.0, {"x1": (0, 1.0)})])
+def test_bad_taper_stage_fails(units, taper_set):
+    with pytest.raises(SizingError):
+        sizing.taper_stage(units, taper_set)
+
+
 # Command line
 def test_paper_json(capsys):
     assert main(["size", "--paper", "--json"]) == 0
@@ -244,3 +318,4 @@ def test_bad_command_lines_fail(argv):
 def test_missing_parameter_file_fails(tmp_path, capsys):
     assert main(["size", "--load", "300f", "--params", str(tmp_path / "none.yaml")]) == 1
     assert "missing" in capsys.readouterr().err
+

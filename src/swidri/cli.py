@@ -1,4 +1,5 @@
-"""Command line: swidri layout | lef | verilog | lib | liberty-check | block-check | compare | size | params."""
+"""Command line: swidri layout | lef | verilog | lib | liberty-check | block-check | compare | size | params |
+efforts | sizing-cases."""
 
 import argparse
 import json
@@ -6,7 +7,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import block, liberty, liberty_check, pending
+from . import block, cases, efforts, liberty, liberty_check, pending
 from . import params as parameters
 from . import sizing
 from .kit import ROOT, KitError
@@ -110,7 +111,9 @@ def size(args):
     if args.simulate:
         counts, measured = parameters.simulate_chain(chain, unit, args.load)
         c_unit = process.c_gate * (unit["wn"] + unit["wp"]) * 1e-6
-        built = sizing.built_chain_delay(process.tau, process.p_inv, [n * c_unit for n in counts], args.load)
+        # the deck's driver at 1/f of stage 1 gives stage 1 an input edge of effort f
+        built = sizing.built_chain_delay(process.tau, process.p_inv, [n * c_unit for n in counts], args.load,
+                                         data["slope"], chain.stage_effort)
         mean = (measured["after_fall"] + measured["after_rise"]) / 2
         print(f"\nBuilt of extracted swd_inv_1, nearest whole count a stage: "
               f"{', '.join(str(n) for n in counts)}; engine delay as built {built * 1e12:.4g} ps")
@@ -167,6 +170,24 @@ def show_params(args):
     print_sets(data, data)
     print()
     print_verdicts(data["checks"] + data["ratios"])
+
+
+def show_efforts(args):
+    if args.measure:
+        results = efforts.measure(args.measure, parameters_file=args.params, parallel=args.jobs)
+        passed = all(result["passed"] for pins in results.values() for result in pins.values())
+        print(f"wrote {args.measure}" if passed else f"did not write {args.measure}")
+    else:
+        results = efforts.load(args.file, parameters.load(args.params))["cells"]
+    print(f"{'cell':<16}{'pin':<5}{'g':>7}{'p':>7}{'C_in fF':>9}{'g by hand':>11}{'ratio':>8}")
+    for cell, pins in results.items():
+        for pin, result in pins.items():
+            verdict = "" if result["passed"] else f"  MISS (limit +-{efforts.G_LIMIT:.0%})"
+            print(f"{cell:<16}{pin:<5}{result['g']:>7.3g}{result['p']:>7.3g}{result['c_in_ff']:>9.3g}"
+                  f"{result['g_hand']:>11.3g}{result['ratio']:>8.3f}{verdict}")
+    missed = [f"{cell} {pin}" for cell, pins in results.items() for pin, result in pins.items() if not result["passed"]]
+    if missed:
+        raise efforts.EffortsError(f"g disagrees with its hand figure: {', '.join(missed)}")
 
 
 def show_comparison(args):
@@ -259,6 +280,18 @@ def main(argv=None):
     params_parser.add_argument("--json", action="store_true")
     params_parser.add_argument("--file", default=str(parameters.DATA), help="data file to read")
     params_parser.add_argument("--measure", metavar="OUT", help="run the benches and write a new data file")
+
+    efforts_parser = commands.add_parser("efforts", help="g and p of the muxes' and slices' path inputs")
+    efforts_parser.add_argument("--file", default=str(efforts.DATA), help="data file to read")
+    efforts_parser.add_argument("--measure", metavar="OUT", help="run the decks and write a new data file")
+    efforts_parser.add_argument("--params", default=str(parameters.DATA), help="data file of SG13G2 parameters")
+    efforts_parser.add_argument("--jobs", type=whole, help="workers (default: one per core)")
+
+    cases_parser = commands.add_parser("sizing-cases", help="the 20 sizing cases, built of extracted cells and simulated")
+    cases_parser.add_argument("--cases", default=str(cases.CASES), help="file of sizing cases")
+    cases_parser.add_argument("--params", default=str(parameters.DATA), help="data file of SG13G2 parameters")
+    cases_parser.add_argument("--efforts", default=str(efforts.DATA), help="data file of cell efforts")
+    cases_parser.add_argument("--jobs", type=whole, help="workers (default: one per core)")
     args = parser.parse_args(argv)
 
     try:
@@ -293,7 +326,19 @@ def main(argv=None):
             size(args)
         elif args.command == "params":
             show_params(args)
-    except (KitError, LayoutError, LefError, VerilogError, sizing.SizingError, parameters.ParamsError,
+        elif args.command == "efforts":
+            show_efforts(args)
+        elif args.command == "sizing-cases":
+            rows, passed, within = cases.run(args.cases, args.params, args.efforts, parallel=args.jobs)
+            print(cases.table(rows, within))
+            status, line = pending.verdict(cases.PENDING_KEY, passed)
+            if line:
+                print(f"sizing-cases: {line}")
+            if status:
+                print(f"swidri sizing-cases: fewer than {cases.NEEDED} cases within {cases.WITHIN:.0%}" if not passed
+                      else "swidri sizing-cases: the pending list is out of date", file=sys.stderr)
+            return status
+    except (cases.CaseError, efforts.EffortsError, KitError, LayoutError, LefError, VerilogError, sizing.SizingError, parameters.ParamsError,
             RunError, liberty.LibertyError, liberty_check.CheckError, block.BlockError,
             pending.PendingError) as error:
         print(f"swidri {args.command}: {error}", file=sys.stderr)

@@ -25,20 +25,22 @@ EXTRACTED = ROOT / "build" / "extracted" / "swd_inv_1.spice"
 UNIT_CELL = "swd_inv_1"
 MODELS = "libs.tech/ngspice/models"
 
-KEYS = ("tau_ps", "p_inv", "c_p_ff_per_um", "j_dn_ma_per_um", "c_g_ff_per_um")
+KEYS = ("tau_ps", "p_inv", "c_p_ff_per_um", "j_dn_ma_per_um", "c_g_ff_per_um", "slope")
 # The set that gives each engine parameter
 ENGINE_FROM = {
     "tau_ps": "extracted",
     "p_inv": "extracted",
     "c_g_ff_per_um": "extracted",
+    "slope": "extracted",
     "c_p_ff_per_um": "devices",
     "j_dn_ma_per_um": "devices",
 }
 SET_KEYS = {
-    "extracted": ("tau_ps", "p_inv", "c_in_unit_ff", "c_g_ff_per_um"),
-    "devices": ("tau_ps", "p_inv", "c_in_unit_ff", "c_g_ff_per_um", "c_p_ff_per_um", "j_dn_ma_per_um"),
+    "extracted": ("tau_ps", "p_inv", "c_in_unit_ff", "c_g_ff_per_um", "slope"),
+    "devices": ("tau_ps", "p_inv", "c_in_unit_ff", "c_g_ff_per_um", "slope", "c_p_ff_per_um", "j_dn_ma_per_um"),
 }
 FANOUTS = (1, 2, 3, 4, 5, 6)
+SLOPE_OWN = (4, 2)
 RING_STAGES = 9
 RING_PERIODS = 5
 AC_POINTS = 13
@@ -53,10 +55,11 @@ DECKS = {
     "drain_charge": ["qrise", "qfall"],
     "drain_ac": [f"cap{k}" for k in range(AC_POINTS)],
     "drain_current": ["idc", "tdrop"],
+    "slope": [f"own{own}_{edge}{h}" for own in SLOPE_OWN for h in FANOUTS for edge in ("first", "second")],
 }
 # The decks that each set runs; the drain decks hold bare devices
 SET_DECKS = {
-    "extracted": ("fanout", "ring", "gate_charge"),
+    "extracted": ("fanout", "ring", "gate_charge", "slope"),
     "devices": tuple(DECKS),
 }
 
@@ -69,6 +72,8 @@ CHECK_LIMITS = {
     "c_p_small_signal": 0.05,
     "j_dn_discharge": 0.05,
     "c_g_oxide": 0.25,
+    "extracted_slope_fanout2": 0.20,
+    "devices_slope_fanout2": 0.20,
 }
 
 # Extracted over device value: the range each ratio must fall in. The kit's pre_layout=1 estimates
@@ -279,7 +284,24 @@ def fit_set(set_name, measured, unit, condition):
         check(f"{set_name}_fo1_ring", tau * (1 + p_inv), ring[1], "tau (1 + p_inv) against a 9-stage FO1 ring"),
         check(f"{set_name}_fo4_ring", tau * (4 + p_inv), ring[4], "tau (4 + p_inv) against a 9-stage FO4 ring"),
     ]
+    if "slope" in measured:
+        slopes = {own: slope_factor(measured["slope"], own, tau) for own in SLOPE_OWN}
+        values["slope"] = slopes[SLOPE_OWN[0]]
+        checks.append(check(f"{set_name}_slope_fanout2", slopes[2], slopes[4],
+                            "slope factor of a fanout-2 stage against that of a fanout-4 stage"))
     return values, checks
+
+
+def slope_factor(measured, own, tau):
+    """s of d = tau (h + p_inv + s (P - h)): how much of the driving stage's effort P reaches a stage
+    of fanout h through its input edge, fitted over P."""
+    delays = [(measured[f"own{own}_first{h}"] + measured[f"own{own}_second{h}"]) / 2 for h in FANOUTS]
+    if any(d <= 0 for d in delays):
+        raise ParamsError(f"a delay of the slope deck is not positive: {delays}")
+    slope, _ = fit_line(FANOUTS, delays)
+    if slope <= 0:
+        raise ParamsError(f"the delay does not grow with the driving stage's fanout (slope {slope:.3g})")
+    return slope / tau
 
 
 def ratio(key, sets):

@@ -261,13 +261,82 @@ def size_gate_path(gates, c_in, c_load, tau):
     return GatePath(path_effort=effort, stage_effort=f, c_in=sizes, delay=delay)
 
 
-def built_chain_delay(tau, p_inv, c_in, c_load):
-    """Delay of an inverter chain as built, tau sum (h_i + p_inv), with h_i = C_in,i+1 / C_in,i and the
-    last stage into the load; for a chain of equal efforts f this is (5)."""
+def built_path_delay(tau, gates, c_in, c_load, slope=0.0, input_effort=None):
+    """Delay of a gate path as built, tau sum (e_i + p_i) with e_i = g_i C_in,i+1 / C_in,i and the last
+    gate into the load; for an inverter chain of equal efforts f this is (5).
+
+    With a slope factor s each stage also gets tau s (e_i-1 - e_i), the part of its delay that its
+    input edge adds or saves against an equal stage. e_0 is the effort of the stage that drives the
+    path's input."""
+    if not gates or len(gates) != len(c_in):
+        raise SizingError(f"a path needs one input capacitance a gate, got {len(gates)} gates and {len(c_in)}")
+    _positive(tau=tau, c_load=c_load, **{f"C_in of stage {i + 1}": c for i, c in enumerate(c_in)})
+    for gate in gates:
+        _positive(**{f"{gate.name} g": gate.g})
+        if not isinstance(gate.p, (int, float)) or isinstance(gate.p, bool) or not math.isfinite(gate.p) \
+                or gate.p < 0:
+            raise SizingError(f"{gate.name} p must be a number from 0, got {gate.p!r}")
+    if not isinstance(slope, (int, float)) or not math.isfinite(slope) or not 0 <= slope < 1:
+        raise SizingError(f"the slope factor must lie from 0 to below 1, got {slope!r}")
+    if slope:
+        _positive(input_effort=input_effort)
+    loads = list(c_in[1:]) + [c_load]
+    efforts = [gate.g * load / c for gate, c, load in zip(gates, c_in, loads)]
+    delay = sum(effort + gate.p for effort, gate in zip(efforts, gates))
+    if slope:
+        delay += slope * sum(before - effort for before, effort in zip([input_effort] + efforts[:-1], efforts))
+    return tau * delay
+
+
+def built_chain_delay(tau, p_inv, c_in, c_load, slope=0.0, input_effort=None):
+    """built_path_delay of an inverter chain."""
     if not c_in:
         raise SizingError("a chain needs at least one stage")
-    _positive(tau=tau, c_load=c_load, **{f"C_in of stage {i + 1}": c for i, c in enumerate(c_in)})
     if not isinstance(p_inv, (int, float)) or not math.isfinite(p_inv) or p_inv < 0:
         raise SizingError(f"p_inv must be a number from 0, got {p_inv!r}")
-    loads = list(c_in[1:]) + [c_load]
-    return tau * sum(load / c + p_inv for c, load in zip(c_in, loads))
+    gates = [Gate(f"stage {i + 1}", 1.0, p_inv) for i in range(len(c_in))]
+    return built_path_delay(tau, gates, c_in, c_load, slope, input_effort)
+
+
+# Taper set: each stage is a whole number of one inverter of the set, never m=
+TAPER_TOLERANCE = 1.25
+
+
+@dataclass(frozen=True)
+class TaperStage:
+    exact: float     # wanted size in unit inverters
+    cell: str
+    size: int        # unit inverters in one cell
+    count: int
+    area: float      # of one cell, um2
+
+    @property
+    def built(self):
+        return self.size * self.count
+
+    @property
+    def total_area(self):
+        return self.area * self.count
+
+
+def taper_stage(units, taper_set):
+    """Build one stage of `units` unit inverters from the taper set {cell: (size, area in um2)}.
+
+    Every candidate is n copies of one cell, with n the whole count just below or just above
+    units / size. Of the candidates within a factor of TAPER_TOLERANCE of the wanted size we take the
+    least area, then the nearer size; with none that near (a stage below about one swd_inv_1) the
+    nearest size wins. Delay is flat near the optimum, so a stage 20 % off costs little, while the
+    area is what the study ranks."""
+    _positive(units=units)
+    if not taper_set:
+        raise SizingError("the taper set is empty")
+    candidates = []
+    for cell, (size, area) in taper_set.items():
+        _positive(**{f"{cell} size": size, f"{cell} area": area})
+        for count in sorted({max(1, math.floor(units / size)), max(1, math.ceil(units / size))}):
+            candidates.append(TaperStage(units, cell, size, count, area))
+    error = lambda stage: abs(math.log(stage.built / units))
+    near = [stage for stage in candidates if error(stage) <= math.log(TAPER_TOLERANCE) + 1e-12]
+    if near:
+        return min(near, key=lambda stage: (round(stage.total_area, 6), error(stage), stage.count))
+    return min(candidates, key=lambda stage: (error(stage), round(stage.total_area, 6), stage.count))

@@ -16,7 +16,7 @@ written apart from the layouts. LEF, Liberty and Verilog views are written by ou
 | command | what it does |
 |---|---|
 | `make study` | the main job: builds the library views and reports the study |
-| `make test` | pytest, `make lib-between`, `make liberty-check`, `make block-check`, then `signoff run signoff/swidri.toml` |
+| `make test` | pytest, `make lib-between`, `make liberty-check`, `make block-check`, `make sizing-cases`, then `signoff run signoff/swidri.toml` |
 
 Both commands set up what they need on a fresh machine (`make venv` makes `.venv` from
 `pyproject.toml`), so nothing else has to be run first. `make lib` characterises the row cells and
@@ -25,8 +25,16 @@ timing table against ngspice between its grid points. `make liberty-check` measu
 off-state capacitance and disable arcs again and compares them with the Liberty. `make block`
 places and routes the block of `flow/`, which holds every row cell, and `make block-check` times
 its worst path through our cells in OpenSTA and again in ngspice (`doc/block.md`). `make views`
-copies freshly built LEF, Liberty, Verilog and engine parameters into the committed folders.
+copies freshly built LEF, Liberty, Verilog, engine parameters and cell efforts into the committed
+folders. `make params` and `make efforts` measure the sizing engine's inputs, and
+`make sizing-cases` re-simulates its 20 sizing cases (see Sizing engine).
 `make test-sizing` runs the sizing engine's tests alone.
+
+The `swidri` commands in the sections below are our command line. `make venv` installs it as
+`.venv/bin/swidri`, linked to this tree's `src/`, so after `. .venv/bin/activate` they run as
+shown (for example `swidri params`). The make targets call
+`PYTHONPATH=src .venv/bin/python -m swidri` instead, which runs the `src/` of the tree that make
+runs in.
 
 ## Liberty
 
@@ -57,11 +65,11 @@ logical-effort form, in which stage i + 1 gets `f C_in,i / g_i` and the delay is
 `tau (N f + sum p_i)`.
 
 The SG13G2 parameters are measured at tt (1.2 V, 25 C) by the decks in `benches/params/`, twice
-where the layout matters. The extracted set runs the fanout, ring and gate-charge decks on
+where the layout matters. The extracted set runs the fanout, ring, gate-charge and slope decks on
 `swd_inv_1` as `signoff extract` writes it (pre_layout=0 devices and the drawn wiring). The devices
 set runs every deck on `sg13_lv_nmos` and `sg13_lv_pmos` sized like `swd_inv_1`, which the kit's
 models simulate with their pre_layout=1 estimates of fringe and overlap capacitance. The engine
-takes tau, p_inv and C_g from the extracted set, because every path it sizes is built of extracted
+takes tau, p_inv, C_g and s from the extracted set, because every path it sizes is built of extracted
 cells, and C_p and J_D,n from the devices set, as the sizing paper defines them. `make params`
 writes both sets into one file and `benches/params/sg13g2_tt.yaml` is the committed result, which
 `swidri params` prints (`--json` gives the engine's values).
@@ -72,6 +80,7 @@ writes both sets into one file and `benches/params/sg13g2_tt.yaml` is the commit
 | p_inv | the same fit | the same rings | 0.607 | 0.607 | 0.48 |
 | C_in of the unit (fF) | input charge over a full swing of a unit inverter driving FO4 | the tt Liberty's capacitance of `swd_inv_1` A (3.20 fF), within 5 % (`tests/test_params.py`) | 3.21 | 3.21 | 3.75 |
 | C_g (fF/um, stands in for C_ox L) | C_in of the unit per um of Wn + Wp | devices: eps_ox / t_ox x L from the kit's model cards, within 25 % | 1.71 | 1.71 | 1.99 |
+| slope factor s | delay of a fanout-4 unit inverter against the fanout (1 to 6) of the chain that drives it, fitted to `tau (h + p_inv + s (P - h))` | the same at fanout 2, within 20 % (0.476 extracted) | 0.555 | 0.555 | 0.560 |
 | C_p (fF/um) | output-node charge over a full swing with both devices held off, per um of Wn (1 + beta) | mean small-signal capacitance at 13 drain voltages, within 5 % | 0.806 | - | 0.806 |
 | J_D,n (mA/um) | NMOS drain current at Vgs = Vds = 1.2 V, per um | discharge of 1 pF by the same device, within 5 % | 0.388 | - | 0.388 |
 
@@ -86,12 +95,87 @@ against the cells it sizes. The figures are from the `make params` run of commit
 From that file the engine sizes a chain to 300 fF as N = 4 (N_opt 3.83, f 3.11) with a delay of
 226 ps by (5). `swidri size --load 300f --simulate` builds that chain of repeated extracted
 `swd_inv_1` instances, the nearest whole count in each stage (1, 3, 10, 30), for which the engine
-gives 226.1 ps. ngspice gives 211.1 ps after the falling input and 212.4 ps after the rising one,
-a mean of 211.7 ps, 0.937 of the engine's delay (same run).
+gives 226 ps as built. ngspice gives 211.1 ps after the falling input and 212.4 ps after the rising
+one, a mean of 211.7 ps, 0.937 of the engine's delay (same run).
+
+### Cell efforts and the slope factor
+
+A driver path also runs through the larger inverters, a mux and the slices, so `make efforts`
+fits g and p of every input that a path uses on the extracted cells (`benches/efforts/`). Each
+input sits in a chain of its own cell, driven by an equal stage and loaded by H copies of the same
+pin, with the other inputs tied as in the path. The delay is fitted to `tau (g h + p)`, and C_in
+is the input charge over a full swing. As a second figure, g is compared with
+`(C_in / C_in of swd_inv_1) x (unit drive / the cell's output drive)`, the drive taken from the
+output stage's widths, and must lie within 30 %. `benches/efforts/sg13g2_tt.yaml` is the committed
+result (`swidri efforts`).
+
+| cell | pin | other inputs | g | p | C_in (fF) | g by hand |
+|---|---|---|---|---|---|---|
+| `swd_inv_2` | A | | 0.949 | 0.468 | 6.06 | 0.944 |
+| `swd_inv_4` | A | | 0.926 | 0.466 | 11.8 | 0.921 |
+| `swd_inv_8` | A | | 0.914 | 0.465 | 23.4 | 0.910 |
+| `swd_mux2tg_1` | A0 | S = 0, A1 = 0 | 2.52 | 1.78 | 8.26 | 2.57 |
+| `swd_mux2tg_1` | A1 | S = 1, A0 = 0 | 2.47 | 1.77 | 8.08 | 2.52 |
+| `swd_mux2aoi_1` | A0 | S = 0, A1 = 0 | 1.40 | 3.18 | 6.29 | 1.96 |
+| `swd_mux2aoi_1` | A1 | S = 1, A0 = 0 | 1.54 | 1.45 | 6.41 | 2.00 |
+| `swd_slicecc_1` | A | EN = 1 | 0.573 | 6.37 | 3.54 | 0.636 |
+| `swd_slicesg_1` | A | EN = 1 | 0.966 | 4.90 | 7.04 | 1.27 |
+
+The fits hold every stage among equal stages, so tau and g carry an input edge of the stage's own
+effort. In a real path a stage that follows a lighter stage is faster, and one that follows a
+heavier stage slower. The engine adds `tau s (e_i-1 - e_i)` to stage i, where e is a stage's
+effort `g h` and e_0 that of the stage driving the path's input. The term vanishes in a chain of
+equal stages and over a path sums to `tau s (e_0 - e_N)`.
+
+### Taper set
+
+The engine builds each taper stage from repeated instances of one of `swd_inv_1`, `_2`, `_4` and
+`_8`, never with `m=`. For a stage that should be u unit inverters it tries, for each cell of size
+k, the whole counts just below and just above u / k. Of the builds within a factor of 1.25 of u it
+takes the least area (from the LEF), then the nearer size. A stage below about 0.8 of a unit has no
+build that near and gets one `swd_inv_1`. Slices are rounded to the nearest whole count. The delay
+is then predicted for the path as built, with each cell's own g, p and C_in.
+
+### Sizing cases
+
+`tests/cases/sizing.yaml` holds our 20 sizing cases: twelve inverter chains from one `swd_inv_1`
+into 20 fF to 2 pF with N free or fixed, and eight paths of `swd_inv_1`, a mux pin, tapers and x1
+slices of each topology into 150, 300 and 600 fF. `make sizing-cases` sizes each case, builds it as
+a netlist of extracted cells with the side inputs of the mux driven through `swd_inv_1` cells, and
+simulates it at tt, one thread a run and the runs side by side. The path's input is driven by
+one more `swd_inv_1`, and delay is taken from that input to the load. A case is judged on the mean
+of its two edges, and A7 asks for 18 of 20 within 10 %. The run of commit RUN18 in CI gave 20 of 20:
+
+| case | built, stage by stage | built for exact | engine (ps) | after fall (ps) | after rise (ps) | mean (ps) | ratio |
+|---|---|---|---|---|---|---|---|
+| `chain_20f` | 1 x swd_inv_1, 1 x swd_inv_2 | 2 for 2.49 | 74.7 | 80.1 | 78.7 | 79.4 | 1.063 |
+| `chain_50f` | 1 x swd_inv_1, 1 x swd_inv_2, 3 x swd_inv_2 | 2 for 2.5, 6 for 6.23 | 121.5 | 118.4 | 122.3 | 120.3 | 0.990 |
+| `chain_100f` | 1 x swd_inv_1, 3 x swd_inv_1, 1 x swd_inv_8 | 3 for 3.14, 8 for 9.89 | 142.9 | 141.0 | 144.3 | 142.6 | 0.998 |
+| `chain_300f` | 1 x swd_inv_1, 3 x swd_inv_1, 1 x swd_inv_8, 4 x swd_inv_8 | 3 for 3.11, 8 for 9.66, 32 for 30 | 198.9 | 190.9 | 188.0 | 189.5 | 0.952 |
+| `chain_600f` | 1 x swd_inv_1, 3 x swd_inv_1, 1 x swd_inv_8, 3 x swd_inv_8, 8 x swd_inv_8 | 3 for 2.85, 8 for 8.1, 24 for 23, 64 for 65.6 | 229.2 | 218.7 | 221.4 | 220.0 | 0.960 |
+| `chain_1p` | 1 x swd_inv_1, 3 x swd_inv_1, 1 x swd_inv_8, 4 x swd_inv_8, 12 x swd_inv_8 | 3 for 3.15, 8 for 9.93, 32 for 31.3, 96 for 98.7 | 249.9 | 236.8 | 239.2 | 238.0 | 0.953 |
+| `chain_2p` | 1 x swd_inv_1, 3 x swd_inv_1, 1 x swd_inv_8, 3 x swd_inv_8, 9 x swd_inv_8, 26 x swd_inv_8 | 3 for 2.92, 8 for 8.54, 24 for 24.9, 72 for 72.9, 208 for 213 | 281.5 | 269.3 | 266.7 | 268.0 | 0.952 |
+| `chain_100f_n2` | 1 x swd_inv_1, 3 x swd_inv_2 | 6 for 5.58 | 146.2 | 144.1 | 138.5 | 141.3 | 0.967 |
+| `chain_300f_n3` | 1 x swd_inv_1, 1 x swd_inv_4, 5 x swd_inv_4 | 4 for 4.54, 20 for 20.6 | 189.9 | 179.9 | 184.0 | 181.9 | 0.958 |
+| `chain_300f_n5` | 1 x swd_inv_1, 1 x swd_inv_2, 3 x swd_inv_2, 2 x swd_inv_8, 4 x swd_inv_8 | 2 for 2.48, 6 for 6.14, 16 for 15.2, 32 for 37.7 | 202.7 | 196.0 | 199.9 | 198.0 | 0.977 |
+| `chain_1p_n4` | 1 x swd_inv_1, 1 x swd_inv_4, 2 x swd_inv_8, 9 x swd_inv_8 | 4 for 4.2, 16 for 17.6, 72 for 74.1 | 242.5 | 231.3 | 227.4 | 229.4 | 0.946 |
+| `chain_2p_n5` | 1 x swd_inv_1, 1 x swd_inv_4, 3 x swd_inv_4, 5 x swd_inv_8, 21 x swd_inv_8 | 4 for 3.62, 12 for 13.1, 40 for 47.5, 168 for 172 | 274.1 | 256.6 | 259.6 | 258.1 | 0.942 |
+| `tg_cc_300f` | 1 x swd_inv_1, 1 x swd_mux2tg_1, 1 x swd_inv_4, 13 x swd_slicecc_1 | 4 for 3.82, 13 slices for 13 | 322.6 | 323.8 | 315.3 | 319.6 | 0.991 |
+| `tg_sg_300f` | 1 x swd_inv_1, 1 x swd_mux2tg_1, 1 x swd_inv_4, 9 x swd_slicesg_1 | 4 for 4.55, 9 slices for 9.24 | 326.6 | 324.1 | 325.1 | 324.6 | 0.994 |
+| `aoi_cc_300f` | 1 x swd_inv_1, 1 x swd_mux2aoi_1, 1 x swd_inv_4, 14 x swd_slicecc_1 | 4 for 4.72, 14 slices for 14.4 | 322.2 | 335.4 | 311.6 | 323.5 | 1.004 |
+| `aoi_sg_300f` | 1 x swd_inv_1, 1 x swd_mux2aoi_1, 3 x swd_inv_2, 10 x swd_slicesg_1 | 6 for 5.61, 10 slices for 10.3 | 322.6 | 334.0 | 318.1 | 326.1 | 1.011 |
+| `tg_cc_150f_a1` | 1 x swd_inv_1, 1 x swd_mux2tg_1, 5 x swd_slicecc_1 | 5 slices for 4.74 | 294.7 | 297.5 | 302.1 | 299.8 | 1.017 |
+| `aoi_sg_150f_a1` | 1 x swd_inv_1, 1 x swd_mux2aoi_1, 3 x swd_slicesg_1 | 3 slices for 3.49 | 268.1 | 289.0 | 273.3 | 281.1 | 1.049 |
+| `tg_sg_600f` | 1 x swd_inv_1, 1 x swd_mux2tg_1, 1 x swd_inv_4, 3 x swd_inv_4, 23 x swd_slicesg_1 | 4 for 3.72, 12 for 13.6, 23 slices for 22.6 | 358.0 | 352.1 | 347.3 | 349.7 | 0.977 |
+| `aoi_cc_600f_t2` | 1 x swd_inv_1, 1 x swd_mux2aoi_1, 1 x swd_inv_4, 3 x swd_inv_4, 32 x swd_slicecc_1 | 4 for 3.91, 12 for 11.8, 32 slices for 32.2 | 331.9 | 329.0 | 320.6 | 324.8 | 0.978 |
+
+The chains simulate up to 6 % faster than the engine predicts, except the smallest load
+(`chain_20f`), which is 6 % slower. The paths lie between 2 % faster and 5 % slower, the slowest
+being the lightest path (`aoi_sg_150f_a1`).
 
 The study is not built yet. Until it is, `make study` builds the library, measures the engine's
-parameters, sizes the 300 fF inverter chain and prints what is still missing, which is the list in
-`signoff/pending`.
+parameters and cell efforts, sizes the 300 fF inverter chain and prints what is still missing,
+which is the list in `signoff/pending`.
 
 ## Cells
 

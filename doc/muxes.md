@@ -60,8 +60,21 @@ eighth gates and on the select gate, all three on the Metal2 S line.
 Every AOI22 device sits in a series pair, so it is drawn as two fingers of the unit width. A
 pull-down or pull-up path then matches one unit device, and each data input loads two unit NMOS
 and two unit PMOS fingers, which is twice the input of swd_inv_1. By construction that makes the
-logical effort of each input about 2. The measured g and p of both muxes are still open
-(`sizing:cell_efforts` in `signoff/pending`).
+logical effort of each input about 2.
+
+Measured on the extracted cells (`make efforts`, run RUN18), the AOI22 mux has g 1.40 and p 3.18
+from A0, and g 1.54 and p 1.45 from A1. A0 is the slower input because its NMOS sits at the rail end
+of each series pair, so the inner node discharges with Y. The series pairs drive more than half a
+unit device each, which puts g at 0.72 and 0.77 of the hand figure. The TG mux has g 2.52 and 2.47
+with p 1.78 and 1.77. Its input charge of 8.3 fF holds the output inverter's gate and both
+diffusions of the transmission gate, so the stage that drives A0 sees about 2.6 unit loads.
+
+| cell | pin | g | p | C_in (fF) |
+|---|---|---|---|---|
+| `swd_mux2tg_1` | A0 | 2.52 | 1.78 | 8.26 |
+| `swd_mux2tg_1` | A1 | 2.47 | 1.77 | 8.08 |
+| `swd_mux2aoi_1` | A0 | 1.40 | 3.18 | 6.29 |
+| `swd_mux2aoi_1` | A1 | 1.54 | 1.45 | 6.41 |
 
 ## Drawing limits
 
