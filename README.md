@@ -144,7 +144,7 @@ slices of each topology into 150, 300 and 600 fF. `make sizing-cases` sizes each
 a netlist of extracted cells with the side inputs of the mux driven through `swd_inv_1` cells, and
 simulates it at tt, one thread a run and the runs side by side. The path's input is driven by
 one more `swd_inv_1`, and delay is taken from that input to the load. A case is judged on the mean
-of its two edges, and A7 asks for 18 of 20 within 10 %. The run of commit RUN18 in CI gave 20 of 20:
+of its two edges, and A7 asks for 18 of 20 within 10 %. The CI run of commit 3ba6a3a on a clean clone gave 20 of 20:
 
 | case | built, stage by stage | built for exact | engine (ps) | after fall (ps) | after rise (ps) | mean (ps) | ratio |
 |---|---|---|---|---|---|---|---|

@@ -89,7 +89,7 @@ the input edge. tau was fitted on chains whose inputs have edges of about 80 ps,
 17 ps from a lightly loaded `swd_inv_8`. Z rises more slowly than it falls because the PMOS to
 NMOS width ratio is 1.67, against 1.94 in the unit inverter.
 
-Fitted on the extracted cells like the muxes (`make efforts`, run RUN18), A of `swd_slicecc_1` has
+Fitted on the extracted cells like the muxes (`make efforts` in the CI run of 3ba6a3a), A of `swd_slicecc_1` has
 g 0.573 and p 6.37 with 3.54 fF of input, and A of `swd_slicesg_1` has g 0.966 and p 4.90 with
 7.04 fF. The split-gate slice's A drives both the NAND and the NOR, so it loads the last taper twice
 as much for the same final stage.
