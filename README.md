@@ -90,7 +90,8 @@ kit's estimates and heavier at the output, where its drawn wiring adds to its ow
 the other side of 1 means the sets were swapped, and one near 0.5 or 2 a lost factor; either way
 `make params` writes no file and the reader refuses one. The fanout-4 delay is 69.7 ps extracted
 against 79.7 ps on the devices, so a prediction on the devices set would run about 13 % slow
-against the cells it sizes. The figures are from the `make params` run of commit 1a1545c in CI on a clean clone.
+against the cells it sizes. The figures are from the `make params` run of commit 1a1545c in CI on a clean clone, and s from that of
+3ba6a3a.
 
 From that file the engine sizes a chain to 300 fF as N = 4 (N_opt 3.83, f 3.11) with a delay of
 226 ps by (5). `swidri size --load 300f --simulate` builds that chain of repeated extracted
