@@ -7,7 +7,7 @@ PY := $(VENV)/bin/python
 SWIDRI := PYTHONPATH=src $(PY) -m swidri
 
 CELLS := swd_inv_1 swd_inv_2 swd_inv_4 swd_inv_8 swd_mux2tg_1 swd_mux2aoi_1 swd_slicecc_1 swd_slicecc_1x2 \
-    swd_slicesg_1 swd_slicesg_1x2
+    swd_slicesg_1 swd_slicesg_1x2 swd_slicecc_2 swd_slicecc_4 swd_slicesg_2 swd_slicesg_4 swd_slicetap swd_sliceend
 ROW_CELLS := swd_inv_1 swd_inv_2 swd_inv_4 swd_inv_8 swd_mux2tg_1 swd_mux2aoi_1
 # The cells of the Liberty: the row cells and the x1 slices, not the abutted pairs
 LIB_CELLS := $(ROW_CELLS) swd_slicecc_1 swd_slicesg_1
@@ -74,6 +74,9 @@ build/gds/swd_slicesg_%.gds: layout/slice_split.rb $(LAYOUT_COMMON) | venv
 	$(SWIDRI) layout swd_slicesg_$* --out $@
 
 build/gds/swd_slicecc_1x2.gds build/gds/swd_slicesg_1x2.gds: layout/array.rb
+
+build/gds/swd_slicetap.gds build/gds/swd_sliceend.gds: build/gds/%.gds: layout/slice_ends.rb $(LAYOUT_COMMON) | venv
+	$(SWIDRI) layout $* --out $@
 
 # Views
 lef: $(LEF)
