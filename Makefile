@@ -9,13 +9,16 @@ SWIDRI := PYTHONPATH=src $(PY) -m swidri
 CELLS := swd_inv_1 swd_inv_2 swd_inv_4 swd_inv_8 swd_mux2tg_1 swd_mux2aoi_1 swd_slicecc_1 swd_slicecc_1x2 \
     swd_slicesg_1 swd_slicesg_1x2 swd_slicecc_2 swd_slicecc_4 swd_slicesg_2 swd_slicesg_4 swd_slicetap swd_sliceend
 ROW_CELLS := swd_inv_1 swd_inv_2 swd_inv_4 swd_inv_8 swd_mux2tg_1 swd_mux2aoi_1
-# The cells of the Liberty: the row cells and the x1 slices, not the abutted pairs
-LIB_CELLS := $(ROW_CELLS) swd_slicecc_1 swd_slicesg_1
+# The cells of the Liberty: the row cells and the slices, not the arrays or the tap and end cells
+SLICES := swd_slicecc_1 swd_slicecc_2 swd_slicecc_4 swd_slicesg_1 swd_slicesg_2 swd_slicesg_4
+LIB_CELLS := $(ROW_CELLS) $(SLICES)
 LIBRARY_SOURCES := src/swidri/kit.py cells/library.yaml template/slice.yaml
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
-VERILOG := $(CELLS:%=build/verilog/%.v)
+# The tap slice and the end cap hold no logic, so they have no Verilog model
+PHYSICAL_CELLS := swd_slicetap swd_sliceend
+VERILOG := $(filter-out $(PHYSICAL_CELLS:%=build/verilog/%.v),$(CELLS:%=build/verilog/%.v))
 
 PARAMS := build/params/sg13g2_tt.yaml
 EFFORTS := build/efforts/sg13g2_tt.yaml
@@ -31,8 +34,8 @@ LIBS := $(LIB_TT) $(LIB_SS)
 # A recipe that fails leaves no half-made target for the next make to take as done
 .DELETE_ON_ERROR:
 
-.PHONY: all venv gds lef lib lib-between liberty-check verilog params efforts sizing-cases block block-check views study \
-    signoff test test-sizing clean
+.PHONY: all venv gds lef lib lib-between liberty-check verilog params efforts sizing-cases slice-benches block \
+    block-check views study signoff test test-sizing clean
 
 all: gds lef lib verilog params efforts block
 
@@ -135,6 +138,35 @@ $(SIZING_REPORT): tests/cases/sizing.yaml benches/sizing/case.sp $(PARAMS) $(EFF
 	mkdir -p $(dir $@)
 	$(SWIDRI) sizing-cases --params $(PARAMS) --efforts $(EFFORTS) > $@.part; status=$$?; cat $@.part; \
 	    test $$status -eq 0 && mv $@.part $@
+
+# The slice benches of doc/slices.md: each size enabled on 300 fF in a row of 8, 4 or 2 slices, and
+# the same row disabled. Figures go to build/slices/CELL.txt.
+KIT_SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
+SLICE_BENCH_CELLS := swd_slicecc_1 swd_slicecc_2 swd_slicecc_4 swd_slicesg_1 swd_slicesg_2 swd_slicesg_4
+SLICE_MEASURES := tphl|tplh|tphl_in|tplh_in|tfall|trise|a_fall|a_rise|z_low|z_high|z_min|z_max|idd_z[01].*|iss_z[01].*|iz_z[01].*|qz_z[01].*
+
+slice-benches: $(SLICE_BENCH_CELLS:%=build/slices/%.txt)
+	@for cell in $(SLICE_BENCH_CELLS); do echo "== $$cell"; cat build/slices/$$cell.txt; done
+
+define slice_bench
+build/slices/$(1).txt: benches/slices/slice_on.sp benches/slices/slice_off.sp benches/slices/wrap_$(1:swd_%=%).sp \
+    benches/slices/row$(2).inc build/extracted/$(1).spice build/extracted/swd_inv_8.spice
+	rm -rf build/slices/$(1)
+	mkdir -p build/slices/$(1)
+	{ cat $(KIT_SPICEINIT); echo 'set num_threads=1'; } > build/slices/$(1)/.spiceinit
+	cp build/extracted/$(1).spice build/extracted/swd_inv_8.spice benches/slices/slice_on.sp \
+	    benches/slices/slice_off.sp build/slices/$(1)/
+	cp benches/slices/wrap_$(1:swd_%=%).sp build/slices/$(1)/slice.sp
+	cp benches/slices/row$(2).inc build/slices/$(1)/row.inc
+	cd build/slices/$(1) && PDK=ihp-sg13g2 ngspice -b slice_on.sp > on.out 2>&1 && PDK=ihp-sg13g2 ngspice -b slice_off.sp > off.out 2>&1
+	grep -hE '^($(SLICE_MEASURES)) +=' build/slices/$(1)/on.out build/slices/$(1)/off.out | sed 's/ *targ=.*//' > $$@
+endef
+$(eval $(call slice_bench,swd_slicecc_1,8))
+$(eval $(call slice_bench,swd_slicecc_2,4))
+$(eval $(call slice_bench,swd_slicecc_4,2))
+$(eval $(call slice_bench,swd_slicesg_1,8))
+$(eval $(call slice_bench,swd_slicesg_2,4))
+$(eval $(call slice_bench,swd_slicesg_4,2))
 
 # The routed block of flow/: OpenROAD-flow-scripts takes it to 6_final in build/block/work
 BLOCK_RESULTS := odb gds v spef sdc

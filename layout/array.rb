@@ -1,18 +1,35 @@
-# Row of abutted copies of one block, drawn flat. Each copy's EN becomes EN0, EN1, ... while A, Z
-# and the rails keep their names and join by abutment.
+# Row of abutted blocks, drawn flat. 'count' copies of one 'member', or the 'members' in order. Each
+# slice's EN becomes EN0, EN1, ... from the left, while A, Z and the rails keep their names and join
+# by abutment.
 
 module Swd
+  SLICE_FAMILIES = %w[slice_clocked slice_split].freeze
+
   def self.draw_array(cv, params)
-    count = Integer(params.fetch('count'))
-    member = params.fetch('member')
-    raise LayoutError, "an array needs 2 or more members, got #{count}" if count < 2
-    raise LayoutError, 'the member of an array must be a mapping of drawing parameters' unless member.is_a?(Hash)
-    family = member.fetch('family')
-    raise LayoutError, 'an array cannot hold an array' if family == 'array'
+    members = if params.key?('members')
+                raise LayoutError, 'an array takes count and member, or members, not both' if
+                  params.key?('count') || params.key?('member')
+                params.fetch('members')
+              else
+                count = Integer(params.fetch('count'))
+                raise LayoutError, "an array needs 2 or more members, got #{count}" if count < 2
+                [params.fetch('member')] * count
+              end
+    raise LayoutError, 'members must be a list of 2 or more' unless members.is_a?(Array) && members.size >= 2
 
     x = 0.0
-    count.times do |i|
-      cv.shifted(x, { 'EN' => "EN#{i}" }) { FAMILIES.fetch(family).call(cv, member) }
+    enables = 0
+    members.each do |member|
+      raise LayoutError, 'the member of an array must be a mapping of drawing parameters' unless member.is_a?(Hash)
+      family = member.fetch('family')
+      raise LayoutError, 'an array cannot hold an array' if family == 'array'
+
+      rename = {}
+      if SLICE_FAMILIES.include?(family)
+        rename['EN'] = "EN#{enables}"
+        enables += 1
+      end
+      cv.shifted(x, rename) { FAMILIES.fetch(family).call(cv, member) }
       x += cv.width
     end
   end

@@ -1,11 +1,11 @@
-* Eight output slices enabled in parallel on 300 fF, tt, 1.2 V, 25 C
-* Run in an empty folder holding the kit's .spiceinit with set num_threads=1 added, copies of
-* build/extracted/swd_inv_8.spice and of the slice's extracted netlist, and the slice's wrapper
-* (wrap_slicecc_1.sp or wrap_slicesg_1.sp) copied as slice.sp:
-*   PDK=ihp-sg13g2 ngspice -b slice_1x8.sp
+* Output slices enabled in parallel on 300 fF, tt, 1.2 V, 25 C
+* make slice-benches runs it in an empty folder holding the kit's .spiceinit with set num_threads=1
+* added, copies of build/extracted/swd_inv_8.spice and of the slice's extracted netlist, the slice's
+* wrapper (wrap_CELL.sp) as slice.sp, and row8.inc, row4.inc or row2.inc as row.inc.
 .lib cornerMOSlv.lib mos_tt
 .include swd_inv_8.spice
 .include slice.sp
+.include row.inc
 .param vdd=1.2
 .temp 25
 
@@ -16,14 +16,7 @@ vin in 0 pulse(0 {vdd} 200p 50p 50p 1.95n 4n)
 xdrive in a vdd 0 swd_inv_8
 
 * slices and load
-x1 a vdd z vdd 0 slice
-x2 a vdd z vdd 0 slice
-x3 a vdd z vdd 0 slice
-x4 a vdd z vdd 0 slice
-x5 a vdd z vdd 0 slice
-x6 a vdd z vdd 0 slice
-x7 a vdd z vdd 0 slice
-x8 a vdd z vdd 0 slice
+xrow a vdd z vdd 0 row
 cload z 0 300f
 
 .tran 2p 4.2n

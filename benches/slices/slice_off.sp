@@ -1,9 +1,9 @@
-* Eight output slices disabled, Z held at 0 V and then at 1.2 V, tt, 25 C
-* Run like slice_1x8.sp, in its own folder with the same files:
-*   PDK=ihp-sg13g2 ngspice -b slice_1x8_off.sp
+* Output slices disabled, Z held at 0 V and then at 1.2 V, tt, 25 C
+* make slice-benches runs it like slice_on.sp, in its own folder with the same files.
 .lib cornerMOSlv.lib mos_tt
 .include swd_inv_8.spice
 .include slice.sp
+.include row.inc
 .param vdd=1.2
 .temp 25
 
@@ -17,14 +17,7 @@ vdd_slices vdd vdd_s 0
 vss_slices vss_s 0 0
 vz z 0 pwl(0 0 10n 0 10.1n {vdd} 20n {vdd})
 
-x1 a 0 z vdd_s vss_s slice
-x2 a 0 z vdd_s vss_s slice
-x3 a 0 z vdd_s vss_s slice
-x4 a 0 z vdd_s vss_s slice
-x5 a 0 z vdd_s vss_s slice
-x6 a 0 z vdd_s vss_s slice
-x7 a 0 z vdd_s vss_s slice
-x8 a 0 z vdd_s vss_s slice
+xrow a 0 z vdd_s vss_s row
 
 * The transient is started from the .control block below. A .tran line would be run a second
 * time by ngspice -b after the block.

@@ -1,0 +1,5 @@
+* swd_slicecc_2 as the slice of the slice benches
+.include swd_slicecc_2.spice
+.subckt slice a en z vdd vss
+x0 a en z vdd vss swd_slicecc_2
+.ends
