@@ -1,8 +1,10 @@
 # Clocked-CMOS slice: Z = EN ? A : z.
 #
 # Three diffusion strips share the row. On the left the input inverter makes AB, on the right the
-# enable inverter makes ENB, and in between the final stage holds four stacks per side in the order
-# rail, data gate, stack node, enable gate, Z, mirrored. The stack nodes carry no contact. The
+# enable inverter makes ENB, and in between the final stage holds its stacks (four per side in x1)
+# in the order rail, data gate, stack node, enable gate, Z, mirrored. The stack nodes carry no
+# contact. The larger slices scale the final stage and give the input inverter one finger per
+# driver, its sources and drains alternating from the left, and keep the single enable inverter. The
 # enable devices sit next to Z so that a disabled slice shows Z only their drains, and AB edges on
 # a disabled slice do not couple into Z. Enable gates are split in the gap between the rows: their
 # NMOS halves are contacted in the lower band and joined on a Metal2 EN bar, their PMOS halves in
@@ -14,10 +16,12 @@ module Swd
   def self.draw_slice_clocked(cv, params)
     stacks = Integer(params.fetch('stacks'))
     raise LayoutError, "stacks must be even and 2 or more, got #{stacks}" if stacks < 2 || stacks.odd?
+    drivers = Integer(params.fetch('drivers', 1))
+    raise LayoutError, "drivers must be 1 or more, got #{drivers}" if drivers < 1
     wn, wp, length = Swd.device_sizes(cv, params)
 
     t = cv.template
-    pitch, en_x = Swd.slice_topology(cv, 'clocked')
+    pitch, en_x = Swd.slice_topology(cv, params.fetch('topology', 'clocked'))
 
     contact = cv.rule('Cnt_a')
     activ_over_contact = cv.rule('Cnt_c')
@@ -52,8 +56,10 @@ module Swd
     activ_end = contact / 2 + activ_over_contact
 
     source_in = cv.snap_up([m1_space / 2 + pad_width - via / 2 - via_end, activ_space / 2 + activ_end].max)
-    drain_in = source_in + 2 * column_to_gate
-    first = drain_in + 2 * activ_end + activ_space
+    input_columns = (0..drivers).map { |i| source_in + 2 * i * column_to_gate }
+    input_sources = input_columns.each_with_index.select { |_, i| i.even? }.map(&:first)
+    input_drains = input_columns - input_sources
+    first = input_columns.last + 2 * activ_end + activ_space
     columns = (0..stacks).map { |j| first + j * (2 * column_to_gate + gate_pitch) }
     source_en = cv.snap(en_x)
     drain_en = source_en - 2 * column_to_gate
@@ -82,7 +88,7 @@ module Swd
 
     # Diffusion
     [[yn0, yn1], [yp0, yp1]].each do |y0, y1|
-      cv.box('Activ.drawing', source_in - activ_end, y0, drain_in + activ_end, y1)
+      cv.box('Activ.drawing', source_in - activ_end, y0, input_columns.last + activ_end, y1)
       cv.box('Activ.drawing', columns.first - activ_end, y0, columns.last + activ_end, y1)
       cv.box('Activ.drawing', drain_en - activ_end, y0, source_en + activ_end, y1)
     end
@@ -96,8 +102,8 @@ module Swd
     p_clear = y_high + pad_height / 2 + m1_space + m1_endcap
     n_clear = y_low - pad_height / 2 - m1_space - m1_endcap
     strips = {}
-    rails = [source_in, source_en] + columns.each_with_index.select { |_, j| j.even? }.map(&:first)
-    drains = [drain_in, drain_en] + columns.each_with_index.select { |_, j| j.odd? }.map(&:first)
+    rails = input_sources + [source_en] + columns.each_with_index.select { |_, j| j.even? }.map(&:first)
+    drains = input_drains + [drain_en] + columns.each_with_index.select { |_, j| j.odd? }.map(&:first)
     low_pads = z_columns + [source_en]
     (rails + drains).each do |x|
       rail = rails.include?(x)
@@ -116,7 +122,7 @@ module Swd
     end
 
     # Input and enable inverters: drains joined across the gap
-    [[drain_in, strip], [drain_en, via_strip]].each do |x, width|
+    (input_drains.map { |x| [x, strip] } + [[drain_en, via_strip]]).each do |x, width|
       cv.box('Metal1.drawing', x - width / 2, strips[x][0][0], x + width / 2, strips[x][1][1])
     end
 
@@ -141,14 +147,15 @@ module Swd
       end
     end
 
-    # Poly: input gate, enable gate, data and enable gates of the final stage
+    # Poly: input gates, enable gate, data and enable gates of the final stage
     pad = contact + 2 * poly_over_contact
     n_poly = yn0 - endcap
     p_poly = yp1 + endcap
-    gate_in = source_in + column_to_gate - length / 2
+    gates_in = input_columns[0...-1].map { |x| x + column_to_gate - length / 2 }
     gate_en = drain_en + column_to_gate - length / 2
-    cv.box('GatPoly.drawing', gate_in, n_poly, gate_in + length, p_poly)
-    cv.box('GatPoly.drawing', source_in - pad / 2, y_mid - pad / 2, gate_in + length, y_mid + pad / 2)
+    gates_in.each { |x| cv.box('GatPoly.drawing', x, n_poly, x + length, p_poly) }
+    # The input fingers share one poly bar in the middle band, which passes under the AB line
+    cv.box('GatPoly.drawing', source_in - pad / 2, y_mid - pad / 2, gates_in.last + length, y_mid + pad / 2)
     cv.box('GatPoly.drawing', gate_en, n_poly, gate_en + length, p_poly)
     cv.box('GatPoly.drawing', gate_en, y_low - pad / 2, source_en + pad / 2, y_low + pad / 2)
 
@@ -170,7 +177,7 @@ module Swd
     end
 
     # Gate contacts
-    data_columns = rails - [source_in, source_en]
+    data_columns = rails - input_sources - [source_en]
     gate_contacts = [[source_in, y_mid], [source_en, y_low]] +
                     z_columns.flat_map { |x| [[x, y_low], [x, y_high]] } +
                     data_columns.map { |x| [x, y_mid] }
@@ -191,8 +198,8 @@ module Swd
       [y_low, y_high].each { |y| via_pad.call(x, y, x - pad_width / 2, x + pad_width / 2) }
     end
 
-    # AB line from the input inverter's drain to the data contacts
-    cv.box('Metal1.drawing', drain_in - strip / 2, y_mid - line_height / 2, data_columns.last + contact / 2 + m1_endcap,
+    # AB line from the input inverter's drains to the data contacts
+    cv.box('Metal1.drawing', input_drains.first - strip / 2, y_mid - line_height / 2, data_columns.last + contact / 2 + m1_endcap,
            y_mid + line_height / 2)
 
     # Metal2: EN and ENB bars, the ENB via, the EN track, the A jog and track

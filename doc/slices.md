@@ -51,6 +51,37 @@ smallest pitch for this slice.
 renamed EN0 and EN1. It is signed off as a cell of its own so that DRC, LVS and logic see the
 slice against itself.
 
+### Sizes x2 and x4
+
+`swd_slicecc_2` and `swd_slicecc_4` are the same slice with the final stage and its predriver
+scaled by 2 and 4. The final stage has 8 or 16 stacks a side, and the input inverter that makes AB
+has 2 or 4 fingers of the x1 devices, its sources and drains alternating from the left and its
+gates joined by one poly bar in the middle band. The enable inverter is the x1 one, so the larger
+slices share the enable and its overhead over more drive, which is what the study compares. The
+same macro draws every size from its `stacks`, `drivers` and `topology` parameters, where
+`topology` names the entry under `slices` in the template (`clocked_x2`, `clocked_x4`). A, Z and
+the rails sit as in x1, so slices of any size and topology abut, and EN is the same 0.20 um Metal2
+track from y 0.60 to 2.70 at the size's own x. The schematics are `cells/swd_slicecc_2.cdl` and
+`cells/swd_slicecc_4.cdl`.
+
+As in x1, the EN track sets the width. It must sit 1.02 um or more right of the last column of the
+final stage, to leave room for the enable inverter, and the enable inverter's diffusion needs
+0.255 um from the track to the cell edge. Area per um is the cell area over the final stage's NMOS
+width, with each series stack counted as one device of half its width (1.20 um in x1). The kit's
+`sg13g2_ebufn_8` (12.00 x 3.78 um, a final NMOS stack of two 5.92 um devices) is given on the same measure.
+
+| cell | stacks a side | input inverter fingers | devices | width (um) | EN track x (um) | final NMOS (um) | area per um (um2/um) |
+|---|---|---|---|---|---|---|---|
+| `swd_slicecc_1` | 4 | 1 | 20 | 6.24 (13 sites) | 5.76 | 1.20 | 19.7 |
+| `swd_slicecc_2` | 8 | 2 | 38 | 10.08 (21 sites) | 9.60 | 2.40 | 15.9 |
+| `swd_slicecc_4` | 16 | 4 | 74 | 17.76 (37 sites) | 17.28 | 4.80 | 14.0 |
+| `sg13g2_ebufn_8` (kit) | | | | 12.00 | | 2.96 | 15.3 |
+
+Two x1 slices take 12.48 um and four take 24.96 um, so `swd_slicecc_2` saves 2.40 um (19 %) and
+`swd_slicecc_4` saves 7.20 um (29 %) for the same final stage. At x4 the clocked slice is denser
+than the kit's three-state buffer. Note that the input poly bar runs under the AB line, which adds
+a little coupling from A to AB that x1 does not have.
+
 ### Sizing
 
 We sized the final stage so that eight x1 slices drive 300 fF, which gives each slice 37.5 fF. The
