@@ -212,8 +212,10 @@ def test_one_site_less_fails_at_every_en_track(one_site_less, topology):
 
 
 def test_committed_pitches_are_the_ones_tested():
+    # the x2 and x4 entries are tested with their sizes
     template = yaml.safe_load((ROOT / "template" / "slice.yaml").read_text())
-    assert {t: e["pitch"] for t, e in template["slices"].items()} == {t: p for t, (_, p) in PITCHES.items()}
+    x1 = {t: e["pitch"] for t, e in template["slices"].items() if not t.endswith(("_x2", "_x4"))}
+    assert x1 == {t: p for t, (_, p) in PITCHES.items()}
 
 
 def test_a_job_with_a_broken_template_fails_alone(tmp_path, template_copy):
