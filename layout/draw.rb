@@ -10,6 +10,7 @@ require_relative 'slice_split'
 require_relative 'mux_tg'
 require_relative 'mux_aoi'
 require_relative 'array'
+require_relative 'slice_ends'
 
 Swd::FAMILIES = {
   'inverter' => Swd.method(:draw_inverter),
@@ -17,7 +18,9 @@ Swd::FAMILIES = {
   'slice_split' => Swd.method(:draw_slice_split),
   'mux_tg' => Swd.method(:draw_mux_tg),
   'mux_aoi' => Swd.method(:draw_mux_aoi),
-  'array' => Swd.method(:draw_array)
+  'array' => Swd.method(:draw_array),
+  'slice_tap' => Swd.method(:draw_slice_tap),
+  'slice_end' => Swd.method(:draw_slice_end)
 }
 
 Swd.run do

@@ -8,6 +8,7 @@ CATALOGUE = {
     "probe_block": {"class": "block", "pins": {"A": "input", "Y": "output"}},
     "probe_slice": {"class": "block", "pins": {"A": "input", "Z": "output"}, "function": {"Z": "A"},
                     "three_state": {"Z": "!A"}},
+    "probe_end": {"class": "block", "physical": True, "pins": {}},
 }
 
 
@@ -137,3 +138,9 @@ def test_garbled_gds_fails(tmp_path):
     gds.write_text("not a stream file\n")
     with pytest.raises(LefError, match="cannot read"):
         write_lef("probe", gds, tmp_path / "x.lef", catalogue=CATALOGUE)
+
+
+def test_physical_cell_has_only_its_rails(tmp_path):
+    text = lef_for(tmp_path, cell="probe_end", labels={"VSS": (0.4, 0.0), "VDD": (0.4, 3.78)})
+    assert "CLASS BLOCK ;" in text
+    assert [line for line in text.splitlines() if line.startswith("  PIN")] == ["  PIN VDD", "  PIN VSS"]

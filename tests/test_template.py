@@ -1,7 +1,7 @@
 import pytest
 import yaml
 
-from swidri.kit import Kit, KitError, load_template
+from swidri.kit import Kit, KitError, load_catalogue, load_template
 
 
 def edit(path, change):
@@ -128,3 +128,30 @@ def test_missing_slices_fail(template_copy):
     edit(template_copy, lambda d: d.pop("slices"))
     with pytest.raises(KitError, match="no slices"):
         load_template(template_copy)
+
+
+def test_tap_and_end_widths_read():
+    template = load_template()
+    assert (template["slice_tap"]["width"], template["slice_end"]["width"]) == (0.96, 0.48)
+
+
+@pytest.mark.parametrize("key, value", [("slice_tap", 0.965), ("slice_end", 0.0), ("slice_end", -0.48)])
+def test_tap_or_end_off_the_site_grid_fails(template_copy, key, value):
+    edit(template_copy, lambda d: d[key].update(width=value))
+    with pytest.raises(KitError, match=f"{key}.width"):
+        load_template(template_copy)
+
+
+def test_missing_end_width_fails(template_copy):
+    edit(template_copy, lambda d: d.pop("slice_end"))
+    with pytest.raises(KitError, match="slice_end.width"):
+        load_template(template_copy)
+
+
+def test_physical_cell_may_have_no_signal_pins(tmp_path):
+    path = tmp_path / "library.yaml"
+    path.write_text("probe_end: {class: block, physical: true, pins: {}}\n")
+    assert load_catalogue(path)["probe_end"]["pins"] == {}
+    path.write_text("probe_end: {class: block, pins: {}}\n")
+    with pytest.raises(KitError, match="has no pins"):
+        load_catalogue(path)

@@ -36,7 +36,8 @@ PAIRS = (("ptap", "activ_y"), ("ptap", "psd_y"), ("ntap", "activ_y"), ("nwell", 
          ("en_track", "y"))
 NUMBERS = (("site", "width"), ("site", "height"), ("rails", "width"), ("rails", "vss_y"), ("rails", "vdd_y"),
            ("nwell", "side_overhang"), ("psd", "side_overhang"), ("en_track", "width"), ("data_track", "y"),
-           ("data_track", "width"), ("z_strap", "y"), ("z_strap", "width"))
+           ("data_track", "width"), ("z_strap", "y"), ("z_strap", "width"), ("slice_tap", "width"),
+           ("slice_end", "width"))
 TRACK_LAYERS = {"en_track": "Metal2", "data_track": "Metal2", "z_strap": "Metal3"}
 
 
@@ -87,7 +88,8 @@ def _on_grid(value, step):
 
 
 def _check_slice_tracks(data, path, band, space):
-    """Slice pitches on whole sites, the EN track on the Metal2 grid, and the tracks inside the band."""
+    """Slice pitches and the tap and end widths on whole sites, the EN track on the Metal2 grid, and the
+    tracks inside the band."""
     for name, layer in TRACK_LAYERS.items():
         if data[name].get("layer") != layer:
             raise KitError(f"{path}: {name}.layer must be {layer}")
@@ -103,6 +105,10 @@ def _check_slice_tracks(data, path, band, space):
             raise KitError(f"{path}: slices.{topology}.pitch {entry['pitch']} is not a whole number of {site} um sites")
         if not 0 < entry["en_x"] < entry["pitch"] or not _on_grid(entry["en_x"], site):
             raise KitError(f"{path}: slices.{topology}.en_x {entry['en_x']} is not a {site} um grid point inside the slice")
+    for name in ("slice_tap", "slice_end"):
+        width = data[name]["width"]
+        if width <= 0 or not _on_grid(width, site):
+            raise KitError(f"{path}: {name}.width {width} is not a whole number of {site} um sites")
 
     en_y = data["en_track"]["y"]
     data_low = data["data_track"]["y"] - data["data_track"]["width"] / 2
@@ -123,7 +129,8 @@ def load_catalogue(path=CATALOGUE):
         if not isinstance(cell, dict) or cell.get("class") not in ("row", "block"):
             raise KitError(f"{path}: {name} needs class row or block")
         pins = cell.get("pins")
-        if not isinstance(pins, dict) or not pins:
+        # A physical cell (tap slice, end cap) may have no signal pins, but still lists them as {}
+        if not isinstance(pins, dict) or not (pins or cell.get("physical") is True):
             raise KitError(f"{path}: {name} has no pins")
         for pin, direction in pins.items():
             if direction not in ("input", "output", "inout"):

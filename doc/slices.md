@@ -253,3 +253,89 @@ Metal3 strap. The extracted netlist gives 0.435 fF between A and Z per slice, an
 
 The split-gate slice has no planted fault of its own. Its schematic and layout are compared by LVS,
 and its function at tt and ss by logic, on every run of `signoff run`.
+
+## Tap slice and end cap
+
+A stack of slices is one row of abutted cells: end cap, tap, slices, tap, end cap. The tap slice
+`swd_slicetap` holds well and substrate ties and nothing else, and the end cap `swd_sliceend`
+closes the row at each end of the stack. Neither has a device, so both schematics
+(`cells/swd_slicetap.cdl`, `cells/swd_sliceend.cdl`) are empty subcircuits. Both are drawn by
+`layout/slice_ends.rb`, and their widths are template entries (`slice_tap` and `slice_end` in
+`template/slice.yaml`) that the macro checks against the least width the cell needs.
+
+| cell | width (um) | ports |
+|---|---|---|
+| `swd_slicetap` | 0.96 (2 sites) | A Z VDD VSS |
+| `swd_sliceend` | 0.48 (1 site) | VDD VSS |
+
+### Tap slice
+
+The tap is a slice's row frame without the slice. It has the rails, the ntap and ptap diffusion
+rows with one contact centred in each site, and the row's NWell and pSD with their usual side
+overhangs. It also carries the A track and the Z strap from edge to edge at the slices' places.
+
+| port | direction | layer | place (um) |
+|---|---|---|---|
+| A | inout, passed through | Metal2 | horizontal track, y 2.94 to 3.14, full width |
+| Z | inout, passed through | Metal3 | strap, y 0.60 to 2.70, full width |
+| VDD, VSS | supply | Metal1 | rails of the row, 0.44 wide, on y 3.78 and 0 |
+
+A and Z therefore stay continuous through a tap, and a tap may be placed anywhere in a run of
+slices, not only next to the end caps. We chose this because a user of a segmented driver expects
+to split a run of slices into groups, or to add ties between them, without routing A and Z around
+the tap. The cost is that A and Z are pins of the tap and that it is two sites wide. One site would
+hold a tie contact per row, but the A track alone in the tap must meet the Metal2 minimum area
+(M2.d, 0.144 um2), which a 0.20 um wide track reaches at 0.72 um of length. The tap is symmetric
+and can be placed in either orientation.
+
+### End cap
+
+The end cap is drawn for the right-hand end of a stack and is mirrored about the y axis (MY) at the
+left-hand end. Its inner edge abuts a tap or a slice and has the row's NWell overhang of 0.24 um.
+NWell runs on to the outer edge and stops there, and the rails do the same. The cap draws nothing
+else. The neighbour's tie diffusion and its A track and Z strap end at the inner edge, and its pSD
+overhang of 0.07 um stops inside the cap. Nothing of the stack crosses the outer edge, so two
+stacks may abut end cap to end cap, where their NWells and rails merge.
+
+The width is the least whole number of sites that meets every need below, each taken from the
+kit's rule table.
+
+| need | rule | least width (um) |
+|---|---|---|
+| NWell beyond the neighbour's ntap diffusion | NW.e | 0.24 |
+| NWell of the cap alone, with its 0.24 um inner overhang | NW.a | 0.62 - 0.24 = 0.38 |
+| a full pSD space from the neighbour's pSD overhang to the outer edge | pSD.b | 0.07 + 0.31 = 0.38 |
+| a full space from the Z strap's end to the outer edge | M3.e | 0.24 |
+| a full space from the A track's end to the outer edge | M2.b | 0.21 |
+
+The largest need is 0.38 um, so the cap is one site.
+
+### Ties and latch-up
+
+The kit's latch-up rules limit how far diffusion may lie from a tie, and how far tie diffusion may
+reach beyond its contacts. LU.c1 and LU.d1 are the substrate forms of LU.c and LU.d, with the same
+6 um limit.
+
+| rule | what it limits | limit (um) | in a stack of our slices (um) |
+|---|---|---|---|
+| LU.a | P+ diffusion in NWell to the nearest NWell tie | 20 | 1.33 at most |
+| LU.b | N+ diffusion in PWell to the nearest substrate tie | 20 | 0.93 at most |
+| LU.c | extension of a butted NWell tie beyond its contact | 6 | no butted ties are drawn |
+| LU.d | extension of NWell tie diffusion beyond a contact | 6 | 0.16 at most |
+
+Every slice ties its own wells. `row_frame` draws the ntap and ptap rows across the full width of
+each slice, with one contact centred in each 0.48 um site. In both x1 slices the PMOS diffusion
+ends 1.33 um below the ntap row and the NMOS diffusion 0.93 um above the ptap row, so no device in
+a stack is more than 1.33 um from a tie, wherever the slice sits. Between two contacts the tie
+diffusion reaches 0.16 um beyond either, and at a stack's end it stops at the end cap's inner
+edge, also 0.16 um beyond the last contact.
+
+A stack of our slices therefore needs no tap for latch-up, and no tap is ever required between
+slices. The frame still keeps one tap inside each end cap. They cost 1.92 um per stack and keep the
+frame valid for a slice without ties in its own rails, should one be added. Such a slice would need
+a tap within 20 um of each of its devices, which means taps no more than about 40 um apart.
+
+Both cells are signed off alone (DRC, LVS, extraction and LEF). `tests/test_slice_ends.py` also
+places them in flat rows with both x1 slices and runs the kit's DRC on the rows through `signoff`.
+The rows put a tap on either side of each slice, an end cap straight against each slice and
+against a tap, and two stacks end cap to end cap.
