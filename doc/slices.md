@@ -192,6 +192,54 @@ for Wn + Wp up to 1.61 um, as in the clocked slice.
 `swd_slicesg_1x2` holds two slices side by side, drawn flat by `layout/array.rb`, with the enables
 renamed EN0 and EN1, so that DRC, LVS and logic see the slice against itself.
 
+### Sizes x2 and x4
+
+`swd_slicesg_2` and `swd_slicesg_4` are the same slice with the final pair and both predrivers
+scaled by 2 and 4. The final pair has 4 or 8 fingers a side, and the NAND and the NOR are 2 or 4 x1
+gates each, as fingers at the x1 widths. The enable inverter stays the x1 one, so the larger slices
+spread the enable and its overhead over more drive, which is what the study compares. The same
+macro draws every size from its `fingers`, `drivers` and `topology` parameters, where `topology`
+names the entry under `slices` in the template (`split_gate_x2`, `split_gate_x4`). A, Z and the
+rails sit as in x1, so slices of any size and topology abut, and EN is the same 0.20 um Metal2
+track from y 0.60 to 2.70 at the size's own x. The schematics are `cells/swd_slicesg_2.cdl` and
+`cells/swd_slicesg_4.cdl`.
+
+Each predriver is a mirrored row of x1 gates, 2 x drivers + 1 columns wide, in which neighbouring
+gates share a column. Every even column carries a gate contact in the middle band that joins the
+gates on both sides of it. EN and A alternate along the NAND, and A and ENB along the NOR. PG and
+NG run as in x1, with the lower band joining every NAND drain and the upper band every NOR drain.
+
+ENB cannot reach the inner ENB contacts on Metal1, because A contacts sit between them and the
+inverter. It runs instead on a Metal2 line from y 1.01 to 1.21, between the EN bar and the bottom
+of the A risers, and drops through a via onto the inverter's drain. The EN track must keep Mn.b
+from that line, and in x4 no site near the inverter does. The inverter's EN contact therefore
+joins the EN bar through a jog, and the template puts the track on the first site (x 0.48), over
+the NAND's first EN contact, in both sizes. Any other site clear of the A, Z and ENB metal works
+too, for example 8.64 um in x2.
+
+As in x1, the diffusion sets the width. In x2 the 17 columns and three strip breaks span 8.46 um,
+which with the 0.11 um edge margin on each side is 8.68 um, 0.04 um more than 18 sites. In x4 they
+span 14.58 um and need 14.80 um, which fits in 31 sites. At that width the flat 0.43 um EN pads on
+the two outer columns would come 5 nm inside M1.b / 2 of the cell edges, so in x4 these two pads
+stand upright (0.29 x 0.32 um). No band line passes an outer column, so the pad can be taller
+there.
+
+Area per um is the cell area over the final NMOS width. The split-gate final devices are not
+stacked, so that width is the fingers times 0.60 um. The kit's `sg13g2_ebufn_8` (12.00 x 3.78 um,
+a final NMOS stack of two 5.92 um devices, counted as 2.96 um) is given on the same measure.
+
+| cell | final fingers a side | NAND and NOR, x1 gates each | devices | width (um) | EN track x (um) | final NMOS (um) | area per um (um2/um) |
+|---|---|---|---|---|---|---|---|
+| `swd_slicesg_1` | 2 | 1 | 14 | 5.76 (12 sites) | 5.28 | 1.20 | 18.1 |
+| `swd_slicesg_2` | 4 | 2 | 26 | 9.12 (19 sites) | 0.48 | 2.40 | 14.4 |
+| `swd_slicesg_4` | 8 | 4 | 50 | 14.88 (31 sites) | 0.48 | 4.80 | 11.7 |
+| `sg13g2_ebufn_8` (kit) | | | | 12.00 | | 2.96 | 15.3 |
+
+Two x1 slices take 11.52 um and four take 23.04 um, so `swd_slicesg_2` saves 2.40 um (21 %) and
+`swd_slicesg_4` saves 8.16 um (35 %) for the same final pair. From x2 up the split-gate slice is
+denser than the kit's three-state buffer. Note that A still drives every NAND and NOR gate, so its
+input capacitance grows with the size as the final stage does.
+
 ### Sizing
 
 The final pair matches the clocked slice's final stage at equal drive. Each clocked stack is two
