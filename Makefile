@@ -7,7 +7,8 @@ PY := $(VENV)/bin/python
 SWIDRI := PYTHONPATH=src $(PY) -m swidri
 
 CELLS := swd_inv_1 swd_inv_2 swd_inv_4 swd_inv_8 swd_mux2tg_1 swd_mux2aoi_1 swd_slicecc_1 swd_slicecc_1x2 \
-    swd_slicesg_1 swd_slicesg_1x2 swd_slicecc_2 swd_slicecc_4 swd_slicesg_2 swd_slicesg_4 swd_slicetap swd_sliceend
+    swd_slicesg_1 swd_slicesg_1x2 swd_slicecc_2 swd_slicecc_4 swd_slicesg_2 swd_slicesg_4 swd_slicetap swd_sliceend \
+    swd_slicecc_mix swd_slicesg_mix
 ROW_CELLS := swd_inv_1 swd_inv_2 swd_inv_4 swd_inv_8 swd_mux2tg_1 swd_mux2aoi_1
 # The cells of the Liberty: the row cells and the slices, not the arrays or the tap and end cells
 SLICES := swd_slicecc_1 swd_slicecc_2 swd_slicecc_4 swd_slicesg_1 swd_slicesg_2 swd_slicesg_4
@@ -16,8 +17,8 @@ LIBRARY_SOURCES := src/swidri/kit.py cells/library.yaml template/slice.yaml
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
-# The tap slice and the end cap hold no logic, so they have no Verilog model
-PHYSICAL_CELLS := swd_slicetap swd_sliceend
+# The end cap has no pins but its rails, so it has no Verilog model; the tap's passes A and Z through
+PHYSICAL_CELLS := swd_sliceend
 VERILOG := $(filter-out $(PHYSICAL_CELLS:%=build/verilog/%.v),$(CELLS:%=build/verilog/%.v))
 
 PARAMS := build/params/sg13g2_tt.yaml
@@ -77,6 +78,8 @@ build/gds/swd_slicesg_%.gds: layout/slice_split.rb $(LAYOUT_COMMON) | venv
 	$(SWIDRI) layout swd_slicesg_$* --out $@
 
 build/gds/swd_slicecc_1x2.gds build/gds/swd_slicesg_1x2.gds: layout/array.rb
+build/gds/swd_slicecc_mix.gds build/gds/swd_slicesg_mix.gds: layout/array.rb layout/slice_ends.rb layout/slice_clocked.rb \
+    layout/slice_split.rb
 
 build/gds/swd_slicetap.gds build/gds/swd_sliceend.gds: build/gds/%.gds: layout/slice_ends.rb $(LAYOUT_COMMON) | venv
 	$(SWIDRI) layout $* --out $@

@@ -209,16 +209,17 @@ which CI prints on every landing.
      - Not built yet. Pending ``study:prbs7_window`` and ``study:prbs7_latency``.
    * - CS1. Disabled clocked slices couple A into Z
      - The first draft of ``swd_slicecc_1`` put the data devices next to Z. With every slice
-       disabled and Z held, ``benches/slices/slice_1x8_off.sp`` measured about 35 fC into Z per A
-       edge for eight slices (0.12 V on 300 fF), through the data devices and the floating stack
+       disabled and Z held, ``benches/slices/slice_off.sp`` (then ``slice_1x8_off.sp``) measured
+       about 35 fC into Z per A edge for eight slices (0.12 V on 300 fF), through the data devices and the floating stack
        nodes. Disabled segments share the data line with the enabled ones, so they would load and
        disturb the strap.
      - medium
      - Done. The enable devices now sit next to Z and the data devices at the rails. The same bench
        gives 2.3 to 2.7 fC per edge. The enabled delay into 300 fF rose by about 7 %, to 146 and
        155 ps.
-     - ``benches/slices/slice_1x8_off.sp`` and ``benches/slices/slice_1x8.sp`` with
-       ``wrap_slicecc_1.sp``, run outside CI on the extracted netlist (``doc/slices.md``). The
+     - ``benches/slices/slice_off.sp`` and ``benches/slices/slice_on.sp`` with
+       ``wrap_slicecc_1.sp`` and ``row8.inc``, run by ``make slice-benches`` outside CI on the
+       extracted netlist (``doc/slices.md``). The
        split-gate slice gives 4.2 fC per edge in the same bench, all of it the A to Z wiring
        capacitance. No test gates the charge per A edge yet. The slices' off-state
        capacitance in Liberty is checked by ``make liberty-check`` (DR8).

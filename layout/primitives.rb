@@ -142,13 +142,18 @@ module Swd
       @kit.rule(name)
     end
 
+    # Cell outline; an array steps on by this width
+    def boundary(width)
+      @width = width
+      box('prBoundary.boundary', 0, 0, width, @template.num('site', 'height'))
+    end
+
     # Rails, taps, wells and implants of one row, full width
     def row_frame(width)
-      @width = width
       t = @template
       half_rail = t.num('rails', 'width') / 2
       site = t.num('site', 'width')
-      box('prBoundary.boundary', 0, 0, width, t.num('site', 'height'))
+      boundary(width)
 
       box('Metal1.drawing', 0, t.num('rails', 'vss_y') - half_rail, width, t.num('rails', 'vss_y') + half_rail)
       box('Metal1.drawing', 0, t.num('rails', 'vdd_y') - half_rail, width, t.num('rails', 'vdd_y') + half_rail)

@@ -37,11 +37,15 @@ module Swd
     cv.pin('Metal3', 'Z', z_rect)
   end
 
-  # Closes the row at the right-hand end of a stack, and is mirrored at the left-hand end. The inner
-  # edge (x = 0) has the row's NWell overhang, and NWell runs on to the outer edge, where it merges
-  # with the VDD well of anything abutted there. There is no Activ or pSD, because the neighbour's
-  # ties end at x = 0 and its pSD overhang stops inside the cap.
-  def self.draw_slice_end(cv, _params)
+  # Closes the row at the right-hand end of a stack (side right, the cell swd_sliceend), or at the
+  # left-hand end as its mirror image (side left, which arrays draw in place). The inner edge has the
+  # row's NWell overhang, and NWell runs on to the outer edge, where it merges with the VDD well of
+  # anything abutted there. There is no Activ or pSD, because the neighbour's ties end at the inner
+  # edge and its pSD overhang stops inside the cap.
+  def self.draw_slice_end(cv, params)
+    side = params.fetch('side', 'right')
+    raise LayoutError, "side must be left or right, got #{side}" unless %w[left right].include?(side)
+
     t = cv.template
     nwell_side = t.num('nwell', 'side_overhang')
 
@@ -54,7 +58,7 @@ module Swd
 
     # Boundary and rails
     half_rail = t.num('rails', 'width') / 2
-    cv.box('prBoundary.boundary', 0, 0, width, t.num('site', 'height'))
+    cv.boundary(width)
     rails = { 'VSS' => t.num('rails', 'vss_y'), 'VDD' => t.num('rails', 'vdd_y') }
     rails.each do |net, y|
       rect = [0, y - half_rail, width, y + half_rail]
@@ -63,6 +67,10 @@ module Swd
     end
 
     nwell = t.pair('nwell', 'y')
-    cv.box('NWell.drawing', -nwell_side, nwell[0], width, nwell[1])
+    if side == 'right'
+      cv.box('NWell.drawing', -nwell_side, nwell[0], width, nwell[1])
+    else
+      cv.box('NWell.drawing', 0, nwell[0], width + nwell_side, nwell[1])
+    end
   end
 end

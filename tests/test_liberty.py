@@ -445,3 +445,16 @@ def test_two_grids_under_one_template_name_fail(tmp_path):
     other.grid = Grid([0.02, 0.1], GRID.loads, 0.1, 0.01, 1.0)
     with pytest.raises(LibertyError, match="two different grids"):
         liberty.write_library(tmp_path / "x.lib", liberty.corner("tt"), [model(), other])
+
+
+@pytest.mark.parametrize("slew_ns, load_pf, drive, step_ps", [
+    (0.005, 0.002, 4, 0.3333),     # the ramp sets it
+    (0.005, 0.32, 4, 5.0),         # the heavy load sets it, up to the 5 ps cap
+    (0.005, 0.08, 4, 1.25),        # 25 ps x 20 fF per unit of drive / 400
+    (0.0001, 0.0005, 1, 0.25),     # the floor
+    (0.8, 0.002, 4, 5.0),          # a slow ramp, capped
+])
+def test_time_step_of_a_point(slew_ns, load_pf, drive, step_ps):
+    ramp, after, step, stop = liberty.run_times(slew_ns, load_pf, drive)
+    assert step * 1e12 == pytest.approx(step_ps, rel=1e-3)
+    assert stop == pytest.approx(liberty.T1 + after)

@@ -1,6 +1,3 @@
-import json
-import shutil
-import subprocess
 from pathlib import Path
 
 import klayout.db as db
@@ -13,22 +10,6 @@ from swidri.layout import cell_params, draw_many
 ROOT = Path(__file__).resolve().parents[1]
 SITE_NM = 480
 CELLS = ("swd_slicetap", "swd_sliceend", "swd_slicecc_1", "swd_slicesg_1")
-
-# Rows for the kit's DRC through signoff: (cell, mirrored) from left to right. The end cap is drawn
-# for the right-hand end of a stack and mirrored at the left.
-ROWS = {
-    "row_taps": [("swd_sliceend", True), ("swd_slicetap", False), ("swd_slicecc_1", False), ("swd_slicetap", False),
-                 ("swd_slicesg_1", False), ("swd_slicetap", False), ("swd_sliceend", False)],
-    "row_ends_cc_sg": [("swd_sliceend", True), ("swd_slicecc_1", False), ("swd_slicesg_1", False),
-                       ("swd_sliceend", False)],
-    "row_ends_sg_cc": [("swd_sliceend", True), ("swd_slicesg_1", False), ("swd_slicecc_1", False),
-                       ("swd_sliceend", False)],
-    "row_two_stacks": [("swd_sliceend", True), ("swd_slicetap", False), ("swd_slicecc_1", False),
-                       ("swd_slicetap", False), ("swd_sliceend", False), ("swd_sliceend", True),
-                       ("swd_slicetap", False), ("swd_slicesg_1", False), ("swd_slicetap", False),
-                       ("swd_sliceend", False)],
-}
-
 
 @pytest.fixture(scope="module")
 def kit():
@@ -138,46 +119,31 @@ def test_narrower_or_broken_width_fails(tmp_path, template_copy, key, width, mes
     assert not (tmp_path / f"{cell}.gds").exists()
 
 
-def place_row(drawn, name, parts, folder):
-    layout = db.Layout()
-    for cell in {part for part, _ in parts}:
-        layout.read(str(drawn / f"{cell}.gds"))
-    boundary = layout.layer(189, 4)
-    top = layout.create_cell(name)
-    x = 0
-    for part, mirrored in parts:
-        cell = layout.cell(part)
-        width = cell.bbox_per_layer(boundary).width()
-        trans = db.Trans(db.Trans.M90, x + width, 0) if mirrored else db.Trans(x, 0)
-        top.insert(db.CellInstArray(cell.cell_index(), trans))
-        x += width
-    top.flatten(-1, True)
-    path = folder / f"{name}.gds"
-    layout.write(str(path))
-    return path, x
+def test_left_end_cap_is_the_mirror_image(drawn, kit, tmp_path):
+    failures = draw_many([(dict(family="slice_end", side="left", cell="left"), tmp_path / "left.gds"),
+                          (dict(family="slice_end", side="middle", cell="middle"), tmp_path / "middle.gds")])
+    assert set(failures) == {"middle"} and "side must be left or right" in failures["middle"]
+    right_layout, right = read(drawn / "swd_sliceend.gds")
+    left_layout, left = read(tmp_path / "left.gds")
+    width = right.bbox_per_layer(right_layout.layer(189, 4)).width()
+    for name in ("NWell.drawing", "Metal1.drawing", "prBoundary.boundary"):
+        mirrored = region(right_layout, right, kit, name).transformed(db.Trans(db.Trans.M90, width, 0))
+        assert (mirrored ^ region(left_layout, left, kit, name)).is_empty(), name
 
 
-# The kit's deck, run by signoff on flat rows of the drawn cells, sees each tap against both slice
-# topologies on both sides, each end cap against a tap and against either slice, and two stacks
-# abutted end cap to end cap
-def test_rows_pass_the_kits_drc(drawn, tmp_path):
-    signoff = shutil.which("signoff")
-    if not signoff:
-        pytest.fail("signoff is not on PATH", pytrace=False)
-    widths = {}
-    for name, parts in ROWS.items():
-        _, widths[name] = place_row(drawn, name, parts, tmp_path)
-    assert widths["row_taps"] == 480 + 3 * 960 + 6240 + 5760 + 480
-
-    lines = ['kind = "cells"', 'kit = "ihp-sg13g2"', 'name = "slice_ends"', "", "[library]", "cells = []",
-             f'layout = "{tmp_path}/{{cell}}.gds"', ""]
-    for name in ROWS:
-        lines += ["[[cell]]", f'name = "{name}"', "row = false", ""]
-    config = tmp_path / "rows.toml"
-    config.write_text("\n".join(lines))
-    out = tmp_path / "signoff"
-    run = subprocess.run([signoff, "run", str(config), "--only", "drc", "-j", "2", "--out", str(out)],
-                         cwd=ROOT, capture_output=True, text=True, timeout=600)
-    report = json.loads((out / "report.json").read_text())
-    items = {item["name"]: item for item in report["checks"]["drc"]["items"]}
-    assert {name: items[name]["status"] for name in ROWS} == {name: "pass" for name in ROWS}, run.stdout
+# Each stack of sizes: end cap, tap, x1, x2, x4, tap, end cap, with the slices' enables numbered
+# from the left
+@pytest.mark.parametrize("cell, sizes", [("swd_slicecc_mix", ("clocked", "clocked_x2", "clocked_x4")),
+                                         ("swd_slicesg_mix", ("split_gate", "split_gate_x2", "split_gate_x4"))])
+def test_stack_of_sizes(kit, tmp_path, cell, sizes):
+    assert draw_many([(cell_params(cell), tmp_path / f"{cell}.gds")]) == {}
+    layout, top = read(tmp_path / f"{cell}.gds")
+    template = load_template()
+    pitches = [round(template["slices"][size]["pitch"] * 1000) for size in sizes]
+    end, tap = round(template["slice_end"]["width"] * 1000), round(template["slice_tap"]["width"] * 1000)
+    assert top.bbox_per_layer(layout.layer(189, 4)).width() == 2 * end + 2 * tap + sum(pitches)
+    found = texts(layout, top, kit, "Metal2")
+    starts = [end + tap, end + tap + pitches[0], end + tap + pitches[0] + pitches[1]]
+    for index, (size, start) in enumerate(zip(sizes, starts)):
+        assert [x for x, _ in found[f"EN{index}"]] == [start + round(template["slices"][size]["en_x"] * 1000)]
+    assert "EN" not in found and "EN3" not in found

@@ -43,6 +43,7 @@ ARRAY_FAULTS = [
     ({"count": 1}, "2 or more"),
     ({"member": PAIR}, "cannot hold an array"),
     ({"member": "swd_slicecc_1"}, "mapping"),
+    ({"members": [SLICE, SLICE]}, "not both"),
 ]
 
 

@@ -1,6 +1,9 @@
 import pytest
 
+from swidri.kit import load_catalogue
 from swidri.verilog import VerilogError, module, to_verilog
+
+CATALOGUE = load_catalogue()
 
 SLICE = {
     "pins": {"A": "input", "EN": "input", "Z": "output"},
@@ -77,3 +80,14 @@ def test_garbled_three_state_fails():
 def test_three_state_of_unknown_pin_fails():
     with pytest.raises(VerilogError, match="uses ENB, which is not an input"):
         module("x", dict(SLICE, three_state={"Z": "!ENB"}))
+
+
+def test_tap_passes_its_tracks_through():
+    text = module("swd_slicetap", CATALOGUE["swd_slicetap"])
+    assert "module swd_slicetap (A, Z);" in text
+    assert "  inout A;\n  inout Z;\n" in text and "assign" not in text
+
+
+def test_mix_stack_enables_on_any_of_three():
+    text = module("swd_slicecc_mix", CATALOGUE["swd_slicecc_mix"])
+    assert "assign Z = (EN0 | EN1 | EN2) ? A : 1'bz;" in text

@@ -295,9 +295,10 @@ def ramp_s(slew_ns):
 def run_times(slew_ns, load_pf, drive):
     """Ramp, run length after the edge, time step and stop time, in seconds, for one grid point."""
     ramp = ramp_s(slew_ns)
-    settle = 0.3e-9 + 25e-12 * (load_pf * 1e3 / drive)
-    after = ramp + settle
-    step = min(max(ramp / 25, 0.25e-12), 5e-12)
+    output = 25e-12 * (load_pf * 1e3 / drive)
+    after = ramp + 0.3e-9 + output
+    # a fast ramp into a heavy load needs the fine step only where the output is still slow to move
+    step = min(max(ramp / 25, output / 400, 0.25e-12), 5e-12)
     return ramp, after, step, T1 + after
 
 

@@ -1,11 +1,15 @@
 """ngspice runs, one folder and one thread each, side by side on the machine's cores."""
 
+import functools
+import hashlib
+import json
 import math
 import os
 import queue
 import re
 import shutil
 import subprocess
+import threading
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
@@ -112,19 +116,67 @@ def measurements(text, names):
     return found
 
 
+@functools.cache
+def simulator():
+    """ngspice's version and the size and time of every file of the kit's ngspice setup and models."""
+    ngspice = shutil.which("ngspice")
+    if not ngspice:
+        raise RunError("ngspice is not on PATH")
+    version = subprocess.run([ngspice, "-v"], capture_output=True, text=True, timeout=60).stdout
+    models = kit()[1] / "libs.tech" / "ngspice"
+    files = sorted(f"{path.relative_to(models)} {path.stat().st_size} {path.stat().st_mtime_ns}"
+                   for path in models.rglob("*") if path.is_file())
+    return hashlib.sha256("\n".join([version, *files]).encode()).hexdigest()
+
+
 class WorkerFolders:
-    """One run folder a worker: a job borrows a free folder and gives it back when it ends."""
+    """One run folder a worker: a job borrows a free folder and gives it back when it ends.
+
+    Every finished run is kept in root/cache under a hash of its deck, its files, the .spiceinit and
+    the simulator, and a run whose hash is there is not simulated again. A characterisation then
+    repeats only the runs whose inputs changed."""
 
     def __init__(self, root, count):
         self.free = queue.Queue()
+        self.cache = Path(root) / "cache"
+        self.cache.mkdir(parents=True, exist_ok=True)
         for index in range(count):
             folder = Path(root) / f"worker{index}"
             folder.mkdir(parents=True, exist_ok=True)
             (folder / ".spiceinit").write_text(spiceinit())
             self.free.put(folder)
 
+    def key(self, files, deck, outputs):
+        inputs = {"deck": deck, "files": dict(sorted(files.items())), "outputs": list(outputs),
+                  "spiceinit": spiceinit(), "simulator": simulator()}
+        return hashlib.sha256(json.dumps(inputs, sort_keys=True).encode()).hexdigest()
+
+    def kept(self, path, outputs):
+        """A kept run, or None where there is none or it cannot be read."""
+        try:
+            data = json.loads(path.read_text())
+        except (OSError, ValueError):
+            return None
+        if not isinstance(data, dict) or not isinstance(data.get("text"), str):
+            return None
+        written = data.get("outputs")
+        if not isinstance(written, dict) or sorted(written) != sorted(outputs):
+            return None
+        return data["text"], written
+
     def run(self, files, deck, outputs=()):
         """What ngspice printed, or with outputs, (printed text, {file name: text}) of files the deck wrote."""
+        path = self.cache / f"{self.key(files, deck, outputs)}.json"
+        found = self.kept(path, outputs)
+        if found is None:
+            found = self.simulate(files, deck, outputs)
+            partial = path.with_suffix(f".{os.getpid()}.{threading.get_ident()}.part")
+            partial.write_text(json.dumps({"text": found[0], "outputs": found[1]}))
+            partial.replace(path)
+        text, written = found
+        return (text, written) if outputs else text
+
+    def simulate(self, files, deck, outputs):
         folder = self.free.get()
         try:
             for name in os.listdir(folder):
@@ -133,8 +185,6 @@ class WorkerFolders:
             for name, text in files.items():
                 (folder / name).write_text(text)
             text = run_deck(folder, deck)
-            if not outputs:
-                return text
             missing = [name for name in outputs if not (folder / name).is_file()]
             if missing:
                 raise RunError(f"{folder.name}/{deck} wrote no {', '.join(missing)}")

@@ -96,6 +96,7 @@ def module(cell, entry, delays=None, source="cells/library.yaml", point=None):
     pins = entry["pins"]
     inputs = [p for p, d in pins.items() if d == "input"]
     outputs = [p for p, d in pins.items() if d == "output"]
+    passes = [p for p, d in pins.items() if d == "inout"]
     function = entry.get("function") or {}
     three_state = entry.get("three_state") or {}
     if not isinstance(three_state, dict):
@@ -112,6 +113,7 @@ def module(cell, entry, delays=None, source="cells/library.yaml", point=None):
     ]
     lines += [f"  input {p};" for p in inputs]
     lines += [f"  output {p};" for p in outputs]
+    lines += [f"  inout {p};" for p in passes]
     for p in outputs:
         if p not in function:
             raise VerilogError(f"{cell}: output {p} has no function")

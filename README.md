@@ -38,10 +38,13 @@ runs in.
 
 ## Liberty
 
-`swidri lib` characterises the inverters, both muxes and the x1 slices with ngspice on the netlists
-that `signoff extract` writes, at the locked corners tt (`typ_1p20V_25C`) and ss
+`swidri lib` characterises the inverters, both muxes and the x1, x2 and x4 slices with ngspice on
+the netlists that `signoff extract` writes, at the locked corners tt (`typ_1p20V_25C`) and ss
 (`slow_1p08V_125C`). It writes NLDM delay, slew and energy tables on a grid of input slew and load
-(8 x 7 for the row cells, 10 x 6 for the slices), pin capacitance and leakage in every input state.
+(8 x 7 for the row cells, 10 x 6 for the slices, 10 x 5 for `swd_slicecc_4`), pin capacitance and
+leakage in every input state. Each ngspice run is kept in `build/runs/lib/cache` under a hash of its
+deck, its files, the `.spiceinit` and the simulator with the kit's models, so a second `make lib`
+simulates only the runs whose inputs changed.
 A slice's Z is three-state: it carries `three_state : "!EN"`, its off-state capacitance (measured
 with EN low), the A to Z arcs and the enable and disable arcs from EN. The Verilog models take
 their specify delays from the tt Liberty, six of them for EN to Z.
@@ -190,6 +193,11 @@ which is the list in `signoff/pending`.
 | `swd_slicecc_1x2` | block | A EN0 EN1 Z | Z = (EN0 \| EN1) ? A : z | 12.48 x 3.78 |
 | `swd_slicesg_1` | block | A EN Z | Z = EN ? A : z | 5.76 x 3.78 |
 | `swd_slicesg_1x2` | block | A EN0 EN1 Z | Z = (EN0 \| EN1) ? A : z | 11.52 x 3.78 |
+| `swd_slicecc_2`, `_4` | block | A EN Z | Z = EN ? A : z | 10.08, 17.76 x 3.78 |
+| `swd_slicesg_2`, `_4` | block | A EN Z | Z = EN ? A : z | 9.12, 14.88 x 3.78 |
+| `swd_slicetap` | block | A Z (through) | well and substrate ties | 0.96 x 3.78 |
+| `swd_sliceend` | block | none | closes NWell at a stack's end | 0.48 x 3.78 |
+| `swd_slicecc_mix`, `swd_slicesg_mix` | block | A EN0 EN1 EN2 Z | Z = (EN0 \| EN1 \| EN2) ? A : z | 36.96, 32.64 x 3.78 |
 
 Every cell also has VDD and VSS. The inverters are 1, 2, 4 and 8 fingers of the unit devices
 (Wn 0.64 um, Wp 1.24 um, L 0.13 um), and `swd_inv_1` is the characterisation reference.
@@ -200,7 +208,11 @@ Every cell also has VDD and VSS. The inverters are 1, 2, 4 and 8 fingers of the 
 drawn on the kit's row with their wells tied inside, each on its own pitch. Slices join by abutment
 on the A track (Metal2) and the Z strap (Metal3), and each keeps its own EN track (Metal2). The
 `_1x2` cells are two slices side by side, so that sign-off sees each slice abut itself.
-`doc/slices.md` describes both slices and how their final stages were sized to the same drive.
+`_2` and `_4` scale a slice's final stage and predriver by 2 and 4 and keep one enable inverter.
+A stack of slices starts and ends with an end cap and a tap slice, and the tap carries A and Z
+through, so it may also sit between slices. The `_mix` cells hold end cap, tap, x1, x2, x4, tap and
+end cap, so that sign-off sees every kind of junction. `doc/slices.md` describes the slices, how
+their final stages were sized to the same drive, and the tap and end cap.
 
 ## Tools
 

@@ -21,7 +21,12 @@ the committed reference that sign-off's rebuilt check compares with every new bu
 Each arc is simulated on a grid of input slew and output load. The input is a straight ramp whose
 20 to 80 % time is the table's slew, so a slew s takes s / 0.6 from rail to rail. Delays are
 measured at 50 % of the supply and output transitions between 20 and 80 %, the same thresholds as
-the kit's libraries, and the header states them once. Every edge is a run of its own that starts
+the kit's libraries, and the header states them once. The largest time step is 1/25 of the ramp, or
+1/400 of the output's expected settling time (25 ps per fF per unit of drive) where that is longer,
+and never under 0.25 ps or over 5 ps. The second term came with the x4 slices, whose fast ramps into
+1.28 pF had run at 0.33 ps for 2.4 ns. On the row cells and the x1 and x2 slices it moved no delay
+or transition by more than 0.07 % or 0.03 ps, and it took a quarter off the time of the largest
+slice. Every edge is a run of its own that starts
 from the operating point, because the internal node of the AOI22 stacks keeps the charge of an
 earlier edge and made the A0 rise delay of swd_mux2aoi_1 6 % shorter when both edges shared a run.
 
@@ -105,6 +110,13 @@ crosses 20 % of the supply at some slews and not at others, which no table inter
 transition on 2 fF was 66.8 ps at 0.005 ns and 39.7 ps at 0.1 ns, against 45.6 and 46.9 ps on
 8 fF). The slews are those of the row cells with 0.01 ns, where the disable transitions bend
 sharply, and 0.6 ns, where the clocked slice's enable fall bends on light loads.
+
+The x2 and x4 slices take the same grid at drive 8 and 16, so their loads run from 16 and 32 fF. On
+32 fF `swd_slicecc_4` showed the same step: its enable rise transition was 155 ps at 0.005 ns and
+72.6 ps at 0.02 ns, and `make lib-between` found the table 52 % above ngspice at 56 fF. Its sixteen
+stacks hold four times the stack-node charge of x1 while its enable inverter is the x1 one, which
+probably makes the enable edge slow against the final stage. Its loads start at 80 fF, where the
+transition is 90 ps at every slew, and two x4 slices on 300 fF see 150 fF each.
 
 The grid was chosen so that a timer's bilinear interpolation holds within 5 % or 2 ps of ngspice
 between points. `make lib-between` simulates the centre of every grid cell of every timing table

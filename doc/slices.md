@@ -99,13 +99,14 @@ extracted `swd_inv_1` (README, Sizing engine). The estimate is left as it was ma
 The sum is 11.4, or about 202 ps from A to Z. Eight slices present 25 fF on the data line, which
 is what the last taper must drive.
 
-We checked the estimate on the extracted netlist. `benches/slices/slice_1x8.sp` puts eight
+We checked the estimate on the extracted netlist. `benches/slices/slice_on.sp` puts a row of
 slices on 300 fF, enabled, and drives A through an extracted `swd_inv_8` from a 50 ps ramp. The
 slice under test comes from a small wrapper, `wrap_slicecc_1.sp` here, copied beside the deck as
-`slice.sp`, so that both topologies run in the same deck. The figures below were measured with
-ngspice-45 at tt, 1.2 V and 25 C, on the netlists that
-`signoff extract signoff/swidri.toml swd_slicecc_1 swd_inv_8` wrote. The same run repeated on the
-commit that added the split-gate slice gave the same figures to four digits.
+`slice.sp`, and the row from `row8.inc`, so that every topology and size runs in the same deck.
+`make slice-benches` runs it for every slice (eight x1, four x2 or two x4) on the netlists that
+`signoff extract` writes. The figures below were measured with ngspice-45 at tt, 1.2 V and 25 C.
+The same run repeated on the commit that added the split-gate slice, and by `make slice-benches` on
+the commit that added the x2 and x4 slices, gave the same figures to four digits.
 
 | figure | value |
 |---|---|
@@ -125,10 +126,30 @@ g 0.573 and p 6.37 with 3.54 fF of input, and A of `swd_slicesg_1` has g 0.966 a
 7.04 fF. The split-gate slice's A drives both the NAND and the NOR, so it loads the last taper twice
 as much for the same final stage.
 
+The same benches with four `swd_slicecc_2` or two `swd_slicecc_4` on the 300 fF give the same
+final width on Z, so the sizes compare directly (`make slice-benches` on RUN19). The charge is the
+disabled row's, Z held at 0 V and at 1.2 V, and the supply current the mean while A toggles with
+Z at 0 V.
+
+| figure | 8 x `swd_slicecc_1` | 4 x `swd_slicecc_2` | 2 x `swd_slicecc_4` |
+|---|---|---|---|
+| tPHL, A to Z | 146.3 ps | 141.6 ps | 140.0 ps |
+| tPLH, A to Z | 155.0 ps | 154.2 ps | 159.8 ps |
+| fall time of Z, 20 to 80 % | 85.0 ps | 84.5 ps | 84.6 ps |
+| rise time of Z, 20 to 80 % | 109.2 ps | 111.3 ps | 117.7 ps |
+| edge at A, 20 to 80 %, fall / rise | 17.0 / 18.4 ps | 15.9 / 17.3 ps | 15.5 / 16.8 ps |
+| charge into Z per A edge, Z at 0 V, fall / rise | -2.3 / 2.7 fC | -1.8 / 2.2 fC | -1.6 / 1.9 fC |
+| charge into Z per A edge, Z at 1.2 V, fall / rise | -2.7 / 2.4 fC | -2.2 / 1.9 fC | -1.9 / 1.6 fC |
+| mean VDD current while A toggles | 51.4 uA | 48.4 uA | 48.0 uA |
+
+The larger slices fall a little faster and rise a little slower, and two x4 rise 8 % slower than
+eight x1. We have not traced the slower rise to one cause. The charge per A edge drops with size,
+since fewer slices carry the A to Z coupling of their wiring for the same final width.
+
 ### Disabled slices
 
 Disabled slices stay on the output strap and load it, so their off state matters as much as their
-drive. `benches/slices/slice_1x8_off.sp` holds Z at 0 V and then at 1.2 V with every EN low,
+drive. `benches/slices/slice_off.sp` holds Z at 0 V and then at 1.2 V with every EN low,
 while A toggles every nanosecond. Currents are for all eight slices, from the same run as the
 table above.
 
@@ -311,6 +332,21 @@ effective width. The slower edges at A show the doubled input capacitance: eight
 present about 51 fF of gate to the last taper, against 25 fF for eight clocked slices. The study settles
 which of the two costs more once the taper is sized to each.
 
+Four `swd_slicesg_2` or two `swd_slicesg_4` on the same benches (`make slice-benches` on RUN19):
+
+| figure | 8 x `swd_slicesg_1` | 4 x `swd_slicesg_2` | 2 x `swd_slicesg_4` |
+|---|---|---|---|
+| tPHL, A to Z | 138.6 ps | 136.0 ps | 131.8 ps |
+| tPLH, A to Z | 138.2 ps | 131.7 ps | 130.4 ps |
+| fall time of Z, 20 to 80 % | 84.8 ps | 83.9 ps | 83.1 ps |
+| rise time of Z, 20 to 80 % | 96.9 ps | 95.6 ps | 94.9 ps |
+| edge at A, 20 to 80 %, fall / rise | 24.5 / 26.8 ps | 22.9 / 25.1 ps | 22.0 / 24.2 ps |
+| charge into Z per A edge, fall / rise (Z at 0 V or 1.2 V) | -4.2 / 4.2 fC | -2.9 / 2.9 fC | -2.4 / 2.4 fC |
+| mean VDD current while A toggles | 32 nA | 32 nA | 32 nA |
+
+Every figure improves a little with size here. The charge per A edge is the A to Z wiring
+capacitance, of which the larger slices have less for the same final width.
+
 ### Disabled slices
 
 The off-state bench is also the clocked slice's, from the same run as the table above, with
@@ -369,8 +405,8 @@ and can be placed in either orientation.
 
 ### End cap
 
-The end cap is drawn for the right-hand end of a stack and is mirrored about the y axis (MY) at the
-left-hand end. Its inner edge abuts a tap or a slice and has the row's NWell overhang of 0.24 um.
+The end cap `swd_sliceend` is drawn for the right-hand end of a stack and is mirrored about the y
+axis (MY) at the left-hand end. Its inner edge abuts a tap or a slice and has the row's NWell overhang of 0.24 um.
 NWell runs on to the outer edge and stops there, and the rails do the same. The cap draws nothing
 else. The neighbour's tie diffusion and its A track and Z strap end at the inner edge, and its pSD
 overhang of 0.07 um stops inside the cap. Nothing of the stack crosses the outer edge, so two
@@ -414,7 +450,8 @@ slices. The frame still keeps one tap inside each end cap. They cost 1.92 um per
 frame valid for a slice without ties in its own rails, should one be added. Such a slice would need
 a tap within 20 um of each of its devices, which means taps no more than about 40 um apart.
 
-Both cells are signed off alone (DRC, LVS, extraction and LEF). `tests/test_slice_ends.py` also
-places them in flat rows with both x1 slices and runs the kit's DRC on the rows through `signoff`.
-The rows put a tap on either side of each slice, an end cap straight against each slice and
-against a tap, and two stacks end cap to end cap.
+Both cells are signed off alone (DRC, LVS, extraction and LEF), and in the stacks
+`swd_slicecc_mix` and `swd_slicesg_mix` (end cap, tap, x1, x2, x4, tap, end cap), which sign-off
+checks as cells of their own. Arrays draw the left-hand end cap in place as the mirror image
+(`side: left`), which `tests/test_slice_ends.py` compares with `swd_sliceend` reflected. An end cap
+straight against a slice, or two stacks end cap to end cap, is not in a signed-off cell yet.
