@@ -11,25 +11,45 @@ ROOT = Path(__file__).resolve().parents[1]
 TEMPLATE = yaml.safe_load((ROOT / "template" / "slice.yaml").read_text())
 SITE = TEMPLATE["site"]["width"]
 
-X1 = {"family": "slice_split", "wn": 0.60, "wp": 1.00, "l": 0.13, "fingers": 2}
+CLOCKED = {"family": "slice_clocked", "wn": 0.60, "wp": 1.00, "l": 0.13, "stacks": 4}
+SPLIT = {"family": "slice_split", "wn": 0.60, "wp": 1.00, "l": 0.13, "fingers": 2}
 
-# Cell, parameters, pitch and gate count (poly over diffusion): the NAND and the NOR have two gates
-# per x1 driver on both rows, the final pair its fingers on both rows, and the enable inverter two
+# Cell, parameters, pitch and gate count (poly over diffusion). A clocked slice has its input
+# inverter's fingers, its stacks on both sides and the enable inverter. A split-gate slice has two
+# NAND and two NOR gates per x1 driver on both rows, the final pair's fingers on both rows and the
+# enable inverter.
 SIZES = {
-    "swd_slicesg_2": (dict(X1, fingers=4, drivers=2, topology="split_gate_x2"), 9.12, 2 * (4 * 2) + 2 * 4 + 2),
-    "swd_slicesg_4": (dict(X1, fingers=8, drivers=4, topology="split_gate_x4"), 14.88, 2 * (4 * 4) + 2 * 8 + 2),
+    "swd_slicecc_2": (dict(CLOCKED, stacks=8, drivers=2, topology="clocked_x2"), 10.08, 2 * 2 + 2 + 4 * 8),
+    "swd_slicecc_4": (dict(CLOCKED, stacks=16, drivers=4, topology="clocked_x4"), 17.76, 2 * 4 + 2 + 4 * 16),
+    "swd_slicesg_2": (dict(SPLIT, fingers=4, drivers=2, topology="split_gate_x2"), 9.12, 2 * (4 * 2) + 2 * 4 + 2),
+    "swd_slicesg_4": (dict(SPLIT, fingers=8, drivers=4, topology="split_gate_x4"), 14.88, 2 * (4 * 4) + 2 * 8 + 2),
 }
 
-REFUSED = [
-    ({"drivers": 0}, "drivers must be 1 or more, got 0"),
-    ({"drivers": -1}, "drivers must be 1 or more, got -1"),
-    ({"fingers": 0}, "fingers must be even and 2 or more, got 0"),
-    ({"fingers": -2}, "fingers must be even and 2 or more, got -2"),
-    ({"fingers": 5}, "fingers must be even"),
-]
+DRIVERS_REFUSED = [({"drivers": 0}, "drivers must be 1 or more, got 0"),
+                   ({"drivers": -1}, "drivers must be 1 or more, got -1")]
+REFUSED = {
+    "slice_clocked": DRIVERS_REFUSED + [
+        ({"stacks": 0}, "stacks must be even and 2 or more, got 0"),
+        ({"stacks": -2}, "stacks must be even and 2 or more, got -2"),
+        ({"stacks": 7}, "stacks must be even"),
+    ],
+    "slice_split": DRIVERS_REFUSED + [
+        ({"fingers": 0}, "fingers must be even and 2 or more, got 0"),
+        ({"fingers": -2}, "fingers must be even and 2 or more, got -2"),
+        ({"fingers": 5}, "fingers must be even"),
+    ],
+}
+REFUSED_CASES = [(cell, index) for cell, (params, _, _) in SIZES.items()
+                 for index in range(len(REFUSED[params["family"]]))]
 
-# EN track positions beside the template's. The ENB line runs from the NOR's first ENB contact to
-# the inverter's drain, so no site near the inverter clears it in x4, while x2 has one on its i1.
+# One site narrower fails for want of room: the clocked slice at its EN track, the split-gate slice
+# at its diffusion
+NARROW_REASONS = {"slice_clocked": ("no room for the final stage", "more than its pitch"),
+                  "slice_split": ("more than its pitch",)}
+
+# Split-gate EN track positions beside the template's. The ENB line runs from the NOR's first ENB
+# contact to the inverter's drain, so no site near the inverter clears it in x4, while x2 has one on
+# its i1.
 TRACKS = [
     ("swd_slicesg_2", 8.64, None),
     ("swd_slicesg_2", 1.44, "EN track at x 1.44"),
@@ -71,18 +91,19 @@ def shapes(gds):
 # One KLayout run for every probe, because each run costs seconds of start-up
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("slicesg")
-    jobs = []
-    narrow = {}
+    folder = tmp_path_factory.mktemp("sizes")
+    jobs, narrow = [], {}
 
-    # Both sizes, their refused variants, and x1 with its defaults spelled out
+    # Every size, its refused variants, and x1 with its defaults spelled out
     for cell, (params, _, _) in SIZES.items():
         jobs.append((dict(params, cell=cell), folder / f"{cell}.gds"))
-        for i, (change, _) in enumerate(REFUSED):
-            name = f"{cell}_refused{i}"
+        for index, (change, _) in enumerate(REFUSED[params["family"]]):
+            name = f"{cell}_refused{index}"
             jobs.append((dict(params, cell=name, **change), folder / f"{name}.gds"))
-    jobs.append((dict(X1, cell="x1_plain"), folder / "x1_plain.gds"))
-    jobs.append((dict(X1, cell="x1_spelled", drivers=1, topology="split_gate"), folder / "x1_spelled.gds"))
+    for x1, topology in ((CLOCKED, "clocked"), (SPLIT, "split_gate")):
+        jobs.append((dict(x1, cell=f"{topology}_plain"), folder / f"{topology}_plain.gds"))
+        jobs.append((dict(x1, cell=f"{topology}_spelled", drivers=1, topology=topology),
+                     folder / f"{topology}_spelled.gds"))
 
     # One site narrower, with the EN track on every site inside
     for cell, (params, pitch, _) in SIZES.items():
@@ -95,9 +116,9 @@ def drawn(tmp_path_factory):
             narrow.setdefault(cell, []).append((en_x, name))
 
     # Other EN track positions at the committed pitch
-    for i, (cell, en_x, _) in enumerate(TRACKS):
+    for index, (cell, en_x, _) in enumerate(TRACKS):
         params = SIZES[cell][0]
-        name = f"{cell}_track{i}"
+        name = f"{cell}_track{index}"
         template = template_with(folder, name, params["topology"], en_x=en_x)
         jobs.append((dict(params, cell=name), folder / f"{name}.gds", template))
 
@@ -112,8 +133,7 @@ def test_catalogue_entries_are_the_probes():
 
 def test_template_pitches_are_the_ones_tested():
     for params, pitch, _ in SIZES.values():
-        entry = TEMPLATE["slices"][params["topology"]]
-        assert entry["pitch"] == pitch
+        assert TEMPLATE["slices"][params["topology"]]["pitch"] == pitch
         assert round(pitch / SITE, 6) == round(pitch / SITE)
 
 
@@ -139,7 +159,7 @@ def test_size_on_its_pitch_with_its_tracks(drawn, cell):
     assert [metal for metal, _ in labels["Z"]] == ["Metal3"]
     assert {"VDD", "VSS"} <= set(labels)
 
-    # Pins where the template puts them, so slices of any size abut
+    # Pins where the template puts them, so slices of any size and topology abut
     en, data, strap = TEMPLATE["en_track"], TEMPLATE["data_track"], TEMPLATE["z_strap"]
     metal2 = sorted(um(s.box) for s in top.shapes(layout.layer(PINS["Metal2"])).each())
     metal3 = [um(s.box) for s in top.shapes(layout.layer(PINS["Metal3"])).each()]
@@ -153,11 +173,11 @@ def test_size_on_its_pitch_with_its_tracks(drawn, cell):
     assert gates.count() == gate_count
 
 
-@pytest.mark.parametrize("cell", SIZES)
-@pytest.mark.parametrize("change, message", REFUSED)
-def test_size_of_zero_or_below_is_refused(drawn, cell, change, message):
+@pytest.mark.parametrize("cell, index", REFUSED_CASES)
+def test_size_of_zero_or_below_is_refused(drawn, cell, index):
     folder, failures, _ = drawn
-    name = f"{cell}_refused{REFUSED.index((change, message))}"
+    _, message = REFUSED[SIZES[cell][0]["family"]][index]
+    name = f"{cell}_refused{index}"
     assert message in failures[name]
     assert not (folder / f"{name}.gds").exists()
 
@@ -168,12 +188,13 @@ def test_one_site_less_fails_at_every_en_track(drawn, cell):
     probes = narrow[cell]
     assert len(probes) == round(SIZES[cell][1] / SITE) - 2
     assert [en_x for en_x, name in probes if name not in failures] == []
-    reasons = {name: failures[name] for _, name in probes}
-    assert all("more than its pitch" in r for r in reasons.values()), reasons
+    reasons = NARROW_REASONS[SIZES[cell][0]["family"]]
+    found = {name: failures[name] for _, name in probes}
+    assert all(any(reason in text for reason in reasons) for text in found.values()), found
 
 
 @pytest.mark.parametrize("index", range(len(TRACKS)))
-def test_en_track_positions(drawn, index):
+def test_split_gate_en_track_positions(drawn, index):
     folder, failures, _ = drawn
     cell, _, message = TRACKS[index]
     name = f"{cell}_track{index}"
@@ -184,7 +205,8 @@ def test_en_track_positions(drawn, index):
         assert not (folder / f"{name}.gds").exists()
 
 
-def test_x1_defaults_draw_the_x1_slice(drawn):
+@pytest.mark.parametrize("topology", ["clocked", "split_gate"])
+def test_x1_defaults_draw_the_x1_slice(drawn, topology):
     folder, failures, _ = drawn
-    assert "x1_plain" not in failures and "x1_spelled" not in failures
-    assert shapes(folder / "x1_plain.gds") == shapes(folder / "x1_spelled.gds")
+    assert f"{topology}_plain" not in failures and f"{topology}_spelled" not in failures
+    assert shapes(folder / f"{topology}_plain.gds") == shapes(folder / f"{topology}_spelled.gds")

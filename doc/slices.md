@@ -127,7 +127,7 @@ g 0.573 and p 6.37 with 3.54 fF of input, and A of `swd_slicesg_1` has g 0.966 a
 as much for the same final stage.
 
 The same benches with four `swd_slicecc_2` or two `swd_slicecc_4` on the 300 fF give the same
-final width on Z, so the sizes compare directly (`make slice-benches` on RUN19). The charge is the
+final width on Z, so the sizes compare directly (`make slice-benches` on commit 44499e8). The charge is the
 disabled row's, Z held at 0 V and at 1.2 V, and the supply current the mean while A toggles with
 Z at 0 V.
 
@@ -332,7 +332,7 @@ effective width. The slower edges at A show the doubled input capacitance: eight
 present about 51 fF of gate to the last taper, against 25 fF for eight clocked slices. The study settles
 which of the two costs more once the taper is sized to each.
 
-Four `swd_slicesg_2` or two `swd_slicesg_4` on the same benches (`make slice-benches` on RUN19):
+Four `swd_slicesg_2` or two `swd_slicesg_4` on the same benches (`make slice-benches` on commit 44499e8):
 
 | figure | 8 x `swd_slicesg_1` | 4 x `swd_slicesg_2` | 2 x `swd_slicesg_4` |
 |---|---|---|---|
