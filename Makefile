@@ -8,7 +8,7 @@ SWIDRI := PYTHONPATH=src $(PY) -m swidri
 
 CELLS := swd_inv_1 swd_inv_2 swd_inv_4 swd_inv_8 swd_mux2tg_1 swd_mux2aoi_1 swd_slicecc_1 swd_slicecc_1x2 \
     swd_slicesg_1 swd_slicesg_1x2 swd_slicecc_2 swd_slicecc_4 swd_slicesg_2 swd_slicesg_4 swd_slicetap swd_sliceend \
-    swd_slicecc_mix swd_slicesg_mix
+    swd_slicecc_mix swd_slicesg_mix swd_stack_cc8 swd_stack_sg8
 ROW_CELLS := swd_inv_1 swd_inv_2 swd_inv_4 swd_inv_8 swd_mux2tg_1 swd_mux2aoi_1
 # The cells of the Liberty: the row cells and the slices, not the arrays or the tap and end cells
 SLICES := swd_slicecc_1 swd_slicecc_2 swd_slicecc_4 swd_slicesg_1 swd_slicesg_2 swd_slicesg_4
@@ -35,8 +35,8 @@ LIBS := $(LIB_TT) $(LIB_SS)
 # A recipe that fails leaves no half-made target for the next make to take as done
 .DELETE_ON_ERROR:
 
-.PHONY: all venv gds lef lib lib-between liberty-check verilog params efforts sizing-cases slice-benches block \
-    block-check views study signoff test test-sizing clean
+.PHONY: all venv gds lef lib lib-between liberty-check verilog params efforts sizing-cases slice-benches pitch-deck \
+    block block-check views study signoff test test-sizing clean
 
 all: gds lef lib verilog params efforts block
 
@@ -80,6 +80,15 @@ build/gds/swd_slicesg_%.gds: layout/slice_split.rb $(LAYOUT_COMMON) | venv
 build/gds/swd_slicecc_1x2.gds build/gds/swd_slicesg_1x2.gds: layout/array.rb
 build/gds/swd_slicecc_mix.gds build/gds/swd_slicesg_mix.gds: layout/array.rb layout/slice_ends.rb layout/slice_clocked.rb \
     layout/slice_split.rb
+build/gds/swd_stack_%.gds: layout/array.rb layout/slice_ends.rb layout/slice_clocked.rb layout/slice_split.rb \
+    $(LAYOUT_COMMON) | venv
+	$(SWIDRI) layout swd_stack_$* --out $@
+
+# The pitch deck on every stack that the template names
+STACKS := swd_stack_cc8 swd_stack_sg8 swd_slicecc_mix swd_slicesg_mix
+
+pitch-deck: $(STACKS:%=build/gds/%.gds) layout/pitch_deck.rb template/slice.yaml | venv
+	$(SWIDRI) stack-check $(STACKS) --gds build/gds
 
 build/gds/swd_slicetap.gds build/gds/swd_sliceend.gds: build/gds/%.gds: layout/slice_ends.rb $(LAYOUT_COMMON) | venv
 	$(SWIDRI) layout $* --out $@
@@ -225,6 +234,7 @@ test: all
 	$(MAKE) --no-print-directory liberty-check
 	$(MAKE) --no-print-directory block-check
 	$(MAKE) --no-print-directory sizing-cases
+	$(MAKE) --no-print-directory pitch-deck
 	signoff run signoff/swidri.toml
 
 test-sizing: | venv

@@ -67,9 +67,9 @@ which CI prints on every landing.
      - ``signoff run`` plants the faults that are in place: ``rho_without_pinv`` (caught by
        ``make test-sizing``), ``clocked_slice_en_enb_swapped`` and ``clocked_slice_stack_node_cut``
        (caught by logic on ``swd_slicecc_1``), ``clocked_slice_stack_node_open`` (caught by
-       LVS) and ``liberty_offstate_cap_halved`` (caught by ``make liberty-check``). The 20
-       sizing cases run in ``make sizing-cases``. Pending
-       ``swidri:faults:stack_pitch_one_grid_off``, ``swidri:faults:stack_enable_track_moved``,
+       LVS), ``liberty_offstate_cap_halved`` (caught by ``make liberty-check``), and
+       ``stack_pitch_one_grid_off`` and ``stack_enable_track_moved`` (caught by
+       ``make pitch-deck``). The 20 sizing cases run in ``make sizing-cases``. Pending
        ``study:ranking`` and ``ci:budget``.
    * - DR5. Full-height Metal2 pin shorts to the power grid
      - The ihp-sg13g2 grid of OpenROAD-flow-scripts drops via stacks with Metal2 pads on the rails
@@ -170,18 +170,25 @@ which CI prints on every landing.
        wide enough for the split-gate slice pads every clocked slice, and the study counts the
        padding as area.
      - high
-     - In place for the cells. ``template/slice.yaml`` carries a pitch and an EN track x per
-       topology under ``slices``, and each macro reads its own. The clocked slice has 6.24 um
+     - Fixed. ``template/slice.yaml`` carries a pitch and an EN track x per topology and size
+       under ``slices``, and each macro reads its own. The clocked slice has 6.24 um
        (13 sites), because its EN track must sit one contacted pitch right of the enable inverter's
        drain. The split-gate slice has 5.76 um (12 sites), the least that holds its 5.40 um of
        diffusion and the row's edge margins. The split-gate slice came out the narrower of the two,
-       because its final pair needs no series stacks. Not built yet: the pitch deck that checks
-       each 8-slice stack against its own pitch.
-     - ``tests/test_slice_layout.py``: each slice fills its pitch, each topology drawn one site
-       narrower fails at every EN track position on the site grid for want of room, and the
-       committed pitches are the ones tested. ``tests/test_template.py`` reads both pitches and
-       fails a pitch or EN track off the site grid. ``signoff run`` passes DRC, LVS, extraction,
-       LEF and logic for both slices and their abutted pairs. Pending ``pitch-deck:stacks``.
+       because its final pair needs no series stacks. The x2 and x4 sizes have pitches of their
+       own (10.08 and 17.76 um clocked, 9.12 and 14.88 um split-gate). ``make pitch-deck`` reads
+       the stacks ``swd_stack_cc8``, ``swd_stack_sg8``, ``swd_slicecc_mix`` and
+       ``swd_slicesg_mix`` as drawn and checks every cell against its own pitch and tracks.
+     - ``tests/test_slice_layout.py`` and ``tests/test_slice_sizes.py``: each slice fills its
+       pitch, each topology and size drawn one site narrower fails at every EN track position on
+       the site grid for want of room, and the committed pitches are the ones tested.
+       ``tests/test_template.py`` reads the pitches and fails a pitch or EN track off the site grid.
+       ``tests/test_pitch_deck.py``: the clean stacks pass, and a slice one grid step off each way,
+       an EN track one grid step off each way, a rail 5 nm narrow, a stack of seven slices, a
+       missing GDS, a garbled template and a stack missing from the template each fail. The locked
+       faults ``stack_pitch_one_grid_off`` and ``stack_enable_track_moved``, which ``signoff run``
+       plants, fail ``make pitch-deck``. ``signoff run`` passes DRC, LVS, extraction, LEF and logic
+       for every slice, the stacks and the abutted pairs.
    * - DR15. Ideal sources drive the bench inputs
      - The TG mux passes the source's charge through its transmission gates straight to the output
        inverter's gate. An ideal source therefore gives it drive and energy for free.

@@ -34,3 +34,21 @@ module Swd
     end
   end
 end
+
+# Stack builder: a row of slices between a tap and an end cap at each end, each cell at its own
+# template pitch. The left end cap is drawn in place as the mirror image of the right one.
+module Swd
+  def self.draw_stack(cv, params)
+    slices = params.fetch('slices')
+    raise LayoutError, 'a stack needs a list of one or more slices' unless slices.is_a?(Array) && !slices.empty?
+    slices.each do |member|
+      unless member.is_a?(Hash) && SLICE_FAMILIES.include?(member['family'])
+        raise LayoutError, "a stack holds slices only, not #{member.inspect}"
+      end
+    end
+
+    tap = { 'family' => 'slice_tap' }
+    members = [{ 'family' => 'slice_end', 'side' => 'left' }, tap] + slices + [tap, { 'family' => 'slice_end' }]
+    draw_array(cv, 'members' => members)
+  end
+end

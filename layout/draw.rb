@@ -20,7 +20,8 @@ Swd::FAMILIES = {
   'mux_aoi' => Swd.method(:draw_mux_aoi),
   'array' => Swd.method(:draw_array),
   'slice_tap' => Swd.method(:draw_slice_tap),
-  'slice_end' => Swd.method(:draw_slice_end)
+  'slice_end' => Swd.method(:draw_slice_end),
+  'stack' => Swd.method(:draw_stack)
 }
 
 Swd.run do

@@ -155,3 +155,18 @@ def test_physical_cell_may_have_no_signal_pins(tmp_path):
     path.write_text("probe_end: {class: block, pins: {}}\n")
     with pytest.raises(KitError, match="has no pins"):
         load_catalogue(path)
+
+
+def test_stacks_read():
+    assert load_template()["stacks"]["swd_stack_cc8"] == ["clocked"] * 8
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda d: d.pop("stacks"), "no stacks"),
+    (lambda d: d["stacks"].update(swd_stack_cc8=[]), "not a list of slices"),
+    (lambda d: d["stacks"].update(swd_stack_cc8=["clocked", "nokit"]), "names nokit"),
+])
+def test_bad_stack_fails(template_copy, change, message):
+    edit(template_copy, change)
+    with pytest.raises(KitError, match=message):
+        load_template(template_copy)

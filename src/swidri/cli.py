@@ -1,5 +1,5 @@
 """Command line: swidri layout | lef | verilog | lib | liberty-check | block-check | compare | size | params |
-efforts | sizing-cases."""
+efforts | sizing-cases | stack-check."""
 
 import argparse
 import json
@@ -10,8 +10,8 @@ from pathlib import Path
 from . import block, cases, efforts, liberty, liberty_check, pending
 from . import params as parameters
 from . import sizing
-from .kit import ROOT, KitError
-from .layout import LayoutError, draw
+from .kit import ROOT, KitError, load_template
+from .layout import LayoutError, check_stacks, draw
 from .lef import LefError, write_lef
 from .runner import RunError
 from .verilog import VerilogError, write_verilog
@@ -292,6 +292,10 @@ def main(argv=None):
     cases_parser.add_argument("--params", default=str(parameters.DATA), help="data file of SG13G2 parameters")
     cases_parser.add_argument("--efforts", default=str(efforts.DATA), help="data file of cell efforts")
     cases_parser.add_argument("--jobs", type=whole, help="workers (default: one per core)")
+
+    stacks_parser = commands.add_parser("stack-check", help="the pitch deck on the stacks of template/slice.yaml")
+    stacks_parser.add_argument("stacks", nargs="*", help="default: every stack of the template")
+    stacks_parser.add_argument("--gds", default="build/gds", help="folder of the stacks' GDS")
     args = parser.parse_args(argv)
 
     try:
@@ -328,6 +332,11 @@ def main(argv=None):
             show_params(args)
         elif args.command == "efforts":
             show_efforts(args)
+        elif args.command == "stack-check":
+            stacks = args.stacks or list(load_template()["stacks"])
+            passed, lines = check_stacks(args.gds, stacks)
+            print("\n".join(lines))
+            return 0 if passed else 1
         elif args.command == "sizing-cases":
             rows, passed, within = cases.run(args.cases, args.params, args.efforts, parallel=args.jobs)
             print(cases.table(rows, within))

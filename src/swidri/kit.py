@@ -80,7 +80,21 @@ def load_template(path=TEMPLATE):
     if band[0] < low - 1e-9 or band[1] > high + 1e-9:
         raise KitError(f"{path}: metal2_band_y {band} reaches within Mn.b of a rail (allowed {low:.3f} to {high:.3f})")
     _check_slice_tracks(data, path, band, space)
+    _check_stacks(data, path)
     return data
+
+
+def _check_stacks(data, path):
+    """Each stack of the pitch deck names its slices by their template entries."""
+    stacks = data.get("stacks")
+    if not isinstance(stacks, dict) or not stacks:
+        raise KitError(f"{path}: no stacks")
+    for name, slices in stacks.items():
+        if not isinstance(slices, list) or not slices:
+            raise KitError(f"{path}: stacks.{name} is not a list of slices")
+        unknown = [entry for entry in slices if entry not in data["slices"]]
+        if unknown:
+            raise KitError(f"{path}: stacks.{name} names {', '.join(map(str, unknown))}, which slices does not hold")
 
 
 def _on_grid(value, step):

@@ -11,6 +11,7 @@ from .kit import ROOT, TEMPLATE, KitError, load_template, load_yaml
 
 CELLS = ROOT / "layout" / "cells.yaml"
 DRAW = ROOT / "layout" / "draw.rb"
+PITCH_DECK = ROOT / "layout" / "pitch_deck.rb"
 TIMEOUT_S = 600
 
 
@@ -107,3 +108,31 @@ def draw(cell, out, template=TEMPLATE, cells_file=CELLS):
     if failures:
         raise LayoutError(f"{cell}: {failures[cell]}")
     return Path(out)
+
+
+def check_stacks(gds_folder, stacks, template=TEMPLATE, klayout=None):
+    """Run the pitch deck on the named stacks. Returns (passed, lines); a stack the deck says nothing
+    about, or a run that ends without a word, fails."""
+    klayout = klayout or shutil.which("klayout")
+    if not klayout:
+        raise LayoutError("klayout is not on PATH")
+    if not stacks:
+        raise LayoutError("no stack to check")
+    command = [klayout, "-zz", "-rd", f"template={Path(template).resolve()}", "-rd", f"gds={Path(gds_folder).resolve()}",
+               "-rd", f"stacks={','.join(stacks)}", "-r", str(PITCH_DECK)]
+    try:
+        run = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT_S, env=os.environ.copy())
+    except subprocess.TimeoutExpired:
+        raise LayoutError(f"klayout did not finish within {TIMEOUT_S} s") from None
+    lines = [line for line in (run.stdout + run.stderr).splitlines() if line.strip()]
+    verdicts = {}
+    for line in lines:
+        word, _, rest = line.partition(" ")
+        if word in ("clean", "failed"):
+            verdicts[rest.partition(":")[0]] = word
+    silent = [stack for stack in stacks if stack not in verdicts]
+    if silent:
+        lines.append(f"no verdict on {', '.join(silent)} (klayout exited {run.returncode})")
+    passed = run.returncode == 0 and not silent and all(verdicts[stack] == "clean" for stack in stacks)
+    return passed, lines
+

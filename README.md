@@ -16,7 +16,7 @@ written apart from the layouts. LEF, Liberty and Verilog views are written by ou
 | command | what it does |
 |---|---|
 | `make study` | the main job: builds the library views and reports the study |
-| `make test` | pytest, `make lib-between`, `make liberty-check`, `make block-check`, `make sizing-cases`, then `signoff run signoff/swidri.toml` |
+| `make test` | pytest, `make lib-between`, `make liberty-check`, `make block-check`, `make sizing-cases`, `make pitch-deck`, then `signoff run signoff/swidri.toml` |
 
 Both commands set up what they need on a fresh machine (`make venv` makes `.venv` from
 `pyproject.toml`), so nothing else has to be run first. `make lib` characterises the row cells and
@@ -27,7 +27,9 @@ places and routes the block of `flow/`, which holds every row cell, and `make bl
 its worst path through our cells in OpenSTA and again in ngspice (`doc/block.md`). `make views`
 copies freshly built LEF, Liberty, Verilog, engine parameters and cell efforts into the committed
 folders. `make params` and `make efforts` measure the sizing engine's inputs, and
-`make sizing-cases` re-simulates its 20 sizing cases (see Sizing engine).
+`make sizing-cases` re-simulates its 20 sizing cases (see Sizing engine). `make pitch-deck` checks
+the pitch, rails, wells, ties and tracks of every stack against `template/slice.yaml`
+(`doc/slices.md`), and `make slice-benches` runs the slice benches of `doc/slices.md`.
 `make test-sizing` runs the sizing engine's tests alone.
 
 The `swidri` commands in the sections below are our command line. `make venv` installs it as
@@ -198,6 +200,7 @@ which is the list in `signoff/pending`.
 | `swd_slicetap` | block | A Z (through) | well and substrate ties | 0.96 x 3.78 |
 | `swd_sliceend` | block | none | closes NWell at a stack's end | 0.48 x 3.78 |
 | `swd_slicecc_mix`, `swd_slicesg_mix` | block | A EN0 EN1 EN2 Z | Z = (EN0 \| EN1 \| EN2) ? A : z | 36.96, 32.64 x 3.78 |
+| `swd_stack_cc8`, `swd_stack_sg8` | block | A EN0 to EN7 Z | Z = (EN0 \| ... \| EN7) ? A : z | 52.80, 48.96 x 3.78 |
 
 Every cell also has VDD and VSS. The inverters are 1, 2, 4 and 8 fingers of the unit devices
 (Wn 0.64 um, Wp 1.24 um, L 0.13 um), and `swd_inv_1` is the characterisation reference.
@@ -210,8 +213,9 @@ on the A track (Metal2) and the Z strap (Metal3), and each keeps its own EN trac
 `_1x2` cells are two slices side by side, so that sign-off sees each slice abut itself.
 `_2` and `_4` scale a slice's final stage and predriver by 2 and 4 and keep one enable inverter.
 A stack of slices starts and ends with an end cap and a tap slice, and the tap carries A and Z
-through, so it may also sit between slices. The `_mix` cells hold end cap, tap, x1, x2, x4, tap and
-end cap, so that sign-off sees every kind of junction. `doc/slices.md` describes the slices, how
+through, so it may also sit between slices. The stack builder draws such rows: the `_mix` cells
+hold end cap, tap, x1, x2, x4, tap and end cap, so that sign-off sees every kind of junction, and
+the `_stack_*8` cells hold eight x1 slices for the pitch deck. `doc/slices.md` describes the slices, how
 their final stages were sized to the same drive, and the tap and end cap.
 
 ## Tools

@@ -455,3 +455,45 @@ Both cells are signed off alone (DRC, LVS, extraction and LEF), and in the stack
 checks as cells of their own. Arrays draw the left-hand end cap in place as the mirror image
 (`side: left`), which `tests/test_slice_ends.py` compares with `swd_sliceend` reflected. An end cap
 straight against a slice, or two stacks end cap to end cap, is not in a signed-off cell yet.
+
+## Stacks and the pitch deck
+
+A stack is one row of abutted cells drawn flat by the stack builder (`draw_stack` in
+`layout/array.rb`): the left end cap, a tap, the slices in the order given, a tap and the right end
+cap, each at its own template pitch. The builder takes any list of slices, so the driver stacks of
+the study will use it too. Each slice's EN becomes EN0, EN1 and so on from the left, while A, Z and
+the rails join by abutment.
+
+| cell | slices | width (um) | ports |
+|---|---|---|---|
+| `swd_stack_cc8` | eight `swd_slicecc_1` | 52.80 | A EN0 to EN7 Z |
+| `swd_stack_sg8` | eight `swd_slicesg_1` | 48.96 | A EN0 to EN7 Z |
+| `swd_slicecc_mix` | `swd_slicecc_1`, `_2`, `_4` | 36.96 | A EN0 to EN2 Z |
+| `swd_slicesg_mix` | `swd_slicesg_1`, `_2`, `_4` | 32.64 | A EN0 to EN2 Z |
+
+`make pitch-deck` runs our deck, `layout/pitch_deck.rb`, on every stack that `template/slice.yaml`
+lists under `stacks`, where each stack names its slices by their template entries. The deck reads
+the stack's GDS as drawn and finds its cells by their outlines on prBoundary, from left to right. It
+does not use any placement, so a cell drawn wrong and a cell placed wrong both show. Every figure
+must match the template within one database unit (1 nm).
+
+| what | measured on | template |
+|---|---|---|
+| number of cells | outlines | end cap, tap, the listed slices, tap, end cap |
+| pitch | each outline's left edge from its neighbour's, and its width | `slice_end.width`, `slice_tap.width`, `slices.*.pitch` |
+| row | each outline's bottom and height | `site.height` |
+| VSS and VDD rails | the Metal1 box across each cell, its y edges | `rails` |
+| NWell | the NWell box across each cell, its y edges | `nwell.y` |
+| ptap1 and ntap1 rows | the Activ boxes across each tap and slice | `ptap.activ_y`, `ntap.activ_y` |
+| pSD | the two pSD boxes across each tap and slice | `ptap.psd_y`, `psd.y` |
+| data track | the Metal2 box across each tap and slice | `data_track` |
+| Z strap | the Metal3 box across each tap and slice | `z_strap` |
+| EN track | the one vertical Metal2 box of the track's width and extent in each slice, its centre, and its label EN0, EN1, ... | `slices.*.en_x`, `en_track` |
+
+Each fault names the stack, the cell and its x, what was measured and what the template says, for
+example `swd_stack_cc8 slice 1 at x 1.445 um: pitch from the previous cell 0.965 um, template
+0.960 um`. A stack it cannot read, a template key it cannot find or a stack without a verdict fails
+the target. `.ci/run` runs it as a stage of its own. The two locked faults plant a one grid step
+shift of every slice in the builder (`stack_pitch_one_grid_off`) and an EN track drawn one Metal2
+track left in the clocked slice (`stack_enable_track_moved`), and `signoff run` expects the deck to
+fail on each with the word pitch or track.
