@@ -76,9 +76,11 @@ def test_disabled_states():
 
 # Worst side state
 
-def point(delay_rising, delay_falling):
-    """A result row with the given delays and slews; charges chosen so every energy is zero."""
-    return [delay_rising, delay_falling, delay_rising, delay_falling, 0.0, 0.0, 0.0, 0.0]
+def point(delay_rising, delay_falling, vdd=1.2):
+    """A result row of an inverting arc with the given delays and slews, no charge, and each output
+    settled on its rail: delay, slew, q_vdd, q_vss, q_pin and final, each for the rising and the
+    falling pin."""
+    return [delay_rising, delay_falling, delay_rising, delay_falling, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, vdd]
 
 
 @pytest.mark.parametrize("order", [0, 1])
@@ -96,14 +98,49 @@ def test_table_takes_the_slower_side_state_in_either_order(order):
     assert tables["cell_rise"] == [[50e-12, 50e-12], [50e-12, 70e-12]]
 
 
-def test_energy_removes_the_load_charge_on_the_rising_output():
+def inverter_row(vdd_in, vss_out, finals=(0.0, 1.2)):
+    """delay, slew, q_vdd, q_vss, q_pin and final of an inverter's rising and falling input; charges in fC
+    drawn from VDD and returned to VSS, as ngspice signs them."""
+    return [10e-12, 10e-12, 10e-12, 10e-12, -vdd_in[0] * 1e-15, -vdd_in[1] * 1e-15, vss_out[0] * 1e-15,
+            vss_out[1] * 1e-15, 0.0, 0.0, *finals]
+
+
+def test_energy_splits_the_cycle_between_the_edges():
+    # On 10 fF at 1.2 V the load takes 12 fC. The falling output draws 1 fC from VDD and returns the
+    # load's 12 fC and 2 fC more to VSS; the rising output draws the load's 12 fC and 2 fC more from
+    # VDD and returns 1 fC. Each edge: 1.2 V x 15 fC / 2 less half of 14.4 fJ.
     arc = Arc("Y", "A", [({}, False)])
-    load_charge = -1.2 * 0.01e-12
-    row = [10e-12, 10e-12, 10e-12, 10e-12, -1e-15, load_charge - 2e-15, 0.0, 0.0]
-    results = {("combinational", "inv", "Y", "A", ()): [row] * 4}
+    results = {("combinational", "inv", "Y", "A", ()): [inverter_row((1, 14), (14, 1))] * 4}
     tables = liberty.arc_tables(arc, GRID, results, "inv", 1.2, lambda state: 0.0)
-    assert tables["fall_energy"][0][0] == pytest.approx(1.2e-15)
-    assert tables["rise_energy"][0][1] == pytest.approx(2.4e-15)
+    assert tables["fall_energy"][0][1] == pytest.approx(1.8e-15)
+    assert tables["rise_energy"][0][1] == pytest.approx(1.8e-15)
+    # the pair is the supply's 16.8 fJ less C V^2, as when all of VDD's charge was counted
+    assert tables["fall_energy"][0][1] + tables["rise_energy"][0][1] == pytest.approx((15 * 1.2 - 14.4) * 1e-15)
+
+
+def test_energy_of_an_edge_by_hand():
+    # 2 fC from VDD and 6 fC into VSS at 1.2 V, 1 fJ of leakage, 5 fF of load
+    assert liberty.edge_energy(-2e-15, 6e-15, 5e-15, 1.2, 1e-15) == pytest.approx(4.8e-15 - 1e-15 - 3.6e-15)
+
+
+@pytest.mark.parametrize("final, edge, passes", [(1.2 * 0.9901, "rise", True), (1.2 * 0.9899, "rise", False),
+                                                 (1.2 * 0.0099, "fall", True), (1.2 * 0.0101, "fall", False),
+                                                 (float("nan"), "rise", False)])
+def test_run_settles_within_one_percent(final, edge, passes):
+    if passes:
+        liberty.settled(final, edge, 1.2, "probe")
+    else:
+        with pytest.raises(LibertyError, match="probe: the output ends at .* so the run has not settled"):
+            liberty.settled(final, edge, 1.2, "probe")
+
+
+def test_unsettled_point_is_refused_by_name():
+    arc = Arc("Y", "A", [({}, False)])
+    rows = [inverter_row((1, 14), (14, 1))] * 4
+    rows[3] = inverter_row((1, 14), (14, 1), finals=(0.0, 1.1))
+    results = {("combinational", "inv", "Y", "A", ()): rows}
+    with pytest.raises(LibertyError, match=r"inv A to Y \(no side input\) at 0.1 ns, 0.01 pF: the output ends at 1.1 V"):
+        liberty.arc_tables(arc, GRID, results, "inv", 1.2, lambda state: 0.0)
 
 
 # Between grid points
@@ -316,21 +353,24 @@ def runner_kit():
 
 # Three-state tables
 
-def enable_row(delay, slew, q_vdd=0.0, q_pin=0.0):
-    return [delay, slew, q_vdd, q_pin]
+def enable_row(delay, slew, q_vdd=0.0, q_pin=0.0, q_vss=0.0, final=None):
+    """An enable run's delay, slew, q_vdd, q_vss, q_pin and final; final defaults to the rail it drives
+    (the rising energy below has its load charge in q_vdd)."""
+    return [delay, slew, q_vdd, q_vss, q_pin, final]
 
 
 def test_enable_tables_take_each_edge_from_its_level():
     arc = next(a for a in liberty.cell_arcs("slice", SLICE) if a.kind == "three_state_enable")
-    # A=1 makes Z rise on enable, A=0 makes it fall; the load's charge comes off the rising energy
-    load_charge = -1.2 * 0.01e-12
-    results = {arc.key("slice", {"A": 1}): [enable_row(30e-12, 31e-12, load_charge - 1e-15)] * 4,
-               arc.key("slice", {"A": 0}): [enable_row(50e-12, 51e-12, -2e-15)] * 4}
+    # A=1 makes Z rise on enable, drawing the load's 12 fC and 1 fC more from VDD; A=0 makes it fall,
+    # returning the load's 12 fC to VSS with 2 fC drawn from VDD. Half of C V^2 comes off each.
+    load_charge = 1.2 * 0.01e-12
+    results = {arc.key("slice", {"A": 1}): [enable_row(30e-12, 31e-12, -load_charge - 1e-15, final=1.2)] * 4,
+               arc.key("slice", {"A": 0}): [enable_row(50e-12, 51e-12, -2e-15, q_vss=load_charge, final=0.0)] * 4}
     tables = liberty.arc_tables(arc, GRID, results, "slice", 1.2, lambda state: 0.0)
     assert tables["cell_rise"] == [[30e-12] * 2] * 2 and tables["rise_transition"] == [[31e-12] * 2] * 2
     assert tables["cell_fall"] == [[50e-12] * 2] * 2 and tables["fall_transition"] == [[51e-12] * 2] * 2
-    assert tables["rise_energy"][0][1] == pytest.approx(1.2e-15)
-    assert tables["fall_energy"][0][1] == pytest.approx(2.4e-15)
+    assert tables["rise_energy"][0][1] == pytest.approx(0.6e-15)
+    assert tables["fall_energy"][0][1] == pytest.approx(1.2e-15)
 
 
 @pytest.mark.parametrize("order", [0, 1])
@@ -375,7 +415,7 @@ def test_enable_pin_capacitance_from_both_arcs():
     for side in ({"A": 0}, {"A": 1}):
         # the rising EN draws 9.6 fC with A=1 and 8.4 fC with A=0 from its source
         q = -(9.6e-15 if side["A"] else 8.4e-15)
-        results[arcs["three_state_enable"].key("slice", side)] = [enable_row(1e-11, 1e-11, 0.0, q)] * 4
+        results[arcs["three_state_enable"].key("slice", side)] = [enable_row(1e-11, 1e-11, 0.0, q, final=0.0)] * 4
         results[arcs["three_state_disable"].key("slice", side)] = [[1e-11, 1e-11, 7.2e-15]] * 2
     rise = liberty.pin_capacitance(arcs["three_state_enable"], GRID, results, "slice", 1.2)
     fall = liberty.pin_capacitance(arcs["three_state_disable"], GRID, results, "slice", 1.2)

@@ -281,3 +281,28 @@ def test_missing_netlist_fails(tmp_path):
 def test_cells_without_three_state_outputs_fail():
     with pytest.raises(CheckError, match="no characterised cell has a three-state output"):
         liberty_check.expected_outputs(["swd_inv_1"])
+
+
+# The summary line: each group's largest difference and its share of the measured value
+def summary_items(differences_ps):
+    return [liberty_check.Item("swd_slicecc_1/tt EN disable to Z cell_fall", f"point {i}", "disable cell_fall",
+                               (40.0 + d) * 1e-12, 40e-12, True, "ps") for i, d in enumerate(differences_ps)]
+
+
+@pytest.mark.parametrize("differences_ps", [[0.3, -1.2, 0.8], [0.8, 0.3, -1.2], [-1.2, 0.8, 0.3]])
+def test_summary_names_the_largest_difference_in_any_order(differences_ps):
+    out = io.StringIO()
+    assert liberty_check.report(summary_items(differences_ps), out)
+    # 1.2 ps on 40 ps measured is 3.00 %
+    assert out.getvalue().strip() == ("ok   swd_slicecc_1/tt EN disable to Z cell_fall: 3 points, "
+                                      "largest difference 1.2 ps (3.00 %)")
+
+
+def test_summary_share_is_the_difference_over_the_measured_value():
+    item = liberty_check.Item("swd_slicesg_1/ss Z capacitance", "", "off-state capacitance", 3.0e-15, 4.0e-15,
+                              False, "fF")
+    out = io.StringIO()
+    assert not liberty_check.report([item], out)
+    # Liberty 3 fF against 4 fF measured: 1 fF, 25.00 % of the measured value (not of the Liberty's)
+    assert out.getvalue().splitlines()[0] == ("FAIL swd_slicesg_1/ss Z capacitance: 1 point, "
+                                              "largest difference 1 fF (25.00 %)")

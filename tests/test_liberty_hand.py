@@ -1,3 +1,4 @@
+import os
 import re
 from pathlib import Path
 from typing import NamedTuple
@@ -266,3 +267,21 @@ def test_offstate_capacitance_against_hand_sum(cell):
     low, high = OFFSTATE_BAND
     assert low <= ratio <= high, (f"{cell} Z: Liberty gives {given * 1e15:.2f} fF against a hand sum of "
                                   f"{estimate * 1e15:.2f} fF (ratio {ratio:.3f}, band {low} to {high})")
+
+
+def test_inverter_energy_beside_the_kit():
+    # Each edge of swd_inv_1 at 0.0966 ns and 23.4 fF against the kit's sg13g2_inv_1 at tt: both
+    # positive, and each within a factor of 2 of the kit's (1.7 and 1.8 fJ)
+    kit_path = Path(os.environ["FLOW_HOME"]) / "platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+    ours_path = ROOT / "lib" / "typ_1p20V_25C" / "swidri_typ_1p20V_25C.lib"
+    energies = {}
+    for name, path, cell in (("kit", kit_path, "sg13g2_inv_1"), ("ours", ours_path, "swd_inv_1")):
+        library = liberty.read_liberty(path)
+        group = liberty.cell_group(library, cell, path)
+        power = group.find("pin", "Y")[0].find("internal_power")[0]
+        for kind in ("rise_power", "fall_power"):
+            slews, loads, rows = liberty.table(power.find(kind)[0], library, path)
+            energies[(name, kind)] = liberty.interpolate(slews, loads, rows, 0.0966, 0.0234)
+    for kind in ("rise_power", "fall_power"):
+        assert energies[("ours", kind)] > 0
+        assert 0.5 < energies[("ours", kind)] / energies[("kit", kind)] < 2.0, energies

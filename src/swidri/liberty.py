@@ -293,18 +293,26 @@ def ramp_s(slew_ns):
 
 
 def run_times(slew_ns, load_pf, drive):
-    """Ramp, run length after the edge, time step and stop time, in seconds, for one grid point."""
+    """Ramp, run length after the edge, time step and stop time, in seconds, for one grid point.
+
+    The run goes on for 50 ps per fF of load and unit of drive past the ramp, so that the slowest
+    output of the grid, the split-gate slice on 320 fF at ss, settles well inside SETTLE_SHARE and
+    a rise and a fall return every charge they moved."""
     ramp = ramp_s(slew_ns)
     output = 25e-12 * (load_pf * 1e3 / drive)
-    after = ramp + 0.3e-9 + output
+    after = ramp + 0.3e-9 + SETTLE_RUN * output
     # a fast ramp into a heavy load needs the fine step only where the output is still slow to move
     step = min(max(ramp / 25, output / 400, 0.25e-12), 5e-12)
     return ramp, after, step, T1 + after
 
 
 T1 = 0.1e-9
+# Run length past the ramp, in units of the output's expected time, and how close to its rail the
+# output must end for a run to count as settled, as a share of the supply
+SETTLE_RUN = 2.0
+SETTLE_SHARE = 0.01
 # Each run measures these, after the pin edge it names
-RUN_MEASURES = ("delay", "slew", "q_vdd", "q_pin")
+RUN_MEASURES = ("delay", "slew", "q_vdd", "q_vss", "q_pin", "final")
 
 
 def _edge_levels(pin_edge, vdd):
@@ -330,7 +338,9 @@ def point_lines(index, slew_ns, load_pf, drive, pin, output, runs, vdd):
             f"meas tran slew_{pin_edge} trig v({output}) val={first:.6g} {output_edge}=1 "
             f"targ v({output}) val={last:.6g} {output_edge}=1",
             f"meas tran q_vdd_{pin_edge} integ i(vvdd) from={T1:.6g} to={stop:.6g}",
+            f"meas tran q_vss_{pin_edge} integ i(vvss) from={T1:.6g} to={stop:.6g}",
             f"meas tran q_pin_{pin_edge} integ i(vpin) from={T1:.6g} to={stop:.6g}",
+            f"meas tran final_{pin_edge} find v({output}) at={stop - step:.6g}",
         ]
         # measures live in their run's plot, so they are copied to variables before the next run
         lines += [f"set {name}_{pin_edge} = \"$&{name}_{pin_edge}\"" for name in RUN_MEASURES]
@@ -667,6 +677,25 @@ def _state_key(side, pin, level):
     return tuple(sorted({**side, pin: level}.items()))
 
 
+def settled(final, output_edge, vdd, where):
+    """Refuse a run whose output ended further than SETTLE_SHARE of the supply from its rail."""
+    rail = vdd if output_edge == "rise" else 0.0
+    short = abs(final - rail) / vdd
+    if not short <= SETTLE_SHARE:
+        raise LibertyError(f"{where}: the output ends at {final:.4g} V, {short:.2%} of the supply from its rail "
+                           f"(at most {SETTLE_SHARE:.0%}), so the run has not settled")
+
+
+def edge_energy(q_vdd, q_vss, load_f, vdd, leakage_j):
+    """Internal energy of one output edge: the mean of the charge drawn from VDD and the charge
+    returned to VSS, times the supply, less leakage and half the load's C V^2.
+
+    Over a rise and a fall the two charges are equal, so the pair sums to the supply's energy less
+    C V^2, while each edge takes half of what the input's coupling moves between the rails."""
+    # i(vvdd) runs into the source, so the charge it delivers is negative; i(vvss) takes the return
+    return vdd * (-q_vdd + q_vss) / 2 - leakage_j - load_f * vdd ** 2 / 2
+
+
 def arc_tables(arc, grid, results, cell, vdd, leakage):
     """Delay, slew and energy tables of a combinational or enable arc, each point the worst of its side states.
 
@@ -682,9 +711,10 @@ def arc_tables(arc, grid, results, cell, vdd, leakage):
             # the edge's leakage is taken as the mean of the states before and after it
             leakage_w = sum(leakage(_state_key(side, arc.pin, level)) for level in (0, 1)) / 2
             for pin_edge, output_edge in runs:
-                energy = -vdd * row[f"q_vdd_{pin_edge}"] - leakage_w * after
-                if output_edge == "rise":
-                    energy -= load * 1e-12 * vdd ** 2
+                where = f"{cell} {arc.pin} to {arc.output} ({state_name(side)}) at {slew:g} ns, {load:g} pF"
+                settled(row[f"final_{pin_edge}"], output_edge, vdd, where)
+                energy = edge_energy(row[f"q_vdd_{pin_edge}"], row[f"q_vss_{pin_edge}"], load * 1e-12, vdd,
+                                     leakage_w * after)
                 values = {f"cell_{output_edge}": row[f"delay_{pin_edge}"],
                           f"{output_edge}_transition": row[f"slew_{pin_edge}"], f"{output_edge}_energy": energy}
                 for name, value in values.items():

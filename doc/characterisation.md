@@ -39,9 +39,28 @@ condition covers them all.
 |---|---|
 | cell_rise, cell_fall | 50 % of the input to 50 % of the output, slowest side state |
 | rise_transition, fall_transition | 20 to 80 % of the output, slowest side state |
-| rise_power, fall_power | energy from VDD during the edge, less leakage and, on a rising output, the load's C V^2 |
+| rise_power, fall_power | the supply times the mean of the charge drawn from VDD and the charge returned to VSS over the edge, less leakage and half the load's C V^2 |
 | pin capacitance | charge into the pin over a full swing, divided by the supply, at the nominal point |
 | leakage_power | power from every source at the operating point, for each input state |
+
+Every run goes on past the ramp for 0.3 ns plus 50 ps per fF of load and unit of drive, twice the
+output's expected time, and must end with the output within 1 % of the supply of its rail. A run
+that has not settled is refused with its cell, arc, side state and grid point, so no table holds a
+figure from an edge that was still moving. Before this rule the runs stopped after 0.3 ns plus 25 ps
+per fF and unit of drive, and the split-gate slice on 320 fF at ss ended 4.2 % of the supply short
+of VDD (1.035 V of 1.08 V). Its rise energy there came out at -9.2 fJ, because the load's whole
+C V^2 was taken off a charge that had not all arrived.
+
+The energy of an edge is split as the field does it, so that neither edge of a cycle goes negative.
+Only the VDD source used to be counted, so a falling output, which draws almost nothing from VDD,
+showed the charge that the input edge couples back into VDD as negative energy (swd_inv_1 at
+0.0966 ns and 23.4 fF: rise 3.90 fJ, fall -0.39 fJ). Each edge now takes the mean of the charge
+drawn from VDD and the charge returned to VSS, times the supply, less leakage and half the load's
+C V^2. Over a rise and a fall both sources move the same charge, so the pair still sums to the
+supply's energy less C V^2, and the coupled charge is shared between the two edges. On the runs of
+RUN27 the two ways of counting agree per cycle within 1.7 % (at the smallest load of swd_mux2aoi_1's A0), and no energy table holds a
+negative entry at tt or ss. At the same point swd_inv_1 now gives 1.74 fJ rise and 1.77 fJ fall, against 1.71 and
+1.75 fJ in the kit's sg13g2_inv_1.
 
 Leakage counts the input sources as well as VDD, because an input held high feeds gate leakage
 into the cell. In the inverters this is about a quarter of the leakage with A high. The nominal
