@@ -111,7 +111,7 @@ build/extracted/%.spice: build/gds/%.gds
 
 lib: $(LIBS)
 
-LIB_DECKS := $(addprefix benches/liberty/,arc.sp disable.sp offstate.sp leakage.sp grid.yaml)
+LIB_DECKS := $(addprefix benches/liberty/,arc.sp disable.sp offstate.sp leakage.sp passive.sp grid.yaml)
 
 $(LIBS) &: $(LIB_CELLS:%=build/extracted/%.spice) $(LIB_CELLS:%=build/lef/%.lef) $(LIB_DECKS) \
     src/swidri/liberty.py src/swidri/runner.py src/swidri/params.py cells/library.yaml signoff/swidri.limits.toml | venv

@@ -266,3 +266,53 @@ def test_offstate_capacitance_against_hand_sum(cell):
     low, high = OFFSTATE_BAND
     assert low <= ratio <= high, (f"{cell} Z: Liberty gives {given * 1e15:.2f} fF against a hand sum of "
                                   f"{estimate * 1e15:.2f} fF (ratio {ratio:.3f}, band {low} to {high})")
+
+
+# Passive energy of a disabled slice against a hand sum
+# With EN low, A turns only the ab inverter, which drives the gates of the four stack pairs. Over a
+# cycle of A the supply charges every capacitance of ab once, so rise plus fall is C_ab VDD^2 with the
+# short-circuit charge on top. C_g holds the Miller charge of an inverter whose drain swings, which
+# the stack devices do not have, so the sum is expected to run high.
+PASSIVE_CELL = "swd_slicecc_1"
+PASSIVE_BAND = (0.5, 2.0)
+
+
+def passive_energy(lib, cell, pin, condition, slew_ns):
+    group = liberty.cell_group(lib, cell, LIBRARY).find("pin", pin)[0]
+    found = [g for g in group.find("internal_power") if g.attributes.get("when") == condition]
+    assert len(found) == 1, f"{LIBRARY}: {cell} {pin} has no internal_power when {condition!r}"
+    template = lib.find("power_lut_template", found[0].find("rise_power")[0].args[0])[0]
+    slews = liberty.numbers(template.complex["index_1"][0], LIBRARY)
+    index = next(k for k, x in enumerate(slews) if x == pytest.approx(slew_ns))
+    return {edge: liberty.numbers(found[0].find(f"{edge}_power")[0].complex["values"][0], LIBRARY)[index] * 1e-12
+            for edge in ("rise", "fall")}
+
+
+def test_passive_energy_against_hand_sum():
+    lib = library()
+    path = netlist(PASSIVE_CELL)
+    params = yaml.safe_load(PARAMS.read_text())
+    vdd = liberty.corner("tt")["vdd"]
+    slew_ns = yaml.safe_load(GRID.read_text())["nominal"]["slew_ns"]
+
+    found = devices(path)
+    gates = sum(d.width for d in found if d.gate == "ab")
+    drains = sum(d.width for d in found if "ab" in (d.drain, d.source))
+    wiring = 0.0
+    for first, second, farads in capacitors(path):
+        if "ab" in (first, second):
+            # A swings against ab
+            wiring += 2 * farads if {first, second} == {"A", "ab"} else farads
+    capacitance = (params["c_g_ff_per_um"] * gates * 1e6 + params["c_p_ff_per_um"] * drains * 1e6) * 1e-15 + wiring
+    estimate = capacitance * vdd ** 2
+
+    energy = passive_energy(lib, PASSIVE_CELL, "A", "!EN", slew_ns)
+    table = energy["rise"] + energy["fall"]
+    ratio = table / estimate
+    print(f"\n{PASSIVE_CELL} A with EN low at {slew_ns} ns: gates {gates * 1e6:.2f} um, drains {drains * 1e6:.2f} um, "
+          f"wiring {wiring * 1e15:.2f} fF, C_ab {capacitance * 1e15:.2f} fF, C V^2 {estimate * 1e15:.2f} fJ; "
+          f"table rise {energy['rise'] * 1e15:.2f} + fall {energy['fall'] * 1e15:.2f} = {table * 1e15:.2f} fJ, "
+          f"ratio {ratio:.3f}")
+    low, high = PASSIVE_BAND
+    assert low <= ratio <= high, (f"{PASSIVE_CELL} A: the table's {table * 1e15:.2f} fJ a cycle against "
+                                  f"{estimate * 1e15:.2f} fJ by hand (ratio {ratio:.3f}, band {low} to {high})")

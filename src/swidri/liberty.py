@@ -195,6 +195,84 @@ def when(side):
     return "&".join(pin if level else f"!{pin}" for pin, level in side.items())
 
 
+# Passive input edges
+
+@dataclass
+class Passive:
+    pin: str
+    edges: tuple            # the pin edges that switch no output in these states
+    states: list            # side states {input: 0 or 1}
+
+    def key(self, cell, side):
+        return ("passive", cell, self.pin, tuple(side.items()))
+
+    @property
+    def when(self):
+        """The condition that names the states, or "" where they are every state of the other inputs."""
+        cubes = merged_states(self.states)
+        if any(not cube for cube in cubes):
+            return ""
+        if len(cubes) == 1:
+            return when(cubes[0])
+        return " | ".join(f"({when(cube)})" if len(cube) > 1 else when(cube) for cube in cubes)
+
+
+def merged_states(states):
+    """Side states merged where two differ in one input only, so that A1=0 S=1 and A1=1 S=1 become S=1."""
+    cubes = [dict(state) for state in states]
+    while True:
+        for first, second in itertools.combinations(range(len(cubes)), 2):
+            a, b = cubes[first], cubes[second]
+            differ = [pin for pin in a if a[pin] != b.get(pin)]
+            if a.keys() == b.keys() and len(differ) == 1:
+                joined = {pin: level for pin, level in a.items() if pin != differ[0]}
+                cubes = [cube for k, cube in enumerate(cubes) if k not in (first, second)]
+                if joined not in cubes:
+                    cubes.append(joined)
+                break
+        else:
+            return cubes
+
+
+def passive_inputs(cell, entry):
+    """Each input's edges that switch no output, with the side states in which they do not.
+
+    An edge is passive where the output keeps its level or floats on both sides of it. The edge that
+    turns a three-state output off is passive too, as it leaves the output floating at its level. The
+    edge that turns it on belongs to the enable arc."""
+    pins = entry.get("pins") or {}
+    inputs = [p for p, d in pins.items() if d == "input"]
+    outputs = [p for p, d in pins.items() if d == "output"]
+    three_state = entry.get("three_state") or {}
+    trees, offs = {}, {}
+    for output in outputs:
+        function = (entry.get("function") or {}).get(output)
+        if not function:
+            raise LibertyError(f"{cell}: output {output} has no function")
+        trees[output] = parse_function(function)
+        offs[output] = parse_function(three_state[output]) if output in three_state else None
+    groups = {}
+    for pin in inputs:
+        others = [p for p in inputs if p != pin]
+        for levels in itertools.product((0, 1), repeat=len(others)):
+            side = dict(zip(others, levels))
+            low, high = {**side, pin: 0}, {**side, pin: 1}
+            quiet = {"rising", "falling"}
+            for output in outputs:
+                off = offs[output]
+                drives_low = off is None or not evaluate(off, low)
+                drives_high = off is None or not evaluate(off, high)
+                if drives_low and drives_high:
+                    if evaluate(trees[output], low) != evaluate(trees[output], high):
+                        quiet.clear()
+                elif drives_low or drives_high:
+                    quiet.discard("rising" if drives_high else "falling")
+            edges = tuple(edge for edge in ("rising", "falling") if edge in quiet)
+            if edges:
+                groups.setdefault((pin, edges), []).append(side)
+    return [Passive(pin, edges, states) for (pin, edges), states in groups.items()]
+
+
 # Corners and grid
 
 def corner(name):
@@ -445,6 +523,53 @@ def leakage_deck(cell, inputs, condition, kit_root, netlist_name, ports):
         states="\n".join(lines))
 
 
+# Passive input energy. A floating output, or an inner stack node that the edge leaves between two
+# off devices, relaxes through them long after the edge: 0.2 ns after a fast S fall of swd_mux2aoi_1
+# the supply still gives 1.6 uA at tt, falling roughly as 1/t (12 nA at 10 ns, 1.3 nA at 100 ns) to
+# the cell's 0.25 nA of leakage. Each run therefore lasts the ramp and 2 us, in ngspice's own steps.
+# The edge's energy is the supply's charge up to the time its current has returned to leakage, less
+# the leakage until then. That leakage is the run's own current over its last fifth, because the
+# leakage runs count the inputs' gate current as well and find floating nodes at other levels.
+PASSIVE_SETTLE_S = 2e-6
+PASSIVE_MAX_STEP_S = 10e-9
+LEAKAGE_WINDOW_SHARE = 0.2
+# Returned to leakage: from then on the current stays within half the larger of the leakage before the
+# edge and at the end (20 pA at least), and it must have done so for the last two fifths of the run
+LEAKAGE_BAND_SHARE = 0.5
+LEAKAGE_BAND_FLOOR_A = 20e-12
+PASSIVE_FIELDS = ("energy", "settled")
+
+
+def passive_lines(index, slew_ns, pin, edges, vdd):
+    ramp = ramp_s(slew_ns)
+    step = min(max(ramp / 25, 0.25e-12), 5e-12)
+    stop = T1 + ramp + PASSIVE_SETTLE_S
+    lines = [f"alterparam ramp={ramp:.6g}"]
+    for edge in edges:
+        start, end, _ = _edge_levels(edge, vdd)
+        lines += [f"alterparam vstart={start:g}", f"alterparam vend={end:g}", "reset",
+                  f"tran {step:.4g} {stop:.8g} 0 {PASSIVE_MAX_STEP_S:.4g}",
+                  f"wrdata {passive_file(index, edge)} i(vvdd)", "destroy all"]
+    return lines
+
+
+def passive_file(index, edge):
+    return f"passive_{index}_{edge}.txt"
+
+
+def passive_deck(cell, passive, side, grid, outputs, condition, kit_root, netlist_name, ports):
+    """One side state of a passive input over the grid's slews, with the nominal load on every output."""
+    vdd = condition["vdd"]
+    points = []
+    for index, slew in enumerate(grid.slews):
+        points += passive_lines(index, slew, passive.pin, passive.edges, vdd)
+    loads = "\n".join(f"cload_{output} {output} 0 {grid.nominal_load * 1e-12:.6g}" for output in outputs)
+    template = DeckTemplate((BENCHES / "passive.sp").read_text())
+    return template.substitute(loads=loads, points="\n".join(points),
+                               **_deck_words(cell, passive.pin, outputs[0], side, condition, kit_root, netlist_name,
+                                             ports))
+
+
 # Waveforms that ngspice wrote
 
 def read_waveforms(text, names, where):
@@ -534,6 +659,44 @@ def disable_rows(files, pin, count, vdd, where):
     return rows
 
 
+def passive_edge(time, current, vdd):
+    """Energy of one passive edge and the time after the edge start at which the supply current has
+    returned to leakage. i(vvdd) runs into the source, so the supply gives a negative current."""
+    stop = time[-1]
+    window = PASSIVE_SETTLE_S * LEAKAGE_WINDOW_SHARE
+    leakage = integral(time, current, stop - window, stop) / window
+    before = value_at(time, current, T1 / 2)
+    band = max(LEAKAGE_BAND_SHARE * max(abs(before), abs(leakage)), LEAKAGE_BAND_FLOOR_A)
+    settled = T1
+    for index, (moment, value) in enumerate(zip(time, current)):
+        if moment > T1 and abs(value - leakage) > band:
+            settled = time[min(index + 1, len(time) - 1)]
+    if settled > stop - 2 * window:
+        raise LibertyError(f"the supply current has not returned to leakage ({leakage:.4g} A, within {band:.3g} A) "
+                           f"by {(stop - 2 * window - T1) * 1e9:.4g} ns after the edge start, only at "
+                           f"{(settled - T1) * 1e9:.4g} ns")
+    energy = -vdd * (integral(time, current, T1, settled) - leakage * (settled - T1))
+    return energy, settled - T1
+
+
+def passive_rows(files, edges, count, vdd, where):
+    """[energy and settling time of each edge] for each slew of a passive deck, from its waveforms."""
+    rows = []
+    for index in range(count):
+        row = []
+        for edge in edges:
+            name = passive_file(index, edge)
+            if name not in files:
+                raise LibertyError(f"{where}: ngspice wrote no {name}")
+            waves = read_waveforms(files[name], ["i(vvdd)"], f"{where}, {name}")
+            try:
+                row += passive_edge(waves["time"], waves["i(vvdd)"], vdd)
+            except LibertyError as error:
+                raise LibertyError(f"{where}, {name}: {error}") from None
+        rows.append(row)
+    return rows
+
+
 # Reading what ngspice printed
 
 def _numbers(fields, line, where):
@@ -596,7 +759,8 @@ def disabled_states(entry, output):
 
 
 def cell_jobs(cell, entry, condition, kit_root, extracted=EXTRACTED, grid=None, leakage=True):
-    """The ngspice runs of one cell at one corner; leakage=False leaves out leakage and off-state capacitance."""
+    """The ngspice runs of one cell at one corner; leakage=False leaves out leakage, off-state capacitance and
+    passive input energy."""
     netlist = Path(extracted) / f"{cell}.spice"
     ports = subckt_ports(netlist, cell)
     pins = entry["pins"]
@@ -632,6 +796,16 @@ def cell_jobs(cell, entry, condition, kit_root, extracted=EXTRACTED, grid=None, 
             where = f"{cell} {output} off-state ({state_name(side)}) {condition['name']}"
             deck = offstate_deck(cell, output, side, grid.nominal_slew, condition, kit_root, netlist.name, ports)
             add(("offstate", cell, output, tuple(side.items())), where, "offstate.sp", deck, 1, len(OFFSTATE_FIELDS))
+    outputs = [p for p, d in pins.items() if d == "output"]
+    for passive in passive_inputs(cell, entry):
+        for side in passive.states:
+            where = f"{cell} {passive.pin} passive ({state_name(side)}) {condition['name']}"
+            deck = passive_deck(cell, passive, side, grid, outputs, condition, kit_root, netlist.name, ports)
+            count = len(grid.slews)
+            jobs.append(Job(passive.key(cell, side), where, {netlist.name: netlist_text, "passive.sp": deck},
+                            "passive.sp", lambda result, where=where, edges=passive.edges, count=count: passive_rows(
+                                result[1], edges, count, condition["vdd"], where),
+                            tuple(passive_file(index, edge) for index in range(count) for edge in passive.edges)))
     inputs = [p for p, d in pins.items() if d == "input"]
     where = f"{cell} leakage {condition['name']}"
     deck = leakage_deck(cell, inputs, condition, kit_root, netlist.name, ports)
@@ -762,6 +936,26 @@ def offstate_capacitance(cell, entry, output, results, vdd):
     return capacitance
 
 
+def passive_tables(passive, grid, results, cell):
+    """Rise and fall energy at each slew, the largest over the states; 0 for an edge that is not passive."""
+    for side in passive.states:
+        if passive.key(cell, side) not in results:
+            raise LibertyError(f"{cell} {passive.pin} passive ({state_name(side)}): no result, so no table is written")
+    fields = [f"{name}_{edge}" for edge in passive.edges for name in PASSIVE_FIELDS]
+    tables = {"rise": [], "fall": []}
+    for index, _ in enumerate(grid.slews):
+        worst = {}
+        for side in passive.states:
+            row = dict(zip(fields, results[passive.key(cell, side)][index]))
+            for edge in passive.edges:
+                name = "rise" if edge == "rising" else "fall"
+                energy = row[f"energy_{edge}"]
+                worst[name] = energy if name not in worst else max(worst[name], energy)
+        for name in tables:
+            tables[name].append(worst.get(name, 0.0))
+    return tables
+
+
 @dataclass
 class CellModel:
     name: str
@@ -774,6 +968,7 @@ class CellModel:
     capacitance: dict     # pin -> {"rise": F, "fall": F}, for inputs and three-state outputs
     leakage: list         # [(input state, watts)]
     three_state: dict = field(default_factory=dict)   # output -> the condition that floats it
+    passive: dict = field(default_factory=dict)       # (input, when) -> {"rise": J, "fall": J} by slew
 
 
 def cell_area(cell, lef_folder=LEF):
@@ -811,8 +1006,11 @@ def build_model(cell, entry, grid, results, vdd, lef_folder=LEF):
     three_state = dict(entry.get("three_state") or {})
     for output in three_state:
         capacitance[output] = offstate_capacitance(cell, entry, output, results, vdd)
-    return CellModel(cell, cell_area(cell, lef_folder), grid, pins, entry["function"], arcs, tables, capacitance,
-                     leakage, three_state)
+    model = CellModel(cell, cell_area(cell, lef_folder), grid, pins, entry["function"], arcs, tables, capacitance,
+                      leakage, three_state)
+    for passive in passive_inputs(cell, entry):
+        model.passive[(passive.pin, passive.when)] = passive_tables(passive, grid, results, cell)
+    return model
 
 
 # Writing
@@ -875,6 +1073,46 @@ def template_names(model):
     return f"delay_{key}", f"energy_{key}"
 
 
+def passive_template_name(model):
+    return f"passive_{len(model.grid.slews)}"
+
+
+def passive_template_lines(models):
+    """One-dimensional energy templates on the input slew, for the cells that have passive inputs."""
+    seen, lines = {}, []
+    for model in models:
+        if not model.passive:
+            continue
+        name = passive_template_name(model)
+        if name in seen:
+            if seen[name] != model.grid.slews:
+                raise LibertyError(f"{model.name}: template {name} would stand for two different slew lists")
+            continue
+        seen[name] = model.grid.slews
+        lines += [f"  power_lut_template ({name}) {{", "    variable_1 : input_transition_time;",
+                  f"    index_1 ({_index(model.grid.slews)});", "  }"]
+    return lines
+
+
+def _passive_lines(model, pin):
+    lines = []
+    for (owner, condition), tables in model.passive.items():
+        if owner != pin:
+            continue
+        lines.append("      internal_power () {")
+        if condition:
+            lines.append(f"        when : \"{condition}\";")
+        for kind, edge in (("rise_power", "rise"), ("fall_power", "fall")):
+            values = tables.get(edge)
+            if (not isinstance(values, list) or len(values) != len(model.grid.slews)
+                    or any(v is None or not math.isfinite(v) for v in values)):
+                raise LibertyError(f"{model.name} {pin} passive {kind}: not one value for each of "
+                                   f"{len(model.grid.slews)} slews")
+            lines += _table_lines(kind, passive_template_name(model), [values], 1e12, 8)
+        lines.append("      }")
+    return lines
+
+
 def cell_lines(model):
     delay, energy = template_names(model)
     ns, pj, pw = 1e9, 1e12, 1e12
@@ -911,7 +1149,9 @@ def cell_lines(model):
     for pin in inputs:
         lines += [f"    pin ({pin}) {{", "      direction : input;"]
         lines += _capacitance_lines(model.capacitance[pin], 6)
-        lines += [f"      max_transition : {_number(model.grid.slews[-1])};", "    }"]
+        lines += [f"      max_transition : {_number(model.grid.slews[-1])};"]
+        lines += _passive_lines(model, pin)
+        lines.append("    }")
     lines.append("  }")
     return lines
 
@@ -965,6 +1205,7 @@ def library_text(condition, models):
             lines += [f"  {kind} ({template}) {{", f"    variable_1 : {first};",
                       "    variable_2 : total_output_net_capacitance;",
                       f"    index_1 ({_index(model.grid.slews)});", f"    index_2 ({_index(model.grid.loads)});", "  }"]
+    lines += passive_template_lines(models)
     for model in models:
         _check_complete(model)
         lines += cell_lines(model)

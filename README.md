@@ -50,6 +50,9 @@ simulates only the runs whose inputs changed.
 A slice's Z is three-state: it carries `three_state : "!EN"`, its off-state capacitance (measured
 with EN low), the A to Z arcs and the enable and disable arcs from EN. The Verilog models take
 their specify delays from the tt Liberty, six of them for EN to Z.
+Input edges that switch no output (A of a disabled slice, EN falling, a mux's unselected data
+input, S while A0 and A1 agree) carry their energy on the input pin, in a table on the input slew
+alone.
 
 `make liberty-check` is our own check of what signoff's arcs check does not compare. On the
 extracted netlists, and with decks written apart from the characteriser's, it measures again the

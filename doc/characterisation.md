@@ -60,7 +60,7 @@ A slice buffers A onto Z while EN is high and leaves Z floating while EN is low
 | EN to Z, `three_state_disable` | see below; cell_rise and rise_transition are 0 to Z (A low), cell_fall and fall_transition 1 to Z (A high) |
 | Z capacitance | charge into Z over a full swing, divided by the supply, with EN low and Z driven by a ramp at the nominal slew; the larger over A low and A high, for each edge. `capacitance` is the mean of the two edges |
 | EN capacitance | rise from the enable runs, fall from the disable runs, at the nominal slew |
-| energy | A to Z and EN to Z (enable) as for a row cell; the disable edge has no energy table (below) |
+| energy | A to Z and EN to Z (enable) as for a row cell; the disable edge's energy is on EN (see Passive input energy) |
 | leakage | every state of A and EN; with EN low, Z floats at the operating point |
 
 A floating output has no voltage edge to measure, so the disable arc is measured on the current
@@ -95,6 +95,114 @@ At the nominal point (0.05 ns, 0.04 pF), tt:
 The split-gate slice puts half the off-state capacitance on Z: four drains on one contacted column
 a row, against eight stacked drains in the clocked slice. At ss the off-state capacitances are
 6.57 and 3.97 fF.
+
+## Passive input energy
+
+An input edge that switches no output still charges nodes inside the cell, such as the ab inverter
+of a disabled slice or the SB inverter of a mux. Such an input carries an `internal_power` group of
+its own, with `rise_power` and `fall_power` on the input slew alone (template `passive_8` for the row
+cells and `passive_10` for the slices), and a `when` that names the states in which the edge switches
+nothing. The kit writes `sg13g2_ebufn_2` and S of `sg13g2_mux2_1` the same way. Neither library has
+pg_pin groups, so these groups have no `related_pg_pin`, like our other power groups.
+
+| cells | pin | `when` | side states run | edges |
+|---|---|---|---|---|
+| slices | A | `!EN` | EN low | both |
+| slices | EN | none | A low and A high | fall (`rise_power` is 0) |
+| muxes | A0 | `S` | S high, A1 low and high | both |
+| muxes | A1 | `!S` | S low, A0 low and high | both |
+| muxes | S | `(!A0&!A1) \| (A0&A1)` | A0 and A1 both low or both high | both |
+
+The states follow from each cell's function and three-state condition (`passive_inputs` in
+`liberty.py`). An edge is passive where the output keeps its level or floats on both sides of it,
+and the EN fall that leaves Z floating is passive as well. The EN rise that enables Z belongs to the
+enable arc, whose energy Z already carries, so EN's `rise_power` is zero. Where an edge is passive in
+two states, each point holds the larger energy, as the timing tables hold the slower state. OpenSTA
+adds each group at the pin's toggle rate, weighted by the probability of its `when`.
+
+`benches/liberty/passive.sp` runs one side state over the grid's slews, each edge from the operating
+point, with the nominal load on the output (0.01 pF times the drive). A slice's Z sits on a bus, and
+without the load a floating Z moves further under the coupling of A and EN. The disable edge of
+swd_slicecc_1 then cost 7.97 fJ instead of 9.92 fJ (0.005 ns, tt), while the muxes moved by less than
+1 %. The energy has the convention of the arcs: the supply's charge times VDD over the edge, less
+leakage. The edge is taken to end where the supply current has returned to leakage, which can take
+long, because a floating output or a stack node that the edge leaves between two off devices
+relaxes through them. S falling in swd_mux2aoi_1 with A0 = A1 = 1 at 0.005 ns (tt) is one of the
+slowest cases:
+
+| time after the edge starts | supply current | energy so far, less leakage |
+|---|---|---|
+| 0.2 ns | 1.6 uA | 17.84 fJ |
+| 1 ns | 147 nA | 18.23 fJ |
+| 10 ns | 12 nA | 18.59 fJ |
+| 100 ns | 1.3 nA | 18.90 fJ |
+| 549 ns, returned to leakage | 0.39 nA | 19.10 fJ |
+| 2 us, end of the run | 0.25 nA | 19.16 fJ |
+
+A run as long as the timing runs would have missed about 1 fJ. Each run therefore lasts the ramp
+and 2 us, with ngspice choosing its own steps after the ramp (at most 10 ns) at reltol 1e-5, which
+kept the charge within 0.1 % of a run on a fixed fine step in five cases. The current has returned
+to leakage once it stays within half the larger of the leakage before the edge and at the end of
+the run (20 pA at least), and a run in which that happens later than 1.2 us fails the
+characterisation. In `make lib` the latest return was at 617 ns at tt (swd_slicecc_4, A falling
+with EN low) and at 300 ns at ss.
+
+The leakage taken off is the run's own current over its last fifth. The leakage runs would not do:
+over 2 us at ss the leakage is worth more than the edge, they count the inputs' gate current as
+well, and they find floating nodes at other levels (Z of swd_slicecc_1 with A and EN low is at
+0.74 V in the operating point and at 1.19 V after A falls).
+
+At the nominal slew (0.05 ns), tt, from `make lib`:
+
+| cell | pin | `when` | rise (fJ) | fall (fJ) |
+|---|---|---|---|---|
+| swd_mux2tg_1 | A0 | `S` | -0.60 | 0.61 |
+| swd_mux2tg_1 | A1 | `!S` | -1.28 | 1.29 |
+| swd_mux2tg_1 | S | `(!A0&!A1) \| (A0&A1)` | -0.94 | 7.59 |
+| swd_mux2aoi_1 | A0 | `S` | -3.56 | 4.16 |
+| swd_mux2aoi_1 | A1 | `!S` | -0.56 | 4.75 |
+| swd_mux2aoi_1 | S | `(!A0&!A1) \| (A0&A1)` | 6.51 | 19.23 |
+| swd_slicecc_1 | A | `!EN` | 5.77 | 10.44 |
+| swd_slicecc_1 | EN | | 0 | 9.74 |
+| swd_slicecc_2 | A | `!EN` | 10.88 | 19.76 |
+| swd_slicecc_2 | EN | | 0 | 16.08 |
+| swd_slicecc_4 | A | `!EN` | 21.92 | 38.84 |
+| swd_slicecc_4 | EN | | 0 | 28.31 |
+| swd_slicesg_1 | A | `!EN` | -2.83 | 3.77 |
+| swd_slicesg_1 | EN | | 0 | 12.42 |
+| swd_slicesg_2 | A | `!EN` | -5.18 | 7.06 |
+| swd_slicesg_2 | EN | | 0 | 22.14 |
+| swd_slicesg_4 | A | `!EN` | -9.95 | 13.72 |
+| swd_slicesg_4 | EN | | 0 | 40.36 |
+
+Negative entries are real. The unselected input of swd_mux2tg_1 charges only its own diffusions,
+whose n-well is VDD, so the supply takes back on the rising edge what it gives on the falling one.
+Rise plus fall is what a cycle costs.
+
+signoff's arcs check simulates rise plus fall of every passive group again, except EN's, which it
+notes as not simulated because every EN sequence also enables Z. All 24 items passed at tt and ss.
+Where rise and fall nearly cancel, its figures lie below ours (0.63 against 0.94 fJ for A of
+swd_slicesg_1 at 0.005 ns, tt), probably because its runs end before the slow part of the edge.
+
+### A hand estimate
+
+`tests/test_liberty_hand.py` also sums what A of a disabled swd_slicecc_1 charges. With EN low, A
+turns only the ab inverter, which drives the gates of the four stack pairs. Over a cycle of A the
+supply charges every capacitance of ab once, so rise plus fall should be about C_ab VDD^2.
+
+| part of C_ab | figure |
+|---|---|
+| gates on ab, C_g 1.71 fF/um times 6.40 um | 10.94 fF |
+| inverter drains on ab, C_p 0.806 fF/um times 1.60 um | 1.29 fF |
+| extracted wiring on ab, the A to ab part counted twice | 2.59 fF |
+| C_ab | 14.83 fF |
+| C_ab VDD^2 | 21.35 fJ |
+| table, rise plus fall at 0.05 ns | 5.77 + 10.44 = 16.21 fJ |
+
+The table is 0.76 of the hand sum, and the test asks for 0.5 to 2. The sum probably runs high
+because C_g was measured on an inverter whose drain swings against its gate. The figures are from
+`PYTHONPATH=src .venv/bin/python -m pytest -q -s tests/test_liberty_hand.py -k passive` on the tt
+Liberty of `make lib`.
 
 ## Grid
 
@@ -270,8 +378,4 @@ gates of swd_mux2tg_1 or the AOI22 gates of swd_mux2aoi_1 directly.
 
 ## Not characterised yet
 
-The ff corner is not characterised, nor are the x2 and x4 slices, which are not drawn yet. Input
-pins carry no internal_power of their own for edges that do not switch the output: A1 toggling
-while S selects A0, A toggling in a disabled slice, and EN falling, which disables a slice. That
-energy is missing from power figures (pending `views:passive_power`). The disable runs hold Z with
-a source, so they give no energy of their own.
+The ff corner is not characterised, nor are the x2 and x4 slices, which are not drawn yet.
