@@ -121,9 +121,37 @@ def test_run_that_has_not_returned_to_leakage_fails():
         liberty.passive_edge(time, current, VDD)
 
 
+def test_returned_charge_counts_with_the_drawn():
+    # VSS returns the same triangle that VDD gave: the same energy, with the sign of a returned current
+    time, current = waveform(100e-6, -0.2e-9)
+    drawn, _ = liberty.passive_edge(time, current, VDD)
+    returned, _ = liberty.passive_edge(time, [-i for i in current], VDD, 1)
+    assert returned == pytest.approx(drawn)
+
+
+def waveform_file(vdd_a, vss_a):
+    """A passive run's waveform file: VDD gives one triangle and VSS takes another."""
+    time, vdd_current = waveform(vdd_a, -0.2e-9)
+    _, vss_current = waveform(-vss_a, 0.2e-9)
+    lines = ["time i(vvdd) i(vvss)"] + [f"{t:.9e} {a:.9e} {b:.9e}" for t, a, b in zip(time, vdd_current, vss_current)]
+    return "\n".join(lines) + "\n"
+
+
+def test_energy_is_the_mean_of_both_supplies():
+    # 5 fC drawn from VDD and 3 fC returned to VSS at 1.2 V: 1.2 V x 4 fC
+    files = {"passive_0_falling.txt": waveform_file(100e-6, 60e-6)}
+    rows = liberty.passive_rows(files, ("falling",), 1, VDD, "here")
+    assert rows[0][0] == pytest.approx(VDD * 0.5 * 100e-12 * (80e-6 - 0.2e-9), rel=1e-6)
+
+
 def test_missing_waveform_fails():
     with pytest.raises(LibertyError, match="ngspice wrote no passive_1_falling.txt"):
-        liberty.passive_rows({"passive_0_falling.txt": "time i(vvdd)\n0 0\n1 0\n2 0\n"}, ("falling",), 2, VDD, "here")
+        liberty.passive_rows({"passive_0_falling.txt": waveform_file(100e-6, 100e-6)}, ("falling",), 2, VDD, "here")
+
+
+def test_waveform_without_the_return_current_fails():
+    with pytest.raises(LibertyError, match="columns"):
+        liberty.passive_rows({"passive_0_falling.txt": "time i(vvdd)\n0 0\n1 0\n2 0\n"}, ("falling",), 1, VDD, "here")
 
 
 # The deck

@@ -559,7 +559,7 @@ def passive_lines(index, slew_ns, pin, edges, vdd):
         start, end, _ = _edge_levels(edge, vdd)
         lines += [f"alterparam vstart={start:g}", f"alterparam vend={end:g}", "reset",
                   f"tran {step:.4g} {stop:.8g} 0 {PASSIVE_MAX_STEP_S:.4g}",
-                  f"wrdata {passive_file(index, edge)} i(vvdd)", "destroy all"]
+                  f"wrdata {passive_file(index, edge)} i(vvdd) i(vvss)", "destroy all"]
     return lines
 
 
@@ -669,9 +669,10 @@ def disable_rows(files, pin, count, vdd, where):
     return rows
 
 
-def passive_edge(time, current, vdd):
-    """Energy of one passive edge and the time after the edge start at which the supply current has
-    returned to leakage. i(vvdd) runs into the source, so the supply gives a negative current."""
+def passive_edge(time, current, vdd, sign=-1):
+    """Energy of one passive edge through one supply source, and the time after the edge start at which
+    its current has returned to leakage. i(vvdd) runs into the source, so VDD gives a negative current
+    (sign -1), while VSS takes a positive one (sign 1)."""
     stop = time[-1]
     window = PASSIVE_SETTLE_S * LEAKAGE_WINDOW_SHARE
     leakage = integral(time, current, stop - window, stop) / window
@@ -685,7 +686,7 @@ def passive_edge(time, current, vdd):
         raise LibertyError(f"the supply current has not returned to leakage ({leakage:.4g} A, within {band:.3g} A) "
                            f"by {(stop - 2 * window - T1) * 1e9:.4g} ns after the edge start, only at "
                            f"{(settled - T1) * 1e9:.4g} ns")
-    energy = -vdd * (integral(time, current, T1, settled) - leakage * (settled - T1))
+    energy = sign * vdd * (integral(time, current, T1, settled) - leakage * (settled - T1))
     return energy, settled - T1
 
 
@@ -698,11 +699,14 @@ def passive_rows(files, edges, count, vdd, where):
             name = passive_file(index, edge)
             if name not in files:
                 raise LibertyError(f"{where}: ngspice wrote no {name}")
-            waves = read_waveforms(files[name], ["i(vvdd)"], f"{where}, {name}")
+            waves = read_waveforms(files[name], ["i(vvdd)", "i(vvss)"], f"{where}, {name}")
             try:
-                row += passive_edge(waves["time"], waves["i(vvdd)"], vdd)
+                # the mean of the two supplies' energy, as for the output edges (edge_energy)
+                drawn, drawn_by = passive_edge(waves["time"], waves["i(vvdd)"], vdd, -1)
+                returned, returned_by = passive_edge(waves["time"], waves["i(vvss)"], vdd, 1)
             except LibertyError as error:
                 raise LibertyError(f"{where}, {name}: {error}") from None
+            row += [(drawn + returned) / 2, max(drawn_by, returned_by)]
         rows.append(row)
     return rows
 

@@ -143,13 +143,13 @@ adds each group at the pin's toggle rate, weighted by the probability of its `wh
 point, with the nominal load on the output (0.01 pF times the drive). A slice's Z sits on a bus, and
 without the load a floating Z moves further under the coupling of A and EN. The disable edge of
 swd_slicecc_1 then cost 7.97 fJ instead of 9.92 fJ (0.005 ns, tt), while the muxes moved by less than
-1 %. The energy has the convention of the arcs: the supply's charge times VDD over the edge, less
-leakage. The edge is taken to end where the supply current has returned to leakage, which can take
+1 %. The energy has the convention of the arcs: the supply times the mean of the charge drawn from
+VDD and the charge returned to VSS over the edge, less each source's leakage. The edge is taken to end where the supply current has returned to leakage, which can take
 long, because a floating output or a stack node that the edge leaves between two off devices
 relaxes through them. S falling in swd_mux2aoi_1 with A0 = A1 = 1 at 0.005 ns (tt) is one of the
 slowest cases:
 
-| time after the edge starts | supply current | energy so far, less leakage |
+| time after the edge starts | VDD current | energy from VDD so far, less leakage |
 |---|---|---|
 | 0.2 ns | 1.6 uA | 17.84 fJ |
 | 1 ns | 147 nA | 18.23 fJ |
@@ -162,8 +162,8 @@ A run as long as the timing runs would have missed about 1 fJ. Each run therefor
 and 2 us, with ngspice choosing its own steps after the ramp (at most 10 ns) at reltol 1e-5, which
 kept the charge within 0.1 % of a run on a fixed fine step in five cases. The current has returned
 to leakage once it stays within half the larger of the leakage before the edge and at the end of
-the run (20 pA at least), and a run in which that happens later than 1.2 us fails the
-characterisation. In `make lib` the latest return was at 617 ns at tt (swd_slicecc_4, A falling
+the run (20 pA at least), for VDD and VSS alike, and a run in which that happens later than 1.2 us
+fails the characterisation. In `make lib` the latest return was at 617 ns at tt (swd_slicecc_4, A falling
 with EN low) and at 300 ns at ss.
 
 The leakage taken off is the run's own current over its last fifth. The leakage runs would not do:
