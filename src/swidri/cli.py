@@ -265,7 +265,7 @@ def main(argv=None):
     compare_parser.add_argument("--ours", required=True, help="our Liberty")
     compare_parser.add_argument("--kit", required=True, help="the kit's Liberty of the same corner")
     compare_parser.add_argument("--slew", type=float, required=True, help="input slew in ns")
-    compare_parser.add_argument("--load", type=float, required=True, help="load in pF")
+    compare_parser.add_argument("--load", type=float, required=True, help="external load in pF")
 
     size_parser = commands.add_parser("size", help="size an inverter chain by the sizing paper's equations")
     source = size_parser.add_mutually_exclusive_group(required=True)

@@ -853,9 +853,12 @@ def _check_complete(model):
         raise LibertyError(f"{model.name}: leakage misses a state")
 
 
-def _table_lines(kind, template, rows, scale, indent):
+def _table_lines(kind, template, rows, scale, indent, index=None):
     pad = " " * indent
-    lines = [f"{pad}{kind} ({template}) {{", f"{pad}  values ( \\"]
+    lines = [f"{pad}{kind} ({template}) {{"]
+    if index:
+        lines += [f"{pad}  index_1 ({index[0]});", f"{pad}  index_2 ({index[1]});"]
+    lines.append(f"{pad}  values ( \\")
     for number, row in enumerate(rows):
         end = ", \\" if number < len(rows) - 1 else " \\"
         lines.append(f"{pad}    \"" + ", ".join(_number(v * scale) for v in row) + "\"" + end)
@@ -868,6 +871,28 @@ def _capacitance_lines(cap, indent):
     return [f"{pad}capacitance : {_number((cap['rise'] + cap['fall']) / 2 * pf)};",
             f"{pad}rise_capacitance : {_number(cap['rise'] * pf)};",
             f"{pad}fall_capacitance : {_number(cap['fall'] * pf)};"]
+
+
+# Load index of a three-state output
+
+def own_capacitance_pf(model, output, edge):
+    """The output's own capacitance on one edge in pF, as written on its pin; 0 for an output without one."""
+    if output not in model.three_state:
+        return 0.0
+    return float(_number(model.capacitance[output][edge] * 1e12))
+
+
+def load_index(model, output, name):
+    """(index_1, index_2) text of a table on a three-state output, or None where the template's grid holds.
+
+    STA adds the pin's own capacitance to the net, so the load index is the simulated external load plus
+    the rise or fall capacitance written on the pin. Ten digits let a reader take the pin's value off
+    again and land exactly on the grid."""
+    if output not in model.three_state:
+        return None
+    own = own_capacitance_pf(model, output, "rise" if "rise" in name else "fall")
+    loads = "\"" + ", ".join(f"{load + own:.10g}" for load in model.grid.loads) + "\""
+    return _index(model.grid.slews), loads
 
 
 def template_names(model):
@@ -892,20 +917,23 @@ def cell_lines(model):
             # a floating output loads its net with its off-state capacitance
             lines += [f"      three_state : \"{model.three_state[output]}\";"]
             lines += _capacitance_lines(model.capacitance[output], 6)
-        lines += [f"      min_capacitance : {_number(model.grid.loads[0])};",
-                  f"      max_capacitance : {_number(model.grid.loads[-1])};"]
+        own = sum(own_capacitance_pf(model, output, edge) for edge in ("rise", "fall")) / 2
+        lines += [f"      min_capacitance : {_number(model.grid.loads[0] + own)};",
+                  f"      max_capacitance : {_number(model.grid.loads[-1] + own)};"]
         for arc in (a for a in model.arcs if a.output == output):
             tables = model.tables[(output, arc.pin, arc.kind)]
             lines += ["      timing () {", f"        related_pin : \"{arc.pin}\";",
                       f"        timing_sense : {arc.sense};", f"        timing_type : {arc.kind};"]
             for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                lines += _table_lines(name, delay, tables[name], ns, 8)
+                lines += _table_lines(name, delay, tables[name], ns, 8, load_index(model, output, name))
             lines.append("      }")
         for arc in (a for a in model.arcs if a.output == output and a.kind != "three_state_disable"):
             tables = model.tables[(output, arc.pin, arc.kind)]
             lines += ["      internal_power () {", f"        related_pin : \"{arc.pin}\";"]
-            lines += _table_lines("rise_power", energy, tables["rise_energy"], pj, 8)
-            lines += _table_lines("fall_power", energy, tables["fall_energy"], pj, 8)
+            lines += _table_lines("rise_power", energy, tables["rise_energy"], pj, 8,
+                                  load_index(model, output, "rise_power"))
+            lines += _table_lines("fall_power", energy, tables["fall_energy"], pj, 8,
+                                  load_index(model, output, "fall_power"))
             lines.append("      }")
         lines.append("    }")
     for pin in inputs:
@@ -1063,12 +1091,14 @@ def check_between(cells, corner_name, library_path, runs=RUNS, parallel=None, ex
                 simulated, names = arc_tables(arc, grid, results, cell, condition["vdd"], lambda state: 0.0), TIMING_TABLES
             for name in names:
                 slews, loads, values = arc_table(library, cell, arc.output, arc.pin, name, library_path, arc.kind)
+                # ngspice ran on the external load, the midpoint of the index less the pin's own capacitance
+                own = own_load(library, cell, arc.output, name, library_path)
                 for i, slew in enumerate(grid.slews):
                     for j, load in enumerate(grid.loads):
-                        table_s = interpolate(slews, loads, values, slew, load) * 1e-9
+                        table_s = interpolate(slews, loads, values, slew, load + own) * 1e-9
                         measured = simulated[name][i][j]
                         rows.append((f"{cell} {arc.pin} {ARC_WORDS[arc.kind]}to {arc.output} {name} at {slew:.4g} ns, "
-                                     f"{load:.4g} pF", table_s, measured, between_holds(table_s, measured)))
+                                     f"{load + own:.4g} pF", table_s, measured, between_holds(table_s, measured)))
     return rows
 
 
@@ -1214,7 +1244,7 @@ def table_entry(slews, loads, rows, slew, load, where):
 
 
 def specify_delays(cell, entry, path, grid_path=GRID):
-    """Delays in ns at the grid's nominal slew and load, for each path of the Liberty.
+    """Delays in ns at the grid's nominal slew and external load, for each path of the Liberty.
 
     A combinational path gives (rise, fall). A pin that switches a three-state output gives Verilog's
     six (0-1, 1-0, 0-z, z-1, 1-z, z-0): enable cell_rise and cell_fall for z-1 and z-0, and for 0-1
@@ -1225,8 +1255,9 @@ def specify_delays(cell, entry, path, grid_path=GRID):
     for arc in cell_arcs(cell, entry):
         for kind in ("cell_rise", "cell_fall"):
             table_ = arc_table(library, cell, arc.output, arc.pin, kind, path, arc.kind)
+            index = grid.nominal_load + own_load(library, cell, arc.output, kind, path)
             found[(arc.pin, arc.output, arc.kind, kind)] = table_entry(
-                *table_, grid.nominal_slew, grid.nominal_load, f"{path}: {cell} {arc.pin} {ARC_WORDS[arc.kind]}{kind}")
+                *table_, grid.nominal_slew, index, f"{path}: {cell} {arc.pin} {ARC_WORDS[arc.kind]}{kind}")
     delays = {}
     for pin, output, kind, _ in found:
         if kind == "combinational":
@@ -1241,12 +1272,14 @@ def specify_delays(cell, entry, path, grid_path=GRID):
 
 
 def timing_at(library, cell, pin, slew, load, where):
-    """Delays and slews in ns of pin's default arc to the cell's output, interpolated at slew and load."""
+    """Delays and slews in ns of pin's default arc to the cell's output, interpolated at slew and an external
+    load, to which the output's own capacitance is added as STA adds it."""
     group = cell_group(library, cell, where)
     outputs = [p.args[0] for p in group.groups if p.kind == "pin" and p.attributes.get("direction") == "output"]
     if len(outputs) != 1:
         raise LibertyError(f"{where}: {cell} has {len(outputs)} outputs, not one")
-    return {kind: interpolate(*arc_table(library, cell, outputs[0], pin, kind, where), slew, load)
+    return {kind: interpolate(*arc_table(library, cell, outputs[0], pin, kind, where), slew,
+                              load + own_load(library, cell, outputs[0], kind, where))
             for kind in TIMING_TABLES}
 
 
@@ -1274,6 +1307,24 @@ def cell_group(library, cell, where):
     if not found:
         raise LibertyError(f"{where} has no cell {cell}")
     return found[0]
+
+
+def own_load(library, cell, output, kind, where):
+    """The pF that the load index of a rise or fall table on output holds besides the external load.
+
+    That is the pin's rise_capacitance or fall_capacitance (capacitance where only that is given), or 0
+    for an output that carries none, as on a row cell."""
+    pins = cell_group(library, cell, where).find("pin", output)
+    if not pins:
+        raise LibertyError(f"{where}: {cell} has no pin {output}")
+    attributes = pins[0].attributes
+    text = attributes.get(f"{'rise' if 'rise' in kind else 'fall'}_capacitance", attributes.get("capacitance"))
+    if text is None:
+        return 0.0
+    try:
+        return float(text)
+    except ValueError:
+        raise LibertyError(f"{where}: {cell} {output} has a capacitance of {text!r}") from None
 
 
 def arc_table(library, cell, output, pin, kind, where, timing_type="combinational"):

@@ -275,6 +275,17 @@ def compare_disable(library, item, corner_name, measured, grid, path):
             except liberty.LibertyError as error:
                 raise CheckError(str(error)) from None
             group = f"{item.cell}/{corner_name} {arc.pin} disable to {item.output} {name}"
+            try:
+                own = liberty.own_load(library, item.cell, item.output, name, path)
+            except liberty.LibertyError as error:
+                raise CheckError(str(error)) from None
+            # The held output sees no load, but the index must still be the grid's external loads plus the
+            # pin's own capacitance, as STA reads it
+            off_grid = [load for load in loads if not any(math.isclose(load - own, external, rel_tol=1e-6)
+                                                          for external in grid.loads)]
+            if off_grid:
+                raise CheckError(f"{path}: {group} has {off_grid[0]:g} pF in its load index, which less the "
+                                 f"{own:g} pF of {item.output} is no external load of the grid")
             for index, slew in enumerate(grid.slews):
                 if (level, index) not in times:
                     raise CheckError(f"{group}: nothing was measured at {slew:g} ns")

@@ -48,7 +48,8 @@ leakage in every input state. Each ngspice run is kept in `build/runs/lib/cache`
 deck, its files, the `.spiceinit` and the simulator with the kit's models, so a second `make lib`
 simulates only the runs whose inputs changed.
 A slice's Z is three-state: it carries `three_state : "!EN"`, its off-state capacitance (measured
-with EN low), the A to Z arcs and the enable and disable arcs from EN. The Verilog models take
+with EN low), the A to Z arcs and the enable and disable arcs from EN. STA adds that capacitance to
+the net, so the tables on Z are indexed by the external load plus it. The Verilog models take
 their specify delays from the tt Liberty, six of them for EN to Z.
 
 `make liberty-check` is our own check of what signoff's arcs check does not compare. On the
