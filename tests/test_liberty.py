@@ -118,6 +118,16 @@ def test_energy_splits_the_cycle_between_the_edges():
     assert tables["fall_energy"][0][1] + tables["rise_energy"][0][1] == pytest.approx((15 * 1.2 - 14.4) * 1e-15)
 
 
+def test_energy_leaves_out_the_outputs_own_capacitance():
+    # 2 fF of its own on each edge takes 1.44 fJ more off each edge, as STA counts it in the net
+    arc = Arc("Y", "A", [({}, False)])
+    results = {("combinational", "inv", "Y", "A", ()): [inverter_row((1, 14), (14, 1))] * 4}
+    plain = liberty.arc_tables(arc, GRID, results, "inv", 1.2, lambda state: 0.0)
+    loaded = liberty.arc_tables(arc, GRID, results, "inv", 1.2, lambda state: 0.0, {"rise": 2e-15, "fall": 2e-15})
+    for name in ("rise_energy", "fall_energy"):
+        assert plain[name][0][1] - loaded[name][0][1] == pytest.approx(1.44e-15)
+
+
 def test_energy_of_an_edge_by_hand():
     # 2 fC from VDD and 6 fC into VSS at 1.2 V, 1 fJ of leakage, 5 fF of load
     assert liberty.edge_energy(-2e-15, 6e-15, 5e-15, 1.2, 1e-15) == pytest.approx(4.8e-15 - 1e-15 - 3.6e-15)

@@ -874,10 +874,13 @@ def edge_energy(q_vdd, q_vss, load_f, vdd, leakage_j):
     return vdd * (-q_vdd + q_vss) / 2 - leakage_j - load_f * vdd ** 2 / 2
 
 
-def arc_tables(arc, grid, results, cell, vdd, leakage):
+def arc_tables(arc, grid, results, cell, vdd, leakage, own=None):
     """Delay, slew and energy tables of a combinational or enable arc, each point the worst of its side states.
 
-    leakage gives watts for each full input state, as a sorted tuple of (pin, level)."""
+    leakage gives watts for each full input state, as a sorted tuple of (pin, level). own is the
+    output's own capacitance by edge where it carries one: STA counts it in the net's switching
+    power, so the edge's energy leaves its C V^2 out as it does the load's."""
+    own = own or {"rise": 0.0, "fall": 0.0}
     tables = {name: [] for name in TABLES}
     for index, (slew, load) in enumerate(itertools.product(grid.slews, grid.loads)):
         worst = {}
@@ -891,8 +894,8 @@ def arc_tables(arc, grid, results, cell, vdd, leakage):
             for pin_edge, output_edge in runs:
                 where = f"{cell} {arc.pin} to {arc.output} ({state_name(side)}) at {slew:g} ns, {load:g} pF"
                 settled(row[f"final_{pin_edge}"], output_edge, vdd, where)
-                energy = edge_energy(row[f"q_vdd_{pin_edge}"], row[f"q_vss_{pin_edge}"], load * 1e-12, vdd,
-                                     leakage_w * after)
+                energy = edge_energy(row[f"q_vdd_{pin_edge}"], row[f"q_vss_{pin_edge}"],
+                                     load * 1e-12 + own[output_edge], vdd, leakage_w * after)
                 values = {f"cell_{output_edge}": row[f"delay_{pin_edge}"],
                           f"{output_edge}_transition": row[f"slew_{pin_edge}"], f"{output_edge}_energy": energy}
                 for name, value in values.items():
@@ -1026,6 +1029,9 @@ def build_model(cell, entry, grid, results, vdd, lef_folder=LEF):
     by_state = {tuple(sorted(state.items())): watts for state, watts in leakage}
     arcs = cell_arcs(cell, entry)
     tables, capacitance = {}, {p: {} for p in inputs}
+    three_state = dict(entry.get("three_state") or {})
+    for output in three_state:
+        capacitance[output] = offstate_capacitance(cell, entry, output, results, vdd)
     for arc in arcs:
         for side, _ in arc.states:
             if arc.key(cell, side) not in results:
@@ -1034,12 +1040,10 @@ def build_model(cell, entry, grid, results, vdd, lef_folder=LEF):
         if arc.kind == "three_state_disable":
             tables[(arc.output, arc.pin, arc.kind)] = disable_tables(arc, grid, results, cell)
         else:
-            tables[(arc.output, arc.pin, arc.kind)] = arc_tables(arc, grid, results, cell, vdd, by_state.__getitem__)
+            tables[(arc.output, arc.pin, arc.kind)] = arc_tables(arc, grid, results, cell, vdd, by_state.__getitem__,
+                                                                 capacitance.get(arc.output))
         for edge, value in pin_capacitance(arc, grid, results, cell, vdd).items():
             capacitance[arc.pin][edge] = max(capacitance[arc.pin].get(edge, 0.0), value)
-    three_state = dict(entry.get("three_state") or {})
-    for output in three_state:
-        capacitance[output] = offstate_capacitance(cell, entry, output, results, vdd)
     model = CellModel(cell, cell_area(cell, lef_folder), grid, pins, entry["function"], arcs, tables, capacitance,
                       leakage, three_state)
     for passive in passive_inputs(cell, entry):

@@ -115,6 +115,57 @@ The split-gate slice puts half the off-state capacitance on Z: four drains on on
 a row, against eight stacked drains in the clocked slice. At ss the off-state capacitances are
 6.57 and 3.97 fF.
 
+### Load index of Z
+
+A disabled slice still loads its bus with its off-state capacitance, so STA adds the capacitance
+of a three-state pin to the net that the pin drives (`rise_capacitance` on a rising edge and
+`fall_capacitance` on a falling one). The extracted netlist that we simulate already holds that
+capacitance on Z. The tables on Z are therefore indexed by the total capacitance on the net, the
+pin's own included, as the kit indexes its ebufn tables. We still simulate the grid's external
+loads and write each index as the external load plus the pin's own capacitance at that corner. The
+rise tables (cell_rise, rise_transition, rise_power and the 0 to Z disable tables) take
+`rise_capacitance`, and the fall tables take `fall_capacitance`. These tables carry their own
+`index_1` and `index_2`, written with ten digits so that the pin's value taken off again gives the
+grid's loads exactly. For swd_slicecc_1 at tt the rise tables start at 0.01443743 pF, which is
+8 fF plus 6.43743 fF. min_capacitance and max_capacitance move with the index by the mean of the
+two edges. Row-cell outputs carry no capacitance and keep the template's grid.
+
+Every reader of these tables accounts for the pin's capacitance in the same way.
+
+| reader | reads a table on Z at |
+|---|---|
+| `swidri lib --between` | the midpoint of the grid's external loads, where ngspice runs, plus the pin's capacitance |
+| `make liberty-check` | every index point of the disable tables, and fails where the index less the pin's capacitance is no external load of the grid |
+| Verilog specify delays | the nominal external load plus the pin's capacitance, so the delays are unchanged |
+| `swidri compare --load` | the given external load plus each library's own pin capacitance, the kit's included |
+
+Before this change the tables were indexed by the external load alone, so STA read a slice alone
+on its net one own capacitance too heavy, and a driver of N slices on one net N of them too heavy.
+`tests/test_three_state_load.py` shows this in a second simulation. OpenSTA times A to Z of swd_slicecc_1 and swd_slicesg_1 with the tt
+Liberty, on 8 and 40 fF given by `set_load` on the output port and with a 0.05 ns input
+transition. ngspice simulates the extracted slice on the same capacitor and input ramp, and the two
+must agree within 5 % or 2 ps. The figures are from
+`PYTHONPATH=src .venv/bin/python -m pytest -q -s tests/test_three_state_load.py`, run once on the
+Liberty committed before this change (copied to `build/lib/`) and once on the one that `make lib`
+writes now.
+
+| cell | external load (fF) | STA's net load (fF) | ngspice rise / fall (ps) | OpenSTA before (ps) | OpenSTA now (ps) |
+|---|---|---|---|---|---|
+| swd_slicecc_1 | 8 | 14.44 | 117.2 / 116.2 | 128.1 / 125.5 (+9.4 / +8.0 %) | 117.2 / 116.2 |
+| swd_slicecc_1 | 40 | 46.44 | 170.3 / 160.4 | 180.7 / 168.7 (+6.1 / +5.2 %) | 170.3 / 160.4 |
+| swd_slicesg_1 | 8 | 11.90 | 90.6 / 96.4 | 97.2 / 102.8 (+7.3 / +6.6 %) | 90.6 / 96.4 |
+| swd_slicesg_1 | 40 | 43.90 | 142.1 / 144.9 | 148.1 / 150.3 (+4.2 / +3.7 %) | 142.1 / 144.9 |
+
+Before the change six of the eight points missed the limit. Now OpenSTA reads the table at the
+point that ngspice simulated, and the two agree within 0.1 %. On the same Liberty `make lib-between`
+found no point outside 5 % or 2 ps at either corner, and `make liberty-check` passed all its points.
+
+Note that signoff's arcs check places a table's load index on Z as an external capacitor, beside the
+off-state capacitance that the extracted netlist already holds, so it simulates every point on Z one
+own capacitance heavier than STA reads it. On this Liberty
+`signoff run signoff/swidri.toml --only liberty,arcs` failed 30 of the 96 delay and slew items of the
+slices, with ngspice 5.7 to 32.5 % slower than the table, and passed every item of the row cells.
+
 ## Passive input energy
 
 An input edge that switches no output still charges nodes inside the cell, such as the ab inverter
@@ -222,57 +273,6 @@ The table is 0.76 of the hand sum, and the test asks for 0.5 to 2. The sum proba
 because C_g was measured on an inverter whose drain swings against its gate. The figures are from
 `PYTHONPATH=src .venv/bin/python -m pytest -q -s tests/test_liberty_hand.py -k passive` on the tt
 Liberty of `make lib`.
-
-### Load index of Z
-
-A disabled slice still loads its bus with its off-state capacitance, so STA adds the capacitance
-of a three-state pin to the net that the pin drives (`rise_capacitance` on a rising edge and
-`fall_capacitance` on a falling one). The extracted netlist that we simulate already holds that
-capacitance on Z. The tables on Z are therefore indexed by the total capacitance on the net, the
-pin's own included, as the kit indexes its ebufn tables. We still simulate the grid's external
-loads and write each index as the external load plus the pin's own capacitance at that corner. The
-rise tables (cell_rise, rise_transition, rise_power and the 0 to Z disable tables) take
-`rise_capacitance`, and the fall tables take `fall_capacitance`. These tables carry their own
-`index_1` and `index_2`, written with ten digits so that the pin's value taken off again gives the
-grid's loads exactly. For swd_slicecc_1 at tt the rise tables start at 0.01443743 pF, which is
-8 fF plus 6.43743 fF. min_capacitance and max_capacitance move with the index by the mean of the
-two edges. Row-cell outputs carry no capacitance and keep the template's grid.
-
-Every reader of these tables accounts for the pin's capacitance in the same way.
-
-| reader | reads a table on Z at |
-|---|---|
-| `swidri lib --between` | the midpoint of the grid's external loads, where ngspice runs, plus the pin's capacitance |
-| `make liberty-check` | every index point of the disable tables, and fails where the index less the pin's capacitance is no external load of the grid |
-| Verilog specify delays | the nominal external load plus the pin's capacitance, so the delays are unchanged |
-| `swidri compare --load` | the given external load plus each library's own pin capacitance, the kit's included |
-
-Before this change the tables were indexed by the external load alone, so STA read a slice alone
-on its net one own capacitance too heavy, and a driver of N slices on one net N of them too heavy.
-`tests/test_three_state_load.py` shows this in a second simulation. OpenSTA times A to Z of swd_slicecc_1 and swd_slicesg_1 with the tt
-Liberty, on 8 and 40 fF given by `set_load` on the output port and with a 0.05 ns input
-transition. ngspice simulates the extracted slice on the same capacitor and input ramp, and the two
-must agree within 5 % or 2 ps. The figures are from
-`PYTHONPATH=src .venv/bin/python -m pytest -q -s tests/test_three_state_load.py`, run once on the
-Liberty committed before this change (copied to `build/lib/`) and once on the one that `make lib`
-writes now.
-
-| cell | external load (fF) | STA's net load (fF) | ngspice rise / fall (ps) | OpenSTA before (ps) | OpenSTA now (ps) |
-|---|---|---|---|---|---|
-| swd_slicecc_1 | 8 | 14.44 | 117.2 / 116.2 | 128.1 / 125.5 (+9.4 / +8.0 %) | 117.2 / 116.2 |
-| swd_slicecc_1 | 40 | 46.44 | 170.3 / 160.4 | 180.7 / 168.7 (+6.1 / +5.2 %) | 170.3 / 160.4 |
-| swd_slicesg_1 | 8 | 11.90 | 90.6 / 96.4 | 97.2 / 102.8 (+7.3 / +6.6 %) | 90.6 / 96.4 |
-| swd_slicesg_1 | 40 | 43.90 | 142.1 / 144.9 | 148.1 / 150.3 (+4.2 / +3.7 %) | 142.1 / 144.9 |
-
-Before the change six of the eight points missed the limit. Now OpenSTA reads the table at the
-point that ngspice simulated, and the two agree within 0.1 %. On the same Liberty `make lib-between`
-found no point outside 5 % or 2 ps at either corner, and `make liberty-check` passed all its points.
-
-Note that signoff's arcs check places a table's load index on Z as an external capacitor, beside the
-off-state capacitance that the extracted netlist already holds, so it simulates every point on Z one
-own capacitance heavier than STA reads it. On this Liberty
-`signoff run signoff/swidri.toml --only liberty,arcs` failed 30 of the 96 delay and slew items of the
-slices, with ngspice 5.7 to 32.5 % slower than the table, and passed every item of the row cells.
 
 ## Grid
 
