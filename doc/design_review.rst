@@ -5,7 +5,7 @@ Design review
 This table holds the findings of the plan's design review (DR1 to DR13), of a second reading of
 the plan (DR14 to DR17, nothing simulated yet), of a review of the DR14 to DR17 changes (DR18 to
 DR22, one case run as a model and the rest worked by hand) and of benches and blocks run while the
-cells were built (CS1 to CS4), with the fix for each and where it stands.
+cells were built (CS1 to CS8), with the fix for each and where it stands.
 Severity is high where a wrong ranking, a wrong figure or a short could ship without any check
 failing. A covering test that does not exist yet is named by its row key in ``signoff/pending``,
 which CI prints on every landing.
@@ -320,3 +320,40 @@ which CI prints on every landing.
      - ``make sizing-cases`` (20 of 20 within 10 %, ratios 0.942 to 1.063),
        ``tests/test_sizing.py`` (the slope term by hand, and zero in an equal chain) and
        ``tests/test_params.py`` (the fit of s).
+   * - CS5. The load on a three-state output counted twice
+     - Z carries its off-state capacitance, which STA adds to the net, while the tables were indexed
+       by the external load alone and the simulated netlist already held that capacitance. On 40 fF
+       at 0.05 ns STA read ``swd_slicecc_1`` 6 % slow, and a driver of N slices N own capacitances
+       too heavy.
+     - high
+     - Fixed. Tables on a pin that carries a capacitance are indexed by the net's total load, as the
+       kit indexes its ebufn tables; ngspice runs the index less the pin's own capacitance. signoff's
+       arcs check places the index on Z beside the netlist's own capacitance, so it fails the slices'
+       delay and slew items; they are listed with a ``tool:`` reason.
+     - ``tests/test_three_state_load.py`` (OpenSTA against ngspice on 8 and 40 fF, which failed on
+       the Liberty before the change), ``make lib-between`` and ``make liberty-check``.
+   * - CS6. Runs that ended before the output settled
+     - The split-gate slice on 320 fF at ss ended 4.2 % of the supply short of VDD, and its rise
+       energy came out at -9.2 fJ.
+     - medium
+     - Fixed. Runs last twice the output's expected time, and a run that ends further than 1 % of
+       the supply from its rail is refused with its cell, arc, state and point.
+     - ``tests/test_liberty.py`` (a final level just short of and just past 1 % on each edge, and an
+       unsettled point refused by name).
+   * - CS7. Internal energy counted from VDD alone
+     - Every inverter and ``swd_mux2tg_1`` had negative fall energy (``swd_inv_1`` at 0.0966 ns and
+       23.4 fF: 3.90 and -0.39 fJ, against 1.71 and 1.75 fJ in the kit's ``sg13g2_inv_1``).
+     - medium
+     - Fixed. Each edge takes the mean of the charge drawn from VDD and returned to VSS, less
+       leakage and half the load's C V^2; rise plus fall per cycle stays within 1.7 % of the old
+       count, and ``swd_inv_1`` gives 1.74 and 1.77 fJ at that point. Inputs that switch no output
+       carry passive internal_power with the same split.
+     - ``tests/test_liberty.py`` (the split by hand), ``tests/test_liberty_hand.py`` (``swd_inv_1``
+       beside the kit, and the hand sum of a disabled slice's A), ``tests/test_liberty_passive.py``.
+   * - CS8. Our Liberty check's summary line was untested
+     - A mutation that picked the smallest difference instead of the largest, and another that
+       flipped a sign in the printed share, passed every test.
+     - low
+     - Fixed. The summary is tested with unequal differences in three orders and the share against
+       a hand value.
+     - ``tests/test_liberty_check.py``.

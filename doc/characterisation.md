@@ -1,7 +1,7 @@
 # Characterisation
 
-The row cells (swd_inv_1, _2, _4, _8, swd_mux2tg_1 and swd_mux2aoi_1) and the x1 output slices
-(swd_slicecc_1 and swd_slicesg_1) are characterised by `src/swidri/liberty.py` with ngspice on the
+The row cells (swd_inv_1, _2, _4, _8, swd_mux2tg_1 and swd_mux2aoi_1) and the output slices
+(swd_slicecc_1, _2, _4 and swd_slicesg_1, _2, _4) are characterised by `src/swidri/liberty.py` with ngspice on the
 netlists that `signoff extract` writes, so the Liberty describes the same extracted layout that
 sign-off simulates. The abutted pairs swd_slicecc_1x2 and swd_slicesg_1x2 exist for DRC, LVS and
 logic only and have no Liberty. `make lib` runs both locked corners in
@@ -57,10 +57,12 @@ showed the charge that the input edge couples back into VDD as negative energy (
 0.0966 ns and 23.4 fF: rise 3.90 fJ, fall -0.39 fJ). Each edge now takes the mean of the charge
 drawn from VDD and the charge returned to VSS, times the supply, less leakage and half the load's
 C V^2. Over a rise and a fall both sources move the same charge, so the pair still sums to the
-supply's energy less C V^2, and the coupled charge is shared between the two edges. On the runs of
-RUN27 the two ways of counting agree per cycle within 1.7 % (at the smallest load of swd_mux2aoi_1's A0), and no energy table holds a
-negative entry at tt or ss. At the same point swd_inv_1 now gives 1.74 fJ rise and 1.77 fJ fall, against 1.71 and
-1.75 fJ in the kit's sg13g2_inv_1.
+supply's energy less C V^2, and the coupled charge is shared between the two edges. On a three-state
+output the C V^2 also holds the pin's own capacitance, because STA counts it in the net's switching
+power (see Load index of Z). On the runs of RUN27 the two ways of counting agree per cycle within
+1.7 % (at the smallest load of swd_mux2aoi_1's A0), and no energy table of an output holds a
+negative entry at tt or ss. At the same point swd_inv_1 now gives 1.74 fJ rise and 1.77 fJ fall,
+against 1.71 and 1.75 fJ in the kit's sg13g2_inv_1 (`tests/test_liberty_hand.py`).
 
 Leakage counts the input sources as well as VDD, because an input held high feeds gate leakage
 into the cell. In the inverters this is about a quarter of the leakage with A high. The nominal
@@ -141,8 +143,8 @@ Every reader of these tables accounts for the pin's capacitance in the same way.
 
 Before this change the tables were indexed by the external load alone, so STA read a slice alone
 on its net one own capacitance too heavy, and a driver of N slices on one net N of them too heavy.
-`tests/test_three_state_load.py` shows this in a second simulation. OpenSTA times A to Z of swd_slicecc_1 and swd_slicesg_1 with the tt
-Liberty, on 8 and 40 fF given by `set_load` on the output port and with a 0.05 ns input
+`tests/test_three_state_load.py` shows this in a second simulation. OpenSTA times A to Z of
+swd_slicecc_1 and swd_slicesg_1 with the tt Liberty, on 8 and 40 fF given by `set_load` on the output port and with a 0.05 ns input
 transition. ngspice simulates the extracted slice on the same capacitor and input ramp, and the two
 must agree within 5 % or 2 ps. The figures are from
 `PYTHONPATH=src .venv/bin/python -m pytest -q -s tests/test_three_state_load.py`, run once on the
@@ -222,37 +224,36 @@ over 2 us at ss the leakage is worth more than the edge, they count the inputs' 
 well, and they find floating nodes at other levels (Z of swd_slicecc_1 with A and EN low is at
 0.74 V in the operating point and at 1.19 V after A falls).
 
-At the nominal slew (0.05 ns), tt, from `make lib`:
+At the nominal slew (0.05 ns), tt, from the `make lib` of RUN27:
 
 | cell | pin | `when` | rise (fJ) | fall (fJ) |
 |---|---|---|---|---|
-| swd_mux2tg_1 | A0 | `S` | -0.60 | 0.61 |
-| swd_mux2tg_1 | A1 | `!S` | -1.28 | 1.29 |
-| swd_mux2tg_1 | S | `(!A0&!A1) \| (A0&A1)` | -0.94 | 7.59 |
-| swd_mux2aoi_1 | A0 | `S` | -3.56 | 4.16 |
-| swd_mux2aoi_1 | A1 | `!S` | -0.56 | 4.75 |
-| swd_mux2aoi_1 | S | `(!A0&!A1) \| (A0&A1)` | 6.51 | 19.23 |
-| swd_slicecc_1 | A | `!EN` | 5.77 | 10.44 |
-| swd_slicecc_1 | EN | | 0 | 9.74 |
-| swd_slicecc_2 | A | `!EN` | 10.88 | 19.76 |
-| swd_slicecc_2 | EN | | 0 | 16.08 |
-| swd_slicecc_4 | A | `!EN` | 21.92 | 38.84 |
-| swd_slicecc_4 | EN | | 0 | 28.31 |
-| swd_slicesg_1 | A | `!EN` | -2.83 | 3.77 |
-| swd_slicesg_1 | EN | | 0 | 12.42 |
-| swd_slicesg_2 | A | `!EN` | -5.18 | 7.06 |
-| swd_slicesg_2 | EN | | 0 | 22.14 |
-| swd_slicesg_4 | A | `!EN` | -9.95 | 13.72 |
-| swd_slicesg_4 | EN | | 0 | 40.36 |
+| swd_mux2tg_1 | A0 | `S` | 0.35 | -0.34 |
+| swd_mux2tg_1 | A1 | `!S` | -0.42 | 0.43 |
+| swd_mux2tg_1 | S | `(!A0&!A1) \| (A0&A1)` | 3.50 | 3.16 |
+| swd_mux2aoi_1 | A0 | `S` | -0.05 | 0.66 |
+| swd_mux2aoi_1 | A1 | `!S` | 2.19 | 2.09 |
+| swd_mux2aoi_1 | S | `(!A0&!A1) \| (A0&A1)` | 10.73 | 14.96 |
+| swd_slicecc_1 | A | `!EN` | 8.97 | 7.34 |
+| swd_slicecc_1 | EN |  | 0.00 | 3.64 |
+| swd_slicecc_2 | A | `!EN` | 16.82 | 14.03 |
+| swd_slicecc_2 | EN |  | 0.00 | 6.06 |
+| swd_slicecc_4 | A | `!EN` | 33.36 | 27.83 |
+| swd_slicecc_4 | EN |  | 0.00 | 10.69 |
+| swd_slicesg_1 | A | `!EN` | 0.07 | 0.81 |
+| swd_slicesg_1 | EN |  | 0.00 | 6.76 |
+| swd_slicesg_2 | A | `!EN` | 0.17 | 1.60 |
+| swd_slicesg_2 | EN |  | 0.00 | 13.55 |
+| swd_slicesg_4 | A | `!EN` | 0.24 | 3.29 |
+| swd_slicesg_4 | EN |  | 0.00 | 24.73 |
 
-Negative entries are real. The unselected input of swd_mux2tg_1 charges only its own diffusions,
-whose n-well is VDD, so the supply takes back on the rising edge what it gives on the falling one.
-Rise plus fall is what a cycle costs.
+Negative entries are real and small. The unselected input of swd_mux2tg_1 charges only its own
+diffusions, whose n-well is VDD, so one edge gives back about what the other takes (0.35 and
+-0.34 fJ for A0). Rise plus fall is what a cycle costs.
 
 signoff's arcs check simulates rise plus fall of every passive group again, except EN's, which it
-notes as not simulated because every EN sequence also enables Z. All 24 items passed at tt and ss.
-Where rise and fall nearly cancel, its figures lie below ours (0.63 against 0.94 fJ for A of
-swd_slicesg_1 at 0.005 ns, tt), probably because its runs end before the slow part of the edge.
+notes as not simulated because every EN sequence also enables Z. Every such item passed at tt and
+ss in the run of RUN27.
 
 ### A hand estimate
 
@@ -267,7 +268,7 @@ supply charges every capacitance of ab once, so rise plus fall should be about C
 | extracted wiring on ab, the A to ab part counted twice | 2.59 fF |
 | C_ab | 14.83 fF |
 | C_ab VDD^2 | 21.35 fJ |
-| table, rise plus fall at 0.05 ns | 5.77 + 10.44 = 16.21 fJ |
+| table, rise plus fall at 0.05 ns | 8.97 + 7.34 = 16.31 fJ |
 
 The table is 0.76 of the hand sum, and the test asks for 0.5 to 2. The sum probably runs high
 because C_g was measured on an inverter whose drain swings against its gate. The figures are from
@@ -451,4 +452,4 @@ gates of swd_mux2tg_1 or the AOI22 gates of swd_mux2aoi_1 directly.
 
 ## Not characterised yet
 
-The ff corner is not characterised, nor are the x2 and x4 slices, which are not drawn yet.
+The ff corner is not characterised (pending `views:ff_corner`).
