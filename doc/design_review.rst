@@ -336,7 +336,7 @@ which CI prints on every landing.
      - The split-gate slice on 320 fF at ss ended 4.2 % of the supply short of VDD, and its rise
        energy came out at -9.2 fJ.
      - medium
-     - Fixed. Runs last twice the output's expected time, and a run that ends further than 1 % of
+     - Fixed. Runs last 1.8 times the output's expected time, and a run that ends further than 1 % of
        the supply from its rail is refused with its cell, arc, state and point.
      - ``tests/test_liberty.py`` (a final level just short of and just past 1 % on each edge, and an
        unsettled point refused by name).

@@ -12,7 +12,7 @@ vpin @pin 0 pwl(0 {vstart} @t1 {vstart} {@t1 + ramp} {vend})
 cload @output 0 {load}
 @initial
 
-.option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-18
+.option method=gear reltol=3e-4 abstol=1e-13 chgtol=1e-18
 .control
 @points
 .endc

@@ -373,7 +373,7 @@ def ramp_s(slew_ns):
 def run_times(slew_ns, load_pf, drive):
     """Ramp, run length after the edge, time step and stop time, in seconds, for one grid point.
 
-    The run goes on for 50 ps per fF of load and unit of drive past the ramp, so that the slowest
+    The run goes on for 45 ps per fF of load and unit of drive past the ramp, so that the slowest
     output of the grid, the split-gate slice on 320 fF at ss, settles well inside SETTLE_SHARE and
     a rise and a fall return every charge they moved."""
     ramp = ramp_s(slew_ns)
@@ -387,7 +387,7 @@ def run_times(slew_ns, load_pf, drive):
 T1 = 0.1e-9
 # Run length past the ramp, in units of the output's expected time, and how close to its rail the
 # output must end for a run to count as settled, as a share of the supply
-SETTLE_RUN = 2.0
+SETTLE_RUN = 1.8
 SETTLE_SHARE = 0.01
 # Each run measures these, after the pin edge it names
 RUN_MEASURES = ("delay", "slew", "q_vdd", "q_vss", "q_pin", "final")

@@ -26,7 +26,8 @@ the kit's libraries, and the header states them once. The largest time step is 1
 and never under 0.25 ps or over 5 ps. The second term came with the x4 slices, whose fast ramps into
 1.28 pF had run at 0.33 ps for 2.4 ns. On the row cells and the x1 and x2 slices it moved no delay
 or transition by more than 0.07 % or 0.03 ps, and it took a quarter off the time of the largest
-slice. Every edge is a run of its own that starts
+slice. The arc runs use reltol 3e-4, which moved no delay or transition of swd_slicecc_4 or
+swd_mux2aoi_1 at tt by more than 0.8 % (0.34 ps) against 1e-4. Every edge is a run of its own that starts
 from the operating point, because the internal node of the AOI22 stacks keeps the charge of an
 earlier edge and made the A0 rise delay of swd_mux2aoi_1 6 % shorter when both edges shared a run.
 
@@ -43,7 +44,7 @@ condition covers them all.
 | pin capacitance | charge into the pin over a full swing, divided by the supply, at the nominal point |
 | leakage_power | power from every source at the operating point, for each input state |
 
-Every run goes on past the ramp for 0.3 ns plus 50 ps per fF of load and unit of drive, twice the
+Every run goes on past the ramp for 0.3 ns plus 45 ps per fF of load and unit of drive, 1.8 times the
 output's expected time, and must end with the output within 1 % of the supply of its rail. A run
 that has not settled is refused with its cell, arc, side state and grid point, so no table holds a
 figure from an edge that was still moving. Before this rule the runs stopped after 0.3 ns plus 25 ps
@@ -212,8 +213,10 @@ slowest cases:
 | 2 us, end of the run | 0.25 nA | 19.16 fJ |
 
 A run as long as the timing runs would have missed about 1 fJ. Each run therefore lasts the ramp
-and 2 us, with ngspice choosing its own steps after the ramp (at most 10 ns) at reltol 1e-5, which
-kept the charge within 0.1 % of a run on a fixed fine step in five cases. The current has returned
+and 2 us, with ngspice choosing its own steps after the ramp (at most 10 ns) at reltol 3e-5. At
+reltol 1e-5 the charge stayed within 0.1 % of a run on a fixed fine step in five cases, and 3e-5
+moved no energy of swd_slicecc_4 or swd_mux2aoi_1 at tt by more than 0.7 % against 1e-5. We took
+3e-5, with reltol 3e-4 for the arcs and the run length below, to keep CI inside its CPU budget. The current has returned
 to leakage once it stays within half the larger of the leakage before the edge and at the end of
 the run (20 pA at least), for VDD and VSS alike, and a run in which that happens later than 1.2 us
 fails the characterisation. In `make lib` the latest return was at 617 ns at tt (swd_slicecc_4, A falling
@@ -230,19 +233,19 @@ At the nominal slew (0.05 ns), tt, from the `make lib` of RUN27:
 |---|---|---|---|---|
 | swd_mux2tg_1 | A0 | `S` | 0.35 | -0.34 |
 | swd_mux2tg_1 | A1 | `!S` | -0.42 | 0.43 |
-| swd_mux2tg_1 | S | `(!A0&!A1) \| (A0&A1)` | 3.50 | 3.16 |
+| swd_mux2tg_1 | S | `(!A0&!A1) \| (A0&A1)` | 3.49 | 3.16 |
 | swd_mux2aoi_1 | A0 | `S` | -0.05 | 0.66 |
 | swd_mux2aoi_1 | A1 | `!S` | 2.19 | 2.09 |
-| swd_mux2aoi_1 | S | `(!A0&!A1) \| (A0&A1)` | 10.73 | 14.96 |
-| swd_slicecc_1 | A | `!EN` | 8.97 | 7.34 |
-| swd_slicecc_1 | EN |  | 0.00 | 3.64 |
-| swd_slicecc_2 | A | `!EN` | 16.82 | 14.03 |
+| swd_mux2aoi_1 | S | `(!A0&!A1) \| (A0&A1)` | 10.73 | 14.95 |
+| swd_slicecc_1 | A | `!EN` | 8.96 | 7.33 |
+| swd_slicecc_1 | EN |  | 0.00 | 3.63 |
+| swd_slicecc_2 | A | `!EN` | 16.81 | 14.02 |
 | swd_slicecc_2 | EN |  | 0.00 | 6.06 |
-| swd_slicecc_4 | A | `!EN` | 33.36 | 27.83 |
+| swd_slicecc_4 | A | `!EN` | 33.35 | 27.81 |
 | swd_slicecc_4 | EN |  | 0.00 | 10.69 |
 | swd_slicesg_1 | A | `!EN` | 0.07 | 0.81 |
 | swd_slicesg_1 | EN |  | 0.00 | 6.76 |
-| swd_slicesg_2 | A | `!EN` | 0.17 | 1.60 |
+| swd_slicesg_2 | A | `!EN` | 0.17 | 1.59 |
 | swd_slicesg_2 | EN |  | 0.00 | 13.55 |
 | swd_slicesg_4 | A | `!EN` | 0.24 | 3.29 |
 | swd_slicesg_4 | EN |  | 0.00 | 24.73 |
@@ -268,7 +271,7 @@ supply charges every capacitance of ab once, so rise plus fall should be about C
 | extracted wiring on ab, the A to ab part counted twice | 2.59 fF |
 | C_ab | 14.83 fF |
 | C_ab VDD^2 | 21.35 fJ |
-| table, rise plus fall at 0.05 ns | 8.97 + 7.34 = 16.31 fJ |
+| table, rise plus fall at 0.05 ns | 8.96 + 7.33 = 16.29 fJ |
 
 The table is 0.76 of the hand sum, and the test asks for 0.5 to 2. The sum probably runs high
 because C_g was measured on an inverter whose drain swings against its gate. The figures are from
