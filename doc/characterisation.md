@@ -60,7 +60,7 @@ drawn from VDD and the charge returned to VSS, times the supply, less leakage an
 C V^2. Over a rise and a fall both sources move the same charge, so the pair still sums to the
 supply's energy less C V^2, and the coupled charge is shared between the two edges. On a three-state
 output the C V^2 also holds the pin's own capacitance, because STA counts it in the net's switching
-power (see Load index of Z). On the runs of RUN27 the two ways of counting agree per cycle within
+power (see Load index of Z). On the runs of 55deca7 the two ways of counting agree per cycle within
 1.7 % (at the smallest load of swd_mux2aoi_1's A0), and no energy table of an output holds a
 negative entry at tt or ss. At the same point swd_inv_1 now gives 1.74 fJ rise and 1.77 fJ fall,
 against 1.71 and 1.75 fJ in the kit's sg13g2_inv_1 (`tests/test_liberty_hand.py`).
@@ -227,7 +227,7 @@ over 2 us at ss the leakage is worth more than the edge, they count the inputs' 
 well, and they find floating nodes at other levels (Z of swd_slicecc_1 with A and EN low is at
 0.74 V in the operating point and at 1.19 V after A falls).
 
-At the nominal slew (0.05 ns), tt, from the `make lib` of RUN27:
+At the nominal slew (0.05 ns), tt, from the `make lib` of 55deca7:
 
 | cell | pin | `when` | rise (fJ) | fall (fJ) |
 |---|---|---|---|---|
@@ -256,7 +256,7 @@ diffusions, whose n-well is VDD, so one edge gives back about what the other tak
 
 signoff's arcs check simulates rise plus fall of every passive group again, except EN's, which it
 notes as not simulated because every EN sequence also enables Z. Every such item passed at tt and
-ss in the run of RUN27.
+ss in the run of 55deca7.
 
 ### A hand estimate
 
