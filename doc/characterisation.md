@@ -150,12 +150,12 @@ transition. ngspice simulates the extracted slice on the same capacitor and inpu
 must agree within 5 % or 2 ps. The figures are from
 `PYTHONPATH=src .venv/bin/python -m pytest -q -s tests/test_three_state_load.py`, run once on the
 Liberty committed before this change (copied to `build/lib/`) and once on the one that `make lib`
-writes now.
+wrote on 55deca7.
 
 | cell | external load (fF) | STA's net load (fF) | ngspice rise / fall (ps) | OpenSTA before (ps) | OpenSTA now (ps) |
 |---|---|---|---|---|---|
-| swd_slicecc_1 | 8 | 14.44 | 117.2 / 116.2 | 128.1 / 125.5 (+9.4 / +8.0 %) | 117.2 / 116.2 |
-| swd_slicecc_1 | 40 | 46.44 | 170.3 / 160.4 | 180.7 / 168.7 (+6.1 / +5.2 %) | 170.3 / 160.4 |
+| swd_slicecc_1 | 8 | 14.44 | 117.2 / 116.2 | 128.1 / 125.5 (+9.4 / +8.0 %) | 117.1 / 116.1 |
+| swd_slicecc_1 | 40 | 46.44 | 170.3 / 160.4 | 180.7 / 168.7 (+6.1 / +5.2 %) | 170.3 / 160.3 |
 | swd_slicesg_1 | 8 | 11.90 | 90.6 / 96.4 | 97.2 / 102.8 (+7.3 / +6.6 %) | 90.6 / 96.4 |
 | swd_slicesg_1 | 40 | 43.90 | 142.1 / 144.9 | 148.1 / 150.3 (+4.2 / +3.7 %) | 142.1 / 144.9 |
 
