@@ -14,6 +14,8 @@ ROW_CELLS := swd_inv_1 swd_inv_2 swd_inv_4 swd_inv_8 swd_mux2tg_1 swd_mux2aoi_1
 SLICES := swd_slicecc_1 swd_slicecc_2 swd_slicecc_4 swd_slicesg_1 swd_slicesg_2 swd_slicesg_4
 LIB_CELLS := $(ROW_CELLS) $(SLICES)
 LIBRARY_SOURCES := src/swidri/kit.py cells/library.yaml template/slice.yaml
+# The check and the comparisons read the Liberty but take no part in writing it
+LIBERTY_SOURCES := $(addprefix src/swidri/liberty/,__init__.py syntax.py characterise.py)
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
@@ -102,7 +104,7 @@ build/lef/%.lef: build/gds/%.gds src/swidri/lef.py $(LIBRARY_SOURCES) | venv
 verilog: $(VERILOG)
 
 # Characterised cells take their specify delays from the tt Liberty
-build/verilog/%.v: src/swidri/verilog.py src/swidri/liberty.py $(LIBRARY_SOURCES) $(LIB_TT) | venv
+build/verilog/%.v: src/swidri/verilog.py $(LIBERTY_SOURCES) $(LIBRARY_SOURCES) $(LIB_TT) | venv
 	$(SWIDRI) verilog $* --liberty $(LIB_TT) --out $@
 
 # Characterisation, on the netlists that signoff extract writes
@@ -114,7 +116,7 @@ lib: $(LIBS)
 LIB_DECKS := $(addprefix benches/liberty/,arc.sp disable.sp offstate.sp leakage.sp passive.sp grid.yaml)
 
 $(LIBS) &: $(LIB_CELLS:%=build/extracted/%.spice) $(LIB_CELLS:%=build/lef/%.lef) $(LIB_DECKS) \
-    src/swidri/liberty.py src/swidri/runner.py src/swidri/params.py cells/library.yaml signoff/swidri.limits.toml | venv
+    $(LIBERTY_SOURCES) src/swidri/runner.py src/swidri/params.py cells/library.yaml signoff/swidri.limits.toml | venv
 	$(SWIDRI) lib $(LIB_CELLS) $(CORNERS:%=--corner %) --out build/lib
 
 # Every timing table against ngspice at the centre of each grid cell

@@ -4,6 +4,7 @@ import pytest
 
 from swidri import block, pending
 from swidri.kit import load_catalogue
+from swidri.liberty.characterise import EXTRACTED
 
 FIXTURE = Path(__file__).parent / "fixtures" / "block_sta.out"
 
@@ -175,7 +176,7 @@ def test_deck_sets_side_sources_and_loads(text, catalogue):
     part = block.segment(block.parse_path(text), block.parse_nets(text))
     combination = block.state_combinations(part.stages, catalogue)[0]
     condition = {"name": "tt", "process": "tt", "vdd": 1.2, "temp": 25}
-    deck = block.path_deck(part, combination, condition, block.runner.kit()[1], block.liberty.EXTRACTED)
+    deck = block.path_deck(part, combination, condition, block.runner.kit()[1], EXTRACTED)
     assert "vside2_A0 side2_A0 0 0\n" in deck and "vside2_A1 side2_A1 0 1.2\n" in deck
     assert "x2 side2_A0 side2_A1 n1 n2 vdd vss swd_mux2aoi_1" in deck
     assert "c4 n4 0 3.57e-15" in deck

@@ -4,10 +4,11 @@ import stat
 
 import pytest
 
-from swidri import liberty
-from swidri.liberty import Arc, CellModel, Grid, LibertyError
+from swidri.liberty import characterise, compare, syntax
+from swidri.liberty.characterise import CellModel, Grid
+from swidri.liberty.syntax import Arc, LibertyError
 from swidri.runner import RunError
-from swidri.verilog import VerilogError, write_verilog
+from swidri.verilog import VerilogError, specify_delays, write_verilog
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 MUX = {"pins": {"A0": "input", "A1": "input", "S": "input", "Y": "output"}, "function": {"Y": "!((A0 & !S) | (A1 & S))"},
@@ -19,21 +20,21 @@ GRID = Grid([0.01, 0.1], [0.001, 0.01], 0.1, 0.01, 1.0)
 # Functions and arcs
 
 def test_mux_function_truth_table():
-    tree = liberty.parse_function(MUX["function"]["Y"])
+    tree = syntax.parse_function(MUX["function"]["Y"])
     for a0 in (0, 1):
         for a1 in (0, 1):
             for s in (0, 1):
-                assert liberty.evaluate(tree, {"A0": a0, "A1": a1, "S": s}) == (not (a1 if s else a0))
+                assert syntax.evaluate(tree, {"A0": a0, "A1": a1, "S": s}) == (not (a1 if s else a0))
 
 
 @pytest.mark.parametrize("text", ["A &", "(A", "A B", "& A", ""])
 def test_garbled_function_fails(text):
     with pytest.raises(LibertyError, match="cannot read"):
-        liberty.parse_function(text)
+        syntax.parse_function(text)
 
 
 def test_mux_arcs_and_side_states():
-    arcs = {arc.pin: arc for arc in liberty.cell_arcs("mux", MUX)}
+    arcs = {arc.pin: arc for arc in syntax.cell_arcs("mux", MUX)}
     assert arcs["A0"].sense == "negative_unate"
     assert [side for side, _ in arcs["A0"].states] == [{"A1": 0, "S": 0}, {"A1": 1, "S": 0}]
     assert arcs["S"].sense == "non_unate"
@@ -46,7 +47,7 @@ SLICE = {"pins": {"A": "input", "EN": "input", "Z": "output"}, "function": {"Z":
 
 
 def test_three_state_arcs():
-    arcs = {(arc.pin, arc.kind): arc for arc in liberty.cell_arcs("slice", SLICE)}
+    arcs = {(arc.pin, arc.kind): arc for arc in syntax.cell_arcs("slice", SLICE)}
     assert sorted(arcs) == [("A", "combinational"), ("EN", "three_state_disable"), ("EN", "three_state_enable")]
     # A passes only while EN drives Z
     assert arcs[("A", "combinational")].states == [({"EN": 1}, True)]
@@ -58,7 +59,7 @@ def test_three_state_arcs():
 
 def test_active_low_enable_senses():
     entry = dict(SLICE, pins={"A": "input", "TE_B": "input", "Z": "output"}, three_state={"Z": "TE_B"})
-    arcs = {arc.kind: arc for arc in liberty.cell_arcs("ebufn", entry) if arc.pin == "TE_B"}
+    arcs = {arc.kind: arc for arc in syntax.cell_arcs("ebufn", entry) if arc.pin == "TE_B"}
     assert (arcs["three_state_enable"].edge, arcs["three_state_enable"].sense) == ("falling", "negative_unate")
     assert (arcs["three_state_disable"].edge, arcs["three_state_disable"].sense) == ("rising", "positive_unate")
 
@@ -67,11 +68,11 @@ def test_enable_that_is_not_unate_fails():
     entry = dict(SLICE, pins={"A": "input", "E0": "input", "E1": "input", "Z": "output"},
                  three_state={"Z": "E0 ^ E1"})
     with pytest.raises(LibertyError, match="rising edge in one state"):
-        liberty.cell_arcs("slice", entry)
+        syntax.cell_arcs("slice", entry)
 
 
 def test_disabled_states():
-    assert liberty.disabled_states(SLICE, "Z") == [{"A": 0, "EN": 0}, {"A": 1, "EN": 0}]
+    assert syntax.disabled_states(SLICE, "Z") == [{"A": 0, "EN": 0}, {"A": 1, "EN": 0}]
 
 
 # Worst side state
@@ -92,7 +93,7 @@ def test_table_takes_the_slower_side_state_in_either_order(order):
     fast[3] = point(90e-12, 70e-12)
     rows = (slow, fast) if order == 0 else (fast, slow)
     results = {("combinational", "mux", "Y", "A0", tuple(side.items())): rows[k] for k, (side, _) in enumerate(arc.states)}
-    tables = liberty.arc_tables(arc, GRID, results, "mux", 1.2, lambda state: 0.0)
+    tables = characterise.arc_tables(arc, GRID, results, "mux", 1.2, lambda state: 0.0)
     # negative sense: the output falls as the pin rises
     assert tables["cell_fall"] == [[30e-12, 30e-12], [30e-12, 90e-12]]
     assert tables["cell_rise"] == [[50e-12, 50e-12], [50e-12, 70e-12]]
@@ -111,7 +112,7 @@ def test_energy_splits_the_cycle_between_the_edges():
     # VDD and returns 1 fC. Each edge: 1.2 V x 15 fC / 2 less half of 14.4 fJ.
     arc = Arc("Y", "A", [({}, False)])
     results = {("combinational", "inv", "Y", "A", ()): [inverter_row((1, 14), (14, 1))] * 4}
-    tables = liberty.arc_tables(arc, GRID, results, "inv", 1.2, lambda state: 0.0)
+    tables = characterise.arc_tables(arc, GRID, results, "inv", 1.2, lambda state: 0.0)
     assert tables["fall_energy"][0][1] == pytest.approx(1.8e-15)
     assert tables["rise_energy"][0][1] == pytest.approx(1.8e-15)
     # the pair is the supply's 16.8 fJ less C V^2, as when all of VDD's charge was counted
@@ -122,15 +123,15 @@ def test_energy_leaves_out_the_outputs_own_capacitance():
     # 2 fF of its own on each edge takes 1.44 fJ more off each edge, as STA counts it in the net
     arc = Arc("Y", "A", [({}, False)])
     results = {("combinational", "inv", "Y", "A", ()): [inverter_row((1, 14), (14, 1))] * 4}
-    plain = liberty.arc_tables(arc, GRID, results, "inv", 1.2, lambda state: 0.0)
-    loaded = liberty.arc_tables(arc, GRID, results, "inv", 1.2, lambda state: 0.0, {"rise": 2e-15, "fall": 2e-15})
+    plain = characterise.arc_tables(arc, GRID, results, "inv", 1.2, lambda state: 0.0)
+    loaded = characterise.arc_tables(arc, GRID, results, "inv", 1.2, lambda state: 0.0, {"rise": 2e-15, "fall": 2e-15})
     for name in ("rise_energy", "fall_energy"):
         assert plain[name][0][1] - loaded[name][0][1] == pytest.approx(1.44e-15)
 
 
 def test_energy_of_an_edge_by_hand():
     # 2 fC from VDD and 6 fC into VSS at 1.2 V, 1 fJ of leakage, 5 fF of load
-    assert liberty.edge_energy(-2e-15, 6e-15, 5e-15, 1.2, 1e-15) == pytest.approx(4.8e-15 - 1e-15 - 3.6e-15)
+    assert characterise.edge_energy(-2e-15, 6e-15, 5e-15, 1.2, 1e-15) == pytest.approx(4.8e-15 - 1e-15 - 3.6e-15)
 
 
 @pytest.mark.parametrize("final, edge, passes", [(1.2 * 0.9901, "rise", True), (1.2 * 0.9899, "rise", False),
@@ -138,10 +139,10 @@ def test_energy_of_an_edge_by_hand():
                                                  (float("nan"), "rise", False)])
 def test_run_settles_within_one_percent(final, edge, passes):
     if passes:
-        liberty.settled(final, edge, 1.2, "probe")
+        characterise.settled(final, edge, 1.2, "probe")
     else:
         with pytest.raises(LibertyError, match="probe: the output ends at .* so the run has not settled"):
-            liberty.settled(final, edge, 1.2, "probe")
+            characterise.settled(final, edge, 1.2, "probe")
 
 
 def test_unsettled_point_is_refused_by_name():
@@ -150,7 +151,7 @@ def test_unsettled_point_is_refused_by_name():
     rows[3] = inverter_row((1, 14), (14, 1), finals=(0.0, 1.1))
     results = {("combinational", "inv", "Y", "A", ()): rows}
     with pytest.raises(LibertyError, match=r"inv A to Y \(no side input\) at 0.1 ns, 0.01 pF: the output ends at 1.1 V"):
-        liberty.arc_tables(arc, GRID, results, "inv", 1.2, lambda state: 0.0)
+        characterise.arc_tables(arc, GRID, results, "inv", 1.2, lambda state: 0.0)
 
 
 # Between grid points
@@ -160,20 +161,20 @@ def test_unsettled_point_is_refused_by_name():
     (21.9, 20.0, True), (22.1, 20.0, False), (18.1, 20.0, True), (17.9, 20.0, False),
 ])
 def test_between_limits(table_ps, ngspice_ps, holds):
-    assert liberty.between_holds(table_ps * 1e-12, ngspice_ps * 1e-12) is holds
+    assert compare.between_holds(table_ps * 1e-12, ngspice_ps * 1e-12) is holds
 
 
 def test_interpolation():
     rows = [[1.0, 2.0], [3.0, 5.0]]
-    assert liberty.interpolate([0.0, 1.0], [0.0, 1.0], rows, 0.5, 0.5) == pytest.approx(2.75)
-    assert liberty.interpolate([0.0, 1.0], [0.0, 1.0], rows, 1.0, 0.0) == pytest.approx(3.0)
+    assert syntax.interpolate([0.0, 1.0], [0.0, 1.0], rows, 0.5, 0.5) == pytest.approx(2.75)
+    assert syntax.interpolate([0.0, 1.0], [0.0, 1.0], rows, 1.0, 0.0) == pytest.approx(3.0)
 
 
 # ngspice output
 
 def test_rows_are_read():
     text = "point 1 1 2\npoint 0 3 4\n"
-    assert liberty.parse_rows(text, "point", 2, 2, "here") == [[3.0, 4.0], [1.0, 2.0]]
+    assert characterise.parse_rows(text, "point", 2, 2, "here") == [[3.0, 4.0], [1.0, 2.0]]
 
 
 @pytest.mark.parametrize("text, message", [
@@ -187,34 +188,34 @@ def test_rows_are_read():
 ])
 def test_bad_rows_fail(text, message):
     with pytest.raises(LibertyError, match=message):
-        liberty.parse_rows(text, "point", 2, 2, "here")
+        characterise.parse_rows(text, "point", 2, 2, "here")
 
 
 def test_ngspice_error_fails():
     with pytest.raises(RunError, match="failed"):
-        liberty.parse_rows("meas delay_rising failed!\npoint 0 1 2\npoint 1 1 2\n", "point", 2, 2, "here")
+        characterise.parse_rows("meas delay_rising failed!\npoint 0 1 2\npoint 1 1 2\n", "point", 2, 2, "here")
 
 
 # Writing and reading Liberty
 
 def model(rows=None):
-    arc = liberty.cell_arcs("swd_inv_1", INVERTER)[0]
+    arc = syntax.cell_arcs("swd_inv_1", INVERTER)[0]
     table = rows or [[0.01e-9, 0.02e-9], [0.03e-9, 0.05e-9]]
-    tables = {name: [list(row) for row in table] for name in liberty.TABLES}
+    tables = {name: [list(row) for row in table] for name in syntax.TABLES}
     return CellModel("swd_inv_1", 5.4432, GRID, INVERTER["pins"], INVERTER["function"], [arc],
                      {("Y", "A", "combinational"): tables}, {"A": {"rise": 3e-15, "fall": 3e-15}}, [({"A": 0}, 4e-11), ({"A": 1}, 6e-11)])
 
 
 def test_library_round_trip(tmp_path):
-    condition = liberty.corner("tt")
-    path = liberty.write_library(tmp_path / "x.lib", condition, [model()])
+    condition = characterise.corner("tt")
+    path = syntax.write_library(tmp_path / "x.lib", condition, [model()])
     assert path.read_text().startswith("/* Generated by swidri.liberty")
-    library = liberty.read_liberty(path)
+    library = syntax.read_liberty(path)
     assert library.args == ["swidri_typ_1p20V_25C"]
-    slews, loads, rows = liberty.arc_table(library, "swd_inv_1", "Y", "A", "cell_rise", path)
+    slews, loads, rows = syntax.arc_table(library, "swd_inv_1", "Y", "A", "cell_rise", path)
     assert (slews, loads) == (GRID.slews, GRID.loads)
     assert rows == [[0.01, 0.02], [0.03, 0.05]]
-    cell = liberty.cell_group(library, "swd_inv_1", path)
+    cell = syntax.cell_group(library, "swd_inv_1", path)
     assert cell.find("pin", "A")[0].attributes["capacitance"] == "0.003"
 
 
@@ -222,45 +223,45 @@ def test_table_with_a_missing_point_is_not_written(tmp_path):
     path = tmp_path / "x.lib"
     path.write_text("earlier\n")
     with pytest.raises(LibertyError, match="misses a point"):
-        liberty.write_library(path, liberty.corner("tt"), [model([[0.01e-9, None], [0.03e-9, 0.05e-9]])])
+        syntax.write_library(path, characterise.corner("tt"), [model([[0.01e-9, None], [0.03e-9, 0.05e-9]])])
     assert path.read_text() == "earlier\n"
     assert not (tmp_path / "x.lib.part").exists()
 
 
 def test_short_table_is_not_written(tmp_path):
     with pytest.raises(LibertyError, match="is not 2 x 2"):
-        liberty.write_library(tmp_path / "x.lib", liberty.corner("tt"), [model([[0.01e-9, 0.02e-9]])])
+        syntax.write_library(tmp_path / "x.lib", characterise.corner("tt"), [model([[0.01e-9, 0.02e-9]])])
     assert not (tmp_path / "x.lib").exists()
 
 
 @pytest.mark.parametrize("cut", [100, -3])
 def test_garbled_liberty_fails(tmp_path, cut):
-    path = liberty.write_library(tmp_path / "x.lib", liberty.corner("tt"), [model()])
+    path = syntax.write_library(tmp_path / "x.lib", characterise.corner("tt"), [model()])
     text = path.read_text()
     path.write_text(text[:cut] if cut > 0 else text[:cut] + "}}")
     with pytest.raises(LibertyError):
-        liberty.read_liberty(path)
+        syntax.read_liberty(path)
 
 
 def test_missing_liberty_fails(tmp_path):
     with pytest.raises(LibertyError, match="missing"):
-        liberty.read_liberty(tmp_path / "none.lib")
+        syntax.read_liberty(tmp_path / "none.lib")
 
 
 # Corners and grid
 
 def test_corner_names_follow_the_kit():
-    assert liberty.corner("tt")["library"] == "typ_1p20V_25C"
-    assert liberty.corner("ss")["library"] == "slow_1p08V_125C"
+    assert characterise.corner("tt")["library"] == "typ_1p20V_25C"
+    assert characterise.corner("ss")["library"] == "slow_1p08V_125C"
 
 
 def test_unknown_corner_fails():
     with pytest.raises(LibertyError, match="no corner nokit"):
-        liberty.corner("nokit")
+        characterise.corner("nokit")
 
 
 def test_committed_grid_loads():
-    grid = liberty.load_grid("swd_inv_4")
+    grid = characterise.load_grid("swd_inv_4")
     assert grid.loads[-1] == pytest.approx(4 * 0.08)
     assert grid.nominal_load == pytest.approx(0.04)
 
@@ -279,7 +280,7 @@ def test_bad_grid_fails(tmp_path, text, message):
     path = tmp_path / "grid.yaml"
     path.write_text(text)
     with pytest.raises(LibertyError, match=message):
-        liberty.load_grid("c", path)
+        characterise.load_grid("c", path)
 
 
 # Specify delays
@@ -293,8 +294,8 @@ def small_grid(tmp_path, cell):
 
 
 def test_specify_delays_come_from_the_nominal_entry(tmp_path):
-    path = liberty.write_library(tmp_path / "x.lib", liberty.corner("tt"), [model()])
-    delays, point_ = liberty.specify_delays("swd_inv_1", INVERTER, path, small_grid(tmp_path, "swd_inv_1"))
+    path = syntax.write_library(tmp_path / "x.lib", characterise.corner("tt"), [model()])
+    delays, point_ = specify_delays("swd_inv_1", INVERTER, path, small_grid(tmp_path, "swd_inv_1"))
     assert delays == {("A", "Y"): (0.03, 0.03)}
     assert point_ == (0.1, 0.001)
 
@@ -327,33 +328,33 @@ def fake_ngspice(tmp_path, monkeypatch):
 def test_broken_ngspice_output_fails_the_characteriser(tmp_path, fake_ngspice, script, message):
     fake_ngspice(script)
     with pytest.raises(LibertyError, match=message):
-        liberty.characterise(["swd_inv_1"], ["tt"], tmp_path / "lib", runs=tmp_path / "runs", extracted=CASES,
-                             lef_folder=tmp_path, out=io.StringIO())
+        characterise.characterise(["swd_inv_1"], ["tt"], tmp_path / "lib", runs=tmp_path / "runs", extracted=CASES,
+                                  lef_folder=tmp_path, out=io.StringIO())
     assert not (tmp_path / "lib").exists()
 
 
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(LibertyError, match="signoff extract"):
-        liberty.characterise(["swd_inv_1"], ["tt"], tmp_path / "lib", runs=tmp_path / "runs", extracted=tmp_path,
-                             out=io.StringIO())
+        characterise.characterise(["swd_inv_1"], ["tt"], tmp_path / "lib", runs=tmp_path / "runs", extracted=tmp_path,
+                                  out=io.StringIO())
 
 
 def test_comparison_reads_both_libraries(tmp_path):
-    path = liberty.write_library(tmp_path / "x.lib", liberty.corner("tt"), [model()])
-    rows = liberty.compare([("swd_inv_1", "swd_inv_1", "A")], path, path, 0.1, 0.001)
+    path = syntax.write_library(tmp_path / "x.lib", characterise.corner("tt"), [model()])
+    rows = compare.compare([("swd_inv_1", "swd_inv_1", "A")], path, path, 0.1, 0.001)
     assert [row["cell_rise"] for row in rows] == [pytest.approx(0.03)] * 2
     assert rows[0]["capacitance"] == pytest.approx(0.003)
 
 
 def test_model_sections_follow_the_locked_corner():
-    lines = liberty.model_lines(liberty.corner("ss"), runner_kit())
+    lines = characterise.model_lines(characterise.corner("ss"), runner_kit())
     assert "cornerMOSlv.lib mos_ss" in lines and "cornerHBT.lib hbt_wcs" in lines and "cornerRES.lib res_typ" in lines
 
 
 def test_section_the_kit_lacks_fails():
-    condition = dict(liberty.corner("tt"), hbt="nokit")
+    condition = dict(characterise.corner("tt"), hbt="nokit")
     with pytest.raises(LibertyError, match="no section hbt_nokit"):
-        liberty.model_lines(condition, runner_kit())
+        characterise.model_lines(condition, runner_kit())
 
 
 def runner_kit():
@@ -370,13 +371,13 @@ def enable_row(delay, slew, q_vdd=0.0, q_pin=0.0, q_vss=0.0, final=None):
 
 
 def test_enable_tables_take_each_edge_from_its_level():
-    arc = next(a for a in liberty.cell_arcs("slice", SLICE) if a.kind == "three_state_enable")
+    arc = next(a for a in syntax.cell_arcs("slice", SLICE) if a.kind == "three_state_enable")
     # A=1 makes Z rise on enable, drawing the load's 12 fC and 1 fC more from VDD; A=0 makes it fall,
     # returning the load's 12 fC to VSS with 2 fC drawn from VDD. Half of C V^2 comes off each.
     load_charge = 1.2 * 0.01e-12
     results = {arc.key("slice", {"A": 1}): [enable_row(30e-12, 31e-12, -load_charge - 1e-15, final=1.2)] * 4,
                arc.key("slice", {"A": 0}): [enable_row(50e-12, 51e-12, -2e-15, q_vss=load_charge, final=0.0)] * 4}
-    tables = liberty.arc_tables(arc, GRID, results, "slice", 1.2, lambda state: 0.0)
+    tables = characterise.arc_tables(arc, GRID, results, "slice", 1.2, lambda state: 0.0)
     assert tables["cell_rise"] == [[30e-12] * 2] * 2 and tables["rise_transition"] == [[31e-12] * 2] * 2
     assert tables["cell_fall"] == [[50e-12] * 2] * 2 and tables["fall_transition"] == [[51e-12] * 2] * 2
     assert tables["rise_energy"][0][1] == pytest.approx(0.6e-15)
@@ -386,7 +387,7 @@ def test_enable_tables_take_each_edge_from_its_level():
 @pytest.mark.parametrize("order", [0, 1])
 def test_disable_tables_take_the_slower_state_in_either_order(order):
     entry = dict(SLICE, pins={"A": "input", "B": "input", "EN": "input", "Z": "output"}, function={"Z": "A & B"})
-    arc = next(a for a in liberty.cell_arcs("slice", entry) if a.kind == "three_state_disable")
+    arc = next(a for a in syntax.cell_arcs("slice", entry) if a.kind == "three_state_disable")
     # Z low in three states and high in one; fields are delay, turn_off, q_pin
     low = {tuple(side.items()): side for side, level in arc.states if level == 0}
     slow, fast = [[40e-12, 9e-12, 0.0], [60e-12, 9e-12, 0.0]], [[10e-12, 12e-12, 0.0]] * 2
@@ -395,7 +396,7 @@ def test_disable_tables_take_the_slower_state_in_either_order(order):
     results = {arc.key("slice", side): rows[k] for k, side in enumerate(sides)}
     high = next(side for side, level in arc.states if level == 1)
     results[arc.key("slice", high)] = [[25e-12, 8e-12, 0.0], [26e-12, 8e-12, 0.0]]
-    tables = liberty.disable_tables(arc, GRID, results, "slice")
+    tables = characterise.disable_tables(arc, GRID, results, "slice")
     # 0 to Z is the rise table, one value for every load of a row
     assert tables["cell_rise"] == [[40e-12, 40e-12], [60e-12, 60e-12]]
     assert tables["rise_transition"] == [[12e-12, 12e-12], [12e-12, 12e-12]]
@@ -409,36 +410,36 @@ def test_offstate_capacitance_takes_the_larger_state_in_either_order(order):
     rows = (first, second) if order == 0 else (second, first)
     results = {("offstate", "slice", "Z", (("A", 0), ("EN", 0))): rows[0],
                ("offstate", "slice", "Z", (("A", 1), ("EN", 0))): rows[1]}
-    caps = liberty.offstate_capacitance("slice", SLICE, "Z", results, 1.2)
+    caps = characterise.offstate_capacitance("slice", SLICE, "Z", results, 1.2)
     assert caps == {"rise": pytest.approx(6e-15), "fall": pytest.approx(7e-15)}
 
 
 def test_missing_offstate_result_fails():
     results = {("offstate", "slice", "Z", (("A", 0), ("EN", 0))): [[-6e-15, 6e-15]]}
     with pytest.raises(LibertyError, match="no off-state result"):
-        liberty.offstate_capacitance("slice", SLICE, "Z", results, 1.2)
+        characterise.offstate_capacitance("slice", SLICE, "Z", results, 1.2)
 
 
 def test_enable_pin_capacitance_from_both_arcs():
-    arcs = {a.kind: a for a in liberty.cell_arcs("slice", SLICE) if a.pin == "EN"}
+    arcs = {a.kind: a for a in syntax.cell_arcs("slice", SLICE) if a.pin == "EN"}
     results = {}
     for side in ({"A": 0}, {"A": 1}):
         # the rising EN draws 9.6 fC with A=1 and 8.4 fC with A=0 from its source
         q = -(9.6e-15 if side["A"] else 8.4e-15)
         results[arcs["three_state_enable"].key("slice", side)] = [enable_row(1e-11, 1e-11, 0.0, q, final=0.0)] * 4
         results[arcs["three_state_disable"].key("slice", side)] = [[1e-11, 1e-11, 7.2e-15]] * 2
-    rise = liberty.pin_capacitance(arcs["three_state_enable"], GRID, results, "slice", 1.2)
-    fall = liberty.pin_capacitance(arcs["three_state_disable"], GRID, results, "slice", 1.2)
+    rise = characterise.pin_capacitance(arcs["three_state_enable"], GRID, results, "slice", 1.2)
+    fall = characterise.pin_capacitance(arcs["three_state_disable"], GRID, results, "slice", 1.2)
     assert rise == {"rise": pytest.approx(8e-15)} and fall == {"fall": pytest.approx(6e-15)}
 
 
 def slice_model():
-    arcs = liberty.cell_arcs("swd_slicecc_1", SLICE)
+    arcs = syntax.cell_arcs("swd_slicecc_1", SLICE)
     values = {"combinational": (10, 20), "three_state_enable": (30, 40), "three_state_disable": (50, 60)}
     tables = {}
     for arc in arcs:
         rise, fall = values[arc.kind]
-        names = liberty.DISABLE_TABLES if arc.kind == "three_state_disable" else liberty.TABLES
+        names = syntax.DISABLE_TABLES if arc.kind == "three_state_disable" else syntax.TABLES
         tables[(arc.output, arc.pin, arc.kind)] = {
             name: [[(rise if "rise" in name else fall) * 1e-12] * 2] * 2 for name in names}
     caps = {"A": {"rise": 3e-15, "fall": 3e-15}, "EN": {"rise": 8e-15, "fall": 8e-15},
@@ -449,9 +450,9 @@ def slice_model():
 
 
 def test_three_state_library_round_trip(tmp_path):
-    path = liberty.write_library(tmp_path / "x.lib", liberty.corner("tt"), [slice_model()])
-    library = liberty.read_liberty(path)
-    z = liberty.cell_group(library, "swd_slicecc_1", path).find("pin", "Z")[0]
+    path = syntax.write_library(tmp_path / "x.lib", characterise.corner("tt"), [slice_model()])
+    library = syntax.read_liberty(path)
+    z = syntax.cell_group(library, "swd_slicecc_1", path).find("pin", "Z")[0]
     assert z.attributes["three_state"] == "!EN"
     assert (z.attributes["rise_capacitance"], z.attributes["fall_capacitance"], z.attributes["capacitance"]) == \
         ("0.006", "0.007", "0.0065")
@@ -459,7 +460,7 @@ def test_three_state_library_round_trip(tmp_path):
                for t in z.find("timing")}
     assert timings == {("A", "combinational"): "positive_unate", ("EN", "three_state_enable"): "positive_unate",
                        ("EN", "three_state_disable"): "negative_unate"}
-    _, _, rows = liberty.arc_table(library, "swd_slicecc_1", "Z", "EN", "cell_fall", path, "three_state_disable")
+    _, _, rows = syntax.arc_table(library, "swd_slicecc_1", "Z", "EN", "cell_fall", path, "three_state_disable")
     assert rows == [[0.06, 0.06], [0.06, 0.06]]
     # the disable edge carries no energy table of its own
     assert [p.attributes["related_pin"] for p in z.find("internal_power")] == ["A", "EN"]
@@ -469,12 +470,12 @@ def test_three_state_without_offstate_capacitance_is_not_written(tmp_path):
     model = slice_model()
     del model.capacitance["Z"]
     with pytest.raises(LibertyError, match="pin Z has no capacitance"):
-        liberty.write_library(tmp_path / "x.lib", liberty.corner("tt"), [model])
+        syntax.write_library(tmp_path / "x.lib", characterise.corner("tt"), [model])
 
 
 def test_three_state_specify_delays(tmp_path):
-    path = liberty.write_library(tmp_path / "x.lib", liberty.corner("tt"), [slice_model()])
-    delays, _ = liberty.specify_delays("swd_slicecc_1", SLICE, path, small_grid(tmp_path, "swd_slicecc_1"))
+    path = syntax.write_library(tmp_path / "x.lib", characterise.corner("tt"), [slice_model()])
+    delays, _ = specify_delays("swd_slicecc_1", SLICE, path, small_grid(tmp_path, "swd_slicecc_1"))
     # (0-1, 1-0, 0-z, z-1, 1-z, z-0): enable 30 / 40 ps, disable 50 (0 to Z) / 60 (1 to Z) ps
     assert delays == {("A", "Z"): (0.01, 0.02), ("EN", "Z"): (0.03, 0.04, 0.05, 0.03, 0.06, 0.04)}
 
@@ -484,7 +485,7 @@ def test_cell_grid_of_its_own(tmp_path):
     path.write_text("slews_ns: [0.01, 0.1]\nbase_loads_pf: [0.001, 0.01]\nnominal: {slew_ns: 0.1, base_load_pf: 0.01}\n"
                     "cells:\n  c: {drive: 2, slews_ns: [0.02, 0.1, 0.4], base_loads_pf: [0.005, 0.01]}\n"
                     "  d: {drive: 1}\n")
-    own, shared = liberty.load_grid("c", path), liberty.load_grid("d", path)
+    own, shared = characterise.load_grid("c", path), characterise.load_grid("d", path)
     assert (own.slews, own.loads) == ([0.02, 0.1, 0.4], [0.01, 0.02])
     assert (shared.slews, shared.loads) == ([0.01, 0.1], [0.001, 0.01])
 
@@ -494,7 +495,7 @@ def test_two_grids_under_one_template_name_fail(tmp_path):
     other.name = "swd_inv_2"
     other.grid = Grid([0.02, 0.1], GRID.loads, 0.1, 0.01, 1.0)
     with pytest.raises(LibertyError, match="two different grids"):
-        liberty.write_library(tmp_path / "x.lib", liberty.corner("tt"), [model(), other])
+        syntax.write_library(tmp_path / "x.lib", characterise.corner("tt"), [model(), other])
 
 
 @pytest.mark.parametrize("slew_ns, load_pf, drive, step_ps", [
@@ -505,6 +506,6 @@ def test_two_grids_under_one_template_name_fail(tmp_path):
     (0.8, 0.002, 4, 5.0),          # a slow ramp, capped
 ])
 def test_time_step_of_a_point(slew_ns, load_pf, drive, step_ps):
-    ramp, after, step, stop = liberty.run_times(slew_ns, load_pf, drive)
+    ramp, after, step, stop = characterise.run_times(slew_ns, load_pf, drive)
     assert step * 1e12 == pytest.approx(step_ps, rel=1e-3)
-    assert stop == pytest.approx(liberty.T1 + after)
+    assert stop == pytest.approx(characterise.T1 + after)

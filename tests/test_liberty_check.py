@@ -4,15 +4,15 @@ from pathlib import Path
 
 import pytest
 
-from swidri import liberty, liberty_check
-from swidri.liberty import CellModel, Grid
-from swidri.liberty_check import CheckError
+from swidri.liberty import characterise, check, syntax
+from swidri.liberty.characterise import CellModel, Grid
+from swidri.liberty.check import CheckError
 
 ROOT = Path(__file__).resolve().parents[1]
 SLICE = {"pins": {"A": "input", "EN": "input", "Z": "output"}, "function": {"Z": "A"},
          "three_state": {"Z": "!EN"}, "class": "block"}
 GRID = Grid([0.01, 0.1], [0.001, 0.01], 0.1, 0.01, 1.0)
-T0 = liberty_check.T0
+T0 = check.T0
 
 
 # Tolerances
@@ -22,7 +22,7 @@ T0 = liberty_check.T0
     (3.0, 6.0, False),
 ])
 def test_capacitance_limits(given_ff, measured_ff, holds):
-    assert liberty_check.capacitance_holds(given_ff * 1e-15, measured_ff * 1e-15) is holds
+    assert check.capacitance_holds(given_ff * 1e-15, measured_ff * 1e-15) is holds
 
 
 @pytest.mark.parametrize("given_ps, measured_ps, holds", [
@@ -31,15 +31,15 @@ def test_capacitance_limits(given_ff, measured_ff, holds):
     (-11.9, -10.0, True), (-12.1, -10.0, False),
 ])
 def test_delay_limits(given_ps, measured_ps, holds):
-    assert liberty_check.delay_holds(given_ps * 1e-12, measured_ps * 1e-12) is holds
+    assert check.delay_holds(given_ps * 1e-12, measured_ps * 1e-12) is holds
 
 
 def test_documentation_states_the_tolerances():
     text = (ROOT / "doc" / "characterisation.md").read_text()
     section = text.split("## Our Liberty check", 1)[1].split("\n## ", 1)[0]
-    assert f"| off-state capacitance | {liberty_check.CAPACITANCE_SHARE * 100:g} % |" in section
-    assert (f"| disable delay and transition | {liberty_check.DELAY_SHARE * 100:g} % or "
-            f"{liberty_check.DELAY_FLOOR_S * 1e12:g} ps |") in section
+    assert f"| off-state capacitance | {check.CAPACITANCE_SHARE * 100:g} % |" in section
+    assert (f"| disable delay and transition | {check.DELAY_SHARE * 100:g} % or "
+            f"{check.DELAY_FLOOR_S * 1e12:g} ps |") in section
 
 
 # Waveforms
@@ -58,20 +58,20 @@ def waves_text(names, rows):
 ])
 def test_garbled_waveforms_fail(text, message):
     with pytest.raises(CheckError, match=message):
-        liberty_check.waveforms(text, ["i(vz)"], "here")
+        check.waveforms(text, ["i(vz)"], "here")
 
 
 def test_offstate_charge_over_swing():
     # a 6 fF capacitor driven by the check's own pulse: i(vz) = -C dV/dt while rising, +C dV/dt while falling
     vdd, slew, cap = 1.2, 0.05, 6e-15
-    edge = liberty.ramp_s(slew)
-    fall = T0 + edge + liberty_check.SETTLE_S
-    stop = fall + edge + liberty_check.SETTLE_S
+    edge = characterise.ramp_s(slew)
+    fall = T0 + edge + check.SETTLE_S
+    stop = fall + edge + check.SETTLE_S
     current = cap * vdd / edge
     rows = [(0, 0), (T0, 0), (T0 + 1e-15, -current), (T0 + edge, -current), (T0 + edge + 1e-15, 0),
             (fall, 0), (fall + 1e-15, current), (fall + edge, current), (fall + edge + 1e-15, 0), (stop, 0)]
-    waves = liberty_check.waveforms(waves_text(["i(vz)"], rows), ["i(vz)"], "here")
-    caps = liberty_check.offstate_charges(waves, slew, vdd, "here")
+    waves = check.waveforms(waves_text(["i(vz)"], rows), ["i(vz)"], "here")
+    caps = check.offstate_charges(waves, slew, vdd, "here")
     assert caps["rise"] == pytest.approx(cap, rel=1e-3)
     assert caps["fall"] == pytest.approx(cap, rel=1e-3)
 
@@ -90,8 +90,8 @@ def disable_rows(on=4e-4, dip=False, overshoot=False, tail=0.0):
     corners += [(T0 + 100e-12, on * 0.5), (T0 + 120e-12, tail), (T0 + 400e-12, tail)]
     # every corner lies on the 0.25 ps grid, up to T0 + 400 ps
     times = [k * 0.25e-12 for k in range(2001)]
-    en = [liberty.value_at([0, T0, T0 + 100e-12, 1], [1.2, 1.2, 0.0, 0.0], t) for t in times]
-    current = [liberty.value_at([t for t, _ in corners], [v for _, v in corners], t) for t in times]
+    en = [characterise.value_at([0, T0, T0 + 100e-12, 1], [1.2, 1.2, 0.0, 0.0], t) for t in times]
+    current = [characterise.value_at([t for t, _ in corners], [v for _, v in corners], t) for t in times]
     return list(zip(times, en, current))
 
 
@@ -99,8 +99,8 @@ NAMES = ["v(en)", "i(vhold)"]
 
 
 def test_disable_times_by_hand():
-    waves = liberty_check.waveforms(waves_text(NAMES, disable_rows()), NAMES, "here")
-    times = liberty_check.disable_times(waves, "EN", 1.2, "here")
+    waves = check.waveforms(waves_text(NAMES, disable_rows()), NAMES, "here")
+    times = check.disable_times(waves, "EN", 1.2, "here")
     # EN crosses 50 % at T0 + 50 ps; after it the output receives 30 ps + 40 ps / 2 of the on
     # current; a straight 40 ps fall has a 20 to 80 % time of 24 ps
     assert times["delay"] == pytest.approx(50e-12, rel=1e-4)
@@ -108,15 +108,15 @@ def test_disable_times_by_hand():
 
 
 def test_overshoot_before_the_crossing_is_left_out():
-    waves = liberty_check.waveforms(waves_text(NAMES, disable_rows(overshoot=True)), NAMES, "here")
-    times = liberty_check.disable_times(waves, "EN", 1.2, "here")
+    waves = check.waveforms(waves_text(NAMES, disable_rows(overshoot=True)), NAMES, "here")
+    times = check.disable_times(waves, "EN", 1.2, "here")
     assert times["delay"] == pytest.approx(50e-12, rel=1e-4)
     assert times["turn_off"] == pytest.approx(24e-12, rel=1e-3)
 
 
 def test_dip_that_comes_back_counts_its_charge():
-    waves = liberty_check.waveforms(waves_text(NAMES, disable_rows(dip=True)), NAMES, "here")
-    times = liberty_check.disable_times(waves, "EN", 1.2, "here")
+    waves = check.waveforms(waves_text(NAMES, disable_rows(dip=True)), NAMES, "here")
+    times = check.disable_times(waves, "EN", 1.2, "here")
     # integral of f from T0 + 50 ps: 30 + 2.5 + 1.875 + 6.25 + 5 ps;
     # integral of f (1 - f) over the four straight pieces: 5/6 + 0.9375 + 2.2917 + 3.3333 ps, times 3.6
     assert times["delay"] == pytest.approx(45.625e-12, rel=1e-4)
@@ -125,18 +125,18 @@ def test_dip_that_comes_back_counts_its_charge():
 
 @pytest.mark.parametrize("tail, holds", [(3.96e-6, True), (4.04e-6, False)])
 def test_driver_that_never_turns_off_fails(tail, holds):
-    waves = liberty_check.waveforms(waves_text(NAMES, disable_rows(tail=tail)), NAMES, "here")
+    waves = check.waveforms(waves_text(NAMES, disable_rows(tail=tail)), NAMES, "here")
     if holds:
-        liberty_check.disable_times(waves, "EN", 1.2, "here")
+        check.disable_times(waves, "EN", 1.2, "here")
     else:
         with pytest.raises(CheckError, match="still carries"):
-            liberty_check.disable_times(waves, "EN", 1.2, "here")
+            check.disable_times(waves, "EN", 1.2, "here")
 
 
 def test_edge_without_current_fails():
-    waves = liberty_check.waveforms(waves_text(NAMES, disable_rows(on=0.0)), NAMES, "here")
+    waves = check.waveforms(waves_text(NAMES, disable_rows(on=0.0)), NAMES, "here")
     with pytest.raises(CheckError, match="no current flows"):
-        liberty_check.disable_times(waves, "EN", 1.2, "here")
+        check.disable_times(waves, "EN", 1.2, "here")
 
 
 # The larger of the side states
@@ -147,7 +147,7 @@ def test_combine_takes_the_larger_state_in_either_order(order):
            (("disable", "s", "Z", "EN", (("A", 1),), 1, 0), {"delay": 30e-12, "turn_off": 9e-12})]
     high = [(("offstate", "s", "Z", (("A", 1), ("EN", 0))), {"rise": 6e-15, "fall": 4e-15}),
             (("disable", "s", "Z", "EN", (("A", 0),), 1, 0), {"delay": -5e-12, "turn_off": 12e-12})]
-    offstate, disable = liberty_check.combine(low + high if order == 0 else high + low)
+    offstate, disable = check.combine(low + high if order == 0 else high + low)
     assert offstate[("s", "Z")] == {"rise": 6e-15, "fall": 7e-15}
     assert disable[("s", "Z", "EN")][(1, 0)] == {"delay": 30e-12, "turn_off": 12e-12}
 
@@ -155,10 +155,10 @@ def test_combine_takes_the_larger_state_in_either_order(order):
 # Against a Liberty
 
 def slice_model(cell="swd_slicecc_1", z_ff=6.0):
-    arcs = liberty.cell_arcs(cell, SLICE)
+    arcs = syntax.cell_arcs(cell, SLICE)
     tables = {}
     for arc in arcs:
-        names = liberty.DISABLE_TABLES if arc.kind == "three_state_disable" else liberty.TABLES
+        names = syntax.DISABLE_TABLES if arc.kind == "three_state_disable" else syntax.TABLES
         tables[(arc.output, arc.pin, arc.kind)] = {name: [[20e-12, 20e-12], [40e-12, 40e-12]] for name in names}
     caps = {"A": {"rise": 3e-15, "fall": 3e-15}, "EN": {"rise": 8e-15, "fall": 8e-15},
             "Z": {"rise": z_ff * 1e-15, "fall": z_ff * 1e-15}}
@@ -168,12 +168,12 @@ def slice_model(cell="swd_slicecc_1", z_ff=6.0):
 
 
 def expected(cell="swd_slicecc_1"):
-    return liberty_check.expected_outputs([cell], {cell: SLICE})[0]
+    return check.expected_outputs([cell], {cell: SLICE})[0]
 
 
 def write(tmp_path, models, edit=None):
-    condition = liberty.corner("tt")
-    path = liberty.write_library(liberty.library_path(tmp_path, condition), condition, models)
+    condition = characterise.corner("tt")
+    path = syntax.write_library(syntax.library_path(tmp_path, condition), condition, models)
     if edit:
         path.write_text(edit(path.read_text()))
     return path
@@ -187,11 +187,11 @@ def measured_caps(ff):
                                                 (6.0 / 0.949, False), (12.0, False)])
 def test_offstate_capacitance_just_past_the_tolerance(tmp_path, measured_ff, holds):
     path = write(tmp_path, [slice_model()])
-    items = liberty_check.compare_offstate(liberty.read_liberty(path), expected(), "tt", measured_caps(measured_ff),
-                                           path)
+    items = check.compare_offstate(syntax.read_liberty(path), expected(), "tt", measured_caps(measured_ff),
+                                   path)
     assert [item.holds for item in items] == [holds] * 3
     out = io.StringIO()
-    assert liberty_check.report(items, out) is holds
+    assert check.report(items, out) is holds
     assert ("off-state capacitance" in out.getvalue()) is (not holds)
     if not holds:
         assert "swd_slicecc_1/tt Z rise_capacitance" in out.getvalue()
@@ -199,9 +199,9 @@ def test_offstate_capacitance_just_past_the_tolerance(tmp_path, measured_ff, hol
 
 def test_halved_capacitance_fails(tmp_path):
     path = write(tmp_path, [slice_model(z_ff=3.0)])
-    items = liberty_check.compare_offstate(liberty.read_liberty(path), expected(), "tt", measured_caps(6.0), path)
+    items = check.compare_offstate(syntax.read_liberty(path), expected(), "tt", measured_caps(6.0), path)
     out = io.StringIO()
-    assert not liberty_check.report(items, out)
+    assert not check.report(items, out)
     assert "off-state capacitance 3 fF in Liberty, 6 fF in ngspice" in out.getvalue()
 
 
@@ -224,11 +224,11 @@ def test_disable_tables_against_measurement(tmp_path, rows_ps, holds):
     path = write(tmp_path, [model])
     times = {(level, index): {"delay": (20e-12, 40e-12)[index], "turn_off": (20e-12, 40e-12)[index]}
              for level in (0, 1) for index in (0, 1)}
-    items = liberty_check.compare_disable(liberty.read_liberty(path), expected(), "tt",
-                                          {("swd_slicecc_1", "Z", "EN"): times}, GRID, path)
+    items = check.compare_disable(syntax.read_liberty(path), expected(), "tt",
+                                  {("swd_slicecc_1", "Z", "EN"): times}, GRID, path)
     assert len(items) == 4 * 2 * 2
     out = io.StringIO()
-    assert liberty_check.report(items, out) is holds
+    assert check.report(items, out) is holds
     if not holds:
         assert re.search(r"swd_slicecc_1/tt EN disable to Z cell_fall at 0\.\d+ ns, 0\.0\d+ pF: disable cell_fall",
                          out.getvalue())
@@ -237,7 +237,7 @@ def test_disable_tables_against_measurement(tmp_path, rows_ps, holds):
 def test_liberty_without_the_pin_fails(tmp_path):
     path = write(tmp_path, [slice_model()], lambda text: text.replace("pin (Z)", "pin (Q)"))
     with pytest.raises(CheckError, match="has no pin Z"):
-        liberty_check.compare_offstate(liberty.read_liberty(path), expected(), "tt", measured_caps(6.0), path)
+        check.compare_offstate(syntax.read_liberty(path), expected(), "tt", measured_caps(6.0), path)
 
 
 def test_liberty_without_the_capacitance_fails(tmp_path):
@@ -245,64 +245,64 @@ def test_liberty_without_the_capacitance_fails(tmp_path):
         return re.sub(r"(three_state : \"!EN\";\n)\s*capacitance : [0-9.e-]+;\n", r"\1", text)
     path = write(tmp_path, [slice_model()], drop)
     with pytest.raises(CheckError, match=r"no off-state capacitance \(capacitance\)"):
-        liberty_check.compare_offstate(liberty.read_liberty(path), expected(), "tt", measured_caps(6.0), path)
+        check.compare_offstate(syntax.read_liberty(path), expected(), "tt", measured_caps(6.0), path)
 
 
 def test_liberty_without_three_state_fails(tmp_path):
     path = write(tmp_path, [slice_model()], lambda text: text.replace("three_state : \"!EN\";", ""))
     with pytest.raises(CheckError, match="three_state None"):
-        liberty_check.compare_offstate(liberty.read_liberty(path), expected(), "tt", measured_caps(6.0), path)
+        check.compare_offstate(syntax.read_liberty(path), expected(), "tt", measured_caps(6.0), path)
 
 
 def test_liberty_without_the_disable_arc_fails(tmp_path):
     path = write(tmp_path, [slice_model()], lambda text: text.replace("three_state_disable", "three_state_enable"))
     with pytest.raises(CheckError, match="no three_state_disable cell_rise from EN to Z"):
-        liberty_check.compare_disable(liberty.read_liberty(path), expected(), "tt", measured_times(20e-12), GRID,
-                                      path)
+        check.compare_disable(syntax.read_liberty(path), expected(), "tt", measured_times(20e-12), GRID,
+                              path)
 
 
 def test_garbled_liberty_fails(tmp_path):
     path = write(tmp_path, [slice_model()], lambda text: text[: text.index("pin (A)")])
     with pytest.raises(CheckError, match="ends inside a group"):
-        liberty_check.check(["tt"], tmp_path, ["swd_slicecc_1"], extracted=tmp_path)
+        check.check(["tt"], tmp_path, ["swd_slicecc_1"], extracted=tmp_path)
 
 
 def test_missing_liberty_fails(tmp_path):
     with pytest.raises(CheckError, match="is missing"):
-        liberty_check.check(["tt"], tmp_path, ["swd_slicecc_1"], extracted=tmp_path)
+        check.check(["tt"], tmp_path, ["swd_slicecc_1"], extracted=tmp_path)
 
 
 def test_missing_netlist_fails(tmp_path):
     write(tmp_path, [slice_model()])
     with pytest.raises(CheckError, match=r"swd_slicecc_1\.spice is missing"):
-        liberty_check.check(["tt"], tmp_path, ["swd_slicecc_1"], extracted=tmp_path / "nothing")
+        check.check(["tt"], tmp_path, ["swd_slicecc_1"], extracted=tmp_path / "nothing")
 
 
 def test_cells_without_three_state_outputs_fail():
     with pytest.raises(CheckError, match="no characterised cell has a three-state output"):
-        liberty_check.expected_outputs(["swd_inv_1"])
+        check.expected_outputs(["swd_inv_1"])
 
 
 # The summary line: each group's largest difference and its share of the measured value
 def summary_items(differences_ps):
-    return [liberty_check.Item("swd_slicecc_1/tt EN disable to Z cell_fall", f"point {i}", "disable cell_fall",
-                               (40.0 + d) * 1e-12, 40e-12, True, "ps") for i, d in enumerate(differences_ps)]
+    return [check.Item("swd_slicecc_1/tt EN disable to Z cell_fall", f"point {i}", "disable cell_fall",
+                       (40.0 + d) * 1e-12, 40e-12, True, "ps") for i, d in enumerate(differences_ps)]
 
 
 @pytest.mark.parametrize("differences_ps", [[0.3, -1.2, 0.8], [0.8, 0.3, -1.2], [-1.2, 0.8, 0.3]])
 def test_summary_names_the_largest_difference_in_any_order(differences_ps):
     out = io.StringIO()
-    assert liberty_check.report(summary_items(differences_ps), out)
+    assert check.report(summary_items(differences_ps), out)
     # 1.2 ps on 40 ps measured is 3.00 %
     assert out.getvalue().strip() == ("ok   swd_slicecc_1/tt EN disable to Z cell_fall: 3 points, "
                                       "largest difference 1.2 ps (3.00 %)")
 
 
 def test_summary_share_is_the_difference_over_the_measured_value():
-    item = liberty_check.Item("swd_slicesg_1/ss Z capacitance", "", "off-state capacitance", 3.0e-15, 4.0e-15,
-                              False, "fF")
+    item = check.Item("swd_slicesg_1/ss Z capacitance", "", "off-state capacitance", 3.0e-15, 4.0e-15,
+                      False, "fF")
     out = io.StringIO()
-    assert not liberty_check.report([item], out)
+    assert not check.report([item], out)
     # Liberty 3 fF against 4 fF measured: 1 fF, 25.00 % of the measured value (not of the Liberty's)
     assert out.getvalue().splitlines()[0] == ("FAIL swd_slicesg_1/ss Z capacitance: 1 point, "
                                               "largest difference 1 fF (25.00 %)")

@@ -6,7 +6,8 @@ from typing import NamedTuple
 import pytest
 import yaml
 
-from swidri import liberty, runner
+from swidri import runner
+from swidri.liberty import characterise, syntax
 
 ROOT = Path(__file__).resolve().parents[1]
 LIBRARY = ROOT / "build" / "lib" / "typ_1p20V_25C" / "swidri_typ_1p20V_25C.lib"
@@ -59,7 +60,7 @@ def need(path, remedy):
 
 
 def library():
-    return liberty.read_liberty(need(LIBRARY, "characterise it with make lib"))
+    return syntax.read_liberty(need(LIBRARY, "characterise it with make lib"))
 
 
 def netlist(cell):
@@ -104,8 +105,8 @@ def capacitors(path):
 
 
 def table_point(lib, cell, pin, kind, slew_ns, load_pf):
-    table = liberty.arc_table(lib, cell, "Y", pin, kind, LIBRARY)
-    return liberty.table_entry(*table, slew_ns, load_pf, f"{LIBRARY}: {cell} {kind}") * 1e-9
+    table = syntax.arc_table(lib, cell, "Y", pin, kind, LIBRARY)
+    return syntax.table_entry(*table, slew_ns, load_pf, f"{LIBRARY}: {cell} {kind}") * 1e-9
 
 
 def run(name, files, deck, names):
@@ -115,7 +116,7 @@ def run(name, files, deck, names):
 
 # RC estimate
 def device_currents(condition, nmos, pmos):
-    deck = IDSAT_DECK.format(models=liberty.model_lines(condition, runner.kit()[1]), temp=f"{condition['temp']:g}",
+    deck = IDSAT_DECK.format(models=characterise.model_lines(condition, runner.kit()[1]), temp=f"{condition['temp']:g}",
                              vdd=f"{condition['vdd']:g}", wn=nmos.width, ln=nmos.length, wp=pmos.width,
                              lp=pmos.length)
     return run("idsat", {"idsat.sp": deck}, "idsat.sp", ["nmos_current", "pmos_current"])
@@ -125,7 +126,7 @@ def test_inverter_against_rc_estimate():
     lib = library()
     path = netlist("swd_inv_1")
     params = yaml.safe_load(PARAMS.read_text())
-    condition = liberty.corner("tt")
+    condition = characterise.corner("tt")
     vdd = condition["vdd"]
     assert params["vdd_v"] == vdd
     slew_ns = min(yaml.safe_load(GRID.read_text())["slews_ns"])
@@ -171,7 +172,7 @@ def test_inverter_against_rc_estimate():
 
 # One table point of each cell
 def point_deck(cell, pin, side, path, condition, slew_ns, load_pf):
-    order = liberty.subckt_ports(path, cell)
+    order = characterise.subckt_ports(path, cell)
     copies = {}
     for copy in ("up", "down"):
         nets = {pin: copy, "Y": f"{copy}_y", "VDD": "vdd", "VSS": "vss"}
@@ -181,7 +182,7 @@ def point_deck(cell, pin, side, path, condition, slew_ns, load_pf):
                         pytrace=False)
         copies[f"ports_{copy}"] = " ".join(nets[port] for port in order)
     fields = {"cell": cell, "pin": pin, "corner": condition["name"],
-              "models": liberty.model_lines(condition, runner.kit()[1]), "netlist": path.name,
+              "models": characterise.model_lines(condition, runner.kit()[1]), "netlist": path.name,
               "temp": f"{condition['temp']:g}", "vdd": f"{condition['vdd']:g}", "slew": f"{slew_ns:g}n",
               "load": f"{load_pf:g}p", **copies}
     text = POINT_DECK.read_text()
@@ -203,7 +204,7 @@ def sides(cell):
 def test_point_against_hand_deck(cell):
     lib = library()
     path = netlist(cell)
-    condition = liberty.corner("tt")
+    condition = characterise.corner("tt")
     grid = yaml.safe_load(GRID.read_text())
     slew_ns = grid["nominal"]["slew_ns"]
     load_pf = grid["nominal"]["base_load_pf"] * grid["cells"][cell]["drive"]
@@ -258,7 +259,7 @@ def test_offstate_capacitance_against_hand_sum(cell):
     # every other net is held while the check drives Z, so each capacitor on Z counts once
     wiring = sum(farads for first, second, farads in capacitors(path) if "Z" in (first, second))
     estimate = junctions + wiring
-    pin = liberty.cell_group(lib, cell, LIBRARY).find("pin", "Z")[0]
+    pin = syntax.cell_group(lib, cell, LIBRARY).find("pin", "Z")[0]
     given = float(pin.attributes["capacitance"]) * 1e-12
     ratio = given / estimate
     print(f"\n{cell} Z: {len(final)} devices, {widths * 1e6:.2f} um on Z, C_p sum {junctions * 1e15:.2f} fF, "
@@ -276,12 +277,12 @@ def test_inverter_energy_beside_the_kit():
     ours_path = ROOT / "lib" / "typ_1p20V_25C" / "swidri_typ_1p20V_25C.lib"
     energies = {}
     for name, path, cell in (("kit", kit_path, "sg13g2_inv_1"), ("ours", ours_path, "swd_inv_1")):
-        library = liberty.read_liberty(path)
-        group = liberty.cell_group(library, cell, path)
+        library = syntax.read_liberty(path)
+        group = syntax.cell_group(library, cell, path)
         power = group.find("pin", "Y")[0].find("internal_power")[0]
         for kind in ("rise_power", "fall_power"):
-            slews, loads, rows = liberty.table(power.find(kind)[0], library, path)
-            energies[(name, kind)] = liberty.interpolate(slews, loads, rows, 0.0966, 0.0234)
+            slews, loads, rows = syntax.table(power.find(kind)[0], library, path)
+            energies[(name, kind)] = syntax.interpolate(slews, loads, rows, 0.0966, 0.0234)
     for kind in ("rise_power", "fall_power"):
         assert energies[("ours", kind)] > 0
         assert 0.5 < energies[("ours", kind)] / energies[("kit", kind)] < 2.0, energies
@@ -297,13 +298,13 @@ PASSIVE_BAND = (0.5, 2.0)
 
 
 def passive_energy(lib, cell, pin, condition, slew_ns):
-    group = liberty.cell_group(lib, cell, LIBRARY).find("pin", pin)[0]
+    group = syntax.cell_group(lib, cell, LIBRARY).find("pin", pin)[0]
     found = [g for g in group.find("internal_power") if g.attributes.get("when") == condition]
     assert len(found) == 1, f"{LIBRARY}: {cell} {pin} has no internal_power when {condition!r}"
     template = lib.find("power_lut_template", found[0].find("rise_power")[0].args[0])[0]
-    slews = liberty.numbers(template.complex["index_1"][0], LIBRARY)
+    slews = syntax.numbers(template.complex["index_1"][0], LIBRARY)
     index = next(k for k, x in enumerate(slews) if x == pytest.approx(slew_ns))
-    return {edge: liberty.numbers(found[0].find(f"{edge}_power")[0].complex["values"][0], LIBRARY)[index] * 1e-12
+    return {edge: syntax.numbers(found[0].find(f"{edge}_power")[0].complex["values"][0], LIBRARY)[index] * 1e-12
             for edge in ("rise", "fall")}
 
 
@@ -311,7 +312,7 @@ def test_passive_energy_against_hand_sum():
     lib = library()
     path = netlist(PASSIVE_CELL)
     params = yaml.safe_load(PARAMS.read_text())
-    vdd = liberty.corner("tt")["vdd"]
+    vdd = characterise.corner("tt")["vdd"]
     slew_ns = yaml.safe_load(GRID.read_text())["nominal"]["slew_ns"]
 
     found = devices(path)

@@ -1,7 +1,8 @@
 import pytest
 
-from swidri import liberty
-from swidri.liberty import CellModel, Grid, LibertyError, Passive
+from swidri.liberty import characterise, syntax
+from swidri.liberty.characterise import CellModel, Grid
+from swidri.liberty.syntax import LibertyError, Passive
 
 MUX = {"pins": {"A0": "input", "A1": "input", "S": "input", "Y": "output"}, "function": {"Y": "!((A0 & !S) | (A1 & S))"},
        "class": "row"}
@@ -13,7 +14,7 @@ VDD = 1.2
 
 
 def passive(cell, entry, pin):
-    found = [p for p in liberty.passive_inputs(cell, entry) if p.pin == pin]
+    found = [p for p in syntax.passive_inputs(cell, entry) if p.pin == pin]
     assert len(found) == 1
     return found[0]
 
@@ -41,16 +42,16 @@ def test_mux_unselected_inputs_and_select():
 
 def test_conditions_read_as_the_states():
     inputs = ("A0", "A1", "S")
-    for group in liberty.passive_inputs("mux", MUX):
-        tree = liberty.parse_function(group.when)
+    for group in syntax.passive_inputs("mux", MUX):
+        tree = syntax.parse_function(group.when)
         others = [p for p in inputs if p != group.pin]
         for a, b in ((0, 0), (0, 1), (1, 0), (1, 1)):
             side = dict(zip(others, (a, b)))
-            assert liberty.evaluate(tree, {**side, group.pin: 0}) == (side in group.states)
+            assert syntax.evaluate(tree, {**side, group.pin: 0}) == (side in group.states)
 
 
 def test_inverter_has_no_passive_edge():
-    assert liberty.passive_inputs("inv", INVERTER) == []
+    assert syntax.passive_inputs("inv", INVERTER) == []
 
 
 # Tables from the runs
@@ -63,7 +64,7 @@ def row(rising, falling):
 def test_slice_input_table():
     a = passive("slice", SLICE, "A")
     results = {a.key("slice", {"EN": 0}): [row(5.9e-15, 10.6e-15), row(5.7e-15, 10.4e-15)]}
-    tables = liberty.passive_tables(a, GRID, results, "slice")
+    tables = characterise.passive_tables(a, GRID, results, "slice")
     assert tables == {"rise": [5.9e-15, 5.7e-15], "fall": [10.6e-15, 10.4e-15]}
 
 
@@ -71,7 +72,7 @@ def test_disable_edge_table_is_the_larger_level_and_has_no_rise():
     en = passive("slice", SLICE, "EN")
     results = {en.key("slice", {"A": 0}): [[7.7e-15, 1e-9], [7.6e-15, 1e-9]],
                en.key("slice", {"A": 1}): [[9.9e-15, 1e-9], [7.5e-15, 1e-9]]}
-    tables = liberty.passive_tables(en, GRID, results, "slice")
+    tables = characterise.passive_tables(en, GRID, results, "slice")
     # the enabling edge's energy is in Z's internal_power from EN
     assert tables == {"rise": [0.0, 0.0], "fall": [9.9e-15, 7.6e-15]}
 
@@ -85,7 +86,7 @@ def test_mux_table_takes_the_larger_state_in_either_order(order):
     states = a0.states if order == 0 else a0.states[::-1]
     rows = {0: low, 1: high}
     results = {a0.key("mux", side): rows[side["A1"]] for side in states}
-    tables = liberty.passive_tables(Passive("A0", a0.edges, states), GRID, results, "mux")
+    tables = characterise.passive_tables(Passive("A0", a0.edges, states), GRID, results, "mux")
     assert tables == {"rise": [-0.61e-15, -0.59e-15], "fall": [0.60e-15, 0.63e-15]}
 
 
@@ -93,39 +94,39 @@ def test_missing_run_fails():
     a0 = passive("mux", MUX, "A0")
     results = {a0.key("mux", a0.states[0]): [row(1e-15, 1e-15)] * 2}
     with pytest.raises(LibertyError, match=r"A0 passive \(A1=1 S=1\): no result, so no table is written"):
-        liberty.passive_tables(a0, GRID, results, "mux")
+        characterise.passive_tables(a0, GRID, results, "mux")
 
 
 # Energy of one run
 
 def waveform(peak_a, leakage_a, tail=()):
     """i(vvdd) of one run: the operating point, a triangle of supply current over 100 ps, then leakage."""
-    stop = liberty.T1 + liberty.PASSIVE_SETTLE_S
-    points = [(0.0, leakage_a), (liberty.T1, leakage_a), (liberty.T1 + 50e-12, -peak_a),
-              (liberty.T1 + 100e-12, leakage_a), *tail, (stop, leakage_a)]
+    stop = characterise.T1 + characterise.PASSIVE_SETTLE_S
+    points = [(0.0, leakage_a), (characterise.T1, leakage_a), (characterise.T1 + 50e-12, -peak_a),
+              (characterise.T1 + 100e-12, leakage_a), *tail, (stop, leakage_a)]
     return [t for t, _ in points], [i for _, i in points]
 
 
 def test_energy_of_an_edge_is_its_charge_above_leakage():
     time, current = waveform(100e-6, -0.2e-9)
-    energy, settled = liberty.passive_edge(time, current, VDD)
+    energy, settled = characterise.passive_edge(time, current, VDD)
     # the triangle holds 5 fC above the leakage
     assert energy == pytest.approx(VDD * 0.5 * 100e-12 * (100e-6 - 0.2e-9), rel=1e-9)
     assert settled == pytest.approx(100e-12)
 
 
 def test_run_that_has_not_returned_to_leakage_fails():
-    late = liberty.T1 + 0.7 * liberty.PASSIVE_SETTLE_S
+    late = characterise.T1 + 0.7 * characterise.PASSIVE_SETTLE_S
     time, current = waveform(100e-6, -0.2e-9, tail=[(late, -0.2e-9), (late + 1e-9, -2e-9), (late + 2e-9, -0.2e-9)])
     with pytest.raises(LibertyError, match="has not returned to leakage"):
-        liberty.passive_edge(time, current, VDD)
+        characterise.passive_edge(time, current, VDD)
 
 
 def test_returned_charge_counts_with_the_drawn():
     # VSS returns the same triangle that VDD gave: the same energy, with the sign of a returned current
     time, current = waveform(100e-6, -0.2e-9)
-    drawn, _ = liberty.passive_edge(time, current, VDD)
-    returned, _ = liberty.passive_edge(time, [-i for i in current], VDD, 1)
+    drawn, _ = characterise.passive_edge(time, current, VDD)
+    returned, _ = characterise.passive_edge(time, [-i for i in current], VDD, 1)
     assert returned == pytest.approx(drawn)
 
 
@@ -140,18 +141,20 @@ def waveform_file(vdd_a, vss_a):
 def test_energy_is_the_mean_of_both_supplies():
     # 5 fC drawn from VDD and 3 fC returned to VSS at 1.2 V: 1.2 V x 4 fC
     files = {"passive_0_falling.txt": waveform_file(100e-6, 60e-6)}
-    rows = liberty.passive_rows(files, ("falling",), 1, VDD, "here")
+    rows = characterise.passive_rows(files, ("falling",), 1, VDD, "here")
     assert rows[0][0] == pytest.approx(VDD * 0.5 * 100e-12 * (80e-6 - 0.2e-9), rel=1e-6)
 
 
 def test_missing_waveform_fails():
     with pytest.raises(LibertyError, match="ngspice wrote no passive_1_falling.txt"):
-        liberty.passive_rows({"passive_0_falling.txt": waveform_file(100e-6, 100e-6)}, ("falling",), 2, VDD, "here")
+        characterise.passive_rows({"passive_0_falling.txt": waveform_file(100e-6, 100e-6)}, ("falling",), 2, VDD,
+                                  "here")
 
 
 def test_waveform_without_the_return_current_fails():
     with pytest.raises(LibertyError, match="columns"):
-        liberty.passive_rows({"passive_0_falling.txt": "time i(vvdd)\n0 0\n1 0\n2 0\n"}, ("falling",), 1, VDD, "here")
+        characterise.passive_rows({"passive_0_falling.txt": "time i(vvdd)\n0 0\n1 0\n2 0\n"}, ("falling",), 1, VDD,
+                                  "here")
 
 
 # The deck
@@ -159,8 +162,8 @@ def test_waveform_without_the_return_current_fails():
 def test_deck_runs_the_passive_edges_on_the_nominal_load():
     en = passive("swd_slicecc_1", SLICE, "EN")
     grid = Grid([0.01, 0.1], [0.008, 0.04], 0.1, 0.04, 4.0)
-    deck = liberty.passive_deck("swd_slicecc_1", en, {"A": 1}, grid, ["Z"], liberty.corner("tt"), runner_kit(),
-                                "swd_slicecc_1.spice", ["A", "EN", "Z", "VDD", "VSS"])
+    deck = characterise.passive_deck("swd_slicecc_1", en, {"A": 1}, grid, ["Z"], characterise.corner("tt"),
+                                     runner_kit(), "swd_slicecc_1.spice", ["A", "EN", "Z", "VDD", "VSS"])
     assert "cload_Z Z 0 4e-14" in deck and "vside_A A 0 1.2" in deck
     assert deck.count("\ntran ") == 2 and "passive_1_falling.txt" in deck and "rising" not in deck
 
@@ -173,10 +176,10 @@ def runner_kit():
 # Writing
 
 def slice_model():
-    arcs = liberty.cell_arcs("swd_slicecc_1", SLICE)
+    arcs = syntax.cell_arcs("swd_slicecc_1", SLICE)
     tables = {}
     for arc in arcs:
-        names = liberty.DISABLE_TABLES if arc.kind == "three_state_disable" else liberty.TABLES
+        names = syntax.DISABLE_TABLES if arc.kind == "three_state_disable" else syntax.TABLES
         tables[(arc.output, arc.pin, arc.kind)] = {name: [[20e-12, 20e-12], [40e-12, 40e-12]] for name in names}
     caps = {"A": {"rise": 3e-15, "fall": 3e-15}, "EN": {"rise": 8e-15, "fall": 8e-15},
             "Z": {"rise": 6e-15, "fall": 7e-15}}
@@ -189,7 +192,7 @@ def slice_model():
 
 
 def test_input_pin_group_text(tmp_path):
-    path = liberty.write_library(tmp_path / "x.lib", liberty.corner("tt"), [slice_model()])
+    path = syntax.write_library(tmp_path / "x.lib", characterise.corner("tt"), [slice_model()])
     text = path.read_text()
     assert """  power_lut_template (passive_2) {
     variable_1 : input_transition_time;
@@ -217,7 +220,7 @@ def test_input_pin_group_text(tmp_path):
       }
     }
 """ in text
-    en = liberty.cell_group(liberty.read_liberty(path), "swd_slicecc_1", path).find("pin", "EN")[0]
+    en = syntax.cell_group(syntax.read_liberty(path), "swd_slicecc_1", path).find("pin", "EN")[0]
     group = en.find("internal_power")[0]
     assert "when" not in group.attributes
     assert group.find("fall_power")[0].complex["values"] == ["0.0099, 0.0076"]
@@ -226,7 +229,7 @@ def test_input_pin_group_text(tmp_path):
 def test_model_without_passive_inputs_writes_no_template(tmp_path):
     model = slice_model()
     model.passive = {}
-    text = liberty.write_library(tmp_path / "x.lib", liberty.corner("tt"), [model]).read_text()
+    text = syntax.write_library(tmp_path / "x.lib", characterise.corner("tt"), [model]).read_text()
     assert "passive_" not in text and text.count("internal_power") == 2
 
 
@@ -234,5 +237,5 @@ def test_passive_table_with_a_missing_point_is_not_written(tmp_path):
     model = slice_model()
     model.passive[("A", "!EN")]["fall"] = [10.6e-15]
     with pytest.raises(LibertyError, match="swd_slicecc_1 A passive fall_power"):
-        liberty.write_library(tmp_path / "x.lib", liberty.corner("tt"), [model])
+        syntax.write_library(tmp_path / "x.lib", characterise.corner("tt"), [model])
     assert not (tmp_path / "x.lib").exists()

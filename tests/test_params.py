@@ -223,9 +223,9 @@ def test_engine_takes_the_extracted_tau_and_the_device_c_p():
 
 def test_extracted_unit_capacitance_against_the_liberty():
     # A second bench: the characteriser's pin capacitance of swd_inv_1 A in the committed tt Liberty
-    from swidri import liberty
+    from swidri.liberty import syntax
     path = params.ROOT / "lib" / "typ_1p20V_25C" / "swidri_typ_1p20V_25C.lib"
-    cell = liberty.cell_group(liberty.read_liberty(path), "swd_inv_1", path)
+    cell = syntax.cell_group(syntax.read_liberty(path), "swd_inv_1", path)
     pin_pf = float(cell.find("pin", "A")[0].attributes["capacitance"])
     assert params.load()["extracted"]["c_in_unit_ff"] == pytest.approx(pin_pf * 1e3, rel=0.05)
 

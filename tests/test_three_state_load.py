@@ -7,8 +7,11 @@ from pathlib import Path
 
 import pytest
 
-from swidri import block, liberty, liberty_check, runner
-from swidri.liberty import CellModel, Grid, LibertyError
+from swidri import block, runner
+from swidri.liberty import characterise, check, compare, syntax
+from swidri.liberty.characterise import CellModel, Grid
+from swidri.liberty.syntax import LibertyError
+from swidri.verilog import specify_delays
 
 ROOT = Path(__file__).resolve().parents[1]
 LIBRARY = ROOT / "build" / "lib" / "typ_1p20V_25C" / "swidri_typ_1p20V_25C.lib"
@@ -39,10 +42,10 @@ def tables_by_load(names, rise_ps, fall_ps):
 
 
 def slice_model():
-    arcs = liberty.cell_arcs("swd_slicecc_1", SLICE)
+    arcs = syntax.cell_arcs("swd_slicecc_1", SLICE)
     tables = {}
     for arc in arcs:
-        names = liberty.DISABLE_TABLES if arc.kind == "three_state_disable" else liberty.TABLES
+        names = syntax.DISABLE_TABLES if arc.kind == "three_state_disable" else syntax.TABLES
         tables[(arc.output, arc.pin, arc.kind)] = tables_by_load(names, 30, 40)
     caps = {"A": {"rise": 3e-15, "fall": 3e-15}, "EN": {"rise": 8e-15, "fall": 8e-15},
             "Z": {edge: ff * 1e-15 for edge, ff in Z_FF.items()}}
@@ -52,20 +55,20 @@ def slice_model():
 
 
 def inverter_model():
-    arc = liberty.cell_arcs("swd_inv_1", INVERTER)[0]
+    arc = syntax.cell_arcs("swd_inv_1", INVERTER)[0]
     return CellModel("swd_inv_1", 5.44, GRID, INVERTER["pins"], INVERTER["function"], [arc],
-                     {("Y", "A", "combinational"): tables_by_load(liberty.TABLES, 30, 40)},
+                     {("Y", "A", "combinational"): tables_by_load(syntax.TABLES, 30, 40)},
                      {"A": {"rise": 3e-15, "fall": 3e-15}}, [({"A": 0}, 4e-11), ({"A": 1}, 6e-11)])
 
 
 def write(tmp_path, models):
-    condition = liberty.corner("tt")
-    return liberty.write_library(liberty.library_path(tmp_path, condition), condition, models)
+    condition = characterise.corner("tt")
+    return syntax.write_library(syntax.library_path(tmp_path, condition), condition, models)
 
 
 def pin_tables(library, cell, pin):
     """Every timing and power table group on an output pin."""
-    group = liberty.cell_group(library, cell, "test").find("pin", pin)[0]
+    group = syntax.cell_group(library, cell, "test").find("pin", pin)[0]
     return [table for parent in group.find("timing") + group.find("internal_power") for table in parent.groups]
 
 
@@ -73,28 +76,28 @@ def pin_tables(library, cell, pin):
 
 def test_index_is_the_external_load_plus_the_pin_capacitance(tmp_path):
     path = write(tmp_path, [slice_model()])
-    library = liberty.read_liberty(path)
+    library = syntax.read_liberty(path)
     tables = pin_tables(library, "swd_slicecc_1", "Z")
     assert len(tables) == 3 * 4 + 2 * 2
     for table in tables:
-        slews, loads, _ = liberty.table(table, library, f"Z {table.kind}")
+        slews, loads, _ = syntax.table(table, library, f"Z {table.kind}")
         own_pf = Z_FF["rise" if "rise" in table.kind else "fall"] * 1e-3
         assert slews == GRID.slews
         assert loads == [pytest.approx(load + own_pf, rel=1e-12) for load in GRID.loads], table.kind
-        assert liberty.own_load(library, "swd_slicecc_1", "Z", table.kind, path) == pytest.approx(own_pf)
-    z = liberty.cell_group(library, "swd_slicecc_1", path).find("pin", "Z")[0]
+        assert syntax.own_load(library, "swd_slicecc_1", "Z", table.kind, path) == pytest.approx(own_pf)
+    z = syntax.cell_group(library, "swd_slicecc_1", path).find("pin", "Z")[0]
     assert float(z.attributes["min_capacitance"]) == pytest.approx(0.001 + 0.0065)
     assert float(z.attributes["max_capacitance"]) == pytest.approx(0.01 + 0.0065)
 
 
 def test_output_without_capacitance_keeps_its_grid(tmp_path):
     path = write(tmp_path, [inverter_model()])
-    library = liberty.read_liberty(path)
+    library = syntax.read_liberty(path)
     for table in pin_tables(library, "swd_inv_1", "Y"):
         assert "index_2" not in table.complex
-        assert liberty.table(table, library, "Y")[1] == GRID.loads
-        assert liberty.own_load(library, "swd_inv_1", "Y", table.kind, path) == 0.0
-    y = liberty.cell_group(library, "swd_inv_1", path).find("pin", "Y")[0]
+        assert syntax.table(table, library, "Y")[1] == GRID.loads
+        assert syntax.own_load(library, "swd_inv_1", "Y", table.kind, path) == 0.0
+    y = syntax.cell_group(library, "swd_inv_1", path).find("pin", "Y")[0]
     assert (y.attributes["min_capacitance"], y.attributes["max_capacitance"]) == ("0.001", "0.01")
 
 
@@ -102,42 +105,42 @@ def test_readers_take_the_pin_capacitance_off(tmp_path):
     path = write(tmp_path, [slice_model()])
     # each external load of the grid reads its own column back
     for column, load in enumerate(GRID.loads):
-        timing = liberty.compare([("swd_slicecc_1", "swd_slicecc_1", "A")], path, path, 0.1, load)[0]
+        timing = compare.compare([("swd_slicecc_1", "swd_slicecc_1", "A")], path, path, 0.1, load)[0]
         assert timing["cell_rise"] == pytest.approx((30 + 10 * column) * 1e-3)
         assert timing["cell_fall"] == pytest.approx((40 + 10 * column) * 1e-3)
     grid = tmp_path / "grid.yaml"
     grid.write_text("slews_ns: [0.01, 0.1]\nbase_loads_pf: [0.001, 0.01]\n"
                     "nominal: {slew_ns: 0.1, base_load_pf: 0.01}\ncells: {swd_slicecc_1: {drive: 1}}\n")
-    delays, point = liberty.specify_delays("swd_slicecc_1", SLICE, path, grid)
+    delays, point = specify_delays("swd_slicecc_1", SLICE, path, grid)
     assert delays[("A", "Z")] == (pytest.approx(0.04), pytest.approx(0.05))
     assert point == (0.1, 0.01)
 
 
 def test_missing_offstate_result_fails(tmp_path):
     (tmp_path / "swd_slicecc_1.lef").write_text("MACRO swd_slicecc_1\n  SIZE 2.4 BY 9.83 ;\nEND swd_slicecc_1\n")
-    arcs = liberty.cell_arcs("swd_slicecc_1", SLICE)
+    arcs = syntax.cell_arcs("swd_slicecc_1", SLICE)
     results = {("leakage", "swd_slicecc_1"): [[1e-10]] * 4}
     for arc in arcs:
         for side, state in arc.states:
             if arc.kind == "three_state_disable":
                 rows = [[10e-12, 10e-12, 1e-15]] * len(GRID.slews)
             else:
-                runs = len(liberty.arc_runs(arc, state))
+                runs = len(characterise.arc_runs(arc, state))
                 rows = [[10e-12] * runs + [10e-12] * runs + [-1e-15] * runs + [-1e-15] * runs] * 4
             results[arc.key("swd_slicecc_1", side)] = rows
     with pytest.raises(LibertyError, match="no off-state result"):
-        liberty.build_model("swd_slicecc_1", SLICE, GRID, results, 1.2, tmp_path)
+        characterise.build_model("swd_slicecc_1", SLICE, GRID, results, 1.2, tmp_path)
 
 
 def test_disable_index_without_the_pin_capacitance_fails_our_check(tmp_path):
     path = write(tmp_path, [slice_model()])
     text = path.read_text()
     path.write_text(re.sub(r"index_2 \(\"[^\"]*\"\);", "index_2 (\"0.001, 0.01\");", text))
-    expected = liberty_check.expected_outputs(["swd_slicecc_1"], {"swd_slicecc_1": SLICE})[0]
+    expected = check.expected_outputs(["swd_slicecc_1"], {"swd_slicecc_1": SLICE})[0]
     times = {(level, index): {"delay": 30e-12, "turn_off": 30e-12} for level in (0, 1) for index in (0, 1)}
-    with pytest.raises(liberty_check.CheckError, match="no external load of the grid"):
-        liberty_check.compare_disable(liberty.read_liberty(path), expected, "tt",
-                                      {("swd_slicecc_1", "Z", "EN"): times}, GRID, path)
+    with pytest.raises(check.CheckError, match="no external load of the grid"):
+        check.compare_disable(syntax.read_liberty(path), expected, "tt",
+                              {("swd_slicecc_1", "Z", "EN"): times}, GRID, path)
 
 
 # One slice in OpenSTA and in ngspice
@@ -230,8 +233,8 @@ def sta_timing(text):
 
 def slice_deck(cell, netlist, condition):
     vdd = condition["vdd"]
-    ports = liberty.subckt_ports(netlist, cell)
-    ramp = liberty.ramp_s(SLEW_NS)
+    ports = characterise.subckt_ports(netlist, cell)
+    ramp = characterise.ramp_s(SLEW_NS)
     copies, measures = [], []
     for name, load_ff in LOADS_FF.items():
         for edge, source in (("rise", "up"), ("fall", "down")):
@@ -244,7 +247,7 @@ def slice_deck(cell, netlist, condition):
                             f"targ v(z_{name}_{edge}) val={vdd / 2:g} {edge}=1")
     start = 0.1e-9
     return DECK.format(cell=cell, loads=" and ".join(f"{ff:g} fF" for ff in LOADS_FF.values()),
-                       corner=condition["name"], models=liberty.model_lines(condition, runner.kit()[1]),
+                       corner=condition["name"], models=characterise.model_lines(condition, runner.kit()[1]),
                        temp=f"{condition['temp']:g}", netlist=netlist.name, vdd=f"{vdd:g}", start=f"{start:g}",
                        ramp=f"{ramp:.6g}", copies="\n".join(copies), stop=f"{start + ramp + 1.5e-9:.6g}",
                        measures="\n".join(measures))
@@ -252,7 +255,7 @@ def slice_deck(cell, netlist, condition):
 
 def ngspice_timing():
     """{(cell, load name, edge): delay in s} of the extracted slices, one run each."""
-    condition = liberty.corner("tt")
+    condition = characterise.corner("tt")
     names = [f"{name}_{edge}" for name in LOADS_FF for edge in ("rise", "fall")]
 
     def job(cell):

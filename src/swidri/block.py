@@ -8,8 +8,10 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import liberty, runner
+from . import runner
 from .kit import ROOT, KitError, load_catalogue
+from .liberty.characterise import EXTRACTED, corner, model_lines, ramp_s, subckt_ports
+from .liberty.syntax import LibertyError, cell_arcs, state_name
 
 BLOCK = ROOT / "build" / "block"
 DESIGN = "swd_serialiser"
@@ -256,8 +258,8 @@ def side_states(stage, catalogue):
     if stage.cell not in catalogue:
         raise BlockError(f"{stage.cell} is not in the cell catalogue")
     try:
-        arcs = liberty.cell_arcs(stage.cell, catalogue[stage.cell])
-    except liberty.LibertyError as error:
+        arcs = cell_arcs(stage.cell, catalogue[stage.cell])
+    except LibertyError as error:
         raise BlockError(str(error)) from None
     arc = next((a for a in arcs if a.kind == "combinational" and a.pin == stage.pin and a.output == stage.output), None)
     if arc is None:
@@ -305,8 +307,8 @@ def path_deck(segment, combination, condition, kit_root, extracted, design=DESIG
     for index, (stage, side) in enumerate(zip(segment.stages, combination), 1):
         netlist = Path(extracted) / f"{stage.cell}.spice"
         try:
-            ports = liberty.subckt_ports(netlist, stage.cell)
-        except liberty.LibertyError as error:
+            ports = subckt_ports(netlist, stage.cell)
+        except LibertyError as error:
             raise BlockError(str(error)) from None
         includes[stage.cell] = f".include {netlist.resolve()}"
         nodes = {stage.pin: f"n{index - 1}", stage.output: f"n{index}", "VDD": "vdd", "VSS": "vss"}
@@ -320,11 +322,11 @@ def path_deck(segment, combination, condition, kit_root, extracted, design=DESIG
         lines.append(f"c{index} n{index} 0 {stage.lumped_pf * 1e-12:.6g}")
     first, last = segment.stages[0], segment.stages[-1]
     start, end = (0, vdd) if first.in_edge == "rise" else (vdd, 0)
-    ramp = liberty.ramp_s(segment.input_slew_ns)
+    ramp = ramp_s(segment.input_slew_ns)
     return PATH_DECK.format(
         design=design, title=f"{first.instance}/{first.pin} to {last.instance}/{last.output}",
         side=_side_name(segment, combination),
-        corner=condition["name"], models=liberty.model_lines(condition, kit_root), temp=f"{condition['temp']:g}",
+        corner=condition["name"], models=model_lines(condition, kit_root), temp=f"{condition['temp']:g}",
         includes="\n".join(includes.values()), vdd=f"{vdd:g}", start=f"{start:g}", end=f"{end:g}", t0=f"{T0:g}",
         t1=f"{T0 + ramp:.6g}", stages="\n".join(lines), step=f"{STEP_S:g}", stop=f"{T0 + ramp + SETTLE_S:.6g}",
         mid=f"{vdd / 2:g}", in_edge=first.in_edge, out_edge=last.out_edge, last=len(segment.stages),
@@ -333,7 +335,7 @@ def path_deck(segment, combination, condition, kit_root, extracted, design=DESIG
             f"targ v(n{index}) val={vdd / 2:g} {stage.out_edge}=1" for index, stage in enumerate(segment.stages, 1)))
 
 
-def simulate(segment, catalogue, condition, extracted=liberty.EXTRACTED, runs=RUNS, parallel=None):
+def simulate(segment, catalogue, condition, extracted=EXTRACTED, runs=RUNS, parallel=None):
     """[(side-state name, delay in ns, [stage delays in ns])] of every combination in which the run makes
     OpenSTA's edges."""
     kit_root = runner.kit()[1]
@@ -353,7 +355,7 @@ def simulate(segment, catalogue, condition, extracted=liberty.EXTRACTED, runs=RU
 
 
 def _side_name(segment, combination):
-    return "; ".join(f"{stage.instance} {liberty.state_name(side)}"
+    return "; ".join(f"{stage.instance} {state_name(side)}"
                      for stage, side in zip(segment.stages, combination) if side) or "no side input"
 
 
@@ -372,15 +374,15 @@ def holds(sta_ns, ngspice_ns, share=DELAY_SHARE):
     return abs(sta_ns - ngspice_ns) <= share * ngspice_ns
 
 
-def check(libraries, block=BLOCK, extracted=liberty.EXTRACTED, runs=RUNS, parallel=None, out=sys.stdout):
+def check(libraries, block=BLOCK, extracted=EXTRACTED, runs=RUNS, parallel=None, out=sys.stdout):
     """OpenSTA's delay of the run of our cells on the worst path through them, against ngspice. True when it holds."""
     text = run_sta(libraries, block, runs=runs)
     path = parse_path(text)
     part = segment(path, parse_nets(text))
     try:
         catalogue = load_catalogue()
-        condition = liberty.corner("tt")
-    except (KitError, liberty.LibertyError) as error:
+        condition = corner("tt")
+    except (KitError, LibertyError) as error:
         raise BlockError(str(error)) from None
     side, ngspice_ns, stage_ns = slowest(simulate(part, catalogue, condition, extracted, runs, parallel))
     passed = holds(part.delay_ns, ngspice_ns)

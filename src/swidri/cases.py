@@ -4,8 +4,10 @@ re-simulated in ngspice against the engine's delay as built."""
 import math
 from dataclasses import dataclass, field
 
-from . import efforts, liberty, params, runner, sizing
+from . import efforts, params, runner, sizing
 from .kit import ROOT, KitError, load_yaml
+from .liberty.characterise import cell_area
+from .liberty.syntax import LibertyError
 
 CASES = ROOT / "tests" / "cases" / "sizing.yaml"
 BENCHES = ROOT / "benches" / "sizing"
@@ -102,8 +104,8 @@ def engine(parameters_file=params.DATA, efforts_file=efforts.DATA, lef_folder=LE
     process = params.process(parameters, unit)
     fitted = efforts.load(efforts_file, parameters)
     try:
-        taper_set = {cell: (2 ** index, liberty.cell_area(cell, lef_folder)) for index, cell in enumerate(TAPER_CELLS)}
-    except liberty.LibertyError as error:
+        taper_set = {cell: (2 ** index, cell_area(cell, lef_folder)) for index, cell in enumerate(TAPER_CELLS)}
+    except LibertyError as error:
         raise CaseError(str(error)) from None
     inputs = {}
     for cell, pins in fitted["cells"].items():

@@ -7,12 +7,16 @@ import re
 import sys
 from pathlib import Path
 
-from . import block, cases, efforts, liberty, liberty_check, pending
+from . import block, cases, efforts, pending
 from . import params as parameters
 from . import sizing
 from .kit import ROOT, KitError, load_template
 from .layout import LayoutError, check_stacks, draw
 from .lef import LefError, write_lef
+from .liberty.characterise import characterise, characterised_cells, corner
+from .liberty.check import CheckError, check as check_liberty
+from .liberty.compare import check_between, compare as compare_libraries
+from .liberty.syntax import LibertyError, library_path
 from .runner import RunError
 from .verilog import VerilogError, write_verilog
 
@@ -195,9 +199,9 @@ def show_comparison(args):
     for text in args.pairs:
         match = re.fullmatch(r"(\w+)=(\w+):(\w+)", text)
         if not match:
-            raise liberty.LibertyError(f"not OURS=KIT:PIN: {text!r}")
+            raise LibertyError(f"not OURS=KIT:PIN: {text!r}")
         pairs.append(match.groups())
-    rows = liberty.compare(pairs, args.ours, args.kit, args.slew, args.load)
+    rows = compare_libraries(pairs, args.ours, args.kit, args.slew, args.load)
     print(f"At {args.slew:g} ns input slew and {args.load:g} pF load, from {shown(args.ours)} and {Path(args.kit).name}:")
     print()
     print("| cell | area (um2) | pin | C_in (fF) | cell_rise (ps) | cell_fall (ps) | rise_transition (ps) "
@@ -212,8 +216,8 @@ def show_comparison(args):
 def between(cells, args):
     missed = 0
     for name in args.corner:
-        path = liberty.library_path(args.out, liberty.corner(name))
-        rows = liberty.check_between(cells, name, path, parallel=args.jobs)
+        path = library_path(args.out, corner(name))
+        rows = check_between(cells, name, path, parallel=args.jobs)
         worst = max(rows, key=lambda row: abs(row[1] - row[2]) / abs(row[2]))
         misses = [row for row in rows if not row[3]]
         missed += len(misses)
@@ -306,13 +310,13 @@ def main(argv=None):
         elif args.command == "verilog":
             write_verilog(args.cell, args.out, liberty=args.liberty)
         elif args.command == "lib":
-            cells = args.cells or liberty.characterised_cells()
+            cells = args.cells or characterised_cells()
             if args.between:
                 return between(cells, args)
-            for path in liberty.characterise(cells, args.corner, args.out, parallel=args.jobs):
+            for path in characterise(cells, args.corner, args.out, parallel=args.jobs):
                 print(f"wrote {shown(path)}")
         elif args.command == "liberty-check":
-            if not liberty_check.check(args.corner, args.out, args.cells or None, parallel=args.jobs):
+            if not check_liberty(args.corner, args.out, args.cells or None, parallel=args.jobs):
                 print("swidri liberty-check: the Liberty differs from ngspice beyond the tolerance", file=sys.stderr)
                 return 1
         elif args.command == "block-check":
@@ -348,7 +352,7 @@ def main(argv=None):
                       else "swidri sizing-cases: the pending list is out of date", file=sys.stderr)
             return status
     except (cases.CaseError, efforts.EffortsError, KitError, LayoutError, LefError, VerilogError, sizing.SizingError, parameters.ParamsError,
-            RunError, liberty.LibertyError, liberty_check.CheckError, block.BlockError,
+            RunError, LibertyError, CheckError, block.BlockError,
             pending.PendingError) as error:
         print(f"swidri {args.command}: {error}", file=sys.stderr)
         return 1

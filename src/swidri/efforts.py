@@ -6,9 +6,10 @@ from pathlib import Path
 
 import yaml
 
-from . import liberty, params, runner
+from . import params, runner
 from .kit import ROOT, KitError, load_catalogue, load_yaml
 from .layout import CELLS
+from .liberty import syntax
 
 BENCHES = ROOT / "benches" / "efforts"
 DATA = BENCHES / "sg13g2_tt.yaml"
@@ -41,8 +42,8 @@ class EffortsError(Exception):
 def evaluate(expression, levels):
     """A catalogue function such as !((A0 & !S) | (A1 & S)) at the given pin levels."""
     try:
-        return bool(liberty.evaluate(liberty.parse_function(expression), {pin: int(bool(v)) for pin, v in levels.items()}))
-    except liberty.LibertyError as error:
+        return bool(syntax.evaluate(syntax.parse_function(expression), {pin: int(bool(v)) for pin, v in levels.items()}))
+    except syntax.LibertyError as error:
         raise EffortsError(str(error)) from None
 
 

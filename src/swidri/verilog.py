@@ -3,7 +3,9 @@
 from pathlib import Path
 
 from .kit import load_catalogue
-from .liberty import LibertyError, characterised_cells, function_tokens, specify_delays
+from .liberty.characterise import GRID, characterised_cells, load_grid
+from .liberty.syntax import (ARC_WORDS, LibertyError, arc_table, cell_arcs, function_tokens, own_load,
+                             read_liberty, table_entry)
 
 OPERATORS = set("!&|^()")
 
@@ -77,6 +79,34 @@ def enable(three_state, inputs):
     if _single_operand(tokens):
         return f"~{condition}"
     return f"~({condition})"
+
+
+def specify_delays(cell, entry, path, grid_path=GRID):
+    """Delays in ns at the grid's nominal slew and external load, for each path of the Liberty.
+
+    A combinational path gives (rise, fall). A pin that switches a three-state output gives Verilog's
+    six (0-1, 1-0, 0-z, z-1, 1-z, z-0): enable cell_rise and cell_fall for z-1 and z-0, and for 0-1
+    and 1-0 as well, disable cell_rise for 0-z and disable cell_fall for 1-z."""
+    library = read_liberty(path)
+    grid = load_grid(cell, grid_path)
+    found = {}
+    for arc in cell_arcs(cell, entry):
+        for kind in ("cell_rise", "cell_fall"):
+            table_ = arc_table(library, cell, arc.output, arc.pin, kind, path, arc.kind)
+            index = grid.nominal_load + own_load(library, cell, arc.output, kind, path)
+            found[(arc.pin, arc.output, arc.kind, kind)] = table_entry(
+                *table_, grid.nominal_slew, index, f"{path}: {cell} {arc.pin} {ARC_WORDS[arc.kind]}{kind}")
+    delays = {}
+    for pin, output, kind, _ in found:
+        if kind == "combinational":
+            delays[(pin, output)] = (found[(pin, output, kind, "cell_rise")], found[(pin, output, kind, "cell_fall")])
+        else:
+            enable = [found.get((pin, output, "three_state_enable", name)) for name in ("cell_rise", "cell_fall")]
+            disable = [found.get((pin, output, "three_state_disable", name)) for name in ("cell_rise", "cell_fall")]
+            if None in enable + disable:
+                raise LibertyError(f"{path}: {cell} {pin} to {output} needs both an enable and a disable arc")
+            delays[(pin, output)] = (enable[0], enable[1], disable[0], enable[0], disable[1], enable[1])
+    return delays, (grid.nominal_slew, grid.nominal_load)
 
 
 def specify_lines(delays, point=None):

@@ -14,8 +14,12 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import liberty, runner
-from .kit import load_catalogue
+from .. import runner
+from ..kit import load_catalogue
+from .characterise import (EXTRACTED, HOLD_SHARE, characterised_cells, corner, disable_figures, integral,
+                           load_grid, model_lines, ramp_s, read_waveforms, subckt_ports)
+from .syntax import (LibertyError, arc_table, cell_arcs, cell_group, disabled_states, library_path,
+                     own_load, read_liberty, state_name, table_entry)
 
 # The tolerances stated in doc/characterisation.md
 CAPACITANCE_SHARE = 0.05
@@ -60,29 +64,29 @@ wrdata {waves}
 def _common(cell, side, condition, kit_root, netlist):
     vdd = condition["vdd"]
     return dict(cell=cell, corner=condition["name"],
-                models=liberty.model_lines(condition, kit_root), temp=f"{condition['temp']:g}", vdd=f"{vdd:g}",
-                netlist=netlist.name, ports=" ".join(liberty.subckt_ports(netlist, cell)),
+                models=model_lines(condition, kit_root), temp=f"{condition['temp']:g}", vdd=f"{vdd:g}",
+                netlist=netlist.name, ports=" ".join(subckt_ports(netlist, cell)),
                 inputs="\n".join(f"vin_{pin} {pin} 0 {vdd if level else 0:g}" for pin, level in side.items()),
                 step=f"{STEP_S:g}")
 
 
 def offstate_deck(cell, pin, side, slew_ns, condition, kit_root, netlist):
-    edge = liberty.ramp_s(slew_ns)
+    edge = ramp_s(slew_ns)
     width = SETTLE_S
     sources = (f"* {pin} rises at t0 and falls once the charge has settled\n"
                f"vz {pin} 0 pulse(0 {condition['vdd']:g} {T0:g} {edge:g} {edge:g} {width:g} 1)")
-    return CHECK_DECK.format(title=f"off-state capacitance of {cell} {pin} with {liberty.state_name(side)}", sources=sources,
+    return CHECK_DECK.format(title=f"off-state capacitance of {cell} {pin} with {state_name(side)}", sources=sources,
                              stop=f"{T0 + 2 * edge + width + SETTLE_S:g}", waves="offstate.txt i(vz)",
                              **_common(cell, side, condition, kit_root, netlist))
 
 
 def disable_deck(cell, output, pin, rising, side, slew_ns, condition, kit_root, netlist):
-    vdd, edge = condition["vdd"], liberty.ramp_s(slew_ns)
+    vdd, edge = condition["vdd"], ramp_s(slew_ns)
     start, end = (0, vdd) if rising else (vdd, 0)
     sources = (f"vpin {pin} 0 pulse({start:g} {end:g} {T0:g} {edge:g} {edge:g} 1 2)\n"
                "* the output is held, so the driver's current flows into vhold until it turns off\n"
-               f"vhold {output} 0 {vdd * liberty.HOLD_SHARE:g}")
-    return CHECK_DECK.format(title=f"{pin} disables {output} of {cell} with {liberty.state_name(side)}, {slew_ns:g} ns slew",
+               f"vhold {output} 0 {vdd * HOLD_SHARE:g}")
+    return CHECK_DECK.format(title=f"{pin} disables {output} of {cell} with {state_name(side)}, {slew_ns:g} ns slew",
                              sources=sources, stop=f"{T0 + edge + SETTLE_S:g}",
                              waves=f"disable.txt v({pin}) i(vhold)", **_common(cell, side, condition, kit_root, netlist))
 
@@ -91,29 +95,29 @@ def disable_deck(cell, output, pin, rising, side, slew_ns, condition, kit_root, 
 
 def waveforms(text, names, where):
     try:
-        return liberty.read_waveforms(text, names, where)
-    except liberty.LibertyError as error:
+        return read_waveforms(text, names, where)
+    except LibertyError as error:
         raise CheckError(str(error)) from None
 
 
 def offstate_charges(waves, slew_ns, vdd, where):
     """Capacitance over a full swing of the rising and the falling edge, in farads."""
     time, current = waves["time"], waves["i(vz)"]
-    edge = liberty.ramp_s(slew_ns)
+    edge = ramp_s(slew_ns)
     fall_start = T0 + edge + SETTLE_S
     if time[-1] < fall_start + edge + SETTLE_S * 0.99:
         raise CheckError(f"{where}: the waveform ends before the falling edge has settled")
     # i(vz) flows from the node into the source, so the charge into the pin is its negative
-    rise = -liberty.integral(time, current, T0, fall_start) / vdd
-    fall = liberty.integral(time, current, fall_start, time[-1]) / vdd
+    rise = -integral(time, current, T0, fall_start) / vdd
+    fall = integral(time, current, fall_start, time[-1]) / vdd
     return {"rise": rise, "fall": fall}
 
 
 def disable_times(waves, pin, vdd, where):
     """Delay and transition of a disable edge by the characteriser's definition, on this deck's waveform."""
     try:
-        return liberty.disable_figures(waves["time"], waves[f"v({pin.lower()})"], waves["i(vhold)"], T0, vdd)
-    except liberty.LibertyError as error:
+        return disable_figures(waves["time"], waves[f"v({pin.lower()})"], waves["i(vhold)"], T0, vdd)
+    except LibertyError as error:
         raise CheckError(f"{where}: {error}") from None
 
 
@@ -126,27 +130,27 @@ class Expected:
     output: str
     three_state: str
     disabled: list        # input states that float the output
-    disables: list        # liberty.Arc of kind three_state_disable
+    disables: list        # Arc of kind three_state_disable
 
 
 def expected_outputs(cells=None, catalogue=None):
     catalogue = catalogue if catalogue is not None else load_catalogue()
-    cells = cells if cells is not None else liberty.characterised_cells()
+    cells = cells if cells is not None else characterised_cells()
     found = []
     for cell in cells:
         entry = catalogue.get(cell)
         if entry is None:
             raise CheckError(f"{cell} is not in the cell catalogue")
         for output, condition in (entry.get("three_state") or {}).items():
-            arcs = [arc for arc in liberty.cell_arcs(cell, entry)
+            arcs = [arc for arc in cell_arcs(cell, entry)
                     if arc.kind == "three_state_disable" and arc.output == output]
-            found.append(Expected(cell, output, condition, liberty.disabled_states(entry, output), arcs))
+            found.append(Expected(cell, output, condition, disabled_states(entry, output), arcs))
     if not found:
         raise CheckError("no characterised cell has a three-state output")
     return found
 
 
-def measure(expected, condition, grid_of, extracted=liberty.EXTRACTED, runs=RUNS, parallel=None, out=sys.stdout):
+def measure(expected, condition, grid_of, extracted=EXTRACTED, runs=RUNS, parallel=None, out=sys.stdout):
     """Run every off-state and disable deck of one corner and combine them (below)."""
     kit_root = runner.kit()[1]
     vdd = condition["vdd"]
@@ -158,7 +162,7 @@ def measure(expected, condition, grid_of, extracted=liberty.EXTRACTED, runs=RUNS
         text = netlist.read_text()
         grid = grid_of(item.cell)
         for side in item.disabled:
-            where = f"{item.cell}/{condition['name']} {item.output} with {liberty.state_name(side)}"
+            where = f"{item.cell}/{condition['name']} {item.output} with {state_name(side)}"
             deck = offstate_deck(item.cell, item.output, side, grid.nominal_slew, condition, kit_root, netlist)
             jobs.append((("offstate", item.cell, item.output, tuple(side.items())), where,
                          {netlist.name: text, "offstate.sp": deck}, "offstate.sp", "offstate.txt",
@@ -167,7 +171,7 @@ def measure(expected, condition, grid_of, extracted=liberty.EXTRACTED, runs=RUNS
         for arc in item.disables:
             rising = arc.edge == "rising"
             for (side, level), (index, slew) in itertools.product(arc.states, enumerate(grid.slews)):
-                where = f"{item.cell}/{condition['name']} {arc.pin} disables {item.output} with {liberty.state_name(side)} " \
+                where = f"{item.cell}/{condition['name']} {arc.pin} disables {item.output} with {state_name(side)} " \
                         f"at {slew:g} ns"
                 deck = disable_deck(item.cell, item.output, arc.pin, rising, side, slew, condition, kit_root, netlist)
                 jobs.append((("disable", item.cell, item.output, arc.pin, tuple(side.items()), level, index), where,
@@ -228,8 +232,8 @@ def delay_holds(liberty_s, measured_s):
 
 def _pin_group(library, item, path):
     try:
-        cell = liberty.cell_group(library, item.cell, path)
-    except liberty.LibertyError as error:
+        cell = cell_group(library, item.cell, path)
+    except LibertyError as error:
         raise CheckError(str(error)) from None
     pins = cell.find("pin", item.output)
     if not pins:
@@ -270,14 +274,14 @@ def compare_disable(library, item, corner_name, measured, grid, path):
         for name, level, field_name in (("cell_rise", 0, "delay"), ("rise_transition", 0, "turn_off"),
                                         ("cell_fall", 1, "delay"), ("fall_transition", 1, "turn_off")):
             try:
-                slews, loads, rows = liberty.arc_table(library, item.cell, item.output, arc.pin, name, path,
-                                                       "three_state_disable")
-            except liberty.LibertyError as error:
+                slews, loads, rows = arc_table(library, item.cell, item.output, arc.pin, name, path,
+                                               "three_state_disable")
+            except LibertyError as error:
                 raise CheckError(str(error)) from None
             group = f"{item.cell}/{corner_name} {arc.pin} disable to {item.output} {name}"
             try:
-                own = liberty.own_load(library, item.cell, item.output, name, path)
-            except liberty.LibertyError as error:
+                own = own_load(library, item.cell, item.output, name, path)
+            except LibertyError as error:
                 raise CheckError(str(error)) from None
             # The held output sees no load, but the index must still be the grid's external loads plus the
             # pin's own capacitance, as STA reads it
@@ -291,8 +295,8 @@ def compare_disable(library, item, corner_name, measured, grid, path):
                     raise CheckError(f"{group}: nothing was measured at {slew:g} ns")
                 for load in loads:
                     try:
-                        given = liberty.table_entry(slews, loads, rows, slew, load, f"{path}: {group}") * 1e-9
-                    except liberty.LibertyError as error:
+                        given = table_entry(slews, loads, rows, slew, load, f"{path}: {group}") * 1e-9
+                    except LibertyError as error:
                         raise CheckError(str(error)) from None
                     value = times[(level, index)][field_name]
                     items.append(Item(group, f"at {slew:g} ns, {load:g} pF", f"disable {name}", given, value,
@@ -325,24 +329,24 @@ def report(items, out=sys.stdout):
     return all(item.holds for item in items)
 
 
-def check(corner_names, lib_root, cells=None, extracted=liberty.EXTRACTED, runs=RUNS, parallel=None, out=sys.stdout):
+def check(corner_names, lib_root, cells=None, extracted=EXTRACTED, runs=RUNS, parallel=None, out=sys.stdout):
     """Every three-state output of the characterised cells against the Liberty of each corner."""
     expected = expected_outputs(cells)
     items = []
     for name in corner_names:
         try:
-            condition = liberty.corner(name)
-            path = liberty.library_path(lib_root, condition)
-            library = liberty.read_liberty(path)
-        except liberty.LibertyError as error:
+            condition = corner(name)
+            path = library_path(lib_root, condition)
+            library = read_liberty(path)
+        except LibertyError as error:
             raise CheckError(str(error)) from None
         grids = {}
 
         def grid_of(cell):
             if cell not in grids:
                 try:
-                    grids[cell] = liberty.load_grid(cell)
-                except liberty.LibertyError as error:
+                    grids[cell] = load_grid(cell)
+                except LibertyError as error:
                     raise CheckError(str(error)) from None
             return grids[cell]
 

@@ -1,0 +1,1 @@
+"""NLDM Liberty of the row cells and the three-state slices."""

@@ -1,7 +1,8 @@
 # Characterisation
 
 The row cells (swd_inv_1, _2, _4, _8, swd_mux2tg_1 and swd_mux2aoi_1) and the output slices
-(swd_slicecc_1, _2, _4 and swd_slicesg_1, _2, _4) are characterised by `src/swidri/liberty.py` with ngspice on the
+(swd_slicecc_1, _2, _4 and swd_slicesg_1, _2, _4) are characterised by
+`src/swidri/liberty/characterise.py` with ngspice on the
 netlists that `signoff extract` writes, so the Liberty describes the same extracted layout that
 sign-off simulates. The abutted pairs swd_slicecc_1x2 and swd_slicesg_1x2 exist for DRC, LVS and
 logic only and have no Liberty. `make lib` runs both locked corners in
@@ -187,7 +188,8 @@ pg_pin groups, so these groups have no `related_pg_pin`, like our other power gr
 | muxes | S | `(!A0&!A1) \| (A0&A1)` | A0 and A1 both low or both high | both |
 
 The states follow from each cell's function and three-state condition (`passive_inputs` in
-`liberty.py`). An edge is passive where the output keeps its level or floats on both sides of it,
+`src/swidri/liberty/syntax.py`). An edge is passive where the output keeps its level or floats on
+both sides of it,
 and the EN fall that leaves Z floating is passive as well. The EN rise that enables Z belongs to the
 enable arc, whose energy Z already carries, so EN's `rise_power` is zero. Where an edge is passive in
 two states, each point holds the larger energy, as the timing tables hold the slower state. OpenSTA
@@ -370,7 +372,7 @@ In swd_mux2aoi_1 the slower A1 level differs between the edges. A1 high gives th
 
 signoff's arcs check compares neither a three-state output's capacitance nor the
 `three_state_disable` arcs (it notes the latter as not simulated). `make liberty-check`
-(`src/swidri/liberty_check.py`) checks them against the Liberty of each corner, for every
+(`src/swidri/liberty/check.py`) checks them against the Liberty of each corner, for every
 three-state output of the characterised cells. Its decks are its own: PULSE sources, one run per
 side state and slew, ngspice writing only the waveforms, and the charges and the disable figures
 worked out in Python from them. The definitions above are shared with the characteriser; the
