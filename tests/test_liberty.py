@@ -388,14 +388,14 @@ def test_enable_tables_take_each_edge_from_its_level():
 def test_disable_tables_take_the_slower_state_in_either_order(order):
     entry = dict(SLICE, pins={"A": "input", "B": "input", "EN": "input", "Z": "output"}, function={"Z": "A & B"})
     arc = next(a for a in syntax.cell_arcs("slice", entry) if a.kind == "three_state_disable")
-    # Z low in three states and high in one; fields are delay, turn_off, q_pin
+    # Z low in three states and high in one; fields are delay, current_delay, turn_off, q_pin
     low = {tuple(side.items()): side for side, level in arc.states if level == 0}
-    slow, fast = [[40e-12, 9e-12, 0.0], [60e-12, 9e-12, 0.0]], [[10e-12, 12e-12, 0.0]] * 2
+    slow, fast = [[40e-12, 1e-12, 9e-12, 0.0], [60e-12, 1e-12, 9e-12, 0.0]], [[10e-12, 50e-12, 12e-12, 0.0]] * 2
     sides = list(low.values())
     rows = {0: (slow, fast, fast), 1: (fast, fast, slow)}[order]
     results = {arc.key("slice", side): rows[k] for k, side in enumerate(sides)}
     high = next(side for side, level in arc.states if level == 1)
-    results[arc.key("slice", high)] = [[25e-12, 8e-12, 0.0], [26e-12, 8e-12, 0.0]]
+    results[arc.key("slice", high)] = [[25e-12, 0.0, 8e-12, 0.0], [26e-12, 0.0, 8e-12, 0.0]]
     tables = characterise.disable_tables(arc, GRID, results, "slice")
     # 0 to Z is the rise table, one value for every load of a row
     assert tables["cell_rise"] == [[40e-12, 40e-12], [60e-12, 60e-12]]
@@ -427,7 +427,7 @@ def test_enable_pin_capacitance_from_both_arcs():
         # the rising EN draws 9.6 fC with A=1 and 8.4 fC with A=0 from its source
         q = -(9.6e-15 if side["A"] else 8.4e-15)
         results[arcs["three_state_enable"].key("slice", side)] = [enable_row(1e-11, 1e-11, 0.0, q, final=0.0)] * 4
-        results[arcs["three_state_disable"].key("slice", side)] = [[1e-11, 1e-11, 7.2e-15]] * 2
+        results[arcs["three_state_disable"].key("slice", side)] = [[1e-11, 1e-11, 1e-11, 7.2e-15]] * 2
     rise = characterise.pin_capacitance(arcs["three_state_enable"], GRID, results, "slice", 1.2)
     fall = characterise.pin_capacitance(arcs["three_state_disable"], GRID, results, "slice", 1.2)
     assert rise == {"rise": pytest.approx(8e-15)} and fall == {"fall": pytest.approx(6e-15)}

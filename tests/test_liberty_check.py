@@ -78,7 +78,8 @@ def test_offstate_charge_over_swing():
 
 def disable_rows(on=4e-4, dip=False, overshoot=False, tail=0.0):
     """EN falls from 1.2 V to 0 between T0 and T0 + 100 ps; the held current holds until T0 + 80 ps
-    and falls along a straight line to zero at T0 + 120 ps. Sampled every 0.25 ps, as ngspice does."""
+    and falls along a straight line to zero at T0 + 120 ps. The pulled copy's Z holds 0.03 V until
+    T0 + 60 ps and rises at 1.2 V per 100 ps to 0.6 V. Sampled every 0.25 ps, as ngspice does."""
     corners = [(0, on), (T0, on)]
     if overshoot:
         # the pin's edge couples into the held output
@@ -92,34 +93,41 @@ def disable_rows(on=4e-4, dip=False, overshoot=False, tail=0.0):
     times = [k * 0.25e-12 for k in range(2001)]
     en = [characterise.value_at([0, T0, T0 + 100e-12, 1], [1.2, 1.2, 0.0, 0.0], t) for t in times]
     current = [characterise.value_at([t for t, _ in corners], [v for _, v in corners], t) for t in times]
-    return list(zip(times, en, current))
+    pulled = [characterise.value_at([0, T0 + 60e-12, T0 + 107.5e-12, 1], [0.03, 0.03, 0.6, 0.6], t) for t in times]
+    return list(zip(times, en, current, pulled))
 
 
-NAMES = ["v(en)", "i(vhold)"]
+NAMES = ["v(en)", "i(vhold)", "v(z_pull)"]
+
+
+def current_delay(waves):
+    return characterise.disable_figures(waves["time"], waves["v(en)"], waves["i(vhold)"], T0, 1.2)["current_delay"]
 
 
 def test_disable_times_by_hand():
     waves = check.waveforms(waves_text(NAMES, disable_rows()), NAMES, "here")
-    times = check.disable_times(waves, "EN", 1.2, "here")
-    # EN crosses 50 % at T0 + 50 ps; after it the output receives 30 ps + 40 ps / 2 of the on
-    # current; a straight 40 ps fall has a 20 to 80 % time of 24 ps
-    assert times["delay"] == pytest.approx(50e-12, rel=1e-4)
+    times = check.disable_times(waves, "EN", "Z", 0, 1.2, "here")
+    # the pulled Z passes 0.27 V at T0 + 80 ps, 30 ps after EN's 50 %
+    assert times["delay"] == pytest.approx(30e-12, abs=1e-15)
+    # after EN's 50 % the held output receives 30 ps + 40 ps / 2 of the on current; a straight 40 ps
+    # fall has a 20 to 80 % time of 24 ps
+    assert current_delay(waves) == pytest.approx(50e-12, rel=1e-4)
     assert times["turn_off"] == pytest.approx(24e-12, rel=1e-3)
 
 
 def test_overshoot_before_the_crossing_is_left_out():
     waves = check.waveforms(waves_text(NAMES, disable_rows(overshoot=True)), NAMES, "here")
-    times = check.disable_times(waves, "EN", 1.2, "here")
-    assert times["delay"] == pytest.approx(50e-12, rel=1e-4)
+    times = check.disable_times(waves, "EN", "Z", 0, 1.2, "here")
+    assert current_delay(waves) == pytest.approx(50e-12, rel=1e-4)
     assert times["turn_off"] == pytest.approx(24e-12, rel=1e-3)
 
 
 def test_dip_that_comes_back_counts_its_charge():
     waves = check.waveforms(waves_text(NAMES, disable_rows(dip=True)), NAMES, "here")
-    times = check.disable_times(waves, "EN", 1.2, "here")
+    times = check.disable_times(waves, "EN", "Z", 0, 1.2, "here")
     # integral of f from T0 + 50 ps: 30 + 2.5 + 1.875 + 6.25 + 5 ps;
     # integral of f (1 - f) over the four straight pieces: 5/6 + 0.9375 + 2.2917 + 3.3333 ps, times 3.6
-    assert times["delay"] == pytest.approx(45.625e-12, rel=1e-4)
+    assert current_delay(waves) == pytest.approx(45.625e-12, rel=1e-4)
     assert times["turn_off"] == pytest.approx(3.6 * 7.3958e-12, rel=1e-3)
 
 
@@ -127,16 +135,23 @@ def test_dip_that_comes_back_counts_its_charge():
 def test_driver_that_never_turns_off_fails(tail, holds):
     waves = check.waveforms(waves_text(NAMES, disable_rows(tail=tail)), NAMES, "here")
     if holds:
-        check.disable_times(waves, "EN", 1.2, "here")
+        check.disable_times(waves, "EN", "Z", 0, 1.2, "here")
     else:
         with pytest.raises(CheckError, match="still carries"):
-            check.disable_times(waves, "EN", 1.2, "here")
+            check.disable_times(waves, "EN", "Z", 0, 1.2, "here")
 
 
 def test_edge_without_current_fails():
     waves = check.waveforms(waves_text(NAMES, disable_rows(on=0.0)), NAMES, "here")
     with pytest.raises(CheckError, match="no current flows"):
-        check.disable_times(waves, "EN", 1.2, "here")
+        check.disable_times(waves, "EN", "Z", 0, 1.2, "here")
+
+
+def test_pulled_output_far_from_the_rail_it_drives_fails():
+    # with A high the driver must hold Z near 1.2 V, and this Z sits at 0.03 V
+    waves = check.waveforms(waves_text(NAMES, disable_rows()), NAMES, "here")
+    with pytest.raises(CheckError, match="holds the output"):
+        check.disable_times(waves, "EN", "Z", 1, 1.2, "here")
 
 
 # The larger of the side states

@@ -336,3 +336,42 @@ def test_passive_energy_against_hand_sum():
     low, high = PASSIVE_BAND
     assert low <= ratio <= high, (f"{PASSIVE_CELL} A: the table's {table * 1e15:.2f} fJ a cycle against "
                                   f"{estimate * 1e15:.2f} fJ by hand (ratio {ratio:.3f}, band {low} to {high})")
+
+
+# The hand-over measure on the kit's own three-state buffer
+# sg13g2_ebufn_2 from the kit's SPICE, run through our disable deck at the drive of its name, against
+# the kit's disable tables at one of their slews. The two differ in netlist and in definition, so the
+# figures are printed for doc/characterisation.md and only what any definition must give is asserted:
+# 0 to Z goes through the TE_B inverter to the NMOS stack while TE_B turns the PMOS stack off itself,
+# so 0 to Z is the slower edge in both.
+EBUFN = {"pins": {"A": "input", "TE_B": "input", "Z": "output"}, "function": {"Z": "A"},
+         "three_state": {"Z": "TE_B"}}
+EBUFN_SLEW_NS = 0.0966
+EBUFN_DRIVE = 2.0
+
+
+def test_ebufn_disable_beside_the_kit(tmp_path):
+    kit_spice = runner.kit()[1] / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    kit_lib = runner.kit()[1] / "libs.ref" / "sg13g2_stdcell" / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
+    (tmp_path / "sg13g2_ebufn_2.spice").write_text(need(kit_spice, "the kit is not installed").read_text())
+    grid = characterise.Grid([EBUFN_SLEW_NS], [0.01], EBUFN_SLEW_NS, 0.01, EBUFN_DRIVE)
+    condition = characterise.corner("tt")
+    jobs, _ = characterise.cell_jobs("sg13g2_ebufn_2", EBUFN, condition, runner.kit()[1], tmp_path, grid,
+                                     leakage=False)
+    results = characterise.run_jobs([job for job in jobs if job.key[0] == "three_state_disable"], RUNS)
+    arc = next(a for a in syntax.cell_arcs("sg13g2_ebufn_2", EBUFN) if a.kind == "three_state_disable")
+    ours = {kind: rows[0][0] for kind, rows in characterise.disable_tables(arc, grid, results, "sg13g2_ebufn_2").items()}
+
+    library = syntax.read_liberty(need(kit_lib, "the kit is not installed"))
+    theirs = {}
+    for kind in ("cell_rise", "cell_fall"):
+        slews, loads, rows = syntax.arc_table(library, "sg13g2_ebufn_2", "Z", "TE_B", kind, kit_lib,
+                                              "three_state_disable")
+        theirs[kind] = syntax.table_entry(slews, loads, rows, EBUFN_SLEW_NS, loads[0], kit_lib) * 1e-9
+    figures = "; ".join(f"{name}: ours {ours[kind] * 1e12:.1f} ps, kit {theirs[kind] * 1e12:.1f} ps, "
+                        f"ratio {ours[kind] / theirs[kind]:.2f}"
+                        for name, kind in (("0 to Z", "cell_rise"), ("1 to Z", "cell_fall")))
+    print(f"\nsg13g2_ebufn_2 TE_B disable at {EBUFN_SLEW_NS} ns, tt, "
+          f"{characterise.pull_ohm(EBUFN_DRIVE) / 1e3:g} kohm pull: {figures}")
+    assert ours["cell_rise"] > ours["cell_fall"] > 0, figures
+    assert theirs["cell_rise"] > theirs["cell_fall"] > 0, figures

@@ -10,7 +10,7 @@ module swd_slicecc_1 (A, EN, Z);
     // cell_rise and cell_fall at 0.05 ns input slew and 0.04 pF load
     // enable pins: (0-1, 1-0, 0-z, z-1, 1-z, z-0) from the enable and disable arcs
     (A => Z) = (0.170, 0.160);
-    (EN => Z) = (0.135, 0.080, -0.003, 0.135, 0.040, 0.080);
+    (EN => Z) = (0.135, 0.080, 0.038, 0.135, 0.121, 0.080);
   endspecify
 endmodule
 `endcelldefine

@@ -10,7 +10,7 @@ module swd_slicecc_4 (A, EN, Z);
     // cell_rise and cell_fall at 0.05 ns input slew and 0.16 pF load
     // enable pins: (0-1, 1-0, 0-z, z-1, 1-z, z-0) from the enable and disable arcs
     (A => Z) = (0.178, 0.155);
-    (EN => Z) = (0.209, 0.080, -0.003, 0.209, 0.072, 0.080);
+    (EN => Z) = (0.209, 0.080, 0.046, 0.209, 0.164, 0.080);
   endspecify
 endmodule
 `endcelldefine

@@ -10,7 +10,7 @@ module swd_slicesg_1 (A, EN, Z);
     // cell_rise and cell_fall at 0.05 ns input slew and 0.04 pF load
     // enable pins: (0-1, 1-0, 0-z, z-1, 1-z, z-0) from the enable and disable arcs
     (A => Z) = (0.142, 0.145);
-    (EN => Z) = (0.142, 0.174, 0.061, 0.142, 0.032, 0.174);
+    (EN => Z) = (0.142, 0.174, 0.099, 0.142, 0.078, 0.174);
   endspecify
 endmodule
 `endcelldefine

@@ -10,7 +10,7 @@ module swd_slicesg_2 (A, EN, Z);
     // cell_rise and cell_fall at 0.05 ns input slew and 0.08 pF load
     // enable pins: (0-1, 1-0, 0-z, z-1, 1-z, z-0) from the enable and disable arcs
     (A => Z) = (0.137, 0.144);
-    (EN => Z) = (0.139, 0.188, 0.077, 0.139, 0.032, 0.188);
+    (EN => Z) = (0.139, 0.188, 0.114, 0.139, 0.075, 0.188);
   endspecify
 endmodule
 `endcelldefine

@@ -10,7 +10,7 @@ module swd_slicesg_4 (A, EN, Z);
     // cell_rise and cell_fall at 0.05 ns input slew and 0.16 pF load
     // enable pins: (0-1, 1-0, 0-z, z-1, 1-z, z-0) from the enable and disable arcs
     (A => Z) = (0.137, 0.140);
-    (EN => Z) = (0.139, 0.209, 0.100, 0.139, 0.032, 0.209);
+    (EN => Z) = (0.139, 0.209, 0.138, 0.139, 0.073, 0.209);
   endspecify
 endmodule
 `endcelldefine

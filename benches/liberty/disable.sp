@@ -1,9 +1,10 @@
 * Liberty disable arc of @cell: @pin turns @output off with @side, at @corner
-* @output is held at @hold V, so the driver carries a large current until it turns off, and the
-* load of the grid does not matter. i(vhold) is the current that the cell drives into @output.
+* Each slew runs twice, with alterparam choosing the path that is closed. The held run ties @output
+* to @hold V through rhold, so the driver carries a large current into vhold until it turns off.
+* The hand-over run pulls @output toward @rail V through rpull, as the next driver of a bus would.
 @models
 .temp @temp
-.param vdd=@vdd ramp=0.1n vstart=0 vend=@vdd
+.param vdd=@vdd ramp=0.1n vstart=0 vend=@vdd rhold=1e-3 rpull=1e12
 .include @netlist
 
 xdut @ports @cell
@@ -11,7 +12,10 @@ vvdd VDD 0 {vdd}
 vvss VSS 0 0
 vpin @pin 0 pwl(0 {vstart} @t1 {vstart} {@t1 + ramp} {vend})
 @side_sources
-vhold @output 0 @hold
+rhold @output held {rhold}
+vhold held 0 @hold
+rpull @output pulled {rpull}
+vpull pulled 0 @rail
 
 .option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-18
 .control

@@ -219,36 +219,63 @@ def arc_deck(cell, arc, side, state, grid, condition, kit_root, netlist_name, po
                                **_deck_words(cell, arc.pin, arc.output, side, condition, kit_root, netlist_name, ports))
 
 
-# The disable arc: the output is held at half the supply, so that the driver carries a large
-# current i_on until it turns off, and f is that current over i_on. The delay is the charge that
-# still reaches the held output after the pin's 50 % crossing, over i_on: the time a driver that
-# stopped at once would have gone on for. The transition is 3.6 times the integral of f (1 - f),
-# with f clipped to 0 .. 1, which is the 20 to 80 % time of a current that falls along a straight
-# line. The edges of the pin and of the nets it drives couple into the held output too, so the
-# current overshoots during a fast edge and dips after it; both figures are integrals, which move
-# smoothly with the slew through such bumps, where a threshold crossing jumps. Neither depends on
-# the load, which the held output does not see.
+# The disable arc, as a bus hand-over: the enabled driver holds the output while a resistor pulls it
+# toward the other rail, as the next driver of the bus would, and the delay runs from the pin's 50 %
+# crossing to the last time the output passes HANDOVER_SHARE of the supply away from the level it
+# held. The last crossing, not the first, because the pin's edge couples into the output and can
+# kick it across the threshold and back before the driver has let go. The pull is HANDOVER_PULL_OHM
+# over the cell's drive, so that it keeps to the same share of every drive's strength, as the loads
+# of the grid do. At 20 % the driver has fallen to a quarter of the pull's strength; at 10 % the
+# clocked slice's output, which creeps up while EN slows the NMOS next to it, met the threshold
+# during the creep, and the delay rose and fell again between two slews of the grid. The enabled
+# driver must hold the output within half the share of its rail, and the output must end twice the
+# share away from the level it held, or the run does not show a hand-over.
+HANDOVER_PULL_OHM = 100e3
+HANDOVER_SHARE = 0.2
+HANDOVER_HOLD_SHARE = HANDOVER_SHARE / 2
+HANDOVER_LEAVE_SHARE = 2 * HANDOVER_SHARE
+# The transition comes from a second run, in which the output is held at half the supply, so that
+# the driver carries a large current i_on until it turns off, and f is that current over i_on. The
+# transition is 3.6 times the integral of f (1 - f), with f clipped to 0 .. 1, which is the 20 to
+# 80 % time of a current that falls along a straight line. The charge that still reaches the held
+# output after the pin's 50 % crossing, over i_on, is the current's delay, which the Liberty held
+# before the hand-over and which we still report beside it. Neither run sees the grid's load, so a
+# disable table holds one value for every load.
 HOLD_SHARE = 0.5
 TURN_OFF_SCALE = (SLEW_HIGH_PCT - SLEW_LOW_PCT) / 100 * 6
-DISABLE_FIELDS = ("delay", "turn_off", "q_pin")
+OPEN_OHM = 1e12
+SHORT_OHM = 1e-3
+DISABLE_FIELDS = ("delay", "current_delay", "turn_off", "q_pin")
 DISABLE_WAVES = ("v({pin})", "i(vhold)", "i(vpin)")
+HANDOVER_WAVES = ("v({pin})", "v({output})")
 
 
-def disable_lines(index, slew_ns, pin, edge, vdd):
+def pull_ohm(drive):
+    return HANDOVER_PULL_OHM / drive
+
+
+def disable_lines(index, slew_ns, pin, output, edge, vdd, pull):
     ramp, after, step, stop = run_times(slew_ns, 0.0, 1.0)
     start, end, _ = _edge_levels(edge, vdd)
-    waves = " ".join(name.format(pin=pin) for name in DISABLE_WAVES)
-    return [f"alterparam ramp={ramp:.6g}", f"alterparam vstart={start:g}", f"alterparam vend={end:g}", "reset",
-            f"tran {step:.4g} {stop:.6g} 0 {step:.4g}", f"wrdata disable_{index}.txt {waves}", "destroy all"]
+    held = " ".join(name.format(pin=pin) for name in DISABLE_WAVES)
+    handover = " ".join(name.format(pin=pin, output=output) for name in HANDOVER_WAVES)
+    return [f"alterparam ramp={ramp:.6g}", f"alterparam vstart={start:g}", f"alterparam vend={end:g}",
+            f"alterparam rhold={SHORT_OHM:g}", f"alterparam rpull={OPEN_OHM:g}", "reset",
+            f"tran {step:.4g} {stop:.6g} 0 {step:.4g}", f"wrdata disable_{index}.txt {held}", "destroy all",
+            f"alterparam rhold={OPEN_OHM:g}", f"alterparam rpull={pull:.6g}", "reset",
+            f"tran {step:.4g} {stop:.6g} 0 {step:.4g}", f"wrdata handover_{index}.txt {handover}", "destroy all"]
 
 
-def disable_deck(cell, arc, side, slews, condition, kit_root, netlist_name, ports):
+def disable_deck(cell, arc, side, level, grid, condition, kit_root, netlist_name, ports):
+    """Both runs of a disable arc at every slew; level is the one that the output holds until the pin's edge."""
     vdd = condition["vdd"]
+    pull = pull_ohm(grid.drive)
     points = []
-    for index, slew in enumerate(slews):
-        points += disable_lines(index, slew, arc.pin, arc.edge, vdd)
+    for index, slew in enumerate(grid.slews):
+        points += disable_lines(index, slew, arc.pin, arc.output, arc.edge, vdd, pull)
     template = DeckTemplate((BENCHES / "disable.sp").read_text())
-    return template.substitute(hold=f"{vdd * HOLD_SHARE:g}", points="\n".join(points),
+    return template.substitute(hold=f"{vdd * HOLD_SHARE:g}", rail=f"{0 if level else vdd:g}",
+                               points="\n".join(points),
                                **_deck_words(cell, arc.pin, arc.output, side, condition, kit_root, netlist_name, ports))
 
 
@@ -391,8 +418,36 @@ def crossing(time, values, level, after):
     raise LibertyError(f"the waveform never passes {level:.4g}")
 
 
+def last_crossing(time, values, level):
+    """The last time that values pass through level, by linear interpolation."""
+    for k in reversed(range(len(time) - 1)):
+        low, high = values[k] - level, values[k + 1] - level
+        if low == high or (low > 0 and high > 0) or (low < 0 and high < 0):
+            continue
+        return time[k] + (time[k + 1] - time[k]) * low / (low - high)
+    raise LibertyError(f"the waveform never passes {level:.4g}")
+
+
+def handover_delay(time, pin_wave, output_wave, start, vdd, level):
+    """Delay of one disable edge as a bus hand-over (see HANDOVER_SHARE); negative where the output
+    leaves before the pin's 50 % crossing."""
+    rail = vdd if level else 0.0
+    away = -1 if level else 1
+    held = value_at(time, output_wave, start)
+    if not abs(held - rail) <= HANDOVER_HOLD_SHARE * vdd:
+        raise LibertyError(f"the driver holds the output at {held:.4g} V against the pull, "
+                           f"{abs(held - rail) / vdd:.1%} of the supply from its rail (at most "
+                           f"{HANDOVER_HOLD_SHARE:.0%})")
+    moved = (output_wave[-1] - held) * away
+    if not moved >= HANDOVER_LEAVE_SHARE * vdd:
+        raise LibertyError(f"the output ends {moved / vdd:.1%} of the supply away from the level it held, "
+                           f"short of {HANDOVER_LEAVE_SHARE:.0%}, so the driver has not let go within the run")
+    edge_at = crossing(time, pin_wave, vdd * DELAY_PCT / 100, start)
+    return last_crossing(time, output_wave, held + away * HANDOVER_SHARE * vdd) - edge_at
+
+
 def disable_figures(time, pin_wave, current, start, vdd):
-    """Delay and transition of one disable edge from the held output's current (see HOLD_SHARE)."""
+    """Current's delay and transition of one disable edge from the held output's current (see HOLD_SHARE)."""
     on = value_at(time, current, start)
     if on == 0:
         raise LibertyError("no current flows into the held output before the edge")
@@ -403,25 +458,31 @@ def disable_figures(time, pin_wave, current, start, vdd):
     edge_at = crossing(time, pin_wave, vdd * DELAY_PCT / 100, start)
     clipped = [min(1.0, max(0.0, f)) for f in share]
     spread = integral(time, [f * (1 - f) for f in clipped], start, time[-1])
-    return {"delay": integral(time, share, edge_at, time[-1]), "turn_off": TURN_OFF_SCALE * spread}
+    return {"current_delay": integral(time, share, edge_at, time[-1]), "turn_off": TURN_OFF_SCALE * spread}
 
 
-def disable_rows(files, pin, count, vdd, where):
-    """[delay, turn_off, q_pin] for each slew of a disable deck, from the waveforms it wrote."""
+def disable_rows(files, pin, output, level, count, vdd, where):
+    """A row of DISABLE_FIELDS for each slew of a disable deck, from the waveforms it wrote."""
     rows = []
-    names = [name.format(pin=pin) for name in DISABLE_WAVES]
+    held_names = [name.format(pin=pin) for name in DISABLE_WAVES]
+    handover_names = [name.format(pin=pin, output=output) for name in HANDOVER_WAVES]
     for index in range(count):
-        name = f"disable_{index}.txt"
-        if name not in files:
-            raise LibertyError(f"{where}: ngspice wrote no {name}")
-        waves = read_waveforms(files[name], names, f"{where}, {name}")
-        time = waves["time"]
-        try:
-            figures = disable_figures(time, waves[names[0].lower()], waves["i(vhold)"], T1, vdd)
-        except LibertyError as error:
-            raise LibertyError(f"{where}, {name}: {error}") from None
-        q_pin = integral(time, waves["i(vpin)"], T1, time[-1])
-        rows.append([figures["delay"], figures["turn_off"], q_pin])
+        figures = {}
+        for name, names in ((f"disable_{index}.txt", held_names), (f"handover_{index}.txt", handover_names)):
+            if name not in files:
+                raise LibertyError(f"{where}: ngspice wrote no {name}")
+            waves = read_waveforms(files[name], names, f"{where}, {name}")
+            time = waves["time"]
+            try:
+                if name.startswith("disable"):
+                    figures.update(disable_figures(time, waves[names[0].lower()], waves["i(vhold)"], T1, vdd))
+                    figures["q_pin"] = integral(time, waves["i(vpin)"], T1, time[-1])
+                else:
+                    figures["delay"] = handover_delay(time, waves[names[0].lower()], waves[names[1].lower()], T1,
+                                                      vdd, level)
+            except LibertyError as error:
+                raise LibertyError(f"{where}, {name}: {error}") from None
+        rows.append([figures[field_name] for field_name in DISABLE_FIELDS])
     return rows
 
 
@@ -538,12 +599,13 @@ def cell_jobs(cell, entry, condition, kit_root, extracted=EXTRACTED, grid=None, 
         for side, state in arc.states:
             where = f"{cell} {arc.pin} {ARC_WORDS[arc.kind]}({state_name(side)}) {condition['name']}"
             if arc.kind == "three_state_disable":
-                deck = disable_deck(cell, arc, side, grid.slews, condition, kit_root, netlist.name, ports)
+                deck = disable_deck(cell, arc, side, state, grid, condition, kit_root, netlist.name, ports)
                 count = len(grid.slews)
                 jobs.append(Job(arc.key(cell, side), where, {netlist.name: netlist_text, "disable.sp": deck},
-                                "disable.sp", lambda result, where=where, pin=arc.pin, count=count: disable_rows(
-                                    result[1], pin, count, condition["vdd"], where),
-                                tuple(f"disable_{index}.txt" for index in range(count))))
+                                "disable.sp", lambda result, where=where, arc=arc, level=state, count=count:
+                                disable_rows(result[1], arc.pin, arc.output, level, count, condition["vdd"], where),
+                                tuple(f"{kind}_{index}.txt" for index in range(count)
+                                      for kind in ("disable", "handover"))))
             else:
                 deck = arc_deck(cell, arc, side, state, grid, condition, kit_root, netlist.name, ports)
                 add(arc.key(cell, side), where, "arc.sp", deck, len(grid.slews) * len(grid.loads),
@@ -826,4 +888,22 @@ def characterise(cells, corner_names, out_root, runs=RUNS, parallel=None, extrac
         models = [build_model(cell, catalogue[cell], grids[cell], mine, condition["vdd"], lef_folder)
                   for cell in cells]
         written.append(write_library(library_path(out_root, condition), condition, models))
+        for cell in cells:
+            for line in disable_summary(cell, catalogue[cell], grids[cell], mine, condition["name"]):
+                print(line, file=out)
     return written
+
+
+def disable_summary(cell, entry, grid, results, corner_name):
+    """A line for each disable edge at the nominal slew: the hand-over delay beside the current's."""
+    index = grid.slews.index(grid.nominal_slew)
+    lines = []
+    for arc in cell_arcs(cell, entry):
+        if arc.kind != "three_state_disable":
+            continue
+        for side, level in arc.states:
+            row = dict(zip(DISABLE_FIELDS, results[arc.key(cell, side)][index]))
+            lines.append(f"lib: {cell}/{corner_name} {arc.pin} disables {arc.output} from {level} "
+                         f"({state_name(side)}) at {grid.nominal_slew:g} ns: hand-over {row['delay'] * 1e12:.1f} ps, "
+                         f"current {row['current_delay'] * 1e12:.1f} ps, turn-off {row['turn_off'] * 1e12:.1f} ps")
+    return lines

@@ -4,8 +4,8 @@
 capacitance of every three-state pin and every point of its disable tables, and compares them with
 the Liberty of each corner. Its decks are written apart from the characteriser's: ngspice only
 writes the waveforms, and the charges, crossings and delays are worked out here in Python. The
-definitions (the held output, the turn-off as the mean of the current's fall) are the
-characteriser's, which doc/characterisation.md states.
+definitions (the hand-over delay on a pulled output, the turn-off time of the current into a held
+one) are the characteriser's, which doc/characterisation.md states.
 """
 
 import itertools
@@ -16,8 +16,8 @@ from pathlib import Path
 
 from .. import runner
 from ..kit import load_catalogue
-from .characterise import (EXTRACTED, HOLD_SHARE, characterised_cells, corner, disable_figures, integral,
-                           load_grid, model_lines, ramp_s, read_waveforms, subckt_ports)
+from .characterise import (EXTRACTED, HOLD_SHARE, characterised_cells, corner, disable_figures, handover_delay,
+                           integral, load_grid, model_lines, pull_ohm, ramp_s, read_waveforms, subckt_ports)
 from .syntax import (LibertyError, arc_table, cell_arcs, cell_group, disabled_states, library_path,
                      own_load, read_liberty, state_name, table_entry)
 
@@ -28,6 +28,8 @@ DELAY_SHARE, DELAY_FLOOR_S = 0.05, 2e-12
 RUNS = runner.RUNS / "liberty_check"
 T0 = 0.1e-9
 SETTLE_S = 1e-9
+# Past the edge of a disable run, longer than the characteriser's 0.3 ns
+DISABLE_SETTLE_S = 0.5e-9
 STEP_S = 0.5e-12
 CAPACITANCES = ("rise_capacitance", "fall_capacitance", "capacitance")
 
@@ -80,15 +82,23 @@ def offstate_deck(cell, pin, side, slew_ns, condition, kit_root, netlist):
                              **_common(cell, side, condition, kit_root, netlist))
 
 
-def disable_deck(cell, output, pin, rising, side, slew_ns, condition, kit_root, netlist):
+def disable_deck(cell, output, pin, rising, side, level, slew_ns, pull, condition, kit_root, netlist):
+    """Two copies of the cell on one pin edge: xdut with its output held, xpull with its output pulled."""
     vdd, edge = condition["vdd"], ramp_s(slew_ns)
     start, end = (0, vdd) if rising else (vdd, 0)
+    common = _common(cell, side, condition, kit_root, netlist)
+    ports = common["ports"].split()
+    pulled = " ".join(f"{output}_pull" if port == output else port for port in ports)
     sources = (f"vpin {pin} 0 pulse({start:g} {end:g} {T0:g} {edge:g} {edge:g} 1 2)\n"
                "* the output is held, so the driver's current flows into vhold until it turns off\n"
-               f"vhold {output} 0 {vdd * HOLD_SHARE:g}")
+               f"vhold {output} 0 {vdd * HOLD_SHARE:g}\n"
+               "* the second copy hands its output over to a resistor toward the other rail\n"
+               f"xpull {pulled} {cell}\n"
+               f"rpull {output}_pull rail {pull:g}\n"
+               f"vrail rail 0 {0 if level else vdd:g}")
     return CHECK_DECK.format(title=f"{pin} disables {output} of {cell} with {state_name(side)}, {slew_ns:g} ns slew",
-                             sources=sources, stop=f"{T0 + edge + SETTLE_S:g}",
-                             waves=f"disable.txt v({pin}) i(vhold)", **_common(cell, side, condition, kit_root, netlist))
+                             sources=sources, stop=f"{T0 + edge + DISABLE_SETTLE_S:g}",
+                             waves=f"disable.txt v({pin}) i(vhold) v({output}_pull)", **common)
 
 
 # Waveforms
@@ -113,12 +123,16 @@ def offstate_charges(waves, slew_ns, vdd, where):
     return {"rise": rise, "fall": fall}
 
 
-def disable_times(waves, pin, vdd, where):
-    """Delay and transition of a disable edge by the characteriser's definition, on this deck's waveform."""
+def disable_times(waves, pin, output, level, vdd, where):
+    """Hand-over delay and turn-off time of a disable edge by the characteriser's definitions, on this deck's
+    waveforms."""
+    time = waves["time"]
     try:
-        return disable_figures(waves["time"], waves[f"v({pin.lower()})"], waves["i(vhold)"], T0, vdd)
+        delay = handover_delay(time, waves[f"v({pin.lower()})"], waves[f"v({output.lower()}_pull)"], T0, vdd, level)
+        turn_off = disable_figures(time, waves[f"v({pin.lower()})"], waves["i(vhold)"], T0, vdd)["turn_off"]
     except LibertyError as error:
         raise CheckError(f"{where}: {error}") from None
+    return {"delay": delay, "turn_off": turn_off}
 
 
 # Measuring
@@ -173,11 +187,13 @@ def measure(expected, condition, grid_of, extracted=EXTRACTED, runs=RUNS, parall
             for (side, level), (index, slew) in itertools.product(arc.states, enumerate(grid.slews)):
                 where = f"{item.cell}/{condition['name']} {arc.pin} disables {item.output} with {state_name(side)} " \
                         f"at {slew:g} ns"
-                deck = disable_deck(item.cell, item.output, arc.pin, rising, side, slew, condition, kit_root, netlist)
+                deck = disable_deck(item.cell, item.output, arc.pin, rising, side, level, slew, pull_ohm(grid.drive),
+                                    condition, kit_root, netlist)
                 jobs.append((("disable", item.cell, item.output, arc.pin, tuple(side.items()), level, index), where,
                              {netlist.name: text, "disable.sp": deck}, "disable.sp", "disable.txt",
-                             lambda waves, where=where, pin=arc.pin: disable_times(
-                                 waveforms(waves, [f"v({pin})", "i(vhold)"], where), pin, vdd, where)))
+                             lambda waves, where=where, pin=arc.pin, output=item.output, level=level: disable_times(
+                                 waveforms(waves, [f"v({pin})", "i(vhold)", f"v({output}_pull)"], where),
+                                 pin, output, level, vdd, where)))
     folders = runner.WorkerFolders(runs, min(parallel or runner.workers(), len(jobs)) or 1)
 
     def work(files, deck, output, parse):
