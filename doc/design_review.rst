@@ -5,7 +5,7 @@ Design review
 This table holds the findings of the plan's design review (DR1 to DR13), of a second reading of
 the plan (DR14 to DR17, nothing simulated yet), of a review of the DR14 to DR17 changes (DR18 to
 DR22, one case run as a model and the rest worked by hand) and of benches and blocks run while the
-cells were built (CS1 to CS8), with the fix for each and where it stands.
+cells were built (CS1 to CS10), with the fix for each and where it stands.
 Severity is high where a wrong ranking, a wrong figure or a short could ship without any check
 failing. A covering test that does not exist yet is named by its row key in ``signoff/pending``,
 which CI prints on every landing.
@@ -357,3 +357,29 @@ which CI prints on every landing.
      - Fixed. The summary is tested with unequal differences in three orders and the share against
        a hand value.
      - ``tests/test_liberty_check.py``.
+   * - CS9. Disable delays at or below zero
+     - The disable delay was the current's integral after EN's 50 % crossing. On the Liberty
+       committed at adb9c72, 0 to Z of ``swd_slicecc_1`` was at or below zero at 42 of 60 points at
+       tt and 54 of 60 at ss (least -3.35 and -5.45 ps), and the Verilog model carried -0.003 ns
+       for 0-z. A bus designer reads the arc as the time after which another driver may take the
+       net.
+     - medium
+     - Fixed. The delay is a hand-over: Z is pulled toward the other rail through 100 kOhm over the
+       drive, and the delay ends at the last time Z passes 20 % of the supply away from the level
+       it held. It is below zero only at ss in the clocked slices from 0 at 0.4 ns and slower,
+       where Z leaves before EN's 50 %. The current's integral stays as the transition's source and
+       is printed beside the hand-over at the nominal slew. ``sg13g2_ebufn_2`` through the same deck
+       is set beside the kit's tables in ``doc/characterisation.md``.
+     - ``tests/test_disable_handover.py`` (by hand, a kick across the threshold, a negative
+       delay, each limit just inside and just past, the slower side state in both orders in
+       ``tests/test_liberty.py``, missing and garbled waveforms), ``make liberty-check`` (its own
+       two-copy deck) and ``make lib-between``.
+   * - CS10. One Liberty module for four jobs
+     - ``src/swidri/liberty.py`` held 1.6k lines: function strings, decks, jobs, tables, the
+       Liberty writer and reader, and the comparisons with the kit and between grid points.
+     - low
+     - Fixed in 94e075e. ``src/swidri/liberty/`` holds ``syntax.py`` (functions, arcs, writer,
+       reader), ``characterise.py`` (decks, jobs, tables), ``compare.py`` (the kit, between points)
+       and ``check.py`` (our check of three-state outputs), with no change in behaviour.
+     - The Liberty that the split code wrote from the runs' cache at tt and ss was the same, byte
+       for byte, as ``lib/`` before the split.

@@ -86,34 +86,74 @@ A slice buffers A onto Z while EN is high and leaves Z floating while EN is low
 | energy | A to Z and EN to Z (enable) as for a row cell; the disable edge's energy is on EN (see Passive input energy) |
 | leakage | every state of A and EN; with EN low, Z floats at the operating point |
 
-A floating output has no voltage edge to measure, so the disable arc is measured on the current
-that the driver carries. `benches/liberty/disable.sp` holds Z at half the supply with a voltage
-source, so the enabled driver carries a large current i_on into it, and then EN falls. With
-f = i / i_on:
+### Disable arcs
 
-- the disable delay is the integral of f from EN's 50 % crossing to the end of the run: the charge
-  that still reaches Z after the crossing, over i_on, or how long a driver that stopped at once
-  would have gone on;
-- the disable transition is 3.6 times the integral of f (1 - f) over the run, with f clipped to
-  0 .. 1, which is the 20 to 80 % time of a current that falls along a straight line.
+A bus designer reads the disable arc as the time after which another driver may take the net, so
+we measure it as that hand-over. In the second run of each slew of `benches/liberty/disable.sp`
+the enabled slice holds Z while a resistor pulls Z toward the other rail, as the next driver of the
+bus would. The pull is 100 kOhm over the cell's drive, which is 25 kOhm for the x1 slices and
+6.25 kOhm for the x4 ones, so it takes the same share of every drive's strength, as the loads of
+the grid do. Against it the enabled x1 slices hold Z within 0.029 V of its rail at tt and within
+0.06 V (5.6 % of 1.08 V) at ss. Then EN falls, and the disable delay runs from EN's 50 % crossing
+to the last time Z passes 20 % of the supply away from the level it held. By then the driver has
+fallen to a quarter of the pull's strength.
 
-Both are integrals. A threshold on f, tried first (the last time f falls through 10 %), jumped with
-the slew: EN and the nets it drives couple into the held output, so f overshoots during a fast edge
-and dips below zero after it, and the crossing moved from one bump to another. The integrals move
-smoothly through such bumps. Neither figure depends on the load, which the held output does not
-see, so each row of a disable table holds one value for all its loads.
+A run is refused when the enabled driver holds Z 10 % or more of the supply away from its rail, or
+when Z ends less than 40 % away from the level it held. The output's own capacitance and the pull
+make a time constant of about 160 ps at every drive (25 kOhm and 6.44 fF for swd_slicecc_1), so
+even a driver that let go at once would show about 37 ps.
 
-The delay can be negative. In swd_slicecc_1 with A low, the NMOS enable devices are gated by EN
-itself, and most of their current has gone by the time EN crosses 50 % (-3.0 ps at the nominal
-point, tt). A high turns off through the ENB inverter (40.5 ps). In swd_slicesg_1 the NOR and NAND
-come between EN and the final pair, so both disable delays are positive (60.8 and 32.0 ps).
+Two choices come from a trial at 10 % of the supply, run at tt on the uncommitted tree and not
+kept. The crossing taken is the last one because EN's edge couples into Z and can throw it across
+a threshold and back before the driver has let go. With the first crossing, swd_slicecc_1 from 1
+gave -1.0 ps at 0.005 ns and 89.0 ps at 0.02 ns. The share is 20 % because in the clocked slices Z
+creeps away from 0 while EN slows the NMOS next to it, and at 10 % the creep met the threshold.
+The delay from 0 then rose from 26.3 ps at 0.02 ns to 28.85 ps at 0.035 ns and fell to 26.0 ps at
+0.05 ns, and `make lib-between` found the table 2.7 ps off between those two slews.
+
+The disable transition comes from the first run, in which Z is held at half the supply by a voltage
+source, so that the enabled driver carries a large current i_on into it until it turns off. With
+f = i / i_on, the transition is 3.6 times the integral of f (1 - f) over the run, with f clipped to
+0 .. 1, which is the 20 to 80 % time of a current that falls along a straight line. The charge that
+still reaches Z after EN's 50 % crossing, over i_on, is the current's delay. It was the Liberty's
+disable delay until the hand-over replaced it, and `make lib` still prints it beside the hand-over
+at the nominal slew. Neither run sees the grid's load, so each row of a disable table holds one
+value for all its loads.
+
+The hand-over delay is below zero only at ss, in the clocked slices from 0 (A low) at 0.4 ns and
+slower. There the NMOS next to Z is gated by EN itself, and as EN falls toward 50 % the pull wins
+before EN gets there. In swd_slicecc_1 at 0.8 ns, Z passes 0.257 V (0.041 V held plus 0.216 V)
+54.9 ps before EN's 50 % crossing, while EN is still at 0.584 V, and Z is at 0.375 V by the time EN
+reaches 0.54 V. The table holds -54.9 ps there. From 1 (A high) the clocked slice turns off through
+the ENB inverter, which drives the gates of all four PMOS stacks, and is the slow edge. In the
+split-gate slices the NOR and NAND lie between EN and the final pair, so every hand-over delay is
+positive and grows with the slew.
+
+At the nominal slew (0.05 ns), tt, as `make lib` printed it at 817a3fb:
+
+| cell | hand-over 0-Z / 1-Z (ps) | current's delay 0-Z / 1-Z (ps) | transition 0-Z / 1-Z (ps) |
+|---|---|---|---|
+| swd_slicecc_1 | 38.4 / 121.0 | -3.0 / 40.5 | 28.6 / 38.7 |
+| swd_slicecc_2 | 42.4 / 134.7 | -3.1 / 52.0 | 29.5 / 47.3 |
+| swd_slicecc_4 | 45.9 / 164.1 | -3.2 / 72.4 | 31.1 / 66.1 |
+| swd_slicesg_1 | 99.1 / 77.8 | 60.8 / 32.0 | 16.4 / 25.1 |
+| swd_slicesg_2 | 113.9 / 75.1 | 77.4 / 31.8 | 19.4 / 24.3 |
+| swd_slicesg_4 | 137.9 / 73.0 | 100.3 / 31.8 | 25.1 / 24.2 |
+
+The kit's sg13g2_ebufn_2, run from the kit's SPICE through the same deck with the pull of its
+name's drive (50 kOhm), gives 139.5 ps from 0 and 115.1 ps from 1 at the kit's slew of 0.0966 ns,
+where the kit's tables give 74.3 and 27.6 ps (test `test_ebufn_disable_beside_the_kit` of
+`tests/test_liberty_hand.py`, at 817a3fb). Both put 0 to Z, which goes through the TE_B inverter, as
+the slower edge. Our figures are 1.9 and 4.2 times the kit's. The kit's Liberty does not state its disable measure,
+and its 1 to Z table stays at 27.6 ps from 0.019 to 0.17 ns, where a PMOS that TE_B turns off
+itself can only let go later as the slew grows.
 
 At the nominal point (0.05 ns, 0.04 pF of external load), tt:
 
-| cell | area (um2) | Z off (fF) | C_A (fF) | C_EN (fF) | A to Z rise / fall (ps) | enable rise / fall (ps) | disable 0-Z / 1-Z (ps) | leakage (pW) |
+| cell | area (um2) | Z off (fF) | C_A (fF) | C_EN (fF) | A to Z rise / fall (ps) | enable rise / fall (ps) | hand-over 0-Z / 1-Z (ps) | leakage (pW) |
 |---|---|---|---|---|---|---|---|---|
-| swd_slicecc_1 | 23.59 | 6.44 | 3.54 | 8.60 | 170.3 / 160.4 | 135.3 / 80.3 | -3.0 / 40.5 | 270 |
-| swd_slicesg_1 | 21.77 | 3.90 | 7.04 | 6.61 | 142.1 / 144.9 | 142.2 / 173.8 | 60.8 / 32.0 | 239 |
+| swd_slicecc_1 | 23.59 | 6.44 | 3.54 | 8.60 | 170.3 / 160.4 | 135.3 / 80.3 | 38.4 / 121.0 | 270 |
+| swd_slicesg_1 | 21.77 | 3.90 | 7.04 | 6.61 | 142.1 / 144.9 | 142.2 / 173.8 | 99.1 / 77.8 | 239 |
 
 The split-gate slice puts half the off-state capacitance on Z: four drains on one contacted column
 a row, against eight stacked drains in the clocked slice. At ss the off-state capacitances are
@@ -311,12 +351,12 @@ changes shape as S slows down past the internal SB inverter. The 0.3 ns point wa
 row cells' grid at drive 4 the slices missed only in swd_slicecc_1's EN arcs: the enable rise
 transition and fall delay between 2 and 8 fF, and the disable transitions between 0.005 and
 0.02 ns. Without the 0.6 ns slew, the enable fall delay at 0.6 ns and 14 fF missed by 5.1 % (6.4 ps)
-at tt. With the slices' own grid above, `make lib-between` gave:
+at tt. With the slices' own grid above, `make lib-between` on the Liberty of 817a3fb gave:
 
 | corner | points | outside 5 % or 2 ps | largest relative error |
 |---|---|---|---|
-| tt | 2760 | 0 | 9.5 % (swd_slicecc_1 disable rise_transition, 0.0075 ns) |
-| ss | 2760 | 0 | 67.9 % (swd_slicecc_1 disable cell_rise, 0.7 ns; a delay near zero) |
+| tt | 4812 | 0 | 9.5 % (swd_slicecc_1 disable rise_transition, 0.0075 ns) |
+| ss | 4812 | 0 | 7.5 % (swd_slicecc_4 disable rise_transition, 0.0075 ns) |
 
 The largest relative errors lie on figures of a few ps, where the 2 ps floor applies. The disable
 tables count once for each load of a row, as a timer reads them.
@@ -381,8 +421,10 @@ simulation is not.
 - Off-state capacitance: Z driven up and then down by a PULSE at the nominal slew with EN low, in
   every state that floats Z; the charge into Z over each edge, divided by the supply, the larger
   over the states, against `rise_capacitance`, `fall_capacitance` and `capacitance` of Z.
-- Disable arcs: each slew of the grid and each level of A; the delay and transition of the
-  definition above, against every load of the four disable tables.
+- Disable arcs: each slew of the grid and each level of A, with two copies of the cell on one EN
+  pulse, one holding Z at half the supply and one pulled toward the other rail as above. The
+  hand-over delay of the pulled copy and the transition of the held one, against every load of the
+  four disable tables. The runs stop 0.5 ns after the edge.
 - Load index: every load of the disable tables, less Z's own capacitance, must be a load of the
   grid (see Load index of Z).
 
@@ -397,16 +439,17 @@ A failure names the cell and corner, the pin and the figure, such as
 `swd_slicecc_1/tt Z rise_capacitance: off-state capacitance 3.219 fF in Liberty, 6.438 fF in
 ngspice, beyond 5 %`. A missing Liberty, cell, pin, attribute or table, a garbled Liberty or
 waveform file, a missing extracted netlist or a driver that does not turn off fails the check too.
-On the Liberty of this issue it passed 972 of 972 points at tt and ss. The largest differences were
-0.02 % for the off-state capacitances and 0.64 ps for the disable figures (a 0 to Z transition
-of swd_slicecc_1 at ss of about 1 ps, at the fastest slew, where the 2 ps floor applies). The two decks sample their waveforms with different
-time steps: the characteriser's follows the ramp, and the check's is 0.5 ps.
+On the Liberty of `make lib` at 817a3fb it passed 2836 of 2836 points at tt and ss. The largest
+differences were 0.05 % for the off-state capacitances, 0.15 ps for the hand-over delays and
+1.28 ps for the transitions (swd_slicecc_4 from 1 at ss). The two decks sample their waveforms with
+different time steps: the characteriser's follows the ramp, and the check's is 0.5 ps.
 
 The locked fault `liberty_offstate_cap_halved` (`tests/faults/liberty_offstate_cap_halved.patch`)
 halves the off-state capacitance that the characteriser writes. In the copy that `signoff run`
 plants it in, `make lib` wrote 3.219 fF for swd_slicecc_1 at tt, and `make liberty-check` failed
 on all twelve capacitance figures (both slices, three attributes, two corners), each 50 % off,
-while the 960 disable points held.
+while the 960 disable points held. That run was made before the hand-over and the x2 and x4
+slices.
 
 ### Against a hand sum
 
