@@ -234,13 +234,13 @@ HANDOVER_PULL_OHM = 100e3
 HANDOVER_SHARE = 0.2
 HANDOVER_HOLD_SHARE = HANDOVER_SHARE / 2
 HANDOVER_LEAVE_SHARE = 2 * HANDOVER_SHARE
-# The transition comes from a second run, in which the output is held at half the supply, so that
-# the driver carries a large current i_on until it turns off, and f is that current over i_on. The
-# transition is 3.6 times the integral of f (1 - f), with f clipped to 0 .. 1, which is the 20 to
-# 80 % time of a current that falls along a straight line. The charge that still reaches the held
-# output after the pin's 50 % crossing, over i_on, is the current's delay, which the Liberty held
-# before the hand-over and which we still report beside it. Neither run sees the grid's load, so a
-# disable table holds one value for every load.
+# The transition comes from the other run of each slew, in which the output is held at half the
+# supply, so that the driver carries a large current i_on until it turns off, and f is that current
+# over i_on. The transition is 3.6 times the integral of f (1 - f), with f clipped to 0 .. 1, which
+# is the 20 to 80 % time of a current that falls along a straight line. The charge that still
+# reaches the held output after the pin's 50 % crossing, over i_on, is the current's delay, which
+# make lib prints beside the hand-over. Neither run sees the grid's load, so a disable table holds
+# one value for every load.
 HOLD_SHARE = 0.5
 TURN_OFF_SCALE = (SLEW_HIGH_PCT - SLEW_LOW_PCT) / 100 * 6
 OPEN_OHM = 1e12
