@@ -49,8 +49,10 @@ deck, its files, the `.spiceinit` and the simulator with the kit's models, so a 
 simulates only the runs whose inputs changed.
 A slice's Z is three-state: it carries `three_state : "!EN"`, its off-state capacitance (measured
 with EN low), the A to Z arcs and the enable and disable arcs from EN. STA adds that capacitance to
-the net, so the tables on Z are indexed by the external load plus it. The Verilog models take
-their specify delays from the tt Liberty, six of them for EN to Z.
+the net, so the tables on Z are indexed by the external load plus it. The disable delay is a bus
+hand-over: the time from EN's 50 % crossing until Z, pulled toward the other rail through
+100 kOhm over the cell's drive, has moved 20 % of the supply. The Verilog models take their specify
+delays from the tt Liberty, six of them for EN to Z.
 Input edges that switch no output (A of a disabled slice, EN falling, a mux's unselected data
 input, S while A0 and A1 agree) carry their energy on the input pin, in a table on the input slew
 alone.

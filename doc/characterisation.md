@@ -103,13 +103,14 @@ when Z ends less than 40 % away from the level it held. The output's own capacit
 make a time constant of about 160 ps at every drive (25 kOhm and 6.44 fF for swd_slicecc_1), so
 even a driver that let go at once would show about 37 ps.
 
-Two choices come from a trial at 10 % of the supply, run at tt on the uncommitted tree and not
-kept. The crossing taken is the last one because EN's edge couples into Z and can throw it across
-a threshold and back before the driver has let go. With the first crossing, swd_slicecc_1 from 1
-gave -1.0 ps at 0.005 ns and 89.0 ps at 0.02 ns. The share is 20 % because in the clocked slices Z
-creeps away from 0 while EN slows the NMOS next to it, and at 10 % the creep met the threshold.
-The delay from 0 then rose from 26.3 ps at 0.02 ns to 28.85 ps at 0.035 ns and fell to 26.0 ps at
-0.05 ns, and `make lib-between` found the table 2.7 ps off between those two slews.
+Two choices come from trials at 10 % of the supply at tt, which were not kept. The crossing taken
+is the last one because EN's edge couples into Z and can throw it across a threshold and back
+before the driver has let go. A scratch deck with the same pull and the first crossing put
+swd_slicecc_1 from 1 at -1.0 ps at 0.005 ns and at 89.0 ps at 0.02 ns. The share is 20 % because
+in the clocked slices Z creeps away from 0 while EN slows the NMOS next to it, and at 10 % the
+creep met the threshold. With the last crossing, `make lib` on the uncommitted tree gave
+swd_slicecc_1 from 0 26.3 ps at 0.02 ns and 26.0 ps at 0.05 ns, and `make lib-between` found
+28.85 ps at 0.035 ns, 2.7 ps above the table.
 
 The disable transition comes from the first run, in which Z is held at half the supply by a voltage
 source, so that the enabled driver carries a large current i_on into it until it turns off. With
