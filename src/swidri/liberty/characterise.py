@@ -463,25 +463,29 @@ def disable_figures(time, pin_wave, current, start, vdd):
 
 def disable_rows(files, pin, output, level, count, vdd, where):
     """A row of DISABLE_FIELDS for each slew of a disable deck, from the waveforms it wrote."""
+    def waves(name, patterns):
+        if name not in files:
+            raise LibertyError(f"{where}: ngspice wrote no {name}")
+        names = [pattern.format(pin=pin, output=output) for pattern in patterns]
+        found = read_waveforms(files[name], names, f"{where}, {name}")
+        return found["time"], [found[name.lower()] for name in names]
+
     rows = []
-    held_names = [name.format(pin=pin) for name in DISABLE_WAVES]
-    handover_names = [name.format(pin=pin, output=output) for name in HANDOVER_WAVES]
     for index in range(count):
-        figures = {}
-        for name, names in ((f"disable_{index}.txt", held_names), (f"handover_{index}.txt", handover_names)):
-            if name not in files:
-                raise LibertyError(f"{where}: ngspice wrote no {name}")
-            waves = read_waveforms(files[name], names, f"{where}, {name}")
-            time = waves["time"]
-            try:
-                if name.startswith("disable"):
-                    figures.update(disable_figures(time, waves[names[0].lower()], waves["i(vhold)"], T1, vdd))
-                    figures["q_pin"] = integral(time, waves["i(vpin)"], T1, time[-1])
-                else:
-                    figures["delay"] = handover_delay(time, waves[names[0].lower()], waves[names[1].lower()], T1,
-                                                      vdd, level)
-            except LibertyError as error:
-                raise LibertyError(f"{where}, {name}: {error}") from None
+        name = f"disable_{index}.txt"
+        time, (pin_wave, current, pin_current) = waves(name, DISABLE_WAVES)
+        try:
+            figures = disable_figures(time, pin_wave, current, T1, vdd)
+        except LibertyError as error:
+            raise LibertyError(f"{where}, {name}: {error}") from None
+        figures["q_pin"] = integral(time, pin_current, T1, time[-1])
+
+        name = f"handover_{index}.txt"
+        time, (pin_wave, output_wave) = waves(name, HANDOVER_WAVES)
+        try:
+            figures["delay"] = handover_delay(time, pin_wave, output_wave, T1, vdd, level)
+        except LibertyError as error:
+            raise LibertyError(f"{where}, {name}: {error}") from None
         rows.append([figures[field_name] for field_name in DISABLE_FIELDS])
     return rows
 
