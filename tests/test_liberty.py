@@ -296,7 +296,7 @@ def small_grid(tmp_path, cell):
 def test_specify_delays_come_from_the_nominal_entry(tmp_path):
     path = syntax.write_library(tmp_path / "x.lib", characterise.corner("tt"), [model()])
     delays, point_ = specify_delays("swd_inv_1", INVERTER, path, small_grid(tmp_path, "swd_inv_1"))
-    assert delays == {("A", "Y"): (0.03, 0.03)}
+    assert delays == {("A", "Y", ""): (0.03, 0.03)}
     assert point_ == (0.1, 0.001)
 
 
@@ -477,7 +477,7 @@ def test_three_state_specify_delays(tmp_path):
     path = syntax.write_library(tmp_path / "x.lib", characterise.corner("tt"), [slice_model()])
     delays, _ = specify_delays("swd_slicecc_1", SLICE, path, small_grid(tmp_path, "swd_slicecc_1"))
     # (0-1, 1-0, 0-z, z-1, 1-z, z-0): enable 30 / 40 ps, disable 50 (0 to Z) / 60 (1 to Z) ps
-    assert delays == {("A", "Z"): (0.01, 0.02), ("EN", "Z"): (0.03, 0.04, 0.05, 0.03, 0.06, 0.04)}
+    assert delays == {("A", "Z", ""): (0.01, 0.02), ("EN", "Z", ""): (0.03, 0.04, 0.05, 0.03, 0.06, 0.04)}
 
 
 def test_cell_grid_of_its_own(tmp_path):

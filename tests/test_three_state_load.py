@@ -112,7 +112,7 @@ def test_readers_take_the_pin_capacitance_off(tmp_path):
     grid.write_text("slews_ns: [0.01, 0.1]\nbase_loads_pf: [0.001, 0.01]\n"
                     "nominal: {slew_ns: 0.1, base_load_pf: 0.01}\ncells: {swd_slicecc_1: {drive: 1}}\n")
     delays, point = specify_delays("swd_slicecc_1", SLICE, path, grid)
-    assert delays[("A", "Z")] == (pytest.approx(0.04), pytest.approx(0.05))
+    assert delays[("A", "Z", "")] == (pytest.approx(0.04), pytest.approx(0.05))
     assert point == (0.1, 0.01)
 
 

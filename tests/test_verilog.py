@@ -50,7 +50,7 @@ def test_slice_model():
 
 
 def test_slice_specify_has_six_delays_for_the_enable():
-    delays = {("A", "Z"): (0.17, 0.16), ("EN", "Z"): (0.135, 0.08, 0.004, 0.135, 0.061, 0.08)}
+    delays = {("A", "Z", ""): (0.17, 0.16), ("EN", "Z", ""): (0.135, 0.08, 0.004, 0.135, 0.061, 0.08)}
     text = module("swd_slicecc_1", SLICE, delays, point=(0.05, 0.04))
     assert "    (A => Z) = (0.170, 0.160);\n    (EN => Z) = (0.135, 0.080, 0.004, 0.135, 0.061, 0.080);\n" in text
     assert "(0-1, 1-0, 0-z, z-1, 1-z, z-0)" in text

@@ -11,7 +11,8 @@ module swd_mux2aoi_1 (A0, A1, S, Y);
     // cell_rise and cell_fall at 0.05 ns input slew and 0.01 pF load
     (A0 => Y) = (0.090, 0.088);
     (A1 => Y) = (0.065, 0.065);
-    (S => Y) = (0.115, 0.116);
+    if (~A0 & A1) (S => Y) = (0.060, 0.066);
+    if (A0 & ~A1) (S => Y) = (0.115, 0.116);
   endspecify
 endmodule
 `endcelldefine

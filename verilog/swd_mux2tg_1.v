@@ -11,7 +11,8 @@ module swd_mux2tg_1 (A0, A1, S, Y);
     // cell_rise and cell_fall at 0.05 ns input slew and 0.01 pF load
     (A0 => Y) = (0.075, 0.077);
     (A1 => Y) = (0.073, 0.078);
-    (S => Y) = (0.101, 0.105);
+    if (~A0 & A1) (S => Y) = (0.101, 0.105);
+    if (A0 & ~A1) (S => Y) = (0.082, 0.084);
   endspecify
 endmodule
 `endcelldefine

@@ -4,8 +4,8 @@ from pathlib import Path
 
 from .kit import load_catalogue
 from .liberty.characterise import GRID, characterised_cells, load_grid
-from .liberty.syntax import (ARC_WORDS, LibertyError, arc_table, cell_arcs, function_tokens, own_load,
-                             read_liberty, table_entry)
+from .liberty.syntax import (LibertyError, arc_table, cell_arcs, function_tokens, own_load, read_liberty,
+                             table_entry, timing_groups)
 
 OPERATORS = set("!&|^()")
 
@@ -84,40 +84,55 @@ def enable(three_state, inputs):
 def specify_delays(cell, entry, path, grid_path=GRID):
     """Delays in ns at the grid's nominal slew and external load, for each path of the Liberty.
 
-    A combinational path gives (rise, fall). A pin that switches a three-state output gives Verilog's
-    six (0-1, 1-0, 0-z, z-1, 1-z, z-0): enable cell_rise and cell_fall for z-1 and z-0, and for 0-1
-    and 1-0 as well, disable cell_rise for 0-z and disable cell_fall for 1-z."""
+    Paths are keyed (pin, output, condition), the condition "" or a Verilog expression. A combinational
+    path gives (rise, fall). An arc that the Liberty writes as one group per side state gives one
+    conditional path per state, and its groups without when, which hold the same tables by sense, give
+    none. A pin that switches a three-state output gives Verilog's six (0-1, 1-0, 0-z, z-1, 1-z, z-0):
+    enable cell_rise and cell_fall for z-1 and z-0, and for 0-1 and 1-0 as well, disable cell_rise
+    for 0-z and disable cell_fall for 1-z."""
     library = read_liberty(path)
     grid = load_grid(cell, grid_path)
+    inputs = [p for p, d in entry["pins"].items() if d == "input"]
     found = {}
     for arc in cell_arcs(cell, entry):
-        for kind in ("cell_rise", "cell_fall"):
-            table_ = arc_table(library, cell, arc.output, arc.pin, kind, path, arc.kind)
-            index = grid.nominal_load + own_load(library, cell, arc.output, kind, path)
-            found[(arc.pin, arc.output, arc.kind, kind)] = table_entry(
-                *table_, grid.nominal_slew, index, f"{path}: {cell} {arc.pin} {ARC_WORDS[arc.kind]}{kind}")
+        groups = timing_groups(arc)
+        for group in groups:
+            if len(groups) > 1 and group.side is None:
+                continue
+            condition = to_verilog(group.when, inputs) if group.when else ""
+            for kind in ("cell_rise", "cell_fall"):
+                table_ = arc_table(library, cell, arc.output, arc.pin, kind, path, arc.kind, group.when, group.sense)
+                index = grid.nominal_load + own_load(library, cell, arc.output, kind, path)
+                where = f"{path}: {cell} {group.label} {kind}"
+                found[(arc.pin, arc.output, condition, arc.kind, kind)] = table_entry(
+                    *table_, grid.nominal_slew, index, where)
     delays = {}
-    for pin, output, kind, _ in found:
+    for pin, output, condition, kind, _ in found:
         if kind == "combinational":
-            delays[(pin, output)] = (found[(pin, output, kind, "cell_rise")], found[(pin, output, kind, "cell_fall")])
+            delays[(pin, output, condition)] = tuple(found[(pin, output, condition, kind, name)]
+                                                     for name in ("cell_rise", "cell_fall"))
         else:
-            enable = [found.get((pin, output, "three_state_enable", name)) for name in ("cell_rise", "cell_fall")]
-            disable = [found.get((pin, output, "three_state_disable", name)) for name in ("cell_rise", "cell_fall")]
+            enable = [found.get((pin, output, condition, "three_state_enable", name))
+                      for name in ("cell_rise", "cell_fall")]
+            disable = [found.get((pin, output, condition, "three_state_disable", name))
+                       for name in ("cell_rise", "cell_fall")]
             if None in enable + disable:
                 raise LibertyError(f"{path}: {cell} {pin} to {output} needs both an enable and a disable arc")
-            delays[(pin, output)] = (enable[0], enable[1], disable[0], enable[0], disable[1], enable[1])
+            delays[(pin, output, condition)] = (enable[0], enable[1], disable[0], enable[0], disable[1], enable[1])
     return delays, (grid.nominal_slew, grid.nominal_load)
 
 
 def specify_lines(delays, point=None):
-    """A specify block in ns for each (pin, output) path: (rise, fall), or Verilog's six for an enable pin."""
+    """A specify block in ns for each (pin, output, condition) path: (rise, fall), or Verilog's six for an
+    enable pin; a path with a condition is state-dependent."""
     lines = ["  specify"]
     if point:
         lines.append(f"    // cell_rise and cell_fall at {point[0]:g} ns input slew and {point[1]:g} pF load")
     if any(len(values) == 6 for values in delays.values()):
         lines.append("    // enable pins: (0-1, 1-0, 0-z, z-1, 1-z, z-0) from the enable and disable arcs")
-    for (pin, output), values in delays.items():
-        lines.append(f"    ({pin} => {output}) = ({', '.join(f'{value:.3f}' for value in values)});")
+    for (pin, output, condition), values in delays.items():
+        prefix = f"if ({condition}) " if condition else ""
+        lines.append(f"    {prefix}({pin} => {output}) = ({', '.join(f'{value:.3f}' for value in values)});")
     lines.append("  endspecify")
     return lines
 

@@ -12,7 +12,8 @@ from .. import runner
 from ..kit import ROOT, KitError, load_catalogue, load_yaml
 from ..params import ParamsError, corner as locked_corner
 from .syntax import (ARC_WORDS, DELAY_PCT, SLEW_HIGH_PCT, SLEW_LOW_PCT, TABLES, LibertyError, cell_arcs,
-                     disabled_states, library_path, passive_inputs, state_name, write_library)
+                     disabled_states, library_path, passive_inputs, state_name, timing_groups, whole_arc,
+                     write_library)
 
 BENCHES = ROOT / "benches" / "liberty"
 GRID = BENCHES / "grid.yaml"
@@ -814,6 +815,7 @@ class CellModel:
     leakage: list         # [(input state, watts)]
     three_state: dict = field(default_factory=dict)   # output -> the condition that floats it
     passive: dict = field(default_factory=dict)       # (input, when) -> {"rise": J, "fall": J} by slew
+    groups: dict = field(default_factory=dict)        # TimingGroup.key -> tables, for arcs of several groups
 
 
 def cell_area(cell, lef_folder=LEF):
@@ -836,7 +838,7 @@ def build_model(cell, entry, grid, results, vdd, lef_folder=LEF):
     leakage = [(state, row[0]) for state, row in zip(states, currents)]
     by_state = {tuple(sorted(state.items())): watts for state, watts in leakage}
     arcs = cell_arcs(cell, entry)
-    tables, capacitance = {}, {p: {} for p in inputs}
+    tables, groups, capacitance = {}, {}, {p: {} for p in inputs}
     three_state = dict(entry.get("three_state") or {})
     for output in three_state:
         capacitance[output] = offstate_capacitance(cell, entry, output, results, vdd)
@@ -850,10 +852,14 @@ def build_model(cell, entry, grid, results, vdd, lef_folder=LEF):
         else:
             tables[(arc.output, arc.pin, arc.kind)] = arc_tables(arc, grid, results, cell, vdd, by_state.__getitem__,
                                                                  capacitance.get(arc.output))
+            for group in timing_groups(arc):
+                if not whole_arc(arc, group):
+                    groups[group.key] = arc_tables(group.arc, grid, results, cell, vdd, by_state.__getitem__,
+                                                   capacitance.get(arc.output))
         for edge, value in pin_capacitance(arc, grid, results, cell, vdd).items():
             capacitance[arc.pin][edge] = max(capacitance[arc.pin].get(edge, 0.0), value)
     model = CellModel(cell, cell_area(cell, lef_folder), grid, pins, entry["function"], arcs, tables, capacitance,
-                      leakage, three_state)
+                      leakage, three_state, groups=groups)
     for passive in passive_inputs(cell, entry):
         model.passive[(passive.pin, passive.when)] = passive_tables(passive, grid, results, cell)
     return model

@@ -6,8 +6,8 @@ from .. import runner
 from ..kit import load_catalogue
 from .characterise import (EXTRACTED, RUNS, Grid, arc_tables, cell_jobs, corner, disable_tables, load_grid,
                            run_jobs)
-from .syntax import (ARC_WORDS, DISABLE_TABLES, TIMING_TABLES, LibertyError, arc_table, cell_arcs, cell_group,
-                     interpolate, own_load, read_liberty)
+from .syntax import (DISABLE_TABLES, TIMING_TABLES, LibertyError, arc_table, cell_arcs, cell_group, interpolate,
+                     own_load, read_liberty, timing_groups)
 
 
 def timing_at(library, cell, pin, slew, load, where):
@@ -74,18 +74,21 @@ def check_between(cells, corner_name, library_path, runs=RUNS, parallel=None, ex
     for cell in cells:
         grid = grids[cell]
         for arc in cell_arcs(cell, catalogue[cell]):
-            if arc.kind == "three_state_disable":
-                simulated, names = disable_tables(arc, grid, results, cell), DISABLE_TABLES
-            else:
-                simulated, names = arc_tables(arc, grid, results, cell, condition["vdd"], lambda state: 0.0), TIMING_TABLES
-            for name in names:
-                slews, loads, values = arc_table(library, cell, arc.output, arc.pin, name, library_path, arc.kind)
-                # ngspice ran on the external load, the midpoint of the index less the pin's own capacitance
-                own = own_load(library, cell, arc.output, name, library_path)
-                for i, slew in enumerate(grid.slews):
-                    for j, load in enumerate(grid.loads):
-                        table_s = interpolate(slews, loads, values, slew, load + own) * 1e-9
-                        measured = simulated[name][i][j]
-                        rows.append((f"{cell} {arc.pin} {ARC_WORDS[arc.kind]}to {arc.output} {name} at {slew:.4g} ns, "
-                                     f"{load + own:.4g} pF", table_s, measured, between_holds(table_s, measured)))
+            for group in timing_groups(arc):
+                if arc.kind == "three_state_disable":
+                    simulated, names = disable_tables(group.arc, grid, results, cell), DISABLE_TABLES
+                else:
+                    simulated = arc_tables(group.arc, grid, results, cell, condition["vdd"], lambda state: 0.0)
+                    names = TIMING_TABLES
+                for name in names:
+                    slews, loads, values = arc_table(library, cell, arc.output, arc.pin, name, library_path, arc.kind,
+                                                     group.when, group.sense)
+                    # ngspice ran on the external load, the midpoint of the index less the pin's own capacitance
+                    own = own_load(library, cell, arc.output, name, library_path)
+                    for i, slew in enumerate(grid.slews):
+                        for j, load in enumerate(grid.loads):
+                            table_s = interpolate(slews, loads, values, slew, load + own) * 1e-9
+                            measured = simulated[name][i][j]
+                            rows.append((f"{cell} {group.label} ({group.sense}) {name} at {slew:.4g} ns, "
+                                         f"{load + own:.4g} pF", table_s, measured, between_holds(table_s, measured)))
     return rows

@@ -178,6 +178,54 @@ def when(side):
     return "&".join(pin if level else f"!{pin}" for pin, level in side.items())
 
 
+def sdf_cond(side):
+    return " & ".join(f"{pin} == 1'b{level}" for pin, level in side.items())
+
+
+# Timing groups of an arc
+
+@dataclass
+class TimingGroup:
+    arc: Arc                # the side states whose slowest the group's tables hold
+    side: dict = None       # the side state of a conditional group; None for a group without when
+
+    @property
+    def sense(self):
+        return self.arc.sense
+
+    @property
+    def when(self):
+        return "" if self.side is None else when(self.side)
+
+    @property
+    def key(self):
+        return (self.arc.output, self.arc.pin, self.arc.kind, self.sense, self.when)
+
+    @property
+    def label(self):
+        where = f"{self.arc.pin} {ARC_WORDS[self.arc.kind]}to {self.arc.output}"
+        return where if self.side is None else f"{where} when {self.when}"
+
+
+def timing_groups(arc):
+    """The timing groups that an arc is written as, each holding the slowest of its side states.
+
+    A unate arc, and every three-state arc, is one group without a condition. An arc that is not unate
+    (a mux's select) has one group for each side state, with its when and sdf_cond, so that a timer
+    pairs each pin edge with the state that produces it. It also has one group without a condition for
+    each sense, holding the slowest state of that sense, where a single non_unate group would
+    give both pin edges the slower state's table."""
+    if arc.kind != "combinational" or arc.sense != "non_unate":
+        return [TimingGroup(arc)]
+    groups = []
+    for follows in (True, False):
+        states = [(side, positive) for side, positive in arc.states if positive == follows]
+        groups.append(TimingGroup(Arc(arc.output, arc.pin, states, arc.kind)))
+    for side, follows in arc.states:
+        groups.append(TimingGroup(Arc(arc.output, arc.pin, [(side, follows)], arc.kind), side))
+    return groups
+
+
 # Passive input edges
 
 @dataclass
@@ -278,6 +326,27 @@ def arc_table_names(arc):
     return DISABLE_TABLES if arc.kind == "three_state_disable" else TABLES
 
 
+def whole_arc(arc, group):
+    """True where the group is the whole arc, whose tables the model keeps with the arc's energy."""
+    return group.side is None and group.arc.states == arc.states
+
+
+def group_tables(model, arc, group):
+    if whole_arc(arc, group):
+        return model.tables.get((arc.output, arc.pin, arc.kind))
+    return model.groups.get(group.key)
+
+
+def _check_table(table, rows, columns, where, name):
+    if (not isinstance(table, list) or len(table) != rows
+            or any(not isinstance(r, list) or len(r) != columns for r in table)):
+        raise LibertyError(f"{where}: {name} is not {rows} x {columns}")
+    for row in table:
+        for value in row:
+            if value is None or not math.isfinite(value):
+                raise LibertyError(f"{where}: {name} misses a point")
+
+
 def _check_complete(model):
     rows, columns = len(model.grid.slews), len(model.grid.loads)
     for arc in model.arcs:
@@ -286,14 +355,14 @@ def _check_complete(model):
         if tables is None:
             raise LibertyError(f"{where}: no tables")
         for name in arc_table_names(arc):
-            table = tables.get(name)
-            if (not isinstance(table, list) or len(table) != rows
-                    or any(not isinstance(r, list) or len(r) != columns for r in table)):
-                raise LibertyError(f"{where}: {name} is not {rows} x {columns}")
-            for row in table:
-                for value in row:
-                    if value is None or not math.isfinite(value):
-                        raise LibertyError(f"{where}: {name} misses a point")
+            _check_table(tables.get(name), rows, columns, where, name)
+        for group in timing_groups(arc):
+            tables = group_tables(model, arc, group)
+            where = f"{model.name} {group.label}"
+            if tables is None:
+                raise LibertyError(f"{where}: no tables")
+            for name in TIMING_TABLES:
+                _check_table(tables.get(name), rows, columns, where, name)
     for pin in [p for p, d in model.pins.items() if d == "input"] + list(model.three_state):
         cap = model.capacitance.get(pin) or {}
         if not all(cap.get(edge, 0) > 0 for edge in ("rise", "fall")):
@@ -410,12 +479,15 @@ def cell_lines(model):
         lines += [f"      min_capacitance : {_number(model.grid.loads[0] + own)};",
                   f"      max_capacitance : {_number(model.grid.loads[-1] + own)};"]
         for arc in (a for a in model.arcs if a.output == output):
-            tables = model.tables[(output, arc.pin, arc.kind)]
-            lines += ["      timing () {", f"        related_pin : \"{arc.pin}\";",
-                      f"        timing_sense : {arc.sense};", f"        timing_type : {arc.kind};"]
-            for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                lines += _table_lines(name, delay, tables[name], ns, 8, load_index(model, output, name))
-            lines.append("      }")
+            for group in timing_groups(arc):
+                tables = group_tables(model, arc, group)
+                lines += ["      timing () {", f"        related_pin : \"{arc.pin}\";"]
+                if group.side is not None:
+                    lines += [f"        when : \"{group.when}\";", f"        sdf_cond : \"{sdf_cond(group.side)}\";"]
+                lines += [f"        timing_sense : {group.sense};", f"        timing_type : {arc.kind};"]
+                for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                    lines += _table_lines(name, delay, tables[name], ns, 8, load_index(model, output, name))
+                lines.append("      }")
         for arc in (a for a in model.arcs if a.output == output and a.kind != "three_state_disable"):
             tables = model.tables[(output, arc.pin, arc.kind)]
             lines += ["      internal_power () {", f"        related_pin : \"{arc.pin}\";"]
@@ -673,16 +745,22 @@ def own_load(library, cell, output, kind, where):
         raise LibertyError(f"{where}: {cell} {output} has a capacitance of {text!r}") from None
 
 
-def arc_table(library, cell, output, pin, kind, where, timing_type="combinational"):
-    """(slews, loads, rows) of one table of the arc without a when condition, of the given timing type."""
+def arc_table(library, cell, output, pin, kind, where, timing_type="combinational", when="", sense=None):
+    """(slews, loads, rows) of one table of the timing group with the given when ("" for none), type and,
+    where given, sense. Exactly one group must match."""
     group = cell_group(library, cell, where)
     pins = group.find("pin", output)
     if not pins:
         raise LibertyError(f"{where}: {cell} has no pin {output}")
-    for timing in pins[0].find("timing"):
-        if (timing.attributes.get("related_pin") == pin and "when" not in timing.attributes
-                and timing.attributes.get("timing_type", "combinational") == timing_type):
-            tables = timing.find(kind)
-            if tables:
-                return table(tables[0], library, f"{where}: {cell} {pin} to {output} {kind}")
-    raise LibertyError(f"{where}: {cell} has no {timing_type} {kind} from {pin} to {output}")
+    found = [timing for timing in pins[0].find("timing")
+             if timing.attributes.get("related_pin") == pin and timing.attributes.get("when", "") == when
+             and timing.attributes.get("timing_type", "combinational") == timing_type
+             and (sense is None or timing.attributes.get("timing_sense") == sense)]
+    label = f"{timing_type} {kind} from {pin} to {output}" + (f" when {when}" if when else "") + (
+        f" ({sense})" if sense else "")
+    if len(found) > 1:
+        raise LibertyError(f"{where}: {cell} has {len(found)} timing groups of the {label}; a sense must pick one")
+    tables = found[0].find(kind) if found else []
+    if not tables:
+        raise LibertyError(f"{where}: {cell} has no {label}")
+    return table(tables[0], library, f"{where}: {cell} {pin} to {output} {kind}")
