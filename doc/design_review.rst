@@ -274,16 +274,23 @@ which CI prints on every landing.
    * - CS2. OpenSTA times the mux's S edges with one table
      - The routed block's worst path runs ``swd_inv_1``, ``swd_mux2aoi_1`` (S falling, Y rising),
        ``swd_inv_1`` and ``swd_inv_4``. OpenSTA gives 311.1 ps and ngspice of the extracted cells
-       239.8 ps. The mux stage alone is 107.7 against 49.5 ps. Our Liberty writes S to Y as one
-       ``non_unate`` group holding the slower side state, which is S rising (108.3 ps in ngspice),
-       so STA reads a falling S with the rising S's table.
-     - low
-     - Not fixed yet. STA errs on the slow side, so no timing closes that should not. The fix is
-       one unate timing group per side state with ``when`` and ``sdf_cond``, as the kit writes
-       ``sg13g2_mux2_1``, and it goes with the Liberty repair.
-     - ``make block-check`` (``doc/block.md``), which fails beyond 10 % and is listed in
-       ``signoff/pending`` as ``block-check:path``. ``tests/test_block.py`` holds the check's own
-       cases.
+       239.8 ps (a18f2c8), and 281 against 213 ps in the CI of b45fdfe. The mux stage alone is
+       107.7 against 49.5 ps. Our Liberty wrote S to Y as one ``non_unate`` group holding the
+       slower side state, which is S rising (108.3 ps in ngspice), so STA read a falling S with the
+       rising S's table.
+     - medium
+     - Fixed in 4fbebeb. S to Y is one unate timing group per side state (``A0&!A1`` and
+       ``!A0&A1``) with ``when`` and ``sdf_cond``, plus one group without ``when`` for each sense
+       holding the same tables. OpenSTA starts with ``sta::cond_default_arcs_enabled`` at 1 and
+       then takes the slowest of the conditional and default groups, so the kit's form with our
+       slowest state in a ``non_unate`` default group stayed as pessimistic as before. The Verilog
+       models have one state-dependent path per side state. After the fix the block's worst run
+       of our cells is 296.1 ps in OpenSTA against 278.4 ps in ngspice, 6.4 % apart.
+     - ``make block-check`` (``doc/block.md``), which fails beyond 10 %.
+       ``tests/test_select_arcs.py`` (each group's tables with the slower state in either group,
+       OpenSTA's arrival for all four edge pairs with default groups used and dropped, the Verilog
+       paths, a missing side state and a missing group refused), ``make lib-between`` on every
+       group, and signoff's liberty and arcs on both muxes at tt and ss.
    * - CS3. Engine parameters from devices with the kit's estimates
      - tau, p_inv and the unit C_in came from sg13_lv devices, which the kit's models run with
        pre_layout=1, while every path the engine sizes is built of extracted cells (pre_layout=0 and

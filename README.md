@@ -51,8 +51,11 @@ A slice's Z is three-state: it carries `three_state : "!EN"`, its off-state capa
 with EN low), the A to Z arcs and the enable and disable arcs from EN. STA adds that capacitance to
 the net, so the tables on Z are indexed by the external load plus it. The disable delay is a bus
 hand-over: the time from EN's 50 % crossing until Z, pulled toward the other rail through
-100 kOhm over the cell's drive, has moved 20 % of the supply. The Verilog models take their specify
-delays from the tt Liberty, six of them for EN to Z.
+100 kOhm over the cell's drive, has moved 20 % of the supply. A mux's S to Y arc is written as one
+unate timing group for each side state that lets S through (A0&!A1 and !A0&A1), with its `when`
+and `sdf_cond`, and one group without `when` for each sense, so that STA pairs each S edge with the
+state that produces it. The Verilog models take their specify delays from the tt Liberty, six of
+them for EN to Z and one state-dependent path per side state for S to Y.
 Input edges that switch no output (A of a disabled slice, EN falling, a mux's unselected data
 input, S while A0 and A1 agree) carry their energy on the input pin, in a table on the input slew
 alone.

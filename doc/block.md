@@ -75,18 +75,39 @@ On commit a18f2c8 they do not:
 | `tap3b` (`swd_inv_4`) | A fall, Y rise | 24.8 | 28.0 |
 | run | from 201.5 ps input slew | 311.1 | 239.8 |
 
-The run is 30 % apart, and almost all of it is the mux. Our Liberty writes the S to Y arc of both
-muxes as one `non_unate` timing group whose `cell_rise` holds the slower side state. Y rises on S
-rising with A0 = 1 and A1 = 0, and on S falling with A0 = 0 and A1 = 1. OpenSTA has only the one
-table, so it times the falling S with the rising S's delay. The same run with S rising takes
-108.3 ps in ngspice, which is what OpenSTA gives. The kit's `sg13g2_mux2_1` writes one unate timing
+The run is 30 % apart, and almost all of it is the mux. Our Liberty wrote the S to Y arc of both
+muxes as one `non_unate` timing group whose `cell_rise` held the slower side state. Y rises on S
+rising with A0 = 1 and A1 = 0, and on S falling with A0 = 0 and A1 = 1. OpenSTA had only the one
+table, so it timed the falling S with the rising S's delay. The same run with S rising takes
+108.3 ps in ngspice, which is what OpenSTA gave. The kit's `sg13g2_mux2_1` writes one unate timing
 group per side state with `when` and `sdf_cond`, and OpenSTA then pairs each S edge with its own
-table (0.143 ns for S rising and 0.178 ns for S falling to X rising, at 0.1 ns and 10 fF). The miss
-stays listed in `signoff/pending` as `block-check:path` until the Liberty writes its S arcs that
-way.
+table (0.143 ns for S rising and 0.178 ns for S falling to X rising, at 0.1 ns and 10 fF). The CI
+run of b45fdfe, on a block routed again since a18f2c8, gave 281 ps against 213 ps on the same
+four stages.
 
-The first inverter is 10 % slow in OpenSTA too. It carries the S pin capacitance of the mux from
-our Liberty, which is the larger of its side states, while the simulated mux sits in one state.
+Since 4fbebeb the S arc is one group per side state, plus one group without `when` for each sense
+(`doc/characterisation.md`, Select arcs). The flow now finds its worst path through our cells with
+S falling and Y falling, the slower state of the AOI22 mux, where the old table had S falling
+and Y rising at the fast state's expense. From `make test` on 4fbebeb (the block routed by the same
+run, worst setup slack 0.576 ns):
+
+| stage | edges | OpenSTA (ps) | ngspice (ps) |
+|---|---|---|---|
+| `lane[3].ins` (`swd_inv_1`) | A rise, Y fall | 100.9 | 93.6 |
+| `mux3` (`swd_mux2aoi_1`) | S fall, Y fall (A0 = 1, A1 = 0) | 105.9 | 102.7 |
+| `tap3a` (`swd_inv_1`) | A fall, Y rise | 61.7 | 52.4 |
+| `tap3b` (`swd_inv_4`) | A rise, Y fall | 26.6 | 29.7 |
+| run | from 153.5 ps input slew | 296.1 | 278.4 |
+
+The run is 6.4 % apart, inside the 10 %, and `block-check:path` is off the pending list. The mux
+stage now agrees within 3 %. Two stages still run slow in OpenSTA. The first inverter carries the S
+pin capacitance of the mux from our Liberty, which is the larger of its side states, while the
+simulated mux sits in one state (7.8 % slow). `tap3a` is 18 % slow. Part of that is the slew,
+because OpenSTA keeps one slew per pin and edge, the slowest of every arc that reaches the pin. At
+the mux's Y that is the A0 arc's 55.4 ps, where the S arc on this path gives 49.9 ps, and the
+inverter's table at 49.9 ps gives 59.7 ps, 2.3 ps less. The rest was not traced. A likely part is
+the load, since `tap3b`'s A counts with its Liberty capacitance, the charge of a full swing, while
+ngspice simulates `tap3b` itself.
 
 The check's own cases are in `tests/test_block.py`. Its parser reads
-`tests/fixtures/block_sta.out`, which is OpenSTA's output from the run above.
+`tests/fixtures/block_sta.out`, which is OpenSTA's output from the run of a18f2c8.

@@ -33,9 +33,10 @@ from the operating point, because the internal node of the AOI22 stacks keeps th
 earlier edge and made the A0 rise delay of swd_mux2aoi_1 6 % shorter when both edges shared a run.
 
 A mux arc is simulated in every side state that lets the input through. The arc from A0 is run
-with S low and A1 at both levels, and the arc from S with A0 and A1 at opposite levels. Each table
-point holds the slowest state, for transitions as well as delays, so one arc without a `when`
-condition covers them all.
+with S low and A1 at both levels, and the arc from S with A0 and A1 at opposite levels. The A0 and
+A1 arcs are unate, and each table point holds the slowest state, for transitions as well as delays,
+so one timing group without a `when` condition covers them all. The S arc is written per side
+state, as described under Select arcs below.
 
 | figure | measured as |
 |---|---|
@@ -70,6 +71,77 @@ Leakage counts the input sources as well as VDD, because an input held high feed
 into the cell. In the inverters this is about a quarter of the leakage with A high. The nominal
 point is 0.05 ns and 0.01 pF times the cell's drive. It sets the pin capacitance and the specify
 delays of the Verilog models, which are the tt tables' cell_rise and cell_fall there.
+
+## Select arcs
+
+Y follows S while A0 is high and A1 low, and opposes it while A0 is low and A1 high, so S to Y is
+not unate. Each of these two states gets its own timing group with its own tables, a `when` and an
+`sdf_cond` in the form the kit uses for `sg13g2_mux2_1`, and the sense of that state:
+
+| group | `when` | `sdf_cond` | timing_sense |
+|---|---|---|---|
+| Y follows S | `A0&!A1` | `A0 == 1'b1 & A1 == 1'b0` | positive_unate |
+| Y opposes S | `!A0&A1` | `A0 == 1'b0 & A1 == 1'b1` | negative_unate |
+| default, rising S gives rising Y | none | none | positive_unate |
+| default, rising S gives falling Y | none | none | negative_unate |
+
+The two groups without `when` hold the same tables as the conditional group of their sense. With
+two senses each holds the slowest state of its own sense, so in a mux each holds exactly one state.
+Nothing else changed in the characterisation. The runs are the same as before, and the tables are
+sorted by state instead of taking the slower state at each point. The energy of S keeps one
+`internal_power` group, the larger of the two states, and the states in which S switches nothing
+(A0 equal to A1) keep their passive energy on S.
+
+We ran OpenSTA 3.1.0 on one mux with the old and the new groups, and on two other forms, to see how
+it treats conditional and default arcs. OpenSTA starts with `sta::cond_default_arcs_enabled` at 1.
+It then times every group of a pin pair, the conditional ones and those without `when`, and a path
+takes the slowest group that pairs its edges. With the variable at 0, groups without `when` are
+dropped wherever a pin pair has conditional ones. Figures are for swd_mux2aoi_1 at 0.05 ns and
+10 fF, with the tt Liberty of this change:
+
+| Liberty form | S rise, Y rise | S fall, Y rise | S rise, Y fall | S fall, Y fall |
+|---|---|---|---|---|
+| one non_unate group, slower state (before) | 115.3 ps | 115.3 ps | 115.8 ps | 115.8 ps |
+| non_unate slower state plus the two conditional groups | 115.3 ps | 115.3 ps | 115.8 ps | 115.8 ps |
+| the two conditional groups alone | 115.3 ps | 59.8 ps | 66.3 ps | 115.8 ps |
+| conditional groups plus one unate group per sense (written) | 115.3 ps | 59.8 ps | 66.3 ps | 115.8 ps |
+
+The second row is the kit's form with our slowest state in the default group. OpenSTA still takes
+the default group's table for the fast edges, so it is as pessimistic as the old form. It gives the
+conditional tables only with the variable at 0. The third and fourth rows give the same delays with
+the variable at 1 and at 0. We write the fourth, so that a tool that reads only the groups without
+`when` also pairs each S edge with the state that produces it. `tests/test_select_arcs.py` runs
+OpenSTA on a written mux model in both settings, with the slower state in each of the two groups.
+
+signoff's liberty and arcs checks accept the fourth form. They simulate each conditional group in
+its own state and each group without `when` in the states that give its sense. On a configuration
+that held only the two muxes they passed 30 of 30 and 139 of 139 items at tt and ss, and the whole
+`signoff run` below includes them. `make lib-between` compares every group with ngspice in the
+states it holds, so the S arc now counts four times.
+
+The Verilog models follow with one state-dependent path per side state, and none for the groups
+without `when`. Icarus Verilog honours the conditions when run with `-gspecify`, and the delays
+are the tt tables' cell_rise and cell_fall at the nominal point:
+
+| cell | `if (A0 & ~A1) (S => Y)` | `if (~A0 & A1) (S => Y)` | old `(S => Y)` |
+|---|---|---|---|
+| swd_mux2tg_1 | 0.082, 0.084 ns | 0.101, 0.105 ns | 0.101, 0.105 ns |
+| swd_mux2aoi_1 | 0.115, 0.116 ns | 0.060, 0.066 ns | 0.115, 0.116 ns |
+
+The slower state is Y opposing S in the TG mux and Y following S in the AOI22 mux. At the nominal
+point the fast state of each mux is 19 to 20 % (TG) and 43 to 48 % (AOI22) faster than the table
+that both S edges used to share.
+
+`make block-check` times the routed block's worst run of our cells in OpenSTA and again in ngspice
+(`doc/block.md` has each stage):
+
+| run | Liberty | path through the mux | OpenSTA | ngspice | apart |
+|---|---|---|---|---|---|
+| `make block` and `make block-check` on a18f2c8 | one non_unate group | S fall, Y rise | 311.1 ps | 239.8 ps | 30 % |
+| CI of b45fdfe | one non_unate group | S fall, Y rise | 281 ps | 213 ps | 32 % |
+| `make test` on 4fbebeb | a group per state and per sense | S fall, Y fall | 296.1 ps | 278.4 ps | 6.4 % |
+
+The worst path moved to the slower state of the AOI22 mux, and the mux stage now agrees within 3 %.
 
 ## Three-state outputs
 
@@ -352,12 +424,15 @@ changes shape as S slows down past the internal SB inverter. The 0.3 ns point wa
 row cells' grid at drive 4 the slices missed only in swd_slicecc_1's EN arcs: the enable rise
 transition and fall delay between 2 and 8 fF, and the disable transitions between 0.005 and
 0.02 ns. Without the 0.6 ns slew, the enable fall delay at 0.6 ns and 14 fF missed by 5.1 % (6.4 ps)
-at tt. With the slices' own grid above, `make lib-between` on the Liberty of 817a3fb gave:
+at tt. With the slices' own grid above, `make lib-between` on the Liberty of 4fbebeb gave:
 
 | corner | points | outside 5 % or 2 ps | largest relative error |
 |---|---|---|---|
-| tt | 4812 | 0 | 9.5 % (swd_slicecc_1 disable rise_transition, 0.0075 ns) |
-| ss | 4812 | 0 | 7.5 % (swd_slicecc_4 disable rise_transition, 0.0075 ns) |
+| tt | 5820 | 0 | 9.5 % (swd_slicecc_1 disable rise_transition, 0.0075 ns) |
+| ss | 5820 | 0 | 7.5 % (swd_slicecc_4 disable rise_transition, 0.0075 ns) |
+
+The 1008 points more than on the Liberty of 817a3fb (4812 at each corner) are the muxes' S arcs,
+which are now four timing groups each instead of one.
 
 The largest relative errors lie on figures of a few ps, where the 2 ps floor applies. The disable
 tables count once for each load of a row, as a timer reads them.
@@ -367,9 +442,11 @@ tables count once for each load of a row, as a timer reads them.
 `signoff run signoff/swidri.toml` re-simulates one grid point of every delay and slew table, each
 sharp bend, pin capacitance, three leakage states and each pin's rise plus fall energy, at tt and ss.
 For the slices this takes in the A to Z and enable arcs (with Z starting at the other rail), the
-capacitance of A and EN, and the leakage with EN high. All 291 items of its arcs check passed on the
-Liberty of this issue, as did its liberty (96 items), logic (37) and rebuilt (23) checks. It does
-not simulate the disable arcs or compare Z's capacitance, which our own check below does.
+capacitance of A and EN, and the leakage with EN high. In the `make test` of 4fbebeb its arcs check
+passed 445 of 475 items. The 30 that failed are tables on a slice's Z, each under a `tool:` row of
+`signoff/pending` (see Load index of Z), and all 139 items of the two muxes passed. Its liberty
+(140 items), logic (65) and rebuilt (43) checks passed. It does not simulate the disable arcs or
+compare Z's capacitance, which our own check below does.
 
 Two checks of our own stand beside sign-off, in `tests/test_liberty_hand.py`. The figures below are
 from `PYTHONPATH=src .venv/bin/python -m pytest -q -s tests/test_liberty_hand.py` on the tt Liberty
