@@ -357,7 +357,9 @@ def _check_complete(model):
         for name in arc_table_names(arc):
             _check_table(tables.get(name), rows, columns, where, name)
         for group in timing_groups(arc):
-            tables = group_tables(model, arc, group)
+            if whole_arc(arc, group):
+                continue
+            tables = model.groups.get(group.key)
             where = f"{model.name} {group.label}"
             if tables is None:
                 raise LibertyError(f"{where}: no tables")
