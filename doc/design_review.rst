@@ -289,8 +289,9 @@ which CI prints on every landing.
      - ``make block-check`` (``doc/block.md``), which fails beyond 10 %.
        ``tests/test_select_arcs.py`` (each group's tables with the slower state in either group,
        OpenSTA's arrival for all four edge pairs with default groups used and dropped, the Verilog
-       paths, a missing side state and a missing group refused), ``make lib-between`` on every
-       group, and signoff's liberty and arcs on both muxes at tt and ss.
+       paths, a missing side state and a missing group refused), ``tests/test_verilog.py`` (both
+       committed mux models in Icarus Verilog, each S edge in both states), ``make lib-between``
+       on every group, and signoff's liberty and arcs on both muxes at tt and ss.
    * - CS3. Engine parameters from devices with the kit's estimates
      - tau, p_inv and the unit C_in came from sg13_lv devices, which the kit's models run with
        pre_layout=1, while every path the engine sizes is built of extracted cells (pre_layout=0 and

@@ -1,7 +1,11 @@
+import re
+import shutil
+import subprocess
+
 import pytest
 
-from swidri.kit import load_catalogue
-from swidri.verilog import VerilogError, module, to_verilog
+from swidri.kit import ROOT, load_catalogue
+from swidri.verilog import VerilogError, module, specify_delays, to_verilog
 
 CATALOGUE = load_catalogue()
 
@@ -91,3 +95,50 @@ def test_tap_passes_its_tracks_through():
 def test_mix_stack_enables_on_any_of_three():
     text = module("swd_slicecc_mix", CATALOGUE["swd_slicecc_mix"])
     assert "assign Z = (EN0 | EN1 | EN2) ? A : 1'bz;" in text
+
+
+# The committed mux models in Icarus Verilog, with specify paths honoured
+
+MUX_BENCH = """\
+`timescale 1ns/1ps
+module bench;
+  reg a0, a1, s;
+  wire y;
+  {cell} dut (.A0(a0), .A1(a1), .S(s), .Y(y));
+  initial begin
+    a0 = 1; a1 = 0; s = 0;
+    #1 s = 1;
+    #1 s = 0;
+    #1 a0 = 0; a1 = 1;
+    #1 s = 1;
+    #1 s = 0;
+    #1 $finish;
+  end
+  always @(y) $display("y %0.0f %b", $realtime * 1000, y);
+endmodule
+"""
+
+
+@pytest.mark.parametrize("cell", ["swd_mux2tg_1", "swd_mux2aoi_1"])
+def test_select_delay_follows_the_side_state_in_icarus(tmp_path, cell):
+    for tool in ("iverilog", "vvp"):
+        assert shutil.which(tool), f"{tool} (Icarus Verilog) is not on PATH"
+    model = ROOT / "verilog" / f"{cell}.v"
+    text = model.read_text()
+    # each path's delays are those of its own state's group in the committed tt Liberty
+    liberty, _ = specify_delays(cell, CATALOGUE[cell], ROOT / "lib" / "typ_1p20V_25C" / "swidri_typ_1p20V_25C.lib")
+    delays = {}
+    for condition in ("A0 & ~A1", "~A0 & A1"):
+        match = re.search(rf"if \({re.escape(condition)}\) \(S => Y\) = \(([0-9.]+), ([0-9.]+)\);", text)
+        assert match, f"{model} has no path from S when {condition}"
+        delays[condition] = [round(float(value) * 1000) for value in match.groups()]
+        assert delays[condition] == [round(value * 1000) for value in liberty[("S", "Y", condition)]]
+    (tmp_path / "bench.v").write_text(MUX_BENCH.format(cell=cell))
+    subprocess.run(["iverilog", "-gspecify", "-o", "bench", str(model), "bench.v"], cwd=tmp_path, check=True)
+    run = subprocess.run(["vvp", "-n", "bench"], cwd=tmp_path, capture_output=True, text=True, check=True)
+    changes = [(int(time), level) for time, level in re.findall(r"^y (\d+) ([01])$", run.stdout, re.M)]
+    # Y follows S from 1 to 2 ns and opposes it from 4 to 5 ns; the changes at 0 and 3 ns are the data's
+    rise, fall = delays["A0 & ~A1"]
+    assert (1000 + rise, "1") in changes and (2000 + fall, "0") in changes, run.stdout
+    rise, fall = delays["~A0 & A1"]
+    assert (4000 + fall, "0") in changes and (5000 + rise, "1") in changes, run.stdout

@@ -237,6 +237,7 @@ The machine must provide:
 - OpenROAD-flow-scripts with its ihp-sg13g2 platform at `$FLOW_HOME`, and OpenROAD, Yosys and
   OpenSTA (`sta`) on PATH
 - ngspice (with the kit's OSDI models, loaded through its `.spiceinit`)
+- Icarus Verilog (`iverilog` and `vvp`), which runs the muxes' Verilog models with their specify paths
 - the IHP SG13G2 process kit under `$PDK_ROOT/ihp-sg13g2`
 - `signoff`, the sign-off command, which judges DRC, abutment, LVS, extraction, LEF, originality,
   the routed block, logic, Liberty, the arcs re-simulated from it and the planted faults

@@ -120,8 +120,10 @@ that held only the two muxes they passed 30 of 30 and 139 of 139 items at tt and
 states it holds, so the S arc now counts four times.
 
 The Verilog models follow with one state-dependent path per side state, and none for the groups
-without `when`. Icarus Verilog honours the conditions when run with `-gspecify`, and the delays
-are the tt tables' cell_rise and cell_fall at the nominal point:
+without `when`. The delays are the tt tables' cell_rise and cell_fall at the nominal point.
+`tests/test_verilog.py` runs each committed mux model in Icarus Verilog with `-gspecify`, switches
+S in both states, and checks that Y moves after the delay of the path of that state and that the
+delays are those of the committed tt Liberty:
 
 | cell | `if (A0 & ~A1) (S => Y)` | `if (~A0 & A1) (S => Y)` | old `(S => Y)` |
 |---|---|---|---|
