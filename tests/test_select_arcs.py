@@ -106,7 +106,8 @@ def test_energy_and_whole_arc_keep_the_slower_state(tmp_path, slow_state):
     assert tables["cell_rise"][0][0] * 1e12 == pytest.approx(max(follows[0], opposes[0]))
     assert tables["cell_fall"][0][0] * 1e12 == pytest.approx(max(follows[1], opposes[1]))
     text = write(tmp_path, model).read_text()
-    assert text.count('related_pin : "S";') == 4 + 1 + 0
+    # four timing groups and one internal_power
+    assert text.count('related_pin : "S";') == 5
     assert "non_unate" not in text
 
 

@@ -131,8 +131,8 @@ def test_select_delay_follows_the_side_state_in_icarus(tmp_path, cell):
     for condition in ("A0 & ~A1", "~A0 & A1"):
         match = re.search(rf"if \({re.escape(condition)}\) \(S => Y\) = \(([0-9.]+), ([0-9.]+)\);", text)
         assert match, f"{model} has no path from S when {condition}"
+        assert match.groups() == tuple(f"{value:.3f}" for value in liberty[("S", "Y", condition)])
         delays[condition] = [round(float(value) * 1000) for value in match.groups()]
-        assert delays[condition] == [round(value * 1000) for value in liberty[("S", "Y", condition)]]
     (tmp_path / "bench.v").write_text(MUX_BENCH.format(cell=cell))
     subprocess.run(["iverilog", "-gspecify", "-o", "bench", str(model), "bench.v"], cwd=tmp_path, check=True)
     run = subprocess.run(["vvp", "-n", "bench"], cwd=tmp_path, capture_output=True, text=True, check=True)

@@ -87,8 +87,8 @@ four stages.
 
 Since 4fbebeb the S arc is one group per side state, plus one group without `when` for each sense
 (`doc/characterisation.md`, Select arcs). The flow now finds its worst path through our cells with
-S falling and Y falling, the slower state of the AOI22 mux, where the old table had S falling
-and Y rising at the fast state's expense. From `make test` on 4fbebeb (the block routed by the same
+S falling and Y falling, the slower state of the AOI22 mux. With the old table it was S falling
+and Y rising, timed with the slower state's table. From `make test` on 4fbebeb (the block routed by the same
 run, worst setup slack 0.576 ns):
 
 | stage | edges | OpenSTA (ps) | ngspice (ps) |

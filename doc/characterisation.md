@@ -85,8 +85,8 @@ not unate. Each of these two states gets its own timing group with its own table
 | default, rising S gives rising Y | none | none | positive_unate |
 | default, rising S gives falling Y | none | none | negative_unate |
 
-The two groups without `when` hold the same tables as the conditional group of their sense. With
-two senses each holds the slowest state of its own sense, so in a mux each holds exactly one state.
+The two groups without `when` hold the same tables as the conditional group of their sense. Each
+holds the slowest state of its sense, and in a 2:1 mux each sense has exactly one state.
 Nothing else changed in the characterisation. The runs are the same as before, and the tables are
 sorted by state instead of taking the slower state at each point. The energy of S keeps one
 `internal_power` group, the larger of the two states, and the states in which S switches nothing
@@ -97,7 +97,7 @@ it treats conditional and default arcs. OpenSTA starts with `sta::cond_default_a
 It then times every group of a pin pair, the conditional ones and those without `when`, and a path
 takes the slowest group that pairs its edges. With the variable at 0, groups without `when` are
 dropped wherever a pin pair has conditional ones. Figures are for swd_mux2aoi_1 at 0.05 ns and
-10 fF, with the tt Liberty of this change:
+10 fF, from scratch runs outside the flow on the tt Liberty of 4fbebeb, edited into each form:
 
 | Liberty form | S rise, Y rise | S fall, Y rise | S rise, Y fall | S fall, Y fall |
 |---|---|---|---|---|
