@@ -230,14 +230,24 @@ study: all
 signoff: all
 	signoff run signoff/swidri.toml
 
+# Each step prints its wall-clock and CPU seconds as it ends (tools/step), and the whole list is
+# printed again at the end, with the seconds that signoff gives each of its checks
+STEP := tools/step
+SIGNOFF_REPORT := build/signoff/swidri/report.json
+
 test: all
-	PYTHONPATH=src $(PY) -m pytest -q
-	$(MAKE) --no-print-directory lib-between
-	$(MAKE) --no-print-directory liberty-check
-	$(MAKE) --no-print-directory block-check
-	$(MAKE) --no-print-directory sizing-cases
-	$(MAKE) --no-print-directory pitch-deck
-	signoff run signoff/swidri.toml
+	rm -f build/test-steps.txt
+	$(STEP) pytest env PYTHONPATH=src $(PY) -m pytest -q
+	$(STEP) lib-between $(MAKE) --no-print-directory lib-between
+	$(STEP) liberty-check $(MAKE) --no-print-directory liberty-check
+	$(STEP) block-check $(MAKE) --no-print-directory block-check
+	$(STEP) sizing-cases $(MAKE) --no-print-directory sizing-cases
+	$(STEP) pitch-deck $(MAKE) --no-print-directory pitch-deck
+	$(STEP) signoff signoff run signoff/swidri.toml
+	@echo; echo "Steps of make test:"; cat build/test-steps.txt
+	@$(PY) -c 'import json, sys; checks = json.load(open(sys.argv[1]))["checks"]; \
+	    print("signoff, wall seconds of each check:", ", ".join("%s %.0f" % (name, check["seconds"]) for name, check in checks.items()))' \
+	    $(SIGNOFF_REPORT)
 
 test-sizing: | venv
 	PYTHONPATH=src $(PY) -m pytest -q tests/test_sizing.py
