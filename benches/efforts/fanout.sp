@@ -15,7 +15,10 @@ Xb n1 n2 vdd 0 fanout
 Xc n2 n3 vdd 0 fanout
 Xd n3 n4 vdd 0 fanout
 
-.tran 2p 4.4n
+* ngspice's largest step is 4 ps. Without it the 2 ps print step is also the largest step, and the
+* long chains of x1 slices took five times as long for figures that move by at most a printed digit
+* (doc/ci.md).
+.tran 2p 4.4n 0 4p
 .meas tran fall trig v(n1) val='vdd/2' cross=1 targ v(n2) val='vdd/2' cross=1
 .meas tran rise trig v(n1) val='vdd/2' cross=2 targ v(n2) val='vdd/2' cross=2
 .end

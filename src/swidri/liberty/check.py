@@ -30,7 +30,10 @@ T0 = 0.1e-9
 SETTLE_S = 1e-9
 # Past the edge of a disable run, longer than the characteriser's 0.3 ns
 DISABLE_SETTLE_S = 0.5e-9
+# First and printed step, and the largest step that ngspice may take. A fixed 0.5 ps step cost
+# twice the time and moved no measured figure by more than 0.07 ps (doc/ci.md).
 STEP_S = 0.5e-12
+MAX_STEP_S = 1e-12
 CAPACITANCES = ("rise_capacitance", "fall_capacitance", "capacitance")
 
 
@@ -56,7 +59,7 @@ vvss VSS 0 0
 .control
 set wr_singlescale
 set wr_vecnames
-tran {step} {stop} 0 {step}
+tran {step} {stop} 0 {max_step}
 wrdata {waves}
 .endc
 .end
@@ -69,7 +72,7 @@ def _common(cell, side, condition, kit_root, netlist):
                 models=model_lines(condition, kit_root), temp=f"{condition['temp']:g}", vdd=f"{vdd:g}",
                 netlist=netlist.name, ports=" ".join(subckt_ports(netlist, cell)),
                 inputs="\n".join(f"vin_{pin} {pin} 0 {vdd if level else 0:g}" for pin, level in side.items()),
-                step=f"{STEP_S:g}")
+                step=f"{STEP_S:g}", max_step=f"{MAX_STEP_S:g}")
 
 
 def offstate_deck(cell, pin, side, slew_ns, condition, kit_root, netlist):

@@ -126,15 +126,15 @@ result (`swidri efforts`).
 
 | cell | pin | other inputs | g | p | C_in (fF) | g by hand |
 |---|---|---|---|---|---|---|
-| `swd_inv_2` | A | | 0.949 | 0.468 | 6.06 | 0.944 |
+| `swd_inv_2` | A | | 0.949 | 0.470 | 6.06 | 0.944 |
 | `swd_inv_4` | A | | 0.926 | 0.466 | 11.8 | 0.921 |
-| `swd_inv_8` | A | | 0.914 | 0.465 | 23.4 | 0.910 |
-| `swd_mux2tg_1` | A0 | S = 0, A1 = 0 | 2.52 | 1.78 | 8.26 | 2.57 |
-| `swd_mux2tg_1` | A1 | S = 1, A0 = 0 | 2.47 | 1.77 | 8.08 | 2.52 |
+| `swd_inv_8` | A | | 0.914 | 0.466 | 23.4 | 0.910 |
+| `swd_mux2tg_1` | A0 | S = 0, A1 = 0 | 2.52 | 1.78 | 8.25 | 2.57 |
+| `swd_mux2tg_1` | A1 | S = 1, A0 = 0 | 2.47 | 1.77 | 8.07 | 2.51 |
 | `swd_mux2aoi_1` | A0 | S = 0, A1 = 0 | 1.40 | 3.18 | 6.29 | 1.96 |
 | `swd_mux2aoi_1` | A1 | S = 1, A0 = 0 | 1.54 | 1.45 | 6.41 | 2.00 |
 | `swd_slicecc_1` | A | EN = 1 | 0.573 | 6.37 | 3.54 | 0.636 |
-| `swd_slicesg_1` | A | EN = 1 | 0.966 | 4.90 | 7.04 | 1.27 |
+| `swd_slicesg_1` | A | EN = 1 | 0.966 | 4.90 | 7.04 | 1.26 |
 
 The fits hold every stage among equal stages, so tau and g carry an input edge of the stage's own
 effort. In a real path a stage that follows a lighter stage is faster, and one that follows a
@@ -163,26 +163,26 @@ of its two edges, and A7 asks for 18 of 20 within 10 %. The CI run of commit 3ba
 
 | case | built, stage by stage | built for exact | engine (ps) | after fall (ps) | after rise (ps) | mean (ps) | ratio |
 |---|---|---|---|---|---|---|---|
-| `chain_20f` | 1 x swd_inv_1, 1 x swd_inv_2 | 2 for 2.49 | 74.7 | 80.1 | 78.7 | 79.4 | 1.063 |
-| `chain_50f` | 1 x swd_inv_1, 1 x swd_inv_2, 3 x swd_inv_2 | 2 for 2.5, 6 for 6.23 | 121.5 | 118.4 | 122.3 | 120.3 | 0.990 |
-| `chain_100f` | 1 x swd_inv_1, 3 x swd_inv_1, 1 x swd_inv_8 | 3 for 3.14, 8 for 9.89 | 142.9 | 141.0 | 144.3 | 142.6 | 0.998 |
-| `chain_300f` | 1 x swd_inv_1, 3 x swd_inv_1, 1 x swd_inv_8, 4 x swd_inv_8 | 3 for 3.11, 8 for 9.66, 32 for 30 | 198.9 | 190.9 | 188.0 | 189.5 | 0.952 |
-| `chain_600f` | 1 x swd_inv_1, 3 x swd_inv_1, 1 x swd_inv_8, 3 x swd_inv_8, 8 x swd_inv_8 | 3 for 2.85, 8 for 8.1, 24 for 23, 64 for 65.6 | 229.2 | 218.7 | 221.4 | 220.0 | 0.960 |
-| `chain_1p` | 1 x swd_inv_1, 3 x swd_inv_1, 1 x swd_inv_8, 4 x swd_inv_8, 12 x swd_inv_8 | 3 for 3.15, 8 for 9.93, 32 for 31.3, 96 for 98.7 | 249.9 | 236.8 | 239.2 | 238.0 | 0.953 |
-| `chain_2p` | 1 x swd_inv_1, 3 x swd_inv_1, 1 x swd_inv_8, 3 x swd_inv_8, 9 x swd_inv_8, 26 x swd_inv_8 | 3 for 2.92, 8 for 8.54, 24 for 24.9, 72 for 72.9, 208 for 213 | 281.5 | 269.3 | 266.7 | 268.0 | 0.952 |
-| `chain_100f_n2` | 1 x swd_inv_1, 3 x swd_inv_2 | 6 for 5.58 | 146.2 | 144.1 | 138.5 | 141.3 | 0.967 |
-| `chain_300f_n3` | 1 x swd_inv_1, 1 x swd_inv_4, 5 x swd_inv_4 | 4 for 4.54, 20 for 20.6 | 189.9 | 179.9 | 184.0 | 181.9 | 0.958 |
-| `chain_300f_n5` | 1 x swd_inv_1, 1 x swd_inv_2, 3 x swd_inv_2, 2 x swd_inv_8, 4 x swd_inv_8 | 2 for 2.48, 6 for 6.14, 16 for 15.2, 32 for 37.7 | 202.7 | 196.0 | 199.9 | 198.0 | 0.977 |
+| `chain_20f` | 1 x swd_inv_1, 1 x swd_inv_2 | 2 for 2.49 | 74.7 | 80.1 | 78.6 | 79.4 | 1.063 |
+| `chain_50f` | 1 x swd_inv_1, 1 x swd_inv_2, 3 x swd_inv_2 | 2 for 2.5, 6 for 6.23 | 121.6 | 118.4 | 122.2 | 120.3 | 0.990 |
+| `chain_100f` | 1 x swd_inv_1, 3 x swd_inv_1, 1 x swd_inv_8 | 3 for 3.14, 8 for 9.89 | 142.9 | 141.0 | 144.2 | 142.6 | 0.998 |
+| `chain_300f` | 1 x swd_inv_1, 3 x swd_inv_1, 1 x swd_inv_8, 4 x swd_inv_8 | 3 for 3.11, 8 for 9.66, 32 for 30 | 199.0 | 191.0 | 188.0 | 189.5 | 0.952 |
+| `chain_600f` | 1 x swd_inv_1, 3 x swd_inv_1, 1 x swd_inv_8, 3 x swd_inv_8, 8 x swd_inv_8 | 3 for 2.85, 8 for 8.1, 24 for 23, 64 for 65.6 | 229.2 | 218.8 | 221.4 | 220.1 | 0.960 |
+| `chain_1p` | 1 x swd_inv_1, 3 x swd_inv_1, 1 x swd_inv_8, 4 x swd_inv_8, 12 x swd_inv_8 | 3 for 3.15, 8 for 9.93, 32 for 31.3, 96 for 98.7 | 249.9 | 237.0 | 239.2 | 238.1 | 0.953 |
+| `chain_2p` | 1 x swd_inv_1, 3 x swd_inv_1, 1 x swd_inv_8, 3 x swd_inv_8, 9 x swd_inv_8, 26 x swd_inv_8 | 3 for 2.92, 8 for 8.54, 24 for 24.9, 72 for 72.9, 208 for 213 | 281.6 | 269.4 | 266.8 | 268.1 | 0.952 |
+| `chain_100f_n2` | 1 x swd_inv_1, 3 x swd_inv_2 | 6 for 5.58 | 146.2 | 144.1 | 138.5 | 141.3 | 0.966 |
+| `chain_300f_n3` | 1 x swd_inv_1, 1 x swd_inv_4, 5 x swd_inv_4 | 4 for 4.54, 20 for 20.6 | 189.9 | 179.9 | 183.9 | 181.9 | 0.958 |
+| `chain_300f_n5` | 1 x swd_inv_1, 1 x swd_inv_2, 3 x swd_inv_2, 2 x swd_inv_8, 4 x swd_inv_8 | 2 for 2.48, 6 for 6.14, 16 for 15.2, 32 for 37.7 | 202.8 | 196.1 | 199.9 | 198.0 | 0.976 |
 | `chain_1p_n4` | 1 x swd_inv_1, 1 x swd_inv_4, 2 x swd_inv_8, 9 x swd_inv_8 | 4 for 4.2, 16 for 17.6, 72 for 74.1 | 242.5 | 231.3 | 227.4 | 229.4 | 0.946 |
-| `chain_2p_n5` | 1 x swd_inv_1, 1 x swd_inv_4, 3 x swd_inv_4, 5 x swd_inv_8, 21 x swd_inv_8 | 4 for 3.62, 12 for 13.1, 40 for 47.5, 168 for 172 | 274.1 | 256.6 | 259.6 | 258.1 | 0.942 |
-| `tg_cc_300f` | 1 x swd_inv_1, 1 x swd_mux2tg_1, 1 x swd_inv_4, 13 x swd_slicecc_1 | 4 for 3.82, 13 slices for 13 | 322.6 | 323.8 | 315.3 | 319.6 | 0.991 |
+| `chain_2p_n5` | 1 x swd_inv_1, 1 x swd_inv_4, 3 x swd_inv_4, 5 x swd_inv_8, 21 x swd_inv_8 | 4 for 3.62, 12 for 13.1, 40 for 47.5, 168 for 172 | 274.1 | 256.7 | 259.6 | 258.1 | 0.942 |
+| `tg_cc_300f` | 1 x swd_inv_1, 1 x swd_mux2tg_1, 1 x swd_inv_4, 13 x swd_slicecc_1 | 4 for 3.82, 13 slices for 13 | 322.6 | 323.9 | 315.3 | 319.6 | 0.991 |
 | `tg_sg_300f` | 1 x swd_inv_1, 1 x swd_mux2tg_1, 1 x swd_inv_4, 9 x swd_slicesg_1 | 4 for 4.55, 9 slices for 9.24 | 326.6 | 324.1 | 325.1 | 324.6 | 0.994 |
-| `aoi_cc_300f` | 1 x swd_inv_1, 1 x swd_mux2aoi_1, 1 x swd_inv_4, 14 x swd_slicecc_1 | 4 for 4.72, 14 slices for 14.4 | 322.2 | 335.4 | 311.6 | 323.5 | 1.004 |
-| `aoi_sg_300f` | 1 x swd_inv_1, 1 x swd_mux2aoi_1, 3 x swd_inv_2, 10 x swd_slicesg_1 | 6 for 5.61, 10 slices for 10.3 | 322.6 | 334.0 | 318.1 | 326.1 | 1.011 |
-| `tg_cc_150f_a1` | 1 x swd_inv_1, 1 x swd_mux2tg_1, 5 x swd_slicecc_1 | 5 slices for 4.74 | 294.7 | 297.5 | 302.1 | 299.8 | 1.017 |
-| `aoi_sg_150f_a1` | 1 x swd_inv_1, 1 x swd_mux2aoi_1, 3 x swd_slicesg_1 | 3 slices for 3.49 | 268.1 | 289.0 | 273.3 | 281.1 | 1.049 |
-| `tg_sg_600f` | 1 x swd_inv_1, 1 x swd_mux2tg_1, 1 x swd_inv_4, 3 x swd_inv_4, 23 x swd_slicesg_1 | 4 for 3.72, 12 for 13.6, 23 slices for 22.6 | 358.0 | 352.1 | 347.3 | 349.7 | 0.977 |
-| `aoi_cc_600f_t2` | 1 x swd_inv_1, 1 x swd_mux2aoi_1, 1 x swd_inv_4, 3 x swd_inv_4, 32 x swd_slicecc_1 | 4 for 3.91, 12 for 11.8, 32 slices for 32.2 | 331.9 | 329.0 | 320.6 | 324.8 | 0.978 |
+| `aoi_cc_300f` | 1 x swd_inv_1, 1 x swd_mux2aoi_1, 1 x swd_inv_4, 14 x swd_slicecc_1 | 4 for 4.72, 14 slices for 14.4 | 322.2 | 335.5 | 311.6 | 323.6 | 1.004 |
+| `aoi_sg_300f` | 1 x swd_inv_1, 1 x swd_mux2aoi_1, 3 x swd_inv_2, 10 x swd_slicesg_1 | 6 for 5.61, 10 slices for 10.3 | 322.6 | 334.1 | 318.1 | 326.1 | 1.011 |
+| `tg_cc_150f_a1` | 1 x swd_inv_1, 1 x swd_mux2tg_1, 5 x swd_slicecc_1 | 5 slices for 4.73 | 294.8 | 297.6 | 302.0 | 299.8 | 1.017 |
+| `aoi_sg_150f_a1` | 1 x swd_inv_1, 1 x swd_mux2aoi_1, 3 x swd_slicesg_1 | 3 slices for 3.49 | 268.1 | 289.0 | 273.2 | 281.1 | 1.049 |
+| `tg_sg_600f` | 1 x swd_inv_1, 1 x swd_mux2tg_1, 1 x swd_inv_4, 3 x swd_inv_4, 23 x swd_slicesg_1 | 4 for 3.72, 12 for 13.6, 23 slices for 22.6 | 358.0 | 352.2 | 347.3 | 349.8 | 0.977 |
+| `aoi_cc_600f_t2` | 1 x swd_inv_1, 1 x swd_mux2aoi_1, 1 x swd_inv_4, 3 x swd_inv_4, 32 x swd_slicecc_1 | 4 for 3.91, 12 for 11.8, 32 slices for 32.2 | 331.9 | 329.1 | 320.6 | 324.9 | 0.979 |
 
 The chains simulate up to 6 % faster than the engine predicts, except the smallest load
 (`chain_20f`), which is 6 % slower. The paths lie between 2 % faster and 5 % slower, the slowest

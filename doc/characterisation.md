@@ -522,7 +522,9 @@ waveform file, a missing extracted netlist or a driver that does not turn off fa
 On the Liberty of `make lib` at 817a3fb it passed 2836 of 2836 points at tt and ss. The largest
 differences were 0.05 % for the off-state capacitances, 0.15 ps for the hand-over delays and
 1.28 ps for the transitions (swd_slicecc_4 from 1 at ss). The two decks sample their waveforms with
-different time steps: the characteriser's follows the ramp, and the check's is 0.5 ps.
+different time steps: the characteriser's follows the ramp, and the check's starts at 0.5 ps and
+may grow to 1 ps (a fixed 0.5 ps step until the CI budget work; doc/ci.md gives what the change
+moved).
 
 The locked fault `liberty_offstate_cap_halved` (`tests/faults/liberty_offstate_cap_halved.patch`)
 halves the off-state capacitance that the characteriser writes. In the copy that `signoff run`

@@ -71,8 +71,8 @@ diffusions of the transmission gate, so the stage that drives A0 sees about 2.6 
 
 | cell | pin | g | p | C_in (fF) |
 |---|---|---|---|---|
-| `swd_mux2tg_1` | A0 | 2.52 | 1.78 | 8.26 |
-| `swd_mux2tg_1` | A1 | 2.47 | 1.77 | 8.08 |
+| `swd_mux2tg_1` | A0 | 2.52 | 1.78 | 8.25 |
+| `swd_mux2tg_1` | A1 | 2.47 | 1.77 | 8.07 |
 | `swd_mux2aoi_1` | A0 | 1.40 | 3.18 | 6.29 |
 | `swd_mux2aoi_1` | A1 | 1.54 | 1.45 | 6.41 |
 
