@@ -7,8 +7,6 @@ Rate under Power and Area Constraints", called the sizing paper here.
 import math
 from dataclasses import dataclass
 
-from scipy.optimize import brentq
-
 
 class SizingError(Exception):
     pass
@@ -84,6 +82,10 @@ def optimum_stage_effort(p_inv):
         high *= 2
     else:
         raise SizingError(f"no stage effort found for p_inv {p_inv}")
+    # scipy is imported here, not at the top: it takes about a second, and every `swidri` command
+    # imports this module, most of them without solving for rho
+    from scipy.optimize import brentq
+
     return brentq(balance, 1.0, high, xtol=1e-12, rtol=1e-12)
 
 
