@@ -15,6 +15,7 @@ MUX = {"pins": {"A0": "input", "A1": "input", "S": "input", "Y": "output"}, "fun
        "class": "row"}
 INVERTER = {"pins": {"A": "input", "Y": "output"}, "function": {"Y": "!A"}, "class": "row"}
 GRID = Grid([0.01, 0.1], [0.001, 0.01], 0.1, 0.01, 1.0)
+COMMITTED_TT = os.path.join(os.path.dirname(__file__), "..", "lib", "typ_1p20V_25C", "swidri_typ_1p20V_25C.lib")
 
 
 # Functions and arcs
@@ -152,6 +153,18 @@ def test_unsettled_point_is_refused_by_name():
     results = {("combinational", "inv", "Y", "A", ()): rows}
     with pytest.raises(LibertyError, match=r"inv A to Y \(no side input\) at 0.1 ns, 0.01 pF: the output ends at 1.1 V"):
         characterise.arc_tables(arc, GRID, results, "inv", 1.2, lambda state: 0.0)
+
+
+def test_unsettled_point_is_taken_for_delay_and_slew_only_when_asked():
+    # lib-between's runs stop before the output settles; its delays and slews are read all the same
+    arc = Arc("Y", "A", [({}, False)])
+    rows = [inverter_row((1, 14), (14, 1))] * 4
+    rows[3] = inverter_row((1, 14), (14, 1), finals=(0.1, 1.05))
+    results = {("combinational", "inv", "Y", "A", ()): rows}
+    tables = characterise.arc_tables(arc, GRID, results, "inv", 1.2, lambda state: 0.0, settle=False)
+    assert tables["cell_rise"][1][1] == tables["cell_fall"][1][1] == 10e-12
+    with pytest.raises(LibertyError, match="has not settled"):
+        characterise.arc_tables(arc, GRID, results, "inv", 1.2, lambda state: 0.0, settle=True)
 
 
 # Between grid points
@@ -509,3 +522,28 @@ def test_time_step_of_a_point(slew_ns, load_pf, drive, step_ps):
     ramp, after, step, stop = characterise.run_times(slew_ns, load_pf, drive)
     assert step * 1e12 == pytest.approx(step_ps, rel=1e-3)
     assert stop == pytest.approx(characterise.T1 + after)
+
+
+@pytest.mark.parametrize("slew_ns, load_pf, drive", [(0.005, 0.002, 4), (0.8, 0.32, 4), (0.05, 0.01, 1)])
+def test_between_run_keeps_the_ramp_and_step_and_stops_sooner(slew_ns, load_pf, drive):
+    full = characterise.run_times(slew_ns, load_pf, drive)
+    short = characterise.run_times(slew_ns, load_pf, drive, characterise.BETWEEN_SETTLE_RUN)
+    assert short[0] == full[0] and short[2] == full[2]
+    output = 25e-12 * load_pf * 1e3 / drive
+    assert full[3] - short[3] == pytest.approx((characterise.SETTLE_RUN - characterise.BETWEEN_SETTLE_RUN) * output)
+    # a run of none of the output's time would end before the output can reach 80 %
+    assert short[3] > characterise.T1 + short[0] + 0.3e-9
+
+
+def test_between_jobs_shorten_the_arc_runs_only(monkeypatch):
+    """check_between asks cell_jobs for the shorter arc runs (the disable runs see no load and keep their length)."""
+    seen = {}
+
+    def fake_jobs(cell, entry, condition, kit_root, extracted, grid, leakage, settle_run=None):
+        seen[cell] = (leakage, settle_run)
+        raise LibertyError("stop here")
+
+    monkeypatch.setattr(compare, "cell_jobs", fake_jobs)
+    with pytest.raises(LibertyError, match="stop here"):
+        compare.check_between(["swd_inv_1"], "tt", COMMITTED_TT)
+    assert seen == {"swd_inv_1": (False, characterise.BETWEEN_SETTLE_RUN)}

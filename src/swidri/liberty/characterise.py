@@ -127,15 +127,16 @@ def ramp_s(slew_ns):
     return slew_ns * 1e-9 / ((SLEW_HIGH_PCT - SLEW_LOW_PCT) / 100)
 
 
-def run_times(slew_ns, load_pf, drive):
+def run_times(slew_ns, load_pf, drive, settle_run=None):
     """Ramp, run length after the edge, time step and stop time, in seconds, for one grid point.
 
     The run goes on for 45 ps per fF of load and unit of drive past the ramp, so that the slowest
     output of the grid, the split-gate slice on 320 fF at ss, settles well inside SETTLE_SHARE and
-    a rise and a fall return every charge they moved."""
+    a rise and a fall return every charge they moved. settle_run, in units of the output's expected
+    time, shortens the run where only delay and slew are wanted (BETWEEN_SETTLE_RUN)."""
     ramp = ramp_s(slew_ns)
     output = 25e-12 * (load_pf * 1e3 / drive)
-    after = ramp + 0.3e-9 + SETTLE_RUN * output
+    after = ramp + 0.3e-9 + (SETTLE_RUN if settle_run is None else settle_run) * output
     # a fast ramp into a heavy load needs the fine step only where the output is still slow to move
     step = min(max(ramp / 25, output / 400, 0.25e-12), 5e-12)
     return ramp, after, step, T1 + after
@@ -146,6 +147,12 @@ T1 = 0.1e-9
 # output must end for a run to count as settled, as a share of the supply
 SETTLE_RUN = 1.8
 SETTLE_SHARE = 0.01
+# make lib-between compares delay and slew only, which are over once the output passes 80 %, so its
+# runs stop at half the length. ngspice's steps up to the shorter stop are the same steps: on the
+# build of c09fe78 every delay and slew that lib-between simulates came out exactly equal at tt and
+# ss (doc/ci.md). A run that ends before its output reaches 80 % prints a failed measure, which
+# fails the check.
+BETWEEN_SETTLE_RUN = 0.9
 # Each run measures these, after the pin edge it names
 RUN_MEASURES = ("delay", "slew", "q_vdd", "q_vss", "q_pin", "final")
 
@@ -154,9 +161,9 @@ def _edge_levels(pin_edge, vdd):
     return (0, vdd, "rise") if pin_edge == "rising" else (vdd, 0, "fall")
 
 
-def point_lines(index, slew_ns, load_pf, drive, pin, output, runs, vdd):
+def point_lines(index, slew_ns, load_pf, drive, pin, output, runs, vdd, settle_run=None):
     """One run for each (pin edge, output edge) of runs, each from the operating point."""
-    ramp, after, step, stop = run_times(slew_ns, load_pf, drive)
+    ramp, after, step, stop = run_times(slew_ns, load_pf, drive, settle_run)
     mid = vdd * DELAY_PCT / 100
     low, high = vdd * SLEW_LOW_PCT / 100, vdd * SLEW_HIGH_PCT / 100
     lines = [f"alterparam ramp={ramp:.6g}", f"alterparam load={load_pf * 1e-12:.6g}"]
@@ -202,7 +209,7 @@ def _deck_words(cell, pin, output, side, condition, kit_root, netlist_name, port
                 side_sources="\n".join(f"vside_{p} {p} 0 {vdd if level else 0:g}" for p, level in side.items()))
 
 
-def arc_deck(cell, arc, side, state, grid, condition, kit_root, netlist_name, ports):
+def arc_deck(cell, arc, side, state, grid, condition, kit_root, netlist_name, ports, settle_run=None):
     """A combinational or enable arc in one side state over the whole grid.
 
     An enable run starts with the output held at the rail it leaves, as a bus that another driver
@@ -214,7 +221,7 @@ def arc_deck(cell, arc, side, state, grid, condition, kit_root, netlist_name, po
         initial = f".ic v({arc.output})={0 if state else vdd:g}"
     points = []
     for index, (slew, load) in enumerate(itertools.product(grid.slews, grid.loads)):
-        points += point_lines(index, slew, load, grid.drive, arc.pin, arc.output, runs, vdd)
+        points += point_lines(index, slew, load, grid.drive, arc.pin, arc.output, runs, vdd, settle_run)
     template = DeckTemplate((BENCHES / "arc.sp").read_text())
     return template.substitute(initial=initial, points="\n".join(points),
                                **_deck_words(cell, arc.pin, arc.output, side, condition, kit_root, netlist_name, ports))
@@ -583,9 +590,9 @@ class Job:
     outputs: tuple = ()         # files that the deck writes
 
 
-def cell_jobs(cell, entry, condition, kit_root, extracted=EXTRACTED, grid=None, leakage=True):
+def cell_jobs(cell, entry, condition, kit_root, extracted=EXTRACTED, grid=None, leakage=True, settle_run=None):
     """The ngspice runs of one cell at one corner; leakage=False leaves out leakage, off-state capacitance and
-    passive input energy."""
+    passive input energy, and settle_run shortens the arc runs (run_times)."""
     netlist = Path(extracted) / f"{cell}.spice"
     ports = subckt_ports(netlist, cell)
     pins = entry["pins"]
@@ -612,7 +619,7 @@ def cell_jobs(cell, entry, condition, kit_root, extracted=EXTRACTED, grid=None, 
                                 tuple(f"{kind}_{index}.txt" for index in range(count)
                                       for kind in ("disable", "handover"))))
             else:
-                deck = arc_deck(cell, arc, side, state, grid, condition, kit_root, netlist.name, ports)
+                deck = arc_deck(cell, arc, side, state, grid, condition, kit_root, netlist.name, ports, settle_run)
                 add(arc.key(cell, side), where, "arc.sp", deck, len(grid.slews) * len(grid.loads),
                     len(RUN_MEASURES) * len(arc_runs(arc, state)))
     if not leakage:
@@ -683,12 +690,13 @@ def edge_energy(q_vdd, q_vss, load_f, vdd, leakage_j):
     return vdd * (-q_vdd + q_vss) / 2 - leakage_j - load_f * vdd ** 2 / 2
 
 
-def arc_tables(arc, grid, results, cell, vdd, leakage, own=None):
+def arc_tables(arc, grid, results, cell, vdd, leakage, own=None, settle=True):
     """Delay, slew and energy tables of a combinational or enable arc, each point the worst of its side states.
 
     leakage gives watts for each full input state, as a sorted tuple of (pin, level). own is the
     output's own capacitance by edge where it carries one: STA counts it in the net's switching
-    power, so the edge's energy leaves its C V^2 out as it does the load's."""
+    power, so the edge's energy leaves its C V^2 out as it does the load's. settle=False takes runs
+    that stop before the output has settled, for delay and slew only: their energy tables mean nothing."""
     own = own or {"rise": 0.0, "fall": 0.0}
     tables = {name: [] for name in TABLES}
     for index, (slew, load) in enumerate(itertools.product(grid.slews, grid.loads)):
@@ -702,7 +710,8 @@ def arc_tables(arc, grid, results, cell, vdd, leakage, own=None):
             leakage_w = sum(leakage(_state_key(side, arc.pin, level)) for level in (0, 1)) / 2
             for pin_edge, output_edge in runs:
                 where = f"{cell} {arc.pin} to {arc.output} ({state_name(side)}) at {slew:g} ns, {load:g} pF"
-                settled(row[f"final_{pin_edge}"], output_edge, vdd, where)
+                if settle:
+                    settled(row[f"final_{pin_edge}"], output_edge, vdd, where)
                 energy = edge_energy(row[f"q_vdd_{pin_edge}"], row[f"q_vss_{pin_edge}"],
                                      load * 1e-12 + own[output_edge], vdd, leakage_w * after)
                 values = {f"cell_{output_edge}": row[f"delay_{pin_edge}"],

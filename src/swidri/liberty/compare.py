@@ -4,8 +4,8 @@ import sys
 
 from .. import runner
 from ..kit import load_catalogue
-from .characterise import (EXTRACTED, RUNS, Grid, arc_tables, cell_jobs, corner, disable_tables, load_grid,
-                           run_jobs)
+from .characterise import (BETWEEN_SETTLE_RUN, EXTRACTED, RUNS, Grid, arc_tables, cell_jobs, corner, disable_tables,
+                           load_grid, run_jobs)
 from .syntax import (DISABLE_TABLES, TIMING_TABLES, LibertyError, arc_table, cell_arcs, cell_group, interpolate,
                      own_load, read_liberty, timing_groups)
 
@@ -67,7 +67,8 @@ def check_between(cells, corner_name, library_path, runs=RUNS, parallel=None, ex
         full = load_grid(cell)
         grids[cell] = Grid(midpoints(full.slews), midpoints(full.loads), full.nominal_slew, full.nominal_load,
                            full.drive)
-        jobs += cell_jobs(cell, catalogue[cell], condition, kit_root, extracted, grids[cell], leakage=False)[0]
+        jobs += cell_jobs(cell, catalogue[cell], condition, kit_root, extracted, grids[cell], leakage=False,
+                          settle_run=BETWEEN_SETTLE_RUN)[0]
     print(f"lib: {len(jobs)} ngspice runs between the grid points at {corner_name}", file=out, flush=True)
     results = run_jobs(jobs, runs, parallel, out)
     rows = []
@@ -78,7 +79,9 @@ def check_between(cells, corner_name, library_path, runs=RUNS, parallel=None, ex
                 if arc.kind == "three_state_disable":
                     simulated, names = disable_tables(group.arc, grid, results, cell), DISABLE_TABLES
                 else:
-                    simulated = arc_tables(group.arc, grid, results, cell, condition["vdd"], lambda state: 0.0)
+                    # the runs stop short of settling, so only delay and slew are read
+                    simulated = arc_tables(group.arc, grid, results, cell, condition["vdd"], lambda state: 0.0,
+                                           settle=False)
                     names = TIMING_TABLES
                 for name in names:
                     slews, loads, values = arc_table(library, cell, arc.output, arc.pin, name, library_path, arc.kind,
