@@ -5,7 +5,8 @@ Design review
 This table holds the findings of the plan's design review (DR1 to DR13), of a second reading of
 the plan (DR14 to DR17, nothing simulated yet), of a review of the DR14 to DR17 changes (DR18 to
 DR22, one case run as a model and the rest worked by hand) and of benches and blocks run while the
-cells were built (CS1 to CS10), with the fix for each and where it stands.
+cells were built (CS1 to CS10), and of a review of the study's plan with its costs (DR23 to DR27),
+with the fix for each and where it stands.
 Severity is high where a wrong ranking, a wrong figure or a short could ship without any check
 failing. A covering test that does not exist yet is named by its row key in ``signoff/pending``,
 which CI prints on every landing.
@@ -121,10 +122,12 @@ which CI prints on every landing.
    * - DR9. CI too slow on two cores
      - A count of what CI runs came to 6 to 7 CPU-hours, about 50 min on 8 cores and over 3 h on 2.
      - medium
-     - Partly in place. The budget is kept in CPU-minutes (at most 100, about 50 min on 2 cores),
-       and DR10 and DR11 remove the largest costs. The full budget can only be judged once the
-       study runs.
-     - ``.ci/run``, which prints each stage's time. Pending ``ci:budget``.
+     - Partly in place. The budget is kept in CPU-minutes (at most 100), and DR10 and DR11 remove
+       the largest costs. ``.ci/run`` prints each stage's time and ``make test`` each step's, beside
+       signoff's seconds for each check (DR24).
+     - Clean-clone runs of ``.ci/run`` in ``doc/ci.md``: 9c5f330 took 90.0 CPU-minutes and
+       20 min 44 s on 8 cores, and 98.6 CPU-minutes
+       and 51 min 43 s under ``taskset -c 0,1``. Pending ``ci:budget``.
    * - DR10. PRBS7 at every sweep point
      - 48 clocked slices took 16.5 s for 32 bits at 10 Gb/s, about 65 s for 127 bits. At 1,872
        runs the sweep came to about 23 CPU-hours.
@@ -391,3 +394,47 @@ which CI prints on every landing.
        and ``check.py`` (our check of three-state outputs), with no change in behaviour.
      - The Liberty that the split code wrote from the runs' cache at tt and ss was the same, byte
        for byte, as ``lib/`` before the split.
+   * - DR23. Ranking point chosen without its wiring
+     - TG with one split-gate x4 slice met 350 ps by 0.3 ps as a netlist of cells. At about 4.6 ps
+       per fF on the mux output, 0.07 fF of drawn wire makes the drawn driver miss the locked
+       target, and the least-area point always has the least margin.
+     - high
+     - Not built yet. At each pair's boundary the last miss and the first meet are drawn and
+       extracted, the ranking is made on drawn drivers, and a drawn miss moves to the next point.
+     - Not built yet. Pending ``cells:swd_drv_pairs``, ``study:sweep`` and ``study:ranking``.
+   * - DR24. CI's budget did not close
+     - Two runs took 84.3 and 94.5 CPU-minutes before any study work, and a clean clone of 7ce53e0
+       took 96.7. The study's 15 would pass the 100 that keeps a 2-core runner inside 60 minutes.
+     - medium
+     - Partly done. ``make test`` times each step and prints signoff's seconds per check. The
+       efforts and sizing benches step up to 4 ps and liberty-check up to 1 ps instead of holding
+       every step to the print step, lib-between's runs stop once delay and slew are over, and the
+       build stage runs side by side. No check, cell, point or fault was dropped, ``lib/`` is
+       unchanged, and no figure moved by more than a tenth of its limit (``doc/ci.md``). 75
+       CPU-minutes on 8 cores is not reached: ``make lib`` and signoff alone take about 54.
+     - The runs of 7ce53e0, c09fe78 and 9c5f330 on 8 cores and of 9c5f330 on 2 cores in
+       ``doc/ci.md``; ``tests/test_liberty.py`` for the shorter lib-between runs. Pending
+       ``ci:budget``.
+   * - DR25. ``make study``'s 60 CPU-minutes paid for the sweep only
+     - The sweep is about 34 CPU-minutes, and one driver's rate search at one corner about 7 to 15,
+       so five drivers at two corners cost 70 to 110 more.
+     - medium
+     - Not built yet. The budget is set from one driver's timed figures at both corners (120
+       CPU-minutes), the ss search starts from the tt bracket, and the energy per bit comes from
+       the search's last passing run.
+     - Not built yet. Pending ``study:sweep``, ``study:data_rate`` and ``study:energy_per_bit``.
+   * - DR26. (9) beside the energy per bit differs by the pattern's activity
+     - OUT charges from VDD on 32 of 127 PRBS7 bits, so every pair's ratio reads about 0.3 and a
+       doubled measurement at 0.6 looks no more wrong.
+     - medium
+     - Not built yet. (9) is scaled by the activity, and one hand sum has a test that fails at 2x
+       and at 0.5x.
+     - Not built yet. Pending ``study:analytic`` and ``study:energy_per_bit``.
+   * - DR27. Off-state leakage with OUT at VDD missed the output stage
+     - With a split-gate slice disabled and OUT at 1.2 V, the final NMOS leaks from OUT to VSS while
+       the PMOS has no drain voltage, so the VDD current misses the one device where the
+       topologies differ.
+     - medium
+     - Not built yet. Each state reports the VDD current and the current of OUT's holding source,
+       and one slice is checked against its final devices' off current.
+     - Not built yet. Pending ``study:leakage``.

@@ -122,7 +122,7 @@ pin, with the other inputs tied as in the path. The delay is fitted to `tau (g h
 is the input charge over a full swing. As a second figure, g is compared with
 `(C_in / C_in of swd_inv_1) x (unit drive / the cell's output drive)`, the drive taken from the
 output stage's widths, and must lie within 30 %. `benches/efforts/sg13g2_tt.yaml` is the committed
-result (`swidri efforts`).
+result (`swidri efforts`), and the table is from the CI run of 9c5f330.
 
 | cell | pin | other inputs | g | p | C_in (fF) | g by hand |
 |---|---|---|---|---|---|---|
@@ -159,7 +159,7 @@ slices of each topology into 150, 300 and 600 fF. `make sizing-cases` sizes each
 a netlist of extracted cells with the side inputs of the mux driven through `swd_inv_1` cells, and
 simulates it at tt, one thread a run and the runs side by side. The path's input is driven by
 one more `swd_inv_1`, and delay is taken from that input to the load. A case is judged on the mean
-of its two edges, and A7 asks for 18 of 20 within 10 %. The CI run of commit 3ba6a3a on a clean clone gave 20 of 20:
+of its two edges, and A7 asks for 18 of 20 within 10 %. The CI run of commit 9c5f330 on a clean clone gave 20 of 20:
 
 | case | built, stage by stage | built for exact | engine (ps) | after fall (ps) | after rise (ps) | mean (ps) | ratio |
 |---|---|---|---|---|---|---|---|
@@ -250,3 +250,18 @@ The machine must provide:
 the library is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending`, with its reason, and is not yet done. Nothing is released while that list holds
 a row.
+
+## CI
+
+`.ci/run` takes a clean clone from set-up to sign-off: it installs what it uses, checks for the
+tools above, and runs the stages setup (`make venv`), build (`make -j$(nproc) gds lef params
+efforts`), sizing, lib, block, pitch and test (`make test`). Each stage prints its wall and CPU
+seconds, each step of `make test` does the same, and the run fails past 100 CPU-minutes. The
+list of `signoff/pending` is printed at the end however the run ends. `doc/ci.md` holds the timed
+runs, what was changed to save time and what each change moved.
+
+Runs of a clean clone of 9c5f330: on 8 cores 90.0 CPU-minutes and 20 min 44 s; under
+`taskset -c 0,1` 98.6 CPU-minutes and 51 min 43 s. Both passed. Neither meets the goal of issue 34
+(75 CPU-minutes on 8 cores, 45 minutes on 2): `make lib` and `signoff run` alone take about 54
+CPU-minutes, and the rest would only shrink by moving figures or narrowing checks. The
+`ci:budget` row of `signoff/pending` says how far it stands.

@@ -62,7 +62,7 @@ pull-down or pull-up path then matches one unit device, and each data input load
 and two unit PMOS fingers, which is twice the input of swd_inv_1. By construction that makes the
 logical effort of each input about 2.
 
-Measured on the extracted cells (`make efforts` in the CI run of 3ba6a3a), the AOI22 mux has g 1.40 and p 3.18
+Measured on the extracted cells (`make efforts` in the CI run of 9c5f330), the AOI22 mux has g 1.40 and p 3.18
 from A0, and g 1.54 and p 1.45 from A1. A0 is the slower input because its NMOS sits at the rail end
 of each series pair, so the inner node discharges with Y. The series pairs drive more than half a
 unit device each, which puts g at 0.72 and 0.77 of the hand figure. The TG mux has g 2.52 and 2.47

@@ -1,0 +1,127 @@
+# CI time
+
+`.ci/run` runs on a clean clone with an empty HOME. It times each stage by wall clock and by the
+CPU of every process it waited for, and stops if the whole run passes 100 CPU-minutes. Inside the
+test stage, `make test` times each of its steps the same way (`tools/step`), prints them again at
+its end as a list, and prints beside them the wall seconds that `signoff run` gives each of its
+checks (from `build/signoff/swidri/report.json`). A CI log therefore shows where the minutes go.
+
+The runner may have two cores, and CI must end within 60 minutes there. The goal of the CI budget
+work (issue 34) was at most 75 CPU-minutes on eight cores and at most 45 minutes under
+`taskset -c 0,1`, so that the study's drivers, benches and sweep check have 25 CPU-minutes left.
+
+## Runs
+
+Each run is `env -i PATH PDK_ROOT FLOW_HOME PYTHON_EXE bash .ci/run` on a clean clone of the named
+commit. Stage figures are wall seconds / CPU seconds.
+
+| run | setup | build | sizing | lib | block | pitch | test | total |
+|---|---|---|---|---|---|---|---|---|
+| 7ce53e0, 8 cores | 13 / 13 | 146 / 543 | 45 / 177 | 237 / 1642 | 44 / 74 | 3 / 4 | 921 / 3349 | 23 min 30 s / 96.7 CPU-min |
+| c09fe78, 8 cores (1) | 13 / 13 | 52 / 314 | 20 / 80 | 228 / 1573 | 45 / 74 | 2 / 3 | 829 / 2799 | 19 min 30 s / 80.9 CPU-min |
+| 9c5f330, 8 cores | 17 / 16 | 72 / 390 | 27 / 110 | 250 / 1756 | 51 / 83 | 3 / 3 | 826 / 3039 | 20 min 44 s / 90.0 CPU-min |
+| 9c5f330, 2 cores (`taskset -c 0,1`) | 14 / 14 | 181 / 336 | 70 / 131 | 1054 / 2099 | 71 / 92 | 4 / 4 | 1709 / 3241 | 51 min 43 s / 98.6 CPU-min |
+
+(1) Scratch ngspice runs of the lib-between trials below shared the machine with the last ten
+minutes of this run, so its test stage is a little slow.
+
+The CPU seconds of one and the same stage differ from run to run by more than most of the changes
+below. The lib stage, whose decks did not change, took 1642, 1573 and 1756 CPU seconds in the three
+8-core runs, and pytest 130, 119 and 173. The machine is a virtual one that shares its host, and
+its speed moves with the host's load. Each change was therefore judged by timing the old and the
+new decks back to back on the same build, and the whole runs are also compared against the lib
+stage: apart from lib, the run of 7ce53e0 spent 2.53 times lib's CPU, and that of 9c5f330 2.07
+times. At the speed of the 7ce53e0 run (lib 1642 s), 9c5f330 would have taken about 84
+CPU-minutes.
+
+Steps of the test stage (wall seconds / CPU seconds):
+
+| run | pytest | lib-between | liberty-check | block-check | sizing-cases | pitch-deck | signoff run |
+|---|---|---|---|---|---|---|---|
+| 7ce53e0, 8 cores | 100 / 130 | 162 / 951 | 91 / 661 | 4 / 5 | 0 / 0 | 4 / 5 | 545 / 1558 |
+| c09fe78, 8 cores | 92 / 119 | 159 / 958 | 42 / 307 | 2 / 2 | 0 / 0 | 2 / 3 | 527 / 1389 |
+| 9c5f330, 8 cores | 131 / 173 | 152 / 952 | 55 / 406 | 2 / 2 | 0 / 0 | 3 / 4 | 476 / 1479 |
+| 9c5f330, 2 cores | 147 / 166 | 520 / 1030 | 195 / 384 | 2 / 2 | 0 / 0 | 3 / 3 | 832 / 1643 |
+
+`sizing-cases` and `pitch-deck` cost nothing in the test stage because the sizing and pitch stages
+made them already. The seconds that signoff gave its checks (wall, as it prints them):
+
+| run | drc | abutment | lvs | pex | routed | logic | arcs | faults | the rest |
+|---|---|---|---|---|---|---|---|---|---|
+| 7ce53e0, 8 cores | 10 | 17 | 4 | 4 | 11 | 71 | 67 | 474 | 5 |
+| c09fe78, 8 cores | 6 | 10 | 2 | 2 | 8 | 63 | 56 | 462 | 4 |
+| 9c5f330, 8 cores | 11 | 22 | 4 | 4 | 12 | 79 | 73 | 395 | 7 |
+| 9c5f330, 2 cores | 20 | 29 | 8 | 8 | 36 | 256 | 272 | 559 | 4 |
+
+## What was changed, and what each change moved
+
+Nothing was dropped or narrowed: every check runs on every landing, on the same cells, points,
+corners and faults. The Liberty decks of `make lib` are untouched, and `lib/` is the same file as
+before. Each change below was tried against the run it replaces, on the same build, and kept only
+where no figure moved by more than a tenth of its limit.
+
+| change | CPU before / after | largest move | limit, and a tenth of it |
+|---|---|---|---|
+| `benches/efforts/fanout.sp` and `pin_charge.sp`: ngspice may step up to 4 ps instead of the 2 ps print step | build stage 543 / 314 s (`make efforts` in scratch runs: 422 s with the old benches, six extractions included, and 251 s with the new) | 16 printed figures of `benches/efforts/sg13g2_tt.yaml` changed, each by one printed digit: delays by 0.1 ps, p by 0.002 (swd_inv_2, 0.468 to 0.470), C_in by 0.01 fF, g by hand by 0.01, the g ratio by 0.01 (swd_inv_4, 1.00 to 1.01) | the g ratio's 30 %, a tenth 3 %; the delays and g feed the sizing cases, judged at 10 %, a tenth 1 % |
+| `benches/sizing/case.sp`: the same 4 ps | sizing stage 177 / 80 s | case delays by at most 0.2 ps (chain_1p after fall, 236.8 to 237.0 ps), ratios by at most 0.001, with the new efforts; 20 of 20 cases still within 10 % | 10 % of the engine's delay, a tenth 1 % |
+| `make liberty-check`: ngspice may step up to 1 ps instead of a fixed 0.5 ps | 661 / 307 s | 120 disable points and 12 off-state capacitances at each corner: turn-off time 0.071 ps (tt) and 0.061 ps (ss), hand-over delay 0.022 ps, capacitance 0.0009 % | 5 % or 2 ps, a tenth 0.5 % or 0.2 ps; capacitance 5 %, a tenth 0.5 % |
+| `make lib-between`: its arc runs stop at 0.9 instead of 1.8 times the output's expected time past the ramp (`BETWEEN_SETTLE_RUN`), since it reads delay and slew only | 958 / 952 s, but on a machine that ran 12 % slower (below); against the lib stage, 0.61 / 0.54 of its CPU | none: every delay and slew of the 92 decks was exactly equal at tt and ss (build of c09fe78) | 5 % or 2 ps |
+| `make -j$(nproc)` in the build stage | wall only: build 146 / 52 s on 8 cores | the extracted netlists and LEF of a parallel build were byte for byte those of a serial one | |
+| `swidri.sizing` imports scipy only where it solves for rho | about 1 CPU second for each of the hundred or so `swidri` commands of a run | none | |
+
+Tried and not kept:
+
+- liberty-check with steps up to 2 ps: 137 instead of about 330 CPU seconds at tt, but turn-off
+  times moved by up to 0.45 ps (swd_slicecc_1), past 0.2 ps.
+- lib-between with the largest step doubled: 38 instead of 56 s for the deck of swd_slicesg_4 A to Z
+  at ss, but the slews moved by up to 0.83 ps (1.0 %), past 0.5 %.
+- ngspice's KLU solver for the lib-between decks: 201 CPU seconds with it against 197 without for the
+  decks of four cells at tt, no gain.
+- The efforts benches with steps up to 10 ps or 5 ps: the small inverters' p moved by 2.6 % and
+  1.1 %.
+
+## Where the time goes now
+
+In the run of 9c5f330 on 8 cores (90.0 CPU-minutes), by CPU:
+
+| part | CPU s | share |
+|---|---|---|
+| `make lib`, both corners | 1756 | 33 % |
+| `signoff run` | 1479 | 27 % |
+| `make lib-between` | 952 | 18 % |
+| `make liberty-check` | 406 | 8 % |
+| build: layouts, LEF, extraction, engine parameters and efforts | 390 | 7 % |
+| pytest | 173 | 3 % |
+| sizing cases | 110 | 2 % |
+| routed block and the rest | 134 | 2 % |
+
+Of signoff's time, the faults took 395 s of wall time. Two of the locked faults
+(`clocked_slice_en_enb_swapped` and `clocked_slice_stack_node_cut`) run the logic check in their
+copies, one thread each, on all 20 cells at both corners: 369 and 361 s. In the timing of the logic
+decks of a work-tree run of d3aa89e, the two 8-slice stacks and the two mixed stacks took 32 to 46 s
+each per corner, and every other cell 0 to 9 s: the four stacks are about 80 % of each logic run,
+for their 300 sampled input vectors of 6 ns, signoff's step for a cell without a Liberty. The logic
+check of the main run and of the two fault copies thus comes to about 1100 CPU seconds. The faults
+are locked and the stacks are signed-off cells (DR11), so nothing there was changed.
+
+75 CPU-minutes on 8 cores is not reached. At the speed of the 9c5f330 run, `make lib` and signoff
+alone take about 54 CPU-minutes, which leaves 21 for all the rest, and lib-between alone takes 16.
+What is left to cut would move figures or narrow checks: a coarser step in lib or lib-between moved
+slews by 1 % (tried above), and fewer cells or vectors in signoff's logic would narrow it. The
+`ci:budget` row of `signoff/pending` says so. Within the 100 CPU-minutes of `.ci/run`, the study
+has about 10 to 16 CPU-minutes, not 25.
+
+## Two cores
+
+The run of 9c5f330 under `taskset -c 0,1` passed in 51 min 43 s, inside the 60 minutes that CI
+must keep, but not inside the 45 of the goal. Issue 34 had found 54 min 44 s for 96f931d on two
+cores that were shared with other work. The stages that run serially were cut the most: the build
+from 385 to 181 s and the sizing cases from 160 to 70 s.
+
+On two cores the same work costs more CPU seconds than on eight: 98.6 CPU-minutes against 90.0,
+with lib at 2099 against 1756 s. Both processes of a pair ran at once on the two cores the whole
+time, which on this virtual machine runs each of them slower. The run stayed 1.4 CPU-minutes
+inside its own gate of 100, so a slower day of the host could stop CI on two cores at that gate
+before any study work. The run kept 1.91 cores busy on average; at that rate 45 minutes allows
+about 86 CPU-minutes as two cores count them, about 78 as eight count them, which is near the 75
+above.
