@@ -148,10 +148,10 @@ T1 = 0.1e-9
 SETTLE_RUN = 1.8
 SETTLE_SHARE = 0.01
 # make lib-between compares delay and slew only, which are over once the output passes 80 %, so its
-# runs stop at half the length. ngspice's steps up to the shorter stop are the same steps: on the
-# build of c09fe78 every delay and slew that lib-between simulates came out exactly equal at tt and
-# ss (doc/ci.md). A run that ends before its output reaches 80 % prints a failed measure, which
-# fails the check.
+# runs go on past the ramp for 0.9 of the output's expected time instead of 1.8. ngspice's steps up
+# to the sooner stop are the same steps: on the build of c09fe78 every delay and slew that
+# lib-between simulates came out exactly equal at tt and ss (doc/ci.md). A run that ends before its
+# output reaches 80 % prints a failed measure, which fails the check.
 BETWEEN_SETTLE_RUN = 0.9
 # Each run measures these, after the pin edge it names
 RUN_MEASURES = ("delay", "slew", "q_vdd", "q_vss", "q_pin", "final")
