@@ -261,7 +261,7 @@ list of `signoff/pending` is printed at the end however the run ends. `doc/ci.md
 runs, what was changed to save time and what each change moved.
 
 Runs of a clean clone of 9c5f330: on 8 cores 90.0 CPU-minutes and 20 min 44 s; under
-`taskset -c 0,1` 98.6 CPU-minutes and 51 min 43 s. Both passed. Neither meets the goal of issue 34
+`taskset -c 0,1` 98.6 CPU-minutes and 51 min 43 s. Both passed. Neither meets the aim of DR24
 (75 CPU-minutes on 8 cores, 45 minutes on 2): `make lib` and `signoff run` alone take about 54
 CPU-minutes, and the rest would only shrink by moving figures or narrowing checks. The
 `ci:budget` row of `signoff/pending` says how far it stands.

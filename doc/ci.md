@@ -6,8 +6,8 @@ test stage, `make test` times each of its steps the same way (`tools/step`), pri
 its end as a list, and prints beside them the wall seconds that `signoff run` gives each of its
 checks (from `build/signoff/swidri/report.json`). A CI log therefore shows where the minutes go.
 
-The runner may have two cores, and CI must end within 60 minutes there. The goal of the CI budget
-work (issue 34) was at most 75 CPU-minutes on eight cores and at most 45 minutes under
+The runner may have two cores, and CI must end within 60 minutes there. The aim of the CI budget
+work (DR24) was at most 75 CPU-minutes on eight cores and at most 45 minutes under
 `taskset -c 0,1`, so that the study's drivers, benches and sweep check have 25 CPU-minutes left.
 
 ## Runs
@@ -18,19 +18,18 @@ commit. Stage figures are wall seconds / CPU seconds.
 | run | setup | build | sizing | lib | block | pitch | test | total |
 |---|---|---|---|---|---|---|---|---|
 | 7ce53e0, 8 cores | 13 / 13 | 146 / 543 | 45 / 177 | 237 / 1642 | 44 / 74 | 3 / 4 | 921 / 3349 | 23 min 30 s / 96.7 CPU-min |
-| c09fe78, 8 cores (1) | 13 / 13 | 52 / 314 | 20 / 80 | 228 / 1573 | 45 / 74 | 2 / 3 | 829 / 2799 | 19 min 30 s / 80.9 CPU-min |
+| c09fe78, 8 cores (1) | 13 / 13 | 52 / 314 | 20 / 80 | 228 / 1573 | 45 / 74 | 2 / 3 | 829 / 2799 | 19 min 48 s / 80.9 CPU-min |
 | 9c5f330, 8 cores | 17 / 16 | 72 / 390 | 27 / 110 | 250 / 1756 | 51 / 83 | 3 / 3 | 826 / 3039 | 20 min 44 s / 90.0 CPU-min |
 | 9c5f330, 2 cores (`taskset -c 0,1`) | 14 / 14 | 181 / 336 | 70 / 131 | 1054 / 2099 | 71 / 92 | 4 / 4 | 1709 / 3241 | 51 min 43 s / 98.6 CPU-min |
 
-(1) Scratch ngspice runs of the lib-between trials below shared the machine with the last ten
-minutes of this run, so its test stage is a little slow.
+(1) Scratch ngspice runs of the lib-between trials below shared the machine with this run for
+about ten minutes of its test stage.
 
 The CPU seconds of one and the same stage differ from run to run by more than most of the changes
 below. The lib stage, whose decks did not change, took 1642, 1573 and 1756 CPU seconds in the three
 8-core runs, and pytest 130, 119 and 173. The machine is a virtual one that shares its host, and
-its speed moves with the host's load. Each change was therefore judged by timing the old and the
-new decks back to back on the same build, and the whole runs are also compared against the lib
-stage: apart from lib, the run of 7ce53e0 spent 2.53 times lib's CPU, and that of 9c5f330 2.07
+its speed moves with the host's load. The moves of each change below were measured on one build,
+old decks against new, and the whole runs are also compared against the lib stage: apart from lib, the run of 7ce53e0 spent 2.53 times lib's CPU, and that of 9c5f330 2.07
 times. At the speed of the 7ce53e0 run (lib 1642 s), 9c5f330 would have taken about 84
 CPU-minutes.
 
@@ -48,7 +47,7 @@ made them already. The seconds that signoff gave its checks (wall, as it prints 
 
 | run | drc | abutment | lvs | pex | routed | logic | arcs | faults | the rest |
 |---|---|---|---|---|---|---|---|---|---|
-| 7ce53e0, 8 cores | 10 | 17 | 4 | 4 | 11 | 71 | 67 | 474 | 5 |
+| 7ce53e0, 8 cores | 10 | 17 | 4 | 4 | 11 | 71 | 67 | 474 | 4 |
 | c09fe78, 8 cores | 6 | 10 | 2 | 2 | 8 | 63 | 56 | 462 | 4 |
 | 9c5f330, 8 cores | 11 | 22 | 4 | 4 | 12 | 79 | 73 | 395 | 7 |
 | 9c5f330, 2 cores | 20 | 29 | 8 | 8 | 36 | 256 | 272 | 559 | 4 |
@@ -114,13 +113,13 @@ has about 10 to 16 CPU-minutes, not 25.
 ## Two cores
 
 The run of 9c5f330 under `taskset -c 0,1` passed in 51 min 43 s, inside the 60 minutes that CI
-must keep, but not inside the 45 of the goal. Issue 34 had found 54 min 44 s for 96f931d on two
-cores that were shared with other work. The stages that run serially were cut the most: the build
+must keep, but not inside the 45 of the aim. An earlier run of 96f931d on two cores that were
+shared with other work had taken 54 min 44 s. The stages that run serially were cut the most: the build
 from 385 to 181 s and the sizing cases from 160 to 70 s.
 
 On two cores the same work costs more CPU seconds than on eight: 98.6 CPU-minutes against 90.0,
-with lib at 2099 against 1756 s. Both processes of a pair ran at once on the two cores the whole
-time, which on this virtual machine runs each of them slower. The run stayed 1.4 CPU-minutes
+with lib at 2099 against 1756 s: the same decks took more CPU seconds with two of them running at
+once on cores 0 and 1, and this run does not tell why. The run stayed 1.4 CPU-minutes
 inside its own gate of 100, so a slower day of the host could stop CI on two cores at that gate
 before any study work. The run kept 1.91 cores busy on average; at that rate 45 minutes allows
 about 86 CPU-minutes as two cores count them, about 78 as eight count them, which is near the 75
