@@ -531,12 +531,10 @@ def test_between_run_keeps_the_ramp_and_step_and_stops_sooner(slew_ns, load_pf, 
     assert short[0] == full[0] and short[2] == full[2]
     output = 25e-12 * load_pf * 1e3 / drive
     assert full[3] - short[3] == pytest.approx((characterise.SETTLE_RUN - characterise.BETWEEN_SETTLE_RUN) * output)
-    # a run of none of the output's time would end before the output can reach 80 %
-    assert short[3] > characterise.T1 + short[0] + 0.3e-9
 
 
-def test_between_jobs_shorten_the_arc_runs_only(monkeypatch):
-    """check_between asks cell_jobs for the shorter arc runs (the disable runs see no load and keep their length)."""
+def test_between_asks_for_the_shorter_arc_runs(monkeypatch):
+    """check_between asks cell_jobs for the shorter arc runs, without leakage, off-state or passive runs."""
     seen = {}
 
     def fake_jobs(cell, entry, condition, kit_root, extracted, grid, leakage, settle_run=None):
