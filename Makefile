@@ -9,6 +9,8 @@ SWIDRI := PYTHONPATH=src $(PY) -m swidri
 CELLS := swd_inv_1 swd_inv_2 swd_inv_4 swd_inv_8 swd_mux2tg_1 swd_mux2aoi_1 swd_slicecc_1 swd_slicecc_1x2 \
     swd_slicesg_1 swd_slicesg_1x2 swd_slicecc_2 swd_slicecc_4 swd_slicesg_2 swd_slicesg_4 swd_slicetap swd_sliceend \
     swd_slicecc_mix swd_slicesg_mix swd_stack_cc8 swd_stack_sg8
+# Drawn drivers of cells/drivers.yaml, one per pair (the kit baseline there is a netlist only)
+DRIVERS := swd_drv_tg_cc4x1 swd_drv_tg_sg4x1 swd_drv_aoi_cc4x1 swd_drv_aoi_sg4x1
 ROW_CELLS := swd_inv_1 swd_inv_2 swd_inv_4 swd_inv_8 swd_mux2tg_1 swd_mux2aoi_1
 # The cells of the Liberty: the row cells and the slices, not the arrays or the tap and end cells
 SLICES := swd_slicecc_1 swd_slicecc_2 swd_slicecc_4 swd_slicesg_1 swd_slicesg_2 swd_slicesg_4
@@ -17,11 +19,13 @@ LIBRARY_SOURCES := src/swidri/kit.py cells/library.yaml template/slice.yaml
 # The check and the comparisons read the Liberty but take no part in writing it
 LIBERTY_SOURCES := $(addprefix src/swidri/liberty/,__init__.py syntax.py characterise.py)
 
-GDS := $(CELLS:%=build/gds/%.gds)
-LEF := $(CELLS:%=build/lef/%.lef)
+GDS := $(CELLS:%=build/gds/%.gds) $(DRIVERS:%=build/gds/%.gds)
+LEF := $(CELLS:%=build/lef/%.lef) $(DRIVERS:%=build/lef/%.lef)
+CDL := $(DRIVERS:%=build/cdl/%.cdl)
 # The end cap has no pins but its rails, so it has no Verilog model; the tap's passes A and Z through
 PHYSICAL_CELLS := swd_sliceend
-VERILOG := $(filter-out $(PHYSICAL_CELLS:%=build/verilog/%.v),$(CELLS:%=build/verilog/%.v))
+VERILOG := $(filter-out $(PHYSICAL_CELLS:%=build/verilog/%.v),$(CELLS:%=build/verilog/%.v)) \
+    $(DRIVERS:%=build/verilog/%.v)
 
 PARAMS := build/params/sg13g2_tt.yaml
 EFFORTS := build/efforts/sg13g2_tt.yaml
@@ -37,10 +41,10 @@ LIBS := $(LIB_TT) $(LIB_SS)
 # A recipe that fails leaves no half-made target for the next make to take as done
 .DELETE_ON_ERROR:
 
-.PHONY: all venv gds lef lib lib-between liberty-check verilog params efforts sizing-cases slice-benches pitch-deck \
+.PHONY: all venv gds lef cdl lib lib-between liberty-check verilog params efforts sizing-cases slice-benches pitch-deck \
     block block-check views study signoff test test-sizing clean
 
-all: gds lef lib verilog params efforts block
+all: gds lef cdl lib verilog params efforts block
 
 venv: $(VENV)/ready
 
@@ -94,6 +98,26 @@ pitch-deck: $(STACKS:%=build/gds/%.gds) layout/pitch_deck.rb template/slice.yaml
 
 build/gds/swd_slicetap.gds build/gds/swd_sliceend.gds: build/gds/%.gds: layout/slice_ends.rb $(LAYOUT_COMMON) | venv
 	$(SWIDRI) layout $* --out $@
+
+# Drivers: the row drawn by layout/driver.rb from its members' macros, the CDL from the members'
+# schematics, and LEF and Verilog
+DRIVER_LAYOUT := layout/driver.rb layout/inverter.rb layout/mux_tg.rb layout/mux_aoi.rb layout/slice_clocked.rb \
+    layout/slice_split.rb layout/slice_ends.rb $(LAYOUT_COMMON) cells/drivers.yaml src/swidri/driver.py
+DRIVER_VIEWS := cells/drivers.yaml src/swidri/driver.py cells/library.yaml
+
+build/gds/swd_drv_%.gds: $(DRIVER_LAYOUT) | venv
+	$(SWIDRI) driver swd_drv_$* --gds $@
+
+cdl: $(CDL)
+
+build/cdl/swd_drv_%.cdl: $(DRIVER_VIEWS) $(CELLS:%=cells/%.cdl) | venv
+	$(SWIDRI) driver swd_drv_$* --cdl $@
+
+build/lef/swd_drv_%.lef: build/gds/swd_drv_%.gds $(DRIVER_VIEWS) src/swidri/lef.py | venv
+	$(SWIDRI) driver swd_drv_$* --lef $@ --layout $<
+
+build/verilog/swd_drv_%.v: $(DRIVER_VIEWS) src/swidri/verilog.py | venv
+	$(SWIDRI) driver swd_drv_$* --verilog $@
 
 # Views
 lef: $(LEF)
@@ -209,12 +233,13 @@ block-check: $(BLOCK) $(ROW_CELLS:%=build/extracted/%.spice)
 	$(SWIDRI) block-check --liberty $(KIT_LIB_TT) --liberty $(LIB_TT)
 
 # Refresh the committed views from the build
-views: lef lib verilog params efforts
+views: lef cdl lib verilog params efforts
 	mkdir -p lef verilog $(dir $(LIBS:build/%=%))
 	cp $(LEF) lef/
 	cp $(LIB_TT) $(dir $(LIB_TT:build/%=%))
 	cp $(LIB_SS) $(dir $(LIB_SS:build/%=%))
 	cp $(VERILOG) verilog/
+	cp $(CDL) cells/
 	cp $(PARAMS) benches/params/
 	cp $(EFFORTS) benches/efforts/
 

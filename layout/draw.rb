@@ -11,6 +11,7 @@ require_relative 'mux_tg'
 require_relative 'mux_aoi'
 require_relative 'array'
 require_relative 'slice_ends'
+require_relative 'driver'
 
 Swd::FAMILIES = {
   'inverter' => Swd.method(:draw_inverter),
@@ -21,7 +22,8 @@ Swd::FAMILIES = {
   'array' => Swd.method(:draw_array),
   'slice_tap' => Swd.method(:draw_slice_tap),
   'slice_end' => Swd.method(:draw_slice_end),
-  'stack' => Swd.method(:draw_stack)
+  'stack' => Swd.method(:draw_stack),
+  'driver' => Swd.method(:draw_driver)
 }
 
 Swd.run do

@@ -89,6 +89,7 @@ module Swd
       @width = nil
       @dx = 0.0
       @rename = {}
+      @captured = nil
     end
 
     # Draws the block at x offset dx with its labels renamed, as one member of an array
@@ -119,8 +120,22 @@ module Swd
       @cell.shapes(index(name)).insert(RBA::Box.new(dbu(x0 + @dx), dbu(y0), dbu(x1 + @dx), dbu(y1)))
     end
 
+    # Pins drawn inside the block are also handed back as [net, metal, [x0, y0, x1, y1]], placed
+    def capture
+      saved = @captured
+      @captured = []
+      yield
+      @captured
+    ensure
+      @captured = saved
+    end
+
+    attr_reader :dx
+
     def label(name, text, x, y)
       text = @rename.fetch(text, text)
+      return if text.nil?
+
       @cell.shapes(index(name)).insert(RBA::Text.new(text, RBA::Trans.new(dbu(x + @dx), dbu(y))))
     end
 
@@ -199,8 +214,13 @@ module Swd
     end
 
     # Pin shape and its label on a metal layer
+    # A net renamed to nil keeps its metal but loses the pin and its label, for nets that the level
+    # above joins inside
     def pin(metal, net, rect)
       x0, y0, x1, y1 = rect
+      @captured << [net, metal, [x0 + @dx, y0, x1 + @dx, y1]] if @captured
+      return if @rename.key?(net) && @rename[net].nil?
+
       box("#{metal}.pin", x0, y0, x1, y1)
       label("#{metal}.text", net, snap((x0 + x1) / 2), snap((y0 + y1) / 2))
     end

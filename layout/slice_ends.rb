@@ -15,8 +15,8 @@ module Swd
   end
 
   # Row ties and wells with the A track and Z strap carried through, so a tap may sit anywhere in a
-  # run of slices
-  def self.draw_slice_tap(cv, _params)
+  # run of slices. With through false it has ties only, for the front end of a driver.
+  def self.draw_slice_tap(cv, params)
     t = cv.template
     data_width = t.num('data_track', 'width')
 
@@ -25,6 +25,7 @@ module Swd
     width = Swd.end_width(cv, 'slice_tap', need)
 
     cv.row_frame(width)
+    return unless params.fetch('through', true)
 
     data_y = t.num('data_track', 'y')
     a_rect = [0, data_y - data_width / 2, width, data_y + data_width / 2]

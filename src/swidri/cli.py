@@ -1,5 +1,5 @@
 """Command line: swidri layout | lef | verilog | lib | liberty-check | block-check | compare | size | params |
-efforts | sizing-cases | stack-check."""
+efforts | sizing-cases | stack-check | driver | driver-delay."""
 
 import argparse
 import json
@@ -8,8 +8,10 @@ import sys
 from pathlib import Path
 
 from . import block, cases, efforts, pending
+from . import driver as drivers
 from . import params as parameters
 from . import sizing
+from . import study
 from .kit import ROOT, KitError, load_template
 from .layout import LayoutError, check_stacks, draw
 from .lef import LefError, write_lef
@@ -228,6 +230,49 @@ def between(cells, args):
     return 1 if missed else 0
 
 
+def make_driver(args):
+    if args.size:
+        if not args.pair or args.name or args.slice or args.taper:
+            raise drivers.DriverError("--size takes --pair and --load only")
+        target = None if args.fastest else drivers.delay_target()
+        sized = drivers.size(args.pair, args.size, args.load, cases.engine(), args.liberty, target)
+        built = sized.driver()
+        print(f"{built.name}: {', '.join(f'{count} x {cell}' for cell, count in sized.tapers) or 'no tapers'}, "
+              f"{sized.count} x {built.slices[0]} for {sized.exact_slices:.3g}; engine delay as built "
+              f"{sized.predicted * 1e12:.1f} ps into {args.load * 1e15:g} fF"
+              + ("" if target is None else f", the least area of cells within {target * 1e12:g} ps"))
+        print(json.dumps({built.name: {"pair": built.pair,
+                                       "tapers": [f"{count} x {cell}" for cell, count in sized.tapers],
+                                       "slices": list(built.slices)}}))
+        return 0
+    if args.pair:
+        if args.name:
+            raise drivers.DriverError("give a driver's name or --pair with its slices, not both")
+        built = drivers.make(args.pair, args.taper, args.slice)
+    elif args.name:
+        if args.slice or args.taper:
+            raise drivers.DriverError("--taper and --slice describe a driver given by --pair")
+        built = drivers.find(args.name)
+    else:
+        raise drivers.DriverError("name a driver of cells/drivers.yaml, or give --pair and --slice")
+    written = drivers.write_views(built, args.gds, args.cdl, args.verilog, args.lef, args.record, args.layout)
+    if not written:
+        print(json.dumps(drivers.record(built), indent=1))
+    for path in written:
+        print(f"wrote {path}")
+    return 0
+
+
+def driver_delay(args):
+    known = drivers.read_drivers()
+    unknown = [name for name in args.names if name not in known]
+    if unknown:
+        raise drivers.DriverError(f"{', '.join(unknown)} not in {drivers.DRIVERS}")
+    chosen = [known[name] for name in args.names or known]
+    print(study.table(study.run_drivers(chosen, parallel=args.jobs)))
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="swidri")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -300,6 +345,27 @@ def main(argv=None):
     stacks_parser = commands.add_parser("stack-check", help="the pitch deck on the stacks of template/slice.yaml")
     stacks_parser.add_argument("stacks", nargs="*", help="default: every stack of the template")
     stacks_parser.add_argument("--gds", default="build/gds", help="folder of the stacks' GDS")
+
+    driver_parser = commands.add_parser("driver", help="a segmented driver's layout and views, or the engine's driver of a pair")
+    driver_parser.add_argument("name", nargs="?", help="a driver of cells/drivers.yaml")
+    driver_parser.add_argument("--pair", help="with --slice: a driver not in the file, such as tg_sg")
+    driver_parser.add_argument("--taper", action="append", default=[], metavar="STAGE",
+                               help="a taper stage such as '3 x swd_inv_2', in order")
+    driver_parser.add_argument("--slice", action="append", default=[], metavar="CELL", help="a slice, in order")
+    driver_parser.add_argument("--size", type=whole, metavar="K",
+                               help="with --pair: the engine's driver of slices of size K into --load")
+    driver_parser.add_argument("--load", type=capacitance, default=300e-15)
+    driver_parser.add_argument("--fastest", action="store_true",
+                               help="with --size: the fastest driver, not the least area within the locked target")
+    driver_parser.add_argument("--liberty", default="lib/typ_1p20V_25C/swidri_typ_1p20V_25C.lib",
+                               help="tt Liberty that gives the slices' input capacitance to the engine")
+    for view in ("gds", "cdl", "verilog", "lef", "record"):
+        driver_parser.add_argument(f"--{view}", metavar="OUT")
+    driver_parser.add_argument("--layout", metavar="GDS", help="a drawn GDS that --lef reads instead of drawing one")
+
+    delay_parser = commands.add_parser("driver-delay", help="the drivers' delays on the study bench, tt into 300 fF")
+    delay_parser.add_argument("names", nargs="*", metavar="NAME", help="default: every driver of cells/drivers.yaml")
+    delay_parser.add_argument("--jobs", type=whole, help="workers (default: one per core)")
     args = parser.parse_args(argv)
 
     try:
@@ -341,6 +407,10 @@ def main(argv=None):
             passed, lines = check_stacks(args.gds, stacks)
             print("\n".join(lines))
             return 0 if passed else 1
+        elif args.command == "driver":
+            return make_driver(args)
+        elif args.command == "driver-delay":
+            return driver_delay(args)
         elif args.command == "sizing-cases":
             rows, passed, within = cases.run(args.cases, args.params, args.efforts, parallel=args.jobs)
             print(cases.table(rows, within))
@@ -351,7 +421,7 @@ def main(argv=None):
                 print(f"swidri sizing-cases: fewer than {cases.NEEDED} cases within {cases.WITHIN:.0%}" if not passed
                       else "swidri sizing-cases: the pending list is out of date", file=sys.stderr)
             return status
-    except (cases.CaseError, efforts.EffortsError, KitError, LayoutError, LefError, VerilogError, sizing.SizingError, parameters.ParamsError,
+    except (drivers.DriverError, study.DelayError, cases.CaseError, efforts.EffortsError, KitError, LayoutError, LefError, VerilogError, sizing.SizingError, parameters.ParamsError,
             RunError, LibertyError, CheckError, block.BlockError,
             pending.PendingError) as error:
         print(f"swidri {args.command}: {error}", file=sys.stderr)

@@ -1,0 +1,218 @@
+import re
+
+import klayout.db as db
+import pytest
+import yaml
+
+from swidri import cases, driver
+from swidri.driver import DriverError
+from swidri.kit import ROOT
+
+LIBERTY_TT = ROOT / "lib" / "typ_1p20V_25C" / "swidri_typ_1p20V_25C.lib"
+ROW_HEIGHT = 3.78
+
+
+def lef_width(cell):
+    size = re.search(r"SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)", (ROOT / "lef" / f"{cell}.lef").read_text())
+    return float(size[1])
+
+
+# The committed drivers
+def test_committed_drivers_read():
+    drivers = driver.read_drivers()
+    pairs = {d.pair for d in drivers.values()}
+    assert pairs == {"tg_cc", "tg_sg", "aoi_cc", "aoi_sg", "kit"}
+    makefile = (ROOT / "Makefile").read_text()
+    drawn = re.search(r"^DRIVERS := (.*)$", makefile, re.M)[1].split()
+    assert sorted(drawn) == sorted(name for name, d in drivers.items() if not d.kit)
+    config = (ROOT / "signoff" / "swidri.toml").read_text()
+    for name in drawn:
+        assert f'name = "{name}"' in config
+
+
+@pytest.mark.parametrize("name", ["swd_drv_tg_cc4x1", "swd_drv_tg_sg4x1", "swd_drv_aoi_cc4x1", "swd_drv_aoi_sg4x1"])
+def test_area_is_the_members_widths_times_the_row(name):
+    built = driver.find(name)
+    widths = sum(lef_width(cell) for cell in driver.members(built))
+    assert driver.driver_area(built) == pytest.approx(widths * ROW_HEIGHT, abs=1e-6)
+    assert driver.record(built)["area_um2"] == pytest.approx(widths * ROW_HEIGHT, abs=1e-6)
+
+
+def test_kit_baseline_area_is_the_sum_of_its_cells():
+    built = driver.find("kit_drv_ebufn8x2")
+    assert driver.driver_area(built) == pytest.approx(18.144 + 2 * 45.36)
+    entry = driver.record(built)
+    assert "best case" in entry["note"] and "no taps" in entry["note"]
+
+
+@pytest.mark.parametrize("pair", ["tg_cc", "tg_sg", "aoi_cc", "aoi_sg"])
+def test_each_drawn_driver_is_the_engines(pair):
+    engine = cases.engine()
+    sized = driver.size(pair, 4, 300e-15, engine, LIBERTY_TT, driver.delay_target())
+    built = sized.driver()
+    assert built == driver.find(built.name)
+    assert sized.predicted <= driver.delay_target()
+
+
+def test_engine_with_a_target_takes_the_least_area():
+    engine = cases.engine()
+    fastest = driver.size("tg_sg", 4, 300e-15, engine, LIBERTY_TT)
+    least = driver.size("tg_sg", 4, 300e-15, engine, LIBERTY_TT, 350e-12)
+    assert least.area < fastest.area
+    assert least.predicted <= 350e-12
+    assert fastest.count == round(fastest.exact_slices)
+    # a target that nothing meets gives the fastest
+    assert driver.size("tg_sg", 4, 300e-15, engine, LIBERTY_TT, 1e-12) == fastest
+
+
+def test_delay_target_is_the_locked_row(tmp_path):
+    assert driver.delay_target() == pytest.approx(350e-12)
+    broken = tmp_path / "limits.toml"
+    broken.write_text('[[spec]]\nname = "driver_delay"\nmax = 350\nunit = "ns"\n')
+    with pytest.raises(DriverError, match="driver_delay"):
+        driver.delay_target(broken)
+    broken.write_text("[[spec\n")
+    with pytest.raises(DriverError, match="cannot read"):
+        driver.delay_target(broken)
+
+
+# What the generator refuses
+@pytest.mark.parametrize("pair, tapers, slices, message", [
+    ("tg_xx", [], ["swd_slicecc_4"], "unknown pair"),
+    ("tg_cc", [], [], "one or more slices"),
+    ("tg_cc", [], "swd_slicecc_4", "one or more slices"),
+    ("tg_cc", [], ["swd_slicesg_4"], "not a slice of the pair tg_cc"),
+    ("aoi_sg", [], ["swd_slicesg_4", "swd_slicecc_1"], "not a slice of the pair aoi_sg"),
+    ("tg_cc", [], ["sg13g2_ebufn_8"], "not a slice"),
+    ("kit", [], ["swd_slicecc_4"], "not a slice of the pair kit"),
+    ("tg_cc", ["swd_inv_4 m=2"], ["swd_slicecc_4"], "never m="),
+    ("tg_cc", ["2 x swd_inv_4 m = 2"], ["swd_slicecc_4"], "never m="),
+    ("tg_cc", [{"cell": "swd_inv_4", "m": 2}], ["swd_slicecc_4"], "never m="),
+    ("tg_cc", ["0 x swd_inv_4"], ["swd_slicecc_4"], "whole number from 1"),
+    ("tg_cc", ["sg13g2_inv_4"], ["swd_slicecc_4"], "is not one of"),
+    ("kit", ["swd_inv_4"], ["sg13g2_ebufn_8"], "is not one of"),
+    ("tg_cc", ["swd_inv_4 swd_inv_2"], ["swd_slicecc_4"], "COUNT x CELL"),
+    ("tg_cc", "swd_inv_4", ["swd_slicecc_4"], "list of stages"),
+])
+def test_generator_refuses(pair, tapers, slices, message):
+    with pytest.raises(DriverError, match=message):
+        driver.make(pair, tapers, slices)
+
+
+def test_a_name_must_be_the_pair_and_slices():
+    built = driver.make("tg_cc", ["2 x swd_inv_4"], ["swd_slicecc_4", "swd_slicecc_4", "swd_slicecc_1"])
+    assert built.name == "swd_drv_tg_cc4x2_1x1"
+    assert built.tapers == (driver.Stage("swd_inv_4", 2),)
+    assert built.enables == ["EN0", "EN1", "EN2"]
+    with pytest.raises(DriverError, match="holds swd_drv_tg_cc4x1"):
+        driver.make("tg_cc", [], ["swd_slicecc_4"], name="swd_drv_tg_cc4x2")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("swd_drv_tg_cc4x1: [1, 2]\n", "not a table"),
+    ("swd_drv_tg_cc4x1: {pair: tg_cc, slices: [swd_slicecc_4], m: 2}\n", "unknown keys"),
+    ("swd_drv_tg_cc4x1: {pair: tg_cc}\n", "one or more slices"),
+    ("swd_drv_tg_cc4x1: [\n", "not valid YAML"),
+])
+def test_garbled_driver_file_fails(tmp_path, text, message):
+    path = tmp_path / "drivers.yaml"
+    path.write_text(text)
+    with pytest.raises(DriverError, match=message):
+        driver.read_drivers(path)
+
+
+# Senses, from the cell tables
+@pytest.mark.parametrize("tapers, own, bench", [
+    ([], "inverting", "non-inverting"),
+    (["swd_inv_4"], "non-inverting", "inverting"),
+    (["swd_inv_2", "2 x swd_inv_8"], "inverting", "non-inverting"),
+    (["swd_inv_1", "swd_inv_2", "swd_inv_4"], "non-inverting", "inverting"),
+])
+def test_sense_follows_the_cells_in_both_parities(tapers, own, bench):
+    for pair in ("tg_sg", "aoi_cc"):
+        entry = driver.record(driver.make(pair, tapers, ["swd_slicesg_4" if pair == "tg_sg" else "swd_slicecc_4"]), 0.0)
+        assert (entry["own_sense"], entry["bench_sense"]) == (own, bench)
+        assert entry["select_at_bench"] == {"A0": 1, "A1": 0}
+        assert entry["enable_pins"] == ["EN0"] and entry["enable_active"] == 1
+
+
+def test_kit_path_sense_is_not_the_parity_of_its_stages():
+    # swd_inv_1, sg13g2_mux2_1, two inverters and an ebufn: six stages, and still inverting from the bench,
+    # because the kit's mux does not invert
+    built = driver.make("kit", ["sg13g2_inv_1", "sg13g2_inv_2"], ["sg13g2_ebufn_2"])
+    entry = driver.record(built)
+    assert entry["stages_from_bench"] == 6
+    assert entry["bench_sense"] == "inverting" and entry["own_sense"] == "non-inverting"
+    assert entry["enable_pins"] == ["TE_B0"] and entry["enable_active"] == 0
+    assert driver.cell_sense("sg13g2_mux2_1", "A0", {"S": 0, "A1": 0}) == 1
+    assert driver.cell_sense("swd_mux2tg_1", "A0", {"S": 0, "A1": 0}) == -1
+    assert driver.cell_sense("sg13g2_ebufn_2", "A", {"TE_B": 0}) == 1
+
+
+def test_cell_sense_refuses_what_it_cannot_judge():
+    with pytest.raises(DriverError, match="does not name every input"):
+        driver.cell_sense("swd_mux2tg_1", "A0", {"S": 0})
+    with pytest.raises(DriverError, match="does not reach the output"):
+        driver.cell_sense("swd_mux2tg_1", "A0", {"S": 1, "A1": 0})
+    with pytest.raises(DriverError, match="not in the cell catalogue"):
+        driver.cell_sense("swd_inv_3", "A", {})
+    with pytest.raises(DriverError, match="has no cell"):
+        driver.cell_sense("sg13g2_inv_3", "A", {})
+
+
+# Views
+def test_cdl_is_the_committed_one_and_follows_the_row():
+    built = driver.find("swd_drv_tg_sg4x1")
+    text = driver.cdl_text(built)
+    assert text == (ROOT / "cells" / f"{built.name}.cdl").read_text()
+    cells = [line.split()[-1] for line in text.splitlines() if line.startswith("X")]
+    assert cells == driver.members(built)
+    assert "X3 mux_out data VDD VSS swd_inv_1" in text
+    assert "data EN0 Z VDD VSS swd_slicesg_4" in text
+    assert " m=" not in text
+
+
+def test_cdl_of_a_missing_schematic_fails(tmp_path):
+    with pytest.raises(DriverError, match="missing"):
+        driver.cdl_text(driver.find("swd_drv_tg_cc4x1"), folder=tmp_path)
+
+
+def test_verilog_function_carries_the_sense():
+    inverting = driver.catalogue_entry(driver.make("tg_cc", [], ["swd_slicecc_4", "swd_slicecc_4"]))
+    assert inverting["function"]["Z"] == "!((A0 & !S) | (A1 & S))"
+    assert inverting["three_state"]["Z"] == "!(EN0 | EN1)"
+    following = driver.catalogue_entry(driver.make("tg_cc", ["swd_inv_4"], ["swd_slicecc_4"]))
+    assert following["function"]["Z"] == "(A0 & !S) | (A1 & S)"
+    kit = driver.catalogue_entry(driver.find("kit_drv_ebufn8x2"))
+    assert kit["three_state"]["Z"] == "!(!TE_B0 | !TE_B1)"
+
+
+def test_kit_baseline_netlist_joins_the_extracted_kit_cells(tmp_path):
+    for cell, ports in (("sg13g2_mux2_1", "X A0 A1 S VDD VSS"), ("sg13g2_ebufn_8", "Z A TE_B VDD VSS")):
+        (tmp_path / f"{cell}.spice").write_text(f".subckt {cell} {ports}\n.ends\n")
+    text, files = driver.netlist(driver.find("kit_drv_ebufn8x2"), tmp_path)
+    assert sorted(files) == ["sg13g2_ebufn_8.spice", "sg13g2_mux2_1.spice"]
+    assert ".subckt kit_drv_ebufn8x2 A0 A1 S TE_B0 TE_B1 Z VDD VSS" in text
+    assert "X0 data A0 A1 S VDD VSS sg13g2_mux2_1" in text
+    assert "XS0 Z data TE_B0 VDD VSS sg13g2_ebufn_8" in text
+    assert "XS1 Z data TE_B1 VDD VSS sg13g2_ebufn_8" in text
+    with pytest.raises(Exception, match="missing"):
+        driver.netlist(driver.find("kit_drv_ebufn8x2"), tmp_path / "none")
+
+
+def test_drawn_driver_has_only_its_own_pins(tmp_path):
+    built = driver.make("aoi_cc", ["swd_inv_2", "2 x swd_inv_4"], ["swd_slicecc_4", "swd_slicecc_1"])
+    gds = tmp_path / f"{built.name}.gds"
+    driver.write_views(built, gds=gds)
+    layout = db.Layout()
+    layout.read(str(gds))
+    labels = set()
+    for index in layout.layer_indexes():
+        for shape in layout.top_cell().shapes(index).each():
+            if shape.is_text():
+                labels.add(shape.text.string)
+    assert labels == set(built.ports)
+    width = layout.top_cell().dbbox().width()
+    members = sum(lef_width(cell) for cell in driver.members(built))
+    # the end caps close the wells inside the row
+    assert width == pytest.approx(members, abs=1e-6)
