@@ -24,10 +24,11 @@ which CI prints on every landing.
      - The muxes invert and the slices do not, so an even taper count leaves OUT inverted. The
        PRBS7 judge then fails every bit, and tPHL and tPLH are taken on the wrong edges.
      - high
-     - Not built yet. Every driver stack records its sense, its enable pin and the enable's active
-       level, and every bench and the judge read them instead of assuming. The judge is tested in
-       both senses.
-     - Not built yet. Pending ``study:driver_generator`` and ``study:sense_and_enable``.
+     - Partly done. ``swidri.driver.record`` gives every driver its own sense (A0 to Z), its
+       bench sense, its enable pins and their active level, and the delay bench reads them
+       instead of assuming. The PRBS7 judge, to be tested in both senses, is not built.
+     - ``tests/test_driver.py::test_sense_follows_the_cells_in_both_parities`` (0 to 3 taper
+       stages, TG and AOI22 pairs). The judge is pending ``study:prbs7_window``.
    * - DR2. Inverter-chain sizing on a gate path
      - Sizing by ``W_i = f W_i-1`` ignores the logical effort of the mux and of the clocked final
        stage (both near 2). The clocked pairs alone came out with twice the slice count, and C_ox
@@ -100,10 +101,13 @@ which CI prints on every landing.
        benches would report drive current as leakage (about six orders of magnitude off) and leave
        OUT floating in the active benches.
      - high
-     - Not built yet. The baseline stack carries its enable pin, level and sense like every other
-       stack (DR1). A test holds the leakage bench on one ``sg13g2_ebufn_2`` at tt within a factor
-       of 1.35 of the kit's Liberty.
-     - Not built yet. Pending ``study:baseline`` and ``study:leakage``.
+     - Partly done. The kit baseline comes from the same generator as a netlist
+       (``kit_drv_ebufn8x2`` in ``cells/drivers.yaml``) and records TE_B0, TE_B1, ... as enable
+       pins active at 0 and its senses from the kit's Liberty functions (DR1). The leakage bench
+       and its test on ``sg13g2_ebufn_2`` are not built.
+     - ``tests/test_driver.py::test_kit_path_sense_is_not_the_parity_of_its_stages`` and
+       ``test_verilog_function_carries_the_sense`` (TE_B active low). The leakage test is pending
+       ``study:leakage``.
    * - DR8. Liberty fault caught for the wrong reason, or not at all
      - With the corners reading the committed ``lib/``, a patched characteriser leaves the judged
        file unchanged and only the rebuilt comparison trips. signoff's arcs check compares neither a
@@ -140,11 +144,11 @@ which CI prints on every landing.
      - About 72 driver stacks at about 1.1 CPU-min each of DRC, LVS and logic added 80 CPU-min to
        every run, and every fault copy redrew them all.
      - medium
-     - Not built yet. ``signoff/swidri.toml`` lists the library cells, the two 8-slice stacks and
-       one driver per pair, and the study extracts its sweep stacks through a configuration of its
-       own. ``make gds`` is incremental, so a fault copy redraws only what its patch touches.
-     - Not built yet. Pending ``cells:swd_stack_cc8``, ``cells:swd_stack_sg8``,
-       ``cells:swd_drv_pairs``, ``study:sweep`` and ``ci:budget``.
+     - Partly done. ``signoff/swidri.toml`` lists the library cells, the two 8-slice stacks and
+       one drawn driver per pair. ``make gds`` is incremental, so a fault copy redraws only what its
+       patch touches. The sweep, which extracts its points through a configuration of its own, is
+       not built.
+     - ``signoff run`` on the four drivers. Pending ``study:sweep`` and ``ci:budget``.
    * - DR12. Units of work over three hours
      - The first unit held the primitives, two cells taken to zero DRC and LVS errors, LEF, CDL,
        Verilog, CI and two faults. The study unit needed more than 100 min of flow runs on 8 cores.
@@ -238,18 +242,21 @@ which CI prints on every landing.
        from its A0 pin does not invert. Delay taken from A0 with the recorded sense pairs the wrong
        edges, and S through its bench inverter selects A1 where the bench asked for A0.
      - high
-     - Not built yet. Each stack records its own sense (A0 to OUT, for its Verilog and the
-       baseline) and the bench sense (from the bench inverter's input) as separate fields, and the
-       select level at the bench input beside the enable level. Delay runs from the bench
-       inverter's input.
-     - Not built yet. Pending ``study:sense_and_enable``.
+     - Fixed. Each driver's record holds its own sense (A0 to Z, which its Verilog function
+       follows) and the bench sense (from the bench inverter's input) as separate fields, and the
+       level at the bench input of S that selects A0 and A1 beside the enable level. The delay
+       bench runs from the bench inverter's input and pairs the edges by the bench sense.
+     - ``tests/test_driver.py::test_sense_follows_the_cells_in_both_parities`` and
+       ``test_verilog_function_carries_the_sense``; the delay bench's tests in
+       ``tests/test_study.py``.
    * - DR19. Stage-count parity on the kit baseline
      - ``swd_inv_1``, ``sg13g2_mux2_1``, two inverters and an ebufn make N = 6 and still invert,
        because the kit's mux does not invert. "N odd inverts" gives the baseline the wrong sense.
      - high
-     - Not built yet. A path's sense is the product of its cells' own senses from the cell table,
-       never the parity of N.
-     - Not built yet. Pending ``study:path_sense``, with a test on one baseline path.
+     - Fixed. ``swidri.driver.path_sense`` multiplies the cells' own senses, read from
+       ``cells/library.yaml`` for our cells and from the kit's typical Liberty for kit cells.
+     - ``tests/test_driver.py::test_kit_path_sense_is_not_the_parity_of_its_stages`` (swd_inv_1,
+       sg13g2_mux2_1, two inverters and an ebufn: six stages, inverting).
    * - DR20. Sweep cost with eleven settling windows
      - The study still said two edges per point after DR16 asked for eight, and the windows that
        set up each edge's state were not counted.
@@ -399,9 +406,11 @@ which CI prints on every landing.
        per fF on the mux output, 0.07 fF of drawn wire makes the drawn driver miss the locked
        target, and the least-area point always has the least margin.
      - high
-     - Not built yet. At each pair's boundary the last miss and the first meet are drawn and
-       extracted, the ranking is made on drawn drivers, and a drawn miss moves to the next point.
-     - Not built yet. Pending ``cells:swd_drv_pairs``, ``study:sweep`` and ``study:ranking``.
+     - Partly done. ``swidri driver`` draws any sweep point as a driver row that ``signoff
+       extract`` can extract, and the first delay runs in ``doc/study.md`` are on drawn drivers. At
+       each pair's boundary the last miss and the first meet are to be drawn and extracted, the
+       ranking made on drawn drivers, and a drawn miss moved to the next point.
+     - Pending ``study:sweep`` and ``study:ranking``.
    * - DR24. CI's budget did not close
      - Two runs took 84.3 and 94.5 CPU-minutes before any study work, and a clean clone of 7ce53e0
        took 96.7. The study's 15 would pass the 100 that keeps a 2-core runner inside 60 minutes.
