@@ -41,10 +41,10 @@ LIBS := $(LIB_TT) $(LIB_SS)
 # A recipe that fails leaves no half-made target for the next make to take as done
 .DELETE_ON_ERROR:
 
-.PHONY: all venv gds lef cdl lib lib-between liberty-check verilog params efforts sizing-cases slice-benches pitch-deck \
+.PHONY: all venv gds lef cdl study-netlists lib lib-between liberty-check verilog params efforts sizing-cases slice-benches pitch-deck \
     block block-check views study signoff test test-sizing clean
 
-all: gds lef cdl lib verilog params efforts block
+all: gds lef cdl lib verilog params efforts block study-netlists
 
 venv: $(VENV)/ready
 
@@ -118,6 +118,15 @@ build/lef/swd_drv_%.lef: build/gds/swd_drv_%.gds $(DRIVER_VIEWS) src/swidri/lef.
 
 build/verilog/swd_drv_%.v: $(DRIVER_VIEWS) src/swidri/verilog.py | venv
 	$(SWIDRI) driver swd_drv_$* --verilog $@
+
+# Netlists of the drawn drivers and of the kit baseline's cells, for the study's benches
+KIT_BASELINE_CELLS := sg13g2_mux2_1 sg13g2_ebufn_8
+STUDY_NETLISTS := $(DRIVERS:%=build/extracted/%.spice) $(KIT_BASELINE_CELLS:%=build/extracted/%.spice)
+
+study-netlists: $(STUDY_NETLISTS)
+
+build/extracted/sg13g2_%.spice: signoff/swidri.toml
+	signoff extract signoff/swidri.toml sg13g2_$*
 
 # Views
 lef: $(LEF)
@@ -244,11 +253,12 @@ views: lef cdl lib verilog params efforts
 	cp $(EFFORTS) benches/efforts/
 
 study: all
-	@echo "Built the library views of: $(CELLS)"
+	@echo "Built the library views of: $(CELLS) $(DRIVERS)"
 	@echo "Measured the SG13G2 parameters of the sizing engine into $(PARAMS)."
 	$(SWIDRI) size --load 300f --params $(PARAMS)
 	$(SWIDRI) efforts --file $(EFFORTS) --params $(PARAMS)
-	@echo "Not built yet: the x2 and x4 slices, the tap and end slices, the stacks, the drivers and the study."
+	$(SWIDRI) driver-delay
+	@echo "Not built yet: the sweep, the ranking and the study's other figures (doc/study.md)."
 	@echo "Each missing part is a row of signoff/pending:"
 	@grep -v '^#' signoff/pending | sed '/^$$/d; s/^/  /'
 

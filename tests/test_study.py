@@ -4,6 +4,7 @@ import pytest
 
 from swidri import driver as drivers
 from swidri import params, runner, study
+from swidri.liberty import syntax
 from swidri.cli import main
 from swidri.study import DelayError
 
@@ -167,3 +168,43 @@ def test_kit_baseline_runs(tmp_path):
     assert set(delays) == {"tphl", "tplh"}
     for value in delays.values():
         assert 150e-12 < value < 700e-12
+
+
+# A second figure for the bench: the tt Liberty's tables along the path of swd_drv_tg_cc4x1, each
+# stage read at the next one's pin capacitance with the slew of the stage before. The driver's own
+# wiring is not in it, so the bench may be a little slower; a factor of 2 or swapped edges is not.
+LIBERTY_TT = drivers.ROOT / "lib" / "typ_1p20V_25C" / "swidri_typ_1p20V_25C.lib"
+
+
+def liberty_path(stages, load_pf, first_slew_ns):
+    """Sum of cell delays in ns along [(cell, pin, output, output edge)], the last into load_pf."""
+    library = syntax.read_liberty(LIBERTY_TT)
+    total, slew = 0.0, first_slew_ns
+    for index, (cell, pin, output, edge) in enumerate(stages):
+        if index + 1 < len(stages):
+            following = syntax.cell_group(library, stages[index + 1][0], LIBERTY_TT)
+            load = float(following.find("pin", stages[index + 1][1])[0].attributes["capacitance"])
+        else:
+            load = load_pf
+        kind = f"cell_{edge}"
+        load += syntax.own_load(library, cell, output, kind, LIBERTY_TT)
+        total += syntax.interpolate(*syntax.arc_table(library, cell, output, pin, kind, LIBERTY_TT), slew, load)
+        slew = syntax.interpolate(*syntax.arc_table(library, cell, output, pin, f"{edge}_transition", LIBERTY_TT),
+                                  slew, load)
+    return total
+
+
+def test_bench_beside_the_liberty_of_its_cells(tmp_path):
+    built = drivers.find("swd_drv_tg_cc4x1")
+    assert drivers.record(built)["bench_sense"] == "non-inverting"
+    delays = study.driver_delay(built, runs=tmp_path)
+    # the bench input rising makes Z rise: swd_inv_1 falls, the mux rises, the slice follows
+    rising = liberty_path([("swd_inv_1", "A", "Y", "fall"), ("swd_mux2tg_1", "A0", "Y", "rise"),
+                           ("swd_slicecc_4", "A", "Z", "rise")], 0.3, 0.05) * 1e-9
+    falling = liberty_path([("swd_inv_1", "A", "Y", "rise"), ("swd_mux2tg_1", "A0", "Y", "fall"),
+                            ("swd_slicecc_4", "A", "Z", "fall")], 0.3, 0.05) * 1e-9
+    print(f"\nswd_drv_tg_cc4x1: bench tPLH {delays['tplh'] * 1e12:.1f} ps, tPHL {delays['tphl'] * 1e12:.1f} ps; "
+          f"Liberty {rising * 1e12:.1f} and {falling * 1e12:.1f} ps")
+    assert delays["tplh"] == pytest.approx(rising, rel=0.10)
+    assert delays["tphl"] == pytest.approx(falling, rel=0.10)
+    assert (delays["tplh"] > delays["tphl"]) == (rising > falling)

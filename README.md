@@ -188,9 +188,10 @@ The chains simulate up to 6 % faster than the engine predicts, except the smalle
 (`chain_20f`), which is 6 % slower. The paths lie between 2 % faster and 5 % slower, the slowest
 being the lightest path (`aoi_sg_150f_a1`).
 
-The study is not built yet. Until it is, `make study` builds the library, measures the engine's
-parameters and cell efforts, sizes the 300 fF inverter chain and prints what is still missing,
-which is the list in `signoff/pending`.
+The study is not finished. Until it is, `make study` builds the library and the drawn drivers,
+measures the engine's parameters and cell efforts, sizes the 300 fF inverter chain, runs the delay
+bench on the drivers and the kit baseline and prints what is still missing, which is the list in
+`signoff/pending`.
 
 ## Cells
 
@@ -210,6 +211,9 @@ which is the list in `signoff/pending`.
 | `swd_sliceend` | block | none | closes NWell at a stack's end | 0.48 x 3.78 |
 | `swd_slicecc_mix`, `swd_slicesg_mix` | block | A EN0 EN1 EN2 Z | Z = (EN0 \| EN1 \| EN2) ? A : z | 36.96, 32.64 x 3.78 |
 | `swd_stack_cc8`, `swd_stack_sg8` | block | A EN0 to EN7 Z | Z = (EN0 \| ... \| EN7) ? A : z | 52.80, 48.96 x 3.78 |
+| `swd_drv_tg_cc4x1`, `swd_drv_aoi_cc4x1` | block | A0 A1 S EN0 Z | Z = EN0 ? !(S ? A1 : A0) : z | 24.48, 26.40 x 3.78 |
+| `swd_drv_tg_sg4x1` | block | A0 A1 S EN0 Z | Z = EN0 ? (S ? A1 : A0) : z | 25.92 x 3.78 |
+| `swd_drv_aoi_sg4x1` | block | A0 A1 S EN0 Z | Z = EN0 ? !(S ? A1 : A0) : z | 23.52 x 3.78 |
 
 Every cell also has VDD and VSS. The inverters are 1, 2, 4 and 8 fingers of the unit devices
 (Wn 0.64 um, Wp 1.24 um, L 0.13 um), and `swd_inv_1` is the characterisation reference.
@@ -226,6 +230,20 @@ through, so it may also sit between slices. The stack builder draws such rows: t
 hold end cap, tap, x1, x2, x4, tap and end cap, so that sign-off sees every kind of junction, and
 the `_stack_*8` cells hold eight x1 slices for the pitch deck. `doc/slices.md` describes the slices, how
 their final stages were sized to the same drive, and the tap and end cap.
+
+## Drivers
+
+A driver is one row of end cap, tap, mux, taper inverters, slices, tap and end cap, with the front
+end wired on Metal2 into the slices' A track and the Z strap across the slices. `swidri driver NAME`
+draws a driver of `cells/drivers.yaml` and writes its CDL (from the members' schematics), Verilog,
+LEF and record. The record holds the driver's own sense (A0 to Z), its sense from the bench
+inverter's input, the level at the bench input of S that selects A0, and the enable pins with their
+active level, and every bench reads them. `swidri driver --pair tg_sg --size 4` prints the engine's
+least-area driver of x4 slices within the locked delay target, and `--pair` with `--taper` and
+`--slice` describes any other driver. The four `swd_drv_*` cells above are the engine's drivers of
+each pair and are signed off as blocks. `kit_drv_ebufn8x2`, the kit baseline, is a netlist of
+extracted kit cells only. `swidri driver-delay` runs the study's delay bench on each, and
+`doc/study.md` describes the generator, the records and the first runs.
 
 ## Tools
 
