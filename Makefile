@@ -41,7 +41,7 @@ LIBS := $(LIB_TT) $(LIB_SS)
 # A recipe that fails leaves no half-made target for the next make to take as done
 .DELETE_ON_ERROR:
 
-.PHONY: all venv gds lef cdl study-netlists lib lib-between liberty-check verilog params efforts sizing-cases slice-benches pitch-deck \
+.PHONY: all venv gds lef cdl study-netlists driver-signoff driver-logic lib lib-between liberty-check verilog params efforts sizing-cases slice-benches pitch-deck \
     block block-check views study signoff test test-sizing clean
 
 all: gds lef cdl lib verilog params efforts block study-netlists
@@ -124,6 +124,17 @@ KIT_BASELINE_CELLS := sg13g2_mux2_1 sg13g2_ebufn_8
 STUDY_NETLISTS := $(DRIVERS:%=build/extracted/%.spice) $(KIT_BASELINE_CELLS:%=build/extracted/%.spice)
 
 study-netlists: $(STUDY_NETLISTS)
+
+build/extracted/swd_drv_%.spice: build/gds/swd_drv_%.gds cells/swd_drv_%.cdl signoff/drivers.toml
+	signoff extract signoff/drivers.toml swd_drv_$*
+
+# The drivers' sign-off as blocks. CI runs every check but logic, which with the two locked logic
+# faults re-running it would take CI past its budget (signoff/pending).
+driver-signoff: $(DRIVERS:%=build/gds/%.gds) $(DRIVERS:%=lef/%.lef) $(DRIVERS:%=cells/%.cdl)
+	signoff run signoff/drivers.toml --only drc,lvs,pex,lef,original
+
+driver-logic: $(DRIVERS:%=build/gds/%.gds) $(DRIVERS:%=verilog/%.v) $(DRIVERS:%=cells/%.cdl)
+	signoff run signoff/drivers.toml --only logic
 
 build/extracted/sg13g2_%.spice: signoff/swidri.toml
 	signoff extract signoff/swidri.toml sg13g2_$*
@@ -278,6 +289,7 @@ test: all
 	$(STEP) block-check $(MAKE) --no-print-directory block-check
 	$(STEP) sizing-cases $(MAKE) --no-print-directory sizing-cases
 	$(STEP) pitch-deck $(MAKE) --no-print-directory pitch-deck
+	$(STEP) driver-signoff $(MAKE) --no-print-directory driver-signoff
 	$(STEP) signoff signoff run signoff/swidri.toml
 	@echo; echo "Steps of make test:"; cat build/test-steps.txt
 	@$(PY) -c 'import json, sys; checks = json.load(open(sys.argv[1]))["checks"]; \

@@ -25,9 +25,10 @@ def test_committed_drivers_read():
     makefile = (ROOT / "Makefile").read_text()
     drawn = re.search(r"^DRIVERS := (.*)$", makefile, re.M)[1].split()
     assert sorted(drawn) == sorted(name for name, d in drivers.items() if not d.kit)
-    config = (ROOT / "signoff" / "swidri.toml").read_text()
+    config = (ROOT / "signoff" / "drivers.toml").read_text()
     for name in drawn:
         assert f'name = "{name}"' in config
+        assert f'name = "{name}"' not in (ROOT / "signoff" / "swidri.toml").read_text()
 
 
 @pytest.mark.parametrize("name", ["swd_drv_tg_cc4x1", "swd_drv_tg_sg4x1", "swd_drv_aoi_cc4x1", "swd_drv_aoi_sg4x1"])

@@ -16,7 +16,7 @@ written apart from the layouts. LEF, Liberty and Verilog views are written by ou
 | command | what it does |
 |---|---|
 | `make study` | the main job: builds the library views and reports the study |
-| `make test` | pytest, `make lib-between`, `make liberty-check`, `make block-check`, `make sizing-cases`, `make pitch-deck`, then `signoff run signoff/swidri.toml` |
+| `make test` | pytest, `make lib-between`, `make liberty-check`, `make block-check`, `make sizing-cases`, `make pitch-deck`, `make driver-signoff`, then `signoff run signoff/swidri.toml` |
 
 Both commands set up what they need on a fresh machine (`make venv` makes `.venv` from
 `pyproject.toml`), so nothing else has to be run first. `make lib` characterises the row cells and
@@ -241,7 +241,9 @@ inverter's input, the level at the bench input of S that selects A0, and the ena
 active level, and every bench reads them. `swidri driver --pair tg_sg --size 4` prints the engine's
 least-area driver of x4 slices within the locked delay target, and `--pair` with `--taper` and
 `--slice` describes any other driver. The four `swd_drv_*` cells above are the engine's drivers of
-each pair and are signed off as blocks. `kit_drv_ebufn8x2`, the kit baseline, is a netlist of
+each pair and are signed off as blocks by `signoff/drivers.toml`: `make driver-signoff` runs
+drc, lvs, pex, lef and original in CI, and `make driver-logic` runs logic, which CI cannot afford
+(`signoff/pending`). `kit_drv_ebufn8x2`, the kit baseline, is a netlist of
 extracted kit cells only. `swidri driver-delay` runs the study's delay bench on each, and
 `doc/study.md` describes the generator, the records and the first runs.
 

@@ -84,8 +84,11 @@ slices as rounded, and every slice count up to that is tried. Of these the engin
 area of cells that it predicts within the locked 350 ps. The x1 slice's fitted g and p stand in for
 the x4 slice, whose predriver scales with its final stage, and C_in is the x4 slice's own from the
 tt Liberty. The four results are the drivers of `cells/drivers.yaml`, and `tests/test_driver.py`
-holds the engine to them. They are signed off as blocks (drc, lvs, pex, lef, logic and original)
-by `signoff run signoff/swidri.toml`.
+holds the engine to them. They are signed off as blocks by `signoff/drivers.toml`. CI runs drc,
+lvs, pex, lef and original on them (`make driver-signoff`), and logic runs outside CI
+(`make driver-logic`), because with the two locked logic faults re-running it in their copies it
+takes CI past its 100 CPU-minutes (`signoff/pending`, `doc/ci.md`). In the clean-clone run of
+38f8c29, with the drivers still in `signoff/swidri.toml`, all six checks passed on all four.
 
 The first delay run of each is on the study bench: A0, A1 and S each through a `swd_inv_1`, delay
 from the A0 bench inverter's input to Z at 50 %, 300 fF on Z, tt, A0 selected with A1 high at the
