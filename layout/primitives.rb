@@ -130,8 +130,6 @@ module Swd
       @captured = saved
     end
 
-    attr_reader :dx
-
     def label(name, text, x, y)
       text = @rename.fetch(text, text)
       return if text.nil?
@@ -213,9 +211,8 @@ module Swd
       [start, start + span]
     end
 
-    # Pin shape and its label on a metal layer
-    # A net renamed to nil keeps its metal but loses the pin and its label, for nets that the level
-    # above joins inside
+    # Pin shape and its label on a metal layer. A net renamed to nil keeps its metal but loses the
+    # pin and its label, for nets that the level above joins inside.
     def pin(metal, net, rect)
       x0, y0, x1, y1 = rect
       @captured << [net, metal, [x0 + @dx, y0, x1 + @dx, y1]] if @captured

@@ -217,3 +217,12 @@ def test_drawn_driver_has_only_its_own_pins(tmp_path):
     members = sum(lef_width(cell) for cell in driver.members(built))
     # the end caps close the wells inside the row
     assert width == pytest.approx(members, abs=1e-6)
+
+
+def test_area_of_a_missing_or_garbled_lef_fails(tmp_path):
+    built = driver.find("swd_drv_tg_cc4x1")
+    with pytest.raises(DriverError, match="missing"):
+        driver.driver_area(built, lef_folder=tmp_path)
+    (tmp_path / f"{built.name}.lef").write_text("MACRO swd_drv_tg_cc4x1\nEND swd_drv_tg_cc4x1\n")
+    with pytest.raises(DriverError, match="no SIZE"):
+        driver.driver_area(built, lef_folder=tmp_path)

@@ -292,13 +292,11 @@ def kit_area(cell):
 
 
 def lef_area(lef):
-    path = Path(lef)
-    if not path.is_file():
-        raise DriverError(f"{path} is missing")
-    size = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", path.read_text(), re.M)
-    if not size:
-        raise DriverError(f"{path} has no SIZE")
-    return float(size[1]) * float(size[2])
+    """The area of the LEF file NAME.lef of cell NAME."""
+    try:
+        return cell_area(Path(lef).stem, Path(lef).parent)
+    except syntax.LibertyError as error:
+        raise DriverError(str(error)) from None
 
 
 def members(driver):
