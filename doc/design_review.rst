@@ -130,8 +130,9 @@ which CI prints on every landing.
        the largest costs. ``.ci/run`` prints each stage's time and ``make test`` each step's, beside
        signoff's seconds for each check (DR24).
      - Clean-clone runs of ``.ci/run`` in ``doc/ci.md``: 9c5f330 took 90.0 CPU-minutes and
-       20 min 44 s on 8 cores, and 98.6 CPU-minutes
-       and 51 min 43 s under ``taskset -c 0,1``. Pending ``ci:budget``.
+       20 min 44 s on 8 cores, and 98.6 CPU-minutes and 51 min 43 s under ``taskset -c 0,1``;
+       c791eaf, with the drawn drivers, took 93.5 CPU-minutes and 22 min 28 s on 8 cores, and
+       87.3 CPU-minutes and 45 min 33 s on 2. Pending ``ci:budget`` and ``ci:driver_logic``.
    * - DR10. PRBS7 at every sweep point
      - 48 clocked slices took 16.5 s for 32 bits at 10 Gb/s, about 65 s for 127 bits. At 1,872
        runs the sweep came to about 23 CPU-hours.
@@ -144,11 +145,15 @@ which CI prints on every landing.
      - About 72 driver stacks at about 1.1 CPU-min each of DRC, LVS and logic added 80 CPU-min to
        every run, and every fault copy redrew them all.
      - medium
-     - Partly done. ``signoff/swidri.toml`` lists the library cells, the two 8-slice stacks and
-       one drawn driver per pair. ``make gds`` is incremental, so a fault copy redraws only what its
-       patch touches. The sweep, which extracts its points through a configuration of its own, is
-       not built.
-     - ``signoff run`` on the four drivers. Pending ``study:sweep`` and ``ci:budget``.
+     - Partly done. ``signoff/swidri.toml`` lists the library cells and the two 8-slice stacks,
+       and ``signoff/drivers.toml`` the one drawn driver per pair. CI runs drc, lvs, pex, lef and
+       original on the drivers, and their logic runs outside CI, because in
+       ``signoff/swidri.toml`` the two locked logic faults re-ran it in their copies and CI took
+       115.2 CPU-minutes (run of 38f8c29, ``doc/ci.md``). ``make gds`` is incremental, so a fault
+       copy redraws only what its patch touches. The sweep, which extracts its points through a
+       configuration of its own, is not built.
+     - ``make driver-signoff`` in CI and ``make driver-logic`` outside it. Pending
+       ``ci:driver_logic``, ``study:sweep`` and ``ci:budget``.
    * - DR12. Units of work over three hours
      - The first unit held the primitives, two cells taken to zero DRC and LVS errors, LEF, CDL,
        Verilog, CI and two faults. The study unit needed more than 100 min of flow runs on 8 cores.
@@ -421,9 +426,10 @@ which CI prints on every landing.
        build stage runs side by side. No check, cell, point or fault was dropped, ``lib/`` is
        unchanged, and no figure moved by more than a tenth of its limit (``doc/ci.md``). 75
        CPU-minutes on 8 cores is not reached: ``make lib`` and signoff alone take about 54.
-     - The runs of 7ce53e0, c09fe78 and 9c5f330 on 8 cores and of 9c5f330 on 2 cores in
-       ``doc/ci.md``; ``tests/test_liberty.py`` for the shorter lib-between runs. Pending
-       ``ci:budget``.
+     - The runs of 7ce53e0, c09fe78, 9c5f330 and c791eaf on 8 cores and of 9c5f330 and c791eaf
+       on 2 cores in ``doc/ci.md``; ``tests/test_liberty.py`` for the shorter lib-between runs.
+       The drawn drivers took a clean clone of 38f8c29 to 115.2 CPU-minutes with their logic in
+       CI, so it runs outside CI. Pending ``ci:budget`` and ``ci:driver_logic``.
    * - DR25. ``make study``'s 60 CPU-minutes paid for the sweep only
      - The sweep is about 34 CPU-minutes, and one driver's rate search at one corner about 7 to 15,
        so five drivers at two corners cost 70 to 110 more.

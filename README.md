@@ -280,8 +280,9 @@ seconds, each step of `make test` does the same, and the run fails past 100 CPU-
 list of `signoff/pending` is printed at the end however the run ends. `doc/ci.md` holds the timed
 runs, what was changed to save time and what each change moved.
 
-Runs of a clean clone of 9c5f330: on 8 cores 90.0 CPU-minutes and 20 min 44 s; under
-`taskset -c 0,1` 98.6 CPU-minutes and 51 min 43 s. Both passed. Neither meets the aim of DR24
-(75 CPU-minutes on 8 cores, 45 minutes on 2): `make lib` and `signoff run` alone take about 54
-CPU-minutes, and the rest would only shrink by moving figures or narrowing checks. The
-`ci:budget` row of `signoff/pending` says how far it stands.
+Runs of a clean clone of c791eaf: on 8 cores 93.5 CPU-minutes and 22 min 28 s; under
+`taskset -c 0,1` 87.3 CPU-minutes and 45 min 33 s. Both passed. Neither meets the aim of DR24
+(75 CPU-minutes on 8 cores, 45 minutes on 2), and the same work has taken up to 98.6 CPU-minutes
+on a slower day of the host. The drawn drivers' logic check runs outside CI for that reason
+(`make driver-logic`). The `ci:budget` and `ci:driver_logic` rows of `signoff/pending` say how far
+it stands.

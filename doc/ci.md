@@ -21,6 +21,9 @@ commit. Stage figures are wall seconds / CPU seconds.
 | c09fe78, 8 cores (1) | 13 / 13 | 52 / 314 | 20 / 80 | 228 / 1573 | 45 / 74 | 2 / 3 | 829 / 2799 | 19 min 48 s / 80.9 CPU-min |
 | 9c5f330, 8 cores | 17 / 16 | 72 / 390 | 27 / 110 | 250 / 1756 | 51 / 83 | 3 / 3 | 826 / 3039 | 20 min 44 s / 90.0 CPU-min |
 | 9c5f330, 2 cores (`taskset -c 0,1`) | 14 / 14 | 181 / 336 | 70 / 131 | 1054 / 2099 | 71 / 92 | 4 / 4 | 1709 / 3241 | 51 min 43 s / 98.6 CPU-min |
+| 38f8c29, 8 cores, drivers in `signoff/swidri.toml` | 16 / 15 | 87 / 483 | 29 / 122 | 270 / 1875 | 43 / 76 | 3 / 3 | 1288 / 4336 | 28 min 56 s / 115.2 CPU-min, over |
+| c791eaf, 8 cores | 13 / 13 | 63 / 375 | 22 / 85 | 245 / 1724 | 48 / 85 | 3 / 4 | 955 / 3323 | 22 min 28 s / 93.5 CPU-min |
+| c791eaf, 2 cores (`taskset -c 0,1`) | 15 / 14 | 184 / 352 | 52 / 95 | 865 / 1722 | 56 / 73 | 3 / 3 | 1558 / 2977 | 45 min 33 s / 87.3 CPU-min |
 
 (1) Scratch ngspice runs of the lib-between trials below shared the machine with this run for
 about ten minutes of its test stage.
@@ -41,8 +44,12 @@ Steps of the test stage (wall seconds / CPU seconds):
 | c09fe78, 8 cores | 92 / 119 | 159 / 958 | 42 / 307 | 2 / 2 | 0 / 0 | 2 / 3 | 527 / 1389 |
 | 9c5f330, 8 cores | 131 / 173 | 152 / 952 | 55 / 406 | 2 / 2 | 0 / 0 | 3 / 4 | 476 / 1479 |
 | 9c5f330, 2 cores | 147 / 166 | 520 / 1030 | 195 / 384 | 2 / 2 | 0 / 0 | 3 / 3 | 832 / 1643 |
+| 38f8c29, 8 cores | 119 / 155 | 171 / 1056 | 58 / 421 | 2 / 3 | 0 / 0 | 3 / 3 | 920 / 2657 |
+| c791eaf, 8 cores | 118 / 147 | 159 / 970 | 52 / 380 | 2 / 3 | 0 / 0 | 3 / 4 | 595 / 1758 |
+| c791eaf, 2 cores | 113 / 129 | 444 / 882 | 188 / 373 | 2 / 2 | 0 / 0 | 2 / 2 | 785 / 1557 |
 
-`sizing-cases` and `pitch-deck` cost nothing in the test stage because the sizing and pitch stages
+From c791eaf on, `make test` also runs `make driver-signoff` before signoff, 7 s and 17 CPU
+seconds on 8 cores and 10 s and 16 CPU seconds on 2. `sizing-cases` and `pitch-deck` cost nothing in the test stage because the sizing and pitch stages
 made them already. The seconds that signoff gave its checks (wall, as it prints them):
 
 | run | drc | abutment | lvs | pex | routed | logic | arcs | faults | the rest |
@@ -51,6 +58,9 @@ made them already. The seconds that signoff gave its checks (wall, as it prints 
 | c09fe78, 8 cores | 6 | 10 | 2 | 2 | 8 | 63 | 56 | 462 | 4 |
 | 9c5f330, 8 cores | 11 | 22 | 4 | 4 | 12 | 79 | 73 | 395 | 7 |
 | 9c5f330, 2 cores | 20 | 29 | 8 | 8 | 36 | 256 | 272 | 559 | 4 |
+| 38f8c29, 8 cores | 8 | 14 | 3 | 3 | 10 | 133 | 80 | 786 | 8 |
+| c791eaf, 8 cores | 9 | 15 | 4 | 4 | 11 | 90 | 73 | 505 | 7 |
+| c791eaf, 2 cores | 32 | 26 | 9 | 9 | 30 | 245 | 261 | 523 | 4 |
 
 ## What was changed, and what each change moved
 
@@ -110,7 +120,37 @@ slews by 1 % (tried above), and fewer cells or vectors in signoff's logic would 
 `ci:budget` row of `signoff/pending` says so. Within the 100 CPU-minutes of `.ci/run`, the study
 has about 10 to 16 CPU-minutes, not 25.
 
+## The drivers
+
+The four drawn drivers of `doc/study.md` were first signed off in `signoff/swidri.toml`, and every
+check passed on them, but the clean clone of 38f8c29 took 115.2 CPU-minutes and stopped at the
+gate. Its signoff step took 2657 CPU seconds against 1479 in the run of 9c5f330, and the faults 786
+s of wall time against 395. A driver has four inputs (A0, A1, S, EN0) and no Liberty, so signoff's
+logic check runs 192 steps of about 10.8 ns on it at each corner, about 45 CPU seconds a run with
+the machine full. The two locked logic faults run that check again in their copies, so each
+driver's logic is paid three times. In all the drivers added about 20 CPU-minutes, nearly all of
+it logic.
+
+A shorter step (signoff's `step_ns = 2`, which asks the outputs to settle in less time) cut the
+drivers' transients to a third but their logic CPU only from 380 to 334 s in a work-tree run, since
+the time goes into the edges and not into the settled parts of each step. It was not kept.
+
+The drivers now have a configuration of their own, `signoff/drivers.toml`, which includes the same
+locked limits. CI runs drc, lvs, pex, lef and original on them (`make driver-signoff`, 17 CPU
+seconds in the run of c791eaf), and logic runs outside CI with `make driver-logic`, about 6
+CPU-minutes on 8 cores. It passed on all four at both corners in the work tree of c791eaf. The
+faults' copies re-run only the cells of `signoff/swidri.toml`, so running `make driver-logic` in CI
+would cost those 6 CPU-minutes and not 20. The runs of c791eaf took 93.5 CPU-minutes on 8 cores
+and 87.3 on 2, and the same work has taken up to 98.6 on a slower day of the host, so 6 more
+leaves no margin. It waits in `signoff/pending` (`ci:driver_logic`).
+
 ## Two cores
+
+The run of c791eaf under `taskset -c 0,1` passed in 45 min 33 s and 87.3 CPU-minutes, 33 s over
+the 45 minutes of the aim and well inside the 60 that CI must keep. Its lib stage took 1722 CPU seconds, as on 8 cores
+the same day, where that of 9c5f330 had taken 2099 on 2 cores against 1756 on 8. Nothing in the
+lib stage changed between the two, so the difference is the host's, and the 9c5f330 run below
+shows how much a slower day costs.
 
 The run of 9c5f330 under `taskset -c 0,1` passed in 51 min 43 s, inside the 60 minutes that CI
 must keep, but not inside the 45 of the aim. An earlier run of 96f931d on two cores that were

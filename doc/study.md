@@ -107,8 +107,8 @@ The figures are from `swidri driver-delay` in the work tree of commit e77386f, o
 
 The area column is the placement boundary, so it holds the two end caps and two taps (10.9 um2)
 that the cells-alone column leaves out. The front-end wiring costs no area, since it runs over the
-cells. The engine's figure is the mean of the two edges of the path as built from extracted cells,
-without the driver's own wiring.
+cells. The engine's figure is its delay of the path as built from extracted cells, without the driver's
+own wiring, which the sizing cases set beside the mean of the two edges.
 
 Only the TG and split-gate driver meets 350 ps as drawn, by 0.2 ps. The others miss it by 8 to 28
 ps, each on its rising edge, and the engine is 3 to 10 % optimistic on the mean of the two edges.
@@ -131,13 +131,12 @@ the 3 to 9 ps between the two are not explained here.
 
 ### Check of the bench
 
-The delays were compared once with the tt Liberty tables of the cells along the path, each table
-read at the input capacitance of the next cell and 300 fF on the slice. For `swd_drv_tg_cc4x1`
-the Liberty sum is 350.0 ps rising and 314.8 ps falling (swd_inv_1, then A0 of swd_mux2tg_1, then
-swd_slicecc_4), against 357.9 and 328.5 ps on the bench, and for `swd_drv_aoi_sg4x1` 371.2 and
-362.0 ps against 375.2 and 360.5 ps. Both put the slower edge on the same side as the bench, and
-the bench is 1 to 4 % slower, as the driver's own wiring makes it. For the kit baseline the kit's
-Liberty gives 349.3 ps falling and 343.8 ps rising, against 334.7 and 334.1 ps.
+`tests/test_study.py::test_bench_beside_the_liberty_of_its_cells` runs the bench on
+`swd_drv_tg_cc4x1` and adds up the tt Liberty delays of its cells along the path (swd_inv_1, A0 of
+swd_mux2tg_1, swd_slicecc_4), each read at the next cell's pin capacitance with the slew of the
+stage before and 300 fF on the slice. In the work tree of e77386f the sum was 364.4 ps rising and
+329.4 ps falling, against 357.9 and 328.5 ps on the bench. The test asks for 10 % on each edge and
+for the slower edge on the same side, so a lost factor of 2 or a swapped pair of edges fails it.
 
 ## Not built yet
 
