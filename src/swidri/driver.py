@@ -11,7 +11,7 @@ from pathlib import Path
 
 from . import cases, efforts, sizing
 from .kit import ROOT, KitError, load_catalogue, load_yaml
-from .layout import LayoutError, cell_params, draw_many
+from .layout import cell_params, draw_many
 from .lef import write_lef
 from .liberty import syntax
 from .liberty.characterise import cell_area
@@ -32,9 +32,7 @@ PAIRS = {
     "aoi_sg": ("swd_mux2aoi_1", "swd_slicesg_{}", (1, 2, 4)),
     "kit": ("sg13g2_mux2_1", "sg13g2_ebufn_{}", (2, 4, 8)),
 }
-TAPERS = {False: tuple(f"swd_inv_{k}" for k in (1, 2, 4, 8)),
-          True: tuple(f"sg13g2_inv_{k}" for k in (1, 2, 4, 8, 16))}
-MUX_OUTPUT = {False: "Y", True: "X"}
+TAPERS = {False: cases.TAPER_CELLS, True: tuple(f"sg13g2_inv_{k}" for k in (1, 2, 4, 8, 16))}
 # A slice drives while its enable sits at this level
 ENABLE = {False: ("EN", 1), True: ("TE_B", 0)}
 MAX_SLICES = 32
@@ -214,22 +212,10 @@ def cell_table(cell):
 
 def cell_sense(cell, pin, tied):
     """-1 where the cell's output falls as pin rises with the other inputs tied, +1 where it follows."""
-    entry = cell_table(cell)
-    outputs = [name for name in entry["function"]]
-    if len(outputs) != 1:
-        raise DriverError(f"{cell} has outputs {outputs}, not one")
-    function = entry["function"][outputs[0]]
-    inputs = sorted(name for name, direction in entry["pins"].items() if direction == "input")
-    if inputs != sorted([pin, *tied]):
-        raise DriverError(f"{cell}: {pin} with {sorted(tied)} tied does not name every input {inputs}")
     try:
-        tree = syntax.parse_function(function)
-        low, high = (syntax.evaluate(tree, dict(tied, **{pin: level})) for level in (0, 1))
-    except syntax.LibertyError as error:
-        raise DriverError(f"{cell}: {error}") from None
-    if low == high:
-        raise DriverError(f"{cell}: {pin} does not reach the output with {tied}")
-    return -1 if low else 1
+        return -1 if efforts.inverting({cell: cell_table(cell)}, cell, pin, tied) else 1
+    except efforts.EffortsError as error:
+        raise DriverError(str(error)) from None
 
 
 def path_cells(driver):
@@ -458,8 +444,7 @@ def netlist(driver, extracted):
     lines = [f"* {driver.name}: kit cells as signoff extract writes them, joined by ideal wires",
              *[f".include {cell}.spice" for cell in dict.fromkeys(cells)],
              f".subckt {driver.name} {' '.join(driver.ports)}",
-             instance("X0", driver.mux, ports[driver.mux], dict(rails, A0="A0", A1="A1", S="S",
-                                                                 **{MUX_OUTPUT[True]: nets[0]}))]
+             instance("X0", driver.mux, ports[driver.mux], dict(rails, A0="A0", A1="A1", S="S", X=nets[0]))]
     for index, stage in enumerate(driver.tapers):
         for copy in range(stage.count):
             lines.append(instance(f"X{index + 1}_{copy + 1}", stage.cell, ports[stage.cell],
@@ -561,4 +546,4 @@ def size(pair, slice_cell_size, load, engine_data, liberty, target=None, max_tap
     return min(meeting, key=lambda c: (round(c.area, 6), round(c.predicted * 1e15)))
 
 
-__all__ = ["Driver", "DriverError", "LayoutError", "make", "read_drivers", "record", "size"]
+__all__ = ["Driver", "DriverError", "make", "read_drivers", "record", "size"]
