@@ -9,8 +9,11 @@ SWIDRI := PYTHONPATH=src $(PY) -m swidri
 CELLS := swd_inv_1 swd_inv_2 swd_inv_4 swd_inv_8 swd_mux2tg_1 swd_mux2aoi_1 swd_slicecc_1 swd_slicecc_1x2 \
     swd_slicesg_1 swd_slicesg_1x2 swd_slicecc_2 swd_slicecc_4 swd_slicesg_2 swd_slicesg_4 swd_slicetap swd_sliceend \
     swd_slicecc_mix swd_slicesg_mix swd_stack_cc8 swd_stack_sg8
-# Drawn drivers of cells/drivers.yaml, one per pair (the kit baseline there is a netlist only)
-DRIVERS := swd_drv_tg_cc4x1 swd_drv_tg_sg4x1 swd_drv_aoi_cc4x1 swd_drv_aoi_sg4x1
+# Drawn drivers: the names of cells/drivers.yaml, whose kit baseline is a netlist only
+DRIVERS := $(shell sed -n 's/^\(swd_drv_[A-Za-z0-9_]*\):.*/\1/p' cells/drivers.yaml)
+# Cells of signoff/swidri.toml, and the stacks, which signoff/blocks.toml signs off with the drivers
+STACKS := swd_stack_cc8 swd_stack_sg8 swd_slicecc_mix swd_slicesg_mix
+LIBRARY_CELLS := $(filter-out $(STACKS),$(CELLS))
 ROW_CELLS := swd_inv_1 swd_inv_2 swd_inv_4 swd_inv_8 swd_mux2tg_1 swd_mux2aoi_1
 # The cells of the Liberty: the row cells and the slices, not the arrays or the tap and end cells
 SLICES := swd_slicecc_1 swd_slicecc_2 swd_slicecc_4 swd_slicesg_1 swd_slicesg_2 swd_slicesg_4
@@ -41,7 +44,7 @@ LIBS := $(LIB_TT) $(LIB_SS)
 # A recipe that fails leaves no half-made target for the next make to take as done
 .DELETE_ON_ERROR:
 
-.PHONY: all venv gds lef cdl study-netlists driver-signoff driver-logic lib lib-between liberty-check verilog params efforts sizing-cases slice-benches pitch-deck \
+.PHONY: all venv gds lef cdl study-netlists blocks lib lib-between liberty-check verilog params efforts sizing-cases slice-benches pitch-deck \
     block block-check views study signoff test test-sizing clean
 
 all: gds lef cdl lib verilog params efforts block study-netlists
@@ -91,8 +94,6 @@ build/gds/swd_stack_%.gds: layout/array.rb layout/slice_ends.rb layout/slice_clo
 	$(SWIDRI) layout swd_stack_$* --out $@
 
 # The pitch deck on every stack that the template names
-STACKS := swd_stack_cc8 swd_stack_sg8 swd_slicecc_mix swd_slicesg_mix
-
 pitch-deck: $(STACKS:%=build/gds/%.gds) layout/pitch_deck.rb template/slice.yaml | venv
 	$(SWIDRI) stack-check $(STACKS) --gds build/gds
 
@@ -125,19 +126,22 @@ STUDY_NETLISTS := $(DRIVERS:%=build/extracted/%.spice) $(KIT_BASELINE_CELLS:%=bu
 
 study-netlists: $(STUDY_NETLISTS)
 
-build/extracted/swd_drv_%.spice: build/gds/swd_drv_%.gds cells/swd_drv_%.cdl signoff/drivers.toml
-	signoff extract signoff/drivers.toml swd_drv_$*
+# Static rules, so a name that neither configuration lists has no rule rather than the wrong one
+$(DRIVERS:%=build/extracted/%.spice): build/extracted/%.spice: build/gds/%.gds cells/%.cdl signoff/blocks.toml
+	signoff extract signoff/blocks.toml $*
 
-# The drivers' sign-off as blocks. CI runs every check but logic, which with the two locked logic
-# faults re-running it would take CI past its budget (signoff/pending).
-driver-signoff: $(DRIVERS:%=build/gds/%.gds) $(DRIVERS:%=lef/%.lef) $(DRIVERS:%=cells/%.cdl)
-	signoff run signoff/drivers.toml --only drc,lvs,pex,lef,original
-
-driver-logic: $(DRIVERS:%=build/gds/%.gds) $(DRIVERS:%=verilog/%.v) $(DRIVERS:%=cells/%.cdl)
-	signoff run signoff/drivers.toml --only logic
+$(STACKS:%=build/extracted/%.spice): build/extracted/%.spice: build/gds/%.gds signoff/blocks.toml
+	signoff extract signoff/blocks.toml $*
 
 build/extracted/sg13g2_%.spice: signoff/swidri.toml
 	signoff extract signoff/swidri.toml sg13g2_$*
+
+# The stacks and drivers signed off as blocks, every check of signoff/blocks.toml
+BLOCK_CELLS := $(STACKS) $(DRIVERS)
+
+blocks: $(BLOCK_CELLS:%=build/gds/%.gds) $(BLOCK_CELLS:%=lef/%.lef) $(BLOCK_CELLS:%=cells/%.cdl) \
+    $(BLOCK_CELLS:%=verilog/%.v)
+	signoff run signoff/blocks.toml
 
 # Views
 lef: $(LEF)
@@ -152,7 +156,7 @@ build/verilog/%.v: src/swidri/verilog.py $(LIBERTY_SOURCES) $(LIBRARY_SOURCES) $
 	$(SWIDRI) verilog $* --liberty $(LIB_TT) --out $@
 
 # Characterisation, on the netlists that signoff extract writes
-build/extracted/%.spice: build/gds/%.gds
+$(LIBRARY_CELLS:%=build/extracted/%.spice): build/extracted/%.spice: build/gds/%.gds
 	signoff extract signoff/swidri.toml $*
 
 lib: $(LIBS)
@@ -279,7 +283,7 @@ signoff: all
 # Each step prints its wall-clock and CPU seconds as it ends (tools/step), and the whole list is
 # printed again at the end, with the seconds that signoff gives each of its checks
 STEP := tools/step
-SIGNOFF_REPORT := build/signoff/swidri/report.json
+SIGNOFF_REPORTS := build/signoff/blocks/report.json build/signoff/swidri/report.json
 
 test: all
 	rm -f build/test-steps.txt
@@ -289,12 +293,12 @@ test: all
 	$(STEP) block-check $(MAKE) --no-print-directory block-check
 	$(STEP) sizing-cases $(MAKE) --no-print-directory sizing-cases
 	$(STEP) pitch-deck $(MAKE) --no-print-directory pitch-deck
-	$(STEP) driver-signoff $(MAKE) --no-print-directory driver-signoff
+	$(STEP) blocks $(MAKE) --no-print-directory blocks
 	$(STEP) signoff signoff run signoff/swidri.toml
 	@echo; echo "Steps of make test:"; cat build/test-steps.txt
-	@$(PY) -c 'import json, sys; checks = json.load(open(sys.argv[1]))["checks"]; \
-	    print("signoff, wall seconds of each check:", ", ".join("%s %.0f" % (name, check["seconds"]) for name, check in checks.items()))' \
-	    $(SIGNOFF_REPORT)
+	@for report in $(SIGNOFF_REPORTS); do $(PY) -c 'import json, sys; report = json.load(open(sys.argv[1])); \
+	    print("signoff %s, wall seconds of each check:" % report["name"], ", ".join("%s %.0f" % (name, check["seconds"]) for name, check in report["checks"].items()))' \
+	    $$report; done
 
 test-sizing: | venv
 	PYTHONPATH=src $(PY) -m pytest -q tests/test_sizing.py

@@ -1,4 +1,6 @@
 import re
+import subprocess
+import tomllib
 
 import klayout.db as db
 import pytest
@@ -6,6 +8,7 @@ import yaml
 
 from swidri import cases, driver
 from swidri.driver import DriverError
+from swidri.cli import main
 from swidri.kit import ROOT
 
 LIBERTY_TT = ROOT / "lib" / "typ_1p20V_25C" / "swidri_typ_1p20V_25C.lib"
@@ -18,20 +21,55 @@ def lef_width(cell):
 
 
 # The committed drivers
+DRAWN = ["swd_drv_tg_cc4x1", "swd_drv_tg_inv1x3_sg4x1", "swd_drv_aoi_cc4x1", "swd_drv_aoi_sg4x1"]
+
+
+def config_cells(name):
+    return {cell["name"]: cell["ports"].split()
+            for cell in tomllib.loads((ROOT / "signoff" / name).read_text()).get("cell", [])}
+
+
 def test_committed_drivers_read():
     drivers = driver.read_drivers()
-    pairs = {d.pair for d in drivers.values()}
-    assert pairs == {"tg_cc", "tg_sg", "aoi_cc", "aoi_sg", "kit"}
-    makefile = (ROOT / "Makefile").read_text()
-    drawn = re.search(r"^DRIVERS := (.*)$", makefile, re.M)[1].split()
-    assert sorted(drawn) == sorted(name for name, d in drivers.items() if not d.kit)
-    config = (ROOT / "signoff" / "drivers.toml").read_text()
-    for name in drawn:
-        assert f'name = "{name}"' in config
-        assert f'name = "{name}"' not in (ROOT / "signoff" / "swidri.toml").read_text()
+    assert {d.pair for d in drivers.values()} == {"tg_cc", "tg_sg", "aoi_cc", "aoi_sg", "kit"}
+    assert sorted(name for name, d in drivers.items() if not d.kit) == sorted(DRAWN)
 
 
-@pytest.mark.parametrize("name", ["swd_drv_tg_cc4x1", "swd_drv_tg_sg4x1", "swd_drv_aoi_cc4x1", "swd_drv_aoi_sg4x1"])
+# cells/drivers.yaml is the one list: the Makefile reads it, and each drawn driver must stand in
+# signoff/blocks.toml with its ports and have its committed views
+def test_makefile_drivers_follow_the_file():
+    printed = subprocess.run(["make", "-n", "-p", "-C", str(ROOT), "--no-print-directory", "venv"],
+                             capture_output=True, text=True).stdout
+    drawn = re.search(r"^DRIVERS := (.*)$", printed, re.M)[1].split()
+    assert drawn == [name for name, d in driver.read_drivers().items() if not d.kit]
+
+
+@pytest.mark.parametrize("name", [name for name, d in driver.read_drivers().items() if not d.kit])
+def test_each_drawn_driver_is_a_block_with_its_views(name):
+    built = driver.find(name)
+    blocks = config_cells("blocks.toml")
+    assert name in blocks, f"{name} of cells/drivers.yaml is missing from signoff/blocks.toml"
+    assert blocks[name] == built.ports, f"{name} has other ports in signoff/blocks.toml"
+    assert name not in config_cells("swidri.toml"), f"{name} is a block, not a cell of signoff/swidri.toml"
+    for view in (f"cells/{name}.cdl", f"lef/{name}.lef", f"verilog/{name}.v"):
+        assert (ROOT / view).is_file(), f"{name} has no committed {view} (make views)"
+
+
+# The library keeps every committed view it compared before the blocks moved out (DR30)
+def test_library_keeps_every_rebuilt_view():
+    rebuilt = tomllib.loads((ROOT / "signoff" / "swidri.toml").read_text())["rebuilt"]
+    assert sorted(entry["committed"] for entry in rebuilt) == sorted([
+        "lef/*.lef", "lib/*/*.lib", "cells/swd_drv_*.cdl", "verilog/*.v", "benches/params/sg13g2_tt.yaml",
+        "benches/efforts/sg13g2_tt.yaml"])
+
+
+def test_every_driver_of_the_blocks_is_in_the_file():
+    known = driver.read_drivers()
+    listed = [name for name in config_cells("blocks.toml") if name.startswith(("swd_drv_", "kit_drv_"))]
+    assert [name for name in listed if name not in known] == []
+
+
+@pytest.mark.parametrize("name", DRAWN)
 def test_area_is_the_members_widths_times_the_row(name):
     built = driver.find(name)
     widths = sum(lef_width(cell) for cell in driver.members(built))
@@ -40,7 +78,7 @@ def test_area_is_the_members_widths_times_the_row(name):
 
 
 def test_kit_baseline_area_is_the_sum_of_its_cells():
-    built = driver.find("kit_drv_ebufn8x2")
+    built = driver.find("kit_drv_mux2_ebufn8x2")
     assert driver.driver_area(built) == pytest.approx(18.144 + 2 * 45.36)
     entry = driver.record(built)
     assert "best case" in entry["note"] and "no taps" in entry["note"]
@@ -100,13 +138,41 @@ def test_generator_refuses(pair, tapers, slices, message):
         driver.make(pair, tapers, slices)
 
 
-def test_a_name_must_be_the_pair_and_slices():
+def test_a_name_holds_every_stage():
     built = driver.make("tg_cc", ["2 x swd_inv_4"], ["swd_slicecc_4", "swd_slicecc_4", "swd_slicecc_1"])
-    assert built.name == "swd_drv_tg_cc4x2_1x1"
+    assert built.name == "swd_drv_tg_inv4x2_cc4x2_1x1"
     assert built.tapers == (driver.Stage("swd_inv_4", 2),)
     assert built.enables == ["EN0", "EN1", "EN2"]
-    with pytest.raises(DriverError, match="holds swd_drv_tg_cc4x1"):
+    with pytest.raises(DriverError, match="which is swd_drv_tg_cc4x1"):
         driver.make("tg_cc", [], ["swd_slicecc_4"], name="swd_drv_tg_cc4x2")
+    kit = driver.make("kit", ["sg13g2_inv_2"], ["sg13g2_ebufn_8", "sg13g2_ebufn_4"])
+    assert kit.name == "kit_drv_mux2_inv2x1_ebufn8x1_4x1"
+
+
+def test_drivers_that_differ_only_in_their_tapers_differ_in_name():
+    slices = ["swd_slicesg_4"]
+    names = [driver.make("tg_sg", tapers, slices).name
+             for tapers in ([], ["3 x swd_inv_1"], ["swd_inv_1", "2 x swd_inv_1"], ["2 x swd_inv_1", "swd_inv_1"],
+                            ["3 x swd_inv_2"], ["swd_inv_2", "swd_inv_4"], ["swd_inv_4", "swd_inv_2"])]
+    assert len(set(names)) == len(names)
+    assert names[0] == "swd_drv_tg_sg4x1" and names[1] == "swd_drv_tg_inv1x3_sg4x1"
+
+
+def test_a_name_held_by_a_committed_driver_of_other_stages_is_refused(tmp_path):
+    built = driver.make("tg_sg", [], ["swd_slicesg_4"])
+    (tmp_path / f"{built.name}.cdl").write_text(driver.cdl_text(driver.find("swd_drv_tg_inv1x3_sg4x1")))
+    with pytest.raises(DriverError, match="a driver of other stages"):
+        driver.check_name_is_free(built, tmp_path)
+    driver.check_name_is_free(driver.find("swd_drv_tg_inv1x3_sg4x1"), tmp_path.parent)
+    driver.check_name_is_free(driver.find("swd_drv_tg_inv1x3_sg4x1"))
+
+
+def test_a_duplicate_name_in_the_file_fails(tmp_path):
+    path = tmp_path / "drivers.yaml"
+    entry = "  pair: tg_cc\n  tapers: []\n  slices: [swd_slicecc_4]\n"
+    path.write_text(f"swd_drv_tg_cc4x1:\n{entry}\nswd_drv_tg_cc4x1:\n{entry}")
+    with pytest.raises(DriverError, match="duplicate key 'swd_drv_tg_cc4x1'"):
+        driver.read_drivers(path)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -163,7 +229,7 @@ def test_cell_sense_refuses_what_it_cannot_judge():
 
 # Views
 def test_cdl_is_the_committed_one_and_follows_the_row():
-    built = driver.find("swd_drv_tg_sg4x1")
+    built = driver.find("swd_drv_tg_inv1x3_sg4x1")
     text = driver.cdl_text(built)
     assert text == (ROOT / "cells" / f"{built.name}.cdl").read_text()
     cells = [line.split()[-1] for line in text.splitlines() if line.startswith("X")]
@@ -184,21 +250,21 @@ def test_verilog_function_carries_the_sense():
     assert inverting["three_state"]["Z"] == "!(EN0 | EN1)"
     following = driver.catalogue_entry(driver.make("tg_cc", ["swd_inv_4"], ["swd_slicecc_4"]))
     assert following["function"]["Z"] == "(A0 & !S) | (A1 & S)"
-    kit = driver.catalogue_entry(driver.find("kit_drv_ebufn8x2"))
+    kit = driver.catalogue_entry(driver.find("kit_drv_mux2_ebufn8x2"))
     assert kit["three_state"]["Z"] == "!(!TE_B0 | !TE_B1)"
 
 
 def test_kit_baseline_netlist_joins_the_extracted_kit_cells(tmp_path):
     for cell, ports in (("sg13g2_mux2_1", "X A0 A1 S VDD VSS"), ("sg13g2_ebufn_8", "Z A TE_B VDD VSS")):
         (tmp_path / f"{cell}.spice").write_text(f".subckt {cell} {ports}\n.ends\n")
-    text, files = driver.netlist(driver.find("kit_drv_ebufn8x2"), tmp_path)
+    text, files = driver.netlist(driver.find("kit_drv_mux2_ebufn8x2"), tmp_path)
     assert sorted(files) == ["sg13g2_ebufn_8.spice", "sg13g2_mux2_1.spice"]
-    assert ".subckt kit_drv_ebufn8x2 A0 A1 S TE_B0 TE_B1 Z VDD VSS" in text
+    assert ".subckt kit_drv_mux2_ebufn8x2 A0 A1 S TE_B0 TE_B1 Z VDD VSS" in text
     assert "X0 data A0 A1 S VDD VSS sg13g2_mux2_1" in text
     assert "XS0 Z data TE_B0 VDD VSS sg13g2_ebufn_8" in text
     assert "XS1 Z data TE_B1 VDD VSS sg13g2_ebufn_8" in text
     with pytest.raises(Exception, match="missing"):
-        driver.netlist(driver.find("kit_drv_ebufn8x2"), tmp_path / "none")
+        driver.netlist(driver.find("kit_drv_mux2_ebufn8x2"), tmp_path / "none")
 
 
 def test_drawn_driver_has_only_its_own_pins(tmp_path):
@@ -226,3 +292,30 @@ def test_area_of_a_missing_or_garbled_lef_fails(tmp_path):
     (tmp_path / f"{built.name}.lef").write_text("MACRO swd_drv_tg_cc4x1\nEND swd_drv_tg_cc4x1\n")
     with pytest.raises(DriverError, match="no SIZE"):
         driver.driver_area(built, lef_folder=tmp_path)
+
+
+# A failed call leaves no view behind
+def test_a_record_without_a_lef_fails_before_drawing(tmp_path, capsys):
+    gds, record = tmp_path / "new.gds", tmp_path / "new.json"
+    assert main(["driver", "--pair", "tg_sg", "--slice", "swd_slicesg_4", "--gds", str(gds),
+                 "--record", str(record)]) == 1
+    assert "swd_drv_tg_sg4x1.lef is missing" in capsys.readouterr().err
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_a_failure_after_drawing_removes_every_view(tmp_path, monkeypatch):
+    def drawn(jobs):
+        for _, out in jobs:
+            out.write_bytes(b"drawn")
+        return {}
+
+    def broken(*args, **kwargs):
+        raise DriverError("LEF writer failed")
+
+    monkeypatch.setattr(driver, "draw_many", drawn)
+    monkeypatch.setattr(driver, "write_lef", broken)
+    built = driver.find("swd_drv_tg_cc4x1")
+    views = {view: tmp_path / f"{built.name}.{view}" for view in ("gds", "cdl", "verilog", "lef", "record")}
+    with pytest.raises(DriverError, match="LEF writer failed"):
+        driver.write_views(built, views["gds"], views["cdl"], views["verilog"], views["lef"], views["record"])
+    assert list(tmp_path.iterdir()) == []

@@ -149,11 +149,11 @@ def test_output_that_never_crosses_fails():
 def test_table_lists_each_driver(records):
     built = drivers.make("tg_sg", ["3 x swd_inv_1"], ["swd_slicesg_4"])
     row = {"name": built.name, "pair": built.pair, "tapers": built.tapers, "slices": built.slices,
-           "bench_sense": "inverting", "corner": "tt", "load": 300e-15, "tphl": 345.7e-12, "tplh": 349.8e-12,
-           "max": 349.8e-12}
+           "bench_sense": "inverting", "area": 97.98, "corner": "tt", "load": 300e-15, "tphl": 345.7e-12,
+           "tplh": 349.8e-12, "max": 349.8e-12}
     lines = study.table([row]).splitlines()
-    assert lines[1].split() == [built.name, "tg_sg", "3", "x", "swd_inv_1", "1", "x", "swd_slicesg_4", "inverting",
-                                "345.7", "349.8", "349.8"]
+    assert lines[1].split() == [built.name, "3", "x", "swd_inv_1", "1", "x", "swd_slicesg_4", "inverting",
+                                "97.98", "345.7", "349.8", "349.8"]
 
 
 def test_unknown_driver_is_refused(capsys):
@@ -161,9 +161,32 @@ def test_unknown_driver_is_refused(capsys):
     assert "nokit_drv" in capsys.readouterr().err
 
 
+def test_unknown_corner_is_refused(capsys):
+    assert main(["driver-delay", "swd_drv_tg_cc4x1", "--corner", "nokit"]) == 1
+    assert "nokit" in capsys.readouterr().err
+
+
+def test_a_drawn_driver_without_its_lef_is_refused(tmp_path):
+    built = drivers.make("tg_cc", [], ["swd_slicecc_4", "swd_slicecc_1"])
+    with pytest.raises(DelayError, match="has no LEF"):
+        study.bench_area(built, [tmp_path])
+
+
+# The same driver by name and by its stages, one run each of about 3 s
+def test_a_driver_by_its_stages_is_the_driver_by_name(capsys):
+    assert main(["driver-delay", "swd_drv_tg_inv1x3_sg4x1", "--jobs", "1"]) == 0
+    by_name = capsys.readouterr().out
+    assert main(["driver-delay", "--pair", "tg_sg", "--taper", "3 x swd_inv_1", "--slice", "swd_slicesg_4",
+                 "--load", "300f", "--corner", "tt", "--jobs", "1"]) == 0
+    by_stages = capsys.readouterr().out
+    assert by_stages == by_name
+    row = by_name.splitlines()[1].split()
+    assert row[0] == "swd_drv_tg_inv1x3_sg4x1" and float(row[-4]) == pytest.approx(97.98, abs=0.01)
+
+
 # One run of the kit baseline, about 3 s
 def test_kit_baseline_runs(tmp_path):
-    kit = drivers.find("kit_drv_ebufn8x2")
+    kit = drivers.find("kit_drv_mux2_ebufn8x2")
     delays = study.driver_delay(kit, runs=tmp_path)
     assert set(delays) == {"tphl", "tplh"}
     for value in delays.values():

@@ -245,16 +245,7 @@ def make_driver(args):
                                        "tapers": [f"{count} x {cell}" for cell, count in sized.tapers],
                                        "slices": list(built.slices)}}))
         return 0
-    if args.pair:
-        if args.name:
-            raise drivers.DriverError("give a driver's name or --pair with its slices, not both")
-        built = drivers.make(args.pair, args.taper, args.slice)
-    elif args.name:
-        if args.slice or args.taper:
-            raise drivers.DriverError("--taper and --slice describe a driver given by --pair")
-        built = drivers.find(args.name)
-    else:
-        raise drivers.DriverError("name a driver of cells/drivers.yaml, or give --pair and --slice")
+    built = described_drivers([args.name] if args.name else [], args)[0]
     written = drivers.write_views(built, args.gds, args.cdl, args.verilog, args.lef, args.record, args.layout)
     if not written:
         print(json.dumps(drivers.record(built), indent=1))
@@ -263,13 +254,28 @@ def make_driver(args):
     return 0
 
 
-def driver_delay(args):
+def described_drivers(names, args):
+    """Drivers by name from cells/drivers.yaml, or the one driver that --pair, --taper and --slice give."""
+    if args.pair:
+        if names:
+            raise drivers.DriverError("give a driver's name or --pair with its slices, not both")
+        return [drivers.make(args.pair, args.taper, args.slice)]
+    if args.slice or args.taper:
+        raise drivers.DriverError("--taper and --slice describe a driver given by --pair")
+    if not names:
+        raise drivers.DriverError("name a driver of cells/drivers.yaml, or give --pair and --slice")
     known = drivers.read_drivers()
-    unknown = [name for name in args.names if name not in known]
+    unknown = [name for name in names if name not in known]
     if unknown:
         raise drivers.DriverError(f"{', '.join(unknown)} not in {drivers.DRIVERS}")
-    chosen = [known[name] for name in args.names or known]
-    print(study.table(study.run_drivers(chosen, parallel=args.jobs)))
+    return [known[name] for name in names]
+
+
+def driver_delay(args):
+    names = args.names or ([] if args.pair else list(drivers.read_drivers()))
+    chosen = described_drivers(names, args)
+    rows = study.run_drivers(chosen, corner_name=args.corner, parallel=args.jobs, load=args.load)
+    print(study.table(rows))
     return 0
 
 
@@ -363,8 +369,14 @@ def main(argv=None):
         driver_parser.add_argument(f"--{view}", metavar="OUT")
     driver_parser.add_argument("--layout", metavar="GDS", help="a drawn GDS that --lef reads instead of drawing one")
 
-    delay_parser = commands.add_parser("driver-delay", help="the drivers' delays on the study bench, tt into 300 fF")
+    delay_parser = commands.add_parser("driver-delay", help="drivers' delays and areas on the study bench")
     delay_parser.add_argument("names", nargs="*", metavar="NAME", help="default: every driver of cells/drivers.yaml")
+    delay_parser.add_argument("--pair", help="with --slice: a driver given by its stages, such as tg_sg")
+    delay_parser.add_argument("--taper", action="append", default=[], metavar="STAGE",
+                              help="a taper stage such as '3 x swd_inv_2', in order")
+    delay_parser.add_argument("--slice", action="append", default=[], metavar="CELL", help="a slice, in order")
+    delay_parser.add_argument("--corner", default="tt", help="a corner of the locked limits (default tt)")
+    delay_parser.add_argument("--load", type=capacitance, default=study.LOAD, help="capacitance on Z (default 300f)")
     delay_parser.add_argument("--jobs", type=whole, help="workers (default: one per core)")
     args = parser.parse_args(argv)
 

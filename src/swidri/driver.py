@@ -19,7 +19,8 @@ from .runner import kit as kit_folder
 from .verilog import module
 
 DRIVERS = ROOT / "cells" / "drivers.yaml"
-LIMITS = ROOT / "signoff" / "swidri.limits.toml"
+# The delay target stands in the blocks' locked limits
+LIMITS = ROOT / "signoff" / "blocks.limits.toml"
 SCHEMATICS = ROOT / "cells"
 KIT_LIBERTY = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 KIT_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
@@ -106,9 +107,17 @@ def slice_size(pair, cell):
     raise DriverError(f"{cell} is not a slice of the pair {pair} ({', '.join(family.format(s) for s in sizes)})")
 
 
-def default_name(pair, slices):
-    """swd_drv_<mux>_<slice><size>x<count>, a size and count for each run of equal slices, or
-    kit_drv_ebufn<size>x<count> for the baseline."""
+def stage_token(cell):
+    """inv2 for swd_inv_2 or sg13g2_inv_2."""
+    return "inv" + cell.rsplit("_", 1)[1]
+
+
+def default_name(pair, tapers, slices):
+    """The name of a driver, which holds every stage: swd_drv_<mux>[_inv<size>x<count>...]_<slice><size>x<count>,
+    one token for each taper stage and a size and count for each run of equal slices. The kit baseline
+    is kit_drv_mux2[_inv<size>x<count>...]_ebufn<size>x<count>.
+
+    For example, 3 x swd_inv_1 into one swd_slicesg_4 behind the TG mux is swd_drv_tg_inv1x3_sg4x1."""
     runs = []
     for cell in slices:
         size = slice_size(pair, cell)
@@ -116,15 +125,17 @@ def default_name(pair, slices):
             runs[-1][1] += 1
         else:
             runs.append([size, 1])
-    text = "_".join(f"{size}x{count}" for size, count in runs)
+    front = [f"{stage_token(stage.cell)}x{stage.count}" for stage in tapers]
+    back = "_".join(f"{size}x{count}" for size, count in runs)
     if pair == "kit":
-        return f"kit_drv_ebufn{text}"
+        return "_".join(["kit_drv_mux2", *front, f"ebufn{back}"])
     mux, topology = pair.split("_")
-    return f"swd_drv_{mux}_{topology}{text}"
+    return "_".join([f"swd_drv_{mux}", *front, f"{topology}{back}"])
 
 
 def make(pair, tapers, slices, name=None):
-    """A driver of a pair from its taper stages and slices, each checked."""
+    """A driver of a pair from its taper stages and slices, each checked. A name, where given, must be
+    the one that the stages give."""
     if pair not in PAIRS:
         raise DriverError(f"unknown pair {pair!r}; the pairs are {', '.join(PAIRS)}")
     kit = pair == "kit"
@@ -137,9 +148,9 @@ def make(pair, tapers, slices, name=None):
     stages = tuple(taper_stage(entry, kit) for entry in tapers)
     for cell in slices:
         slice_size(pair, cell)
-    derived = default_name(pair, slices)
+    derived = default_name(pair, stages, slices)
     if name is not None and name != derived:
-        raise DriverError(f"{name} holds {derived}; name a driver by its pair and slices")
+        raise DriverError(f"{name} is not the name of these stages, which is {derived}")
     return Driver(derived, pair, PAIRS[pair][0], stages, tuple(slices))
 
 
@@ -390,38 +401,67 @@ def layout_params(driver):
             "slices": [member(cell) for cell in driver.slices]}
 
 
+def committed_stages(name, folder=SCHEMATICS):
+    """The cells of the committed CDL of a driver, left to right, or None where there is none."""
+    path = Path(folder) / f"{name}.cdl"
+    if not path.is_file():
+        return None
+    return [line.split()[-1] for line in path.read_text().splitlines() if re.match(r"X\S*\s", line)]
+
+
+def check_name_is_free(driver, folder=SCHEMATICS):
+    """Refuse a name that a committed driver with other stages holds."""
+    committed = committed_stages(driver.name, folder)
+    if committed is not None and committed != members(driver):
+        raise DriverError(f"{driver.name} is held by {Path(folder) / (driver.name + '.cdl')}, a driver of other "
+                          f"stages ({' '.join(committed)})")
+
+
 def write_views(driver, gds=None, cdl=None, verilog=None, lef=None, record_out=None, layout=None):
     """Draw the driver into gds and write each view asked for. The LEF is read from the GDS just drawn,
-    or from layout, and the record's area from that LEF."""
-    written = []
+    or from layout, and the record's area from that LEF, or from the committed LEF without one.
+
+    Everything that can be refused is refused before the first file is written, and a failure later
+    removes every view of this call, so a failed call leaves nothing behind."""
     if gds and layout:
         raise DriverError("draw a GDS or read one, not both")
-    if gds:
-        failures = draw_many([(layout_params(driver), gds)])
-        if failures:
-            raise DriverError(f"{driver.name}: {failures[driver.name]}")
-        written.append(gds)
-    if cdl:
-        Path(cdl).parent.mkdir(parents=True, exist_ok=True)
-        Path(cdl).write_text(cdl_text(driver))
-        written.append(cdl)
+    if driver.kit and (gds or lef or layout):
+        raise DriverError("the kit baseline is a netlist of kit cells; it has no layout or LEF of its own")
+    if lef and not (gds or layout):
+        raise DriverError("the LEF is written from the GDS, so --lef needs --gds or --layout")
+    if not driver.kit:
+        check_name_is_free(driver)
     entry = catalogue_entry(driver)
+    texts = {}
+    if cdl:
+        texts[cdl] = cdl_text(driver)
     if verilog:
-        Path(verilog).parent.mkdir(parents=True, exist_ok=True)
-        Path(verilog).write_text(module(driver.name, entry, source="cells/drivers.yaml"))
-        written.append(verilog)
-    if lef:
-        if driver.kit:
-            raise DriverError("the kit baseline has no LEF of its own")
-        if not (gds or layout):
-            raise DriverError("the LEF is written from the GDS, so --lef needs --gds or --layout")
-        write_lef(driver.name, gds or layout, lef, catalogue={driver.name: entry})
-        written.append(lef)
-    if record_out:
-        area = lef_area(lef) if lef else None
-        Path(record_out).parent.mkdir(parents=True, exist_ok=True)
-        Path(record_out).write_text(json.dumps(record(driver, area), indent=1) + "\n")
-        written.append(record_out)
+        texts[verilog] = module(driver.name, entry, source="cells/drivers.yaml")
+    if record_out and not lef:
+        texts[record_out] = json.dumps(record(driver), indent=1) + "\n"
+
+    written = []
+    try:
+        if gds:
+            written.append(gds)
+            failures = draw_many([(layout_params(driver), gds)])
+            if failures:
+                raise DriverError(f"{driver.name}: {failures[driver.name]}")
+        for path, text in texts.items():
+            written.append(path)
+            Path(path).parent.mkdir(parents=True, exist_ok=True)
+            Path(path).write_text(text)
+        if lef:
+            written.append(lef)
+            write_lef(driver.name, gds or layout, lef, catalogue={driver.name: entry})
+        if record_out and lef:
+            written.append(record_out)
+            Path(record_out).parent.mkdir(parents=True, exist_ok=True)
+            Path(record_out).write_text(json.dumps(record(driver, lef_area(lef)), indent=1) + "\n")
+    except BaseException:
+        for path in written:
+            Path(path).unlink(missing_ok=True)
+        raise
     return written
 
 

@@ -9,7 +9,8 @@ from .kit import ROOT
 
 BENCHES = ROOT / "benches" / "study"
 EXTRACTED = ROOT / "build" / "extracted"
-LEF = ROOT / "lef"
+# A drawn driver's LEF: the one built beside its extracted netlist first, then the committed one
+LEF_FOLDERS = (ROOT / "build" / "lef", ROOT / "lef")
 RUNS = runner.RUNS / "study"
 DECK = "delay.sp"
 BENCH_INVERTER = "swd_inv_1"
@@ -29,11 +30,19 @@ class DelayError(Exception):
 
 
 # Bench netlist
-def bench_record(driver, lef_folder=LEF):
-    """The driver's record; a drawn driver without its LEF yet gets an area of 0, which is never shown."""
-    if driver.kit or (Path(lef_folder) / f"{driver.name}.lef").is_file():
-        return drivers.record(driver)
-    return drivers.record(driver, area=0.0)
+def bench_area(driver, lef_folders=LEF_FOLDERS):
+    """The area the study ranks on, in um2: a drawn driver's placement boundary from its LEF SIZE, and
+    the kit baseline's sum of its cells' SIZE."""
+    try:
+        if driver.kit:
+            return drivers.driver_area(driver)
+        for folder in lef_folders:
+            if (Path(folder) / f"{driver.name}.lef").is_file():
+                return drivers.driver_area(driver, folder)
+    except drivers.DriverError as error:
+        raise DelayError(f"{driver.name}: {error}") from None
+    raise DelayError(f"{driver.name} has no LEF in {' or '.join(str(folder) for folder in lef_folders)}; "
+                     f"swidri driver writes one with --gds and --lef")
 
 
 def level(value):
@@ -73,14 +82,14 @@ def bench_text(entry, driver_text, inverter_ports, driver_ports, load=LOAD):
     return "\n".join(lines)
 
 
-def bench_files(driver, condition, unit, extracted=EXTRACTED, load=LOAD):
+def bench_files(driver, condition, unit, extracted=EXTRACTED, load=LOAD, lef_folders=LEF_FOLDERS):
     """(record, {file name: text}) of one driver's run."""
-    entry = bench_record(driver)
     try:
         inverter_ports, inverter_text = efforts.netlist_ports(BENCH_INVERTER, extracted)
         driver_text, included = drivers.netlist(driver, extracted)
     except (efforts.EffortsError, drivers.DriverError) as error:
         raise DelayError(f"{driver.name}: {error}") from None
+    entry = drivers.record(driver, area=bench_area(driver, lef_folders))
     if f"{BENCH_INVERTER}.spice" in included:
         raise DelayError(f"{driver.name}: its netlist brings a {BENCH_INVERTER}.spice of its own")
     files = {"setup.inc": params.setup_text(condition, unit),
@@ -167,7 +176,8 @@ def run_drivers(chosen, corner_name="tt", extracted=EXTRACTED, runs=RUNS, parall
     for name, (driver, entry, _) in benches.items():
         delays = measured[name]
         rows.append({"name": name, "pair": driver.pair, "tapers": driver.tapers, "slices": driver.slices,
-                     "bench_sense": entry["bench_sense"], "corner": corner_name, "load": load, **delays,
+                     "bench_sense": entry["bench_sense"], "area": entry["area_um2"], "corner": corner_name,
+                     "load": load, **delays,
                      "max": max(delays.values())})
     return rows
 
@@ -181,15 +191,17 @@ def runs_of(cells):
 
 
 def table(rows):
-    lines = [f"{'driver':<20}{'pair':<8}{'tapers':<16}{'slices':<20}{'bench sense':<15}"
+    width = max([len("driver"), *(len(row["name"]) for row in rows)]) + 2
+    lines = [f"{'driver':<{width}}{'tapers':<16}{'slices':<20}{'bench sense':<15}{'area um2':>10}"
              f"{'tPHL ps':>9}{'tPLH ps':>9}{'max ps':>9}"]
     for row in rows:
         tapers = ", ".join(f"{stage.count} x {stage.cell}" for stage in row["tapers"]) or "none"
-        lines.append(f"{row['name']:<20}{row['pair']:<8}{tapers:<16}{runs_of(row['slices']):<20}"
-                     f"{row['bench_sense']:<15}{row['tphl'] * 1e12:>9.1f}{row['tplh'] * 1e12:>9.1f}"
-                     f"{row['max'] * 1e12:>9.1f}")
+        lines.append(f"{row['name']:<{width}}{tapers:<16}{runs_of(row['slices']):<20}"
+                     f"{row['bench_sense']:<15}{row['area']:>10.2f}{row['tphl'] * 1e12:>9.1f}"
+                     f"{row['tplh'] * 1e12:>9.1f}{row['max'] * 1e12:>9.1f}")
     if rows:
         lines.append("")
         lines.append(f"{rows[0]['corner']}, {rows[0]['load'] * 1e15:g} fF on Z, A0 selected with A1 high at the mux "
-                     f"and every slice enabled, each input through a {BENCH_INVERTER}")
+                     f"and every slice enabled, each input through a {BENCH_INVERTER}. The area is the "
+                     f"placement boundary (LEF SIZE), and for the kit baseline the sum of its cells' SIZE.")
     return "\n".join(lines)

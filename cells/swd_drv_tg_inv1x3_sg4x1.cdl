@@ -1,5 +1,5 @@
-* swd_drv_tg_sg4x1: written by swidri.driver from cells/drivers.yaml and the cells' schematics
-.SUBCKT swd_drv_tg_sg4x1 A0 A1 S EN0 Z VDD VSS
+* swd_drv_tg_inv1x3_sg4x1: written by swidri.driver from cells/drivers.yaml and the cells' schematics
+.SUBCKT swd_drv_tg_inv1x3_sg4x1 A0 A1 S EN0 Z VDD VSS
 *.PININFO A0:I A1:I S:I EN0:I Z:O VDD:B VSS:B
 X0 VDD VSS swd_sliceend
 X1 tap_a tap_z VDD VSS swd_slicetap

@@ -16,7 +16,7 @@ written apart from the layouts. LEF, Liberty and Verilog views are written by ou
 | command | what it does |
 |---|---|
 | `make study` | the main job: builds the library views and reports the study |
-| `make test` | pytest, `make lib-between`, `make liberty-check`, `make block-check`, `make sizing-cases`, `make pitch-deck`, `make driver-signoff`, then `signoff run signoff/swidri.toml` |
+| `make test` | pytest, `make lib-between`, `make liberty-check`, `make block-check`, `make sizing-cases`, `make pitch-deck`, `make blocks` (`signoff run signoff/blocks.toml`), then `signoff run signoff/swidri.toml` |
 
 Both commands set up what they need on a fresh machine (`make venv` makes `.venv` from
 `pyproject.toml`), so nothing else has to be run first. `make lib` characterises the row cells and
@@ -240,12 +240,13 @@ LEF and record. The record holds the driver's own sense (A0 to Z), its sense fro
 inverter's input, the level at the bench input of S that selects A0, and the enable pins with their
 active level, and every bench reads them. `swidri driver --pair tg_sg --size 4` prints the engine's
 least-area driver of x4 slices within the locked delay target, and `--pair` with `--taper` and
-`--slice` describes any other driver. The four `swd_drv_*` cells above are the engine's drivers of
-each pair and are signed off as blocks by `signoff/drivers.toml`: `make driver-signoff` runs
-drc, lvs, pex, lef and original in CI, and `make driver-logic` runs logic, which CI cannot afford
-(`signoff/pending`). `kit_drv_ebufn8x2`, the kit baseline, is a netlist of
-extracted kit cells only. `swidri driver-delay` runs the study's delay bench on each, and
-`doc/study.md` describes the generator, the records and the first runs.
+`--slice` describes any other driver. A driver's name holds every stage, so
+`swd_drv_tg_inv1x3_sg4x1` is the TG mux, three `swd_inv_1` and one x4 split-gate slice.
+`cells/drivers.yaml` is the one list of drivers, which the Makefile reads. Its four `swd_drv_*`
+cells are the engine's drivers of each pair. `kit_drv_mux2_ebufn8x2`, the kit baseline, is a
+netlist of extracted kit cells only. `swidri driver-delay` runs the study's delay bench on any
+driver, by name or by its stages, at a given corner and load, and prints its area beside the
+delays. `doc/study.md` describes the generator, the records and the first runs.
 
 ## Tools
 
@@ -266,7 +267,14 @@ The machine must provide:
 
 ## Sign-off
 
-`signoff run signoff/swidri.toml` ends with one verdict line. Only a last line of `SIGNOFF PASS` means
+Two configurations are signed off, each with its own locked limits:
+
+| configuration | cells | locked limits |
+|---|---|---|
+| `signoff/swidri.toml` | the row cells, slices, taps, end caps and two-slice arrays, the routed block, and the committed views that `[[rebuilt]]` compares | `signoff/swidri.limits.toml`: corners and the seven acceptance faults |
+| `signoff/blocks.toml` | the 8-slice and mixed stacks and the drawn drivers | `signoff/blocks.limits.toml`: the same corners and the study's delay target |
+
+Each run ends with one verdict line. Only a last line of `SIGNOFF PASS` means
 the library is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending`, with its reason, and is not yet done. Nothing is released while that list holds
 a row.

@@ -22,9 +22,18 @@ keep are named in `cells/drivers.yaml`, and `swidri driver NAME` writes their vi
 | `--lef` with `--layout` | the LEF abstract, read from the drawn GDS as for every other cell |
 | `--record` | the record below, as JSON |
 
-A driver is named `swd_drv_<mux>_<slice><size>x<count>`, with one size and count for each run of
-equal slices (`swd_drv_tg_cc4x2_1x1` holds two x4 and one x1 clocked slice). The kit baseline is
-named `kit_drv_ebufn<size>x<count>`.
+A driver's name holds every stage: the mux, one token for each taper stage and a size and count
+for each run of equal slices, `swd_drv_<mux>[_inv<size>x<count>...]_<slice><size>x<count>[_...]`.
+For example, `swd_drv_tg_inv1x3_sg4x1` is the TG mux, three `swd_inv_1` in one stage and one x4
+split-gate slice, and `swd_drv_tg_cc4x2_1x1` is the TG mux straight into two x4 and one x1 clocked
+slice. Two drivers of different stages can never share a name. The kit baseline is named the same
+way after `sg13g2_mux2_1`, `kit_drv_mux2[_inv<size>x<count>...]_ebufn<size>x<count>`.
+
+`cells/drivers.yaml` is the one list of drivers. The Makefile reads its names, and
+`tests/test_driver.py` names any drawn driver that is missing from `signoff/blocks.toml` or has no
+committed CDL, LEF or Verilog. Reading the file refuses a name given twice, and the generator
+refuses a name whose committed CDL holds other stages. A `swidri driver` call refuses what it can
+before it writes anything, and a failure after that removes every view the call wrote.
 
 ### Layout
 
@@ -84,29 +93,37 @@ slices as rounded, and every slice count up to that is tried. Of these the engin
 area of cells that it predicts within the locked 350 ps. The x1 slice's fitted g and p stand in for
 the x4 slice, whose predriver scales with its final stage, and C_in is the x4 slice's own from the
 tt Liberty. The four results are the drivers of `cells/drivers.yaml`, and `tests/test_driver.py`
-holds the engine to them. They are signed off as blocks by `signoff/drivers.toml`. CI runs drc,
-lvs, pex, lef and original on them (`make driver-signoff`), and logic runs outside CI
-(`make driver-logic`), because with the two locked logic faults re-running it in their copies it
-takes CI past its 100 CPU-minutes (`signoff/pending`, `doc/ci.md`). In the clean-clone run of
-38f8c29, with the drivers still in `signoff/swidri.toml`, all six checks passed on all four.
+holds the engine to them. They are signed off as blocks by `signoff/blocks.toml`, together with
+the 8-slice and mixed stacks, and CI runs that configuration whole (`make blocks`). It has its own
+locked limits, which hold the delay target, and no fault of its own (`doc/ci.md`).
 
 The first delay run of each is on the study bench: A0, A1 and S each through a `swd_inv_1`, delay
 from the A0 bench inverter's input to Z at 50 %, 300 fF on Z, tt, A0 selected with A1 high at the
 mux and every slice enabled. The A0 bench input is itself driven through one more `swd_inv_1`.
 tPHL and tPLH are Z's falling and rising delays, paired with the input edges by the bench sense.
 The figures are from `swidri driver-delay` in the work tree of commit e77386f, on the netlists that
-`signoff extract` wrote there.
+`signoff extract` wrote there, and the same command gave the same figures in the work tree of the
+commit that renamed the drivers (issue 42).
+
+`swidri driver-delay` takes any driver, by name or by its stages (`--pair`, `--taper`, `--slice`,
+as for `swidri driver`), at any locked corner (`--corner`) and load (`--load`), and prints the area
+beside the delays. A drawn driver needs its extracted netlist and its LEF, from `build/lef/` where
+it was just drawn and otherwise from `lef/`.
 
 | driver | tapers | slices | area (um2) | cells alone (um2) | engine (ps) | tPHL (ps) | tPLH (ps) | max (ps) |
 |---|---|---|---|---|---|---|---|---|
 | `swd_drv_tg_cc4x1` | none | 1 x `swd_slicecc_4` | 92.5 | 81.6 | 332.4 | 328.5 | 357.9 | 357.9 |
-| `swd_drv_tg_sg4x1` | 3 x `swd_inv_1` | 1 x `swd_slicesg_4` | 98.0 | 87.1 | 330.4 | 345.7 | 349.8 | 349.8 |
+| `swd_drv_tg_inv1x3_sg4x1` | 3 x `swd_inv_1` | 1 x `swd_slicesg_4` | 98.0 | 87.1 | 330.4 | 345.7 | 349.8 | 349.8 |
 | `swd_drv_aoi_cc4x1` | none | 1 x `swd_slicecc_4` | 99.8 | 88.9 | 328.9 | 339.8 | 377.5 | 377.5 |
 | `swd_drv_aoi_sg4x1` | none | 1 x `swd_slicesg_4` | 88.9 | 78.0 | 333.2 | 360.5 | 375.2 | 375.2 |
-| `kit_drv_ebufn8x2` (kit, netlist) | none | 2 x `sg13g2_ebufn_8` | 108.9 | 108.9 | | 334.7 | 334.1 | 334.7 |
+| `kit_drv_mux2_ebufn8x2` (kit, netlist) | none | 2 x `sg13g2_ebufn_8` | 108.9 | 108.9 | | 334.7 | 334.1 | 334.7 |
 
-The area column is the placement boundary, so it holds the two end caps and two taps (10.9 um2)
-that the cells-alone column leaves out. The front-end wiring costs no area, since it runs over the
+The study ranks on the area column, the placement boundary of the row (the LEF SIZE), which is
+the same measure as the kit's LEF SIZE that the baseline adds up. It holds the two end caps and two
+taps (10.9 um2) that the cells-alone column leaves out. signoff reports a larger `area_um2`, the
+bounding box of the whole layout, which the rails and the NWell overhang make 4.39 um tall where the
+row is 3.78 um: 113.79 um2 for `swd_drv_tg_inv1x3_sg4x1` against its 97.98 um2 (`signoff run signoff/blocks.toml` in
+the work tree of the commit that renamed the drivers). The front-end wiring costs no area, since it runs over the
 cells. The engine's figure is its delay of the path as built from extracted cells, without the driver's
 own wiring, which the sizing cases set beside the mean of the two edges.
 
