@@ -3,8 +3,9 @@
 `.ci/run` runs on a clean clone with an empty HOME. It times each stage by wall clock and by the
 CPU of every process it waited for, and stops if the whole run passes 100 CPU-minutes. Inside the
 test stage, `make test` times each of its steps the same way (`tools/step`), prints them again at
-its end as a list, and prints beside them the wall seconds that `signoff run` gives each of its
-checks (from `build/signoff/swidri/report.json`). A CI log therefore shows where the minutes go.
+its end as a list, and prints beside them the wall seconds that each `signoff run` gives each of
+its checks (from `build/signoff/blocks/report.json` and `build/signoff/swidri/report.json`). A CI
+log therefore shows where the minutes go.
 
 The runner may have two cores, and CI must end within 60 minutes there. The aim of the CI budget
 work (DR24) was at most 75 CPU-minutes on eight cores and at most 45 minutes under
@@ -24,9 +25,13 @@ commit. Stage figures are wall seconds / CPU seconds.
 | 38f8c29, 8 cores, drivers in `signoff/swidri.toml` | 16 / 15 | 87 / 483 | 29 / 122 | 270 / 1875 | 43 / 76 | 3 / 3 | 1288 / 4336 | 28 min 56 s / 115.2 CPU-min, over |
 | c791eaf, 8 cores | 13 / 13 | 63 / 375 | 22 / 85 | 245 / 1724 | 48 / 85 | 3 / 4 | 955 / 3323 | 22 min 28 s / 93.5 CPU-min |
 | c791eaf, 2 cores (`taskset -c 0,1`) | 15 / 14 | 184 / 352 | 52 / 95 | 865 / 1722 | 56 / 73 | 3 / 3 | 1558 / 2977 | 45 min 33 s / 87.3 CPU-min |
+| fdcd409, 8 cores, blocks whole | 14 / 14 | 55 / 334 | 22 / 83 | 221 / 1543 | 36 / 58 | 2 / 3 | 489 / 2368 | 13 min 58 s / 73.4 CPU-min |
+| fdcd409, 2 cores (`taskset -c 0,1`) (2) | 12 / 12 | 158 / 300 | 47 / 84 | 823 / 1640 | 45 / 57 | 2 / 2 | 1351 / 2553 | 40 min 39 s / 77.5 CPU-min |
 
 (1) Scratch ngspice runs of the lib-between trials below shared the machine with this run for
 about ten minutes of its test stage.
+(2) A rebuild of the work tree (layouts, extraction, the engine's benches and sizing cases, about
+8 minutes) and one pytest run used cores 2 to 7 during this run's lib and test stages.
 
 The CPU seconds of one and the same stage differ from run to run by more than most of the changes
 below. The lib stage, whose decks did not change, took 1642, 1573 and 1756 CPU seconds in the three
@@ -38,18 +43,21 @@ CPU-minutes.
 
 Steps of the test stage (wall seconds / CPU seconds):
 
-| run | pytest | lib-between | liberty-check | block-check | sizing-cases | pitch-deck | signoff run |
-|---|---|---|---|---|---|---|---|
-| 7ce53e0, 8 cores | 100 / 130 | 162 / 951 | 91 / 661 | 4 / 5 | 0 / 0 | 4 / 5 | 545 / 1558 |
-| c09fe78, 8 cores | 92 / 119 | 159 / 958 | 42 / 307 | 2 / 2 | 0 / 0 | 2 / 3 | 527 / 1389 |
-| 9c5f330, 8 cores | 131 / 173 | 152 / 952 | 55 / 406 | 2 / 2 | 0 / 0 | 3 / 4 | 476 / 1479 |
-| 9c5f330, 2 cores | 147 / 166 | 520 / 1030 | 195 / 384 | 2 / 2 | 0 / 0 | 3 / 3 | 832 / 1643 |
-| 38f8c29, 8 cores | 119 / 155 | 171 / 1056 | 58 / 421 | 2 / 3 | 0 / 0 | 3 / 3 | 920 / 2657 |
-| c791eaf, 8 cores | 118 / 147 | 159 / 970 | 52 / 380 | 2 / 3 | 0 / 0 | 3 / 4 | 595 / 1758 |
-| c791eaf, 2 cores | 113 / 129 | 444 / 882 | 188 / 373 | 2 / 2 | 0 / 0 | 2 / 2 | 785 / 1557 |
+| run | pytest | lib-between | liberty-check | block-check | sizing-cases | pitch-deck | blocks | signoff run |
+|---|---|---|---|---|---|---|---|---|
+| 7ce53e0, 8 cores | 100 / 130 | 162 / 951 | 91 / 661 | 4 / 5 | 0 / 0 | 4 / 5 | | 545 / 1558 |
+| c09fe78, 8 cores | 92 / 119 | 159 / 958 | 42 / 307 | 2 / 2 | 0 / 0 | 2 / 3 | | 527 / 1389 |
+| 9c5f330, 8 cores | 131 / 173 | 152 / 952 | 55 / 406 | 2 / 2 | 0 / 0 | 3 / 4 | | 476 / 1479 |
+| 9c5f330, 2 cores | 147 / 166 | 520 / 1030 | 195 / 384 | 2 / 2 | 0 / 0 | 3 / 3 | | 832 / 1643 |
+| 38f8c29, 8 cores | 119 / 155 | 171 / 1056 | 58 / 421 | 2 / 3 | 0 / 0 | 3 / 3 | | 920 / 2657 |
+| c791eaf, 8 cores | 118 / 147 | 159 / 970 | 52 / 380 | 2 / 3 | 0 / 0 | 3 / 4 | 7 / 17 (1) | 595 / 1758 |
+| c791eaf, 2 cores | 113 / 129 | 444 / 882 | 188 / 373 | 2 / 2 | 0 / 0 | 2 / 2 | 10 / 16 (1) | 785 / 1557 |
+| fdcd409, 8 cores | 101 / 127 | 136 / 809 | 45 / 330 | 2 / 2 | 0 / 0 | 2 / 3 | 92 / 640 | 98 / 420 |
+| fdcd409, 2 cores | 125 / 142 | 469 / 931 | 187 / 369 | 2 / 2 | 0 / 0 | 2 / 2 | 351 / 699 | 201 / 391 |
 
-From c791eaf on, `make test` also runs `make driver-signoff` before signoff, 7 s and 17 CPU
-seconds on 8 cores and 10 s and 16 CPU seconds on 2. `sizing-cases` and `pitch-deck` cost nothing in the test stage because the sizing and pitch stages
+(1) `make driver-signoff`, the drivers' drc, lvs, pex, lef and original only.
+
+`sizing-cases` and `pitch-deck` cost nothing in the test stage because the sizing and pitch stages
 made them already. The seconds that signoff gave its checks (wall, as it prints them):
 
 | run | drc | abutment | lvs | pex | routed | logic | arcs | faults | the rest |
@@ -61,6 +69,13 @@ made them already. The seconds that signoff gave its checks (wall, as it prints 
 | 38f8c29, 8 cores | 8 | 14 | 3 | 3 | 10 | 133 | 80 | 786 | 8 |
 | c791eaf, 8 cores | 9 | 15 | 4 | 4 | 11 | 90 | 73 | 505 | 7 |
 | c791eaf, 2 cores | 32 | 26 | 9 | 9 | 30 | 245 | 261 | 523 | 4 |
+| fdcd409, 8 cores | 8 | 14 | 2 | 2 | 8 | 19 | 22 | 75 | 1 |
+| fdcd409, 2 cores | 23 | 31 | 6 | 6 | 27 | 56 | 74 | 127 | 1 |
+
+From fdcd409 on, these are the seconds of `signoff run signoff/swidri.toml`. Those of
+`signoff run signoff/blocks.toml`, which has no faults and whose logic is nearly all of it, are in
+"The blocks" below: on 8 cores drc 6, lvs 1, pex 2, lef 1 and logic 92 s, and on 2 cores drc 61,
+lvs 5, pex 5, lef 1 and logic 350 s.
 
 ## What was changed, and what each change moved
 
@@ -91,76 +106,90 @@ Tried and not kept:
 
 ## Where the time goes now
 
-In the run of 9c5f330 on 8 cores (90.0 CPU-minutes), by CPU:
+In the run of fdcd409 on 8 cores (73.4 CPU-minutes), by CPU:
 
 | part | CPU s | share |
 |---|---|---|
-| `make lib`, both corners | 1756 | 33 % |
-| `signoff run` | 1479 | 27 % |
-| `make lib-between` | 952 | 18 % |
-| `make liberty-check` | 406 | 8 % |
-| build: layouts, LEF, extraction, engine parameters and efforts | 390 | 7 % |
-| pytest | 173 | 3 % |
-| sizing cases | 110 | 2 % |
-| routed block and the rest | 134 | 2 % |
+| `make lib`, both corners | 1543 | 35 % |
+| `make lib-between` | 809 | 18 % |
+| `make blocks`, the blocks' whole sign-off | 640 | 15 % |
+| `signoff run signoff/swidri.toml` | 420 | 10 % |
+| build: layouts, LEF, extraction, engine parameters and efforts | 334 | 8 % |
+| `make liberty-check` | 330 | 7 % |
+| pytest | 127 | 3 % |
+| sizing cases | 83 | 2 % |
+| routed block and the rest | 118 | 3 % |
 
-Of signoff's time, the faults took 395 s of wall time. Two of the locked faults
-(`clocked_slice_en_enb_swapped` and `clocked_slice_stack_node_cut`) run the logic check in their
-copies, one thread each, on all 20 cells at both corners: 369 and 361 s. In the timing of the logic
-decks of a work-tree run of d3aa89e, the two 8-slice stacks and the two mixed stacks took 32 to 46 s
-each per corner, and every other cell 0 to 9 s: the four stacks are about 80 % of each logic run,
-for their 300 sampled input vectors of 6 ns, signoff's step for a cell without a Liberty. The logic
-check of the main run and of the two fault copies thus comes to about 1100 CPU seconds. The faults
-are locked and the stacks are signed-off cells (DR11), so nothing there was changed.
+Before the blocks moved out (run of 9c5f330, 90.0 CPU-minutes), `signoff run` took 1479 CPU
+seconds, 27 % of the run. Two of the locked faults (`clocked_slice_en_enb_swapped` and
+`clocked_slice_stack_node_cut`) ran the logic check in their copies, one thread each, on all 20
+cells at both corners, 369 and 361 s, and the two 8-slice stacks and the two mixed stacks took 32
+to 46 s each per corner of each such run, about 80 % of it, for their 300 sampled input vectors of
+6 ns. Those copies now run logic on the library cells only.
 
-75 CPU-minutes on 8 cores is not reached. At the speed of the 9c5f330 run, `make lib` and signoff
-alone take about 54 CPU-minutes, which leaves 21 for all the rest, and lib-between alone takes 16.
-What is left to cut would move figures or narrow checks: a coarser step in lib or lib-between moved
-slews by 1 % (tried above), and fewer cells or vectors in signoff's logic would narrow it. The
-`ci:budget` row of `signoff/pending` says so. Within the 100 CPU-minutes of `.ci/run`, the study
-has about 10 to 16 CPU-minutes, not 25.
+## The blocks
 
-## The drivers
+The four drawn drivers were first signed off in `signoff/swidri.toml`, and every check passed on
+them, but the clean clone of 38f8c29 took 115.2 CPU-minutes and stopped at the gate. A driver has
+four inputs (A0, A1, S, EN0) and no Liberty, so signoff's logic check runs 192 steps of about 10.8
+ns on it at each corner, and the two locked logic faults ran that check again in their copies on
+every cell of `signoff/swidri.toml`. A shorter step (`step_ns = 2`) cut the drivers' transients to
+a third but their logic CPU only from 380 to 334 s, since the time goes into the edges. From
+c791eaf the drivers had a configuration of their own, whose logic ran outside CI.
 
-The four drawn drivers of `doc/study.md` were first signed off in `signoff/swidri.toml`, and every
-check passed on them, but the clean clone of 38f8c29 took 115.2 CPU-minutes and stopped at the
-gate. Its signoff step took 2657 CPU seconds against 1479 in the run of 9c5f330, and the faults 786
-s of wall time against 395. A driver has four inputs (A0, A1, S, EN0) and no Liberty, so signoff's
-logic check runs 192 steps of about 10.8 ns on it at each corner, about 45 CPU seconds a run with
-the machine full. The two locked logic faults run that check again in their copies, so each
-driver's logic is paid three times. In all the drivers added about 20 CPU-minutes, nearly all of
-it logic.
+Since fdcd409 the blocks built of slices have their own configuration, `signoff/blocks.toml`, with
+their own locked limits (`signoff/blocks.limits.toml`: the same corners, the delay target, no
+fault). It lists the four drawn drivers and the four multi-slice cells (`swd_stack_cc8`,
+`swd_stack_sg8`, `swd_slicecc_mix`, `swd_slicesg_mix`), and CI runs it whole (`make blocks`).
+`signoff/swidri.toml` keeps the library cells, the routed block and all six `[[rebuilt]]` entries.
+The locked logic faults plant their bugs in the slice cells, so their copies now re-run logic on
+the library cells only. In the run of fdcd409 the faults took 75 s of wall time against 505 in
+that of c791eaf, signoff on the library 420 CPU seconds against 1758, and the blocks' whole run
+640 CPU seconds, of which logic is nearly all. CI came to 73.4 CPU-minutes on 8 cores.
 
-A shorter step (signoff's `step_ns = 2`, which asks the outputs to settle in less time) cut the
-drivers' transients to a third but their logic CPU only from 380 to 334 s in a work-tree run, since
-the time goes into the edges and not into the settled parts of each step. It was not kept.
+Every item that passed on a multi-slice cell before the move still runs, in the blocks' run. The
+items were listed from `signoff run` with the configuration of 2a89c77 (`--only
+drc,abutment,lvs,pex,lef,original,logic`, in the work tree of fdcd409) and from the blocks' run of
+the same tree, and CI's run of fdcd409 passed the same items:
 
-The drivers now have a configuration of their own, `signoff/drivers.toml`, which includes the same
-locked limits. CI runs drc, lvs, pex, lef and original on them (`make driver-signoff`, 17 CPU
-seconds in the run of c791eaf), and logic runs outside CI with `make driver-logic`, about 6
-CPU-minutes on 8 cores. It passed on all four at both corners in the work tree of c791eaf. The
-faults' copies re-run only the cells of `signoff/swidri.toml`, so running `make driver-logic` in CI
-would cost those 6 CPU-minutes and not 20. The runs of c791eaf took 93.5 CPU-minutes on 8 cores
-and 87.3 on 2, and the same work has taken up to 98.6 on a slower day of the host, so 6 more
-leaves no margin. It waits in `signoff/pending` (`ci:driver_logic`).
+| check | items on each of the four cells | before (`signoff/swidri.toml`) | after (`signoff/blocks.toml`) |
+|---|---|---|---|
+| drc | the cell | 4 passed | 4 passed |
+| lvs | the cell, its port order | 8 passed | 8 passed |
+| pex | the cell | 4 passed | 4 passed |
+| lef | cover, pins, size | 12 passed | 12 passed |
+| original | the cell | 4 passed | 4 passed |
+| logic | Z against the Verilog model, at tt and ss | 8 passed | 8 passed |
+
+The abutment check covers row cells only and never held a stack, and the pitch deck with its two
+locked faults still runs on the 8-slice stacks, whose GDS `make gds` draws as before.
+
+The drivers that the ranking picks may carry more slices than today's one, and signoff runs up to
+600 logic steps. The logic of one driver alone, timed by `signoff run --only logic` on a
+configuration of that driver only in the work tree of fdcd409, with the machine otherwise idle:
+
+| driver | inputs | steps a corner | wall s | CPU s, both corners |
+|---|---|---|---|---|
+| `swd_drv_tg_cc4x1` | A0, A1, S, EN0 | 192 | 36 | 71 |
+| `swd_drv_tg_cc4x2` | A0, A1, S, EN0, EN1 | 225 | 66 | 130 |
+
+A second slice nearly doubles the cost, since each step simulates a larger netlist and there are
+more of them. If each further slice adds as much, a four-slice driver would take about 4
+CPU-minutes of logic; that was not run. Each block's logic is paid once, because the blocks have no
+fault copies.
 
 ## Two cores
 
-The run of c791eaf under `taskset -c 0,1` passed in 45 min 33 s and 87.3 CPU-minutes, 33 s over
-the 45 minutes of the aim and well inside the 60 that CI must keep. Its lib stage took 1722 CPU seconds, as on 8 cores
-the same day, where that of 9c5f330 had taken 2099 on 2 cores against 1756 on 8. Nothing in the
-lib stage changed between the two, so the difference is the host's, and the 9c5f330 run below
-shows how much a slower day costs.
+The run of fdcd409 under `taskset -c 0,1` passed in 40 min 39 s and 77.5 CPU-minutes, which
+meets both aims of DR24 (45 minutes on 2 cores, and on 8 cores 73.4 against 75). That leaves
+22.5 CPU-minutes under the gate of 100 for the study on 2 cores and 26.6 on 8. A slower day of the
+host has cost up to 10 % more on the same work (below), which would still leave about 15 on 2
+cores.
 
-The run of 9c5f330 under `taskset -c 0,1` passed in 51 min 43 s, inside the 60 minutes that CI
-must keep, but not inside the 45 of the aim. An earlier run of 96f931d on two cores that were
-shared with other work had taken 54 min 44 s. The stages that run serially were cut the most: the build
-from 385 to 181 s and the sizing cases from 160 to 70 s.
-
-On two cores the same work costs more CPU seconds than on eight: 98.6 CPU-minutes against 90.0,
-with lib at 2099 against 1756 s: the same decks took more CPU seconds with two of them running at
-once on cores 0 and 1, and this run does not tell why. The run stayed 1.4 CPU-minutes
-inside its own gate of 100, so a slower day of the host could stop CI on two cores at that gate
-before any study work. The run kept 1.91 cores busy on average; at that rate 45 minutes allows
-about 86 CPU-minutes as two cores count them, about 78 as eight count them, which is near the 75
-above.
+The run of c791eaf under `taskset -c 0,1` passed in 45 min 33 s and 87.3 CPU-minutes. Its lib
+stage took 1722 CPU seconds, as on 8 cores the same day, where that of 9c5f330 had taken 2099 on 2
+cores against 1756 on 8. Nothing in the lib stage changed between the two, so the difference is the
+host's. The run of 9c5f330 under `taskset -c 0,1` passed in 51 min 43 s, and on two cores the same
+work cost 98.6 CPU-minutes against 90.0 on eight, with lib at 2099 against 1756 s. The stages that
+run serially were cut the most by the work of DR24: the build from 385 to 181 s and the sizing
+cases from 160 to 70 s.
