@@ -21,6 +21,8 @@ LIB_CELLS := $(ROW_CELLS) $(SLICES)
 LIBRARY_SOURCES := src/swidri/kit.py cells/library.yaml template/slice.yaml
 # The check and the comparisons read the Liberty but take no part in writing it
 LIBERTY_SOURCES := $(addprefix src/swidri/liberty/,__init__.py syntax.py characterise.py)
+# The deck helpers shape every deck we run, and the LEF reader every area we take
+DECK_SOURCES := src/swidri/spice.py src/swidri/lef.py
 
 GDS := $(CELLS:%=build/gds/%.gds) $(DRIVERS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) $(DRIVERS:%=build/lef/%.lef)
@@ -104,7 +106,7 @@ build/gds/swd_slicetap.gds build/gds/swd_sliceend.gds: build/gds/%.gds: layout/s
 # schematics, and LEF and Verilog
 DRIVER_LAYOUT := layout/driver.rb layout/inverter.rb layout/mux_tg.rb layout/mux_aoi.rb layout/slice_clocked.rb \
     layout/slice_split.rb layout/slice_ends.rb $(LAYOUT_COMMON) cells/drivers.yaml src/swidri/driver.py
-DRIVER_VIEWS := cells/drivers.yaml src/swidri/driver.py cells/library.yaml
+DRIVER_VIEWS := cells/drivers.yaml src/swidri/driver.py cells/library.yaml $(DECK_SOURCES)
 
 build/gds/swd_drv_%.gds: $(DRIVER_LAYOUT) | venv
 	$(SWIDRI) driver swd_drv_$* --gds $@
@@ -164,7 +166,8 @@ lib: $(LIBS)
 LIB_DECKS := $(addprefix benches/liberty/,arc.sp disable.sp offstate.sp leakage.sp passive.sp grid.yaml)
 
 $(LIBS) &: $(LIB_CELLS:%=build/extracted/%.spice) $(LIB_CELLS:%=build/lef/%.lef) $(LIB_DECKS) \
-    $(LIBERTY_SOURCES) src/swidri/runner.py src/swidri/params.py cells/library.yaml signoff/swidri.limits.toml | venv
+    $(LIBERTY_SOURCES) $(DECK_SOURCES) src/swidri/runner.py src/swidri/params.py cells/library.yaml \
+    signoff/swidri.limits.toml | venv
 	$(SWIDRI) lib $(LIB_CELLS) $(CORNERS:%=--corner %) --out build/lib
 
 # Every timing table against ngspice at the centre of each grid cell
@@ -179,7 +182,7 @@ liberty-check: $(LIBS)
 # swd_inv_1 and on devices sized like it
 params: $(PARAMS)
 
-$(PARAMS): $(wildcard benches/params/*.sp) build/extracted/swd_inv_1.spice src/swidri/params.py \
+$(PARAMS): $(wildcard benches/params/*.sp) build/extracted/swd_inv_1.spice src/swidri/params.py $(DECK_SOURCES) \
     src/swidri/runner.py src/swidri/sizing.py layout/cells.yaml signoff/swidri.limits.toml | venv
 	$(SWIDRI) params --measure $@
 
@@ -187,7 +190,8 @@ $(PARAMS): $(wildcard benches/params/*.sp) build/extracted/swd_inv_1.spice src/s
 efforts: $(EFFORTS)
 
 $(EFFORTS): $(wildcard benches/efforts/*.sp) $(EFFORT_CELLS:%=build/extracted/%.spice) $(PARAMS) \
-    src/swidri/efforts.py src/swidri/params.py src/swidri/runner.py layout/cells.yaml cells/library.yaml | venv
+    src/swidri/efforts.py src/swidri/params.py src/swidri/runner.py $(DECK_SOURCES) layout/cells.yaml \
+    cells/library.yaml | venv
 	$(SWIDRI) efforts --measure $@ --params $(PARAMS)
 
 # The 20 sizing cases of tests/cases/, built of extracted cells and simulated at tt. The table is
@@ -196,7 +200,7 @@ sizing-cases: $(SIZING_REPORT)
 
 $(SIZING_REPORT): tests/cases/sizing.yaml benches/sizing/case.sp $(PARAMS) $(EFFORTS) \
     $(ROW_CELLS:%=build/extracted/%.spice) build/extracted/swd_slicecc_1.spice build/extracted/swd_slicesg_1.spice \
-    src/swidri/cases.py src/swidri/sizing.py src/swidri/efforts.py signoff/pending | venv
+    src/swidri/cases.py src/swidri/sizing.py src/swidri/efforts.py $(DECK_SOURCES) signoff/pending | venv
 	mkdir -p $(dir $@)
 	$(SWIDRI) sizing-cases --params $(PARAMS) --efforts $(EFFORTS) > $@.part; status=$$?; cat $@.part; \
 	    test $$status -eq 0 && mv $@.part $@

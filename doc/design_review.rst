@@ -5,8 +5,9 @@ Design review
 This table holds the findings of the plan's design review (DR1 to DR13), of a second reading of
 the plan (DR14 to DR17, nothing simulated yet), of a review of the DR14 to DR17 changes (DR18 to
 DR22, one case run as a model and the rest worked by hand) and of benches and blocks run while the
-cells were built (CS1 to CS10), and of a review of the study's plan with its costs (DR23 to DR27),
-with the fix for each and where it stands.
+cells were built (CS1 to CS10), of a review of the study's plan with its costs (DR23 to DR27) and
+of the change that signs off the drivers and stacks as blocks (DR28 to DR32), with the fix for each
+and where it stands.
 Severity is high where a wrong ranking, a wrong figure or a short could ship without any check
 failing. A covering test that does not exist yet is named by its row key in ``signoff/pending``,
 which CI prints on every landing.
@@ -131,8 +132,9 @@ which CI prints on every landing.
        signoff's seconds for each check (DR24).
      - Clean-clone runs of ``.ci/run`` in ``doc/ci.md``: 9c5f330 took 90.0 CPU-minutes and
        20 min 44 s on 8 cores, and 98.6 CPU-minutes and 51 min 43 s under ``taskset -c 0,1``;
-       c791eaf, with the drawn drivers, took 93.5 CPU-minutes and 22 min 28 s on 8 cores, and
-       87.3 CPU-minutes and 45 min 33 s on 2. Pending ``ci:budget`` and ``ci:driver_logic``.
+       fdcd409, with the stacks and drivers signed off whole in ``signoff/blocks.toml``, took
+       73.4 CPU-minutes and 13 min 58 s on 8 cores, and 77.5 CPU-minutes and 40 min 39 s on 2.
+       Pending ``ci:budget``, which holds the study's share.
    * - DR10. PRBS7 at every sweep point
      - 48 clocked slices took 16.5 s for 32 bits at 10 Gb/s, about 65 s for 127 bits. At 1,872
        runs the sweep came to about 23 CPU-hours.
@@ -145,15 +147,14 @@ which CI prints on every landing.
      - About 72 driver stacks at about 1.1 CPU-min each of DRC, LVS and logic added 80 CPU-min to
        every run, and every fault copy redrew them all.
      - medium
-     - Partly done. ``signoff/swidri.toml`` lists the library cells and the two 8-slice stacks,
-       and ``signoff/drivers.toml`` the one drawn driver per pair. CI runs drc, lvs, pex, lef and
-       original on the drivers, and their logic runs outside CI, because in
-       ``signoff/swidri.toml`` the two locked logic faults re-ran it in their copies and CI took
-       115.2 CPU-minutes (run of 38f8c29, ``doc/ci.md``). ``make gds`` is incremental, so a fault
-       copy redraws only what its patch touches. The sweep, which extracts its points through a
-       configuration of its own, is not built.
-     - ``make driver-signoff`` in CI and ``make driver-logic`` outside it. Pending
-       ``ci:driver_logic``, ``study:sweep`` and ``ci:budget``.
+     - Partly done. ``signoff/swidri.toml`` lists the library cells, and ``signoff/blocks.toml``
+       the 8-slice and mixed stacks and the one drawn driver per pair. CI runs the blocks'
+       configuration whole, and as it has no faults of its own, no fault copy re-runs a block.
+       ``make gds`` is incremental, so a fault copy redraws only what its patch touches. The
+       sweep, whose points are netlists of extracted cells and are never signed off as cells, is
+       not built.
+     - ``make blocks`` in CI (run of fdcd409, ``doc/ci.md``). Pending ``study:sweep`` and
+       ``ci:budget``.
    * - DR12. Units of work over three hours
      - The first unit held the primitives, two cells taken to zero DRC and LVS errors, LEF, CDL,
        Verilog, CI and two faults. The study unit needed more than 100 min of flow runs on 8 cores.
@@ -429,7 +430,9 @@ which CI prints on every landing.
      - The runs of 7ce53e0, c09fe78, 9c5f330 and c791eaf on 8 cores and of 9c5f330 and c791eaf
        on 2 cores in ``doc/ci.md``; ``tests/test_liberty.py`` for the shorter lib-between runs.
        The drawn drivers took a clean clone of 38f8c29 to 115.2 CPU-minutes with their logic in
-       CI, so it runs outside CI. Pending ``ci:budget`` and ``ci:driver_logic``.
+       ``signoff/swidri.toml``. With the blocks in a configuration of their own and no fault copy
+       re-running them, fdcd409 took 73.4 CPU-minutes on 8 cores and 40 min 39 s on 2, which meets
+       the aim. Pending ``ci:budget``.
    * - DR25. ``make study``'s 60 CPU-minutes paid for the sweep only
      - The sweep is about 34 CPU-minutes, and one driver's rate search at one corner about 7 to 15,
        so five drivers at two corners cost 70 to 110 more.
@@ -453,3 +456,55 @@ which CI prints on every landing.
      - Not built yet. Each state reports the VDD current and the current of OUT's holding source,
        and one slice is checked against its final devices' off current.
      - Not built yet. Pending ``study:leakage``.
+   * - DR28. The delay target had nowhere to run in CI
+     - With the drivers in a configuration run with ``--only``, spec never ran there, and a bench
+       of ``signoff/swidri.toml`` reads only its own cells' netlists, so the locked row stayed
+       open for good and no run could end in PASS.
+     - high
+     - Partly done. The row moved into ``signoff/blocks.limits.toml``, which
+       ``signoff/blocks.toml`` includes, and CI runs that configuration whole (``make blocks``).
+       The ``driver`` bench that the row names comes with the study's benches.
+     - CI's blocks run of fdcd409 judges the row and lists it as open (``doc/ci.md``). Pending
+       ``blocks:spec:driver_delay``.
+   * - DR29. The study's CPU-minutes did not survive a recompute
+     - Moving the stacks out of the fault copies saves about 9.7 CPU-minutes against 6.3 for the
+       drivers' logic, which leaves 4 to 10 for the study, and drivers with more slices take up
+       to signoff's 600 logic steps.
+     - medium
+     - Done for the move. The blocks' logic is timed on a one-slice and a two-slice driver (71
+       and 130 CPU seconds for both corners). The 2-core run of fdcd409 took 77.5 CPU-minutes,
+       which leaves 22.5 for the study, and about 15 on a slower day of the host, more than the 4
+       to 10 that the finding expected.
+     - The clean-clone runs of fdcd409 on 8 and 2 cores and the two timed logic runs in
+       ``doc/ci.md`` (The blocks). Pending ``ci:budget``.
+   * - DR30. The plan's rebuilt list dropped three comparisons
+     - The drivers' CDL and the engine's parameter and effort files are the only byte-for-byte
+       guard on the engine's figures, and a plan that kept only lib/, lef/ and verilog/ would
+       have dropped them where the deck helpers' move rewrites model lines.
+     - high
+     - Done. ``signoff/swidri.toml`` keeps all six ``[[rebuilt]]`` entries. With the deck helpers
+       in ``spice.py`` the engine's benches read all six model sections of the kit instead of the
+       low-voltage MOS section only, and a full rebuild in the work tree gave ``lib/``, ``lef/``,
+       ``verilog/``, ``cells/swd_drv_*.cdl`` and the engine's parameter and effort files byte
+       for byte as committed, so no figure moved.
+     - ``tests/test_driver.py::test_library_keeps_every_rebuilt_view``; signoff's rebuilt check
+       (55 of 55 items in CI's run of fdcd409).
+   * - DR31. The new module was in no make rule
+     - After the deck helpers move into ``src/swidri/spice.py``, an edit there would leave
+       build/lib, the engine's parameter and effort files and the driver CDL stale in the work
+       tree and in the fault copies, which keep the build's times.
+     - medium
+     - Done. ``spice.py`` and ``lef.py`` (which now gives every area read from a LEF) are
+       prerequisites of the Liberty at both corners, the engine's parameter and effort files, the
+       sizing cases and the drivers' CDL, LEF and Verilog.
+     - ``tests/test_spice.py::test_rules_shaped_by_the_deck_helpers_depend_on_them`` reads make's
+       own database for each of those rules.
+   * - DR32. A configuration that includes the library's limits can never pass
+     - ``signoff/drivers.toml`` included ``signoff/swidri.limits.toml``, so it carried all seven
+       faults and the spec row and could drop none. Its ``--only`` run ended PARTIAL, and a whole
+       run would have planted every fault again on the blocks.
+     - medium
+     - Done. ``signoff/blocks.toml`` includes its own locked limits with no fault, so its whole
+       run costs no fault copies and ends OPEN only on its listed spec row.
+     - CI's blocks run of fdcd409: drc, lvs, pex, lef, original and logic pass on all eight
+       blocks, faults N/A, and SIGNOFF OPEN on ``spec`` only (``doc/ci.md``).

@@ -4,7 +4,7 @@ import pytest
 
 from swidri import block, pending
 from swidri.kit import load_catalogue
-from swidri.liberty.characterise import EXTRACTED
+from swidri.spice import EXTRACTED
 
 FIXTURE = Path(__file__).parent / "fixtures" / "block_sta.out"
 

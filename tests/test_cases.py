@@ -4,6 +4,7 @@ import yaml
 from swidri import cases
 from swidri.cases import CaseError
 from swidri.runner import RunError
+from swidri.spice import SpiceError
 
 
 # The case file
@@ -166,6 +167,5 @@ def test_case_whose_simulation_fails_fails(engine, tmp_path):
 
 
 def test_run_with_a_missing_netlist_fails(tmp_path):
-    from swidri.efforts import EffortsError
-    with pytest.raises(EffortsError, match="run signoff extract"):
+    with pytest.raises(SpiceError, match="run signoff extract"):
         cases.run(extracted=tmp_path, runs=tmp_path)

@@ -44,6 +44,16 @@ def test_makefile_drivers_follow_the_file():
     assert drawn == [name for name, d in driver.read_drivers().items() if not d.kit]
 
 
+# A name that neither configuration lists has no extraction rule, rather than the library's
+def test_an_unlisted_driver_has_no_extraction_rule():
+    run = subprocess.run(["make", "-n", "-C", str(ROOT), "--no-print-directory", "build/extracted/swd_drv_tg_cc9x9.spice"],
+                         capture_output=True, text=True)
+    assert run.returncode != 0 and "No rule to make target" in run.stderr
+    listed = subprocess.run(["make", "-n", "-C", str(ROOT), "--no-print-directory", "-W", "cells/swd_drv_tg_cc4x1.cdl",
+                             "build/extracted/swd_drv_tg_cc4x1.spice"], capture_output=True, text=True)
+    assert "signoff extract signoff/blocks.toml swd_drv_tg_cc4x1" in listed.stdout
+
+
 @pytest.mark.parametrize("name", [name for name, d in driver.read_drivers().items() if not d.kit])
 def test_each_drawn_driver_is_a_block_with_its_views(name):
     built = driver.find(name)

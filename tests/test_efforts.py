@@ -5,6 +5,7 @@ from swidri import efforts, params
 from swidri.efforts import EffortsError
 from swidri.kit import load_catalogue, load_yaml
 from swidri.layout import CELLS
+from swidri import spice
 
 CATALOGUE = load_catalogue()
 MUX = "!((A0 & !S) | (A1 & S))"
@@ -54,18 +55,6 @@ def test_every_measured_input_reaches_its_output():
 
 
 # Netlists
-def test_instance_by_port_name():
-    assert efforts.instance("X1", "swd_inv_1", ["Y", "A", "VSS", "VDD"],
-                            {"A": "a", "Y": "y", "VDD": "vdd", "VSS": "0"}) == "X1 y a 0 vdd swd_inv_1"
-
-
-@pytest.mark.parametrize("nets", [{"A": "a", "Y": "y", "VDD": "vdd"}, {"A": "a", "Y": "y", "VDD": "vdd", "VSS": "0",
-                                                                      "EN": "vdd"}])
-def test_instance_with_other_ports_fails(nets):
-    with pytest.raises(EffortsError, match="the bench connects"):
-        efforts.instance("X1", "swd_inv_1", ["A", "Y", "VDD", "VSS"], nets)
-
-
 def test_fanout_stage_hangs_every_copy_on_the_pin():
     ports = {"swd_mux2tg_1": ["A0", "A1", "S", "Y", "VDD", "VSS"]}
     text = efforts.stages_text("swd_mux2tg_1", "A0", {"S": 0, "A1": 1}, "Y", 3, ports)
@@ -73,17 +62,6 @@ def test_fanout_stage_hangs_every_copy_on_the_pin():
     assert "X0 a vdd vss y vdd vss swd_mux2tg_1" in fanout
     assert "X2 a vdd vss d2 vdd vss swd_mux2tg_1" in fanout
     assert "X3 " not in fanout and " m=" not in text
-
-
-def test_missing_netlist_fails(tmp_path):
-    with pytest.raises(EffortsError, match="run signoff extract"):
-        efforts.netlist_ports("swd_inv_2", tmp_path)
-
-
-def test_netlist_without_its_subcircuit_fails(tmp_path):
-    (tmp_path / "swd_inv_2.spice").write_text(".subckt swd_inv_4 A Y VDD VSS\n.ends\n")
-    with pytest.raises(EffortsError, match="no subcircuit swd_inv_2"):
-        efforts.netlist_ports("swd_inv_2", tmp_path)
 
 
 # Hand figure
@@ -135,7 +113,7 @@ def synthetic(monkeypatch, ratio):
         delay = 15e-12 * (ratio * h + 0.5)
         measured[f"swd_inv_2/A/{h}"] = {"fall": delay * 1.05, "rise": delay * 0.95}
     cells = load_yaml(CELLS)
-    return efforts.extract(measured, parameters, CATALOGUE, cells, params.unit_inverter(), params.corner("tt"))
+    return efforts.extract(measured, parameters, CATALOGUE, cells, params.unit_inverter(), spice.corner("tt"))
 
 
 @pytest.mark.parametrize("ratio, passed", [(1.2999, True), (1.3001, False), (0.7001, True), (0.6999, False)])

@@ -7,6 +7,7 @@ import pytest
 from swidri.liberty import characterise, check, syntax
 from swidri.liberty.characterise import CellModel, Grid
 from swidri.liberty.check import CheckError
+from swidri import spice
 
 ROOT = Path(__file__).resolve().parents[1]
 SLICE = {"pins": {"A": "input", "EN": "input", "Z": "output"}, "function": {"Z": "A"},
@@ -64,7 +65,7 @@ def test_garbled_waveforms_fail(text, message):
 def test_offstate_charge_over_swing():
     # a 6 fF capacitor driven by the check's own pulse: i(vz) = -C dV/dt while rising, +C dV/dt while falling
     vdd, slew, cap = 1.2, 0.05, 6e-15
-    edge = characterise.ramp_s(slew)
+    edge = spice.ramp_s(slew)
     fall = T0 + edge + check.SETTLE_S
     stop = fall + edge + check.SETTLE_S
     current = cap * vdd / edge
@@ -187,7 +188,7 @@ def expected(cell="swd_slicecc_1"):
 
 
 def write(tmp_path, models, edit=None):
-    condition = characterise.corner("tt")
+    condition = spice.corner("tt")
     path = syntax.write_library(syntax.library_path(tmp_path, condition), condition, models)
     if edit:
         path.write_text(edit(path.read_text()))

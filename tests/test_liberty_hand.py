@@ -8,6 +8,7 @@ import yaml
 
 from swidri import runner
 from swidri.liberty import characterise, syntax
+from swidri import spice
 
 ROOT = Path(__file__).resolve().parents[1]
 LIBRARY = ROOT / "build" / "lib" / "typ_1p20V_25C" / "swidri_typ_1p20V_25C.lib"
@@ -116,7 +117,7 @@ def run(name, files, deck, names):
 
 # RC estimate
 def device_currents(condition, nmos, pmos):
-    deck = IDSAT_DECK.format(models=characterise.model_lines(condition, runner.kit()[1]), temp=f"{condition['temp']:g}",
+    deck = IDSAT_DECK.format(models=spice.model_lines(condition, runner.kit()[1]), temp=f"{condition['temp']:g}",
                              vdd=f"{condition['vdd']:g}", wn=nmos.width, ln=nmos.length, wp=pmos.width,
                              lp=pmos.length)
     return run("idsat", {"idsat.sp": deck}, "idsat.sp", ["nmos_current", "pmos_current"])
@@ -126,7 +127,7 @@ def test_inverter_against_rc_estimate():
     lib = library()
     path = netlist("swd_inv_1")
     params = yaml.safe_load(PARAMS.read_text())
-    condition = characterise.corner("tt")
+    condition = spice.corner("tt")
     vdd = condition["vdd"]
     assert params["vdd_v"] == vdd
     slew_ns = min(yaml.safe_load(GRID.read_text())["slews_ns"])
@@ -172,7 +173,7 @@ def test_inverter_against_rc_estimate():
 
 # One table point of each cell
 def point_deck(cell, pin, side, path, condition, slew_ns, load_pf):
-    order = characterise.subckt_ports(path, cell)
+    order = spice.read_subckt(path, cell)[0]
     copies = {}
     for copy in ("up", "down"):
         nets = {pin: copy, "Y": f"{copy}_y", "VDD": "vdd", "VSS": "vss"}
@@ -182,7 +183,7 @@ def point_deck(cell, pin, side, path, condition, slew_ns, load_pf):
                         pytrace=False)
         copies[f"ports_{copy}"] = " ".join(nets[port] for port in order)
     fields = {"cell": cell, "pin": pin, "corner": condition["name"],
-              "models": characterise.model_lines(condition, runner.kit()[1]), "netlist": path.name,
+              "models": spice.model_lines(condition, runner.kit()[1]), "netlist": path.name,
               "temp": f"{condition['temp']:g}", "vdd": f"{condition['vdd']:g}", "slew": f"{slew_ns:g}n",
               "load": f"{load_pf:g}p", **copies}
     text = POINT_DECK.read_text()
@@ -204,7 +205,7 @@ def sides(cell):
 def test_point_against_hand_deck(cell):
     lib = library()
     path = netlist(cell)
-    condition = characterise.corner("tt")
+    condition = spice.corner("tt")
     grid = yaml.safe_load(GRID.read_text())
     slew_ns = grid["nominal"]["slew_ns"]
     load_pf = grid["nominal"]["base_load_pf"] * grid["cells"][cell]["drive"]
@@ -312,7 +313,7 @@ def test_passive_energy_against_hand_sum():
     lib = library()
     path = netlist(PASSIVE_CELL)
     params = yaml.safe_load(PARAMS.read_text())
-    vdd = characterise.corner("tt")["vdd"]
+    vdd = spice.corner("tt")["vdd"]
     slew_ns = yaml.safe_load(GRID.read_text())["nominal"]["slew_ns"]
 
     found = devices(path)
@@ -355,7 +356,7 @@ def test_ebufn_disable_beside_the_kit(tmp_path):
     kit_lib = runner.kit()[1] / "libs.ref" / "sg13g2_stdcell" / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
     (tmp_path / "sg13g2_ebufn_2.spice").write_text(need(kit_spice, "the kit is not installed").read_text())
     grid = characterise.Grid([EBUFN_SLEW_NS], [0.01], EBUFN_SLEW_NS, 0.01, EBUFN_DRIVE)
-    condition = characterise.corner("tt")
+    condition = spice.corner("tt")
     jobs, _ = characterise.cell_jobs("sg13g2_ebufn_2", EBUFN, condition, runner.kit()[1], tmp_path, grid,
                                      leakage=False)
     results = characterise.run_jobs([job for job in jobs if job.key[0] == "three_state_disable"], RUNS)

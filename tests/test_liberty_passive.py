@@ -3,6 +3,7 @@ import pytest
 from swidri.liberty import characterise, syntax
 from swidri.liberty.characterise import CellModel, Grid
 from swidri.liberty.syntax import LibertyError, Passive
+from swidri import spice
 
 MUX = {"pins": {"A0": "input", "A1": "input", "S": "input", "Y": "output"}, "function": {"Y": "!((A0 & !S) | (A1 & S))"},
        "class": "row"}
@@ -162,7 +163,7 @@ def test_waveform_without_the_return_current_fails():
 def test_deck_runs_the_passive_edges_on_the_nominal_load():
     en = passive("swd_slicecc_1", SLICE, "EN")
     grid = Grid([0.01, 0.1], [0.008, 0.04], 0.1, 0.04, 4.0)
-    deck = characterise.passive_deck("swd_slicecc_1", en, {"A": 1}, grid, ["Z"], characterise.corner("tt"),
+    deck = characterise.passive_deck("swd_slicecc_1", en, {"A": 1}, grid, ["Z"], spice.corner("tt"),
                                      runner_kit(), "swd_slicecc_1.spice", ["A", "EN", "Z", "VDD", "VSS"])
     assert "cload_Z Z 0 4e-14" in deck and "vside_A A 0 1.2" in deck
     assert deck.count("\ntran ") == 2 and "passive_1_falling.txt" in deck and "rising" not in deck
@@ -192,7 +193,7 @@ def slice_model():
 
 
 def test_input_pin_group_text(tmp_path):
-    path = syntax.write_library(tmp_path / "x.lib", characterise.corner("tt"), [slice_model()])
+    path = syntax.write_library(tmp_path / "x.lib", spice.corner("tt"), [slice_model()])
     text = path.read_text()
     assert """  power_lut_template (passive_2) {
     variable_1 : input_transition_time;
@@ -229,7 +230,7 @@ def test_input_pin_group_text(tmp_path):
 def test_model_without_passive_inputs_writes_no_template(tmp_path):
     model = slice_model()
     model.passive = {}
-    text = syntax.write_library(tmp_path / "x.lib", characterise.corner("tt"), [model]).read_text()
+    text = syntax.write_library(tmp_path / "x.lib", spice.corner("tt"), [model]).read_text()
     assert "passive_" not in text and text.count("internal_power") == 2
 
 
@@ -237,5 +238,5 @@ def test_passive_table_with_a_missing_point_is_not_written(tmp_path):
     model = slice_model()
     model.passive[("A", "!EN")]["fall"] = [10.6e-15]
     with pytest.raises(LibertyError, match="swd_slicecc_1 A passive fall_power"):
-        syntax.write_library(tmp_path / "x.lib", characterise.corner("tt"), [model])
+        syntax.write_library(tmp_path / "x.lib", spice.corner("tt"), [model])
     assert not (tmp_path / "x.lib").exists()

@@ -8,6 +8,7 @@ import yaml
 from swidri import params, runner, sizing
 from swidri.params import ParamsError
 from swidri.runner import RunError
+from swidri import spice
 
 KIT_ROOT = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2")
 
@@ -160,23 +161,6 @@ def test_check_without_two_numbers_fails(value, reference):
 
 
 # Inputs
-def test_corner_from_the_locked_limits():
-    assert params.corner("tt") == {"name": "tt", "process": "tt", "vdd": 1.2, "temp": 25.0, "res": "typ", "cap": "typ",
-                                   "hbt": "typ"}
-
-
-def test_unknown_corner_fails():
-    with pytest.raises(ParamsError, match="no corner nokit"):
-        params.corner("nokit")
-
-
-def test_garbled_limits_fail(tmp_path):
-    limits = tmp_path / "limits.toml"
-    limits.write_text("[[corner]\nname = tt\n")
-    with pytest.raises(ParamsError, match="cannot read"):
-        params.corner("tt", limits)
-
-
 def test_unit_inverter_sizes():
     assert params.unit_inverter() == {"wn": 0.64, "wp": 1.24, "l": 0.13}
 
@@ -357,7 +341,7 @@ def test_extracted_unit_maps_its_ports_by_name(tmp_path):
 
 
 def test_missing_extracted_unit_fails(tmp_path):
-    with pytest.raises(ParamsError, match="run signoff extract"):
+    with pytest.raises(ParamsError, match="none.spice is missing"):
         params.unit_text("extracted", tmp_path / "none.spice")
 
 
@@ -383,7 +367,7 @@ def measured(tmp_path_factory):
     if not shutil.which("ngspice"):
         pytest.fail("ngspice is not on PATH")
     runs = tmp_path_factory.mktemp("runs")
-    condition = params.corner("tt")
+    condition = spice.corner("tt")
     unit = params.unit_inverter()
     results = params.run_benches(condition, unit, runs)
     return params.extract(results, unit, condition, KIT_ROOT)

@@ -9,6 +9,7 @@ from swidri.liberty import characterise, syntax
 from swidri.liberty.characterise import Grid
 from swidri.liberty.syntax import LibertyError
 from swidri.verilog import module, specify_delays
+from swidri import spice
 
 MUX = {"pins": {"A0": "input", "A1": "input", "S": "input", "Y": "output"},
        "function": {"Y": "!((A0 & !S) | (A1 & S))"}, "class": "row"}
@@ -54,7 +55,7 @@ def mux_model(tmp_path, slow_state, drop=None):
 
 
 def write(tmp_path, model):
-    condition = characterise.corner("tt")
+    condition = spice.corner("tt")
     return syntax.write_library(syntax.library_path(tmp_path, condition), condition, [model])
 
 
@@ -140,7 +141,7 @@ def test_model_without_a_group_is_not_written(tmp_path):
     del model.groups[key]
     with pytest.raises(LibertyError, match="S to Y when !A0&A1: no tables"):
         write(tmp_path, model)
-    assert not syntax.library_path(tmp_path, characterise.corner("tt")).exists()
+    assert not syntax.library_path(tmp_path, spice.corner("tt")).exists()
 
 
 def test_liberty_without_a_state_fails_the_reader(tmp_path):

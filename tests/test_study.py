@@ -7,6 +7,7 @@ from swidri import params, runner, study
 from swidri.liberty import syntax
 from swidri.cli import main
 from swidri.study import DelayError
+from swidri import spice
 
 INVERTER_PORTS = ["A", "Y", "VDD", "VSS"]
 INVERTER = ".subckt swd_inv_1 A Y VDD VSS\n.ends swd_inv_1\n"
@@ -66,7 +67,7 @@ def test_deck_measures_what_the_edges_need():
 
 
 def test_missing_netlists_fail(tmp_path):
-    condition, unit = params.corner("tt"), params.unit_inverter()
+    condition, unit = spice.corner("tt"), params.unit_inverter()
     built = drivers.make("aoi_cc", [], ["swd_slicecc_4"])
     with pytest.raises(DelayError, match="swd_inv_1.spice is missing"):
         study.bench_files(built, condition, unit, extracted=tmp_path)

@@ -12,6 +12,7 @@ from swidri.liberty import characterise, check, compare, syntax
 from swidri.liberty.characterise import CellModel, Grid
 from swidri.liberty.syntax import LibertyError
 from swidri.verilog import specify_delays
+from swidri import spice
 
 ROOT = Path(__file__).resolve().parents[1]
 LIBRARY = ROOT / "build" / "lib" / "typ_1p20V_25C" / "swidri_typ_1p20V_25C.lib"
@@ -62,7 +63,7 @@ def inverter_model():
 
 
 def write(tmp_path, models):
-    condition = characterise.corner("tt")
+    condition = spice.corner("tt")
     return syntax.write_library(syntax.library_path(tmp_path, condition), condition, models)
 
 
@@ -233,8 +234,8 @@ def sta_timing(text):
 
 def slice_deck(cell, netlist, condition):
     vdd = condition["vdd"]
-    ports = characterise.subckt_ports(netlist, cell)
-    ramp = characterise.ramp_s(SLEW_NS)
+    ports = spice.read_subckt(netlist, cell)[0]
+    ramp = spice.ramp_s(SLEW_NS)
     copies, measures = [], []
     for name, load_ff in LOADS_FF.items():
         for edge, source in (("rise", "up"), ("fall", "down")):
@@ -247,7 +248,7 @@ def slice_deck(cell, netlist, condition):
                             f"targ v(z_{name}_{edge}) val={vdd / 2:g} {edge}=1")
     start = 0.1e-9
     return DECK.format(cell=cell, loads=" and ".join(f"{ff:g} fF" for ff in LOADS_FF.values()),
-                       corner=condition["name"], models=characterise.model_lines(condition, runner.kit()[1]),
+                       corner=condition["name"], models=spice.model_lines(condition, runner.kit()[1]),
                        temp=f"{condition['temp']:g}", netlist=netlist.name, vdd=f"{vdd:g}", start=f"{start:g}",
                        ramp=f"{ramp:.6g}", copies="\n".join(copies), stop=f"{start + ramp + 1.5e-9:.6g}",
                        measures="\n".join(measures))
@@ -255,7 +256,7 @@ def slice_deck(cell, netlist, condition):
 
 def ngspice_timing():
     """{(cell, load name, edge): delay in s} of the extracted slices, one run each."""
-    condition = characterise.corner("tt")
+    condition = spice.corner("tt")
     names = [f"{name}_{edge}" for name in LOADS_FF for edge in ("rise", "fall")]
 
     def job(cell):

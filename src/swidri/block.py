@@ -10,7 +10,7 @@ from pathlib import Path
 
 from . import runner
 from .kit import ROOT, KitError, load_catalogue
-from .liberty.characterise import EXTRACTED, corner, model_lines, ramp_s, subckt_ports
+from .spice import EXTRACTED, SpiceError, corner, instance, model_lines, ramp_s, read_extracted
 from .liberty.syntax import LibertyError, cell_arcs, state_name
 
 BLOCK = ROOT / "build" / "block"
@@ -306,18 +306,16 @@ def path_deck(segment, combination, condition, kit_root, extracted, design=DESIG
     includes, lines = {}, []
     for index, (stage, side) in enumerate(zip(segment.stages, combination), 1):
         netlist = Path(extracted) / f"{stage.cell}.spice"
-        try:
-            ports = subckt_ports(netlist, stage.cell)
-        except LibertyError as error:
-            raise BlockError(str(error)) from None
-        includes[stage.cell] = f".include {netlist.resolve()}"
         nodes = {stage.pin: f"n{index - 1}", stage.output: f"n{index}", "VDD": "vdd", "VSS": "vss"}
         nodes.update({pin: f"side{index}_{pin}" for pin in side})
-        unknown = [port for port in ports if port not in nodes]
-        if unknown:
-            raise BlockError(f"{stage.cell}: the path gives no node to {', '.join(unknown)}")
+        try:
+            ports, _ = read_extracted(stage.cell, extracted)
+            line = instance(f"x{index}", stage.cell, ports, nodes)
+        except SpiceError as error:
+            raise BlockError(f"{stage.instance}: {error}") from None
+        includes[stage.cell] = f".include {netlist.resolve()}"
         lines.append(f"* {stage.instance}: {stage.pin} {stage.in_edge} to {stage.output} {stage.out_edge}")
-        lines.append(f"x{index} {' '.join(nodes[port] for port in ports)} {stage.cell}")
+        lines.append(line)
         lines += [f"vside{index}_{pin} side{index}_{pin} 0 {vdd if level else 0:g}" for pin, level in side.items()]
         lines.append(f"c{index} n{index} 0 {stage.lumped_pf * 1e-12:.6g}")
     first, last = segment.stages[0], segment.stages[-1]
@@ -382,7 +380,7 @@ def check(libraries, block=BLOCK, extracted=EXTRACTED, runs=RUNS, parallel=None,
     try:
         catalogue = load_catalogue()
         condition = corner("tt")
-    except (KitError, LibertyError) as error:
+    except (KitError, SpiceError) as error:
         raise BlockError(str(error)) from None
     side, ngspice_ns, stage_ns = slowest(simulate(part, catalogue, condition, extracted, runs, parallel))
     passed = holds(part.delay_ns, ngspice_ns)

@@ -4,10 +4,9 @@ re-simulated in ngspice against the engine's delay as built."""
 import math
 from dataclasses import dataclass, field
 
-from . import efforts, params, runner, sizing
+from . import efforts, params, runner, sizing, spice
 from .kit import ROOT, KitError, load_yaml
-from .liberty.characterise import cell_area
-from .liberty.syntax import LibertyError
+from .lef import LefError, cell_area
 
 CASES = ROOT / "tests" / "cases" / "sizing.yaml"
 BENCHES = ROOT / "benches" / "sizing"
@@ -105,7 +104,7 @@ def engine(parameters_file=params.DATA, efforts_file=efforts.DATA, lef_folder=LE
     fitted = efforts.load(efforts_file, parameters)
     try:
         taper_set = {cell: (2 ** index, cell_area(cell, lef_folder)) for index, cell in enumerate(TAPER_CELLS)}
-    except LibertyError as error:
+    except LefError as error:
         raise CaseError(str(error)) from None
     inputs = {}
     for cell, pins in fitted["cells"].items():
@@ -220,7 +219,7 @@ def stages_text(built, ports):
     lines = [f"* Written by swidri.cases for one run: case {built.case['name']}",
              *[f".include {cell}.spice" for cell in dict.fromkeys(cells)],
              f".param cload={built.case['load']:.6g}",
-             efforts.instance("Xshape", "swd_inv_1", ports["swd_inv_1"], dict(rails, A="src", Y="in"))]
+             spice.instance("Xshape", "swd_inv_1", ports["swd_inv_1"], dict(rails, A="src", Y="in"))]
     node = "in"
     for index, stage in enumerate(built.stages):
         out = "out" if index == len(built.stages) - 1 else f"n{index + 1}"
@@ -231,14 +230,14 @@ def stages_text(built, ports):
                 # each side input through its own swd_inv_1, as the study's bench drives them
                 driver = f"{other.lower()}_in"
                 nets[other] = driver
-                lines.append(efforts.instance(f"Xside_{other}", "swd_inv_1", ports["swd_inv_1"],
+                lines.append(spice.instance(f"Xside_{other}", "swd_inv_1", ports["swd_inv_1"],
                                               dict(rails, A="0" if level else "vdd", Y=driver)))
         elif stage.role == "slices":
             nets = dict(rails, A=node, EN="vdd", Z=out)
         else:
             nets = dict(rails, A=node, Y=out)
         for copy in range(stage.count):
-            lines.append(efforts.instance(f"X{index + 1}_{copy + 1}", stage.cell, ports[stage.cell], nets))
+            lines.append(spice.instance(f"X{index + 1}_{copy + 1}", stage.cell, ports[stage.cell], nets))
         node = out
     return "\n".join(lines) + "\n"
 
@@ -278,11 +277,11 @@ def run(cases_file=CASES, parameters_file=params.DATA, efforts_file=efforts.DATA
     """Size, build and simulate every case; returns the rows and the verdict of judge."""
     cases = read_cases(cases_file)
     engine_data = engine(parameters_file, efforts_file)
-    condition = params.corner(corner_name)
+    condition = spice.corner(corner_name)
     plans = [plan(case, engine_data) for case in cases]
     netlists, ports = {}, {}
     for cell in dict.fromkeys(["swd_inv_1", *TAPER_CELLS, *MUXES, *SLICES]):
-        ports[cell], netlists[cell] = efforts.netlist_ports(cell, extracted)
+        ports[cell], netlists[cell] = spice.read_extracted(cell, extracted)
 
     def job(built):
         return lambda: run_case(built, condition, engine_data.unit, netlists, ports, runs)

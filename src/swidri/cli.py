@@ -10,12 +10,12 @@ from pathlib import Path
 from . import block, cases, efforts, pending
 from . import driver as drivers
 from . import params as parameters
-from . import sizing
+from . import sizing, spice
 from . import study
 from .kit import ROOT, KitError, load_template
 from .layout import LayoutError, check_stacks, draw
 from .lef import LefError, write_lef
-from .liberty.characterise import characterise, characterised_cells, corner
+from .liberty.characterise import characterise, characterised_cells
 from .liberty.check import CheckError, check as check_liberty
 from .liberty.compare import check_between, compare as compare_libraries
 from .liberty.syntax import LibertyError, library_path
@@ -218,7 +218,7 @@ def show_comparison(args):
 def between(cells, args):
     missed = 0
     for name in args.corner:
-        path = library_path(args.out, corner(name))
+        path = library_path(args.out, spice.corner(name))
         rows = check_between(cells, name, path, parallel=args.jobs)
         worst = max(rows, key=lambda row: abs(row[1] - row[2]) / abs(row[2]))
         misses = [row for row in rows if not row[3]]
@@ -433,7 +433,7 @@ def main(argv=None):
                 print(f"swidri sizing-cases: fewer than {cases.NEEDED} cases within {cases.WITHIN:.0%}" if not passed
                       else "swidri sizing-cases: the pending list is out of date", file=sys.stderr)
             return status
-    except (drivers.DriverError, study.DelayError, cases.CaseError, efforts.EffortsError, KitError, LayoutError, LefError, VerilogError, sizing.SizingError, parameters.ParamsError,
+    except (spice.SpiceError, drivers.DriverError, study.DelayError, cases.CaseError, efforts.EffortsError, KitError, LayoutError, LefError, VerilogError, sizing.SizingError, parameters.ParamsError,
             RunError, LibertyError, CheckError, block.BlockError,
             pending.PendingError) as error:
         print(f"swidri {args.command}: {error}", file=sys.stderr)

@@ -9,12 +9,11 @@ from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 
-from . import cases, efforts, sizing
+from . import cases, efforts, sizing, spice
 from .kit import ROOT, KitError, load_catalogue, load_yaml
 from .layout import cell_params, draw_many
-from .lef import write_lef
+from .lef import LefError, cell_area, write_lef
 from .liberty import syntax
-from .liberty.characterise import cell_area
 from .runner import kit as kit_folder
 from .verilog import module
 
@@ -292,7 +291,7 @@ def lef_area(lef):
     """The area of the LEF file NAME.lef of cell NAME."""
     try:
         return cell_area(Path(lef).stem, Path(lef).parent)
-    except syntax.LibertyError as error:
+    except LefError as error:
         raise DriverError(str(error)) from None
 
 
@@ -327,25 +326,6 @@ def catalogue_entry(driver):
             "three_state": {"Z": f"!({' | '.join(active)})"}}
 
 
-def schematic_ports(cell, folder=SCHEMATICS):
-    path = Path(folder) / f"{cell}.cdl"
-    try:
-        text = path.read_text()
-    except OSError:
-        raise DriverError(f"{path} is missing") from None
-    match = re.search(rf"^\.SUBCKT\s+{re.escape(cell)}\s+(.*)$", text, re.M | re.I)
-    if not match:
-        raise DriverError(f"{path} has no subcircuit {cell}")
-    return match[1].split()
-
-
-def instance(name, cell, ports, nets):
-    missing = [port for port in ports if port not in nets]
-    if missing:
-        raise DriverError(f"{cell} has ports {' '.join(ports)}; no net is given for {' '.join(missing)}")
-    return f"{name} {' '.join(nets[port] for port in ports)} {cell}"
-
-
 def stage_nets(driver):
     """The net into each taper stage and the net into the slices."""
     nets = ["mux_out"] + [f"taper{index + 1}" for index in range(len(driver.tapers))]
@@ -363,12 +343,15 @@ def cdl_text(driver, folder=SCHEMATICS):
              f".SUBCKT {driver.name} {' '.join(driver.ports)}",
              "*.PININFO " + " ".join(f"{pin}:{'O' if pin == 'Z' else 'B' if pin in rails else 'I'}"
                                      for pin in driver.ports)]
-    ports = {cell: schematic_ports(cell, folder) for cell in set(members(driver))}
+    try:
+        ports = {cell: spice.read_subckt(Path(folder) / f"{cell}.cdl", cell)[0] for cell in set(members(driver))}
+    except spice.SpiceError as error:
+        raise DriverError(str(error)) from None
     count = 0
 
     def add(cell, **connections):
         nonlocal count
-        lines.append(instance(f"X{count}", cell, ports[cell], dict(rails, **connections)))
+        lines.append(spice.instance(f"X{count}", cell, ports[cell], dict(rails, **connections)))
         count += 1
 
     add("swd_sliceend")
@@ -471,26 +454,26 @@ def netlist(driver, extracted):
     baseline's kit cells, each as signoff extract writes it, joined by ideal wires. Returns (text,
     {file: text}) with the files it includes."""
     if not driver.kit:
-        ports, text = efforts.netlist_ports(driver.name, extracted)
+        ports, text = spice.read_extracted(driver.name, extracted)
         if ports != driver.ports:
             raise DriverError(f"{driver.name} extracted with ports {' '.join(ports)}, not {' '.join(driver.ports)}")
         return f".include {driver.name}.spice\n", {f"{driver.name}.spice": text}
     cells = [driver.mux] + [stage.cell for stage in driver.tapers] + list(driver.slices)
     files, ports = {}, {}
     for cell in dict.fromkeys(cells):
-        ports[cell], files[f"{cell}.spice"] = efforts.netlist_ports(cell, extracted)
+        ports[cell], files[f"{cell}.spice"] = spice.read_extracted(cell, extracted)
     rails = {"VDD": "VDD", "VSS": "VSS"}
     nets = stage_nets(driver)
     lines = [f"* {driver.name}: kit cells as signoff extract writes them, joined by ideal wires",
              *[f".include {cell}.spice" for cell in dict.fromkeys(cells)],
              f".subckt {driver.name} {' '.join(driver.ports)}",
-             instance("X0", driver.mux, ports[driver.mux], dict(rails, A0="A0", A1="A1", S="S", X=nets[0]))]
+             spice.instance("X0", driver.mux, ports[driver.mux], dict(rails, A0="A0", A1="A1", S="S", X=nets[0]))]
     for index, stage in enumerate(driver.tapers):
         for copy in range(stage.count):
-            lines.append(instance(f"X{index + 1}_{copy + 1}", stage.cell, ports[stage.cell],
+            lines.append(spice.instance(f"X{index + 1}_{copy + 1}", stage.cell, ports[stage.cell],
                                   dict(rails, A=nets[index], Y=nets[index + 1])))
     for number, (enable, cell) in enumerate(zip(driver.enables, driver.slices)):
-        lines.append(instance(f"XS{number}", cell, ports[cell], dict(rails, A=nets[-1], TE_B=enable, Z="Z")))
+        lines.append(spice.instance(f"XS{number}", cell, ports[cell], dict(rails, A=nets[-1], TE_B=enable, Z="Z")))
     lines.append(".ends")
     return "\n".join(lines) + "\n", files
 
@@ -558,7 +541,7 @@ def size(pair, slice_cell_size, load, engine_data, liberty, target=None, max_tap
     front = cases.Stage("mux", mux, 1, 1.0, mux_gate, c_mux, "A0")
     try:
         areas = {cell: cell_area(cell) for cell in (mux, slice_cell, *cases.TAPER_CELLS)}
-    except syntax.LibertyError as error:
+    except LefError as error:
         raise DriverError(str(error)) from None
 
     def build(taper_count, count, exact):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import yaml
 
-from . import params, runner
+from . import params, runner, spice
 from .kit import ROOT, KitError, load_catalogue, load_yaml
 from .layout import CELLS
 from .liberty import syntax
@@ -69,14 +69,6 @@ def inverting(catalogue, cell, pin, tied):
     return low
 
 
-def instance(name, cell, ports, nets):
-    """One instance line, its nets given by port name."""
-    missing = [port for port in ports if port not in nets]
-    if missing or len(nets) != len(ports):
-        raise EffortsError(f"{cell} has ports {' '.join(ports)}, the bench connects {' '.join(nets)}")
-    return f"{name} {' '.join(nets[port] for port in ports)} {cell}"
-
-
 def stages_text(cell, pin, tied, output, fanout, ports):
     """stages.inc: stage (one cell from pin a to y) and fanout (H cells on a)."""
     rails = {"VDD": "vdd", "VSS": "vss"}
@@ -87,33 +79,20 @@ def stages_text(cell, pin, tied, output, fanout, ports):
 
     lines = ["* Written by swidri.efforts for one run", f".include {cell}.spice", "",
              ".subckt stage a y vdd vss",
-             instance("X0", cell, ports[cell], nets("y")),
+             spice.instance("X0", cell, ports[cell], nets("y")),
              ".ends", "",
              ".subckt fanout a y vdd vss",
-             instance("X0", cell, ports[cell], nets("y"))]
-    lines += [instance(f"X{k}", cell, ports[cell], nets(f"d{k}")) for k in range(1, fanout)]
+             spice.instance("X0", cell, ports[cell], nets("y"))]
+    lines += [spice.instance(f"X{k}", cell, ports[cell], nets(f"d{k}")) for k in range(1, fanout)]
     lines += [".ends", ""]
     return "\n".join(lines)
-
-
-def netlist_ports(cell, extracted=EXTRACTED):
-    path = Path(extracted) / f"{cell}.spice"
-    try:
-        text = path.read_text()
-    except OSError:
-        raise EffortsError(f"{path} is missing; run signoff extract for {cell}") from None
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == cell:
-            return words[2:], text
-    raise EffortsError(f"{path} has no subcircuit {cell}")
 
 
 def jobs(condition, unit, catalogue, runs, extracted=EXTRACTED):
     """[(name, run), ...]: a fanout deck for every input and fanout, and a charge deck for every input."""
     netlists, ports = {}, {}
     for cell in INPUTS:
-        ports[cell], netlists[cell] = netlist_ports(cell, extracted)
+        ports[cell], netlists[cell] = spice.read_extracted(cell, extracted)
     setup = params.setup_text(condition, unit)
     decks = {name: (BENCHES / f"{name}.sp").read_text() for name in ("fanout", "pin_charge")}
     result = []
@@ -233,7 +212,7 @@ def write(results, parameters, condition, out):
 def measure(out, corner_name="tt", parameters_file=params.DATA, runs=runner.RUNS / "efforts", parallel=None,
             extracted=EXTRACTED):
     """Run the decks and write the data file; a file whose hand g disagrees is not written."""
-    condition = params.corner(corner_name)
+    condition = spice.corner(corner_name)
     unit = params.unit_inverter()
     parameters = params.load(parameters_file)
     try:

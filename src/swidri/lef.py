@@ -1,10 +1,13 @@
-"""LEF abstracts written from the drawn GDS."""
+"""LEF abstracts written from the drawn GDS, and the area of a cell read back from its LEF."""
 
+import re
 from pathlib import Path
 
 import klayout.db as db
 
-from .kit import Kit, KitError, load_catalogue, load_template
+from .kit import ROOT, Kit, KitError, load_catalogue, load_template
+
+BUILT = ROOT / "build" / "lef"
 
 METALS = ("Metal1", "Metal2", "Metal3")
 USES = {"VDD": "POWER", "VSS": "GROUND"}
@@ -12,6 +15,17 @@ USES = {"VDD": "POWER", "VSS": "GROUND"}
 
 class LefError(Exception):
     pass
+
+
+def cell_area(cell, lef_folder=BUILT):
+    """A cell's area in um2 from the SIZE of its LEF, lef_folder/cell.lef."""
+    path = Path(lef_folder) / f"{cell}.lef"
+    if not path.is_file():
+        raise LefError(f"{path} is missing; the area is taken from the LEF")
+    match = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", path.read_text(), re.M)
+    if not match:
+        raise LefError(f"{path} has no SIZE")
+    return float(match[1]) * float(match[2])
 
 
 def _um(value, dbu):

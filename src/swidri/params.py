@@ -7,20 +7,18 @@ on the devices alone, as the sizing paper defines them."""
 
 import math
 import re
-import tomllib
 from pathlib import Path
 
 import numpy as np
 import yaml
 
-from . import runner
+from . import runner, spice
 from .kit import ROOT, KitError, load_yaml
 from .layout import CELLS
 from .sizing import Process
 
 BENCHES = ROOT / "benches" / "params"
 DATA = BENCHES / "sg13g2_tt.yaml"
-LIMITS = ROOT / "signoff" / "swidri.limits.toml"
 EXTRACTED = ROOT / "build" / "extracted" / "swd_inv_1.spice"
 UNIT_CELL = "swd_inv_1"
 MODELS = "libs.tech/ngspice/models"
@@ -91,25 +89,6 @@ class ParamsError(Exception):
     pass
 
 
-def corner(name="tt", limits=LIMITS):
-    """Process, supply and temperature of one corner, from the locked limits."""
-    try:
-        data = tomllib.loads(Path(limits).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise ParamsError(f"cannot read {limits}: {error}") from None
-    for entry in data.get("corner", []):
-        if entry.get("name") == name:
-            try:
-                condition = {"name": name, "process": str(entry["process"]), "vdd": float(entry["vdd"]),
-                             "temp": float(entry["temp"])}
-                # kit sections of resistors, capacitors and bipolars; typical unless the corner says
-                condition.update({key: str(entry.get(key, "typ")) for key in ("res", "cap", "hbt")})
-                return condition
-            except (KeyError, TypeError, ValueError) as error:
-                raise ParamsError(f"{limits}: corner {name} is incomplete: {error}") from None
-    raise ParamsError(f"{limits} has no corner {name}")
-
-
 def unit_inverter(cells_file=CELLS):
     """Device sizes of swd_inv_1 in um."""
     try:
@@ -128,9 +107,13 @@ def unit_inverter(cells_file=CELLS):
 
 
 def setup_text(condition, unit):
+    try:
+        models = spice.model_lines(condition, runner.kit()[1])
+    except runner.RunError as error:
+        raise ParamsError(str(error)) from None
     return "\n".join([
         "* Written by swidri.params for one run",
-        f".lib cornerMOSlv.lib mos_{condition['process']}",
+        models,
         f".param vdd={condition['vdd']:g} wn={unit['wn']:g}u wp={unit['wp']:g}u l={unit['l']:g}u",
         f".temp {condition['temp']:g}",
         "",
@@ -143,24 +126,18 @@ def unit_text(set_name, netlist=EXTRACTED):
         return (BENCHES / "unit_devices.sp").read_text(), {}
     if set_name != "extracted":
         raise ParamsError(f"no parameter set {set_name!r}")
-    netlist = Path(netlist)
-    try:
-        text = netlist.read_text()
-    except OSError:
-        raise ParamsError(f"{netlist} is missing; run signoff extract for {UNIT_CELL}") from None
-    match = re.search(rf"^\.subckt\s+{UNIT_CELL}\s+(.*)$", text, re.M | re.I)
-    if not match:
-        raise ParamsError(f"{netlist} has no subcircuit {UNIT_CELL}")
-    ports = match[1].split()
     nets = {"A": "a", "Y": "y", "VDD": "vdd", "VSS": "vss"}
-    if sorted(ports) != sorted(nets):
-        raise ParamsError(f"{netlist}: {UNIT_CELL} has ports {' '.join(ports)}, not {' '.join(nets)}")
+    try:
+        ports, text = spice.read_subckt(netlist, UNIT_CELL)
+        cell_line = spice.instance("Xcell", UNIT_CELL, ports, nets)
+    except spice.SpiceError as error:
+        raise ParamsError(str(error)) from None
     unit = "\n".join([
         f"* Written by swidri.params for one run: unit_inv is {UNIT_CELL} as signoff extract writes it",
         f".include {UNIT_CELL}.spice",
         "",
         ".subckt unit_inv a y vdd vss",
-        f"Xcell {' '.join(nets[port] for port in ports)} {UNIT_CELL}",
+        cell_line,
         ".ends",
         "",
     ])
@@ -387,7 +364,7 @@ def write(sets, checks, ratios, condition, unit, out):
 
 def measure(out, corner_name="tt", runs=runner.RUNS / "params", parallel=None, netlist=EXTRACTED):
     """Run the benches and write the data file. A file whose second measures or ratios disagree is not written."""
-    condition = corner(corner_name)
+    condition = spice.corner(corner_name)
     unit = unit_inverter()
     kit_root = runner.kit()[1]
     measured = run_benches(condition, unit, runs, parallel, netlist)
@@ -499,7 +476,7 @@ def simulate_chain(chain, unit, load, corner_name="tt", runs=runner.RUNS / "para
     """Build the chain of extracted swd_inv_1 and simulate it into its load.
 
     Returns the stage counts and the delays after the falling and the rising input of stage 1."""
-    condition = corner(corner_name)
+    condition = spice.corner(corner_name)
     counts = built_counts(chain, unit)
     text, included = unit_text("extracted", netlist)
     files = dict(included, **{"setup.inc": setup_text(condition, unit), "unit.sp": text,

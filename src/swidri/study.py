@@ -4,7 +4,7 @@ import re
 from pathlib import Path
 
 from . import driver as drivers
-from . import efforts, params, runner
+from . import params, runner, spice
 from .kit import ROOT
 
 BENCHES = ROOT / "benches" / "study"
@@ -57,7 +57,7 @@ def bench_text(entry, driver_text, inverter_ports, driver_ports, load=LOAD):
     nets = dict(rails, A0="a0", A1="a1", S="s", Z="z", **enables)
 
     def inverter(name, into, out):
-        return efforts.instance(name, BENCH_INVERTER, inverter_ports, dict(rails, A=into, Y=out))
+        return spice.instance(name, BENCH_INVERTER, inverter_ports, dict(rails, A=into, Y=out))
 
     lines = [f"* Written by swidri.study for one run: {entry['name']}, {entry['bench_sense']} from the bench",
              f".include {BENCH_INVERTER}.spice",
@@ -77,7 +77,7 @@ def bench_text(entry, driver_text, inverter_ports, driver_ports, load=LOAD):
              "* Slices enabled",
              *[f"v{net} {net} 0 {level(entry['enable_active'])}" for net in enables.values()],
              "",
-             drivers.instance("Xdriver", entry["name"], driver_ports, nets),
+             spice.instance("Xdriver", entry["name"], driver_ports, nets),
              ""]
     return "\n".join(lines)
 
@@ -85,9 +85,9 @@ def bench_text(entry, driver_text, inverter_ports, driver_ports, load=LOAD):
 def bench_files(driver, condition, unit, extracted=EXTRACTED, load=LOAD, lef_folders=LEF_FOLDERS):
     """(record, {file name: text}) of one driver's run."""
     try:
-        inverter_ports, inverter_text = efforts.netlist_ports(BENCH_INVERTER, extracted)
+        inverter_ports, inverter_text = spice.read_extracted(BENCH_INVERTER, extracted)
         driver_text, included = drivers.netlist(driver, extracted)
-    except (efforts.EffortsError, drivers.DriverError) as error:
+    except (spice.SpiceError, drivers.DriverError) as error:
         raise DelayError(f"{driver.name}: {error}") from None
     entry = drivers.record(driver, area=bench_area(driver, lef_folders))
     if f"{BENCH_INVERTER}.spice" in included:
@@ -148,7 +148,7 @@ def measure(files, folders):
 
 def driver_delay(driver, corner_name="tt", extracted=EXTRACTED, runs=RUNS, folders=None, load=LOAD):
     """{"tphl": s, "tplh": s} of one driver, by its bench sense."""
-    condition = params.corner(corner_name)
+    condition = spice.corner(corner_name)
     entry, files = bench_files(driver, condition, params.unit_inverter(), extracted, load)
     folders = folders or runner.WorkerFolders(runs, 1)
     try:
@@ -159,7 +159,7 @@ def driver_delay(driver, corner_name="tt", extracted=EXTRACTED, runs=RUNS, folde
 
 def run_drivers(chosen, corner_name="tt", extracted=EXTRACTED, runs=RUNS, parallel=None, load=LOAD):
     """Rows of every driver in chosen, run side by side: the description, bench sense and both delays."""
-    condition = params.corner(corner_name)
+    condition = spice.corner(corner_name)
     unit = params.unit_inverter()
     benches = {driver.name: (driver, *bench_files(driver, condition, unit, extracted, load)) for driver in chosen}
     parallel = parallel or runner.workers()

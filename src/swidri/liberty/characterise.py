@@ -10,7 +10,8 @@ from string import Template
 
 from .. import runner
 from ..kit import ROOT, KitError, load_catalogue, load_yaml
-from ..params import ParamsError, corner as locked_corner
+from ..lef import cell_area
+from ..spice import corner, model_lines, ramp_s, read_extracted
 from .syntax import (ARC_WORDS, DELAY_PCT, SLEW_HIGH_PCT, SLEW_LOW_PCT, TABLES, LibertyError, cell_arcs,
                      disabled_states, library_path, passive_inputs, state_name, timing_groups, whole_arc,
                      write_library)
@@ -20,10 +21,6 @@ GRID = BENCHES / "grid.yaml"
 EXTRACTED = ROOT / "build" / "extracted"
 LEF = ROOT / "build" / "lef"
 RUNS = runner.RUNS / "lib"
-MODELS = "libs.tech/ngspice/models"
-
-# The kit's diode models have tt, ss and ff sections only, so the skewed corners are not offered
-PROCESS_WORDS = {"tt": "typ", "ss": "slow", "ff": "fast"}
 
 
 class DeckTemplate(Template):
@@ -31,38 +28,6 @@ class DeckTemplate(Template):
 
 
 # Corners and grid
-
-def corner(name):
-    """A locked corner with the kit's library name (typ_1p20V_25C) and its model sections."""
-    try:
-        data = locked_corner(name)
-    except ParamsError as error:
-        raise LibertyError(str(error)) from None
-    if data["process"] not in PROCESS_WORDS:
-        raise LibertyError(f"corner {name}: unknown process {data['process']!r}")
-    volts = f"{data['vdd']:.2f}".replace(".", "p")
-    temp = f"{data['temp']:g}".replace("-", "m")
-    data["library"] = f"{PROCESS_WORDS[data['process']]}_{volts}V_{temp}C"
-    return data
-
-
-def model_lines(condition, kit_root):
-    process = condition["process"]
-    sections = [("cornerMOSlv.lib", f"mos_{process}"), ("cornerMOShv.lib", f"mos_{process}"),
-                ("cornerRES.lib", f"res_{condition.get('res', 'typ')}"),
-                ("cornerCAP.lib", f"cap_{condition.get('cap', 'typ')}"),
-                ("cornerHBT.lib", f"hbt_{condition.get('hbt', 'typ')}"), ("cornerDIO.lib", f"dio_{process}")]
-    models = Path(kit_root) / MODELS
-    lines = []
-    for file_name, section in sections:
-        path = models / file_name
-        if not path.is_file():
-            raise LibertyError(f"{path} is missing")
-        if not re.search(rf"^\.lib\s+{re.escape(section)}\s*$", path.read_text(), re.M | re.I):
-            raise LibertyError(f"{path} has no section {section}")
-        lines.append(f".lib {path} {section}")
-    return "\n".join(lines)
-
 
 @dataclass
 class Grid:
@@ -111,21 +76,6 @@ def load_grid(cell, path=GRID):
 
 
 # Decks
-
-def subckt_ports(netlist, cell):
-    text = Path(netlist).read_text() if Path(netlist).is_file() else None
-    if text is None:
-        raise LibertyError(f"{netlist} is missing; run signoff extract for {cell}")
-    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.M | re.I)
-    if not match:
-        raise LibertyError(f"{netlist} has no subcircuit {cell}")
-    return match[1].split()
-
-
-def ramp_s(slew_ns):
-    """Rail-to-rail time of a straight ramp whose 20 to 80 % time is the slew, in seconds."""
-    return slew_ns * 1e-9 / ((SLEW_HIGH_PCT - SLEW_LOW_PCT) / 100)
-
 
 def run_times(slew_ns, load_pf, drive, settle_run=None):
     """Ramp, run length after the edge, time step and stop time, in seconds, for one grid point.
@@ -594,13 +544,12 @@ def cell_jobs(cell, entry, condition, kit_root, extracted=EXTRACTED, grid=None, 
     """The ngspice runs of one cell at one corner; leakage=False leaves out leakage, off-state capacitance and
     passive input energy, and settle_run shortens the arc runs (run_times)."""
     netlist = Path(extracted) / f"{cell}.spice"
-    ports = subckt_ports(netlist, cell)
+    ports, netlist_text = read_extracted(cell, extracted)
     pins = entry["pins"]
     missing = [p for p in list(pins) + ["VDD", "VSS"] if p not in ports]
     if missing:
         raise LibertyError(f"{netlist}: {cell} has no port {', '.join(missing)}")
     grid = grid or load_grid(cell)
-    netlist_text = netlist.read_text()
     jobs = []
 
     def add(key, where, name, deck, count, width):
@@ -825,16 +774,6 @@ class CellModel:
     three_state: dict = field(default_factory=dict)   # output -> the condition that floats it
     passive: dict = field(default_factory=dict)       # (input, when) -> {"rise": J, "fall": J} by slew
     groups: dict = field(default_factory=dict)        # TimingGroup.key -> tables, for arcs of several groups
-
-
-def cell_area(cell, lef_folder=LEF):
-    path = Path(lef_folder) / f"{cell}.lef"
-    if not path.is_file():
-        raise LibertyError(f"{path} is missing; the area is taken from the LEF")
-    match = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", path.read_text(), re.M)
-    if not match:
-        raise LibertyError(f"{path} has no SIZE")
-    return float(match[1]) * float(match[2])
 
 
 def build_model(cell, entry, grid, results, vdd, lef_folder=LEF):

@@ -16,8 +16,9 @@ from pathlib import Path
 
 from .. import runner
 from ..kit import load_catalogue
-from .characterise import (EXTRACTED, HOLD_SHARE, characterised_cells, corner, disable_figures, handover_delay,
-                           integral, load_grid, model_lines, pull_ohm, ramp_s, read_waveforms, subckt_ports)
+from ..spice import corner, model_lines, ramp_s, read_subckt
+from .characterise import (EXTRACTED, HOLD_SHARE, characterised_cells, disable_figures, handover_delay, integral,
+                           load_grid, pull_ohm, read_waveforms)
 from .syntax import (LibertyError, arc_table, cell_arcs, cell_group, disabled_states, library_path,
                      own_load, read_liberty, state_name, table_entry)
 
@@ -70,7 +71,7 @@ def _common(cell, side, condition, kit_root, netlist):
     vdd = condition["vdd"]
     return dict(cell=cell, corner=condition["name"],
                 models=model_lines(condition, kit_root), temp=f"{condition['temp']:g}", vdd=f"{vdd:g}",
-                netlist=netlist.name, ports=" ".join(subckt_ports(netlist, cell)),
+                netlist=netlist.name, ports=" ".join(read_subckt(netlist, cell)[0]),
                 inputs="\n".join(f"vin_{pin} {pin} 0 {vdd if level else 0:g}" for pin, level in side.items()),
                 step=f"{STEP_S:g}", max_step=f"{MAX_STEP_S:g}")
 

@@ -4,8 +4,9 @@ import sys
 
 from .. import runner
 from ..kit import load_catalogue
-from .characterise import (BETWEEN_SETTLE_RUN, EXTRACTED, RUNS, Grid, arc_tables, cell_jobs, corner, disable_tables,
-                           load_grid, run_jobs)
+from ..spice import corner
+from .characterise import (BETWEEN_SETTLE_RUN, EXTRACTED, RUNS, Grid, arc_tables, cell_jobs, disable_tables, load_grid,
+                           run_jobs)
 from .syntax import (DISABLE_TABLES, TIMING_TABLES, LibertyError, arc_table, cell_arcs, cell_group, interpolate,
                      own_load, read_liberty, timing_groups)
 

@@ -248,6 +248,28 @@ netlist of extracted kit cells only. `swidri driver-delay` runs the study's dela
 driver, by name or by its stages, at a given corner and load, and prints its area beside the
 delays. `doc/study.md` describes the generator, the records and the first runs.
 
+## Code
+
+The Python of `src/swidri/` runs as `swidri COMMAND` (`python -m swidri` from the tree). Every
+ngspice deck we write takes its corner, the kit's model lines, the ports of a subcircuit, its
+instance lines and its input ramps from one module, `spice.py`.
+
+| module | job |
+|---|---|
+| `spice.py` | deck helpers: a locked corner with the kit's Liberty name, the model lines of a corner, the ports of a subcircuit in any netlist, an instance line by port name, the straight ramp |
+| `kit.py` | the process kit, the row template and the cell catalogue, read at run time |
+| `layout.py` | runs the KLayout macros of `layout/` that draw each cell |
+| `lef.py` | LEF abstracts from the drawn GDS, and a cell's area from its LEF |
+| `verilog.py` | functional Verilog models from the cell catalogue, with specify delays from the Liberty |
+| `liberty/` | characterisation (`characterise.py`), Liberty text (`syntax.py`), the kit beside ours and the tables between grid points (`compare.py`), our three-state check (`check.py`) |
+| `runner.py` | ngspice runs, one folder and one thread each, side by side |
+| `params.py`, `efforts.py` | the sizing engine's SG13G2 parameters and the cells' logical efforts, measured in ngspice |
+| `sizing.py`, `cases.py` | the sizing engine, and its 20 sizing cases simulated again |
+| `block.py` | the routed block's worst path through our cells, OpenSTA against ngspice |
+| `driver.py`, `study.py` | the driver generator and its records, and the study's delay bench |
+| `pending.py` | reads `signoff/pending` for our own checks |
+| `cli.py` | the `swidri` command |
+
 ## Tools
 
 The machine must provide:
@@ -288,9 +310,7 @@ seconds, each step of `make test` does the same, and the run fails past 100 CPU-
 list of `signoff/pending` is printed at the end however the run ends. `doc/ci.md` holds the timed
 runs, what was changed to save time and what each change moved.
 
-Runs of a clean clone of c791eaf: on 8 cores 93.5 CPU-minutes and 22 min 28 s; under
-`taskset -c 0,1` 87.3 CPU-minutes and 45 min 33 s. Both passed. Neither meets the aim of DR24
-(75 CPU-minutes on 8 cores, 45 minutes on 2), and the same work has taken up to 98.6 CPU-minutes
-on a slower day of the host. The drawn drivers' logic check runs outside CI for that reason
-(`make driver-logic`). The `ci:budget` and `ci:driver_logic` rows of `signoff/pending` say how far
-it stands.
+Runs of a clean clone of fdcd409: on 8 cores 73.4 CPU-minutes and 13 min 58 s; under
+`taskset -c 0,1` 77.5 CPU-minutes and 40 min 39 s. Both passed, and both meet the aim of DR24 (75
+CPU-minutes on 8 cores, 45 minutes on 2). The `ci:budget` row of `signoff/pending` says how much
+is left for the study's own CI parts.
