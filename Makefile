@@ -141,8 +141,9 @@ build/extracted/sg13g2_%.spice: signoff/swidri.toml
 # The stacks and drivers signed off as blocks, every check of signoff/blocks.toml
 BLOCK_CELLS := $(STACKS) $(DRIVERS)
 
+# The driver benches put the library's extracted swd_inv_1 in front of each driver as its bench inverters
 blocks: $(BLOCK_CELLS:%=build/gds/%.gds) $(BLOCK_CELLS:%=lef/%.lef) $(BLOCK_CELLS:%=cells/%.cdl) \
-    $(BLOCK_CELLS:%=verilog/%.v)
+    $(BLOCK_CELLS:%=verilog/%.v) build/extracted/swd_inv_1.spice | venv
 	signoff run signoff/blocks.toml
 
 # Views
@@ -271,13 +272,22 @@ views: lef cdl lib verilog params efforts
 	cp $(PARAMS) benches/params/
 	cp $(EFFORTS) benches/efforts/
 
-study: all
+# The study's figures of every driver of cells/drivers.yaml at tt and ss (doc/study.md)
+STUDY_FIGURES := build/study/figures.json
+STUDY_SOURCES := $(wildcard benches/study/*.sp) src/swidri/study.py src/swidri/prbs.py src/swidri/analytic.py \
+    $(DECK_SOURCES) $(PARAMS) $(EFFORTS) cells/drivers.yaml $(LIBS)
+
+$(STUDY_FIGURES): $(STUDY_NETLISTS) $(STUDY_SOURCES) build/extracted/swd_inv_1.spice | venv
+	$(SWIDRI) study-figures --out $@
+
+study: all $(STUDY_FIGURES)
 	@echo "Built the library views of: $(CELLS) $(DRIVERS)"
 	@echo "Measured the SG13G2 parameters of the sizing engine into $(PARAMS)."
 	$(SWIDRI) size --load 300f --params $(PARAMS)
 	$(SWIDRI) efforts --file $(EFFORTS) --params $(PARAMS)
 	$(SWIDRI) driver-delay
-	@echo "Not built yet: the sweep, the ranking and the study's other figures (doc/study.md)."
+	@echo "The figures of every driver at tt and ss are in $(STUDY_FIGURES) (doc/study.md)."
+	@echo "Not built yet: the sweep and the ranking (doc/study.md)."
 	@echo "Each missing part is a row of signoff/pending:"
 	@grep -v '^#' signoff/pending | sed '/^$$/d; s/^/  /'
 

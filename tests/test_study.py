@@ -1,5 +1,6 @@
 import re
 
+import numpy as np
 import pytest
 
 from swidri import driver as drivers
@@ -13,116 +14,125 @@ INVERTER_PORTS = ["A", "Y", "VDD", "VSS"]
 INVERTER = ".subckt swd_inv_1 A Y VDD VSS\n.ends swd_inv_1\n"
 
 
-def record(pair, tapers, slices):
-    return drivers.record(drivers.make(pair, tapers, slices), area=0.0)
+def entry_of(pair, tapers, slices):
+    built = drivers.make(pair, tapers, slices)
+    return dict(drivers.record(built, area=0.0), ports=built.ports)
 
 
-@pytest.fixture(scope="module")
-def records():
-    return {"inverting": record("tg_sg", ["3 x swd_inv_1"], ["swd_slicesg_4"]),
-            "non-inverting": record("tg_cc", [], ["swd_slicecc_4"]),
-            "kit": record("kit", [], ["sg13g2_ebufn_8", "sg13g2_ebufn_8"])}
-
-
-def bench(entry):
-    ports = ["A0", "A1", "S", *entry["enable_pins"], "Z", "VDD", "VSS"]
-    return study.bench_text(entry, f".include {entry['name']}.spice", INVERTER_PORTS, ports)
+def bench(entry, sources=(), **options):
+    return study.bench_text(entry, f".include {entry['name']}.spice", INVERTER_PORTS, list(sources), **options)
 
 
 # Bench netlist
-@pytest.mark.parametrize("sense", ["inverting", "non-inverting"])
-def test_our_driver_is_held_selected_and_enabled(records, sense):
-    entry = records[sense]
-    assert entry["bench_sense"] == sense and entry["enable_active"] == 1
+def test_bench_inverters_are_on_their_own_supply():
+    entry = entry_of("tg_cc", [], ["swd_slicecc_4"])
     text = bench(entry)
-    assert entry["select_at_bench"]["A0"] == 1
-    assert "vs s_in 0 {vdd}" in text
-    # A1 high at the mux, so low into its bench inverter
-    assert "va1 a1_in 0 0" in text
-    assert "ven0 en0 0 {vdd}" in text
+    for name in ("a0", "a1", "s"):
+        assert f"Xshape_{name} src_{name} {name}_in vbench 0 swd_inv_1" in text
+        assert f"Xbench_{name} {name}_in {name} vbench 0 swd_inv_1" in text
+    assert "vbench vbench 0 {vdd}" in text and "vdd vdd 0 {vdd}" in text
     assert f"Xdriver a0 a1 s en0 z vdd 0 {entry['name']}" in text
-    assert "Xshape src a0_in vdd 0 swd_inv_1" in text and "Xbench_a0 a0_in a0 vdd 0 swd_inv_1" in text
-    assert "Xbench_a1 a1_in a1 vdd 0 swd_inv_1" in text and "Xbench_s s_in s vdd 0 swd_inv_1" in text
+    assert "ven0 en0 0 {vdd}" in text and "cl z 0 {cload}" in text
 
 
-def test_kit_enables_are_held_low(records):
-    entry = records["kit"]
-    assert entry["enable_active"] == 0
-    text = bench(entry)
-    assert "vte_b0 te_b0 0 0" in text and "vte_b1 te_b1 0 0" in text
-    assert "{vdd}" not in text.split("* Slices enabled")[1]
-    assert f"Xdriver a0 a1 s te_b0 te_b1 z vdd 0 {entry['name']}" in text
+def test_enables_follow_the_record():
+    kit = entry_of("kit", [], ["sg13g2_ebufn_8", "sg13g2_ebufn_8"])
+    assert "vte_b0 te_b0 0 0" in bench(kit) and "vte_b1 te_b1 0 0" in bench(kit)
+    assert "vte_b0 te_b0 0 {vdd}" in bench(kit, enabled=False)
+    ours = entry_of("tg_cc", [], ["swd_slicecc_4"])
+    assert "ven0 en0 0 0" in bench(ours, enabled=False)
 
 
-def test_levels_come_from_the_record(records):
-    entry = dict(records["non-inverting"], select_at_bench={"A0": 0, "A1": 1}, enable_active=0)
-    text = bench(entry)
-    assert "vs s_in 0 0" in text and "ven0 en0 0 0" in text
+def test_select_level_at_the_mux_comes_from_the_record():
+    entry = entry_of("tg_cc", [], ["swd_slicecc_4"])
+    assert entry["select_at_bench"] == {"A0": 1, "A1": 0}
+    assert study.select_level(entry, "A0") == 0 and study.select_level(entry, "A1") == 1
+    swapped = dict(entry, select_at_bench={"A0": 0, "A1": 1})
+    assert study.select_level(swapped, "A0") == 1
 
 
-def test_deck_measures_what_the_edges_need():
-    deck = (study.BENCHES / study.DECK).read_text()
-    assert deck.splitlines()[0].startswith("*")
-    assert set(re.findall(r"^\.meas tran (\w+)", deck, re.M)) == set(study.MEASURES)
+# The delay plan: eight measured edges in eleven windows (DR16, DR20)
+@pytest.mark.parametrize("pair, tapers", [("tg_cc", []), ("tg_sg", ["3 x swd_inv_1"]), ("aoi_cc", ["swd_inv_2"]),
+                                          ("kit", [])])
+def test_plan_measures_both_edges_in_every_state(pair, tapers):
+    slices = {"tg_cc": ["swd_slicecc_4"], "tg_sg": ["swd_slicesg_4"], "aoi_cc": ["swd_slicecc_4"],
+              "kit": ["sg13g2_ebufn_8"]}[pair]
+    entry = entry_of(pair, tapers, slices)
+    plan = study.delay_plan(entry)
+    assert len(plan) == 12
+    measured = [window for window in plan if window["label"]]
+    assert len(measured) == 8
+    states = {}
+    for window in measured:
+        states.setdefault(window["label"], set()).add(window["z_edge"])
+        # the bench input moves opposite to the mux input, and Z follows the bench sense
+        same = window["z_edge"] == window["input_edge"]
+        assert same == (entry["bench_sense"] == "non-inverting")
+    assert states == {label: {"rise", "fall"} for label in ("A0, A1 at 0", "A0, A1 at 1", "A1, A0 at 0",
+                                                            "A1, A0 at 1")}
 
 
-def test_missing_netlists_fail(tmp_path):
-    condition, unit = spice.corner("tt"), params.unit_inverter()
-    built = drivers.make("aoi_cc", [], ["swd_slicecc_4"])
-    with pytest.raises(DelayError, match="swd_inv_1.spice is missing"):
-        study.bench_files(built, condition, unit, extracted=tmp_path)
-    (tmp_path / "swd_inv_1.spice").write_text(INVERTER)
-    with pytest.raises(DelayError, match=f"{built.name}.spice is missing"):
-        study.bench_files(built, condition, unit, extracted=tmp_path)
-    kit = drivers.make("kit", [], ["sg13g2_ebufn_8"])
-    with pytest.raises(DelayError, match="sg13g2_mux2_1.spice is missing"):
-        study.bench_files(kit, condition, unit, extracted=tmp_path)
+def test_sources_step_only_the_planned_inputs():
+    entry = entry_of("tg_cc", [], ["swd_slicecc_4"])
+    plan = study.delay_plan(entry)
+    lines = study.delay_sources(plan)
+    edges_of = {line.split()[0]: (len(re.findall(r"\S+ \S+", line.split("pwl(")[1])) - 1) // 2 for line in lines}
+    assert edges_of == {"vsrc_a0": 5, "vsrc_a1": 5, "vsrc_s": 1}
 
 
-# Edges
-VDD = 1.2
+def measured_for(plan, delays, slews=None, vdd=1.2):
+    values = {}
+    for window in plan:
+        values[f"settled{window['index']}"] = vdd if window["z"] else 0.0
+        if window["label"]:
+            index = window["index"]
+            values[f"in{index}"] = window["start"] + 30e-12
+            values[f"z{index}"] = window["start"] + 30e-12 + delays[index]
+            values[f"slew{index}"] = (slews or {}).get(index, 150e-12)
+    return values
 
 
-def crossings(first, second, high_first):
-    rail = {True: VDD, False: 0.0}
-    first_z, second_z = ("z_fall", "z_rise") if high_first else ("z_rise", "z_fall")
-    return {"in_fall": 0.2e-9, "in_rise": 3.2e-9, first_z: 0.2e-9 + first, second_z: 3.2e-9 + second,
-            "z_before": rail[high_first], "z_between": rail[not high_first], "z_after": rail[high_first]}
+def test_worst_edge_is_taken_in_either_order():
+    entry = entry_of("aoi_cc", [], ["swd_slicecc_4"])
+    plan = study.delay_plan(entry)
+    indices = [window["index"] for window in plan if window["label"]]
+    for order in (1, -1):
+        delays = {index: 300e-12 + order * number * 5e-12 for number, index in enumerate(indices)}
+        figures, rows = study.edges(measured_for(plan, delays), plan, 1.2)
+        for edge, key in (("rise", "tplh"), ("fall", "tphl")):
+            assert figures[key] == pytest.approx(max(delays[row["window"]] for row in rows if row["edge"] == edge))
 
 
-def test_non_inverting_pairs_like_edges():
-    delays = study.edges(crossings(300e-12, 400e-12, True), "non-inverting", VDD)
-    assert delays == pytest.approx({"tphl": 300e-12, "tplh": 400e-12})
-
-
-def test_inverting_pairs_opposite_edges():
-    delays = study.edges(crossings(300e-12, 400e-12, False), "inverting", VDD)
-    assert delays == pytest.approx({"tplh": 300e-12, "tphl": 400e-12})
-
-
-@pytest.mark.parametrize("high_first, sense", [(True, "inverting"), (False, "non-inverting")])
-def test_wrong_way_fails(high_first, sense):
+def test_unsettled_or_wrong_way_output_fails():
+    entry = entry_of("tg_cc", [], ["swd_slicecc_4"])
+    plan = study.delay_plan(entry)
+    delays = {window["index"]: 300e-12 for window in plan if window["label"]}
+    values = measured_for(plan, delays)
+    values["settled6"] = 0.6
+    with pytest.raises(DelayError, match="end of window 6"):
+        study.edges(values, plan, 1.2)
+    flipped = {key: (1.2 - value if key.startswith("settled") else value)
+               for key, value in measured_for(plan, delays).items()}
     with pytest.raises(DelayError, match="wrong way"):
-        study.edges(crossings(300e-12, 400e-12, high_first), sense, VDD)
+        study.edges(flipped, plan, 1.2)
 
 
-def test_edge_before_its_input_fails():
-    measured = crossings(300e-12, 400e-12, True)
-    measured["z_rise"] = 3.1e-9
-    with pytest.raises(DelayError, match="Z rises at 3100.0 ps"):
-        study.edges(measured, "non-inverting", VDD)
-
-
-def test_unsettled_output_fails():
-    with pytest.raises(DelayError, match="z_between"):
-        study.edges(dict(crossings(300e-12, 400e-12, True), z_between=0.3), "non-inverting", VDD)
+def test_crossing_outside_its_window_fails():
+    entry = entry_of("tg_cc", [], ["swd_slicecc_4"])
+    plan = study.delay_plan(entry)
+    delays = {window["index"]: 300e-12 for window in plan if window["label"]}
+    delays[1] = study.WINDOW_S
+    with pytest.raises(DelayError, match="window 1"):
+        study.edges(measured_for(plan, delays), plan, 1.2)
 
 
 def test_missing_measurement_fails():
-    measured = crossings(300e-12, 400e-12, True)
-    del measured["z_rise"]
-    with pytest.raises(DelayError, match="no z_rise"):
-        study.edges(measured, "non-inverting", VDD)
+    entry = entry_of("tg_cc", [], ["swd_slicecc_4"])
+    plan = study.delay_plan(entry)
+    values = measured_for(plan, {window["index"]: 300e-12 for window in plan if window["label"]})
+    del values["z7"]
+    with pytest.raises(DelayError, match="no z7"):
+        study.edges(values, plan, 1.2)
 
 
 class Printed:
@@ -135,26 +145,47 @@ class Printed:
         return self.text
 
 
-def test_unprinted_measurement_fails():
-    with pytest.raises(DelayError, match="not printed: z_rise"):
-        study.measure({}, Printed("\n".join(f"{name} = 1e-10" for name in study.MEASURES if name != "z_rise")))
-
-
 def test_output_that_never_crosses_fails():
-    failed = "worker0/delay.sp: Error: measure  z_fall  when(WHEN) : out of interval"
-    with pytest.raises(DelayError, match=r"does not cross VDD/2 \(z_fall\)"):
-        study.measure({}, Printed(error=failed))
+    failed = "worker0/delay.sp: Error: measure  z4  when(WHEN) : out of interval"
+    with pytest.raises(DelayError, match=r"does not reach its levels \(z4\)"):
+        study.measure({}, Printed(error=failed), study.DELAY_DECK, ["z4"])
+
+
+def test_missing_netlists_fail(tmp_path):
+    built = drivers.make("aoi_cc", [], ["swd_slicecc_4"])
+    with pytest.raises(DelayError, match="swd_inv_1.spice is missing"):
+        study.prepare(built, extracted=tmp_path)
+    (tmp_path / "swd_inv_1.spice").write_text(INVERTER)
+    with pytest.raises(DelayError, match=f"{built.name}.spice is missing"):
+        study.prepare(built, extracted=tmp_path)
+    kit = drivers.make("kit", [], ["sg13g2_ebufn_8"])
+    with pytest.raises(DelayError, match="sg13g2_mux2_1.spice is missing"):
+        study.prepare(kit, extracted=tmp_path)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt swd_drv_aoi_cc4x1 A0 A1 S Z VDD VSS\n.ends\n")
+    with pytest.raises(DelayError, match="gives swd_drv_aoi_cc4x1 the ports"):
+        study.prepare(drivers.find("swd_drv_aoi_cc4x1"), extracted=tmp_path, netlist=netlist)
+
+
+# Supply energy: a square current pulse of known charge
+def test_supply_energy_is_the_charge_times_vdd():
+    time = np.linspace(0, 10e-9, 1001)
+    current = np.where((time > 2e-9) & (time < 4e-9), -1e-3, 0.0)
+    assert study.supply_energy(time, current, 1.2, 0, 10e-9) == pytest.approx(1.2 * 2e-12, rel=0.01)
+    assert study.supply_energy(time, current, 1.2, 3e-9, 10e-9) == pytest.approx(1.2 * 1e-12, rel=0.01)
+    with pytest.raises(DelayError, match="fewer than three points"):
+        study.supply_energy(time, current, 1.2, 5e-9, 5.001e-9)
 
 
 # Table and command
-def test_table_lists_each_driver(records):
+def test_table_lists_each_driver():
     built = drivers.make("tg_sg", ["3 x swd_inv_1"], ["swd_slicesg_4"])
     row = {"name": built.name, "pair": built.pair, "tapers": built.tapers, "slices": built.slices,
            "bench_sense": "inverting", "area": 97.98, "corner": "tt", "load": 300e-15, "tphl": 345.7e-12,
-           "tplh": 349.8e-12, "max": 349.8e-12}
+           "tplh": 349.8e-12, "max": 349.8e-12, "tf": 151.6e-12, "tr": 178.1e-12}
     lines = study.table([row]).splitlines()
     assert lines[1].split() == [built.name, "3", "x", "swd_inv_1", "1", "x", "swd_slicesg_4", "inverting",
-                                "97.98", "345.7", "349.8", "349.8"]
+                                "97.98", "345.7", "349.8", "349.8", "151.6", "178.1"]
 
 
 def test_unknown_driver_is_refused(capsys):
@@ -182,16 +213,16 @@ def test_a_driver_by_its_stages_is_the_driver_by_name(capsys):
     by_stages = capsys.readouterr().out
     assert by_stages == by_name
     row = by_name.splitlines()[1].split()
-    assert row[0] == "swd_drv_tg_inv1x3_sg4x1" and float(row[-4]) == pytest.approx(97.98, abs=0.01)
+    assert row[0] == "swd_drv_tg_inv1x3_sg4x1" and float(row[-6]) == pytest.approx(97.98, abs=0.01)
 
 
 # One run of the kit baseline, about 3 s
 def test_kit_baseline_runs(tmp_path):
     kit = drivers.find("kit_drv_mux2_ebufn8x2")
     delays = study.driver_delay(kit, runs=tmp_path)
-    assert set(delays) == {"tphl", "tplh"}
-    for value in delays.values():
-        assert 150e-12 < value < 700e-12
+    assert set(delays) == {"tphl", "tplh", "tr", "tf"}
+    for key in ("tphl", "tplh"):
+        assert 150e-12 < delays[key] < 700e-12
 
 
 # A second figure for the bench: the tt Liberty's tables along the path of swd_drv_tg_cc4x1, each

@@ -3,6 +3,7 @@ efforts | sizing-cases | stack-check | driver | driver-delay."""
 
 import argparse
 import json
+import os
 import re
 import sys
 from pathlib import Path
@@ -271,6 +272,40 @@ def described_drivers(names, args):
     return [known[name] for name in names]
 
 
+def driver_bench(args):
+    """The delay bench as signoff's command: it reads the netlist and model header that signoff gives."""
+    names = ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise study.DelayError(f"{', '.join(missing)} not set; signoff runs this command in a bench")
+    figures = study.signoff_delay(args.name, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                                  Path(os.environ["SIGNOFF_DIR"]) / "runs")
+    for key in ("tphl", "tplh", "tpd_max"):
+        print(f"{key} = {figures[key]:.2f}")
+    return 0
+
+
+def study_figures(args):
+    """Every figure of the drivers at each corner, the ss search starting from the tt bracket."""
+    names = args.names or list(drivers.read_drivers())
+    chosen = described_drivers(names, args)
+    engine = cases.engine()
+    results = study.figures_at_corners(chosen, args.corner, engine, parallel=args.jobs)
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(results, indent=1, default=str) + "\n")
+    for corner_name in args.corner:
+        rows = [row for row in results["rows"] if row["corner"] == corner_name]
+        print(study.figures_table(rows))
+        print()
+    print(f"wrote {out}")
+    missed = [f"{row['name']} at {row['corner']}: rate {row['rate_status']} the range" for row in results["rows"]
+              if row["rate_status"] != "found"]
+    for line in missed:
+        print(f"MISS {line}")
+    return 0
+
+
 def driver_delay(args):
     names = args.names or ([] if args.pair else list(drivers.read_drivers()))
     chosen = described_drivers(names, args)
@@ -369,6 +404,15 @@ def main(argv=None):
         driver_parser.add_argument(f"--{view}", metavar="OUT")
     driver_parser.add_argument("--layout", metavar="GDS", help="a drawn GDS that --lef reads instead of drawing one")
 
+    figures_parser = commands.add_parser("study-figures", help="every figure of the study's drivers at each corner")
+    figures_parser.add_argument("names", nargs="*", metavar="NAME", help="default: every driver of cells/drivers.yaml")
+    figures_parser.add_argument("--corner", action="append", default=None, help="locked corners (default tt and ss)")
+    figures_parser.add_argument("--jobs", type=whole, help="drivers run side by side (default: one per core)")
+    figures_parser.add_argument("--out", default="build/study/figures.json")
+
+    bench_parser = commands.add_parser("driver-bench", help="signoff's driver bench: the delay of one driver in ps")
+    bench_parser.add_argument("name", help="a driver of cells/drivers.yaml, whose netlist signoff gives")
+
     delay_parser = commands.add_parser("driver-delay", help="drivers' delays and areas on the study bench")
     delay_parser.add_argument("names", nargs="*", metavar="NAME", help="default: every driver of cells/drivers.yaml")
     delay_parser.add_argument("--pair", help="with --slice: a driver given by its stages, such as tg_sg")
@@ -423,6 +467,12 @@ def main(argv=None):
             return make_driver(args)
         elif args.command == "driver-delay":
             return driver_delay(args)
+        elif args.command == "driver-bench":
+            return driver_bench(args)
+        elif args.command == "study-figures":
+            args.pair, args.taper, args.slice = None, [], []
+            args.corner = args.corner or ["tt", "ss"]
+            return study_figures(args)
         elif args.command == "sizing-cases":
             rows, passed, within = cases.run(args.cases, args.params, args.efforts, parallel=args.jobs)
             print(cases.table(rows, within))

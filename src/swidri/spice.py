@@ -1,6 +1,7 @@
 """What every ngspice deck of ours needs: a corner, the kit's model lines, a subcircuit's ports, an
 instance line and the straight ramp."""
 
+import math
 import re
 import tomllib
 from pathlib import Path
@@ -114,6 +115,41 @@ def instance(name, cell, ports, nets):
                          + (f"; no net is given for {' '.join(missing)}" if missing else "")
                          + (f"; it has no port {' '.join(extra)}" if extra else ""))
     return f"{name} {' '.join(nets[port] for port in ports)} {cell}"
+
+
+# Waveforms
+def numbers(fields, line, where):
+    """The fields of a printed line as finite numbers."""
+    values = []
+    for text in fields:
+        try:
+            value = float(text)
+        except ValueError:
+            raise SpiceError(f"{where}: cannot read {text!r} in {line.strip()!r}") from None
+        if not math.isfinite(value):
+            raise SpiceError(f"{where}: {text!r} is not finite in {line.strip()!r}")
+        values.append(value)
+    return values
+
+
+def read_waveforms(text, names, where):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames: {name: [values]}."""
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    if not lines:
+        raise SpiceError(f"{where}: the waveform file is empty")
+    header = [name.lower() for name in lines[0]]
+    if header != ["time"] + [name.lower() for name in names]:
+        raise SpiceError(f"{where}: the waveform file has columns {' '.join(lines[0])}, not time {' '.join(names)}")
+    columns = [[] for _ in header]
+    for fields in lines[1:]:
+        if len(fields) != len(header):
+            raise SpiceError(f"{where}: garbled waveform line {' '.join(fields)!r}")
+        for column, value in zip(columns, numbers(fields, " ".join(fields), where)):
+            column.append(value)
+    time = columns[0]
+    if len(time) < 3 or any(b <= a for a, b in zip(time, time[1:])):
+        raise SpiceError(f"{where}: the waveform's time does not rise over at least three points")
+    return dict(zip(header, columns))
 
 
 # Sources

@@ -11,7 +11,7 @@ from string import Template
 from .. import runner
 from ..kit import ROOT, KitError, load_catalogue, load_yaml
 from ..lef import cell_area
-from ..spice import corner, model_lines, ramp_s, read_extracted
+from ..spice import SpiceError, corner, model_lines, numbers, ramp_s, read_extracted, read_waveforms
 from .syntax import (ARC_WORDS, DELAY_PCT, SLEW_HIGH_PCT, SLEW_LOW_PCT, TABLES, LibertyError, cell_arcs,
                      disabled_states, library_path, passive_inputs, state_name, timing_groups, whole_arc,
                      write_library)
@@ -323,27 +323,6 @@ def passive_deck(cell, passive, side, grid, outputs, condition, kit_root, netlis
 
 # Waveforms that ngspice wrote
 
-def read_waveforms(text, names, where):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames: {name: [values]}."""
-    lines = [line.split() for line in text.splitlines() if line.strip()]
-    if not lines:
-        raise LibertyError(f"{where}: the waveform file is empty")
-    header = [name.lower() for name in lines[0]]
-    if header != ["time"] + [name.lower() for name in names]:
-        raise LibertyError(f"{where}: the waveform file has columns {' '.join(lines[0])}, "
-                         f"not time {' '.join(names)}")
-    columns = [[] for _ in header]
-    for fields in lines[1:]:
-        if len(fields) != len(header):
-            raise LibertyError(f"{where}: garbled waveform line {' '.join(fields)!r}")
-        for column, value in zip(columns, _numbers(fields, " ".join(fields), where)):
-            column.append(value)
-    time = columns[0]
-    if len(time) < 3 or any(b <= a for a, b in zip(time, time[1:])):
-        raise LibertyError(f"{where}: the waveform's time does not rise over at least three points")
-    return dict(zip(header, columns))
-
-
 def value_at(time, values, when):
     if not time[0] <= when <= time[-1]:
         raise LibertyError(f"the waveform does not reach {when:g} s")
@@ -419,13 +398,20 @@ def disable_figures(time, pin_wave, current, start, vdd):
     return {"current_delay": integral(time, share, edge_at, time[-1]), "turn_off": TURN_OFF_SCALE * spread}
 
 
+def waveforms(text, names, where):
+    try:
+        return read_waveforms(text, names, where)
+    except SpiceError as error:
+        raise LibertyError(str(error)) from None
+
+
 def disable_rows(files, pin, output, level, count, vdd, where):
     """A row of DISABLE_FIELDS for each slew of a disable deck, from the waveforms it wrote."""
     def waves(name, patterns):
         if name not in files:
             raise LibertyError(f"{where}: ngspice wrote no {name}")
         names = [pattern.format(pin=pin, output=output) for pattern in patterns]
-        found = read_waveforms(files[name], names, f"{where}, {name}")
+        found = waveforms(files[name], names, f"{where}, {name}")
         return found["time"], [found[name.lower()] for name in names]
 
     rows = []
@@ -478,7 +464,7 @@ def passive_rows(files, edges, count, vdd, where):
             name = passive_file(index, edge)
             if name not in files:
                 raise LibertyError(f"{where}: ngspice wrote no {name}")
-            waves = read_waveforms(files[name], ["i(vvdd)", "i(vvss)"], f"{where}, {name}")
+            waves = waveforms(files[name], ["i(vvdd)", "i(vvss)"], f"{where}, {name}")
             try:
                 # the mean of the two supplies' energy, as for the output edges (edge_energy)
                 drawn, drawn_by = passive_edge(waves["time"], waves["i(vvdd)"], vdd, -1)
@@ -493,16 +479,10 @@ def passive_rows(files, edges, count, vdd, where):
 # Reading what ngspice printed
 
 def _numbers(fields, line, where):
-    values = []
-    for text in fields:
-        try:
-            value = float(text)
-        except ValueError:
-            raise LibertyError(f"{where}: cannot read {text!r} in {line.strip()!r}") from None
-        if not math.isfinite(value):
-            raise LibertyError(f"{where}: {text!r} is not finite in {line.strip()!r}")
-        values.append(value)
-    return values
+    try:
+        return numbers(fields, line, where)
+    except SpiceError as error:
+        raise LibertyError(str(error)) from None
 
 
 def parse_rows(text, keyword, count, width, where):

@@ -16,9 +16,9 @@ from pathlib import Path
 
 from .. import runner
 from ..kit import load_catalogue
-from ..spice import corner, model_lines, ramp_s, read_subckt
+from ..spice import SpiceError, corner, model_lines, ramp_s, read_subckt, read_waveforms
 from .characterise import (EXTRACTED, HOLD_SHARE, characterised_cells, disable_figures, handover_delay, integral,
-                           load_grid, pull_ohm, read_waveforms)
+                           load_grid, pull_ohm)
 from .syntax import (LibertyError, arc_table, cell_arcs, cell_group, disabled_states, library_path,
                      own_load, read_liberty, state_name, table_entry)
 
@@ -110,7 +110,7 @@ def disable_deck(cell, output, pin, rising, side, level, slew_ns, pull, conditio
 def waveforms(text, names, where):
     try:
         return read_waveforms(text, names, where)
-    except LibertyError as error:
+    except SpiceError as error:
         raise CheckError(str(error)) from None
 
 
