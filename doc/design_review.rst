@@ -25,11 +25,13 @@ which CI prints on every landing.
      - The muxes invert and the slices do not, so an even taper count leaves OUT inverted. The
        PRBS7 judge then fails every bit, and tPHL and tPLH are taken on the wrong edges.
      - high
-     - Partly done. ``swidri.driver.record`` gives every driver its own sense (A0 to Z), its
-       bench sense, its enable pins and their active level, and the delay bench reads them
-       instead of assuming. The PRBS7 judge, to be tested in both senses, is not built.
+     - Done. ``swidri.driver.record`` gives every driver its own sense (A0 to Z), its bench sense,
+       its enable pins and their active level. The delay bench pairs its edges by the bench sense
+       and checks Z's level at the end of every window, and the PRBS7 judge takes the driver's own
+       sense against the levels at the mux.
      - ``tests/test_driver.py::test_sense_follows_the_cells_in_both_parities`` (0 to 3 taper
-       stages, TG and AOI22 pairs). The judge is pending ``study:prbs7_window``.
+       stages, TG and AOI22 pairs), ``tests/test_study.py::test_plan_measures_both_edges_in_every_state``
+       and ``tests/test_prbs.py::test_isolated_bit_passes_by_1_mv_and_fails_1_mv_short`` (both senses).
    * - DR2. Inverter-chain sizing on a gate path
      - Sizing by ``W_i = f W_i-1`` ignores the logical effort of the mux and of the clocked final
        stage (both near 2). The clocked pairs alone came out with twice the slice count, and C_ox
@@ -52,13 +54,13 @@ which CI prints on every landing.
      - The equal-delay point was the slowest pair's fastest swept delay. An x4 pair met it at its
        first point, and widening one sweep could reorder the ranking.
      - high
-     - Not built yet. The specification's target is the larger of tPHL and tPLH at tt with 300 fF,
-       locked once the engine has IHP SG13G2 parameters. Each sweep runs from a width that misses
-       the target to one that meets it, and the ranking takes the least area that meets it. A sweep
-       whose first point already meets the target is flagged as unfinished, and a pair that never
-       meets it is listed.
-     - Not built yet. Pending ``study:delay_target``, ``study:sweep`` and ``study:ranking`` (unequal
-       areas in both orders).
+     - Partly done. The target is the locked row ``driver_delay`` of ``signoff/blocks.limits.toml``:
+       the larger of tPHL and tPLH at tt with 300 fF at most 350 ps, judged on the chosen driver at
+       every landing. Each sweep is to run from a width that misses the target to one that meets
+       it, and the ranking to take the least area that meets it. A sweep whose first point already
+       meets the target is flagged as unfinished, and a pair that never meets it is listed.
+     - The ``driver`` bench of ``signoff/blocks.toml``. Pending ``study:sweep`` and
+       ``study:ranking`` (unequal areas in both orders).
    * - DR4. Acceptance items and CI limit missing
      - The plan left out the halved off-state capacitance, the rho solver without p_inv, the ranking
        test and the 20 sizing cases (A4 to A7). It also budgeted CI at 120 min against the required
@@ -92,23 +94,25 @@ which CI prints on every landing.
        step failed and the search printed 1.0 Gb/s, a rate that itself failed. A rule of crossing
        VDD/2 within the bit also fails every run of equal bits in PRBS7.
      - high
-     - Not built yet. Both ends (half and twice the rate of (8)) are tried first, and a result
-       outside them is reported as below or above the range and listed as a miss. Each bit is
-       judged over its latency-shifted window, as DR21 sets it. The judge has tests for all-fail,
-       all-pass and a step at 7.3 Gb/s.
-     - Not built yet. Pending ``study:data_rate``.
+     - Done. Both ends (half and twice the rate of (8)) are tried first, and a result outside them
+       is reported as below or above the range, never as a number, and listed as a miss. Each bit is
+       judged over its latency-shifted window (DR21), and one run at 1.1 times every rate found must
+       fail a bit.
+     - ``tests/test_prbs.py::test_range_misses_are_not_numbers`` (an all-fail and an all-pass
+       bracket) and ``test_search_ends_within_2_percent_below_the_threshold``. At tt the TG and
+       split-gate driver passed at the top of its range and is listed (``study:rate_tg_sg``).
    * - DR7. Kit baseline in the wrong mode
      - ``sg13g2_ebufn_*`` enables on TE_B low and ``sg13g2_mux2_1`` does not invert. The shared
        benches would report drive current as leakage (about six orders of magnitude off) and leave
        OUT floating in the active benches.
      - high
-     - Partly done. The kit baseline comes from the same generator as a netlist
-       (``kit_drv_ebufn8x2`` in ``cells/drivers.yaml``) and records TE_B0, TE_B1, ... as enable
-       pins active at 0 and its senses from the kit's Liberty functions (DR1). The leakage bench
-       and its test on ``sg13g2_ebufn_2`` are not built.
-     - ``tests/test_driver.py::test_kit_path_sense_is_not_the_parity_of_its_stages`` and
-       ``test_verilog_function_carries_the_sense`` (TE_B active low). The leakage test is pending
-       ``study:leakage``.
+     - Done. The kit baseline comes from the same generator as a netlist
+       (``kit_drv_mux2_ebufn8x2`` in ``cells/drivers.yaml``), records TE_B0, TE_B1, ... as enable
+       pins active at 0 and its senses from the kit's Liberty functions (DR1), and every bench
+       holds its enables from the record, so the off-state benches disable it with TE_B high.
+     - ``tests/test_driver.py::test_kit_path_sense_is_not_the_parity_of_its_stages``,
+       ``tests/test_study.py::test_enables_follow_the_record``, and the kit's leakage at tt of
+       0.89 / 0.38 nA in ``doc/study.md``, the same order as our drivers'.
    * - DR8. Liberty fault caught for the wrong reason, or not at all
      - With the corners reading the committed ``lib/``, a patched characteriser leaves the judged
        file unchanged and only the rebuilt comparison trips. signoff's arcs check compares neither a
@@ -139,10 +143,11 @@ which CI prints on every landing.
      - 48 clocked slices took 16.5 s for 32 bits at 10 Gb/s, about 65 s for 127 bits. At 1,872
        runs the sweep came to about 23 CPU-hours.
      - medium
-     - Not built yet. The sweep measures delay only, with one two-edge transient per point. PRBS7,
-       energy, leakage and off-state capacitance run at each pair's ranking point only. The rate
-       search is geometric to 2 % (about 6 steps), and CI's spec rows rerun only the ranking points.
-     - Not built yet. Pending ``study:sweep``, ``study:data_rate`` and ``ci:budget``.
+     - Partly done. The figures run at each drawn driver only: PRBS7, energy, leakage and
+       off-state capacitance, with the rate search geometric to 2 % (8 or 9 runs). CI's spec rows
+       rerun only the delay bench on the drawn drivers. The sweep, which will measure delay only, is
+       not built.
+     - The runs of c156671 in ``doc/study.md`` (Cost). Pending ``study:sweep`` and ``ci:budget``.
    * - DR11. Sweep stacks signed off as cells
      - About 72 driver stacks at about 1.1 CPU-min each of DRC, LVS and logic added 80 CPU-min to
        every run, and every fault copy redrew them all.
@@ -206,27 +211,30 @@ which CI prints on every landing.
      - The TG mux passes the source's charge through its transmission gates straight to the output
        inverter's gate. An ideal source therefore gives it drive and energy for free.
      - high
-     - Not built yet. Every study bench must drive A0, A1 and S through identical ``swd_inv_1``
-       cells on the metered supply and measure delay from the inputs of those inverters. This holds
-       for all four pairs and for the kit baseline.
-     - Not built yet. Pending ``study:bench_input_drivers``.
+     - Done. Every study bench drives A0, A1 and S each through two ``swd_inv_1``, the second
+       driving the mux, on a supply of their own (``vbench``), with the driver on ``vdd``, and
+       delay is taken from the second inverter's input. The kit baseline runs on the same benches.
+     - ``tests/test_study.py::test_bench_inverters_are_on_their_own_supply``; the energy per bit of
+       ``swidri study-figures`` counts ``vdd`` only and reports ``vbench`` apart (``doc/study.md``).
    * - DR16. AOI22 pull-up depends on the unselected input
      - With A1 low, both PMOS of its group conduct and the pull-up is stronger. A bench that ties
        the unselected input low can accept a driver that misses the target with live data.
      - high
-     - Not built yet. tPHL and tPLH must be the worst over A0 and A1 selected, each with the
-       unselected input at 0 and at 1. This applies to the sweep and to the spec rows.
-     - Not built yet. Pending ``study:aoi22_side_states``.
+     - Done. One transient carries A0 and A1 selected, each with the other input at 0 and at 1,
+       both edges, and tPHL and tPLH are the worst of the four edges of each kind. At tt the rising
+       edge of ``swd_drv_aoi_cc4x1`` moves from 327.7 to 377.3 ps over the four states.
+     - ``tests/test_study.py::test_plan_measures_both_edges_in_every_state`` (TG, AOI22 and kit, both
+       senses) and ``test_worst_edge_is_taken_in_either_order``; the ``driver`` bench of
+       ``signoff/blocks.toml`` at every landing.
    * - DR17. PRBS7 sample point on the next edge
      - The judge samples at the end of the bit interval shifted by the latency, which is the instant
        the next bit's edge crosses VDD/2. Edge mismatch and the choice of latency then decide the
        result.
      - high
-     - Not built yet, and changed by DR21 and DR22. L is the mean of the rising and falling
-       latencies from bit boundary to OUT, and a bit is judged over its whole shifted window rather
-       than at one instant. The judge keeps its tests for all-fail, all-pass and a step at
-       7.3 Gb/s, in both senses.
-     - Not built yet. Pending ``study:prbs7_window`` and ``study:prbs7_latency``.
+     - Done with DR21 and DR22. A bit is judged over its whole latency-shifted window, with L the
+       mean of the rising and falling latencies.
+     - ``tests/test_prbs.py`` (the judge in both senses, an all-fail and an all-pass bracket, unequal
+       latencies in both orders) and ``tests/test_study_figures.py::test_judge_needs_the_latency_on_a_real_run``.
    * - CS1. Disabled clocked slices couple A into Z
      - The first draft of ``swd_slicecc_1`` put the data devices next to Z. With every slice
        disabled and Z held, ``benches/slices/slice_off.sp`` (then ``slice_1x8_off.sp``) measured
@@ -267,26 +275,27 @@ which CI prints on every landing.
      - The study still said two edges per point after DR16 asked for eight, and the windows that
        set up each edge's state were not counted.
      - medium
-     - Not built yet. One transient per sweep point carries the eight measured edges and three
-       unmeasured ones that set up their states, eleven settling windows in all. Recounted at about
-       28 s a point and 34 CPU-minutes for 72 points at tt.
-     - Not built yet. Pending ``study:sweep`` and ``ci:budget``.
+     - Done for the benches. The delay bench is one transient of eleven 2.5 ns windows, eight of
+       them measured, about 8 CPU seconds a driver at tt. The sweep that runs it at each point is
+       not built.
+     - ``tests/test_study.py::test_plan_measures_both_edges_in_every_state``. Pending ``study:sweep``.
    * - DR21. Mid-bit sample under-reports the rate
      - Near the limit an isolated bit after a long run peaks short of the rail and falls back
        before mid-bit. A single-pole model with unequal edges passed every bit in its window from
        T = 1.4 tau, but at mid-bit only from 1.8 tau, 20 to 30 % less rate.
      - high
-     - Not built yet. A bit passes when OUT reaches its side of VDD/2 at any instant of its
-       latency-shifted window, kT + L to (k + 1) T + L.
-     - Not built yet. Pending ``study:prbs7_window``, with a judge test on an isolated pulse that
-       just clears VDD/2.
+     - Done. A bit passes when Z reaches its side of VDD/2 at any instant of kT + L to
+       (k + 1)T + L, with the window edges interpolated.
+     - ``tests/test_prbs.py::test_isolated_bit_passes_by_1_mv_and_fails_1_mv_short`` (both senses),
+       ``test_pulse_outside_the_shifted_window_fails`` and ``test_window_edges_are_interpolated``.
    * - DR22. Latency run costs half again the rate search
      - Measuring L on the whole pattern at a quarter of the rate of (8) took half as long again as
        the rate search itself in CI.
      - medium
-     - Not built yet. L comes from the first 16 bits of the pattern (the 7-one and 6-zero runs and
-       both edges) at a quarter of the rate of (8).
-     - Not built yet. Pending ``study:prbs7_latency``.
+     - Done. L comes from the first 16 bits of the pattern at a quarter of the rate of (8), one run
+       of about 6 CPU seconds a driver and corner.
+     - ``tests/test_prbs.py::test_unequal_edges_give_their_mean`` and
+       ``test_missing_crossing_is_named``; ``study.latency_run`` in every driver's figures.
    * - CS2. OpenSTA times the mux's S edges with one table
      - The routed block's worst path runs ``swd_inv_1``, ``swd_mux2aoi_1`` (S falling, Y rising),
        ``swd_inv_1`` and ``swd_inv_4``. OpenSTA gives 311.1 ps and ngspice of the extracted cells
@@ -437,35 +446,44 @@ which CI prints on every landing.
      - The sweep is about 34 CPU-minutes, and one driver's rate search at one corner about 7 to 15,
        so five drivers at two corners cost 70 to 110 more.
      - medium
-     - Not built yet. The budget is set from one driver's timed figures at both corners (120
-       CPU-minutes), the ss search starts from the tt bracket, and the energy per bit comes from
-       the search's last passing run.
-     - Not built yet. Pending ``study:sweep``, ``study:data_rate`` and ``study:energy_per_bit``.
+     - Done. One driver's whole set of figures took 413 CPU seconds at both corners, and the five
+       drivers 26 CPU-minutes side by side. The ss search starts from the tt bracket where it lies in
+       the ss range, and the energy per bit comes from the search's last passing run. The sweep's
+       share of ``make study`` comes with the sweep.
+     - The timed runs of c156671 in ``doc/study.md`` (Cost); ``tests/test_prbs.py::test_second_corner_starts_from_the_first_bracket``
+       and ``test_range_misses_are_not_numbers``. Pending ``study:sweep``.
    * - DR26. (9) beside the energy per bit differs by the pattern's activity
      - OUT charges from VDD on 32 of 127 PRBS7 bits, so every pair's ratio reads about 0.3 and a
        doubled measurement at 0.6 looks no more wrong.
      - medium
-     - Not built yet. (9) is scaled by the activity, and one hand sum has a test that fails at 2x
-       and at 0.5x.
-     - Not built yet. Pending ``study:analytic`` and ``study:energy_per_bit``.
+     - Done. (9) is scaled by the activity before it stands beside the energy per bit, and the
+       simulated energy per bit is held to a hand sum of C V^2 at the pattern's activity and the
+       cells' internal energy within 0.7 to 1.45, a band that leaves out twice and half the figure.
+     - ``tests/test_analytic.py::test_activities_of_nine`` and
+       ``tests/test_study_figures.py::test_energy_per_bit_beside_the_hand_sum`` (144.8 fJ against
+       156.6 fJ by hand, in the work tree of c156671).
    * - DR27. Off-state leakage with OUT at VDD missed the output stage
      - With a split-gate slice disabled and OUT at 1.2 V, the final NMOS leaks from OUT to VSS while
        the PMOS has no drain voltage, so the VDD current misses the one device where the
        topologies differ.
      - medium
-     - Not built yet. Each state reports the VDD current and the current of OUT's holding source,
-       and one slice is checked against its final devices' off current.
-     - Not built yet. Pending ``study:leakage``.
+     - Done. Each held state reports the VDD current and the current of Z's holding source, and a
+       disabled ``swd_slicesg_4`` is set beside its final devices alone, as extracted.
+     - ``tests/test_study_figures.py::test_disabled_slice_beside_its_final_devices``,
+       ``test_held_output_moves_the_supply_current_the_right_way`` and
+       ``test_leakage_beside_the_liberty``.
    * - DR28. The delay target had nowhere to run in CI
      - With the drivers in a configuration run with ``--only``, spec never ran there, and a bench
        of ``signoff/swidri.toml`` reads only its own cells' netlists, so the locked row stayed
        open for good and no run could end in PASS.
      - high
-     - Partly done. The row moved into ``signoff/blocks.limits.toml``, which
-       ``signoff/blocks.toml`` includes, and CI runs that configuration whole (``make blocks``).
-       The ``driver`` bench that the row names comes with the study's benches.
-     - CI's blocks run of fdcd409 judges the row and lists it as open (``doc/ci.md``). Pending
-       ``blocks:spec:driver_delay``.
+     - Done. The row moved into ``signoff/blocks.limits.toml``, which ``signoff/blocks.toml``
+       includes, and CI runs that configuration whole (``make blocks``). Its ``driver`` bench runs
+       the delay bench on the driver that ``[vars] top`` names, on the netlist that signoff
+       extracts, and the other pairs' drivers have stretch rows.
+     - The ``driver`` bench of ``signoff/blocks.toml``: 349.85 ps against 350 for
+       ``swd_drv_tg_inv1x3_sg4x1`` in the work tree of c156671. The stretch rows miss and are
+       listed (``study:delay_other_pairs``).
    * - DR29. The study's CPU-minutes did not survive a recompute
      - Moving the stacks out of the fault copies saves about 9.7 CPU-minutes against 6.3 for the
        drivers' logic, which leaves 4 to 10 for the study, and drivers with more slices take up

@@ -15,7 +15,7 @@ written apart from the layouts. LEF, Liberty and Verilog views are written by ou
 
 | command | what it does |
 |---|---|
-| `make study` | the main job: builds the library views and reports the study |
+| `make study` | the main job: builds the library views, measures every figure of the drivers at tt and ss (`build/study/figures.json`) and reports the study |
 | `make test` | pytest, `make lib-between`, `make liberty-check`, `make block-check`, `make sizing-cases`, `make pitch-deck`, `make blocks` (`signoff run signoff/blocks.toml`), then `signoff run signoff/swidri.toml` |
 
 Both commands set up what they need on a fresh machine (`make venv` makes `.venv` from
@@ -246,7 +246,12 @@ least-area driver of x4 slices within the locked delay target, and `--pair` with
 cells are the engine's drivers of each pair. `kit_drv_mux2_ebufn8x2`, the kit baseline, is a
 netlist of extracted kit cells only. `swidri driver-delay` runs the study's delay bench on any
 driver, by name or by its stages, at a given corner and load, and prints its area beside the
-delays. `doc/study.md` describes the generator, the records and the first runs.
+delays. `swidri study-figures` measures every figure of the study on each driver at tt and ss: the
+worst of eight edges, tr and tf, the PRBS7 data rate and the energy per bit, leakage and off-state
+capacitance, with the analytic (5), (8) and (9) beside. In `signoff/blocks.toml` the bench named
+`driver` runs the delay bench on the driver that `[vars] top` names, for the locked delay row, and
+the other pairs' drivers have stretch rows. `doc/study.md` describes the generator, the benches and
+the figures.
 
 ## Code
 
@@ -266,7 +271,7 @@ instance lines and its input ramps from one module, `spice.py`.
 | `params.py`, `efforts.py` | the sizing engine's SG13G2 parameters and the cells' logical efforts, measured in ngspice |
 | `sizing.py`, `cases.py` | the sizing engine, and its 20 sizing cases simulated again |
 | `block.py` | the routed block's worst path through our cells, OpenSTA against ngspice |
-| `driver.py`, `study.py` | the driver generator and its records, and the study's delay bench |
+| `driver.py`, `study.py`, `prbs.py`, `analytic.py` | the driver generator and its records; the study's benches; PRBS7 with its judge and rate search; the analytic (5), (8) and (9) and the Liberty's hand figures |
 | `pending.py` | reads `signoff/pending` for our own checks |
 | `cli.py` | the `swidri` command |
 

@@ -5,7 +5,8 @@ inverters, the output slices, a tap and an end cap. The study asks which of the 
 (TG or AOI22) and slice (clocked CMOS or split gate) meets the locked delay target into 300 fF in
 the least area once the row is drawn and extracted, and it sets the kit's own cells beside them.
 This page holds what is built so far: the generator that draws a driver, the four drawn drivers
-that start the sweep, the kit baseline and their first delay runs.
+that start the sweep, the kit baseline, the benches and every figure of those five drivers at tt
+and ss.
 
 ## The driver generator
 
@@ -97,26 +98,18 @@ holds the engine to them. They are signed off as blocks by `signoff/blocks.toml`
 the 8-slice and mixed stacks, and CI runs that configuration whole (`make blocks`). It has its own
 locked limits, which hold the delay target, and no fault of its own (`doc/ci.md`).
 
-The first delay run of each is on the study bench: A0, A1 and S each through a `swd_inv_1`, delay
-from the A0 bench inverter's input to Z at 50 %, 300 fF on Z, tt, A0 selected with A1 high at the
-mux and every slice enabled. The A0 bench input is itself driven through one more `swd_inv_1`.
-tPHL and tPLH are Z's falling and rising delays, paired with the input edges by the bench sense.
-The figures are from `swidri driver-delay` in the work tree of commit e77386f, on the netlists that
-`signoff extract` wrote there, and the same command gave the same figures in the work tree of the
-commit that renamed the drivers (issue 42).
-
 `swidri driver-delay` takes any driver, by name or by its stages (`--pair`, `--taper`, `--slice`,
 as for `swidri driver`), at any locked corner (`--corner`) and load (`--load`), and prints the area
 beside the delays. A drawn driver needs its extracted netlist and its LEF, from `build/lef/` where
 it was just drawn and otherwise from `lef/`.
 
-| driver | tapers | slices | area (um2) | cells alone (um2) | engine (ps) | tPHL (ps) | tPLH (ps) | max (ps) |
-|---|---|---|---|---|---|---|---|---|
-| `swd_drv_tg_cc4x1` | none | 1 x `swd_slicecc_4` | 92.5 | 81.6 | 332.4 | 328.5 | 357.9 | 357.9 |
-| `swd_drv_tg_inv1x3_sg4x1` | 3 x `swd_inv_1` | 1 x `swd_slicesg_4` | 98.0 | 87.1 | 330.4 | 345.7 | 349.8 | 349.8 |
-| `swd_drv_aoi_cc4x1` | none | 1 x `swd_slicecc_4` | 99.8 | 88.9 | 328.9 | 339.8 | 377.5 | 377.5 |
-| `swd_drv_aoi_sg4x1` | none | 1 x `swd_slicesg_4` | 88.9 | 78.0 | 333.2 | 360.5 | 375.2 | 375.2 |
-| `kit_drv_mux2_ebufn8x2` (kit, netlist) | none | 2 x `sg13g2_ebufn_8` | 108.9 | 108.9 | | 334.7 | 334.1 | 334.7 |
+| driver | tapers | slices | area (um2) | cells alone (um2) | engine (ps) |
+|---|---|---|---|---|---|
+| `swd_drv_tg_cc4x1` | none | 1 x `swd_slicecc_4` | 92.5 | 81.6 | 332.4 |
+| `swd_drv_tg_inv1x3_sg4x1` | 3 x `swd_inv_1` | 1 x `swd_slicesg_4` | 98.0 | 87.1 | 330.4 |
+| `swd_drv_aoi_cc4x1` | none | 1 x `swd_slicecc_4` | 99.8 | 88.9 | 328.9 |
+| `swd_drv_aoi_sg4x1` | none | 1 x `swd_slicesg_4` | 88.9 | 78.0 | 333.2 |
+| `kit_drv_mux2_ebufn8x2` (kit, netlist) | none | 2 x `sg13g2_ebufn_8` | 108.9 | 108.9 | |
 
 The study ranks on the area column, the placement boundary of the row (the LEF SIZE), which is
 the same measure as the kit's LEF SIZE that the baseline adds up. It holds the two end caps and two
@@ -125,11 +118,8 @@ bounding box of the whole layout, which the rails and the NWell overhang make 4.
 row is 3.78 um: 113.79 um2 for `swd_drv_tg_inv1x3_sg4x1` against its 97.98 um2 (`signoff run signoff/blocks.toml` in
 the work tree of the commit that renamed the drivers). The front-end wiring costs no area, since it runs over the
 cells. The engine's figure is its delay of the path as built from extracted cells, without the driver's
-own wiring, which the sizing cases set beside the mean of the two edges.
-
-Only the TG and split-gate driver meets 350 ps as drawn, by 0.2 ps. The others miss it by 8 to 28
-ps, each on its rising edge, and the engine is 3 to 10 % optimistic on the mean of the two edges.
-These are the starting points of the sweep, not the chosen drivers.
+own wiring, which the sizing cases set beside the mean of the two edges. Against the worst of the
+eight edges below at tt it is 5 to 13 % low.
 
 For comparison, drivers built by hand from the extracted cells as netlists, on the same bench
 (the study's starting figures, before any driver was drawn; no taps, end caps or wiring):
@@ -142,21 +132,141 @@ For comparison, drivers built by hand from the extracted cells as netlists, on t
 | AOI22 + clocked | `swd_mux2aoi_1`, `swd_inv_2`, `swd_slicecc_4`, `swd_slicecc_2` | 134.3 | 329.9 / 343.4 |
 | kit | `sg13g2_mux2_1`, 2 x `sg13g2_ebufn_8` | 108.9 | 325.5 / 330.7 |
 
-Our run of the same kit baseline gives 334.7 / 334.1 ps against the 325.5 / 330.7 ps of the
-hand-built netlist. The hand-built runs did not record how the A0 bench input was driven, so
-the 3 to 9 ps between the two are not explained here.
+Our run of the same kit baseline gives 334.7 / 334.1 ps with A0 selected and A1 high against the
+325.5 / 330.7 ps of the hand-built netlist. The hand-built runs did not record how the A0 bench
+input was driven, so the 3 to 9 ps between the two are not explained here.
 
-### Check of the bench
+## The benches
+
+Every bench puts the driver on its own supply (`vdd`) with 300 fF on Z, and drives A0, A1 and S
+each through two `swd_inv_1` on a second supply (`vbench`), so both supplies are metered apart
+(DR15). The first inverter shapes the edge and the second drives the mux, so a source at the bench
+holds the level that the mux sees, and the edge at the bench input (`a0_in`, `a1_in`, `s_in`) is a
+real inverter's. Delays are taken from that input. The netlists are the ones `signoff extract`
+writes, and `swidri study` writes each deck's `bench.inc` and `run.inc` from the driver's record.
+
+| bench | deck | what it runs | figures |
+|---|---|---|---|
+| delay | `benches/study/delay.sp` | one transient of eleven 2.5 ns windows: A0 selected with A1 at 0 and at 1, then A1 selected with A0 at 0 and at 1, each input rising and falling, and three edges that set up the next state | tPHL and tPLH, the worst of the four edges of each kind from the bench input's 50 % to Z's 50 %; tf and tr, the worst 80 to 20 % and 20 to 80 % times of Z |
+| PRBS7 | `benches/study/prbs.sp` | the 127 bits of x^7 + x^6 + 1 from the all-ones seed, A0 carrying the even bits and A1 the odd ones at half rate, S at the bit rate | the data rate and the energy per bit |
+| off-state | `benches/study/off.sp` | every slice disabled, A0 and A1 low with A0 selected, operating points with Z held at 0, at VDD and floating | the VDD current and the current of Z's holding source in each held state |
+| off-state capacitance | `benches/study/offcap.sp` | every slice disabled, Z ramped from 0 to VDD and back in 100 ps by a source | charge over swing, the mean of both ramps |
+
+The delay bench checks that Z sits at the level the record's sense gives at the end of every
+window, and that each crossing follows its own input edge inside its window, so a wrong sense or
+an edge that never settles fails the run. The AOI22 mux is where the side state counts (DR16): at
+tt `swd_drv_aoi_cc4x1` rises in 327.7 to 377.3 ps over the four states, while the TG mux moves by
+3 ps at most.
+
+### Check of the delay bench
 
 `tests/test_study.py::test_bench_beside_the_liberty_of_its_cells` runs the bench on
 `swd_drv_tg_cc4x1` and adds up the tt Liberty delays of its cells along the path (swd_inv_1, A0 of
 swd_mux2tg_1, swd_slicecc_4), each read at the next cell's pin capacitance with the slew of the
 stage before and 300 fF on the slice. In the work tree of e77386f the sum was 364.4 ps rising and
-329.4 ps falling, against 357.9 and 328.5 ps on the bench. The test asks for 10 % on each edge and
+329.4 ps falling, against 357.9 and 328.5 ps on the bench with A0 selected and A1 high, and the
+eight-edge bench of c156671 gives 357.8 and 328.5 ps as the worst of each kind. The test asks for 10 % on each edge and
 for the slower edge on the same side, so a lost factor of 2 or a swapped pair of edges fails it.
+
+### Data rate
+
+A data input changes a quarter period after S leaves it, so it has settled for three quarters of a
+period when S selects it again. A bit k passes when Z reaches its side of VDD/2 at some instant of
+its window kT + L to (k + 1)T + L (DR21), and the rate is the highest at which all 127 bits pass.
+L is the mean of Z's rising and falling latencies from the bit boundary to Z's VDD/2 crossing, on
+the first 16 bits of the pattern at a quarter of the rate of (8) (DR22). The search runs half and
+twice the rate of (8) first. Where the low end fails the rate is below the range, where the high end
+passes it is above, and neither is reported as a number. Otherwise it bisects geometrically until
+the two rates lie within 2 %, at most 12 runs. At ss the search starts from the tt bracket where
+that bracket lies inside the ss range, and confirms both its ends. The energy per bit is the
+driver supply's energy over the 127 bits of the search's last passing run, so it is the energy at
+the rate found (DR25). `src/swidri/prbs.py` holds the pattern, the judge, the latency and the search.
+
+### Analytic figures
+
+(5), (8) and (9) stand beside the measured figures and are compared, not gated.
+
+| figure | as computed here |
+|---|---|
+| (5) | tau N (F^(1/N) + p_inv), with N the stages from the bench input (`stages_from_bench`) and F = 300 fF over the input capacitance of `swd_inv_1` |
+| (8) | 0.5 J_D,n W_n,N / (VDD (C_mod + C_p W_n,N (1 + beta))), with W_n,N the NMOS width on Z over every slice and beta that of the final stage |
+| (9) | VDD^2 ((32/127)(C_mod + C_p sum of Wn + Wp of the data devices) + C_p sum of Wn + Wp of the mux's select devices), since Z and every data node charge on 32 of the 127 bits and one of the mux's S nodes on every bit (DR26) |
+
+(5) knows only N and F, so every driver without tapers gets the same 226 ps. The clocked slice and
+the kit's ebufn have a series stack on Z, and (8) counts the device next to Z as if it drove alone,
+which flatters them against the split-gate slice by about 2. The engine's tau, p_inv, C_p and J_D,n
+are measured at tt only, so the ss columns use them with the ss supply (`sizing:params_ss`).
+
+### Checks of the figures
+
+Each kind of figure that signoff does not simulate is set once beside a hand figure from the
+Liberty or a second simulation, tightly enough that a factor of 2 or a swapped edge fails. The
+tests are in `tests/test_study_figures.py` and run on `swd_drv_tg_cc4x1` at tt, in the work tree of
+c156671.
+
+| figure | second figure | tolerance | bench | second |
+|---|---|---|---|---|
+| energy per bit at 3 Gb/s | 300 fF and the slices' Z capacitance at 32/127, the next stages' input capacitance at 32/127, the cells' internal energy per data transition at 64/127 and the mux's S energy once a bit (`analytic.energy_hand`) | 0.7 to 1.45, which leaves out 2 and 0.5 times the bench figure | 144.8 fJ | 156.6 fJ |
+| leakage, Z floating | the cells' Liberty leakage in the same state (`analytic.leakage_hand`) | 0.75 to 1.33 | 593 pA | 593 pA |
+| one disabled `swd_slicesg_4` with Z at VDD and at 0 | its final NMOS and PMOS alone, off, as extracted with their diffusion areas | 0.75 to 1.33 | 97.6 / 333.6 pA | 97.6 / 333.6 pA |
+| off-state capacitance | the slices' Liberty Z capacitance (`analytic.offstate_capacitance_hand`) | 0.8 to 1.25 | 24.0 fF | 23.8 fF |
+| tr and tf | the slices' transition tables at their share of 300 fF and the slew of the stage before (`analytic.transition_hand`) | 15 %, and the slower edge on the same side | 201.1 / 147.3 ps | 201.1 / 147.2 ps |
+| the rate | one run at 1.1 times the rate found, which must fail a bit | | every driver and corner with a rate found | each run failed three bits or more, first the isolated bits after the long runs (13, 25 and 41 for `swd_drv_tg_cc4x1` at tt) |
+
+The disabled slice first came out at half its final NMOS, when the NMOS stood alone as a schematic
+device. The difference is the drain's diffusion, which the kit's pre-layout estimate makes larger
+than the extracted one, so the second simulation takes the extracted device lines.
+
+## Cost
+
+One driver's whole set of figures (`swd_drv_tg_cc4x1`, `swidri study-figures swd_drv_tg_cc4x1
+--jobs 1`) took 412 s and 413 CPU seconds at both corners together, in the work tree of c156671.
+Each corner is one delay run, three operating points, one capacitance run, one latency run, 8 or 9
+search runs and the check at 1.1 times the rate, and a PRBS7 run at 3 to 5 Gb/s takes about 18 s.
+That is about 7 CPU-minutes a driver at both corners, and the five drivers took 470 s and 26
+CPU-minutes side by side (`swidri study-figures --jobs 5`), against the 7 to 15 CPU-minutes a
+driver and corner that DR25 expected.
+
+## Figures
+
+Both tables are from `swidri study-figures --jobs 5` in the work tree of c156671, 300 fF on Z.
+Area is the placement boundary, and for the kit the sum of its cells' LEF SIZE. Leakage is with
+every slice disabled, and Z's source current is what that source gives into Z, so it is negative
+where Z is held at 0 and the final PMOS leaks into it. The ratios are measured over analytic.
+
+### tt (1.2 V, 25 C)
+
+| driver | area (um2) | tPHL (ps) | tPLH (ps) | tf (ps) | tr (ps) | rate (Gb/s) | energy (fJ/bit) | leakage VDD, Z at 0 / 1 (nA) | leakage Z, at 0 / 1 (nA) | C off (fF) | (5) (ps) | ratio | (8) (Gb/s) | ratio | (9) (fJ/bit) | ratio |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| `swd_drv_tg_cc4x1` | 92.53 | 328.5 | 357.8 | 147.3 | 201.1 | 5.28 | 111.2 | 1.21 / 0.55 | -0.67 / 0.05 | 24.0 | 226 | 1.58 | 4.84 | 1.09 | 133.3 | 0.83 |
+| `swd_drv_tg_inv1x3_sg4x1` | 97.98 | 345.7 | 349.8 | 151.6 | 178.1 | above 5.00 | 113.5 | 0.95 / 0.62 | -0.33 / 0.10 | 13.0 | 234 | 1.49 | 2.50 | - | 129.3 | 0.88 |
+| `swd_drv_aoi_cc4x1` | 99.79 | 337.7 | 377.3 | 147.4 | 201.2 | 4.95 | 120.3 | 1.30 / 0.63 | -0.67 / 0.05 | 24.0 | 226 | 1.67 | 4.84 | 1.02 | 139.3 | 0.86 |
+| `swd_drv_aoi_sg4x1` | 88.91 | 359.6 | 375.1 | 152.8 | 178.9 | 4.49 | 113.7 | 0.78 / 0.45 | -0.33 / 0.10 | 13.0 | 226 | 1.66 | 2.50 | 1.79 | 133.7 | 0.85 |
+| `kit_drv_mux2_ebufn8x2` | 108.86 | 345.1 | 341.2 | 118.3 | 166.8 | 5.54 | 113.1 | 0.89 / 0.38 | -0.51 / 0.23 | 38.1 | 226 | 1.53 | 5.91 | 0.94 | 136.7 | 0.83 |
+
+The rate of `swd_drv_tg_inv1x3_sg4x1` at tt is above its search range, since every bit passed at
+5.00 Gb/s, twice its (8). Its energy per bit is that of the 5.00 Gb/s run. It stands in
+`signoff/pending` as `study:rate_tg_sg`.
+
+### ss (1.08 V, 125 C)
+
+| driver | area (um2) | tPHL (ps) | tPLH (ps) | tf (ps) | tr (ps) | rate (Gb/s) | energy (fJ/bit) | leakage VDD, Z at 0 / 1 (nA) | leakage Z, at 0 / 1 (nA) | C off (fF) | (5) (ps) | ratio | (8) (Gb/s) | ratio | (9) (fJ/bit) | ratio |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| `swd_drv_tg_cc4x1` | 92.53 | 534.7 | 573.1 | 243.2 | 312.4 | 3.32 | 88.5 | 8.68 / 2.44 | -6.24 / 0.36 | 24.5 | 226 | 2.54 | 5.38 | 0.62 | 107.9 | 0.82 |
+| `swd_drv_tg_inv1x3_sg4x1` | 97.98 | 565.0 | 560.0 | 251.4 | 275.6 | 3.60 | 84.5 | 7.57 / 4.45 | -3.12 / 0.70 | 13.2 | 234 | 2.41 | 2.78 | 1.30 | 104.7 | 0.81 |
+| `swd_drv_aoi_cc4x1` | 99.79 | 550.8 | 600.3 | 243.4 | 312.5 | 3.07 | 96.6 | 8.33 / 2.09 | -6.24 / 0.36 | 24.6 | 226 | 2.66 | 5.38 | 0.57 | 112.8 | 0.86 |
+| `swd_drv_aoi_sg4x1` | 88.91 | 588.9 | 595.7 | 253.2 | 276.8 | 2.74 | 93.1 | 4.72 / 1.60 | -3.12 / 0.70 | 13.3 | 226 | 2.64 | 2.78 | 0.98 | 108.3 | 0.86 |
+| `kit_drv_mux2_ebufn8x2` | 108.86 | 554.1 | 544.3 | 193.5 | 259.0 | 3.45 | 91.5 | 5.67 / 2.04 | -3.63 / 1.69 | 38.3 | 226 | 2.45 | 6.56 | 0.53 | 110.8 | 0.83 |
+
+Only `swd_drv_tg_inv1x3_sg4x1`, the driver that `signoff/blocks.toml` judges against the locked
+350 ps, meets it at tt: 349.85 ps in signoff's own run of the bench. The other three drawn drivers
+miss it by 8 to 27 ps on their rising edges, and their stretch rows in `signoff/blocks.toml` say so
+at every landing (`study:delay_other_pairs`). The split-gate drivers carry about half the off-state
+capacitance of the clocked ones (13 against 24 fF), and the TG and split-gate driver has the highest
+rate found at ss (3.60 Gb/s). The kit's best case is the largest of the five, with the largest
+off-state capacitance (38 fF).
 
 ## Not built yet
 
-The sweep, the ranking, the benches of the other figures (tr and tf, the PRBS7 data rate, energy
-per bit, leakage, off-state capacitance), the ss corner and the analytic predictions beside them
-are not built. Each is a row of `signoff/pending`.
+The sweep, the ranking on drawn drivers and the plot of area against delay are not built. Each is
+a row of `signoff/pending`.
