@@ -46,7 +46,7 @@ LIBS := $(LIB_TT) $(LIB_SS)
 # A recipe that fails leaves no half-made target for the next make to take as done
 .DELETE_ON_ERROR:
 
-.PHONY: all venv gds lef cdl study-netlists blocks lib lib-between liberty-check verilog params efforts sizing-cases slice-benches pitch-deck \
+.PHONY: all venv gds lef cdl study-netlists blocks study-report sweep-check lib lib-between liberty-check verilog params efforts sizing-cases slice-benches pitch-deck \
     block block-check views study signoff test test-sizing clean
 
 all: gds lef cdl lib verilog params efforts block study-netlists
@@ -123,7 +123,7 @@ build/verilog/swd_drv_%.v: $(DRIVER_VIEWS) src/swidri/verilog.py | venv
 	$(SWIDRI) driver swd_drv_$* --verilog $@
 
 # Netlists of the drawn drivers and of the kit baseline's cells, for the study's benches
-KIT_BASELINE_CELLS := sg13g2_mux2_1 sg13g2_ebufn_8
+KIT_BASELINE_CELLS := sg13g2_mux2_1 sg13g2_ebufn_2 sg13g2_ebufn_4 sg13g2_ebufn_8
 STUDY_NETLISTS := $(DRIVERS:%=build/extracted/%.spice) $(KIT_BASELINE_CELLS:%=build/extracted/%.spice)
 
 study-netlists: $(STUDY_NETLISTS)
@@ -272,24 +272,44 @@ views: lef cdl lib verilog params efforts
 	cp $(PARAMS) benches/params/
 	cp $(EFFORTS) benches/efforts/
 
-# The study's figures of every driver of cells/drivers.yaml at tt and ss (doc/study.md)
-STUDY_FIGURES := build/study/figures.json
+# The study (doc/study.md): the sweep of every pair at tt, resumable point by point, the drawn boundary
+# and the ranking, every figure of the drivers of cells/drivers.yaml at tt and ss, and the plot.
+# Everything goes to build/study; make study-report copies the sweep, its drawn points and the plot
+# into doc/, where CI's sweep check reads them.
+STUDY := build/study
 STUDY_SOURCES := $(wildcard benches/study/*.sp) src/swidri/study.py src/swidri/prbs.py src/swidri/analytic.py \
-    $(DECK_SOURCES) $(PARAMS) $(EFFORTS) cells/drivers.yaml $(LIBS)
+    src/swidri/sweep.py src/swidri/driver.py $(DECK_SOURCES) $(PARAMS) $(EFFORTS) cells/drivers.yaml $(LIBS)
+STUDY_CELLS := $(STUDY_NETLISTS) $(SLICES:%=build/extracted/%.spice) $(ROW_CELLS:%=build/extracted/%.spice) \
+    $(KIT_BASELINE_CELLS:%=build/extracted/%.spice)
 
-$(STUDY_FIGURES): $(STUDY_NETLISTS) $(STUDY_SOURCES) build/extracted/swd_inv_1.spice | venv
+$(STUDY)/sweep.csv: $(STUDY_CELLS) $(STUDY_SOURCES) | venv
+	mkdir -p $(STUDY)
+	$(SWIDRI) sweep --out $@.part && mv $@.part $@
+
+$(STUDY)/sweep_drawn.csv: $(STUDY)/sweep.csv
+	$(SWIDRI) rank --rows $< --drawn $@.part && mv $@.part $@
+
+$(STUDY)/figures.json: $(STUDY_NETLISTS) $(STUDY_SOURCES) build/extracted/swd_inv_1.spice | venv
 	$(SWIDRI) study-figures --out $@
 
-study: all $(STUDY_FIGURES)
+$(STUDY)/study_area_delay.png: $(STUDY)/sweep.csv $(STUDY)/sweep_drawn.csv
+	$(SWIDRI) study-plot --rows $< --drawn $(STUDY)/sweep_drawn.csv --out $@
+
+study: all $(STUDY)/sweep_drawn.csv $(STUDY)/figures.json $(STUDY)/study_area_delay.png
 	@echo "Built the library views of: $(CELLS) $(DRIVERS)"
-	@echo "Measured the SG13G2 parameters of the sizing engine into $(PARAMS)."
-	$(SWIDRI) size --load 300f --params $(PARAMS)
-	$(SWIDRI) efforts --file $(EFFORTS) --params $(PARAMS)
-	$(SWIDRI) driver-delay
-	@echo "The figures of every driver at tt and ss are in $(STUDY_FIGURES) (doc/study.md)."
-	@echo "Not built yet: the sweep and the ranking (doc/study.md)."
-	@echo "Each missing part is a row of signoff/pending:"
+	$(SWIDRI) rank --rows $(STUDY)/sweep.csv --drawn $(STUDY)/sweep_drawn.csv
+	@echo "The figures of every driver at tt and ss are in $(STUDY)/figures.json, the plot in $(STUDY)/study_area_delay.png."
+	@echo "Open items of signoff/pending:"
 	@grep -v '^#' signoff/pending | sed '/^$$/d; s/^/  /'
+
+study-report: $(STUDY)/sweep_drawn.csv $(STUDY)/study_area_delay.png
+	cp $(STUDY)/sweep.csv doc/sweep.csv
+	cp $(STUDY)/sweep_drawn.csv doc/sweep_drawn.csv
+	cp $(STUDY)/study_area_delay.png doc/study_area_delay.png
+
+# One committed sweep point of each pair simulated again, within 2 % of its row
+sweep-check: $(STUDY_CELLS) | venv
+	$(SWIDRI) sweep-check --rows doc/sweep.csv
 
 signoff: all
 	signoff run signoff/swidri.toml
@@ -307,6 +327,7 @@ test: all
 	$(STEP) block-check $(MAKE) --no-print-directory block-check
 	$(STEP) sizing-cases $(MAKE) --no-print-directory sizing-cases
 	$(STEP) pitch-deck $(MAKE) --no-print-directory pitch-deck
+	$(STEP) sweep-check $(MAKE) --no-print-directory sweep-check
 	$(STEP) blocks $(MAKE) --no-print-directory blocks
 	$(STEP) signoff signoff run signoff/swidri.toml
 	@echo; echo "Steps of make test:"; cat build/test-steps.txt

@@ -54,13 +54,15 @@ which CI prints on every landing.
      - The equal-delay point was the slowest pair's fastest swept delay. An x4 pair met it at its
        first point, and widening one sweep could reorder the ranking.
      - high
-     - Partly done. The target is the locked row ``driver_delay`` of ``signoff/blocks.limits.toml``:
-       the larger of tPHL and tPLH at tt with 300 fF at most 350 ps, judged on the chosen driver at
-       every landing. Each sweep is to run from a width that misses the target to one that meets
-       it, and the ranking to take the least area that meets it. A sweep whose first point already
-       meets the target is flagged as unfinished, and a pair that never meets it is listed.
-     - The ``driver`` bench of ``signoff/blocks.toml``. Pending ``study:sweep`` and
-       ``study:ranking`` (unequal areas in both orders).
+     - Done. The target is the locked row ``driver_delay`` of ``signoff/blocks.limits.toml``:
+       the larger of tPHL and tPLH at tt with 300 fF at most 350 ps, judged on the winner at every
+       landing. Each family of the sweep runs from one slice up to two points past its first point
+       that meets, and the ranking takes the least area that meets on drawn drivers. A family whose
+       first point meets is flagged as unfinished (the TG and split-gate x4 family, whose pair the
+       x2 and mix families bracket), and one that never meets is listed (16 x
+       ``sg13g2_ebufn_2``).
+     - The ``driver`` bench of ``signoff/blocks.toml``; ``tests/test_sweep.py::test_each_family_runs_past_its_first_meet_and_resumes``
+       and ``test_a_family_that_never_meets_is_listed``.
    * - DR4. Acceptance items and CI limit missing
      - The plan left out the halved off-state capacitance, the rho solver without p_inv, the ranking
        test and the 20 sizing cases (A4 to A7). It also budgeted CI at 120 min against the required
@@ -74,8 +76,8 @@ which CI prints on every landing.
        (caught by logic on ``swd_slicecc_1``), ``clocked_slice_stack_node_open`` (caught by
        LVS), ``liberty_offstate_cap_halved`` (caught by ``make liberty-check``), and
        ``stack_pitch_one_grid_off`` and ``stack_enable_track_moved`` (caught by
-       ``make pitch-deck``). The 20 sizing cases run in ``make sizing-cases``. Pending
-       ``study:ranking`` and ``ci:budget``.
+       ``make pitch-deck``). The 20 sizing cases run in ``make sizing-cases``, and the ranking's
+       tests in ``tests/test_sweep.py``. Pending ``ci:budget``.
    * - DR5. Full-height Metal2 pin shorts to the power grid
      - The ihp-sg13g2 grid of OpenROAD-flow-scripts drops via stacks with Metal2 pads on the rails
        at every strap. A mux whose S pin crosses both rails shorts S to VDD or VSS under a strap,
@@ -143,23 +145,22 @@ which CI prints on every landing.
      - 48 clocked slices took 16.5 s for 32 bits at 10 Gb/s, about 65 s for 127 bits. At 1,872
        runs the sweep came to about 23 CPU-hours.
      - medium
-     - Partly done. The figures run at each drawn driver only: PRBS7, energy, leakage and
-       off-state capacitance, with the rate search geometric to 2 % (8 or 9 runs). CI's spec rows
-       rerun only the delay bench on the drawn drivers. The sweep, which will measure delay only, is
-       not built.
-     - The runs of c156671 in ``doc/study.md`` (Cost). Pending ``study:sweep`` and ``ci:budget``.
+     - Done. The sweep measures delay only, one transient a point. PRBS7, energy, leakage and
+       off-state capacitance run at each pair's ranking point only, with the rate search geometric
+       to 2 % (8 or 9 runs), and CI reruns only the delay bench on the ranking points and one
+       sweep point a pair.
+     - The runs in ``doc/study.md`` (Cost and The sweep); ``make sweep-check``. Pending ``ci:budget``.
    * - DR11. Sweep stacks signed off as cells
      - About 72 driver stacks at about 1.1 CPU-min each of DRC, LVS and logic added 80 CPU-min to
        every run, and every fault copy redrew them all.
      - medium
-     - Partly done. ``signoff/swidri.toml`` lists the library cells, and ``signoff/blocks.toml``
-       the 8-slice and mixed stacks and the one drawn driver per pair. CI runs the blocks'
+     - Done. ``signoff/swidri.toml`` lists the library cells, and ``signoff/blocks.toml`` the
+       8-slice and mixed stacks and the one ranking point per pair. CI runs the blocks'
        configuration whole, and as it has no faults of its own, no fault copy re-runs a block.
-       ``make gds`` is incremental, so a fault copy redraws only what its patch touches. The
-       sweep, whose points are netlists of extracted cells and are never signed off as cells, is
-       not built.
-     - ``make blocks`` in CI (run of fdcd409, ``doc/ci.md``). Pending ``study:sweep`` and
-       ``ci:budget``.
+       The sweep's points are netlists of extracted cells and are never signed off; the points
+       that ``swidri rank`` draws are extracted with a configuration of their own in
+       ``build/study/drawn/`` and never signed off either.
+     - ``make blocks`` in CI (``doc/ci.md``). Pending ``ci:budget``.
    * - DR12. Units of work over three hours
      - The first unit held the primitives, two cells taken to zero DRC and LVS errors, LEF, CDL,
        Verilog, CI and two faults. The study unit needed more than 100 min of flow runs on 8 cores.
@@ -275,10 +276,10 @@ which CI prints on every landing.
      - The study still said two edges per point after DR16 asked for eight, and the windows that
        set up each edge's state were not counted.
      - medium
-     - Done for the benches. The delay bench is one transient of eleven 2.5 ns windows, eight of
-       them measured, about 8 CPU seconds a driver at tt. The sweep that runs it at each point is
-       not built.
-     - ``tests/test_study.py::test_plan_measures_both_edges_in_every_state``. Pending ``study:sweep``.
+     - Done. The delay bench is one transient of eleven 2.5 ns windows, eight of them measured,
+       and the sweep runs it once a point: 119 points took 19 CPU-minutes at tt.
+     - ``tests/test_study.py::test_plan_measures_both_edges_in_every_state`` and the sweep of
+       ``doc/study.md``.
    * - DR21. Mid-bit sample under-reports the rate
      - Near the limit an isolated bit after a long run peaks short of the rail and falls back
        before mid-bit. A single-pole model with unequal edges passed every bit in its window from
@@ -421,11 +422,15 @@ which CI prints on every landing.
        per fF on the mux output, 0.07 fF of drawn wire makes the drawn driver miss the locked
        target, and the least-area point always has the least margin.
      - high
-     - Partly done. ``swidri driver`` draws any sweep point as a driver row that ``signoff
-       extract`` can extract, and the first delay runs in ``doc/study.md`` are on drawn drivers. At
-       each pair's boundary the last miss and the first meet are to be drawn and extracted, the
-       ranking made on drawn drivers, and a drawn miss moved to the next point.
-     - Pending ``study:sweep`` and ``study:ranking``.
+     - Done. ``swidri rank`` draws each pair's netlist points that meet the target, least area
+       first, extracts them with ``signoff extract`` and runs the delay bench on the drawn row,
+       until a drawn one meets; the last miss of its family is drawn too. The TG and clocked pair's
+       least-area netlist point met at 349.1 ps and missed at 351.4 ps once drawn, so its ranking
+       point is the next one (``doc/study.md``).
+     - ``tests/test_sweep.py`` (the ranking with unequal areas in both orders, equal areas, a point
+       just past the target and none that meets) and
+       ``tests/test_driver.py::test_each_driver_is_its_pairs_ranking_point`` against
+       ``doc/sweep_drawn.csv``.
    * - DR24. CI's budget did not close
      - Two runs took 84.3 and 94.5 CPU-minutes before any study work, and a clean clone of 7ce53e0
        took 96.7. The study's 15 would pass the 100 that keeps a 2-core runner inside 60 minutes.
@@ -448,10 +453,12 @@ which CI prints on every landing.
      - medium
      - Done. One driver's whole set of figures took 413 CPU seconds at both corners, and the five
        drivers 26 CPU-minutes side by side. The ss search starts from the tt bracket where it lies in
-       the ss range, and the energy per bit comes from the search's last passing run. The sweep's
-       share of ``make study`` comes with the sweep.
-     - The timed runs of c156671 in ``doc/study.md`` (Cost); ``tests/test_prbs.py::test_second_corner_starts_from_the_first_bracket``
-       and ``test_range_misses_are_not_numbers``. Pending ``study:sweep``.
+       the ss range, and the energy per bit comes from the search's last passing run. The sweep took
+       19 CPU-minutes for 119 points and the drawn boundary under 2, so ``make study`` from a fresh
+       clone stays inside 120 CPU-minutes (``doc/study.md``).
+     - The timed runs in ``doc/study.md`` (Cost, The sweep) and the fresh-clone run of ``make
+       study`` in ``doc/ci.md``; ``tests/test_prbs.py::test_second_corner_starts_from_the_first_bracket``
+       and ``test_range_misses_are_not_numbers``.
    * - DR26. (9) beside the energy per bit differs by the pattern's activity
      - OUT charges from VDD on 32 of 127 PRBS7 bits, so every pair's ratio reads about 0.3 and a
        doubled measurement at 0.6 looks no more wrong.

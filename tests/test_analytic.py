@@ -35,12 +35,12 @@ def lerp(low, high, share):
 
 @pytest.fixture(scope="module")
 def tg_cc():
-    return drivers.find("swd_drv_tg_cc4x1")
+    return drivers.make("tg_cc", [], ["swd_slicecc_4"])
 
 
 @pytest.fixture(scope="module")
 def kit():
-    return drivers.find("kit_drv_mux2_ebufn8x2")
+    return drivers.make("kit", [], ["sg13g2_ebufn_8", "sg13g2_ebufn_8"])
 
 
 def edited_library(tmp_path, old, new):
@@ -77,7 +77,7 @@ def test_select_devices_of_the_tg_mux(tg_cc):
 
 
 def test_three_taper_inverters_count_three_times():
-    with_tapers = analytic.widths(drivers.find("swd_drv_tg_inv1x3_sg4x1"))
+    with_tapers = analytic.widths(drivers.make("tg_sg", ["3 x swd_inv_1"], ["swd_slicesg_4"]))
     without = analytic.widths(drivers.make("tg_sg", [], ["swd_slicesg_4"]))
     assert with_tapers.total - without.total == near(3 * (0.64 + 1.24) * UM)
     assert with_tapers.data - without.data == near(3 * (0.64 + 1.24) * UM)
@@ -235,7 +235,7 @@ def test_transition(tg_cc):
 def test_transition_through_tapers():
     # the TG mux falls while the three swd_inv_1 rise into the slice's A, each with a third of its load
     library = syntax.read_liberty(OURS_TT)
-    tapers = drivers.find("swd_drv_tg_inv1x3_sg4x1")
+    tapers = drivers.make("tg_sg", ["3 x swd_inv_1"], ["swd_slicesg_4"])
     inverter = float(syntax.cell_group(library, "swd_inv_1", OURS_TT).find("pin", "A")[0].attributes["capacitance"])
     slice_ = float(syntax.cell_group(library, "swd_slicesg_4", OURS_TT).find("pin", "A")[0].attributes["capacitance"])
     mux = syntax.interpolate(*syntax.arc_table(library, "swd_mux2tg_1", "Y", "A0", "fall_transition", OURS_TT),

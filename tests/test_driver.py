@@ -6,7 +6,7 @@ import klayout.db as db
 import pytest
 import yaml
 
-from swidri import cases, driver
+from swidri import cases, driver, sweep
 from swidri.driver import DriverError
 from swidri.cli import main
 from swidri.kit import ROOT
@@ -21,7 +21,9 @@ def lef_width(cell):
 
 
 # The committed drivers
-DRAWN = ["swd_drv_tg_cc4x1", "swd_drv_tg_inv1x3_sg4x1", "swd_drv_aoi_cc4x1", "swd_drv_aoi_sg4x1"]
+DRAWN = [name for name, built in driver.read_drivers().items() if not built.kit]
+KIT = next(name for name, built in driver.read_drivers().items() if built.kit)
+TG_CC = driver.make("tg_cc", [], ["swd_slicecc_4"])
 
 
 def config_cells(name):
@@ -31,8 +33,7 @@ def config_cells(name):
 
 def test_committed_drivers_read():
     drivers = driver.read_drivers()
-    assert {d.pair for d in drivers.values()} == {"tg_cc", "tg_sg", "aoi_cc", "aoi_sg", "kit"}
-    assert sorted(name for name, d in drivers.items() if not d.kit) == sorted(DRAWN)
+    assert sorted(d.pair for d in drivers.values()) == sorted(["tg_cc", "tg_sg", "aoi_cc", "aoi_sg", "kit"])
 
 
 # cells/drivers.yaml is the one list: the Makefile reads it, and each drawn driver must stand in
@@ -49,9 +50,9 @@ def test_an_unlisted_driver_has_no_extraction_rule():
     run = subprocess.run(["make", "-n", "-C", str(ROOT), "--no-print-directory", "build/extracted/swd_drv_tg_cc9x9.spice"],
                          capture_output=True, text=True)
     assert run.returncode != 0 and "No rule to make target" in run.stderr
-    listed = subprocess.run(["make", "-n", "-C", str(ROOT), "--no-print-directory", "-W", "cells/swd_drv_tg_cc4x1.cdl",
-                             "build/extracted/swd_drv_tg_cc4x1.spice"], capture_output=True, text=True)
-    assert "signoff extract signoff/blocks.toml swd_drv_tg_cc4x1" in listed.stdout
+    listed = subprocess.run(["make", "-n", "-C", str(ROOT), "--no-print-directory", "-W", f"cells/{DRAWN[0]}.cdl",
+                             f"build/extracted/{DRAWN[0]}.spice"], capture_output=True, text=True)
+    assert f"signoff extract signoff/blocks.toml {DRAWN[0]}" in listed.stdout
 
 
 @pytest.mark.parametrize("name", [name for name, d in driver.read_drivers().items() if not d.kit])
@@ -88,19 +89,21 @@ def test_area_is_the_members_widths_times_the_row(name):
 
 
 def test_kit_baseline_area_is_the_sum_of_its_cells():
-    built = driver.find("kit_drv_mux2_ebufn8x2")
+    built = driver.make("kit", [], ["sg13g2_ebufn_8", "sg13g2_ebufn_8"])
     assert driver.driver_area(built) == pytest.approx(18.144 + 2 * 45.36)
     entry = driver.record(built)
     assert "best case" in entry["note"] and "no taps" in entry["note"]
 
 
-@pytest.mark.parametrize("pair", ["tg_cc", "tg_sg", "aoi_cc", "aoi_sg"])
-def test_each_drawn_driver_is_the_engines(pair):
-    engine = cases.engine()
-    sized = driver.size(pair, 4, 300e-15, engine, LIBERTY_TT, driver.delay_target())
-    built = sized.driver()
-    assert built == driver.find(built.name)
-    assert sized.predicted <= driver.delay_target()
+# Each driver of cells/drivers.yaml is its pair's ranking point: the least area among the drawn sweep
+# points that meet the target, and for the kit among its netlist points
+@pytest.mark.parametrize("pair", ["tg_cc", "tg_sg", "aoi_cc", "aoi_sg", "kit"])
+def test_each_driver_is_its_pairs_ranking_point(pair):
+    rows = sweep.read_rows(sweep.DRAWN_ROWS if pair != "kit" else sweep.ROWS)
+    ranked = sweep.rank([row for row in rows.values() if row["pair"] == pair], driver.delay_target() * 1e12)
+    chosen = [name for name, built in driver.read_drivers().items() if built.pair == pair]
+    assert ranked["pairs"], f"no drawn point of {pair} meets the target"
+    assert chosen == [ranked["pairs"][pair]["name"]]
 
 
 def test_engine_with_a_target_takes_the_least_area():
@@ -170,11 +173,13 @@ def test_drivers_that_differ_only_in_their_tapers_differ_in_name():
 
 def test_a_name_held_by_a_committed_driver_of_other_stages_is_refused(tmp_path):
     built = driver.make("tg_sg", [], ["swd_slicesg_4"])
-    (tmp_path / f"{built.name}.cdl").write_text(driver.cdl_text(driver.find("swd_drv_tg_inv1x3_sg4x1")))
+    (tmp_path / f"{built.name}.cdl").write_text(driver.cdl_text(driver.make("tg_sg", ["3 x swd_inv_1"],
+                                                                             ["swd_slicesg_4"])))
     with pytest.raises(DriverError, match="a driver of other stages"):
         driver.check_name_is_free(built, tmp_path)
-    driver.check_name_is_free(driver.find("swd_drv_tg_inv1x3_sg4x1"), tmp_path.parent)
-    driver.check_name_is_free(driver.find("swd_drv_tg_inv1x3_sg4x1"))
+    driver.check_name_is_free(driver.make("tg_sg", ["3 x swd_inv_1"], ["swd_slicesg_4"]), tmp_path.parent)
+    for name in DRAWN:
+        driver.check_name_is_free(driver.find(name))
 
 
 def test_a_duplicate_name_in_the_file_fails(tmp_path):
@@ -238,10 +243,15 @@ def test_cell_sense_refuses_what_it_cannot_judge():
 
 
 # Views
-def test_cdl_is_the_committed_one_and_follows_the_row():
-    built = driver.find("swd_drv_tg_inv1x3_sg4x1")
+@pytest.mark.parametrize("name", DRAWN)
+def test_cdl_is_the_committed_one(name):
+    built = driver.find(name)
+    assert driver.cdl_text(built) == (ROOT / "cells" / f"{built.name}.cdl").read_text()
+
+
+def test_cdl_follows_the_row():
+    built = driver.make("tg_sg", ["3 x swd_inv_1"], ["swd_slicesg_4"])
     text = driver.cdl_text(built)
-    assert text == (ROOT / "cells" / f"{built.name}.cdl").read_text()
     cells = [line.split()[-1] for line in text.splitlines() if line.startswith("X")]
     assert cells == driver.members(built)
     assert "X3 mux_out data VDD VSS swd_inv_1" in text
@@ -251,7 +261,7 @@ def test_cdl_is_the_committed_one_and_follows_the_row():
 
 def test_cdl_of_a_missing_schematic_fails(tmp_path):
     with pytest.raises(DriverError, match="missing"):
-        driver.cdl_text(driver.find("swd_drv_tg_cc4x1"), folder=tmp_path)
+        driver.cdl_text(TG_CC, folder=tmp_path)
 
 
 def test_verilog_function_carries_the_sense():
@@ -260,21 +270,22 @@ def test_verilog_function_carries_the_sense():
     assert inverting["three_state"]["Z"] == "!(EN0 | EN1)"
     following = driver.catalogue_entry(driver.make("tg_cc", ["swd_inv_4"], ["swd_slicecc_4"]))
     assert following["function"]["Z"] == "(A0 & !S) | (A1 & S)"
-    kit = driver.catalogue_entry(driver.find("kit_drv_mux2_ebufn8x2"))
+    kit = driver.catalogue_entry(driver.make("kit", [], ["sg13g2_ebufn_8", "sg13g2_ebufn_8"]))
     assert kit["three_state"]["Z"] == "!(!TE_B0 | !TE_B1)"
 
 
 def test_kit_baseline_netlist_joins_the_extracted_kit_cells(tmp_path):
     for cell, ports in (("sg13g2_mux2_1", "X A0 A1 S VDD VSS"), ("sg13g2_ebufn_8", "Z A TE_B VDD VSS")):
         (tmp_path / f"{cell}.spice").write_text(f".subckt {cell} {ports}\n.ends\n")
-    text, files = driver.netlist(driver.find("kit_drv_mux2_ebufn8x2"), tmp_path)
+    kit = driver.make("kit", [], ["sg13g2_ebufn_8", "sg13g2_ebufn_8"])
+    text, files = driver.netlist(kit, tmp_path)
     assert sorted(files) == ["sg13g2_ebufn_8.spice", "sg13g2_mux2_1.spice"]
     assert ".subckt kit_drv_mux2_ebufn8x2 A0 A1 S TE_B0 TE_B1 Z VDD VSS" in text
     assert "X0 data A0 A1 S VDD VSS sg13g2_mux2_1" in text
     assert "XS0 Z data TE_B0 VDD VSS sg13g2_ebufn_8" in text
     assert "XS1 Z data TE_B1 VDD VSS sg13g2_ebufn_8" in text
     with pytest.raises(Exception, match="missing"):
-        driver.netlist(driver.find("kit_drv_mux2_ebufn8x2"), tmp_path / "none")
+        driver.netlist(kit, tmp_path / "none")
 
 
 def test_drawn_driver_has_only_its_own_pins(tmp_path):
@@ -296,7 +307,7 @@ def test_drawn_driver_has_only_its_own_pins(tmp_path):
 
 
 def test_area_of_a_missing_or_garbled_lef_fails(tmp_path):
-    built = driver.find("swd_drv_tg_cc4x1")
+    built = TG_CC
     with pytest.raises(DriverError, match="missing"):
         driver.driver_area(built, lef_folder=tmp_path)
     (tmp_path / f"{built.name}.lef").write_text("MACRO swd_drv_tg_cc4x1\nEND swd_drv_tg_cc4x1\n")
@@ -324,7 +335,7 @@ def test_a_failure_after_drawing_removes_every_view(tmp_path, monkeypatch):
 
     monkeypatch.setattr(driver, "draw_many", drawn)
     monkeypatch.setattr(driver, "write_lef", broken)
-    built = driver.find("swd_drv_tg_cc4x1")
+    built = TG_CC
     views = {view: tmp_path / f"{built.name}.{view}" for view in ("gds", "cdl", "verilog", "lef", "record")}
     with pytest.raises(DriverError, match="LEF writer failed"):
         driver.write_views(built, views["gds"], views["cdl"], views["verilog"], views["lef"], views["record"])

@@ -11,6 +11,7 @@ from swidri.study import DelayError
 from swidri import spice
 
 INVERTER_PORTS = ["A", "Y", "VDD", "VSS"]
+DRAWN = [name for name, built in drivers.read_drivers().items() if not built.kit]
 INVERTER = ".subckt swd_inv_1 A Y VDD VSS\n.ends swd_inv_1\n"
 
 
@@ -164,7 +165,7 @@ def test_missing_netlists_fail(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt swd_drv_aoi_cc4x1 A0 A1 S Z VDD VSS\n.ends\n")
     with pytest.raises(DelayError, match="gives swd_drv_aoi_cc4x1 the ports"):
-        study.prepare(drivers.find("swd_drv_aoi_cc4x1"), extracted=tmp_path, netlist=netlist)
+        study.prepare(drivers.make("aoi_cc", [], ["swd_slicecc_4"]), extracted=tmp_path, netlist=netlist)
 
 
 # Supply energy: a square current pulse of known charge
@@ -194,7 +195,7 @@ def test_unknown_driver_is_refused(capsys):
 
 
 def test_unknown_corner_is_refused(capsys):
-    assert main(["driver-delay", "swd_drv_tg_cc4x1", "--corner", "nokit"]) == 1
+    assert main(["driver-delay", DRAWN[0], "--corner", "nokit"]) == 1
     assert "nokit" in capsys.readouterr().err
 
 
@@ -204,30 +205,32 @@ def test_a_drawn_driver_without_its_lef_is_refused(tmp_path):
         study.bench_area(built, [tmp_path])
 
 
-# The same driver by name and by its stages, one run each of about 3 s
+# The same driver by name and by its stages, one run each of about 8 s
 def test_a_driver_by_its_stages_is_the_driver_by_name(capsys):
-    assert main(["driver-delay", "swd_drv_tg_inv1x3_sg4x1", "--jobs", "1"]) == 0
+    built = drivers.find(DRAWN[0])
+    assert main(["driver-delay", built.name, "--jobs", "1"]) == 0
     by_name = capsys.readouterr().out
-    assert main(["driver-delay", "--pair", "tg_sg", "--taper", "3 x swd_inv_1", "--slice", "swd_slicesg_4",
-                 "--load", "300f", "--corner", "tt", "--jobs", "1"]) == 0
+    stages = [f"--taper={stage.count} x {stage.cell}" for stage in built.tapers] + [f"--slice={cell}"
+                                                                                    for cell in built.slices]
+    assert main(["driver-delay", "--pair", built.pair, *stages, "--load", "300f", "--corner", "tt", "--jobs", "1"]) == 0
     by_stages = capsys.readouterr().out
     assert by_stages == by_name
     row = by_name.splitlines()[1].split()
-    assert row[0] == "swd_drv_tg_inv1x3_sg4x1" and float(row[-6]) == pytest.approx(97.98, abs=0.01)
+    assert row[0] == built.name and float(row[-6]) == pytest.approx(drivers.driver_area(built), abs=0.01)
 
 
 # One run of the kit baseline, about 3 s
 def test_kit_baseline_runs(tmp_path):
-    kit = drivers.find("kit_drv_mux2_ebufn8x2")
+    kit = drivers.make("kit", [], ["sg13g2_ebufn_8", "sg13g2_ebufn_8"])
     delays = study.driver_delay(kit, runs=tmp_path)
     assert set(delays) == {"tphl", "tplh", "tr", "tf"}
     for key in ("tphl", "tplh"):
         assert 150e-12 < delays[key] < 700e-12
 
 
-# A second figure for the bench: the tt Liberty's tables along the path of swd_drv_tg_cc4x1, each
-# stage read at the next one's pin capacitance with the slew of the stage before. The driver's own
-# wiring is not in it, so the bench may be a little slower; a factor of 2 or swapped edges is not.
+# A second figure for the bench: the tt Liberty's tables along the path of the TG mux straight into one
+# x4 clocked slice, each stage read at the next one's pin capacitance with the slew of the stage
+# before, beside the bench on the same cells joined by ideal wires; a factor of 2 or swapped edges fails.
 LIBERTY_TT = drivers.ROOT / "lib" / "typ_1p20V_25C" / "swidri_typ_1p20V_25C.lib"
 
 
@@ -250,15 +253,15 @@ def liberty_path(stages, load_pf, first_slew_ns):
 
 
 def test_bench_beside_the_liberty_of_its_cells(tmp_path):
-    built = drivers.find("swd_drv_tg_cc4x1")
-    assert drivers.record(built)["bench_sense"] == "non-inverting"
-    delays = study.driver_delay(built, runs=tmp_path)
+    built = drivers.make("tg_cc", [], ["swd_slicecc_4"])
+    assert drivers.record(built, area=0.0)["bench_sense"] == "non-inverting"
+    delays = study.driver_delay(built, runs=tmp_path, drawn=False)
     # the bench input rising makes Z rise: swd_inv_1 falls, the mux rises, the slice follows
     rising = liberty_path([("swd_inv_1", "A", "Y", "fall"), ("swd_mux2tg_1", "A0", "Y", "rise"),
                            ("swd_slicecc_4", "A", "Z", "rise")], 0.3, 0.05) * 1e-9
     falling = liberty_path([("swd_inv_1", "A", "Y", "rise"), ("swd_mux2tg_1", "A0", "Y", "fall"),
                             ("swd_slicecc_4", "A", "Z", "fall")], 0.3, 0.05) * 1e-9
-    print(f"\nswd_drv_tg_cc4x1: bench tPLH {delays['tplh'] * 1e12:.1f} ps, tPHL {delays['tphl'] * 1e12:.1f} ps; "
+    print(f"\n{built.name}: bench tPLH {delays['tplh'] * 1e12:.1f} ps, tPHL {delays['tphl'] * 1e12:.1f} ps; "
           f"Liberty {rising * 1e12:.1f} and {falling * 1e12:.1f} ps")
     assert delays["tplh"] == pytest.approx(rising, rel=0.10)
     assert delays["tphl"] == pytest.approx(falling, rel=0.10)

@@ -9,13 +9,15 @@ import pytest
 from swidri import analytic, params, runner, spice, study
 from swidri import driver as drivers
 
-DRIVER = "swd_drv_tg_cc4x1"
+# The TG mux straight into one x4 clocked slice, as its cells joined by ideal wires
+BUILT = drivers.make("tg_cc", [], ["swd_slicecc_4"])
+DRIVER = BUILT.name
 
 
 @pytest.fixture(scope="module")
 def setting(tmp_path_factory):
     condition = spice.corner("tt")
-    bench = study.prepare(drivers.find(DRIVER))
+    bench = study.prepare(BUILT, drawn=False)
     setup = params.setup_text(condition, params.unit_inverter())
     folders = runner.WorkerFolders(tmp_path_factory.mktemp("figures"), 1)
     return condition, bench, setup, folders
@@ -156,9 +158,8 @@ def test_disabled_slice_beside_its_final_devices(tmp_path):
 
 # tr and tf against the slices' transition tables at 300 fF
 def test_output_edges_beside_the_liberty(tmp_path):
-    built = drivers.find(DRIVER)
-    delays = study.driver_delay(built, runs=tmp_path)
-    hand = analytic.transition_hand(built, "tt")
+    delays = study.driver_delay(BUILT, runs=tmp_path, drawn=False)
+    hand = analytic.transition_hand(BUILT, "tt")
     print(f"\n{DRIVER}: tr {delays['tr'] * 1e12:.1f} / tf {delays['tf'] * 1e12:.1f} ps simulated, "
           f"{hand.rise * 1e12:.1f} / {hand.fall * 1e12:.1f} ps from the Liberty")
     assert delays["tr"] == pytest.approx(hand.rise, rel=0.15)

@@ -12,7 +12,7 @@ from pathlib import Path
 from . import cases, efforts, sizing, spice
 from .kit import ROOT, KitError, load_catalogue, load_yaml
 from .layout import cell_params, draw_many
-from .lef import LefError, cell_area, write_lef
+from .lef import LefError, cell_area, cell_size, write_lef
 from .liberty import syntax
 from .runner import kit as kit_folder
 from .verilog import module
@@ -449,11 +449,12 @@ def write_views(driver, gds=None, cdl=None, verilog=None, lef=None, record_out=N
 
 
 # Netlist for the benches
-def netlist(driver, extracted):
-    """A subcircuit of the driver for a bench: the drawn driver as signoff extract writes it, or the
-    baseline's kit cells, each as signoff extract writes it, joined by ideal wires. Returns (text,
+def netlist(driver, extracted, drawn=True):
+    """A subcircuit of the driver for a bench: the drawn driver as signoff extract writes it, or its
+    cells, each as signoff extract writes it, joined by ideal wires. The kit baseline is always the
+    latter, and so is a sweep point (drawn=False), which lacks the row's own wiring. Returns (text,
     {file: text}) with the files it includes."""
-    if not driver.kit:
+    if drawn and not driver.kit:
         ports, text = spice.read_extracted(driver.name, extracted)
         if ports != driver.ports:
             raise DriverError(f"{driver.name} extracted with ports {' '.join(ports)}, not {' '.join(driver.ports)}")
@@ -464,18 +465,40 @@ def netlist(driver, extracted):
         ports[cell], files[f"{cell}.spice"] = spice.read_extracted(cell, extracted)
     rails = {"VDD": "VDD", "VSS": "VSS"}
     nets = stage_nets(driver)
-    lines = [f"* {driver.name}: kit cells as signoff extract writes them, joined by ideal wires",
+    output = "X" if driver.kit else "Y"
+    enable = ENABLE[driver.kit][0]
+    lines = [f"* {driver.name}: {'kit ' if driver.kit else ''}cells as signoff extract writes them, joined by "
+             f"ideal wires",
              *[f".include {cell}.spice" for cell in dict.fromkeys(cells)],
              f".subckt {driver.name} {' '.join(driver.ports)}",
-             spice.instance("X0", driver.mux, ports[driver.mux], dict(rails, A0="A0", A1="A1", S="S", X=nets[0]))]
+             spice.instance("X0", driver.mux, ports[driver.mux], dict(rails, A0="A0", A1="A1", S="S",
+                                                                      **{output: nets[0]}))]
     for index, stage in enumerate(driver.tapers):
         for copy in range(stage.count):
             lines.append(spice.instance(f"X{index + 1}_{copy + 1}", stage.cell, ports[stage.cell],
-                                  dict(rails, A=nets[index], Y=nets[index + 1])))
-    for number, (enable, cell) in enumerate(zip(driver.enables, driver.slices)):
-        lines.append(spice.instance(f"XS{number}", cell, ports[cell], dict(rails, A=nets[-1], TE_B=enable, Z="Z")))
+                                        dict(rails, A=nets[index], Y=nets[index + 1])))
+    for number, (pin, cell) in enumerate(zip(driver.enables, driver.slices)):
+        lines.append(spice.instance(f"XS{number}", cell, ports[cell], dict(rails, A=nets[-1], Z="Z",
+                                                                           **{enable: pin})))
     lines.append(".ends")
     return "\n".join(lines) + "\n", files
+
+
+def members_area(driver, lef_folder=ROOT / "lef"):
+    """The placement boundary a drawn row of the driver's members would have, in um2: their LEF widths
+    over the row height, which is what layout/driver.rb draws."""
+    if driver.kit:
+        return driver_area(driver)
+    widths, height = 0.0, None
+    for cell in members(driver):
+        try:
+            width, tall = cell_size(cell, lef_folder)
+        except LefError as error:
+            raise DriverError(str(error)) from None
+        if height is not None and abs(tall - height) > 1e-9:
+            raise DriverError(f"{cell} is {tall} um tall, not the row's {height} um")
+        widths, height = widths + width, tall
+    return widths * height
 
 
 # Sizing by the engine
@@ -516,47 +539,92 @@ def slice_input(cell, liberty):
     return float(pins[0].attributes["capacitance"]) * 1e-12
 
 
+@dataclass
+class EnginePath:
+    """The engine's bench inverter, mux, tapers and slices of a pair, ready to size and predict."""
+    pair: str
+    engine: object
+    bench: object
+    front: object
+    mux_gate: object
+    c_mux: float
+    slice_gate: object
+    inverter: object
+
+    def tapers(self, taper_count, c_slices):
+        """Taper stages sized by equal effort from the mux into c_slices, each built of the taper set."""
+        if not taper_count:
+            return []
+        into = sizing.size_gate_path([self.mux_gate] + [self.inverter] * taper_count, self.c_mux, c_slices,
+                                     self.engine.process.tau)
+        return [cases.taper(c / self.engine.c_unit, self.engine) for c in into.c_in[1:]]
+
+    def predict(self, stages, slice_cell, count, exact, c_slices, load):
+        slices = cases.Stage("slices", slice_cell, count, exact, self.slice_gate, c_slices)
+        return cases.finish({"load": load}, [self.bench, self.front, *stages, slices], self.engine).predicted
+
+
+def engine_path(pair, engine_data):
+    """The x1 slice's fitted g and p stand for every size, since x2 and x4 scale the predriver with the
+    final stage; C_in is each size's own, from the Liberty."""
+    if pair not in PAIRS or pair == "kit":
+        raise DriverError(f"the engine sizes our pairs only, not {pair!r}")
+    mux, family, _ = PAIRS[pair]
+    process = engine_data.process
+    mux_gate, c_mux = engine_data.inputs[(mux, "A0")]
+    slice_gate, _ = engine_data.inputs[(family.format(1), "A")]
+    bench = cases.Stage("bench", "swd_inv_1", 1, 1.0, cases.inverter_gate(process, "swd_inv_1"), engine_data.c_unit)
+    front = cases.Stage("mux", mux, 1, 1.0, mux_gate, c_mux, "A0")
+    return EnginePath(pair, engine_data, bench, front, mux_gate, c_mux, slice_gate,
+                      cases.inverter_gate(process, "taper"))
+
+
+def tapers_for(pair, slices, load, engine_data, liberty, max_tapers=cases.MAX_TAPERS):
+    """The engine's taper stages in front of the given slices, as "COUNT x CELL", and the prediction: every
+    taper count is sized into the slices' input capacitance and the fastest as built is kept."""
+    path = engine_path(pair, engine_data)
+    for cell in slices:
+        slice_size(pair, cell)
+    c_slices = sum(slice_input(cell, liberty) for cell in slices)
+    options = []
+    for taper_count in range(max_tapers + 1):
+        stages = path.tapers(taper_count, c_slices)
+        predicted = path.predict(stages, slices[0], len(slices), float(len(slices)), c_slices, load)
+        options.append((round(predicted * 1e15), taper_count, [f"{stage.count} x {stage.cell}" for stage in stages],
+                        predicted))
+    _, _, tapers, predicted = min(options)
+    return tapers, predicted
+
+
 def size(pair, slice_cell_size, load, engine_data, liberty, target=None, max_tapers=cases.MAX_TAPERS):
     """The engine's driver of a pair into load with slices of one size.
 
     For each taper count the equal-effort path gives the slice count, and the tapers are sized again
     into the slices as rounded. Without a target the fastest of these predictions as built is kept.
     With one, every slice count up to the rounded one is tried as well, and the least area predicted
-    within the target is kept, or the fastest as above where none is.
-
-    The x1 slice's fitted g and p stand for every size, since x2 and x4 scale the predriver with the
-    final stage; C_in is each size's own, from the Liberty."""
-    if pair not in PAIRS or pair == "kit":
-        raise DriverError(f"the engine sizes our pairs only, not {pair!r}")
+    within the target is kept, or the fastest as above where none is."""
+    path = engine_path(pair, engine_data)
     mux, family, sizes = PAIRS[pair]
     if slice_cell_size not in sizes:
         raise DriverError(f"no slice of size {slice_cell_size} in {pair}")
     process = engine_data.process
-    mux_gate, c_mux = engine_data.inputs[(mux, "A0")]
-    slice_gate, _ = engine_data.inputs[(family.format(1), "A")]
     slice_cell = family.format(slice_cell_size)
     c_slice = slice_input(slice_cell, liberty)
-    inverter = cases.inverter_gate(process, "taper")
-    bench = cases.Stage("bench", "swd_inv_1", 1, 1.0, cases.inverter_gate(process, "swd_inv_1"), engine_data.c_unit)
-    front = cases.Stage("mux", mux, 1, 1.0, mux_gate, c_mux, "A0")
     try:
         areas = {cell: cell_area(cell) for cell in (mux, slice_cell, *cases.TAPER_CELLS)}
     except LefError as error:
         raise DriverError(str(error)) from None
 
     def build(taper_count, count, exact):
-        stages = []
-        if taper_count:
-            into = sizing.size_gate_path([mux_gate] + [inverter] * taper_count, c_mux, count * c_slice, process.tau)
-            stages = [cases.taper(c / engine_data.c_unit, engine_data) for c in into.c_in[1:]]
-        slices = cases.Stage("slices", slice_cell, count, exact, slice_gate, count * c_slice)
-        plan = cases.finish({"load": load}, [bench, front, *stages, slices], engine_data)
+        stages = path.tapers(taper_count, count * c_slice)
+        predicted = path.predict(stages, slice_cell, count, exact, count * c_slice, load)
         area = areas[mux] + count * areas[slice_cell] + sum(areas[s.cell] * s.count for s in stages)
-        return Sized(pair, slice_cell_size, [(s.cell, s.count) for s in stages], count, plan.predicted, exact, area)
+        return Sized(pair, slice_cell_size, [(s.cell, s.count) for s in stages], count, predicted, exact, area)
 
     sized_counts, candidates = [], []
     for taper_count in range(max_tapers + 1):
-        sized = sizing.size_gate_path([mux_gate] + [inverter] * taper_count + [slice_gate], c_mux, load, process.tau)
+        sized = sizing.size_gate_path([path.mux_gate] + [path.inverter] * taper_count + [path.slice_gate], path.c_mux,
+                                      load, process.tau)
         exact = sized.c_in[-1] / c_slice
         count = max(1, math.floor(exact + 0.5))
         sized_counts.append(build(taper_count, count, exact))

@@ -17,15 +17,21 @@ class LefError(Exception):
     pass
 
 
-def cell_area(cell, lef_folder=BUILT):
-    """A cell's area in um2 from the SIZE of its LEF, lef_folder/cell.lef."""
+def cell_size(cell, lef_folder=BUILT):
+    """A cell's width and height in um from the SIZE of its LEF, lef_folder/cell.lef."""
     path = Path(lef_folder) / f"{cell}.lef"
     if not path.is_file():
         raise LefError(f"{path} is missing; the area is taken from the LEF")
     match = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", path.read_text(), re.M)
     if not match:
         raise LefError(f"{path} has no SIZE")
-    return float(match[1]) * float(match[2])
+    return float(match[1]), float(match[2])
+
+
+def cell_area(cell, lef_folder=BUILT):
+    """A cell's area in um2 from the SIZE of its LEF."""
+    width, height = cell_size(cell, lef_folder)
+    return width * height
 
 
 def _um(value, dbu):

@@ -98,8 +98,9 @@ def bench_text(entry, driver_text, inverter_ports, sources, enabled=True, output
     enables = {pin: pin.lower() for pin in entry["enable_pins"]}
     nets = dict(VDD="vdd", VSS="0", A0="a0", A1="a1", S="s", Z="z", **enables)
 
+    include = f".include {BENCH_INVERTER}.spice"
     lines = [f"* Written by swidri.study for one run: {entry['name']}, {entry['bench_sense']} from the bench",
-             f".include {BENCH_INVERTER}.spice",
+             *([] if include in driver_text else [include]),
              driver_text.rstrip(),
              f".param cload={load:.6g}",
              "",
@@ -133,12 +134,13 @@ class Bench:
     files: dict       # netlists the bench includes
 
 
-def prepare(driver, extracted=EXTRACTED, lef_folders=LEF_FOLDERS, netlist=None):
-    """A driver's record and netlists, from build/extracted or from the netlist signoff gives."""
+def prepare(driver, extracted=EXTRACTED, lef_folders=LEF_FOLDERS, netlist=None, drawn=True):
+    """A driver's record and netlists, from build/extracted or from the netlist signoff gives. A driver
+    not drawn (a sweep point) is its cells joined by ideal wires, with the area its row would have."""
     try:
         inverter_ports, inverter_text = spice.read_extracted(BENCH_INVERTER, extracted)
         if netlist is None:
-            driver_text, included = drivers.netlist(driver, extracted)
+            driver_text, included = drivers.netlist(driver, extracted, drawn)
         else:
             ports, text = spice.read_subckt(netlist, driver.name)
             if ports != driver.ports:
@@ -146,9 +148,14 @@ def prepare(driver, extracted=EXTRACTED, lef_folders=LEF_FOLDERS, netlist=None):
             driver_text, included = f".include {driver.name}.spice\n", {f"{driver.name}.spice": text}
     except (spice.SpiceError, drivers.DriverError) as error:
         raise DelayError(f"{driver.name}: {error}") from None
-    if f"{BENCH_INVERTER}.spice" in included:
+    # A sweep point's tapers may be swd_inv_1 themselves, from the same extracted netlist
+    if included.get(f"{BENCH_INVERTER}.spice", inverter_text) != inverter_text:
         raise DelayError(f"{driver.name}: its netlist brings a {BENCH_INVERTER}.spice of its own")
-    entry = drivers.record(driver, area=bench_area(driver, lef_folders))
+    try:
+        area = bench_area(driver, lef_folders) if drawn else drivers.members_area(driver)
+    except drivers.DriverError as error:
+        raise DelayError(f"{driver.name}: {error}") from None
+    entry = drivers.record(driver, area=area)
     entry["ports"] = driver.ports
     return Bench(driver, entry, driver_text, inverter_ports, {f"{BENCH_INVERTER}.spice": inverter_text, **included})
 
@@ -277,10 +284,10 @@ def measure(files, folders, deck, names):
         raise DelayError(str(error)) from None
 
 
-def driver_delay(driver, corner_name="tt", extracted=EXTRACTED, runs=RUNS, folders=None, load=LOAD):
-    """The delay figures of one driver, the worst over the eight edges."""
+def driver_delay(driver, corner_name="tt", extracted=EXTRACTED, runs=RUNS, folders=None, load=LOAD, drawn=True):
+    """The delay figures of one driver, the worst over the eight edges; drawn=False runs its cells."""
     condition = spice.corner(corner_name)
-    bench = prepare(driver, extracted)
+    bench = prepare(driver, extracted, drawn=drawn)
     plan, files = delay_files(bench, params.setup_text(condition, params.unit_inverter()), load)
     folders = folders or runner.WorkerFolders(runs, 1)
     try:

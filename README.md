@@ -15,8 +15,8 @@ written apart from the layouts. LEF, Liberty and Verilog views are written by ou
 
 | command | what it does |
 |---|---|
-| `make study` | the main job: builds the library views, measures every figure of the drivers at tt and ss (`build/study/figures.json`) and reports the study |
-| `make test` | pytest, `make lib-between`, `make liberty-check`, `make block-check`, `make sizing-cases`, `make pitch-deck`, `make blocks` (`signoff run signoff/blocks.toml`), then `signoff run signoff/swidri.toml` |
+| `make study` | the main job: builds the library views, sweeps every pair, draws each pair's boundary, ranks the drawn drivers, measures every figure of the drivers at tt and ss and plots area against delay, all in `build/study/`, and prints the ranking |
+| `make test` | pytest, `make lib-between`, `make liberty-check`, `make block-check`, `make sizing-cases`, `make pitch-deck`, `make sweep-check`, `make blocks` (`signoff run signoff/blocks.toml`), then `signoff run signoff/swidri.toml` |
 
 Both commands set up what they need on a fresh machine (`make venv` makes `.venv` from
 `pyproject.toml`), so nothing else has to be run first. `make lib` characterises the row cells and
@@ -243,15 +243,19 @@ least-area driver of x4 slices within the locked delay target, and `--pair` with
 `--slice` describes any other driver. A driver's name holds every stage, so
 `swd_drv_tg_inv1x3_sg4x1` is the TG mux, three `swd_inv_1` and one x4 split-gate slice.
 `cells/drivers.yaml` is the one list of drivers, which the Makefile reads. Its four `swd_drv_*`
-cells are the engine's drivers of each pair. `kit_drv_mux2_ebufn8x2`, the kit baseline, is a
+cells are the pairs' ranking points. `kit_drv_mux2_ebufn8x2`, the kit baseline, is a
 netlist of extracted kit cells only. `swidri driver-delay` runs the study's delay bench on any
 driver, by name or by its stages, at a given corner and load, and prints its area beside the
 delays. `swidri study-figures` measures every figure of the study on each driver at tt and ss: the
 worst of eight edges, tr and tf, the PRBS7 data rate and the energy per bit, leakage and off-state
 capacitance, with the analytic (5), (8) and (9) beside. In `signoff/blocks.toml` the bench named
 `driver` runs the delay bench on the driver that `[vars] top` names, for the locked delay row, and
-the other pairs' drivers have stretch rows. `doc/study.md` describes the generator, the benches and
-the figures.
+the other pairs' drivers have stretch rows. `swidri sweep` runs each pair's slice counts and sizes
+on netlists of extracted cells (`--scheduler ADDRESS` puts the points on a Dask distributed
+cluster), and `swidri rank` draws each pair's boundary and ranks the drawn drivers. The least
+area within 350 ps is the TG mux with the split-gate slice. `make sweep-check` simulates one
+committed sweep point of each pair again. `doc/study.md` describes the generator, the benches, the
+sweep, the ranking and the figures.
 
 ## Code
 
@@ -271,7 +275,7 @@ instance lines and its input ramps from one module, `spice.py`.
 | `params.py`, `efforts.py` | the sizing engine's SG13G2 parameters and the cells' logical efforts, measured in ngspice |
 | `sizing.py`, `cases.py` | the sizing engine, and its 20 sizing cases simulated again |
 | `block.py` | the routed block's worst path through our cells, OpenSTA against ngspice |
-| `driver.py`, `study.py`, `prbs.py`, `analytic.py` | the driver generator and its records; the study's benches; PRBS7 with its judge and rate search; the analytic (5), (8) and (9) and the Liberty's hand figures |
+| `driver.py`, `study.py`, `prbs.py`, `analytic.py`, `sweep.py` | the driver generator and its records; the study's benches; PRBS7 with its judge and rate search; the analytic (5), (8) and (9) and the Liberty's hand figures; the sweep, the drawn boundary, the ranking and the plot |
 | `pending.py` | reads `signoff/pending` for our own checks |
 | `cli.py` | the `swidri` command |
 
