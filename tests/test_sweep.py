@@ -158,3 +158,17 @@ def test_dask_cluster_gives_the_rows_of_the_local_pool(tmp_path):
         finally:
             pool.close()
     assert sorted(remote, key=lambda row: row["name"]) == sorted(local, key=lambda row: row["name"])
+
+
+def test_points_that_finished_are_kept_when_another_fails(tmp_path):
+    path = tmp_path / "sweep.csv"
+
+    def breaks_on_mixes(spec):
+        if spec["family"] == "mix":
+            raise RuntimeError("ngspice failed")
+        return made_up(spec)
+
+    with pytest.raises(SweepError, match="ngspice failed"):
+        sweep.run(["kit"], path, target_ps=330.0, parallel=2, function=breaks_on_mixes)
+    kept = sweep.read_rows(path)
+    assert {row["family"] for row in kept.values()} == {"x2", "x4", "x8"}

@@ -332,7 +332,8 @@ def run_rank(args):
     if not rows:
         raise sweep.SweepError(f"{args.rows} holds no sweep point; run swidri sweep first")
     pairs = sorted({row["pair"] for row in rows.values()})
-    drawn, chosen = {}, {}
+    # points drawn by an earlier run are read back, not drawn again
+    drawn, chosen = sweep.read_rows(args.drawn), {}
     for pair in pairs:
         if pair == "kit":
             # the kit baseline is a netlist of kit cells and is never drawn

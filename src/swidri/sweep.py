@@ -130,13 +130,16 @@ def executor(parallel=None, scheduler=None):
     return DaskPool(scheduler) if scheduler else LocalPool(parallel or runner.workers())
 
 
-def run_points(specs, function, pool, progress=None):
-    """Rows of every spec, as each ends; the failures are raised together after all have ended."""
+def run_points(specs, function, pool, progress=None, finished=None):
+    """Rows of every spec, each handed to finished as it ends; the failures are raised together after
+    all have ended."""
     rows, errors = [], []
     for done, (spec, future) in enumerate(pool.run(function, specs), 1):
         try:
             rows.append(future.result())
             error = None
+            if finished:
+                finished(rows[-1])
         except Exception as failure:
             error = failure
             errors.append(f"{spec['name']}: {failure}")
@@ -230,9 +233,12 @@ def run(pairs, path=ROWS, target_ps=350.0, parallel=None, scheduler=None, progre
             specs = [point(chain.pair, chain.family, chain.position, chain.lists[chain.position], engine)
                      for chain in active]
             fresh = [spec for spec in specs if spec["name"] not in rows]
-            for row in run_points(fresh, function, pool, progress):
+
+            def keep(row):
                 write_row(path, row, HEADER)
                 rows[row["name"]] = row
+
+            run_points(fresh, function, pool, progress, keep)
             for chain, spec in zip(active, specs):
                 if chain.met_at is None and rows[spec["name"]]["max_ps"] <= target_ps:
                     chain.met_at = chain.position

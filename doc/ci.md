@@ -27,11 +27,17 @@ commit. Stage figures are wall seconds / CPU seconds.
 | c791eaf, 2 cores (`taskset -c 0,1`) | 15 / 14 | 184 / 352 | 52 / 95 | 865 / 1722 | 56 / 73 | 3 / 3 | 1558 / 2977 | 45 min 33 s / 87.3 CPU-min |
 | fdcd409, 8 cores, blocks whole | 14 / 14 | 55 / 334 | 22 / 83 | 221 / 1543 | 36 / 58 | 2 / 3 | 489 / 2368 | 13 min 58 s / 73.4 CPU-min |
 | fdcd409, 2 cores (`taskset -c 0,1`) (2) | 12 / 12 | 158 / 300 | 47 / 84 | 823 / 1640 | 45 / 57 | 2 / 2 | 1351 / 2553 | 40 min 39 s / 77.5 CPU-min |
+| 7ee126c, 8 cores, deck helpers in `spice.py` (3) | 13 / 12 | 57 / 345 | 25 / 93 | 237 / 1575 | 51 / 87 | 3 / 3 | 540 / 2486 | 15 min 25 s / 76.7 CPU-min |
+| c156671, 8 cores, the study's benches (4) | 15 / 15 | 72 / 433 | 26 / 113 | 252 / 1726 | 50 / 84 | 3 / 4 | 717 / 2655 | 18 min 55 s / 83.8 CPU-min |
+| 6be540c, 8 cores, the ranking points as drivers | 25 / 24 | 62 / 386 | 24 / 100 | 266 / 1836 | 40 / 68 | 2 / 3 | 745 / 3083 | 19 min 24 s / 91.7 CPU-min |
 
 (1) Scratch ngspice runs of the lib-between trials below shared the machine with this run for
 about ten minutes of its test stage.
 (2) A rebuild of the work tree (layouts, extraction, the engine's benches and sizing cases, about
 8 minutes) and one pytest run used cores 2 to 7 during this run's lib and test stages.
+(3) Single-thread study runs of the work tree, about 2 CPU-minutes in all, shared the machine.
+(4) The sweep of the work tree ran on cores 2 to 7 for about 8 minutes of this run's lib and test
+stages.
 
 The CPU seconds of one and the same stage differ from run to run by more than most of the changes
 below. The lib stage, whose decks did not change, took 1642, 1573 and 1756 CPU seconds in the three
@@ -54,6 +60,11 @@ Steps of the test stage (wall seconds / CPU seconds):
 | c791eaf, 2 cores | 113 / 129 | 444 / 882 | 188 / 373 | 2 / 2 | 0 / 0 | 2 / 2 | 10 / 16 (1) | 785 / 1557 |
 | fdcd409, 8 cores | 101 / 127 | 136 / 809 | 45 / 330 | 2 / 2 | 0 / 0 | 2 / 3 | 92 / 640 | 98 / 420 |
 | fdcd409, 2 cores | 125 / 142 | 469 / 931 | 187 / 369 | 2 / 2 | 0 / 0 | 2 / 2 | 351 / 699 | 201 / 391 |
+| 7ee126c, 8 cores | 125 / 162 | 139 / 816 | 47 / 340 | 2 / 2 | 0 / 0 | 2 / 3 | 105 / 686 | 103 / 439 |
+| c156671, 8 cores | 185 / 217 | 166 / 886 | 79 / 353 | 3 / 3 | 0 / 0 | 3 / 3 | 154 / 713 | 111 / 438 |
+| 6be540c, 8 cores (5) | 208 / 249 | 145 / 893 | 64 / 461 | 2 / 3 | 0 / 0 | 2 / 3 | 147 / 885 | 124 / 510 |
+
+(5) and `make sweep-check`, 35 s and 36 CPU seconds.
 
 (1) `make driver-signoff`, the drivers' drc, lvs, pex, lef and original only.
 
@@ -71,11 +82,14 @@ made them already. The seconds that signoff gave its checks (wall, as it prints 
 | c791eaf, 2 cores | 32 | 26 | 9 | 9 | 30 | 245 | 261 | 523 | 4 |
 | fdcd409, 8 cores | 8 | 14 | 2 | 2 | 8 | 19 | 22 | 75 | 1 |
 | fdcd409, 2 cores | 23 | 31 | 6 | 6 | 27 | 56 | 74 | 127 | 1 |
+| 6be540c, 8 cores | 8 | 17 | 2 | 2 | 9 | 21 | 25 | 99 | 1 |
 
 From fdcd409 on, these are the seconds of `signoff run signoff/swidri.toml`. Those of
 `signoff run signoff/blocks.toml`, which has no faults and whose logic is nearly all of it, are in
 "The blocks" below: on 8 cores drc 6, lvs 1, pex 2, lef 1 and logic 92 s, and on 2 cores drc 61,
-lvs 5, pex 5, lef 1 and logic 350 s.
+lvs 5, pex 5, lef 1 and logic 350 s. From c156671 the blocks' run also runs the four driver benches
+(spec, 18 to 30 s), and from 6be540c its drivers are the ranking points, three of them with two
+slices: logic 146 s on 8 cores, and the run ends in SIGNOFF PASS.
 
 ## What was changed, and what each change moved
 
@@ -119,6 +133,14 @@ In the run of fdcd409 on 8 cores (73.4 CPU-minutes), by CPU:
 | pytest | 127 | 3 % |
 | sizing cases | 83 | 2 % |
 | routed block and the rest | 118 | 3 % |
+
+The study's own CI parts came with c156671 and 6be540c. In the run of 6be540c (91.7 CPU-minutes)
+they took about 6.7 CPU-minutes more than in that of fdcd409: the blocks' run 885 CPU seconds
+against 640, for the ranking drivers' logic (three of them carry two slices) and the four driver
+benches; pytest 249 against 127, for the figure checks against the Liberty and second simulations,
+the PRBS7 judge and the Dask test; and `make sweep-check` 36. The other 11.6 of the 18.3
+CPU-minutes between the two runs are the host's: `make lib`, whose decks did not change, took 1836
+CPU seconds against 1543.
 
 Before the blocks moved out (run of 9c5f330, 90.0 CPU-minutes), `signoff run` took 1479 CPU
 seconds, 27 % of the run. Two of the locked faults (`clocked_slice_en_enb_swapped` and

@@ -145,7 +145,7 @@ each through two `swd_inv_1` on a second supply (`vbench`), so both supplies are
 (DR15). The first inverter shapes the edge and the second drives the mux, so a source at the bench
 holds the level that the mux sees, and the edge at the bench input (`a0_in`, `a1_in`, `s_in`) is a
 real inverter's. Delays are taken from that input. The netlists are the ones `signoff extract`
-writes, and `swidri study` writes each deck's `bench.inc` and `run.inc` from the driver's record.
+writes, and `src/swidri/study.py` writes each deck's `bench.inc` and `run.inc` from the driver's record.
 
 | bench | deck | what it runs | figures |
 |---|---|---|---|
@@ -157,13 +157,13 @@ writes, and `swidri study` writes each deck's `bench.inc` and `run.inc` from the
 The delay bench checks that Z sits at the level the record's sense gives at the end of every
 window, and that each crossing follows its own input edge inside its window, so a wrong sense or
 an edge that never settles fails the run. The AOI22 mux is where the side state counts (DR16): at
-tt `swd_drv_aoi_cc4x1` rises in 327.7 to 377.3 ps over the four states, while the TG mux moves by
-3 ps at most.
+tt the engine's first AOI22 and clocked driver (`swd_drv_aoi_cc4x1`, in c156671) rises in 327.7 to
+377.3 ps over the four states, while the TG mux moves by 3 ps at most.
 
 ### Check of the delay bench
 
-`tests/test_study.py::test_bench_beside_the_liberty_of_its_cells` runs the bench on
-`swd_drv_tg_cc4x1` and adds up the tt Liberty delays of its cells along the path (swd_inv_1, A0 of
+`tests/test_study.py::test_bench_beside_the_liberty_of_its_cells` runs the bench on the TG mux
+straight into one x4 clocked slice (`swd_drv_tg_cc4x1`) and adds up the tt Liberty delays of its cells along the path (swd_inv_1, A0 of
 swd_mux2tg_1, swd_slicecc_4), each read at the next cell's pin capacitance with the slew of the
 stage before and 300 fF on the slice. In the work tree of e77386f the sum was 364.4 ps rising and
 329.4 ps falling, against 357.9 and 328.5 ps on the drawn row with A0 selected and A1 high. The test
@@ -206,7 +206,7 @@ Each kind of figure that signoff does not simulate is set once beside a hand fig
 Liberty or a second simulation, tightly enough that a factor of 2 or a swapped edge fails. The
 tests are in `tests/test_study_figures.py` and run at tt on `swd_drv_tg_cc4x1`, the TG mux straight
 into one x4 clocked slice, as its cells joined by ideal wires, so they need no drawn driver. The
-figures are from the work tree of the ranking commit (issue 37); the same tests on the drawn row of
+figures are from the work tree of 6be540c; the same tests on the drawn row of
 c156671 gave 144.8 fJ, 593 pA, 24.0 fF and 201.1 / 147.3 ps.
 
 | figure | second figure | tolerance | bench | second |
@@ -237,7 +237,7 @@ LEF widths over the 3.78 um row. A family runs until two points past its first p
 finished point is written to the CSV at once, so a sweep that stops resumes where it stood.
 `--scheduler ADDRESS` runs the points on a Dask distributed cluster instead of the local pool.
 
-The sweep of the work tree of the ranking commit (issue 37) ran 119 points in 450 s and 19
+The sweep in the work tree of 6be540c ran 119 points in 450 s and 19
 CPU-minutes on six cores, and `doc/sweep.csv` holds them. A family whose first point meets the
 target already is unfinished, and one that never meets it is listed:
 
@@ -330,7 +330,7 @@ a stale sweep behind.
 ## Figures
 
 Both tables are from `swidri study-figures --jobs 5` on the four ranking points and the kit baseline,
-in the work tree of the ranking commit (issue 37), 300 fF on Z. Area is the placement boundary, and
+in the work tree of 6be540c, 300 fF on Z. Area is the placement boundary, and
 for the kit the sum of its cells' LEF SIZE. Leakage is with every slice disabled, and Z's source
 current is what that source gives into Z, so it is negative where Z is held at 0 and the final PMOS
 leaks into it. The ratios are measured over analytic.
@@ -378,6 +378,6 @@ search runs and the check at 1.1 times the rate, and a PRBS7 run at 3 to 5 Gb/s 
 That is about 7 CPU-minutes a driver at both corners, and the five drivers took 470 s and 26
 CPU-minutes side by side (`swidri study-figures --jobs 5`), against the 7 to 15 CPU-minutes a
 driver and corner that DR25 expected. The four ranking points and the kit took 764 s and 30
-CPU-minutes side by side in the work tree of the ranking commit, of which two drivers came from the
+CPU-minutes side by side in the work tree of 6be540c, of which two drivers came from the
 runs' cache. With the sweep (19 CPU-minutes) and the drawn boundary (under 2), `make study` adds
 about 50 CPU-minutes to the build of `make all`.
