@@ -139,8 +139,9 @@ which CI prints on every landing.
      - Clean-clone runs of ``.ci/run`` in ``doc/ci.md``: 9c5f330 took 90.0 CPU-minutes and
        20 min 44 s on 8 cores, and 98.6 CPU-minutes and 51 min 43 s under ``taskset -c 0,1``;
        fdcd409, with the stacks and drivers signed off whole in ``signoff/blocks.toml``, took
-       73.4 CPU-minutes and 13 min 58 s on 8 cores, and 77.5 CPU-minutes and 40 min 39 s on 2.
-       Pending ``ci:budget``, which holds the study's share.
+       73.4 CPU-minutes and 13 min 58 s on 8 cores, and 77.5 CPU-minutes and 40 min 39 s on 2;
+       6be540c, with the study's CI parts, 91.7 CPU-minutes and 19 min 24 s on 8 cores, and
+       84.7 CPU-minutes and 45 min 32 s on 2. Pending ``ci:budget``.
    * - DR10. PRBS7 at every sweep point
      - 48 clocked slices took 16.5 s for 32 bits at 10 Gb/s, about 65 s for 127 bits. At 1,872
        runs the sweep came to about 23 CPU-hours.
@@ -498,8 +499,8 @@ which CI prints on every landing.
      - medium
      - Done for the move. The blocks' logic is timed on a one-slice and a two-slice driver (71
        and 130 CPU seconds for both corners). The 2-core run of fdcd409 took 77.5 CPU-minutes,
-       which leaves 22.5 for the study, and about 15 on a slower day of the host, more than the 4
-       to 10 that the finding expected.
+       which left 22.5 for the study. With the study's CI parts in, three of the ranking drivers
+       carry two slices, and the 2-core run of 6be540c took 84.7 CPU-minutes, 15.3 under the gate.
      - The clean-clone runs of fdcd409 on 8 and 2 cores and the two timed logic runs in
        ``doc/ci.md`` (The blocks). Pending ``ci:budget``.
    * - DR30. The plan's rebuilt list dropped three comparisons

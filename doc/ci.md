@@ -30,6 +30,7 @@ commit. Stage figures are wall seconds / CPU seconds.
 | 7ee126c, 8 cores, deck helpers in `spice.py` (3) | 13 / 12 | 57 / 345 | 25 / 93 | 237 / 1575 | 51 / 87 | 3 / 3 | 540 / 2486 | 15 min 25 s / 76.7 CPU-min |
 | c156671, 8 cores, the study's benches (4) | 15 / 15 | 72 / 433 | 26 / 113 | 252 / 1726 | 50 / 84 | 3 / 4 | 717 / 2655 | 18 min 55 s / 83.8 CPU-min |
 | 6be540c, 8 cores, the ranking points as drivers | 25 / 24 | 62 / 386 | 24 / 100 | 266 / 1836 | 40 / 68 | 2 / 3 | 745 / 3083 | 19 min 24 s / 91.7 CPU-min |
+| 6be540c, 2 cores (`taskset -c 0,1`) | 32 / 31 | 175 / 331 | 44 / 81 | 827 / 1647 | 52 / 66 | 3 / 3 | 1599 / 2922 | 45 min 32 s / 84.7 CPU-min |
 
 (1) Scratch ngspice runs of the lib-between trials below shared the machine with this run for
 about ten minutes of its test stage.
@@ -63,8 +64,9 @@ Steps of the test stage (wall seconds / CPU seconds):
 | 7ee126c, 8 cores | 125 / 162 | 139 / 816 | 47 / 340 | 2 / 2 | 0 / 0 | 2 / 3 | 105 / 686 | 103 / 439 |
 | c156671, 8 cores | 185 / 217 | 166 / 886 | 79 / 353 | 3 / 3 | 0 / 0 | 3 / 3 | 154 / 713 | 111 / 438 |
 | 6be540c, 8 cores (5) | 208 / 249 | 145 / 893 | 64 / 461 | 2 / 3 | 0 / 0 | 2 / 3 | 147 / 885 | 124 / 510 |
+| 6be540c, 2 cores (5) | 212 / 242 | 469 / 928 | 178 / 351 | 2 / 2 | 0 / 0 | 3 / 3 | 468 / 930 | 211 / 405 |
 
-(5) and `make sweep-check`, 35 s and 36 CPU seconds.
+(5) and `make sweep-check`, 35 s and 36 CPU seconds on 8 cores, 40 s and 40 CPU seconds on 2.
 
 (1) `make driver-signoff`, the drivers' drc, lvs, pex, lef and original only.
 
@@ -83,6 +85,7 @@ made them already. The seconds that signoff gave its checks (wall, as it prints 
 | fdcd409, 8 cores | 8 | 14 | 2 | 2 | 8 | 19 | 22 | 75 | 1 |
 | fdcd409, 2 cores | 23 | 31 | 6 | 6 | 27 | 56 | 74 | 127 | 1 |
 | 6be540c, 8 cores | 8 | 17 | 2 | 2 | 9 | 21 | 25 | 99 | 1 |
+| 6be540c, 2 cores | 24 | 30 | 6 | 6 | 27 | 58 | 78 | 131 | 1 |
 
 From fdcd409 on, these are the seconds of `signoff run signoff/swidri.toml`. Those of
 `signoff run signoff/blocks.toml`, which has no faults and whose logic is nearly all of it, are in
@@ -201,6 +204,12 @@ CPU-minutes of logic; that was not run. Each block's logic is paid once, because
 fault copies.
 
 ## Two cores
+
+The run of 6be540c under `taskset -c 0,1`, with the study's benches, sweep check and ranking
+drivers in, passed in 45 min 32 s and 84.7 CPU-minutes, against 91.7 on 8 cores the same hour,
+whose lib stage ran 12 % slower than this one's. That leaves 15.3 CPU-minutes under the gate of
+100 on 2 cores and 8.3 on 8. A day on which the host runs 10 % slower than in the 2-core run would
+take it to about 93.
 
 The run of fdcd409 under `taskset -c 0,1` passed in 40 min 39 s and 77.5 CPU-minutes, which
 meets both aims of DR24 (45 minutes on 2 cores, and on 8 cores 73.4 against 75). That leaves

@@ -381,3 +381,8 @@ driver and corner that DR25 expected. The four ranking points and the kit took 7
 CPU-minutes side by side in the work tree of 6be540c, of which two drivers came from the
 runs' cache. With the sweep (19 CPU-minutes) and the drawn boundary (under 2), `make study` adds
 about 50 CPU-minutes to the build of `make all`.
+
+`make study` on a fresh clone of 04163cb, on 8 cores with an empty HOME, took 25 min 52 s and 95.6
+CPU-minutes from set-up to the printed ranking, inside the 120 of DR25. It printed the ranking
+above, and its sweep, drawn points and figures at tt and ss equal `doc/sweep.csv`,
+`doc/sweep_drawn.csv` and the tables of this page value for value.
