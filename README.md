@@ -188,11 +188,6 @@ The chains simulate up to 6 % faster than the engine predicts, except the smalle
 (`chain_20f`), which is 6 % slower. The paths lie between 2 % faster and 5 % slower, the slowest
 being the lightest path (`aoi_sg_150f_a1`).
 
-The study is not finished. Until it is, `make study` builds the library and the drawn drivers,
-measures the engine's parameters and cell efforts, sizes the 300 fF inverter chain, runs the delay
-bench on the drivers and the kit baseline and prints what is still missing, which is the list in
-`signoff/pending`.
-
 ## Cells
 
 | cell | class | ports | function | size (um) |
@@ -211,9 +206,10 @@ bench on the drivers and the kit baseline and prints what is still missing, whic
 | `swd_sliceend` | block | none | closes NWell at a stack's end | 0.48 x 3.78 |
 | `swd_slicecc_mix`, `swd_slicesg_mix` | block | A EN0 EN1 EN2 Z | Z = (EN0 \| EN1 \| EN2) ? A : z | 36.96, 32.64 x 3.78 |
 | `swd_stack_cc8`, `swd_stack_sg8` | block | A EN0 to EN7 Z | Z = (EN0 \| ... \| EN7) ? A : z | 52.80, 48.96 x 3.78 |
-| `swd_drv_tg_cc4x1`, `swd_drv_aoi_cc4x1` | block | A0 A1 S EN0 Z | Z = EN0 ? !(S ? A1 : A0) : z | 24.48, 26.40 x 3.78 |
-| `swd_drv_tg_sg4x1` | block | A0 A1 S EN0 Z | Z = EN0 ? (S ? A1 : A0) : z | 25.92 x 3.78 |
-| `swd_drv_aoi_sg4x1` | block | A0 A1 S EN0 Z | Z = EN0 ? !(S ? A1 : A0) : z | 23.52 x 3.78 |
+| `swd_drv_tg_inv2x1_cc4x1_2x1` | block | A0 A1 S EN0 EN1 Z | Z = (EN0 \| EN1) ? (S ? A1 : A0) : z | 36.48 x 3.78 |
+| `swd_drv_tg_inv1x3_sg4x1` | block | A0 A1 S EN0 Z | Z = EN0 ? (S ? A1 : A0) : z | 25.92 x 3.78 |
+| `swd_drv_aoi_inv4x1_cc4x2` | block | A0 A1 S EN0 EN1 Z | Z = (EN0 \| EN1) ? (S ? A1 : A0) : z | 47.04 x 3.78 |
+| `swd_drv_aoi_inv4x1_sg4x1_1x1` | block | A0 A1 S EN0 EN1 Z | Z = (EN0 \| EN1) ? (S ? A1 : A0) : z | 32.16 x 3.78 |
 
 Every cell also has VDD and VSS. The inverters are 1, 2, 4 and 8 fingers of the unit devices
 (Wn 0.64 um, Wp 1.24 um, L 0.13 um), and `swd_inv_1` is the characterisation reference.
