@@ -31,6 +31,9 @@ commit. Stage figures are wall seconds / CPU seconds.
 | c156671, 8 cores, the study's benches (4) | 15 / 15 | 72 / 433 | 26 / 113 | 252 / 1726 | 50 / 84 | 3 / 4 | 717 / 2655 | 18 min 55 s / 83.8 CPU-min |
 | 6be540c, 8 cores, the ranking points as drivers | 25 / 24 | 62 / 386 | 24 / 100 | 266 / 1836 | 40 / 68 | 2 / 3 | 745 / 3083 | 19 min 24 s / 91.7 CPU-min |
 | 6be540c, 2 cores (`taskset -c 0,1`) | 32 / 31 | 175 / 331 | 44 / 81 | 827 / 1647 | 52 / 66 | 3 / 3 | 1599 / 2922 | 45 min 32 s / 84.7 CPU-min |
+| 1677316, 8 cores, first run (6) | 38 / 37 | 96 / 582 | 41 / 154 | 334 / 2344 | 53 / 93 | 3 / 4 | 917 / 3660 | 24 min 42 s / 114.6 CPU-min, over |
+| 1677316, 8 cores, second run (6) | 38 / 37 | 99 / 562 | 38 / 147 | 338 / 2330 | 59 / 104 | 4 / 5 | 1014 / 4112 | 26 min 29 s / 121.6 CPU-min, over |
+| 1677316, 8 cores, third run (6) | 30 / 29 | 100 / 584 | 34 / 125 | 303 / 2102 | 55 / 97 | 4 / 5 | 907 / 3661 | 23 min 54 s / 110.1 CPU-min, over |
 
 (1) Scratch ngspice runs of the lib-between trials below shared the machine with this run for
 about ten minutes of its test stage.
@@ -39,6 +42,14 @@ about ten minutes of its test stage.
 (3) Single-thread study runs of the work tree, about 2 CPU-minutes in all, shared the machine.
 (4) The sweep of the work tree ran on cores 2 to 7 for about 8 minutes of this run's lib and test
 stages.
+(6) 1677316 changes README.md alone against 1a1a350. Its three runs went one after another on
+2026-12-24 with nothing else on the machine, bar a one-core probe of a fixed Python loop every 4
+minutes during the third, which took 3.9 to 5.7 CPU seconds from one probe to the next. Each run
+passed every check (pytest 920 passed, blocks SIGNOFF PASS, swidri OPEN on arcs under its tool:
+rows only, faults 7 of 7) and ended with exit 1 on the CPU gate alone. The lib stage, whose decks
+did not change, took 2102 to 2344 CPU seconds against 1543 to 1836 in the 8-core runs above, so the
+host ran 15 to 52 % slower than before. Apart from lib, the three runs spent 1.93, 2.13 and 2.14
+times lib's CPU, and 6be540c 2.00 times.
 
 The CPU seconds of one and the same stage differ from run to run by more than most of the changes
 below. The lib stage, whose decks did not change, took 1642, 1573 and 1756 CPU seconds in the three
@@ -65,8 +76,12 @@ Steps of the test stage (wall seconds / CPU seconds):
 | c156671, 8 cores | 185 / 217 | 166 / 886 | 79 / 353 | 3 / 3 | 0 / 0 | 3 / 3 | 154 / 713 | 111 / 438 |
 | 6be540c, 8 cores (5) | 208 / 249 | 145 / 893 | 64 / 461 | 2 / 3 | 0 / 0 | 2 / 3 | 147 / 885 | 124 / 510 |
 | 6be540c, 2 cores (5) | 212 / 242 | 469 / 928 | 178 / 351 | 2 / 2 | 0 / 0 | 3 / 3 | 468 / 930 | 211 / 405 |
+| 1677316, 8 cores, first run (5) | 253 / 311 | 169 / 1025 | 59 / 426 | 2 / 3 | 0 / 0 | 4 / 4 | 207 / 1144 | 155 / 650 |
+| 1677316, 8 cores, second run (5) | 295 / 354 | 192 / 1225 | 66 / 478 | 2 / 3 | 0 / 0 | 3 / 4 | 213 / 1246 | 164 / 695 |
+| 1677316, 8 cores, third run (5) | 276 / 333 | 186 / 1143 | 60 / 434 | 2 / 3 | 0 / 0 | 3 / 4 | 185 / 1109 | 129 / 540 |
 
-(5) and `make sweep-check`, 35 s and 36 CPU seconds on 8 cores, 40 s and 40 CPU seconds on 2.
+(5) and `make sweep-check`: for 6be540c 35 s and 36 CPU seconds on 8 cores, 40 s and 40 CPU seconds
+on 2; for the three runs of 1677316 42 / 43, 49 / 50 and 40 / 41.
 
 (1) `make driver-signoff`, the drivers' drc, lvs, pex, lef and original only.
 
